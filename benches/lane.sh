@@ -1,0 +1,239 @@
+#!/usr/bin/env bash
+# ============================================================================
+# lane.sh   lane bench: block runs, codes, transistor lane
+# ============================================================================
+set -euo pipefail
+
+mode=${1:?usage: lane.sh lane}
+[ "$mode" = lane ] || { echo "lane.sh: unknown mode '$mode'" >&2; exit 2; }
+
+root=$(pwd)
+bin=$root/build/bin
+header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
+netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
+run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
+
+for tool in miyori lanetool; do
+    [ -x "$bin/$tool" ] || { echo "lane.sh: $bin/$tool is missing, run make model" >&2; exit 1; }
+done
+[ -r "$header" ] && [ -r "$netlist" ] || { echo "lane.sh: header or netlist unreadable" >&2; exit 1; }
+source "$root/benches/lib/spice.sh"
+
+# ----------------------------------------------------------------------------
+# Bench constants
+# ----------------------------------------------------------------------------
+
+ui=50e-12
+word=800e-12
+leadin_bits=40            # bias and coupling caps settle at zero differential
+prbs_bits=260             # channel delay, pulse span, 127 compared bits, demux latency
+pulse_bits=30
+clock_start=100e-12       # ck0's first ramp starts here
+clock_edge=112.5e-12      # and crosses vdd/2 here
+iref=50e-6
+
+mkdir -p "$run/channel" "$run/pulse" "$run/trip" "$run/phase" "$run/lane"
+spiceinit "$run"
+
+# ----------------------------------------------------------------------------
+# Channel, transmitter and mismatch
+# ----------------------------------------------------------------------------
+
+"$bin/miyori" channel --out "$run/channel" > "$run/channel/channel.log"
+"$bin/miyori" tx --pattern pulse --bits "$pulse_bits" --leadin "$leadin_bits" --seed 1 \
+    --out "$run/pulse/tx.sp" > "$run/pulse/tx.log"
+"$bin/miyori" tx --pattern prbs7 --bits "$prbs_bits" --leadin "$leadin_bits" --seed 1 \
+    --out "$run/lane/tx.sp" > "$run/lane/tx.log"
+pulse_bit=$(figure first_bit_s "$run/pulse/tx.log")
+first_bit=$(figure first_bit_s "$run/lane/tx.log")
+
+# one value a device, two devices a slicer, slicers up0 dn0 up1 dn1 ...
+mapfile -t dvt < <("$bin/miyori" gauss --seed 7 --sigma 7.07e-3 --count 16)
+[ "${#dvt[@]}" -eq 16 ] || { echo "lane.sh: expected 16 mismatch values" >&2; exit 1; }
+slicers=(up0 dn0 up1 dn1 up2 dn2 up3 dn3)
+
+# ----------------------------------------------------------------------------
+# Deck of the whole lane
+# ----------------------------------------------------------------------------
+
+# write_deck FILE TX TSTOP PI(4) UP(4) DN(4) SAVE...
+write_deck() {
+    local file=$1 tx=$2 tstop=$3; shift 3
+    local pi=("${@:1:4}") up=("${@:5:4}") dn=("${@:9:4}"); shift 12
+    local k b g
+    {
+        echo "* miyori-rx lane, corner ${SIGNOFF_CORNER:-}"
+        echo ".include $header"
+        echo ".include $netlist"
+        for level in rx_phase demux rx_lane; do echo ".include $root/spice/$level.sp"; done
+        echo ".include $run/channel/channel.sp"
+        echo ".include $tx"
+        echo
+        echo "* transmitter and channel"
+        echo "Xtx  txp txn tx_source"
+        echo "Xch  txp txn inp inn channel"
+        echo
+        echo "* supplies, reference and controls"
+        echo "Vdd   vdd   0 {vdd}"
+        echo "Vbch  vddb  0 {vdd}"
+        echo "Iref  vddb  ibias $iref"
+        echo "Vcal  cal_short 0 0"
+        echo "Vfup  force_up  0 0"
+        echo "Vfdn  force_dn  0 0"
+        echo
+        echo "* bench clocks behind 50 ohm, 20 ps edges 10 to 90 %"
+        local name=(ck0 ck90 ck180 ck270)
+        for k in 0 1 2 3; do
+            echo "Vs${name[$k]} s${name[$k]} 0 PULSE(0 {vdd} $(awk -v s="$clock_start" -v k="$k" 'BEGIN{printf "%.4e", s + k * 50e-12}') 25p 25p 75p 200p)"
+            echo "Rs${name[$k]} s${name[$k]} ${name[$k]} 50"
+        done
+        echo
+        echo "* codes: interpolators in Gray, thresholds in offset binary"
+        for k in 0 1 2 3; do
+            g=$("$bin/miyori" gray --code "${pi[$k]}")
+            for b in 0 1 2 3 4 5; do
+                echo "Vpi${k}_$b pi${k}_$b 0 $([ "${g:$((5 - b)):1}" = 1 ] && echo '{vdd}' || echo 0)"
+                echo "Vup${k}_$b up${k}_$b 0 $([ $(((up[k] >> b) & 1)) = 1 ] && echo '{vdd}' || echo 0)"
+                echo "Vdn${k}_$b dn${k}_$b 0 $([ $(((dn[k] >> b) & 1)) = 1 ] && echo '{vdd}' || echo 0)"
+            done
+        done
+        echo
+        echo "* lane"
+        local ports="inp inn ck0 ck90 ck180 ck270 ibias cal_short force_up force_dn"
+        for k in 0 1 2 3; do for b in 0 1 2 3 4 5; do ports+=" pi${k}_$b"; done; done
+        for k in 0 1 2 3; do for b in 0 1 2 3 4 5; do ports+=" up${k}_$b"; done; done
+        for k in 0 1 2 3; do for b in 0 1 2 3 4 5; do ports+=" dn${k}_$b"; done; done
+        for b in $(seq 0 15); do ports+=" data$b"; done
+        ports+=" clk_word vdd 0"
+        echo "Xlane $ports rx_lane"
+        local i=0 s
+        for k in 0 1 2 3; do
+            for s in up dn; do
+                echo "+ dvtp_${s}${k}=${dvt[$i]} dvtn_${s}${k}=${dvt[$((i + 1))]}"
+                i=$((i + 2))
+            done
+        done
+        echo
+        echo "* loads of the lane's outputs: logic inputs and wire"
+        for b in $(seq 0 15); do echo "Cld$b data$b 0 {1f + cwire*wirefactor}"; done
+        echo "Cldw clk_word 0 {2f + cwire*wirefactor}"
+        echo
+        echo ".control"
+        echo "set wr_singlescale"
+        echo "set wr_vecnames"
+        echo "option numdgt=9"
+        echo "tran 0.5p $tstop 0 0.5p"
+        echo "let vsl = v(xlane.slp) - v(xlane.sln)"
+        echo "let isupply = -i(vdd)"
+        echo "$@"
+        echo ".endc"
+        echo ".end"
+    } > "$file"
+}
+
+# ----------------------------------------------------------------------------
+# Block runs at this corner
+# ----------------------------------------------------------------------------
+
+# pulse response at the slicer input, lane loaded by its own slicers
+pulse_stop=$(awk -v t="$pulse_bit" -v n="$pulse_bits" -v u="$ui" 'BEGIN{printf "%.4e", t + n * u}')
+write_deck "$run/pulse/pulse.sp" "$run/pulse/tx.sp" "$pulse_stop" 0 16 32 48 32 32 32 32 32 32 32 32 \
+    "wrdata $run/pulse/pulse.txt vsl"
+(
+    run_ngspice "$run/pulse/pulse.sp" "$run/pulse/pulse.log"
+    "$bin/miyori" pulse --wave "$run/pulse/pulse.txt" --column vsl --t0 "$pulse_bit" > "$run/pulse/figures.log"
+) &
+pulse_job=$!
+
+# interpolator phase curve
+bash "$root/benches/clock/phase.sh" "$header" "$netlist" "$run/phase" > "$run/phase/figures.log" 2>&1 &
+phase_job=$!
+
+# trip point of each lane slicer with its own mismatch
+(
+    i=0
+    : > "$run/trip/trips.txt"
+    for s in "${slicers[@]}"; do
+        mkdir -p "$run/trip/$s"
+        bash "$root/benches/slicer/trip.sh" "$header" "$netlist" "${dvt[$i]}" "${dvt[$((i + 1))]}" \
+            "$run/trip/$s" > "$run/trip/$s/figures.log" 2>&1
+        echo "$s $(figure offset_mv "$run/trip/$s/figures.log") $(figure dac_step_mv "$run/trip/$s/figures.log")" \
+            >> "$run/trip/trips.txt"
+        i=$((i + 2))
+    done
+) &
+trip_job=$!
+
+status=0
+for job in $pulse_job $phase_job $trip_job; do wait "$job" || status=1; done
+if [ "$status" -ne 0 ]; then
+    for log in "$run/pulse/pulse.log" "$run/phase/figures.log" "$run/trip/"*/figures.log; do
+        [ -r "$log" ] && { echo "== $log"; tail -n 5 "$log"; }
+    done
+    echo "lane.sh: a block run failed" >&2
+    exit 1
+fi
+
+h0=$(figure h0_mv "$run/pulse/figures.log")
+h1=$(figure h1_mv "$run/pulse/figures.log")
+peak=$(figure peak_s "$run/pulse/figures.log")
+aperture=$(figure aperture_ps "$run/trip/up0/figures.log")
+echo "h0_mv = $h0"
+echo "h1_mv = $h1"
+echo "aperture_ps = $aperture"
+sed 's/^/pi_/' "$run/phase/figures.log" | grep -E '^pi_[a-z_]+ = ' || true
+
+# ----------------------------------------------------------------------------
+# Codes from the block runs
+# ----------------------------------------------------------------------------
+
+"$bin/lanetool" codes --phase "$run/phase/phase.txt" --trips "$run/trip/trips.txt" \
+    --h1-mv "$h1" --peak-s "$peak" --pulse-bit-s "$pulse_bit" --first-bit-s "$first_bit" \
+    --clock-edge-s "$clock_edge" --aperture-ps "$aperture" > "$run/lane/codes.log"
+cat "$run/lane/codes.log"
+pi=() up=() dn=()
+for k in 0 1 2 3; do
+    pi+=("$(figure "pi$k" "$run/lane/codes.log")")
+    up+=("$(figure "up$k" "$run/lane/codes.log")")
+    dn+=("$(figure "dn$k" "$run/lane/codes.log")")
+done
+
+# ----------------------------------------------------------------------------
+# Whole transistor lane with PRBS-7
+# ----------------------------------------------------------------------------
+
+lane_stop=$(awk -v t="$first_bit" -v n="$prbs_bits" -v u="$ui" 'BEGIN{printf "%.4e", t + n * u}')
+write_deck "$run/lane/lane.sp" "$run/lane/tx.sp" "$lane_stop" "${pi[@]}" "${up[@]}" "${dn[@]}" \
+    "wrdata $run/lane/data.txt v(clk_word) $(for b in $(seq 0 15); do printf 'v(data%d) ' "$b"; done)" \
+    "wrdata $run/lane/eye.txt vsl" \
+    "wrdata $run/lane/supply.txt isupply"
+start=$(date +%s)
+run_ngspice "$run/lane/lane.sp" "$run/lane/lane.log"
+echo "lane_cpu_s = $(( $(date +%s) - start ))"
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+settle=$(awk -v t="$first_bit" -v u="$ui" 'BEGIN{printf "%.4e", t + 20 * u}')
+"$bin/miyori" words --wave "$run/lane/data.txt" --vdd "$vdd" --from "$first_bit" \
+    --out "$run/lane/received.txt"
+"$bin/miyori" compare --sent "$run/lane/tx.bits" --received "$run/lane/received.txt" --count 127
+"$bin/miyori" eye --wave "$run/lane/eye.txt" --column vsl --bits "$run/lane/tx.bits" --h1 "$h1" \
+    --from "$settle" --dump "$run/lane/eye_dump.txt" | tee "$run/lane/eye.log"
+"$bin/lanetool" launch --wave "$run/lane/data.txt" --vdd "$vdd" --from "$settle"
+
+periods=$(awk -v a="$first_bit" -v b="$lane_stop" -v w="$word" 'BEGIN{printf "%d", (b - a) / w}')
+energy_stop=$(awk -v a="$first_bit" -v n="$periods" -v w="$word" 'BEGIN{printf "%.6e", a + n * w}')
+"$bin/miyori" energy --wave "$run/lane/supply.txt" --column isupply --vdd "$vdd" \
+    --from "$first_bit" --to "$energy_stop" --bitrate 2e10 --iref "$iref"
+
+# reach of each threshold: the DAC's excursion to the eye's inner edge
+height=$(figure eye_height_mv "$run/lane/eye.log")
+while read -r s offset step; do
+    awk -v s="$s" -v o="$offset" -v h1="$h1" -v h="$height" 'BEGIN{
+        target = (substr(s, 1, 2) == "up") ? h1 : -h1
+        d = target - o
+        printf "reach_%s_mv = %.2f\n", s, (d < 0 ? -d : d) + h / 2 }'
+done < "$run/trip/trips.txt"

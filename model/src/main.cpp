@@ -1,0 +1,30 @@
+// ============================================================================
+// main.cpp   miyori subcommand dispatch
+// ============================================================================
+#include <cstdio>
+#include <exception>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "commands.hpp"
+
+int main(int argc, char** argv)
+{
+    const std::map<std::string, int (*)(const std::vector<std::string>&)> commands = {
+        {"channel", miyori::run_channel}, {"tx", miyori::run_tx},         {"words", miyori::run_words},
+        {"compare", miyori::run_compare}, {"eye", miyori::run_eye},       {"pulse", miyori::run_pulse},
+        {"energy", miyori::run_energy},   {"gauss", miyori::run_gauss},   {"gray", miyori::run_gray},
+    };
+    if (argc < 2 || !commands.count(argv[1])) {
+        std::fprintf(stderr, "miyori: unknown or missing subcommand%s%s\n", argc < 2 ? "" : " ",
+                     argc < 2 ? "" : argv[1]);
+        return 2;
+    }
+    try {
+        return commands.at(argv[1])(std::vector<std::string>(argv + 2, argv + argc));
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "miyori %s: %s\n", argv[1], error.what());
+        return 1;
+    }
+}

@@ -1,0 +1,40 @@
+* ============================================================================
+* ctle_stage.sp   source-degenerated CML equaliser stage
+* ============================================================================
+
+.subckt ctle_stage inp inn outp outn vbn vdd vss
++ nin=72 ntail=36 rl=280 rs=600 cs=120f
+
+* ----------------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------------
+Rlp       vdd   outp  {rl*rscale}                         $ 280 (CTLE 1) drops 80 mV, 325 (CTLE 2) 190 mV for 0.45-0.55 V
+Rln       vdd   outn  {rl*rscale}                         $ 280 (CTLE 1) drops 80 mV, 325 (CTLE 2) 190 mV for 0.45-0.55 V
+
+* ----------------------------------------------------------------------------
+* Input pair, outputs crossed
+* ----------------------------------------------------------------------------
+* inp pulls outn down, so the drains are swapped to keep the stage
+* non-inverting from inp/inn to outp/outn.
+Ninp      outn  inp   srcp  vss  nmos_slvt nfin={nin} l=20n   $ gm/ID 16 at 3.9 uA/fin, vov ~30 mV, low vgs for headroom
+Ninn      outp  inn   srcn  vss  nmos_slvt nfin={nin} l=20n   $ gm/ID 16 at 3.9 uA/fin, vov ~30 mV, low vgs for headroom
+
+* ----------------------------------------------------------------------------
+* Degeneration
+* ----------------------------------------------------------------------------
+Rdeg      srcp  srcn  {rs*rscale}                         $ 1 + gm rs/2 = 2.35 (4.5 mS, 600 ohm), about 7 dB of peaking
+Cdeg      srcp  srcn  {cs*cscale}                         $ zero near 2.2 GHz, pole near 5 GHz
+
+* ----------------------------------------------------------------------------
+* Tails
+* ----------------------------------------------------------------------------
+Ntailp    srcp  vbn   vss   vss  nmos_lvt nfin={ntail} l=20n  $ ntail/6 x 50 uA, 7.8 uA/fin at vov ~85 mV, gm/ID ~10
+Ntailn    srcn  vbn   vss   vss  nmos_lvt nfin={ntail} l=20n  $ ntail/6 x 50 uA, 7.8 uA/fin at vov ~85 mV, gm/ID ~10
+
+* ----------------------------------------------------------------------------
+* Local wires
+* ----------------------------------------------------------------------------
+Cw_srcp   srcp  vss  {cwire*wirefactor}
+Cw_srcn   srcn  vss  {cwire*wirefactor}
+
+.ends ctle_stage

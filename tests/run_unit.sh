@@ -1,0 +1,42 @@
+#!/usr/bin/env bash
+# ============================================================================
+# run_unit.sh   every unit-test suite, one summary line
+# ============================================================================
+set -uo pipefail
+
+passed=0
+failed=0
+
+# suites print their own 'N passed, N failed' as the last such line
+run_suite() {
+    local name=$1; shift
+    local log=build/unit/$name.log
+    mkdir -p build/unit
+    echo "== $name"
+    "$@" > "$log" 2>&1
+    local status=$?
+    local line
+    line=$(grep -E '^[0-9]+ passed, [0-9]+ failed' "$log" | tail -n 1)
+    tail -n 25 "$log"
+    if [ -z "$line" ]; then
+        echo "$name: no summary line, counted as one failure"
+        failed=$((failed + 1))
+        return
+    fi
+    local p f
+    p=$(echo "$line" | awk '{print $1}')
+    f=$(echo "$line" | awk '{print $3}')
+    if [ "$status" -ne 0 ] && [ "$f" -eq 0 ]; then
+        echo "$name: exit $status with no failure counted, counted as one failure"
+        f=1
+    fi
+    passed=$((passed + p))
+    failed=$((failed + f))
+}
+
+run_suite model      make -s -C model test
+run_suite lanetool   build/bin/lanetool test
+run_suite phases     bash benches/phases/test.sh
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]
