@@ -1,0 +1,53 @@
+* ============================================================================
+* front_end.sp   termination, bias and CTLE pair with slicer load
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Blocks
+* ----------------------------------------------------------------------------
+* CTLE 2 runs twice the current of CTLE 1, so its loads can be 325 ohm,
+* which keeps the slicers' kickback small.
+Xbias   ibias vbn vcm vdd 0                      bias_gen
+Xterm   inp inn tp tn vcm cal vdd 0              rx_term
+Xctle1  tp tn c1p c1n vbn vdd 0                  ctle_stage nin=72 ntail=36 rl=280 rs=600 cs=120f
+Xctle2  c1p c1n slp sln vbn vdd 0                ctle_stage nin=144 ntail=72 rl=325 rs=300 cs=240f
+
+* ----------------------------------------------------------------------------
+* Slicer load
+* ----------------------------------------------------------------------------
+* Eight slicer inputs per side, each an nmos_lvt gate of 6 fins whose
+* source sits near the StrongARM tail node. Their drains have their own
+* source so that the front end's supply current excludes them.
+vslsrc  slsrc 0 0.25
+vsldrn  sldrn 0 {vdd}
+Nlp0 sldrn slp slsrc 0 nmos_lvt nfin=6 l=20n
+Nlp1 sldrn slp slsrc 0 nmos_lvt nfin=6 l=20n
+Nlp2 sldrn slp slsrc 0 nmos_lvt nfin=6 l=20n
+Nlp3 sldrn slp slsrc 0 nmos_lvt nfin=6 l=20n
+Nlp4 sldrn slp slsrc 0 nmos_lvt nfin=6 l=20n
+Nlp5 sldrn slp slsrc 0 nmos_lvt nfin=6 l=20n
+Nlp6 sldrn slp slsrc 0 nmos_lvt nfin=6 l=20n
+Nlp7 sldrn slp slsrc 0 nmos_lvt nfin=6 l=20n
+Nln0 sldrn sln slsrc 0 nmos_lvt nfin=6 l=20n
+Nln1 sldrn sln slsrc 0 nmos_lvt nfin=6 l=20n
+Nln2 sldrn sln slsrc 0 nmos_lvt nfin=6 l=20n
+Nln3 sldrn sln slsrc 0 nmos_lvt nfin=6 l=20n
+Nln4 sldrn sln slsrc 0 nmos_lvt nfin=6 l=20n
+Nln5 sldrn sln slsrc 0 nmos_lvt nfin=6 l=20n
+Nln6 sldrn sln slsrc 0 nmos_lvt nfin=6 l=20n
+Nln7 sldrn sln slsrc 0 nmos_lvt nfin=6 l=20n
+
+* ----------------------------------------------------------------------------
+* Wires
+* ----------------------------------------------------------------------------
+* The slicer nets carry one wire for the lane net and one per slicer branch.
+Cw_inp  inp  0 {cwire*wirefactor}
+Cw_inn  inn  0 {cwire*wirefactor}
+Cw_tp   tp   0 {cwire*wirefactor}
+Cw_tn   tn   0 {cwire*wirefactor}
+Cw_c1p  c1p  0 {cwire*wirefactor}
+Cw_c1n  c1n  0 {cwire*wirefactor}
+Cw_slp  slp  0 {9*cwire*wirefactor}
+Cw_sln  sln  0 {9*cwire*wirefactor}
+Cw_vbn  vbn  0 {cwire*wirefactor}
+Cw_vcm  vcm  0 {cwire*wirefactor}

@@ -1,0 +1,48 @@
+front-end PRBS-7 run through the channel at full swing
+* ============================================================================
+* prbs.sp   254 PRBS-7 bits from the bench transmitter to the slicers
+* ============================================================================
+
+.include header.spice
+.include netlist.spice
+.include channel/channel.sp
+.include front_end.sp
+
+* ----------------------------------------------------------------------------
+* Bench transmitter, 50 ohm and 150 fF a leg
+* ----------------------------------------------------------------------------
+.include tx.sp
+Xtx     txp  txn  tx_source
+Xch     txp  txn  inp  inn  channel
+
+* ----------------------------------------------------------------------------
+* Supply, reference and controls
+* ----------------------------------------------------------------------------
+vsup    vdd  0   {vdd}
+iref    vdd  ibias 50u
+vcal    cal  0   0
+
+.tran 0.5p 16n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let out = v(slp)-v(sln)
+let mid = v(c1p)-v(c1n)
+let tap = v(tp)-v(tn)
+let pad = v(inp)-v(inn)
+let supply = -i(vsup)
+wrdata out.dat out mid tap pad supply
+meas tran supply_a avg supply from=0.2n to=16n
+meas tran cm_out_v avg v(slp) from=0.2n to=0.9n
+meas tran cm_mid_v avg v(c1p) from=0.2n to=0.9n
+meas tran vcm_v avg v(vcm) from=0.2n to=0.9n
+meas tran vdd_v avg v(vdd) from=0.2n to=0.9n
+meas tran out_max_v max out from=1n to=16n
+meas tran out_min_v min out from=1n to=16n
+meas tran mid_max_v max mid from=1n to=16n
+meas tran mid_min_v min mid from=1n to=16n
+meas tran tap_max_v max tap from=1n to=16n
+meas tran tap_min_v min tap from=1n to=16n
+.endc
+.end
