@@ -17,10 +17,14 @@ deps:
 # Link model and tools
 # ----------------------------------------------------------------------------
 
-model: build/bin/lanetool
+model: build/bin/lanetool build/bin/clocktool
 	$(MAKE) -s -C model
 
 build/bin/lanetool: benches/lane/lanetool.cpp
+	@mkdir -p build/bin
+	g++ -std=c++17 -O2 -Wall -Wextra -o $@ $<
+
+build/bin/clocktool: benches/clock/clocktool.cpp
 	@mkdir -p build/bin
 	g++ -std=c++17 -O2 -Wall -Wextra -o $@ $<
 

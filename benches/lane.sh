@@ -26,9 +26,9 @@ source "$root/benches/lib/spice.sh"
 
 ui=50e-12
 word=800e-12
-leadin_bits=40            # bias and coupling caps settle at zero differential
-prbs_bits=260             # channel delay, pulse span, 127 compared bits, demux latency
-pulse_bits=30
+leadin_bits=12            # clocks and dividers start at zero differential
+prbs_bits=200             # channel and demux latency, 24-bit lock window, 127 compared bits
+pulse_bits=25
 clock_start=100e-12       # ck0's first ramp starts here
 clock_edge=112.5e-12      # and crosses vdd/2 here
 iref=50e-6
@@ -75,7 +75,7 @@ write_deck() {
         echo "Xch  txp txn inp inn channel"
         echo
         echo "* supplies, reference and controls"
-        echo "Vdd   vdd   0 {vdd}"
+        echo "Vdd   vdd_lane 0 {vdd}"
         echo "Vbch  vddb  0 {vdd}"
         echo "Iref  vddb  ibias $iref"
         echo "Vcal  cal_short 0 0"
@@ -105,8 +105,8 @@ write_deck() {
         for k in 0 1 2 3; do for b in 0 1 2 3 4 5; do ports+=" up${k}_$b"; done; done
         for k in 0 1 2 3; do for b in 0 1 2 3 4 5; do ports+=" dn${k}_$b"; done; done
         for b in $(seq 0 15); do ports+=" data$b"; done
-        ports+=" clk_word vdd 0"
-        echo "Xlane $ports rx_lane"
+        ports+=" clk_word vdd_lane 0"
+        echo "Xlane $ports rx_lane" | fold -s -w 88 | sed '2,$s/^/+ /' 
         local i=0 s
         for k in 0 1 2 3; do
             for s in up dn; do
@@ -119,14 +119,16 @@ write_deck() {
         for b in $(seq 0 15); do echo "Cld$b data$b 0 {1f + cwire*wirefactor}"; done
         echo "Cldw clk_word 0 {2f + cwire*wirefactor}"
         echo
+        echo ".options klu rshunt=1e9"
         echo ".control"
         echo "set wr_singlescale"
         echo "set wr_vecnames"
         echo "option numdgt=9"
-        echo "tran 0.5p $tstop 0 0.5p"
+        echo "tran 1p $tstop 0 1p"
         echo "let vsl = v(xlane.slp) - v(xlane.sln)"
         echo "let isupply = -i(vdd)"
-        echo "$@"
+        echo "let vslcm = (v(xlane.slp) + v(xlane.sln)) / 2"
+        printf '%s\n' "$@"
         echo ".endc"
         echo ".end"
     } > "$file"
@@ -136,44 +138,53 @@ write_deck() {
 # Block runs at this corner
 # ----------------------------------------------------------------------------
 
-# pulse response at the slicer input, lane loaded by its own slicers
-pulse_stop=$(awk -v t="$pulse_bit" -v n="$pulse_bits" -v u="$ui" 'BEGIN{printf "%.4e", t + n * u}')
-write_deck "$run/pulse/pulse.sp" "$run/pulse/tx.sp" "$pulse_stop" 0 16 32 48 32 32 32 32 32 32 32 32 \
-    "wrdata $run/pulse/pulse.txt vsl"
-(
-    run_ngspice "$run/pulse/pulse.sp" "$run/pulse/pulse.log"
-    "$bin/miyori" pulse --wave "$run/pulse/pulse.txt" --column vsl --t0 "$pulse_bit" > "$run/pulse/figures.log"
-) &
-pulse_job=$!
-
-# interpolator phase curve
+# interpolator phase curve, alongside the pulse run
 bash "$root/benches/clock/phase.sh" "$header" "$netlist" "$run/phase" > "$run/phase/figures.log" 2>&1 &
 phase_job=$!
 
-# trip point of each lane slicer with its own mismatch
-(
-    i=0
-    : > "$run/trip/trips.txt"
-    for s in "${slicers[@]}"; do
-        mkdir -p "$run/trip/$s"
-        bash "$root/benches/slicer/trip.sh" "$header" "$netlist" "${dvt[$i]}" "${dvt[$((i + 1))]}" \
-            "$run/trip/$s" > "$run/trip/$s/figures.log" 2>&1
-        echo "$s $(figure offset_mv "$run/trip/$s/figures.log") $(figure dac_step_mv "$run/trip/$s/figures.log")" \
-            >> "$run/trip/trips.txt"
-        i=$((i + 2))
-    done
-) &
-trip_job=$!
+# pulse response at the slicer input, lane loaded by its own slicers
+pulse_stop=$(awk -v t="$pulse_bit" -v n="$pulse_bits" -v u="$ui" 'BEGIN{printf "%.4e", t + n * u}')
+write_deck "$run/pulse/pulse.sp" "$run/pulse/tx.sp" "$pulse_stop" 0 16 32 48 32 32 32 32 32 32 32 32 \
+    "wrdata $run/pulse/pulse.txt vsl" \
+    "meas tran slicer_cm_v avg vslcm from=$(awk -v t="$pulse_bit" 'BEGIN{printf "%.4e", t - 5e-10}') to=$pulse_bit"
+run_ngspice "$run/pulse/pulse.sp" "$run/pulse/pulse.log"
+"$bin/miyori" pulse --wave "$run/pulse/pulse.txt" --column vsl --t0 "$pulse_bit" > "$run/pulse/figures.log"
+slicer_cm=$(figure slicer_cm_v "$run/pulse/pulse.log")
+echo "slicer_cm_v = $slicer_cm"
 
+# trip point of each lane slicer with its own mismatch, at the lane's common mode
+trip() {
+    local index=$1 name=${slicers[$1]}
+    mkdir -p "$run/trip/$name"
+    TRIP_CM=$slicer_cm bash "$root/benches/slicer/trip.sh" "$header" "$netlist" \
+        "${dvt[$((2 * index))]}" "${dvt[$((2 * index + 1))]}" "$run/trip/$name" \
+        > "$run/trip/$name/figures.log" 2>&1
+}
 status=0
-for job in $pulse_job $phase_job $trip_job; do wait "$job" || status=1; done
+trip_jobs=()
+for index in "${!slicers[@]}"; do
+    trip "$index" &
+    trip_jobs+=($!)
+    # four at a time
+    if [ "${#trip_jobs[@]}" -eq 4 ]; then
+        for job in "${trip_jobs[@]}"; do wait "$job" || status=1; done
+        trip_jobs=()
+    fi
+done
+
+for job in "${trip_jobs[@]}" $phase_job; do wait "$job" || status=1; done
 if [ "$status" -ne 0 ]; then
-    for log in "$run/pulse/pulse.log" "$run/phase/figures.log" "$run/trip/"*/figures.log; do
+    for log in "$run/phase/figures.log" "$run/trip/"*/figures.log; do
         [ -r "$log" ] && { echo "== $log"; tail -n 5 "$log"; }
     done
     echo "lane.sh: a block run failed" >&2
     exit 1
 fi
+: > "$run/trip/trips.txt"
+for name in "${slicers[@]}"; do
+    echo "$name $(figure offset_mv "$run/trip/$name/figures.log") $(figure dac_step_mv "$run/trip/$name/figures.log")" \
+        >> "$run/trip/trips.txt"
+done
 
 h0=$(figure h0_mv "$run/pulse/figures.log")
 h1=$(figure h1_mv "$run/pulse/figures.log")
@@ -182,7 +193,7 @@ aperture=$(figure aperture_ps "$run/trip/up0/figures.log")
 echo "h0_mv = $h0"
 echo "h1_mv = $h1"
 echo "aperture_ps = $aperture"
-sed 's/^/pi_/' "$run/phase/figures.log" | grep -E '^pi_[a-z_]+ = ' || true
+sed 's/^pi_//; s/^/pi_/' "$run/phase/figures.log" | grep -E '^pi_[a-z_]+ = ' || true
 
 # ----------------------------------------------------------------------------
 # Codes from the block runs

@@ -36,6 +36,7 @@ run_suite() {
 
 run_suite model      make -s -C model test
 run_suite lanetool   build/bin/lanetool test
+run_suite clocktool  build/bin/clocktool test
 run_suite phases     bash benches/phases/test.sh
 
 echo "$passed passed, $failed failed"

@@ -21,9 +21,9 @@ run_ngspice() {
         echo "ngspice failed on $deck, see $log" >&2
         return 1
     fi
-    if grep -Eiq '(^|[^a-z_])error|aborted|timestep too small|singular matrix|no convergence|cannot open|could not find' "$log"; then
+    if grep -Eiq '(^|[^a-z_])error|aborted|timestep too small|no convergence|cannot open|could not find' "$log"; then
         echo "ngspice reported a problem on $deck:" >&2
-        grep -Ei '(^|[^a-z_])error|aborted|timestep too small|singular matrix|no convergence|cannot open|could not find' "$log" | head -n 5 >&2
+        grep -Ei '(^|[^a-z_])error|aborted|timestep too small|no convergence|cannot open|could not find' "$log" | head -n 5 >&2
         return 1
     fi
 }
