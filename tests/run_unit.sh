@@ -34,10 +34,36 @@ run_suite() {
     failed=$((failed + f))
 }
 
+# bench scripts print one 'ok' or 'FAIL' line a check
+run_checks() {
+    local name=$1; shift
+    local log=build/unit/$name.log
+    mkdir -p build/unit
+    echo "== $name"
+    "$@" > "$log" 2>&1
+    local status=$?
+    local p f
+    p=$(grep -c '^ok ' "$log")
+    f=$(grep -c '^FAIL' "$log")
+    tail -n 5 "$log"
+    if [ "$status" -ne 0 ] && [ "$f" -eq 0 ]; then
+        echo "$name: exit $status with no failure counted, counted as one failure"
+        f=1
+    fi
+    if [ "$p" -eq 0 ] && [ "$f" -eq 0 ]; then
+        echo "$name: no check ran, counted as one failure"
+        f=1
+    fi
+    passed=$((passed + p))
+    failed=$((failed + f))
+}
+
 run_suite model      make -s -C model test
 run_suite lanetool   build/bin/lanetool test
 run_suite clocktool  build/bin/clocktool test
-run_suite phases     bash benches/phases/test.sh
+run_checks window    bash benches/phases/test_window.sh
+run_checks trip      bash benches/slicer/test_trip.sh
+run_checks offsets   bash benches/slicer/test_offsets.sh
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

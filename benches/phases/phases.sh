@@ -1,0 +1,163 @@
+#!/usr/bin/env bash
+# ============================================================================
+# phases.sh   four-phase DFE bench, latch windows at the demux
+# ============================================================================
+set -euo pipefail
+
+# With no arguments the bench runs under signoff, at its corner
+usage="usage: phases.sh [HEADER NETLIST RUNDIR]"
+if [ $# -eq 0 ]; then
+    header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
+    netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
+    run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+elif [ $# -eq 3 ]; then
+    header=$1 netlist=$2 run=$3
+else
+    echo "$usage" >&2
+    exit 2
+fi
+
+here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+root=$(cd "$here/../.." && pwd)
+source "$root/benches/lib/spice.sh"
+
+for file in "$header" "$netlist" "$root/spice/rx_phase.sp"; do
+    [ -r "$file" ] || { echo "phases.sh: cannot read $file" >&2; exit 1; }
+done
+header=$(cd "$(dirname "$header")" && pwd)/$(basename "$header")
+netlist=$(cd "$(dirname "$netlist")" && pwd)/$(basename "$netlist")
+mkdir -p "$run"
+run=$(cd "$run" && pwd)
+spiceinit "$run"
+
+# ----------------------------------------------------------------------------
+# Bench constants
+# ----------------------------------------------------------------------------
+
+# The thresholds sit at +-33 mV, outside the +-25 mV levels of a bit that
+# follows its opposite. Such a sample lies between them, the branch not taken
+# disagrees and the select inverts its sel input, which is the case that made
+# the selects ring without their latches. Every decision keeps 32 mV margin.
+
+bits=140                 # all of PRBS-7 after the skipped start
+skip_bits=12             # the ring settles from its power-up state
+ui=50e-12
+first_edge=112.5e-12     # 50 % point of ck0's first rise
+aperture=3e-12           # bit centre sits this far after the clock edge
+rise=15e-12
+h0=0.045
+h1=0.020
+common_mode=0.50
+source_ohms=300
+up_code=43               # +33 mV
+dn_code=21               # -33 mV
+demux_load=0.5e-15       # input of one demux flip-flop
+
+t0=$(awk -v e="$first_edge" -v a="$aperture" -v u="$ui" 'BEGIN {printf "%.6e", e + a - u/2}')
+stop=$(awk -v t="$t0" -v n="$bits" -v u="$ui" 'BEGIN {printf "%.6e", t + (n + 4)*u}')
+skip=$(awk -v t="$t0" -v n="$skip_bits" -v u="$ui" 'BEGIN {printf "%.6e", t + n*u}')
+
+# ----------------------------------------------------------------------------
+# Measurement tool
+# ----------------------------------------------------------------------------
+
+tool=$run/window
+g++ -std=c++17 -O2 -Wall -Wextra -o "$tool" "$here/window.cpp"
+"$tool" stimulus --bits "$bits" --t0 "$t0" --ui "$ui" --rise "$rise" \
+    --h0 "$h0" --h1 "$h1" --cm "$common_mode" --out "$run/input"
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+code_sources() {
+    local prefix=$1 code=$2 bit
+    for bit in 0 1 2 3 4 5; do
+        if (( (code >> bit) & 1 )); then
+            echo "V$prefix$bit  $prefix$bit  0  {vdd}"
+        else
+            echo "V$prefix$bit  $prefix$bit  0  0"
+        fi
+    done
+}
+
+pwl() {
+    echo "$1 $2 0 pwl("
+    sed 's/^/+ /' "$3"
+    echo "+ )"
+}
+
+deck=$run/phases.sp
+{
+cat <<EOF
+* four-phase DFE block bench
+.include $header
+.include $netlist
+.include $root/spice/rx_phase.sp
+
+Vdd      vdd   0     {vdd}
+Vss      vss   0     0
+Vfu      fu    0     0
+Vfd      fd    0     0
+EOF
+for k in 0 1 2 3; do
+    delay=$(awk -v k="$k" 'BEGIN {printf "%dp", 100 + 50*k}')
+    echo "Vck$k     cks$k  0     pulse(0 {vdd} $delay 25p 25p 75p 200p)"
+    echo "Rck$k     cks$k  ck$k   50"
+done
+code_sources u "$up_code"
+code_sources n "$dn_code"
+pwl Vip ips "$run/input_p.pwl"
+pwl Vin ins "$run/input_n.pwl"
+cat <<EOF
+Rip      ips   inp   $source_ohms
+Rin      ins   inn   $source_ohms
+
+Xphase0  inp inn ck0 d3 d0 fu fd u0 u1 u2 u3 u4 u5 n0 n1 n2 n3 n4 n5 vdd vss rx_phase
+Xphase1  inp inn ck1 d0 d1 fu fd u0 u1 u2 u3 u4 u5 n0 n1 n2 n3 n4 n5 vdd vss rx_phase
+Xphase2  inp inn ck2 d1 d2 fu fd u0 u1 u2 u3 u4 u5 n0 n1 n2 n3 n4 n5 vdd vss rx_phase
+Xphase3  inp inn ck3 d2 d3 fu fd u0 u1 u2 u3 u4 u5 n0 n1 n2 n3 n4 n5 vdd vss rx_phase
+
+Cl0      d0    vss   $demux_load
+Cl1      d1    vss   $demux_load
+Cl2      d2    vss   $demux_load
+Cl3      d3    vss   $demux_load
+EOF
+for net in inp inn ck0 ck1 ck2 ck3 d0 d1 d2 d3 fu fd; do
+    printf 'Cw_%-5s %-5s vss   {cwire*wirefactor}\n' "$net" "$net"
+done
+for net in u0 u1 u2 u3 u4 u5 n0 n1 n2 n3 n4 n5; do
+    printf 'Cw_%-5s %-5s vss   {cwire*wirefactor}\n' "$net" "$net"
+done
+cat <<EOF
+
+.tran 0.5p $stop 0 1p
+
+.control
+run
+let supply_v = v(vdd)[0]
+echo "supply_v = \$&supply_v"
+let supply_a = 1
+meas tran supply_a avg i(vdd) from=$skip to=$stop
+let supply_uw = -1e6*supply_a*supply_v
+echo "supply_uw = \$&supply_uw"
+set wr_singlescale
+set wr_vecnames
+wrdata $run/waves.txt v(ck0) v(ck1) v(ck2) v(ck3) v(d0) v(d1) v(d2) v(d3)
+quit 0
+.endc
+.end
+EOF
+} > "$deck"
+
+log=$run/phases.log
+run_ngspice "$deck" "$log"
+
+# ----------------------------------------------------------------------------
+# Windows against the demux capture edges
+# ----------------------------------------------------------------------------
+
+vdd=$(figure supply_v "$log")
+"$tool" measure --waves "$run/waves.txt" --bits "$run/input_bits.txt" \
+    --vdd "$vdd" --t0 "$t0" --ui "$ui" --skip "$skip" | tee "$run/window.txt"
+echo "supply_uw = $(figure supply_uw "$log")"

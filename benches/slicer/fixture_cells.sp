@@ -1,0 +1,29 @@
+* ============================================================================
+* fixture_cells.sp   behavioural slicer, DAC and load for bench tests
+* ============================================================================
+.model track sw vt=0.28 vh=0 ron=10 roff=1e12
+.model pass sw vt=0.49 vh=0 ron=10 roff=1e12
+
+.subckt offset_dac b0 b1 b2 b3 b4 b5 trimp trimn vdd vss
+Bcode code vss V = (v(b0) > 0.35) + 2*(v(b1) > 0.35) + 4*(v(b2) > 0.35) + 8*(v(b3) > 0.35) + 16*(v(b4) > 0.35) + 32*(v(b5) > 0.35)
+Btp   trimp vss V = 0.5 + 0.003*(v(code) - 32)
+Btn   trimn vss V = 0.5 - 0.003*(v(code) - 32)
+.ends offset_dac
+
+.subckt slicer inp inn trimp trimn clk q qb vdd vss dvtp=0 dvtn=0
+Bbar  clkbar vss V = 0.7 - v(clk)
+Sp    inp hp clkbar vss track
+Sn    inn hn clkbar vss track
+Chp   hp vss 1f
+Chn   hn vss 1f
+Bcmp  cmp vss V = (v(hp) - v(hn) - 0.5*(v(trimp) - v(trimn)) + dvtp - dvtn) > 0 ? 0.7 : 0
+Sq    cmp hq clk vss pass
+Chq   hq vss 1f
+Bq    q vss V = v(hq)
+Bqb   qb vss V = 0.7 - v(hq)
+.ends slicer
+
+.subckt dfe_select up dn sel force_up force_dn clk d vdd vss
+Rload up vss 1meg
+Rd    d vss 1meg
+.ends dfe_select

@@ -1,0 +1,75 @@
+#!/usr/bin/env bash
+# ============================================================================
+# test_offsets.sh   tests of offsets.sh on a behavioural slicer
+# ============================================================================
+set -uo pipefail
+
+here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+sed 's/^Bq    q vss V = v(hq)/Bq    q vss V = 0/' "$here/fixture_cells.sp" > "$work/stuck.sp"
+
+failures=0
+fail() {
+    echo "FAIL $1"
+    failures=$((failures + 1))
+}
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+
+# The fixture's offset is dvtn - dvtp and its step exactly 3 mV, so the
+# calibration must land on the largest code whose threshold is below zero.
+SIGNOFF_HEADER=$here/fixture_header.sp SIGNOFF_NETLIST=$here/fixture_cells.sp \
+    SIGNOFF_DIR=$work/good OFFSET_SEEDS=4 OFFSET_JOBS=3 bash "$here/offsets.sh" > "$work/good.txt" 2>&1 \
+    || { echo "FAIL offsets.sh refused the fixture"; tail -n 5 "$work/good.txt"; exit 1; }
+
+paste -d' ' - - < "$work/good/mismatch.txt" | paste -d' ' - "$work/good/slicers.txt" |
+awk '{
+    expected = 1e3 * ($2 - $1)
+    code = 32 + int((-expected + 96) / 3) - 32
+    while (expected + (code + 1 - 32) * 3 < 0) code++
+    while (expected + (code - 32) * 3 >= 0) code--
+    residual = expected + (code - 32) * 3
+    bad = 0
+    if ($8 - expected > 0.8 || expected - $8 > 0.8) bad = 1
+    if ($6 != code) bad = 1
+    if ($10 - residual > 0.2 || residual - $10 > 0.2) bad = 1
+    printf "%s slicer %d: offset %.2f (%.2f), code %d (%d), residual %.2f (%.2f)\n",
+        bad ? "FAIL" : "ok  ", $4, $8, expected, $6, code, $10, residual
+}' > "$work/compare.txt"
+cat "$work/compare.txt"
+[ "$(grep -c '^ok' "$work/compare.txt")" -eq 4 ] || fail "known offsets, codes and residuals"
+
+worst=$(awk '{v = $8 < 0 ? -$8 : $8; if (v > w) w = v} END {printf "%.3f", w}' "$work/good/slicers.txt")
+got=$(awk '$1 == "residual_mv" {print $3}' "$work/good.txt")
+[ "$got" = "$worst" ] && echo "ok   residual_mv is the largest magnitude" || fail "residual_mv $got, expected $worst"
+got=$(awk '$1 == "samples" {print $3}' "$work/good.txt")
+[ "$got" = 4 ] && echo "ok   samples = 4" || fail "samples $got"
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+if SIGNOFF_HEADER=$here/fixture_header.sp SIGNOFF_NETLIST=$work/stuck.sp SIGNOFF_DIR=$work/stuck \
+    OFFSET_SEEDS=2 bash "$here/offsets.sh" > /dev/null 2>&1; then
+    fail "a slicer that never trips was accepted"
+else
+    echo "ok   a slicer that never trips is refused"
+fi
+if SIGNOFF_HEADER=$here/fixture_header.sp SIGNOFF_NETLIST=$work/none.sp SIGNOFF_DIR=$work/none \
+    OFFSET_SEEDS=2 bash "$here/offsets.sh" > /dev/null 2>&1; then
+    fail "a missing netlist was accepted"
+else
+    echo "ok   a missing netlist is refused"
+fi
+if env -u SIGNOFF_DIR SIGNOFF_HEADER=$here/fixture_header.sp SIGNOFF_NETLIST=$here/fixture_cells.sp \
+    bash "$here/offsets.sh" > /dev/null 2>&1; then
+    fail "a missing run folder was accepted"
+else
+    echo "ok   a missing run folder is refused"
+fi
+
+echo "test_offsets: $failures failures"
+[ "$failures" -eq 0 ]

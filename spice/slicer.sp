@@ -1,0 +1,67 @@
+* ============================================================================
+* slicer.sp   StrongARM slicer with trim pair and SR latch
+* ============================================================================
+
+.subckt slicer inp inn trimp trimn clk q qb vdd vss dvtp=0 dvtn=0
+
+* ----------------------------------------------------------------------------
+* StrongARM core
+* ----------------------------------------------------------------------------
+
+Ntail    tail  clk   vss   vss   nmos_lvt  nfin=8  l=20n                  $ twice the pair, keeps tail drop small at 0.40 V cm
+Ninp     dp    inp   tail  vss   nmos_slvt nfin=4  l=20n delvtrand={dvtp} $ slvt for gm at 0.40 V cm, 4 fins keep the CTLE load light
+Ninn     dn    inn   tail  vss   nmos_slvt nfin=4  l=20n delvtrand={dvtn} $ matches Ninp
+Ntrimp   dn    trimp tail  vss   nmos_slvt nfin=2  l=20n                  $ half the main pair, half its gain at equal cm
+Ntrimn   dp    trimn tail  vss   nmos_slvt nfin=2  l=20n                  $ matches Ntrimp
+
+Nlatn    outn  outp  dp    vss   nmos_lvt  nfin=3  l=20n                  $ regeneration speed against the dp load
+Nlatp    outp  outn  dn    vss   nmos_lvt  nfin=3  l=20n                  $ matches Nlatn
+Nplatn   outn  outp  vdd   vdd   pmos_lvt  nfin=2  l=20n                  $ restores the high side, small to limit kickback
+Nplatp   outp  outn  vdd   vdd   pmos_lvt  nfin=2  l=20n                  $ matches Nplatn
+
+Npprn    outn  clk   vdd   vdd   pmos_lvt  nfin=2  l=20n                  $ precharges the output within half a 5 GHz cycle
+Npprp    outp  clk   vdd   vdd   pmos_lvt  nfin=2  l=20n                  $ matches Npprn
+Npprdp   dp    clk   vdd   vdd   pmos_lvt  nfin=1  l=20n                  $ clears dp between decisions, limits memory of the last one
+Npprdn   dn    clk   vdd   vdd   pmos_lvt  nfin=1  l=20n                  $ matches Npprdp
+
+* ----------------------------------------------------------------------------
+* Set and reset buffers
+* ----------------------------------------------------------------------------
+
+* A nand latch straight on outn/outp held its old state, because both outputs
+* dip together before they split and the half-switched gates fed back. Here
+* skewed buffers carry the decision, and the one latch device on each of
+* outn/outp is a pmos that stays nearly off through the dip.
+
+Nbnp     setx  outn  vdd   vdd   pmos_lvt  nfin=2  l=20n                  $ strong pull-up, trips early as outn falls
+Nbnn     setx  outn  vss   vss   nmos_lvt  nfin=1  l=20n                  $ weak pull-down of the skewed buffer
+Nbpp     rstx  outp  vdd   vdd   pmos_lvt  nfin=2  l=20n                  $ matches Nbnp
+Nbpn     rstx  outp  vss   vss   nmos_lvt  nfin=1  l=20n                  $ matches Nbnn
+
+* ----------------------------------------------------------------------------
+* Output latch, holds the decision through precharge
+* ----------------------------------------------------------------------------
+
+Npqu     q     outn  vdd   vdd   pmos_lvt  nfin=2  l=20n                  $ sets q one gate after the core
+Nqd      q     rstx  vss   vss   nmos_lvt  nfin=2  l=20n                  $ resets q through the buffer
+Npqbu    qb    outp  vdd   vdd   pmos_lvt  nfin=2  l=20n                  $ matches Npqu
+Nqbd     qb    setx  vss   vss   nmos_lvt  nfin=2  l=20n                  $ matches Nqd
+
+Npkq     q     qb    vdd   vdd   pmos_rvt  nfin=1  l=20n                  $ keeper, weaker than the set and reset devices
+Nkq      q     qb    vss   vss   nmos_rvt  nfin=1  l=20n                  $ keeper, weaker than the set and reset devices
+Npkqb    qb    q     vdd   vdd   pmos_rvt  nfin=1  l=20n                  $ matches Npkq
+Nkqb     qb    q     vss   vss   nmos_rvt  nfin=1  l=20n                  $ matches Nkq
+
+* ----------------------------------------------------------------------------
+* Wire load
+* ----------------------------------------------------------------------------
+
+Cw_tail  tail  vss {cwire*wirefactor}
+Cw_dp    dp    vss {cwire*wirefactor}
+Cw_dn    dn    vss {cwire*wirefactor}
+Cw_outp  outp  vss {cwire*wirefactor}
+Cw_outn  outn  vss {cwire*wirefactor}
+Cw_setx  setx  vss {cwire*wirefactor}
+Cw_rstx  rstx  vss {cwire*wirefactor}
+
+.ends slicer
