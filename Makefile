@@ -67,10 +67,15 @@ test: deps unit
 # ----------------------------------------------------------------------------
 
 sweeps:
-	bash benches/sweeps/run.sh
+	@mkdir -p build/sweeps
+	bash benches/sweeps/header.sh tt > build/sweeps/header_tt.spice
+	bash benches/sweeps/header.sh ss > build/sweeps/header_ss.spice
+	bash benches/sweeps/gmid_tables.sh build/sweeps/gmid
+	bash benches/sweeps/delay.sh build/sweeps/delay build/sweeps/header_tt.spice build/sweeps/header_ss.spice doc/tables
 
 plots: model
-	bash doc/plots/run.sh
+	bash .ci/deps.sh plots
+	bash doc/plots/run.sh $(LANE_RUN)
 
 clean:
 	rm -rf build

@@ -6,6 +6,7 @@ set -euo pipefail
 
 # Debian packages, installed only where missing
 packages=(make g++ gawk coreutils)
+[ "${1:-}" = plots ] && packages+=(gnuplot-nox)
 missing=()
 for package in "${packages[@]}"; do
     dpkg -s "$package" > /dev/null 2>&1 || missing+=("$package")

@@ -27,7 +27,7 @@ source "$root/benches/lib/spice.sh"
 ui=50e-12
 word=800e-12
 leadin_bits=12            # clocks and dividers start at zero differential
-prbs_bits=200             # channel and demux latency, 24-bit lock window, 127 compared bits
+prbs_bits=216             # channel and demux latency, 24-bit lock window, 127 compared bits
 pulse_bits=25
 clock_start=100e-12       # ck0's first ramp starts here
 clock_edge=112.5e-12      # and crosses vdd/2 here
@@ -219,9 +219,14 @@ write_deck "$run/lane/lane.sp" "$run/lane/tx.sp" "$lane_stop" "${pi[@]}" "${up[@
     "wrdata $run/lane/data.txt v(clk_word) $(for b in $(seq 0 15); do printf 'v(data%d) ' "$b"; done)" \
     "wrdata $run/lane/eye.txt vsl" \
     "wrdata $run/lane/supply.txt isupply"
-start=$(date +%s)
-run_ngspice "$run/lane/lane.sp" "$run/lane/lane.log"
-echo "lane_cpu_s = $(( $(date +%s) - start ))"
+TIMEFORMAT=%U
+if ! { time run_ngspice "$run/lane/lane.sp" "$run/lane/lane.log" 2> "$run/lane/ngspice.err"; } 2> "$run/lane/cpu.txt"; then
+    cat "$run/lane/ngspice.err" >&2
+    exit 1
+fi
+cpu=$(tail -n 1 "$run/lane/cpu.txt")
+echo "lane_cpu_s = $cpu"
+awk -v c="$cpu" -v n="$((leadin_bits + prbs_bits))" 'BEGIN{printf "lane_cpu_s_per_bit = %.2f\n", c / n}'
 
 # ----------------------------------------------------------------------------
 # Figures
