@@ -69,6 +69,7 @@ write_deck() {
         for level in rx_phase demux rx_lane; do echo ".include $root/spice/$level.sp"; done
         echo ".include $run/channel/channel.sp"
         echo ".include $tx"
+        echo ".include $run/ic.sp"
         echo
         echo "* transmitter and channel"
         echo "Xtx  txp txn tx_source"
@@ -119,20 +120,66 @@ write_deck() {
         for b in $(seq 0 15); do echo "Cld$b data$b 0 {1f + cwire*wirefactor}"; done
         echo "Cldw clk_word 0 {2f + cwire*wirefactor}"
         echo
-        echo ".options klu rshunt=1e9"
+        echo ".options klu"
         echo ".control"
         echo "set wr_singlescale"
         echo "set wr_vecnames"
         echo "option numdgt=9"
-        echo "tran 1p $tstop 0 1p"
+        echo "tran 1p $tstop 0 1p uic"
         echo "let vsl = v(xlane.slp) - v(xlane.sln)"
         echo "let isupply = -i(vdd)"
-        echo "let vslcm = (v(xlane.slp) + v(xlane.sln)) / 2"
         printf '%s\n' "$@"
         echo ".endc"
         echo ".end"
     } > "$file"
 }
+
+# ----------------------------------------------------------------------------
+# Initial conditions from the front end's operating point
+# ----------------------------------------------------------------------------
+
+# The flip-flops' dynamic nodes leave the whole lane without a reliable
+# operating point (it failed at ff), so the lane starts with uic. The
+# transmitter, channel, termination, bias and CTLE stages are solved alone
+# here, with the same instance lines as rx_lane, and their node voltages
+# become the lane's initial conditions. The coupling capacitors and the bias
+# filters thus start at their final charge, and the clock path and logic
+# power up from 0 V.
+mkdir -p "$run/op"
+{
+    echo "* miyori-rx front end operating point, corner ${SIGNOFF_CORNER:-}"
+    echo ".include $header"
+    echo ".include $netlist"
+    echo ".include $run/channel/channel.sp"
+    echo ".include $run/lane/tx.sp"
+    echo "Xtx  txp txn tx_source"
+    echo "Xch  txp txn inp inn channel"
+    echo "Vdd  vdd_lane 0 {vdd}"
+    echo "Vbch vddb 0 {vdd}"
+    echo "Iref vddb ibias $iref"
+    echo "Vcal cal_short 0 0"
+    awk '/^X(bias|term|ctle1|ctle2) / {$0 = " " $0 " "; gsub(/ vdd /, " vdd_lane "); gsub(/ vss /, " 0 "); sub(/^ /, ""); print}' \
+        "$root/spice/rx_lane.sp"
+    echo ".control"
+    echo "op"
+    echo "print all > $run/op/nodes.txt"
+    echo ".endc"
+    echo ".end"
+} > "$run/op/op.sp"
+run_ngspice "$run/op/op.sp" "$run/op/op.log"
+[ "$(grep -c ' = ' "$run/op/nodes.txt")" -gt 100 ] || { echo "lane.sh: no operating point in $run/op/nodes.txt" >&2; exit 1; }
+awk -v lane="ibias vbn vcm tp tn c1p c1n slp sln" '
+    BEGIN { n = split(lane, names, " "); for (i = 1; i <= n; i++) own[names[i]] = 1 }
+    $2 != "=" || $1 ~ /#/ || $1 ~ /^i\(/ { next }
+    { node = $1; sub(/^v\(/, "", node); sub(/\)$/, "", node) }
+    node ~ /^(xtx|xch)\./ || node ~ /^(txp|txn|inp|inn)$/ { printf ".ic v(%s)=%s\n", node, $3; next }
+    node in own || node ~ /^x(bias|term|ctle1|ctle2)\./ { printf ".ic v(xlane.%s)=%s\n", node, $3 }
+' "$run/op/nodes.txt" > "$run/ic.sp"
+grep -q 'v(xlane.vbn)=' "$run/ic.sp" && grep -q 'v(inp)=' "$run/ic.sp" \
+    || { echo "lane.sh: initial conditions lack vbn or the pads" >&2; exit 1; }
+slicer_cm=$(awk '$1 == "slp" || $1 == "sln" || $1 == "v(slp)" || $1 == "v(sln)" {sum += $3; n++} END {if (n == 2) printf "%.4f", sum / 2}' "$run/op/nodes.txt")
+[ -n "$slicer_cm" ] || { echo "lane.sh: no slicer common mode in the operating point" >&2; exit 1; }
+echo "slicer_cm_v = $slicer_cm"
 
 # ----------------------------------------------------------------------------
 # Block runs at this corner
@@ -145,12 +192,9 @@ phase_job=$!
 # pulse response at the slicer input, lane loaded by its own slicers
 pulse_stop=$(awk -v t="$pulse_bit" -v n="$pulse_bits" -v u="$ui" 'BEGIN{printf "%.4e", t + n * u}')
 write_deck "$run/pulse/pulse.sp" "$run/pulse/tx.sp" "$pulse_stop" 0 16 32 48 32 32 32 32 32 32 32 32 \
-    "wrdata $run/pulse/pulse.txt vsl" \
-    "meas tran slicer_cm_v avg vslcm from=$(awk -v t="$pulse_bit" 'BEGIN{printf "%.4e", t - 5e-10}') to=$pulse_bit"
+    "wrdata $run/pulse/pulse.txt vsl"
 run_ngspice "$run/pulse/pulse.sp" "$run/pulse/pulse.log"
 "$bin/miyori" pulse --wave "$run/pulse/pulse.txt" --column vsl --t0 "$pulse_bit" > "$run/pulse/figures.log"
-slicer_cm=$(figure slicer_cm_v "$run/pulse/pulse.log")
-echo "slicer_cm_v = $slicer_cm"
 
 # trip point of each lane slicer with its own mismatch, at the lane's common mode
 trip() {

@@ -55,8 +55,12 @@ yet. Rows that are not built yet also stand in ``signoff/pending``.
      - Thermometer mixing, quadrant changes only on the zero-weight input,
        code registers clocked from the interpolator's own output, one step
        at a time, and one step of clock uncertainty in the logic's timing.
-     - The pi block bench with code stepping and edge counting, and the
-       flow's clock uncertainty. Neither is built yet.
+     - The pi block bench (``benches/clock/phase.sh``) steps the code up
+       from 63 through 0 to 31 and down from 0 through 63 to 32 with div4
+       running, and prints the count of extra or missing edges and the
+       shortest clk_word period at every corner. Steps 16 to 15 and 47 to
+       48 and stepped code skew are not covered yet, and the flow's clock
+       uncertainty is not built yet.
    * - DR-4
      - The 1e-12 opening did not close: 0.147 UI before noise, with the INL
        centring error and quantisation taken at nominal.
@@ -64,8 +68,8 @@ yet. Rows that are not built yet also stand in ``signoff/pending``.
      - Eye width before jitter budgeted at 0.50 UI at the slow corner,
        quantisation at the largest step, a line for centring error, INL held
        near 3 ps.
-     - The opening_1e12 row of the model bench and the pi bench's INL. Both
-       are not built yet.
+     - The pi bench prints INL and the largest step at every corner. The
+       opening_1e12 row needs the model bench, which is not built yet.
    * - DR-5
      - A 200-bit deck left no time to settle, and the operating point
        charged the coupling capacitors to a run of seven ones.

@@ -214,14 +214,19 @@ worked in their block benches. Renaming the bench node to ``vdd_lane``
 powered the lane (``build/me/speed``, tt). The cause inside ngspice was not
 found, so every lane deck keeps the bench supply node under another name.
 
-5.2 The lane's operating point did not converge under KLU
----------------------------------------------------------
+5.2 The lane's operating point did not converge
+------------------------------------------------
 
-Gmin and source stepping failed on the dynamic flip-flop nodes and ngspice
-fell back to a transient operating point. With ``rshunt`` of 1 Gohm on
-every node, source stepping converges in 54 s at tt. The leak is 0.7 nA a
-node at most. uic is not used, because the coupling capacitors must start at
-their operating-point charge (design review DR-5).
+The dynamic nodes of the true single-phase flip-flops float while the clocks
+are static. At tt, 1 Gohm of ``rshunt`` on every node let source stepping
+converge in 54 s under KLU, but at ff gmin stepping, source stepping and the
+transient operating point all failed, with KLU and with the Sparse solver,
+with shunts down to 10 Mohm and with more iterations (``build/me/opff``).
+The lane bench now solves the transmitter, channel, termination, bias and
+CTLE stages alone, where the operating point is easy, and starts the lane
+with uic from those node voltages. The coupling capacitors and bias filters
+thus start at their final charge (design review DR-5), and the clock path
+and the flip-flops power up from 0 V during the 12-bit lead-in.
 
 5.3 The lane cost about 14 CPU seconds a bit
 --------------------------------------------

@@ -2,13 +2,17 @@
 # ============================================================================
 # phase.sh   interpolator phase curve over all 64 codes
 # ============================================================================
-# usage: phase.sh HEADER NETLIST RUNDIR
+# usage: phase.sh [HEADER NETLIST RUNDIR], with none under signoff
 set -euo pipefail
 
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 clocktool=$root/build/bin/clocktool
-[ $# -eq 3 ] || { echo "usage: phase.sh HEADER NETLIST RUNDIR" >&2; exit 2; }
+if [ $# -eq 0 ]; then
+  set -- "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}" "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}" \
+    "${SIGNOFF_DIR:?SIGNOFF_DIR is not set}"
+fi
+[ $# -eq 3 ] || { echo "usage: phase.sh [HEADER NETLIST RUNDIR]" >&2; exit 2; }
 header=$(realpath "$1")
 netlist=$(realpath "$2")
 mkdir -p "$3"
