@@ -41,6 +41,8 @@ Every row of the specification at every corner, the slow corner's eye among them
 
 The lane bench compares 127 consecutive PRBS-7 bits after settling. ngspice's devices are silent in transient, so a run of 127 bits shows that the lane recovers the pattern, not a bit error rate. The full list of rows that are not met or not built is `signoff/pending`, which CI prints.
 
+Two plots are kept in `doc/plots`. `channel_loss.png` is |SDD21| of the project channel (model, `miyori channel`), and `eye.png` is the slicer-input eye with h1 applied per branch, with its opening against sampling delay, from the lane bench at tt (schematic, development run `build/me/lane_tt`). `doc/plots/run.sh` regenerates both.
+
 ## 3. Use
 
 The project needs `signoff`, the sign-off command installed on this machine, to judge its figures. Only a last line of SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing row on the pending list and is not signed off.
