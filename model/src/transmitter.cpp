@@ -135,6 +135,7 @@ void write_bits(std::ostream& out, const TransmitterSettings& settings, const St
     out << "# pattern " << pattern_name(settings.pattern) << " seed " << settings.seed;
     if (settings.pattern == Pattern::prbs7)
         out << " prbs7_state " << stimulus.prbs_state;
+    out << " jitter " << (settings.jitter ? "on" : "off");
     out << "\n# index value centre_s\n";
     for (std::size_t n = 0; n < stimulus.levels.size(); ++n)
         out << n << " " << (stimulus.levels[n] > 0 ? 1 : 0) << " " << format("%.9e", stimulus.bit_centres[n])

@@ -1,0 +1,184 @@
+// ============================================================================
+// link.hpp   bit-by-bit lane model and its fit
+// ============================================================================
+#pragma once
+
+#include <array>
+#include <cstdint>
+#include <deque>
+#include <string>
+#include <vector>
+
+#include "cli.hpp"
+#include "measure.hpp"
+#include "prbs.hpp"
+#include "random.hpp"
+
+namespace miyori {
+
+// ----------------------------------------------------------------------------
+// fit file
+// ----------------------------------------------------------------------------
+
+struct SlicerFit {
+    std::string name;
+    double offset_mv, step_mv, aperture_ps;
+};
+
+struct LinkFit {
+    std::string corner;
+    double ui_ps, period_ps, clock_to_bit_ps, pulse_start_ps, pulse_step_ps;
+    std::vector<double> pulse_mv;
+    std::array<double, 64> phase_ps;
+    std::array<SlicerFit, 8> slicers;  // up0 dn0 up1 dn1 up2 dn2 up3 dn3
+    double noise_mv_rms, slicer_noise_mv_rms, h0_mv, h1_mv;
+
+    static LinkFit read(const std::string& path);
+    static LinkFit parse(const std::string& text, const std::string& origin);
+    double pulse_at(double t_ps) const;
+
+    double pulse_end_ps() const;
+    double peak_ps() const;                   // time of the largest pulse sample
+    double total_noise_mv_rms() const;
+    std::array<double, 64> unwrapped_phase_ps() const;
+};
+
+// slicer index in the fit's order
+constexpr int up_slicer(int phase) { return 2 * phase; }
+constexpr int dn_slicer(int phase) { return 2 * phase + 1; }
+
+// ----------------------------------------------------------------------------
+// interpolator codes
+// ----------------------------------------------------------------------------
+
+int code_from_enables(unsigned en16, bool qi, bool qq);
+
+struct Enables {
+    unsigned en16 = 0;
+    bool qi = false, qq = false;
+};
+
+Enables enables_from_code(int code);
+
+// ----------------------------------------------------------------------------
+// transmit jitter
+// ----------------------------------------------------------------------------
+
+struct TransmitJitter {
+    bool enabled = true;
+    double random_ui_rms = 0.01;
+    double sinusoidal_ui_pp = 0.05;
+    double sinusoidal_hz = 100e6;
+};
+
+// ----------------------------------------------------------------------------
+// step response
+// ----------------------------------------------------------------------------
+
+// Response to a 0 to +1 step at launch, the pulse summed one UI apart. Past the
+// record it repeats every UI.
+class StepResponse {
+public:
+    explicit StepResponse(const LinkFit& fit);
+    double at(double t_ps) const;
+
+private:
+    double start_ps_, end_ps_, step_ps_, ui_ps_;
+    std::vector<double> values_mv_;
+};
+
+// ----------------------------------------------------------------------------
+// lane model
+// ----------------------------------------------------------------------------
+
+struct LaneInputs {
+    bool cal_short = false, force_up = false, force_dn = false;
+    std::array<int, 4> pi_code{};
+    std::array<int, 4> dac_up{}, dac_dn{};
+};
+
+class LinkModel {
+public:
+    LinkModel(const LinkFit& fit, std::uint64_t seed, bool input_signal = true);
+
+    std::array<int, 16> word(const LaneInputs& in);  // data[4j+k] = phase k in cycle j, [0] oldest
+    void set_offset_mv(int slicer, double mv);
+    void set_h1_mv(double mv);
+
+    // test and bench controls, effective for bits not yet generated
+    void set_jitter(bool enabled) { jitter_.enabled = enabled; }
+    void set_jitter(const TransmitJitter& jitter) { jitter_ = jitter; }
+    void set_noise(bool enabled) { noise_enabled_ = enabled; }
+
+    const LinkFit& fit() const { return fit_; }
+    double threshold_mv(int slicer, int code) const;
+    double last_sample_ps(int phase) const { return last_sample_ps_[phase]; }
+
+private:
+    void extend_bits(long last);
+    double signal_at(double t_ps);
+
+    LinkFit fit_;
+    bool input_signal_;
+    bool noise_enabled_ = true;
+    TransmitJitter jitter_;
+    GaussianSource jitter_source_, noise_source_;
+    Prbs7 prbs_;
+
+    StepResponse step_;
+
+    // bits from first_bit_ on with their jittered edges, older bits as one settled level
+    std::deque<int> levels_;
+    std::deque<double> edges_ps_;
+    long first_bit_ = 0;
+    long settled_bit_ = -1;
+    int settled_level_ = 0;
+
+    long cycle_ = 0;
+    int phase0_code_ = -1;
+    double phase0_ps_ = 0;
+    int previous_decision_ = 0;
+    std::array<double, 4> last_sample_ps_{};
+};
+
+// ----------------------------------------------------------------------------
+// eyes
+// ----------------------------------------------------------------------------
+
+struct StatisticalEye {
+    double opening_ui = 0;        // at 1e-12, after every term below
+    double eye_width_isi_ui = 0;  // ISI and noise only
+    double rj_ui_rms = 0;
+    double rj_ui = 0;             // both sides at Q = 7.03
+    double sj_ui_pp = 0;
+    double quantisation_ui = 0;
+    double centring_ui = 0;
+    double noise_mv_rms = 0;
+    double inl_ps = 0;
+    double step_max_ps = 0;
+    double centre_ps = 0;         // eye centre after the launch
+    int centre_code = 0;          // phase 0
+};
+
+constexpr double q_1e12 = 7.03;
+
+StatisticalEye statistical_eye(const LinkFit& fit, const TransmitJitter& jitter = {});
+
+// sent bits with their levels (+1, -1 or 0) and jittered launch edges in seconds
+struct ModelEyeInput {
+    SentBits sent;
+    std::vector<int> levels;
+    std::vector<double> edges_s;
+};
+
+struct ModelEye {
+    double height_mv = 0;
+    double width_ui = 0;
+    double centre_delay_s = 0;
+    int samples = 0;
+};
+
+ModelEyeInput regenerate_transmitter(const std::string& bits_path);
+ModelEye model_eye(const LinkFit& fit, const ModelEyeInput& input, double from_s = 0);
+
+}  // namespace miyori

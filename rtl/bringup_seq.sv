@@ -1,0 +1,610 @@
+// ============================================================================
+// bringup_seq.sv   training sequencer from reset to done or fail
+// ============================================================================
+
+module bringup_seq (
+    input  logic              clk_word,
+    input  logic              rst_n,
+    input  logic              restart,
+    input  logic              hold,
+    input  logic [7:0]        min_width,
+    input  logic [3:0]        words_log2,
+    input  logic [7:0]        timeout,
+    input  logic              pi_settled,
+    input  logic [15:0]       data,
+    input  logic [4:0]        errors,
+    output logic [5:0]        code,
+    output logic [7:0][5:0]   dac,
+    output logic [7:0][5:0]   trim,
+    output logic [7:0]        h1,
+    output logic              cal_short,
+    output logic              force_up,
+    output logic              force_dn,
+    output logic [2:0]        step,
+    output logic [2:0]        cause,
+    output logic [2:0]        cause_index,
+    output logic              busy,
+    output logic              done,
+    output logic              fail
+);
+
+    // ------------------------------------------------------------------------
+    // Constants
+    // ------------------------------------------------------------------------
+
+    localparam int SETTLE       = 16;
+    localparam int COARSE_LAST  = 23;    // 24 points, two codes apart
+    localparam int FINE_HALF    = 12;
+    localparam int FINE_LAST    = 2 * FINE_HALF;
+
+    localparam logic [2:0] CAUSE_NONE    = 3'd0;
+    localparam logic [2:0] CAUSE_TRIP    = 3'd1;
+    localparam logic [2:0] CAUSE_RANGE   = 3'd2;
+    localparam logic [2:0] CAUSE_WINDOW  = 3'd3;
+    localparam logic [2:0] CAUSE_TIMEOUT = 3'd4;
+
+    typedef enum logic [3:0] {
+        IDLE,
+        START,
+        CALIBRATE,
+        COARSE,
+        H1_SEARCH,
+        FINE,
+        CENTRE,
+        APPLY,
+        TRAINED,
+        FAILED
+    } state_t;
+
+    // ------------------------------------------------------------------------
+    // State
+    // ------------------------------------------------------------------------
+
+    state_t            state;
+    logic              branch;          // 0 up slicers, 1 dn slicers
+    logic              refine;          // second h1 search, at the centred phase
+    logic              measuring;
+    logic              measure_start;
+    logic [2:0]        sar_step;
+    logic [3:0][5:0]   sar_code;
+    logic [3:0][17:0]  sar_ones;        // ones counted at sar_code
+    logic [1:0]        attempt;
+    logic signed [7:0] position;
+    logic signed [7:0] run_start;
+    logic [7:0]        run_length;
+    logic signed [7:0] best_start;
+    logic [7:0]        best_length;
+    logic [5:0]        coarse_centre;
+    logic [5:0]        fine_base;
+    logic [2:0]        last_step;
+    logic [17:0]       timer;
+    logic [15:0]       data_q;
+    logic [3:0][17:0]  ones;
+
+    logic              counting;
+    logic              finished;
+    logic [15:0]       error_total;
+
+    window_count #(.SETTLE(SETTLE)) window (
+        .clk_word    (clk_word),
+        .rst_n       (rst_n),
+        .start       (measure_start),
+        .ready       (pi_settled),
+        .words_log2  (words_log2),
+        .errors      (errors),
+        .counting    (counting),
+        .finished    (finished),
+        .error_total (error_total)
+    );
+
+    // ------------------------------------------------------------------------
+    // Step, time-out and status
+    // ------------------------------------------------------------------------
+
+    always_comb begin
+        case (state)
+            CALIBRATE:     step = branch ? 3'd2 : 3'd1;
+            COARSE:        step = 3'd3;
+            H1_SEARCH,
+            APPLY:         step = 3'd4;
+            FINE, CENTRE:  step = 3'd5;
+            TRAINED:       step = 3'd6;
+            FAILED:        step = 3'd7;
+            default:       step = 3'd0;
+        endcase
+    end
+
+    logic timed_out;
+    assign timed_out = step >= 3'd1 && step <= 3'd5 && step == last_step
+                    && timer >= {timeout, 10'd0};
+    assign busy      = state != IDLE && state != TRAINED && state != FAILED;
+
+    // ------------------------------------------------------------------------
+    // Threshold arithmetic
+    // ------------------------------------------------------------------------
+
+    // trim plus (up) or minus (dn) a signed shift, in 8 bits
+    function automatic logic signed [7:0] shifted(input logic [5:0] base, input logic is_dn,
+                                                  input logic signed [7:0] shift);
+        return is_dn ? $signed({2'b00, base}) - shift : $signed({2'b00, base}) + shift;
+    endfunction
+
+    function automatic logic fits(input logic signed [7:0] value);
+        return value >= 8'sd0 && value <= 8'sd63;
+    endfunction
+
+    function automatic logic signed [7:0] nominal_h1(input logic [1:0] index);
+        case (index)
+            2'd1:    return 8'sd8;
+            2'd2:    return -8'sd8;
+            default: return 8'sd0;
+        endcase
+    endfunction
+
+    logic signed [7:0] shift;
+    logic [7:0][5:0]   shifted_dac;
+    logic              shift_fits;
+
+    always_comb begin
+        case (state)
+            COARSE:    shift = nominal_h1(attempt);
+            H1_SEARCH: shift = position;
+            default:   shift = h1;
+        endcase
+        shift_fits = 1'b1;
+        for (int i = 0; i < 8; i++) begin
+            logic signed [7:0] value;
+            value          = shifted(trim[i], i % 2 == 1, shift);
+            shifted_dac[i] = 6'(value);
+            shift_fits     = shift_fits && fits(value);
+        end
+    end
+
+    // Range of h1 that keeps all eight codes in 0..63, and the slicer that
+    // sets each end. Both ends include 0 because every trim is a code. The
+    // range is registered to keep the eight-way compare out of the search's
+    // paths, and the trims settle long before the search reads it.
+    logic signed [7:0] h_low;
+    logic signed [7:0] h_high;
+    logic [2:0]        low_index;
+    logic [2:0]        high_index;
+    logic signed [7:0] h_low_next;
+    logic signed [7:0] h_high_next;
+    logic [2:0]        low_index_next;
+    logic [2:0]        high_index_next;
+
+    // pairwise tree, and the lower slicer index wins a tie
+    logic signed [7:0] lower[8];
+    logic signed [7:0] upper[8];
+    logic [2:0]        lower_index[8];
+    logic [2:0]        upper_index[8];
+
+    always_comb begin
+        for (int i = 0; i < 8; i++) begin
+            lower[i]       = i % 2 == 1 ? $signed({2'b00, trim[i]}) - 8'sd63 : -$signed({2'b00, trim[i]});
+            upper[i]       = i % 2 == 1 ? $signed({2'b00, trim[i]}) : 8'sd63 - $signed({2'b00, trim[i]});
+            lower_index[i] = 3'(i);
+            upper_index[i] = 3'(i);
+        end
+        for (int level = 0; level < 3; level++)
+            for (int pair = 0; pair < 4; pair++)
+                if (pair < (4 >> level)) begin
+                    logic [2:0] left;
+                    logic [2:0] right;
+                    left  = 3'(pair << (level + 1));
+                    right = left + 3'(1 << level);
+                    if (lower[right] > lower[left]) begin
+                        lower[left]       = lower[right];
+                        lower_index[left] = lower_index[right];
+                    end
+                    if (upper[right] < upper[left]) begin
+                        upper[left]       = upper[right];
+                        upper_index[left] = upper_index[right];
+                    end
+                end
+        h_low_next      = lower[0];
+        h_high_next     = upper[0];
+        low_index_next  = lower_index[0];
+        high_index_next = upper_index[0];
+    end
+
+    always_ff @(posedge clk_word or negedge rst_n) begin
+        if (!rst_n) begin
+            h_low      <= -8'sd31;
+            h_high     <= 8'sd31;
+            low_index  <= 3'd0;
+            high_index <= 3'd0;
+        end else begin
+            h_low      <= h_low_next;
+            h_high     <= h_high_next;
+            low_index  <= low_index_next;
+            high_index <= high_index_next;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Error-free window of a scan
+    // ------------------------------------------------------------------------
+
+    logic              clean;
+    logic signed [7:0] run_start_next;
+    logic [7:0]        run_length_next;
+    logic signed [7:0] best_start_next;
+    logic [7:0]        best_length_next;
+    logic signed [7:0] best_end_next;
+    logic [8:0]        needed;
+
+    assign clean  = error_total == 16'd0;
+    assign needed = min_width == 8'd0 ? 9'd1 : {1'b0, min_width};
+
+    always_comb begin
+        run_start_next   = run_start;
+        run_length_next  = 8'd0;
+        best_start_next  = best_start;
+        best_length_next = best_length;
+        if (clean) begin
+            run_start_next  = run_length == 8'd0 ? position : run_start;
+            run_length_next = run_length + 8'd1;
+            if (run_length_next > best_length) begin
+                best_start_next  = run_start_next;
+                best_length_next = run_length_next;
+            end
+        end
+        best_end_next = best_start_next + $signed(best_length_next) - 8'sd1;
+    end
+
+    // Centres of the phase windows, coarse points two codes apart
+    logic [5:0] coarse_pick;
+    logic [5:0] fine_pick;
+
+    assign coarse_pick = 6'(best_start_next) + 6'(best_start_next) + 6'(best_length_next) - 6'd1;
+    assign fine_pick   = fine_base + 6'(best_start_next) + 6'((best_length_next - 8'd1) >> 1);
+
+    // Centre of the h1 window, a half step rounded towards zero, so the
+    // DFE never takes more h1 than it measured
+    logic signed [8:0] h1_sum;
+    logic signed [7:0] h1_centre;
+
+    assign h1_sum    = 9'(best_start_next) + 9'(best_end_next);
+    assign h1_centre = 8'((h1_sum + (h1_sum < 0 ? 9'sd1 : 9'sd0)) >>> 1);
+
+    // ------------------------------------------------------------------------
+    // Offset calibration decisions
+    // ------------------------------------------------------------------------
+
+    // The last count is taken one code above the search's result, and the
+    // result moves up when the equal point lies nearer that code. Codes 0
+    // and 63 are counted as they are, for the never-trips check.
+    logic [3:0][5:0] trial;
+    logic [3:0]      more_ones;
+    logic [3:0]      never_trips;
+    logic [3:0]      edge_code;
+    logic [3:0]      round_up;
+    logic [3:0][5:0] rounded;
+    logic [17:0]     half_count;
+    logic [17:0]     full_count;
+
+    assign half_count = 18'd2 << words_log2;
+    assign full_count = 18'd4 << words_log2;
+
+    always_comb begin
+        for (int k = 0; k < 4; k++) begin
+            edge_code[k]   = sar_code[k] == 6'd0 || sar_code[k] == 6'd63;
+            if (sar_step != 3'd6)
+                trial[k] = sar_code[k] | (6'b100000 >> sar_step);
+            else
+                trial[k] = edge_code[k] ? sar_code[k] : sar_code[k] + 6'd1;
+            more_ones[k]   = ones[k] > half_count;
+            never_trips[k] = (sar_code[k] == 6'd63 && ones[k] == full_count)
+                          || (sar_code[k] == 6'd0 && ones[k] == 18'd0);
+            round_up[k]    = !edge_code[k] && {1'b0, sar_ones[k]} + {1'b0, ones[k]} > {1'b0, full_count};
+            rounded[k]     = round_up[k] ? sar_code[k] + 6'd1 : sar_code[k];
+        end
+    end
+
+    // Decisions are registered, and the sequencer acts on them a cycle after
+    // the window ends, to keep the count compares off the state paths.
+    logic            evaluate;
+    logic [3:0]      more_ones_q;
+    logic [3:0]      never_trips_q;
+    logic [3:0][5:0] rounded_q;
+
+    always_ff @(posedge clk_word or negedge rst_n) begin
+        if (!rst_n) begin
+            evaluate      <= 1'b0;
+            more_ones_q   <= 4'd0;
+            never_trips_q <= 4'd0;
+            rounded_q     <= '0;
+        end else begin
+            evaluate      <= finished;
+            more_ones_q   <= more_ones;
+            never_trips_q <= never_trips;
+            rounded_q     <= rounded;
+        end
+    end
+
+    logic [2:0] trip_index;
+
+    always_comb begin
+        trip_index = 3'd0;
+        for (int k = 3; k >= 0; k--)
+            if (never_trips_q[k])
+                trip_index = {2'(k), branch};
+    end
+
+    // ------------------------------------------------------------------------
+    // Bit counts of each phase
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge clk_word or negedge rst_n) begin
+        if (!rst_n) begin
+            data_q <= 16'd0;
+            ones   <= '0;
+        end else begin
+            data_q <= data;
+            if (measure_start)
+                ones <= '0;
+            else if (counting)
+                for (int k = 0; k < 4; k++)
+                    ones[k] <= ones[k] + 18'(data_q[k]) + 18'(data_q[4 + k])
+                                       + 18'(data_q[8 + k]) + 18'(data_q[12 + k]);
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge clk_word or negedge rst_n) begin
+        if (!rst_n) begin
+            state         <= START;
+            branch        <= 1'b0;
+            refine        <= 1'b0;
+            measuring     <= 1'b0;
+            measure_start <= 1'b0;
+            sar_step      <= 3'd0;
+            sar_code      <= '0;
+            sar_ones      <= '0;
+            attempt       <= 2'd0;
+            position      <= 8'sd0;
+            run_start     <= 8'sd0;
+            run_length    <= 8'd0;
+            best_start    <= 8'sd0;
+            best_length   <= 8'd0;
+            coarse_centre <= 6'd0;
+            fine_base     <= 6'd0;
+            code          <= 6'd0;
+            dac           <= {8{6'd32}};
+            trim          <= {8{6'd32}};
+            h1            <= 8'sd0;
+            cause         <= CAUSE_NONE;
+            cause_index   <= 3'd0;
+        end else begin
+            measure_start <= 1'b0;
+
+            if (restart && !hold) begin
+                state     <= START;
+                measuring <= 1'b0;
+            end else if (hold && busy) begin
+                state     <= IDLE;
+                measuring <= 1'b0;
+            end else if (timed_out) begin
+                state       <= FAILED;
+                cause       <= CAUSE_TIMEOUT;
+                cause_index <= step;
+                measuring   <= 1'b0;
+            end else begin
+                case (state)
+
+                    // Results cleared, up slicers first
+                    START: begin
+                        state       <= CALIBRATE;
+                        branch      <= 1'b0;
+                        sar_step    <= 3'd0;
+                        sar_code    <= '0;
+                        dac         <= {8{6'd32}};
+                        trim        <= {8{6'd32}};
+                        h1          <= 8'sd0;
+                        cause       <= CAUSE_NONE;
+                        cause_index <= 3'd0;
+                    end
+
+                    // Six halving steps, then one count beside the result
+                    CALIBRATE:
+                        if (!measuring) begin
+                            for (int k = 0; k < 4; k++)
+                                dac[2 * k + int'(branch)] <= trial[k];
+                            measure_start <= 1'b1;
+                            measuring     <= 1'b1;
+                        end else if (evaluate) begin
+                            measuring <= 1'b0;
+                            if (sar_step != 3'd6) begin
+                                for (int k = 0; k < 4; k++)
+                                    if (more_ones_q[k]) begin
+                                        sar_code[k] <= trial[k];
+                                        sar_ones[k] <= ones[k];
+                                    end
+                                sar_step <= sar_step + 3'd1;
+                            end else if (never_trips_q != 4'd0) begin
+                                state       <= FAILED;
+                                cause       <= CAUSE_TRIP;
+                                cause_index <= trip_index;
+                            end else begin
+                                for (int k = 0; k < 4; k++)
+                                    trim[2 * k + int'(branch)] <= rounded_q[k];
+                                sar_step <= 3'd0;
+                                sar_code <= '0;
+                                if (!branch)
+                                    branch <= 1'b1;
+                                else begin
+                                    state       <= COARSE;
+                                    attempt     <= 2'd0;
+                                    position    <= 8'sd0;
+                                    run_length  <= 8'd0;
+                                    best_length <= 8'd0;
+                                end
+                            end
+                        end
+
+                    // Phase sweep at a nominal h1, retried at the next one
+                    COARSE:
+                        if (!measuring) begin
+                            if (!shift_fits) begin
+                                if (attempt == 2'd2) begin
+                                    state       <= FAILED;
+                                    cause       <= CAUSE_WINDOW;
+                                    cause_index <= 3'd3;
+                                end else
+                                    attempt <= attempt + 2'd1;
+                            end else begin
+                                code          <= {position[4:0], 1'b0};
+                                dac           <= shifted_dac;
+                                measure_start <= 1'b1;
+                                measuring     <= 1'b1;
+                            end
+                        end else if (evaluate) begin
+                            measuring   <= 1'b0;
+                            run_start   <= run_start_next;
+                            run_length  <= run_length_next;
+                            best_start  <= best_start_next;
+                            best_length <= best_length_next;
+                            position    <= position + 8'sd1;
+                            if (position == 8'(COARSE_LAST)) begin
+                                position    <= 8'sd0;
+                                run_length  <= 8'd0;
+                                best_length <= 8'd0;
+                                if ({best_length_next, 1'b0} >= needed) begin
+                                    state         <= H1_SEARCH;
+                                    refine        <= 1'b0;
+                                    code          <= coarse_pick;
+                                    coarse_centre <= coarse_pick;
+                                    position      <= h_low;
+                                end else if (attempt == 2'd2) begin
+                                    state       <= FAILED;
+                                    cause       <= CAUSE_WINDOW;
+                                    cause_index <= 3'd3;
+                                end else
+                                    attempt <= attempt + 2'd1;
+                            end
+                        end
+
+                    // Signed h1 sweep over every code-legal value, first at
+                    // the coarse phase and again at the centred one
+                    H1_SEARCH:
+                        if (!measuring) begin
+                            dac           <= shifted_dac;
+                            measure_start <= 1'b1;
+                            measuring     <= 1'b1;
+                        end else if (evaluate) begin
+                            measuring   <= 1'b0;
+                            run_start   <= run_start_next;
+                            run_length  <= run_length_next;
+                            best_start  <= best_start_next;
+                            best_length <= best_length_next;
+                            position    <= position + 8'sd1;
+                            if (position == h_high) begin
+                                position    <= 8'sd0;
+                                run_length  <= 8'd0;
+                                best_length <= 8'd0;
+                                if (best_length_next == 8'd0) begin
+                                    state       <= FAILED;
+                                    cause       <= CAUSE_WINDOW;
+                                    cause_index <= 3'd4;
+                                end else if (best_start_next == h_low) begin
+                                    state       <= FAILED;
+                                    cause       <= CAUSE_RANGE;
+                                    cause_index <= low_index;
+                                end else if (best_end_next == h_high) begin
+                                    state       <= FAILED;
+                                    cause       <= CAUSE_RANGE;
+                                    cause_index <= high_index;
+                                end else if ({1'b0, best_length_next} < needed) begin
+                                    state       <= FAILED;
+                                    cause       <= CAUSE_WINDOW;
+                                    cause_index <= 3'd4;
+                                end else begin
+                                    if (refine)
+                                        state <= APPLY;
+                                    else
+                                        state <= FINE;
+                                    h1        <= h1_centre;
+                                    fine_base <= coarse_centre - 6'(FINE_HALF);
+                                end
+                            end
+                        end
+
+                    // Phase sweep at the trained thresholds
+                    FINE:
+                        if (!measuring) begin
+                            code          <= fine_base + position[5:0];
+                            dac           <= shifted_dac;
+                            measure_start <= 1'b1;
+                            measuring     <= 1'b1;
+                        end else if (evaluate) begin
+                            measuring   <= 1'b0;
+                            run_start   <= run_start_next;
+                            run_length  <= run_length_next;
+                            best_start  <= best_start_next;
+                            best_length <= best_length_next;
+                            position    <= position + 8'sd1;
+                            if (position == 8'(FINE_LAST)) begin
+                                if ({1'b0, best_length_next} < needed) begin
+                                    state       <= FAILED;
+                                    cause       <= CAUSE_WINDOW;
+                                    cause_index <= 3'd5;
+                                end else begin
+                                    state <= CENTRE;
+                                    code  <= fine_pick;
+                                end
+                            end
+                        end
+
+                    CENTRE:
+                        if (pi_settled) begin
+                            state       <= H1_SEARCH;
+                            refine      <= 1'b1;
+                            position    <= h_low;
+                            run_length  <= 8'd0;
+                            best_length <= 8'd0;
+                        end
+
+                    // Thresholds at the final h1. Done waits for the settle
+                    // time, so no error of the sweep is still in the checker.
+                    APPLY: begin
+                        dac      <= shifted_dac;
+                        position <= position + 8'sd1;
+                        if (position == 8'(SETTLE - 1))
+                            state <= TRAINED;
+                    end
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Registered controls and flags
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge clk_word or negedge rst_n) begin
+        if (!rst_n) begin
+            last_step <= 3'd0;
+            timer     <= 18'd0;
+            cal_short <= 1'b0;
+            force_up  <= 1'b0;
+            force_dn  <= 1'b0;
+            done      <= 1'b0;
+            fail      <= 1'b0;
+        end else begin
+            last_step <= step;
+            timer     <= step != last_step ? 18'd0 : timer + 18'd1;
+            cal_short <= state == CALIBRATE;
+            force_up  <= state == CALIBRATE && !branch;
+            force_dn  <= state == CALIBRATE && branch;
+            done      <= state == TRAINED;
+            fail      <= state == FAILED;
+        end
+    end
+
+endmodule

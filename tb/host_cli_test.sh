@@ -1,0 +1,89 @@
+#!/usr/bin/env bash
+# ============================================================================
+# host_cli_test.sh   miyori-link train on good and bad input
+# ============================================================================
+set -uo pipefail
+cd "$(dirname "$0")/.."
+
+link=build/bin/miyori-link
+fit=tests/cases/link/fit_tt.fit
+work=build/tb/cli_test
+[ -x "$link" ] || { echo "FAIL miyori-link is not built"; exit 1; }
+rm -rf "$work"
+mkdir -p "$work"
+
+failed=0
+check() {
+    local name=$1; shift
+    if "$@"; then echo "ok $name"; else echo "FAIL $name"; failed=$((failed + 1)); fi
+}
+
+# status and output of one run
+run() {
+    local name=$1; shift
+    "$link" train "$@" > "$work/$name.out" 2> "$work/$name.err"
+    echo $? > "$work/$name.status"
+}
+status() { [ "$(cat "$work/$1.status")" = "$2" ]; }
+value() { awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$work/$1.out"; }
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+run garbled --fit tests/cases/model/garbled_wave.txt --out "$work/garbled"
+check "garbled fit exits 1" status garbled 1
+check "garbled fit prints no figure" test ! -s "$work/garbled.out"
+
+run missing --fit "$work/none.fit" --out "$work/missing"
+check "missing fit exits 1" status missing 1
+
+run no_out --fit "$fit"
+check "missing --out exits 1" status no_out 1
+
+run slicer --fit "$fit" --out "$work/slicer" --offset-mv up4=10
+check "unknown slicer exits 1" status slicer 1
+
+run offset --fit "$fit" --out "$work/offset" --offset-mv up2
+check "offset without a value exits 1" status offset 1
+
+run bits --fit "$fit" --out "$work/bits" --bits "$work/none.bits"
+check "missing bits file exits 1" status bits 1
+check "missing bits file stops before training" test ! -s "$work/bits.out"
+
+# ----------------------------------------------------------------------------
+# Training to done
+# ----------------------------------------------------------------------------
+
+run done --fit "$fit" --out "$work/done"
+check "training exits 0" status done 0
+check "training ends in done" test "$(value done done)" = 1
+names="done fail cause cause_index train_cycles train_us pi_code0 pi_code1 pi_code2 pi_code3 pi_en0 pi_en1
+       pi_en2 pi_en3 pi_qi0 pi_qi1 pi_qi2 pi_qi3 pi_qq0 pi_qq1 pi_qq2 pi_qq3 dac_up0 dac_up1 dac_up2 dac_up3
+       dac_dn0 dac_dn1 dac_dn2 dac_dn3 trim_up0 trim_up1 trim_up2 trim_up3 trim_dn0 trim_dn1 trim_dn2 trim_dn3
+       h1_code opening_ui rj_ui_rms sj_ui_pp noise_mv_rms eye_height_mv eye_width_ui scan_centre_code
+       scan_centre_mv scan_left_code scan_right_code scan_words"
+missing=0
+for name in $names; do
+    [ "$(awk -v name="$name" '$1 == name && $2 == "="' "$work/done.out" | wc -l)" = 1 ] || missing=$((missing + 1))
+done
+check "every figure printed once" test "$missing" = 0
+check "train_us is train_cycles times 0.8 ns" \
+    awk -v cycles="$(value done train_cycles)" -v us="$(value done train_us)" \
+        'BEGIN { exit !(cycles > 0 && (us - cycles * 0.0008) ^ 2 < 1e-8) }'
+check "bathtub holds 64 codes" test "$(grep -vc '^#' "$work/done/bathtub.txt")" = 64
+check "eye2d holds the trained code" \
+    awk -v code="$(value done scan_centre_code)" '!/^#/ && $1 == code { found = 1 } END { exit !found }' \
+        "$work/done/eye2d.txt"
+
+# ----------------------------------------------------------------------------
+# Training to fail
+# ----------------------------------------------------------------------------
+
+run silent --fit "$fit" --out "$work/done" --no-input
+check "no input exits 0" status silent 0
+check "no input ends in fail with cause 3" test "$(value silent fail)/$(value silent cause)" = 1/3
+check "no input leaves no bathtub" test ! -e "$work/done/bathtub.txt"
+check "no input prints the scan as nan" test "$(value silent scan_centre_mv)" = nan
+
+[ "$failed" -eq 0 ]

@@ -1,0 +1,264 @@
+// ============================================================================
+// host_main.cpp   miyori-link, the logic trained on the link model
+// ============================================================================
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <exception>
+#include <filesystem>
+#include <fstream>
+#include <string>
+#include <vector>
+
+#include "host.hpp"
+#include "host_measure.hpp"
+#include "link.hpp"
+#include "transmitter.hpp"
+
+namespace {
+
+using miyori::Failure;
+
+constexpr long training_cap = 400000;
+
+void figure(const char* name, double value) { std::printf("%s = %.6g\n", name, value); }
+
+void figure(const std::string& name, double value) { figure(name.c_str(), value); }
+
+void figure_missing(const char* name) { std::printf("%s = nan\n", name); }
+
+// ----------------------------------------------------------------------------
+// Options
+// ----------------------------------------------------------------------------
+
+// SLICER=MV, several joined by commas
+void apply_offsets(miyori::LinkModel& model, const std::string& text)
+{
+    std::size_t start = 0;
+    while (start <= text.size()) {
+        const std::size_t comma = text.find(',', start);
+        const std::string item = text.substr(start, comma == std::string::npos ? std::string::npos : comma - start);
+        const std::size_t equals = item.find('=');
+        if (equals == std::string::npos)
+            throw Failure("--offset-mv wants SLICER=MV, got '" + item + "'");
+        int slicer = 0;
+        try {
+            slicer = host::slicer_index(item.substr(0, equals));
+        } catch (const std::invalid_argument& error) {
+            throw Failure(std::string("--offset-mv: ") + error.what());
+        }
+        model.set_offset_mv(slicer, miyori::parse_number(item.substr(equals + 1), "--offset-mv"));
+        if (comma == std::string::npos)
+            break;
+        start = comma + 1;
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Margin scan
+// ----------------------------------------------------------------------------
+
+struct Margins {
+    host::Walls walls;
+    host::Opening opening;
+    double centre_mv = 0;
+    long words = 0;
+};
+
+Margins scan_margins(host::Host& logic, const miyori::LinkFit& fit, const std::string& fit_path,
+                     const std::string& folder)
+{
+    Margins margins;
+    const int trained = logic.read(host::PI_CODE) & 63;
+    const double step_mv = host::mean_step_mv(fit);
+    margins.words = 1L << std::min(logic.read(host::WORDS_LOG2), 30);
+
+    // bathtub
+    std::vector<long> errors(64);
+    for (int code = 0; code < 64; ++code)
+        errors[code] = logic.scan(code, 0).errors;
+    margins.walls = host::find_walls(errors, trained);
+
+    std::ofstream bathtub(folder + "/bathtub.txt");
+    bathtub << "# bathtub of phase 0, margin scan of rx_logic on the link model\n"
+            << "# fit " << fit_path << ", SCAN_THRESH 0, " << margins.words << " words of 16 bits a point\n"
+            << "# trained code " << trained << ", walls " << margins.walls.left << " and "
+            << margins.walls.right << "\n"
+            << "# code errors\n";
+    for (int code = 0; code < 64; ++code)
+        bathtub << code << " " << errors[code] << "\n";
+    if (!bathtub)
+        throw Failure("cannot write " + folder + "/bathtub.txt");
+
+    // codes across the eye, the whole period where a wall is missing
+    int first = 0, count = 64;
+    if (margins.walls.left >= 0 && margins.walls.right >= 0) {
+        first = margins.walls.left;
+        count = (margins.walls.right - margins.walls.left + 64) % 64 + 1;
+    }
+
+    std::ofstream eye(folder + "/eye2d.txt");
+    eye << "# two-dimensional eye, margin scan of rx_logic on the link model\n"
+        << "# fit " << fit_path << ", " << margins.words << " words of 16 bits a point, " << step_mv
+        << " mV a DAC step (mean of the eight slicers)\n"
+        << "# thresholds run up and down to saturation, saturated points are left out\n"
+        << "# code threshold_mv errors\n";
+    for (int index = 0; index < count; ++index) {
+        const int code = (first + index) % 64;
+        std::vector<host::ThresholdPoint> column;
+        for (int direction : {+1, -1})
+            for (int steps = direction > 0 ? 0 : -1; std::abs(steps) <= 127; steps += direction) {
+                const host::ScanPoint point = logic.scan(code, steps);
+                column.push_back({steps, point.errors, point.saturated});
+                if (point.saturated)
+                    break;
+            }
+        std::sort(column.begin(), column.end(),
+                  [](const host::ThresholdPoint& a, const host::ThresholdPoint& b) { return a.steps < b.steps; });
+        for (const auto& point : column)
+            if (!point.saturated)
+                eye << code << " " << point.steps * step_mv << " " << point.errors << "\n";
+        eye << "\n";
+        if (code == trained)
+            margins.opening = host::vertical_opening(column);
+    }
+    if (!eye)
+        throw Failure("cannot write " + folder + "/eye2d.txt");
+    margins.centre_mv = host::opening_mv(margins.opening, step_mv);
+    return margins;
+}
+
+// ----------------------------------------------------------------------------
+// train
+// ----------------------------------------------------------------------------
+
+int run_train(const std::vector<std::string>& words)
+{
+    const miyori::Arguments arguments(words, {"fit", "out", "seed", "bits", "h1-mv", "offset-mv"}, {"no-input"});
+    const std::string fit_path = arguments.text("fit");
+    const miyori::LinkFit fit = miyori::LinkFit::read(fit_path);
+    const std::string folder = arguments.text("out");
+    const long seed = arguments.integer("seed", 1);
+    if (seed < 0)
+        throw Failure("--seed must not be negative");
+    std::filesystem::create_directories(folder);
+
+    // a scan left from an earlier run must not pass for this one
+    std::filesystem::remove(folder + "/bathtub.txt");
+    std::filesystem::remove(folder + "/eye2d.txt");
+
+    // model eye on the given bits, or on the bench transmitter's own PRBS
+    std::string bits_path = arguments.text("bits", "");
+    if (bits_path.empty()) {
+        miyori::TransmitterSettings settings;
+        settings.seed = seed;
+        bits_path = folder + "/tx.bits";
+        std::ofstream bits(bits_path);
+        miyori::write_bits(bits, settings, miyori::make_stimulus(settings));
+        if (!bits)
+            throw Failure("cannot write " + bits_path);
+    }
+    const miyori::ModelEyeInput eye_input = miyori::regenerate_transmitter(bits_path);
+
+    host::Host logic(fit, std::uint64_t(seed), !arguments.has("no-input"));
+    if (arguments.has("h1-mv"))
+        logic.model().set_h1_mv(arguments.number("h1-mv"));
+    if (arguments.has("offset-mv"))
+        apply_offsets(logic.model(), arguments.text("offset-mv"));
+
+    // training from reset
+    const host::Outcome outcome = logic.train(training_cap);
+    if (outcome.capped) {
+        std::fprintf(stderr, "miyori-link train: neither done nor fail after %ld cycles, step %d\n",
+                     training_cap, logic.read(host::STEP));
+        return 1;
+    }
+    figure("done", outcome.done);
+    figure("fail", outcome.fail);
+    figure("cause", outcome.cause);
+    figure("cause_index", outcome.cause_index);
+    figure("train_cycles", outcome.cycles);
+    if (outcome.done)
+        figure("train_us", outcome.cycles * host::word_period_ns * 1e-3);
+    else
+        figure_missing("train_us");
+
+    // codes
+    for (int phase = 0; phase < 4; ++phase)
+        figure("pi_code" + std::to_string(phase), logic.read(host::PI_CODE + phase));
+    for (int phase = 0; phase < 4; ++phase)
+        figure("pi_en" + std::to_string(phase), logic.enables(phase));
+    for (int phase = 0; phase < 4; ++phase)
+        figure("pi_qi" + std::to_string(phase), logic.select_i(phase));
+    for (int phase = 0; phase < 4; ++phase)
+        figure("pi_qq" + std::to_string(phase), logic.select_q(phase));
+    for (int phase = 0; phase < 4; ++phase)
+        figure("dac_up" + std::to_string(phase), logic.read(host::DAC + miyori::up_slicer(phase)));
+    for (int phase = 0; phase < 4; ++phase)
+        figure("dac_dn" + std::to_string(phase), logic.read(host::DAC + miyori::dn_slicer(phase)));
+    for (int phase = 0; phase < 4; ++phase)
+        figure("trim_up" + std::to_string(phase), logic.read(host::TRIM + miyori::up_slicer(phase)));
+    for (int phase = 0; phase < 4; ++phase)
+        figure("trim_dn" + std::to_string(phase), logic.read(host::TRIM + miyori::dn_slicer(phase)));
+    figure("h1_code", host::signed_byte(logic.read(host::H1)));
+
+    // statistical eye
+    const miyori::StatisticalEye statistical = miyori::statistical_eye(logic.model().fit());
+    figure("opening_ui", statistical.opening_ui);
+    figure("eye_width_isi_ui", statistical.eye_width_isi_ui);
+    figure("rj_ui_rms", statistical.rj_ui_rms);
+    figure("rj_ui", statistical.rj_ui);
+    figure("sj_ui_pp", statistical.sj_ui_pp);
+    figure("quantisation_ui", statistical.quantisation_ui);
+    figure("centring_ui", statistical.centring_ui);
+    figure("inl_ps", statistical.inl_ps);
+    figure("step_max_ps", statistical.step_max_ps);
+    figure("noise_mv_rms", statistical.noise_mv_rms);
+
+    const miyori::ModelEye eye = miyori::model_eye(logic.model().fit(), eye_input);
+    // model eye
+    figure("eye_height_mv", eye.height_mv);
+    figure("eye_width_ui", eye.width_ui);
+    figure("eye_bits", eye.samples);
+
+    // margin scan after done
+    if (outcome.done) {
+        const Margins margins = scan_margins(logic, fit, fit_path, folder);
+        figure("scan_centre_code", logic.read(host::PI_CODE));
+        figure("scan_centre_mv", margins.centre_mv);
+        figure("scan_centre_saturated", margins.opening.low_limited || margins.opening.high_limited);
+        figure("scan_left_code", margins.walls.left);
+        figure("scan_right_code", margins.walls.right);
+        figure("scan_words", margins.words);
+    } else {
+        for (const char* name : {"scan_centre_code", "scan_centre_mv", "scan_centre_saturated", "scan_left_code",
+                                 "scan_right_code", "scan_words"})
+            figure_missing(name);
+    }
+
+    // interface checks of the logic
+    figure("pi_pattern_errors", logic.non_thermometer());
+    figure("pi_step_errors", logic.multi_bit_steps());
+    figure("pi_offset_errors", logic.phase_offset_errors());
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc < 2 || std::string(argv[1]) != "train") {
+        std::fprintf(stderr, "usage: miyori-link train --fit FIT --out DIR [--seed N] [--bits TX.bits] "
+                             "[--h1-mv X] [--offset-mv SLICER=X] [--no-input]\n");
+        return 2;
+    }
+    try {
+        return run_train(std::vector<std::string>(argv + 2, argv + argc));
+    } catch (const host::LogicError& error) {
+        std::fprintf(stderr, "miyori-link train: logic error: %s\n", error.what());
+        return 1;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "miyori-link train: %s\n", error.what());
+        return 1;
+    }
+}

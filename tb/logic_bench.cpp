@@ -1,0 +1,276 @@
+// ============================================================================
+// logic_bench.cpp   closed-loop rx_logic cases on the link model
+// ============================================================================
+#include <cmath>
+#include <cstdio>
+#include <exception>
+#include <functional>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "host.hpp"
+#include "link.hpp"
+
+namespace {
+
+constexpr long training_cap = 400000;
+constexpr long check_words = 10000;    // 32-bit words after training
+
+std::string fit_folder = "tests/cases/link";
+
+// a case that could not be run, as against one that ran and missed
+struct Unrunnable : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+miyori::LinkFit load_fit(const std::string& corner)
+{
+    const std::string path = fit_folder + "/fit_" + corner + ".fit";
+    try {
+        return miyori::LinkFit::read(path);
+    } catch (const std::exception& error) {
+        throw Unrunnable(path + ": " + error.what());
+    }
+}
+
+std::string describe(const host::Outcome& outcome)
+{
+    std::ostringstream text;
+    if (outcome.capped)
+        text << "neither done nor fail after " << outcome.cycles << " cycles";
+    else
+        text << (outcome.done ? "done" : "fail") << " after " << outcome.cycles << " cycles, cause "
+             << outcome.cause << " index " << outcome.cause_index;
+    return text.str();
+}
+
+// joins two reasons, either of which may be empty
+std::string join(const std::string& first, const std::string& second)
+{
+    return first.empty() || second.empty() ? first + second : first + "; " + second;
+}
+
+// every interpolator pattern thermometer, every step one bit
+std::string step_misses(const host::Host& logic)
+{
+    std::string miss;
+    if (logic.non_thermometer())
+        miss = std::to_string(logic.non_thermometer()) + " interpolator patterns not thermometer";
+    if (logic.multi_bit_steps())
+        miss = join(miss, std::to_string(logic.multi_bit_steps()) + " interpolator steps of more than one bit");
+    return miss;
+}
+
+// ----------------------------------------------------------------------------
+// Cases, each returning an empty string when met
+// ----------------------------------------------------------------------------
+
+std::string expect_fail(host::Host& logic, int cause, int index)
+{
+    const host::Outcome outcome = logic.train(training_cap);
+    std::printf("  %s\n", describe(outcome).c_str());
+    std::string miss;
+    if (!outcome.fail || outcome.cause != cause || (index >= 0 && outcome.cause_index != index)) {
+        miss = "expected fail with cause " + std::to_string(cause);
+        if (index >= 0)
+            miss += " index " + std::to_string(index);
+        miss += ", got " + describe(outcome);
+    }
+    return join(miss, step_misses(logic));
+}
+
+std::string train_corner(const std::string& corner)
+{
+    host::Host logic(load_fit(corner), 1);
+    const host::Outcome outcome = logic.train(training_cap);
+    if (!outcome.done)
+        return join("expected done, got " + describe(outcome), step_misses(logic));
+
+    logic.write(host::PRBS_CTRL, 1);
+    logic.clear_prbs_errors();
+    logic.run(2 * check_words);
+    const long counted = logic.read16(host::PRBS_ERR_LO);
+    std::string miss;
+    if (counted != 0 || logic.prbs_errors() != 0)
+        miss = std::to_string(counted) + " PRBS errors counted by the logic and " +
+               std::to_string(logic.prbs_errors()) + " by the host over " + std::to_string(check_words) + " words";
+    std::printf("  %s fit: done after %ld cycles (%.1f us) at code %d with h1 %d codes\n", corner.c_str(),
+                outcome.cycles, outcome.cycles * host::word_period_ns * 1e-3, logic.read(host::PI_CODE),
+                host::signed_byte(logic.read(host::H1)));
+    return join(miss, step_misses(logic));
+}
+
+// Phase k's code must stay phase 0's plus 16k from the release of rst_n on.
+std::string phase_offsets_from_reset()
+{
+    host::Host logic(load_fit("tt"), 1);
+    const host::Outcome outcome = logic.train(training_cap);
+    std::string miss;
+    if (!outcome.done)
+        miss = "expected done, got " + describe(outcome);
+    if (logic.phase_offset_errors())
+        miss = join(miss, std::to_string(logic.phase_offset_errors()) +
+                              " cycles with a phase off code0 + 16k after the release of rst_n");
+    return miss;
+}
+
+std::string offset_beyond_range(const std::string& slicer, double offset_mv)
+{
+    host::Host logic(load_fit("tt"), 1);
+    logic.model().set_offset_mv(host::slicer_index(slicer), offset_mv);
+    return expect_fail(logic, 1, host::slicer_index(slicer));
+}
+
+std::string no_input_signal()
+{
+    host::Host logic(load_fit("tt"), 1, false);
+    return expect_fail(logic, 3, -1);
+}
+
+// An offset of -84 mV trims to about code 60, so +h1 of 10 codes lands
+// beyond 63.
+std::string trim_plus_h1_beyond_range()
+{
+    host::Host logic(load_fit("tt"), 1);
+    logic.model().set_offset_mv(host::slicer_index("up1"), -84);
+    logic.model().set_h1_mv(30);
+    return expect_fail(logic, 2, host::slicer_index("up1"));
+}
+
+std::string step_time_out()
+{
+    host::Host logic(load_fit("tt"), 1);
+    logic.reset();
+    logic.write(host::TIMEOUT, 1);
+    logic.write(host::CTRL, 1);
+    const host::Outcome outcome = logic.wait_training(training_cap);
+    std::printf("  %s\n", describe(outcome).c_str());
+    std::string miss;
+    if (!outcome.fail || outcome.cause != 4)
+        miss = "expected fail with cause 4, got " + describe(outcome);
+    return join(miss, step_misses(logic));
+}
+
+std::string describe_h1(int code, double step_mv, double h1_mv)
+{
+    char text[160];
+    std::snprintf(text, sizeof text, "H1 of %d codes (%+.1f mV) is more than one DAC step (%.2f mV) from %+.1f mV",
+                  code, code * step_mv, step_mv, h1_mv);
+    return text;
+}
+
+std::string h1_found(double h1_mv)
+{
+    const miyori::LinkFit fit = load_fit("tt");
+    host::Host logic(fit, 1);
+    logic.model().set_h1_mv(h1_mv);
+    const host::Outcome outcome = logic.train(training_cap);
+    if (!outcome.done)
+        return join("expected done, got " + describe(outcome), step_misses(logic));
+    const double step = host::mean_step_mv(fit);
+    const int code = host::signed_byte(logic.read(host::H1));
+    std::printf("  %s, H1 %d codes\n", describe(outcome).c_str(), code);
+    std::string miss;
+    if (std::fabs(code * step - h1_mv) > step + 1e-9)
+        miss = describe_h1(code, step, h1_mv);
+    return join(miss, step_misses(logic));
+}
+
+// From 20 steps (about 60 mV) above the trained thresholds up to saturation
+// every point must count errors. The top points see only zeros, which the
+// checker must never pass. On all-zeros data the scan starts at the trained
+// thresholds.
+std::string scan_above_eye(bool all_zeros)
+{
+    host::Host logic(load_fit("tt"), 1);
+    const host::Outcome outcome = logic.train(training_cap);
+    if (!outcome.done)
+        return join("expected done before the scan, got " + describe(outcome), step_misses(logic));
+    if (all_zeros)
+        logic.force_data(0);
+
+    const int code = logic.read(host::PI_CODE);
+    std::string miss;
+    const int first = all_zeros ? 0 : 20;
+    int clean = 0, points = 0;
+    for (int steps = first; steps <= 127; ++steps) {
+        const host::ScanPoint point = logic.scan(code, steps);
+        if (point.saturated)
+            break;
+        ++points;
+        if (point.errors <= 0)
+            ++clean;
+    }
+    if (points == 0 || clean > 0)
+        miss = std::to_string(clean) + " of " + std::to_string(points) + " points from " + std::to_string(first) +
+               " steps up to saturation at code " + std::to_string(code) + " counted no error";
+    if (all_zeros) {
+        logic.write(host::PRBS_CTRL, 1);
+        logic.run(1000);
+        if (logic.read16(host::PRBS_ERR_LO) <= 0)
+            miss = join(miss, "running PRBS count stayed 0 on all-zeros data");
+    }
+    return join(miss, step_misses(logic));
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Bench
+// ----------------------------------------------------------------------------
+
+int main(int argc, char** argv)
+{
+    for (int i = 1; i < argc; ++i) {
+        const std::string word = argv[i];
+        if (word == "--fits" && i + 1 < argc) {
+            fit_folder = argv[++i];
+        } else {
+            std::fprintf(stderr, "usage: logic_bench [--fits FOLDER]\n");
+            return 2;
+        }
+    }
+
+    const std::vector<std::pair<std::string, std::function<std::string()>>> cases = {
+        {"train_tt", [] { return train_corner("tt"); }},
+        {"train_ss", [] { return train_corner("ss"); }},
+        {"train_ff", [] { return train_corner("ff"); }},
+        {"phase_offsets_from_reset", phase_offsets_from_reset},
+        {"offset_above_dac_range", [] { return offset_beyond_range("up2", 120); }},
+        {"offset_below_dac_range", [] { return offset_beyond_range("dn1", -120); }},
+        {"no_input_signal", no_input_signal},
+        {"trim_plus_h1_beyond_range", trim_plus_h1_beyond_range},
+        {"scan_above_eye", [] { return scan_above_eye(false); }},
+        {"scan_all_zeros", [] { return scan_above_eye(true); }},
+        {"step_time_out", step_time_out},
+        {"h1_plus_30_mv", [] { return h1_found(30); }},
+        {"h1_minus_4p5_mv", [] { return h1_found(-4.5); }},
+    };
+
+    int failures = 0, unrunnable = 0;
+    for (const auto& [name, body] : cases) {
+        std::string miss;
+        try {
+            miss = body();
+        } catch (const host::LogicError& error) {
+            miss = std::string("logic error: ") + error.what();
+        } catch (const std::exception& error) {
+            miss = std::string("could not run: ") + error.what();
+            ++unrunnable;
+        }
+        if (miss.empty()) {
+            std::printf("ok %s\n", name.c_str());
+        } else {
+            std::printf("MISS %s: %s\n", name.c_str(), miss.c_str());
+            ++failures;
+        }
+        std::fflush(stdout);
+    }
+
+    const int count = int(cases.size());
+    std::printf("failures = %d\n", failures);
+    std::printf("cases = %d\n", count);
+    std::printf("%d passed, %d failed\n", count - failures, failures);
+    return unrunnable ? 1 : 0;
+}

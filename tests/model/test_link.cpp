@@ -1,0 +1,705 @@
+// ============================================================================
+// test_link.cpp   fit reader, lane model and eyes
+// ============================================================================
+#include <cmath>
+#include <fstream>
+#include <sstream>
+
+#include "check.hpp"
+#include "link.hpp"
+#include "prbs.hpp"
+#include "transmitter.hpp"
+
+using namespace miyori;
+
+namespace {
+
+constexpr double ui = 50;
+constexpr double pi = 3.14159265358979323846;
+
+template <typename Body>
+bool fails(Body body)
+{
+    try {
+        body();
+    } catch (const Failure&) {
+        return true;
+    }
+    return false;
+}
+
+std::string synthetic_path() { return check::root() + "/tests/cases/model/synthetic.fit"; }
+
+// ----------------------------------------------------------------------------
+// fits with known pulses
+// ----------------------------------------------------------------------------
+
+LinkFit make_fit(const std::vector<double>& pulse, double step_ps, double clock_to_bit_ps = 0)
+{
+    LinkFit fit{};
+    fit.corner = "test";
+    fit.ui_ps = ui;
+    fit.period_ps = 4 * ui;
+    fit.clock_to_bit_ps = clock_to_bit_ps;
+    fit.pulse_start_ps = 0;
+    fit.pulse_step_ps = step_ps;
+    fit.pulse_mv = pulse;
+    for (int code = 0; code < 64; ++code)
+        fit.phase_ps[std::size_t(code)] = 3.125 * code;
+    for (int slicer = 0; slicer < 8; ++slicer)
+        fit.slicers[std::size_t(slicer)] = {std::string(slicer % 2 ? "dn" : "up") + std::to_string(slicer / 2), 0, 3, 0};
+    fit.noise_mv_rms = fit.slicer_noise_mv_rms = 0;
+    fit.h0_mv = fit.pulse_at(fit.peak_ps());
+    fit.h1_mv = fit.pulse_at(fit.peak_ps() + ui);
+    return fit;
+}
+
+// value over [from, to) ps on a grid of step ps out to length ps
+std::vector<double> rectangle(double height, double from, double to, double step, double length,
+                              std::vector<double> pulse = {})
+{
+    const std::size_t count = std::size_t(std::lround(length / step)) + 1;
+    pulse.resize(count, 0.0);
+    for (std::size_t i = 0; i < count; ++i) {
+        const double t = double(i) * step;
+        if (t >= from - 1e-9 && t < to - 1e-9)
+            pulse[i] += height;
+    }
+    return pulse;
+}
+
+// height at centre, zero at centre +- half_width
+std::vector<double> triangle(double height, double centre, double half_width, double step, double length)
+{
+    std::vector<double> pulse;
+    for (double t = 0; t <= length + 1e-9; t += step)
+        pulse.push_back(height * std::max(0.0, 1 - std::fabs(t - centre) / half_width));
+    return pulse;
+}
+
+// ----------------------------------------------------------------------------
+// model runs
+// ----------------------------------------------------------------------------
+
+struct Run {
+    std::vector<int> decisions;
+    std::vector<double> times_ps;
+};
+
+Run run_words(LinkModel& model, const LaneInputs& in, int words)
+{
+    Run run;
+    for (int w = 0; w < words; ++w) {
+        const std::array<int, 16> data = model.word(in);
+        for (int j = 0; j < 4; ++j)
+            for (int k = 0; k < 4; ++k) {
+                run.decisions.push_back(data[std::size_t(4 * j + k)]);
+                run.times_ps.push_back(model.last_sample_ps(k) - 4 * ui * (3 - j));
+            }
+    }
+    return run;
+}
+
+// bit m of the model's own transmitter
+int sent_bit(std::uint64_t seed, long m)
+{
+    static std::uint64_t cached_seed = ~0ull;
+    static std::vector<int> bits;
+    if (seed != cached_seed) {
+        bits.clear();
+        cached_seed = seed;
+    }
+    if (long(bits.size()) <= m) {
+        Prbs7 prbs(prbs7_state_from_seed(long(seed % prbs7_period)));
+        bits.clear();
+        for (long i = 0; i <= m + 1000; ++i)
+            bits.push_back(prbs.next());
+    }
+    return bits[std::size_t(m)];
+}
+
+LaneInputs inputs_at(int code, int dac_up = 32, int dac_dn = 32)
+{
+    LaneInputs in;
+    for (int k = 0; k < 4; ++k) {
+        in.pi_code[std::size_t(k)] = (code + 16 * k) % 64;
+        in.dac_up[std::size_t(k)] = dac_up;
+        in.dac_dn[std::size_t(k)] = dac_dn;
+    }
+    return in;
+}
+
+double ones_fraction(const Run& run)
+{
+    double ones = 0;
+    for (int d : run.decisions)
+        ones += d;
+    return ones / double(run.decisions.size());
+}
+
+// errors against the bit whose rectangle [100, 150) ps after launch holds each sample
+int rectangle_errors(const Run& run, std::uint64_t seed, long* transitions = nullptr, std::size_t skip = 0)
+{
+    int errors = 0;
+    if (transitions)
+        *transitions = 0;
+    for (std::size_t i = skip; i < run.decisions.size(); ++i) {
+        const long bit = long(std::floor((run.times_ps[i] - 100) / ui));
+        errors += run.decisions[i] != sent_bit(seed, bit);
+        if (transitions)
+            *transitions += sent_bit(seed, bit + 1) != sent_bit(seed, bit);
+    }
+    return errors;
+}
+
+std::string replace_line(const std::string& text, const std::string& start, const std::string& with)
+{
+    std::istringstream in(text);
+    std::ostringstream out;
+    bool found = false;
+    for (std::string line; std::getline(in, line);) {
+        if (!found && line.rfind(start, 0) == 0) {
+            found = true;
+            if (!with.empty())
+                out << with << "\n";
+            continue;
+        }
+        out << line << "\n";
+    }
+    if (!found)
+        throw check::Miss("no line starts with '" + start + "'");
+    return out.str();
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// fit file
+// ----------------------------------------------------------------------------
+
+TEST_CASE(fit_reader_reads_the_synthetic_fit)
+{
+    const LinkFit fit = LinkFit::read(synthetic_path());
+    check::expect(fit.corner == "synthetic", "corner name");
+    check::near(fit.ui_ps, 50, 0, "ui_ps");
+    check::near(fit.period_ps, 200, 0, "period_ps");
+    check::near(fit.clock_to_bit_ps, 40, 0, "clock_to_bit_ps");
+    check::expect(fit.pulse_mv.size() == 1501, "1501 pulse samples");
+    check::near(fit.phase_ps[10], 61.25, 1e-9, "phase of code 10");
+    check::near(fit.phase_ps[63], 226.875, 1e-9, "phase of code 63");
+    check::expect(fit.slicers[1].name == "dn0" && fit.slicers[6].name == "up3", "slicer order up0 dn0 ...");
+    check::near(fit.slicers[1].offset_mv, -1.4, 1e-12, "dn0 offset");
+    check::near(fit.slicers[6].offset_mv, -3.3, 1e-12, "up3 offset");
+    check::near(fit.slicers[3].step_mv, 3.0, 0, "step");
+    check::near(fit.slicers[3].aperture_ps, 8.0, 0, "aperture");
+    check::near(fit.total_noise_mv_rms(), 1.0, 1e-12, "0.8 and 0.6 mV give 1.0 mV");
+    check::near(fit.h0_mv, fit.pulse_at(fit.peak_ps()), 0.001, "h0 at the peak");
+    check::near(fit.h1_mv, fit.pulse_at(fit.peak_ps() + 50), 0.001, "h1 one UI after the peak");
+    check::near(fit.h1_mv, -4.5, 0.1, "h1 about -4.5 mV");
+    check::near(fit.peak_ps(), 700, 2, "peak about 14 UI after launch");
+}
+
+TEST_CASE(fit_reader_refuses_missing_garbled_and_short_files)
+{
+    check::expect(fails([] { LinkFit::read("/nonexistent/model.fit"); }), "missing file");
+    const std::string good = check::read_file(synthetic_path());
+    LinkFit::parse(good, "good copy");
+
+    const std::vector<std::pair<std::string, std::string>> bad = {
+        {replace_line(good, "slicer dn3", ""), "a slicer short"},
+        {replace_line(good, "phase 63", ""), "a phase short"},
+        {replace_line(good, "noise_mv_rms", ""), "no front-end noise"},
+        {replace_line(good, "pulse ", ""), "no pulse"},
+        {replace_line(good, "corner", ""), "no corner"},
+        {replace_line(good, "h1_mv", "h1_mv -4.5x"), "garbled h1"},
+        {replace_line(good, "pulse_step_ps", "pulse_step_ps"), "step without a value"},
+        {replace_line(good, "phase 12", "phase 12 40.0 1"), "phase with three values"},
+        {replace_line(good, "phase 12", "phase 11 40.0"), "phase code repeated"},
+        {replace_line(good, "phase 12", "phase 64 40.0"), "phase code out of range"},
+        {replace_line(good, "slicer up2", "slicer up9 0.8 3.0 8.0"), "unknown slicer"},
+        {replace_line(good, "slicer up2", "slicer up2 0.8 -3.0 8.0"), "negative step"},
+        {replace_line(good, "period_ps", "period_ps 100"), "period not four UI"},
+        {replace_line(good, "corner", "corner tt\ncorner ss"), "corner twice"},
+        {replace_line(good, "h0_mv", "h0_mv 50\nvdd 0.7"), "unknown record"},
+        {good.substr(0, good.size() / 2), "file cut in the pulse"},
+        {"", "empty file"},
+    };
+    for (const auto& [text, what] : bad)
+        check::expect(fails([&] { LinkFit::parse(text, what); }), what + " accepted");
+
+    // the same through a file
+    const std::string folder = check::scratch("link_fit");
+    check::write_file(folder + "/short.fit", replace_line(good, "slicer dn3", ""));
+    check::expect(fails([&] { LinkFit::read(folder + "/short.fit"); }), "short file accepted");
+}
+
+TEST_CASE(pulse_at_interpolates_and_is_zero_outside)
+{
+    LinkFit fit = make_fit({0, 10, 30, -20}, 2.0);
+    fit.pulse_start_ps = 100;
+    check::near(fit.pulse_at(100), 0, 1e-12, "first sample");
+    check::near(fit.pulse_at(102), 10, 1e-12, "second sample");
+    check::near(fit.pulse_at(103), 20, 1e-12, "half way up");
+    check::near(fit.pulse_at(105.5), -7.5, 1e-12, "three quarters down");
+    check::near(fit.pulse_at(106), -20, 1e-12, "last sample");
+    check::near(fit.pulse_at(99.9), 0, 0, "before the record");
+    check::near(fit.pulse_at(106.1), 0, 0, "after the record");
+    check::near(fit.pulse_end_ps(), 106, 1e-12, "end of the record");
+    check::near(fit.peak_ps(), 104, 1e-12, "peak sample");
+}
+
+// ----------------------------------------------------------------------------
+// interpolator codes
+// ----------------------------------------------------------------------------
+
+TEST_CASE(code_from_enables_for_all_64_codes)
+{
+    for (int code = 0; code < 64; ++code) {
+        // the logic's decode written out
+        const int quadrant = code >> 4, step = code & 15;
+        const int weight = quadrant % 2 == 0 ? step : 16 - step;
+        unsigned en16 = 0;
+        for (int k = 0; k < 16; ++k)
+            en16 |= (k < weight ? 1u : 0u) << k;
+        const bool qi = quadrant == 1 || quadrant == 2, qq = quadrant == 2 || quadrant == 3;
+        check::expect(code_from_enables(en16, qi, qq) == code, "code " + std::to_string(code));
+
+        const Enables enables = enables_from_code(code);
+        check::expect(enables.en16 == en16 && enables.qi == qi && enables.qq == qq,
+                      "enables of code " + std::to_string(code));
+    }
+
+    // the extra states at the quadrant boundaries read as the next quadrant's first code
+    check::expect(code_from_enables(0xFFFFu, false, false) == 16, "15 to 16, en15 set before qi");
+    check::expect(code_from_enables(0x0000u, true, false) == 32, "31 to 32, en0 cleared before qq");
+    check::expect(code_from_enables(0xFFFFu, true, true) == 48, "47 to 48, en15 set before qi clears");
+    check::expect(code_from_enables(0x0000u, false, true) == 0, "63 to 0, en0 cleared before qq clears");
+
+    check::expect(fails([] { code_from_enables(0x0005u, false, false); }), "0101 pattern");
+    check::expect(fails([] { code_from_enables(0x8000u, true, false); }), "top enable alone");
+    check::expect(fails([] { code_from_enables(0x1FFFFu, false, false); }), "17 enables");
+    check::expect(fails([] { enables_from_code(64); }), "code 64");
+}
+
+// ----------------------------------------------------------------------------
+// lane model
+// ----------------------------------------------------------------------------
+
+TEST_CASE(model_returns_the_sent_bits_on_a_single_cursor)
+{
+    // 40 mV over [100, 150) ps, code 8 samples 127.125 ps after launch
+    LinkFit fit = make_fit(rectangle(40, 100, 150, 0.1, 400), 0.1, 2.125);
+    LinkModel model(fit, 5);
+    model.set_jitter(false);
+    const Run run = run_words(model, inputs_at(8), 500);
+    check::expect(rectangle_errors(run, 5) == 0, "errors against the sent bits");
+    check::near(std::fmod(run.times_ps.front(), 50.0), 27.125, 1e-9, "sampling time on the bit grid");
+
+    // every phase one UI after the one before
+    for (std::size_t i = 1; i < 16; ++i)
+        check::near(run.times_ps[i] - run.times_ps[i - 1], 50, 1e-9, "phase spacing");
+
+    // another seed is another sequence
+    LinkModel other(fit, 6);
+    other.set_jitter(false);
+    check::expect(rectangle_errors(run_words(other, inputs_at(8), 100), 5) > 300, "seed 6 against seed 5");
+}
+
+TEST_CASE(model_threshold_rises_with_the_dac_code)
+{
+    LinkFit fit = make_fit(rectangle(40, 100, 150, 0.1, 400), 0.1, 2.125);
+    fit.noise_mv_rms = 1.0;
+
+    // input shorted: zero plus 1 mV noise against (code - 32) x 3 mV
+    auto fraction = [&](int code) {
+        LinkModel model(fit, 3);
+        LaneInputs in = inputs_at(8, code, code);
+        in.cal_short = true;
+        in.force_up = true;
+        return ones_fraction(run_words(model, in, 1000));
+    };
+    check::near(fraction(32), 0.5, 0.02, "code 32 at zero");
+    check::near(fraction(33), 0.00135, 0.0015, "code 33, 3 sigma above");
+    check::near(fraction(31), 0.99865, 0.0015, "code 31, 3 sigma below");
+
+    // with the signal, codes past h0 give all zeros or all ones
+    for (int code : {50, 14}) {
+        LinkModel model(fit, 3);
+        const double ones = ones_fraction(run_words(model, inputs_at(8, code, code), 200));
+        check::near(ones, code > 32 ? 0.0 : 1.0, 0, "code " + std::to_string(code) + " beyond 40 mV");
+    }
+}
+
+TEST_CASE(model_offsets_move_each_slicer)
+{
+    LinkFit fit = make_fit(rectangle(40, 100, 150, 0.1, 400), 0.1, 2.125);
+    fit.noise_mv_rms = 1.0;
+    LinkModel model(fit, 3);
+    model.set_offset_mv(up_slicer(2), 2.0);
+    model.set_offset_mv(dn_slicer(2), -2.0);
+    check::near(model.threshold_mv(up_slicer(2), 34), 8.0, 1e-12, "up2 threshold");
+    check::near(model.threshold_mv(dn_slicer(2), 30), -8.0, 1e-12, "dn2 threshold");
+    check::near(model.threshold_mv(up_slicer(0), 30), -6.0, 1e-12, "up0 untouched");
+    check::expect(fails([&] { model.set_offset_mv(8, 1.0); }), "slicer 8");
+
+    // phase 2 on its up slicer: 2 mV offset, 2 sigma of noise
+    LaneInputs in = inputs_at(8);
+    in.cal_short = true;
+    in.force_up = true;
+    const Run run = run_words(model, in, 2000);
+    double ones = 0, phase2_ones = 0;
+    for (std::size_t i = 0; i < run.decisions.size(); ++i) {
+        ones += run.decisions[i];
+        phase2_ones += i % 4 == 2 ? run.decisions[i] : 0;
+    }
+    check::near(phase2_ones / (run.decisions.size() / 4), 0.02275, 0.006, "phase 2 ones");
+    check::near((ones - phase2_ones) / (3 * run.decisions.size() / 4), 0.5, 0.02, "other phases");
+}
+
+TEST_CASE(model_forces_and_dfe_select)
+{
+    const LinkFit fit = make_fit(rectangle(40, 100, 150, 0.1, 400), 0.1, 2.125);
+
+    // up slicer far above the input, dn slicer far below
+    LaneInputs in = inputs_at(8, 63, 0);
+    in.cal_short = true;
+    in.force_up = true;
+    LinkModel forced_up(fit, 1);
+    check::near(ones_fraction(run_words(forced_up, in, 50)), 0.0, 0, "force_up takes the up slicer");
+
+    in.force_up = false;
+    in.force_dn = true;
+    LinkModel forced_dn(fit, 1);
+    check::near(ones_fraction(run_words(forced_dn, in, 50)), 1.0, 0, "force_dn takes the dn slicer");
+
+    // free select: a one picks the up slicer, which gives a zero, and so on
+    in.force_dn = false;
+    LinkModel free(fit, 1);
+    const Run run = run_words(free, in, 50);
+    for (std::size_t i = 1; i < run.decisions.size(); ++i)
+        check::expect(run.decisions[i] != run.decisions[i - 1], "decisions alternate through the select");
+
+    // no input signal behaves as the short
+    LinkModel silent(fit, 1, false);
+    LaneInputs open = inputs_at(8, 63, 0);
+    open.force_up = true;
+    check::near(ones_fraction(run_words(silent, open, 50)), 0.0, 0, "no input signal");
+
+    LaneInputs beyond = inputs_at(8);
+    beyond.pi_code[2] = 64;
+    check::expect(fails([&] { free.word(beyond); }), "interpolator code 64");
+    check::expect(fails([&] { free.word(inputs_at(8, -1, 32)); }), "DAC code -1");
+}
+
+TEST_CASE(model_dfe_branch_survives_a_large_h1)
+{
+    // h0 40 mV and h1 48 mV: only thresholds at +-48 mV on their own branch open the eye.
+    // The select starts on the dn slicer, so the first two words may carry errors.
+    LinkFit fit = make_fit(rectangle(48, 150, 200, 0.1, 400, rectangle(40, 100, 150, 0.1, 400)), 0.1, 2.125);
+    check::near(fit.pulse_at(125), 40, 1e-9, "h0 of the pulse");
+    check::near(fit.pulse_at(175), 48, 1e-9, "h1 of the pulse");
+
+    LinkModel right(fit, 9);
+    right.set_jitter(false);
+    check::expect(rectangle_errors(run_words(right, inputs_at(8, 48, 16), 300), 9, nullptr, 32) == 0,
+                  "up at +48, dn at -48");
+
+    LinkModel swapped(fit, 9);
+    swapped.set_jitter(false);
+    check::expect(rectangle_errors(run_words(swapped, inputs_at(8, 16, 48), 300), 9, nullptr, 32) > 1000,
+                  "branches swapped");
+
+    LinkModel centred(fit, 9);
+    centred.set_jitter(false);
+    check::expect(rectangle_errors(run_words(centred, inputs_at(8, 32, 32), 300), 9, nullptr, 32) > 500, "no DFE");
+}
+
+TEST_CASE(model_set_h1_moves_only_the_first_post_cursor)
+{
+    const LinkFit fit = LinkFit::read(synthetic_path());
+    LinkModel model(fit, 1);
+    model.set_h1_mv(20);
+    const double peak = fit.peak_ps();
+    check::near(model.fit().pulse_at(peak + 50), 20, 1e-9, "h1");
+    check::near(model.fit().h1_mv, 20, 0, "h1 figure");
+    check::near(model.fit().pulse_at(peak), fit.pulse_at(peak), 1e-9, "h0");
+    check::near(model.fit().pulse_at(peak + 100), fit.pulse_at(peak + 100), 1e-9, "h2");
+    check::near(model.fit().pulse_at(peak - 50), fit.pulse_at(peak - 50), 1e-9, "h-1");
+}
+
+TEST_CASE(model_transmit_jitter_off_and_on)
+{
+    // code 15 samples 149 ps after launch, 1 ps before the bit's end
+    const LinkFit fit = make_fit(rectangle(40, 100, 150, 0.1, 400), 0.1, 2.125);
+    const int words = 4000;
+
+    LinkModel quiet(fit, 2);
+    quiet.set_jitter(false);
+    check::expect(rectangle_errors(run_words(quiet, inputs_at(15), words), 2) == 0, "no jitter, no errors");
+
+    // a sample is lost when the next bit moves and its edge comes 0.95 ps or more early, because the
+    // rectangle's samples put its edges half a 0.1 ps step early
+    long transitions = 0;
+    TransmitJitter random;
+    random.sinusoidal_ui_pp = 0;
+    LinkModel random_only(fit, 2);
+    random_only.set_jitter(random);
+    const int random_errors = rectangle_errors(run_words(random_only, inputs_at(15), words), 2, &transitions);
+    const double random_expected = transitions * 0.5 * std::erfc(1.9 / std::sqrt(2.0));
+    check::near(random_errors, random_expected, 0.15 * random_expected, "0.5 ps rms, 1.9 sigma");
+
+    TransmitJitter sinusoid;
+    sinusoid.random_ui_rms = 0;
+    LinkModel sinusoid_only(fit, 2);
+    sinusoid_only.set_jitter(sinusoid);
+    const int sinusoid_errors = rectangle_errors(run_words(sinusoid_only, inputs_at(15), words), 2, &transitions);
+    const double sinusoid_expected = transitions * (pi - 2 * std::asin(0.76)) / (2 * pi);
+    check::near(sinusoid_errors, sinusoid_expected, 0.1 * sinusoid_expected, "1.25 ps amplitude below -0.95 ps");
+
+    // at the centre both together lose nothing
+    LinkModel centred(fit, 2);
+    check::expect(rectangle_errors(run_words(centred, inputs_at(8), words), 2) == 0, "jitter at the centre");
+}
+
+TEST_CASE(model_synthetic_fit_trains_open)
+{
+    // trims cancel each offset, thresholds at +-h1, centre code 7
+    const LinkFit fit = LinkFit::read(synthetic_path());
+    LinkModel model(fit, 1);
+    LaneInputs in = inputs_at(7);
+    for (int k = 0; k < 4; ++k) {
+        const auto& up = fit.slicers[std::size_t(up_slicer(k))];
+        const auto& dn = fit.slicers[std::size_t(dn_slicer(k))];
+        in.dac_up[std::size_t(k)] = 32 + int(std::lround((fit.h1_mv - up.offset_mv) / up.step_mv));
+        in.dac_dn[std::size_t(k)] = 32 + int(std::lround((-fit.h1_mv - dn.offset_mv) / dn.step_mv));
+    }
+    const Run run = run_words(model, in, 2000);
+    int errors = 0;
+    for (std::size_t n = 0; n < run.decisions.size(); ++n) {
+        const long bit = std::lround((run.times_ps[n] - fit.peak_ps()) / ui);
+        errors += run.decisions[n] != sent_bit(1, bit);
+    }
+    check::expect(errors == 0, std::to_string(errors) + " errors at the centre code");
+}
+
+// ----------------------------------------------------------------------------
+// statistical eye
+// ----------------------------------------------------------------------------
+
+TEST_CASE(statistical_eye_of_an_ideal_rectangle)
+{
+    // no ISI and no noise: the full UI less jitter and quantisation
+    const LinkFit fit = make_fit(rectangle(40, 100, 150, 0.1, 400), 0.1);
+    const StatisticalEye eye = statistical_eye(fit);
+    check::near(eye.eye_width_isi_ui, 1.0, 0.011, "width before jitter");
+    check::near(eye.rj_ui_rms, 0.01, 0, "random jitter");
+    check::near(eye.rj_ui, 2 * 7.03 * 0.01, 1e-12, "random jitter at 1e-12");
+    check::near(eye.sj_ui_pp, 0.05, 0, "sinusoidal jitter");
+    check::near(eye.quantisation_ui, 3.125 / 50, 1e-9, "one step of a linear curve");
+    check::near(eye.centring_ui, 0, 1e-9, "no INL");
+    check::near(eye.opening_ui, 1.0 - 0.1406 - 0.05 - 0.0625, 0.011, "opening");
+    check::near(eye.centre_ps, 125, 0.5, "centre");
+
+    const StatisticalEye quiet = statistical_eye(fit, TransmitJitter{false});
+    check::near(quiet.opening_ui, 1.0 - 0.0625, 0.011, "opening without transmit jitter");
+}
+
+TEST_CASE(statistical_eye_noise_at_q_7_03)
+{
+    // 40 mV against 5 mV rms is Q = 8, against 6 mV Q = 6.7
+    LinkFit fit = make_fit(rectangle(40, 100, 150, 0.1, 400), 0.1);
+    fit.noise_mv_rms = 3;
+    fit.slicer_noise_mv_rms = 4;
+    const StatisticalEye open = statistical_eye(fit);
+    check::near(open.noise_mv_rms, 5, 1e-12, "noise summed in power");
+    check::near(open.eye_width_isi_ui, 1.0, 0.011, "open at Q = 8");
+    fit.slicer_noise_mv_rms = std::sqrt(36.0 - 9.0);
+    check::near(statistical_eye(fit).eye_width_isi_ui, 0, 0, "closed at Q = 6.7");
+}
+
+TEST_CASE(statistical_eye_with_isi)
+{
+    // a triangle of 40 mV and 20 mV of h2: open while 40 (1 - |d| / 25) > 20 + 7.03 sigma
+    std::vector<double> pulse = triangle(40, 125, 25, 0.1, 400);
+    pulse = rectangle(20, 200, 250, 0.1, 400, pulse);
+    LinkFit fit = make_fit(pulse, 0.1);
+    check::near(statistical_eye(fit).eye_width_isi_ui, 0.5, 0.011, "no noise");
+    fit.noise_mv_rms = 1;
+    check::near(statistical_eye(fit).eye_width_isi_ui, 2 * 25 * (1 - 27.03 / 40) / 50, 0.011, "1 mV noise");
+
+    // h1 is removed by the DFE at the peak only; away from it the residual counts
+    std::vector<double> with_h1 = rectangle(30, 150, 200, 0.1, 400, triangle(40, 125, 25, 0.1, 400));
+    const LinkFit dfe = make_fit(with_h1, 0.1);
+    check::near(statistical_eye(dfe).eye_width_isi_ui, 1.0, 0.011, "flat h1 removed everywhere");
+    std::vector<double> sloped = triangle(40, 125, 25, 0.1, 400);
+    const std::vector<double> post = triangle(30, 175, 25, 0.1, 400);
+    for (std::size_t i = 0; i < sloped.size(); ++i)
+        sloped[i] += post[i];
+    // residual 30 |d| / 25 against main 40 (1 - |d| / 25): open while |d| < 25 x 40 / 70
+    check::near(statistical_eye(make_fit(sloped, 0.1)).eye_width_isi_ui, 2 * 25 * 40.0 / 70 / 50, 0.011,
+                "sloped h1");
+}
+
+TEST_CASE(statistical_eye_interpolator_terms)
+{
+    const std::vector<double> pulse = rectangle(40, 100, 150, 0.1, 400);
+
+    // one 8 ps step beside the centre code 8 counts, one far from every phase's centre does not
+    LinkFit near_step = make_fit(pulse, 0.1);
+    LinkFit far_step = make_fit(pulse, 0.1);
+    for (int code = 1; code < 64; ++code) {
+        near_step.phase_ps[std::size_t(code)] = near_step.phase_ps[std::size_t(code - 1)] + (code == 9 ? 8 : 192.0 / 63);
+        far_step.phase_ps[std::size_t(code)] = far_step.phase_ps[std::size_t(code - 1)] + (code == 15 ? 8 : 192.0 / 63);
+    }
+    const StatisticalEye near_eye = statistical_eye(near_step);
+    check::expect(near_eye.centre_code % 16 == 7 || near_eye.centre_code % 16 == 8,
+                  "centre code " + std::to_string(near_eye.centre_code) + ", 7 or 8 on some bit");
+    check::near(near_eye.step_max_ps, 8.0, 1e-9, "step near the centre");
+    check::near(near_eye.quantisation_ui, 0.16, 1e-9, "quantisation");
+    check::near(statistical_eye(far_step).step_max_ps, 192.0 / 63, 1e-9, "far step ignored");
+
+    // a sine INL of 4 ps gives 0.7 x 4 ps of centring error
+    LinkFit sine = make_fit(pulse, 0.1);
+    for (int code = 0; code < 64; ++code)
+        sine.phase_ps[std::size_t(code)] += 4 * std::sin(2 * pi * code / 16);
+    const StatisticalEye sine_eye = statistical_eye(sine);
+    check::near(sine_eye.inl_ps, 4, 0.01, "INL");
+    check::near(sine_eye.centring_ui, 0.7 * 4 / 50, 0.0005, "centring");
+    check::near(sine_eye.opening_ui,
+                sine_eye.eye_width_isi_ui - sine_eye.rj_ui - sine_eye.sj_ui_pp - sine_eye.quantisation_ui -
+                    sine_eye.centring_ui,
+                1e-12, "opening is the width less every term");
+}
+
+// ----------------------------------------------------------------------------
+// model eye on sent bits
+// ----------------------------------------------------------------------------
+
+namespace {
+
+std::string write_transmitter(const std::string& name, bool jitter, long seed = 3)
+{
+    TransmitterSettings settings;
+    settings.bits = 300;
+    settings.leadin = 20;
+    settings.seed = seed;
+    settings.jitter = jitter;
+    const Stimulus stimulus = make_stimulus(settings);
+    const std::string path = check::scratch("link_eye") + "/" + name + ".bits";
+    std::ofstream out(path);
+    write_bits(out, settings, stimulus);
+    return path;
+}
+
+}  // namespace
+
+TEST_CASE(model_eye_on_known_pulses)
+{
+    const std::string plain = write_transmitter("plain", false);
+
+    // a flat 40 mV bit: 80 mV over the whole UI
+    const ModelEyeInput input = regenerate_transmitter(plain);
+    const ModelEye flat = model_eye(make_fit(rectangle(40, 100, 150, 0.1, 400), 0.1), input);
+    check::near(flat.height_mv, 80, 0.01, "rectangle height");
+    check::near(flat.width_ui, 1.0, 0.011, "rectangle width");
+    check::near(flat.centre_delay_s, 100e-12, 26e-12, "centre within the bit");
+
+    // a triangle with 20 mV of h2: 40 mV at the centre, open over half a UI
+    std::vector<double> pulse = rectangle(20, 200, 250, 0.1, 400, triangle(40, 125, 25, 0.1, 400));
+    const ModelEye isi = model_eye(make_fit(pulse, 0.1), input);
+    check::near(isi.height_mv, 40, 0.2, "triangle height");
+    check::near(isi.width_ui, 0.5, 0.021, "triangle width");
+
+    // h1 of 15 mV is subtracted by the previous bit, or not at all
+    LinkFit with_h1 = make_fit(rectangle(15, 150, 200, 0.1, 400, rectangle(40, 100, 150, 0.1, 400)), 0.1);
+    check::near(model_eye(with_h1, input).height_mv, 80, 0.01, "h1 removed");
+    with_h1.h1_mv = 0;
+    check::near(model_eye(with_h1, input).height_mv, 50, 0.01, "h1 left in");
+
+    // the transmitter's jitter closes the rectangle's edges
+    const ModelEye jittered = model_eye(make_fit(rectangle(40, 100, 150, 0.1, 400), 0.1),
+                                        regenerate_transmitter(write_transmitter("jitter", true)));
+    check::expect(jittered.width_ui < 0.98 && jittered.width_ui > 0.85, "jitter narrows the eye");
+}
+
+TEST_CASE(model_eye_refuses_a_bits_file_it_cannot_regenerate)
+{
+    const std::string folder = check::scratch("link_eye");
+    const std::string good = check::read_file(write_transmitter("good", true));
+
+    check::write_file(folder + "/no_jitter_record.bits", replace_line(good, "# pattern", "# pattern prbs7 seed 3"));
+    check::expect(fails([&] { regenerate_transmitter(folder + "/no_jitter_record.bits"); }), "no jitter record");
+    check::write_file(folder + "/wrong_seed.bits",
+                      replace_line(good, "# pattern", "# pattern prbs7 seed 4 prbs7_state 5 jitter on"));
+    check::expect(fails([&] { regenerate_transmitter(folder + "/wrong_seed.bits"); }), "wrong seed");
+    check::expect(fails([&] { regenerate_transmitter(folder + "/missing.bits"); }), "missing file");
+    check::expect(fails([&] { regenerate_transmitter(check::root() + "/tests/cases/model/sent_bad_value.bits"); }),
+                  "garbled file");
+}
+
+// ----------------------------------------------------------------------------
+// subcommands
+// ----------------------------------------------------------------------------
+
+TEST_CASE(stateye_and_modeleye_subcommands)
+{
+    const std::string fit = synthetic_path();
+    std::string output;
+    check::expect(check::run(check::binary() + " stateye --fit " + fit, &output) == 0, "stateye runs");
+    const double opening = check::figure(output, "opening_ui");
+    const double sum = check::figure(output, "eye_width_isi_ui") - check::figure(output, "rj_ui") -
+                       check::figure(output, "sj_ui_pp") - check::figure(output, "quantisation_ui") -
+                       check::figure(output, "centring_ui");
+    check::near(opening, sum, 0.0005, "printed terms add up");
+    check::near(check::figure(output, "noise_mv_rms"), 1.0, 1e-4, "noise");
+
+    const std::string bits = write_transmitter("command", true, 1);
+    check::expect(check::run(check::binary() + " modeleye --fit " + fit + " --bits " + bits, &output) == 0,
+                  "modeleye runs");
+    check::expect(check::figure(output, "eye_height_mv") > 60 && check::figure(output, "eye_width_ui") > 0.6,
+                  "synthetic eye open");
+
+    const std::string folder = check::scratch("link_fit");
+    check::write_file(folder + "/garbled.fit", replace_line(check::read_file(fit), "h0_mv", "h0_mv fifty"));
+    for (const std::string& arguments :
+         {std::string("stateye"), std::string("stateye --fit /nonexistent.fit"), "stateye --fit " + folder + "/garbled.fit",
+          "modeleye --fit " + fit, "modeleye --fit " + fit + " --bits /nonexistent.bits",
+          "stateye --fit " + fit + " --jitter"}) {
+        check::expect(check::run(check::binary() + " " + arguments, &output) != 0, "refused: " + arguments);
+        check::expect(output.rfind("miyori", 0) == 0 && output.find('\n') == output.size() - 1,
+                      "one line for: " + arguments);
+    }
+}
+
+// ----------------------------------------------------------------------------
+// model against its own eye
+// ----------------------------------------------------------------------------
+
+TEST_CASE(model_open_codes_match_the_model_eye)
+{
+    // no noise or jitter, thresholds exactly at +-h1: the error-free codes span the eye width
+    const LinkFit fit = LinkFit::read(synthetic_path());
+    const ModelEye eye = model_eye(fit, regenerate_transmitter(write_transmitter("cross", false, 1)));
+
+    int open_codes = 0;
+    for (int code = 0; code < 64; ++code) {
+        LinkModel model(fit, 1);
+        model.set_jitter(false);
+        model.set_noise(false);
+        for (int phase = 0; phase < 4; ++phase) {
+            model.set_offset_mv(up_slicer(phase), fit.h1_mv);
+            model.set_offset_mv(dn_slicer(phase), -fit.h1_mv);
+        }
+        const Run run = run_words(model, inputs_at(code), 300);
+        int errors = 0;
+        for (std::size_t n = 32; n < run.decisions.size(); ++n) {
+            const long bit = std::lround((run.times_ps[n] - fit.peak_ps()) / ui);
+            errors += run.decisions[n] != sent_bit(1, bit);
+        }
+        open_codes += errors == 0;
+    }
+    // four bits a period, so each open time appears once for every phase 0 code 16 apart
+    check::expect(open_codes % 4 == 0, "every phase 0 code of one offset agrees");
+    check::near(open_codes / 4 * 3.125 / ui, eye.width_ui, 3.125 / ui + 1e-9,
+                std::to_string(open_codes) + " open codes against the eye width");
+}

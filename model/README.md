@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-`miyori` is one C++17 program with a subcommand for each link tool: the project channel, the bench transmitter, and the measurements that the lane and model benches take from ngspice waveforms. `make -C model` builds `build/bin/miyori`, and `make -C model test` runs the unit tests and the ngspice tests of the channel ladder and the transmitter. Every subcommand exits with a non-zero status and a one-line message on a missing, wrong or garbled argument or file.
+`miyori` is one C++17 program with a subcommand for each link tool: the project channel, the bench transmitter, the measurements that the lane and model benches take from ngspice waveforms, and the bit-by-bit link model. `make -C model` builds `build/bin/miyori` and the library `build/model/libmiyori.a`, whose headers stay in `model/src`. `miyori-link`, which wraps the Verilated rx_logic, links against that library through `model/src/link.hpp`. `make -C model test` runs the unit tests and the ngspice tests of the channel ladder and the transmitter. Every subcommand exits with a non-zero status and a one-line message on a missing, wrong or garbled argument or file.
 
 The subcommands are listed in the table below.
 
@@ -17,6 +17,8 @@ The subcommands are listed in the table below.
 | `energy --wave FILE --column NAME --vdd V --from T --to T2 [--bitrate 2e10] [--iref 50e-6] [--current supply\|source]` | energy per bit | `supply_current_ma`, `energy_pj_per_bit` |
 | `gauss --seed S --sigma V --count N` | fixed-seed Gaussian values, one a line | none |
 | `gray --code C` or `gray --check` | 6-bit cyclic Gray code g5 to g0, or its one-bit-a-step check | `gray_steps`, `gray_errors` |
+| `stateye --fit FIT [--no-jitter]` | statistical eye at 1e-12 from a fit | `opening_ui`, `eye_width_isi_ui`, `rj_ui_rms`, `rj_ui`, `sj_ui_pp`, `quantisation_ui`, `centring_ui`, `noise_mv_rms`, `inl_ps`, `step_max_ps`, `centre_ps`, `centre_code` |
+| `modeleye --fit FIT --bits FILE.bits [--from T]` | model eye on the bits and edges that `tx` sent | `eye_height_mv`, `eye_width_ui`, `eye_delay_s`, `eye_bits` |
 
 Wave files are ngspice `wrdata` output written with `set wr_singlescale` and `set wr_vecnames`. A column may be named with or without `v(...)`, and `P,N` selects the difference of two columns.
 
@@ -57,7 +59,7 @@ The PRBS-7 is x^7 + x^6 + 1, so bit n is b(n−6) XOR b(n−7). The generator's 
 
 Each bit boundary draws one Gaussian value, whether or not the data moves there. The values come from a Box-Muller transform on `std::mt19937_64` seeded with S, so a seed gives the same edges with every standard library. The random jitter is 0.01 UI rms, and the sinusoidal jitter is 0.05 UIpp at 100 MHz with zero phase at t = 0. `--no-jitter` removes both.
 
-`FILE.bits` has one line a bit (index, value 0 or 1, centre time in seconds without jitter) after `#` comment lines that name the pattern, seed and PRBS state.
+`FILE.bits` has one line a bit (index, value 0 or 1, centre time in seconds without jitter) after `#` comment lines that name the pattern, seed, PRBS state and whether jitter is on (`jitter on` or `jitter off`). The model eye regenerates the edges from that line.
 
 ## 4. Measurements
 
@@ -69,7 +71,107 @@ Each bit boundary draws one Gaussian value, whether or not the data moves there.
 
 `energy` averages the current column over [T, T2] by the trapezoid rule and adds the reference current at vdd. By default the column is the supply current, positive when the supply delivers power (for example `let isupply = -i(vdd)`). ngspice reports a source's current as flowing into its + node, so a raw `i(vdd)` column reads negative and needs `--current source`, which negates it. A mean supply current that is not positive is refused, because it means the column or the convention is wrong.
 
-## 5. Tests
+## 5. Link model
+
+### 5.1 Signal and decisions
+
+The model follows the lane one sample at a time. The slicer input is built from the pulse response p(t) of the fit, whose origin is the launch of the bit, as a sum of steps
+
+y(t) = Σ (a(m) − a(m−1)) s(t − e(m)),  s(t) = Σ_{k≥0} p(t − kT)
+
+with a(m) = ±1 the bits, e(m) the jittered launch edges and T one UI. With nominal edges this is the bit model y = Σ a(m) p(t − mT) of the architecture, section 7. Written as steps, an edge at which the data does not change carries no jitter, as in the bench transmitter. Past the pulse record s(t) repeats every UI, and bits that have left the record enter as one settled level at their nominal edge.
+
+The model's transmitter sends PRBS-7 from state 1 + (seed mod 127) and jitters each edge exactly as `tx` does, from a Gaussian source seeded with the seed. The noise v is Gaussian with the rms of `noise_mv_rms` and `slicer_noise_mv_rms` summed in power, from a second source seeded with the seed XOR 0x9E3779B97F4A7C15, and is added to every sample.
+
+Phase k of clock cycle j samples at
+
+t(j, k) = clock_to_bit_ps + φ(c0) + [φ(ck) − φ(c0)] mod 200 ps + aperture + 200 ps × j
+
+on the bit grid, with φ the fit's phase curve, ck the code of phase k and the aperture that of the slicer in use. Phase 0 follows a code change the short way round, so a step from 63 to 0 moves the sample by one step and slips no bit, as the lane's clocks do. The other phases are placed within one period after phase 0, so the four samples of a cycle stay in order.
+
+Each phase has two slicers with the thresholds T = (code − 32) × step + offset of the fit, and decides d = [y > T]. Its select is listed in the table below.
+
+| condition | slicer used |
+|---|---|
+| force_up | up slicer (force_up wins when both forces are set) |
+| force_dn | dn slicer |
+| previous decision in time is 1 | up slicer |
+| previous decision in time is 0 | dn slicer |
+
+The previous decision of phase 0 is phase 3 of the cycle before. cal_short makes y zero, so each slicer sees its own offset and the noise, and a model built without input signal does the same on every word. The model starts once the pulse record has passed, so its first words carry no start-up.
+
+The calls of `link.hpp` are listed in the table below.
+
+| call | function |
+|---|---|
+| `LinkFit::read(path)` | reads a fit, throws `Failure` on a missing, garbled or incomplete file |
+| `LinkFit::pulse_at(t_ps)` | pulse at t by linear interpolation, 0 outside the record |
+| `code_from_enables(en16, qi, qq)` | interpolator code of the enables and quadrant selects, throws on a non-thermometer pattern |
+| `enables_from_code(code)` | enables and quadrant selects of a code |
+| `LinkModel(fit, seed, input_signal)` | model with a fixed seed, no input signal when `input_signal` is false |
+| `LinkModel::word(inputs)` | next 16 decisions, data[4j+k] is phase k in cycle j, [0] oldest |
+| `LinkModel::set_offset_mv(slicer, mv)` | offset of one slicer, up0 dn0 up1 dn1 ... |
+| `LinkModel::set_h1_mv(mv)` | moves the first post-cursor to mv |
+| `LinkModel::set_jitter`, `set_noise` | transmit jitter and noise on or off, for tests |
+| `statistical_eye(fit)` | horizontal opening at 1e-12 and its terms |
+| `regenerate_transmitter(bits)`, `model_eye(fit, input)` | model eye on the bits of a `tx` run |
+
+The interpolator code of a pattern is 16Q + s, with the quadrant Q from qi and qq (0 for neither, 1 for qi, 2 for both, 3 for qq) and s the count of enables, or 16 minus the count in an odd quadrant. A quadrant select changes in a step of its own (architecture, section 2), and the states that this passes through, all 16 cells on cq or none in an odd quadrant, read as the next quadrant's first code. So every state that the logic drives gives a valid code.
+
+`set_h1_mv` adds a triangle one UI wide each side of the cursor one UI after the pulse peak, so h0, h2 and h−1 keep their values.
+
+### 5.2 Fit file
+
+The fit is plain text with `#` comments and one record a line, written by the model bench at a corner. Every record must appear, and only once, or the file is refused. The records are listed in the table below.
+
+| record | values |
+|---|---|
+| `corner` | name |
+| `ui_ps`, `period_ps` | 50 and 200, the period must be four UI |
+| `clock_to_bit_ps` | ck0 source crossing minus the bit grid origin |
+| `pulse_start_ps`, `pulse_step_ps` | time of the first pulse sample after launch, and the sample spacing |
+| `pulse` | pulse response at the slicer input in mV, baseline removed, one line |
+| `phase CODE DELAY_PS` | 64 lines, interpolator output edge after ck0's source crossing |
+| `slicer NAME OFFSET_MV STEP_MV APERTURE_PS` | 8 lines, up0 dn0 up1 dn1 up2 dn2 up3 dn3, step positive |
+| `noise_mv_rms`, `slicer_noise_mv_rms` | front-end noise integrated over the band, and the slicer's own |
+| `h0_mv`, `h1_mv` | cursors at the pulse peak and one UI later |
+
+Transmit jitter is not part of the fit. The model uses the specification's 0.01 UI rms random and 0.05 UIpp sinusoidal jitter at 100 MHz.
+
+`tests/cases/model/synthetic.fit` is a hand-made input for the tests and for `miyori-link` before the model bench runs. Its pulse is a sum of raised-cosine pulses (roll-off 1) scaled to cursors of 50 mV (h0) and −4.9 mV (h1, −4.52 mV one UI after the sampled peak), peaking 699 ps after launch. Its phase curve is linear at 3.125 ps a code, its slicers have offsets within 3.3 mV, 3 mV steps and 8 ps aperture, and its noise is 1.0 mV in all.
+
+### 5.3 Statistical eye
+
+The statistical eye scans the sampling time over two UI round the pulse peak on a 0.5 ps grid. At each time the cursors other than h0 and h1 form the ISI distribution, each one ±c with equal weight, on 0.01 mV bins. The DFE removes h1 as measured one UI after the peak, so each branch keeps a residual ±(p(t + T) − h1). The error rate is the distribution's weight below −h0 − residual after the Gaussian noise, averaged over both branches, and a time is open when it is at most 1e-12. The longest open run, at most one UI, is the eye width before jitter. The horizontal opening at 1e-12 is that width less the terms in the table below, as in the timing budget of the architecture, section 4.2.
+
+| term | value |
+|---|---|
+| random jitter | 2 × 7.03 × 0.01 UI (dual-Dirac at Q = 7.03 each side) |
+| sinusoidal jitter | 0.05 UI peak to peak |
+| quantisation | largest interpolator step within two codes of each phase's centre code, in UI |
+| centring | 0.7 × INL amplitude, the INL taken as the largest deviation from a line of 200/64 ps a code through the curve's mean, as the pi bench reads it |
+
+The centre code is phase 0's code whose sampling time lies nearest the eye centre on the bit grid. The other phases take it plus 16k. `--no-jitter` leaves out both transmit jitter terms.
+
+The statistical eye of `synthetic.fit`, from the model (`miyori stateye`, run folder build/model_core), is listed in the table below.
+
+| figure | value |
+|---|---|
+| eye width before jitter, ISI and 1.0 mV noise | 0.810 UI |
+| random jitter at 1e-12 | −0.141 UI |
+| sinusoidal jitter | −0.050 UI |
+| quantisation, 3.125 ps step | −0.063 UI |
+| centring, no INL | 0 UI |
+| opening at 1e-12 | 0.557 UI |
+| centre | 699.5 ps after launch, code 7 |
+
+### 5.4 Model eye
+
+`modeleye` regenerates the transmitter's levels and edges from the pattern, seed and jitter line of the `.bits` file, and refuses a file whose bits differ from its seed or lie off the UI grid. It builds y(t) without noise on a 0.25 ps grid, because ngspice's devices are silent in transient, and measures it as `eye` measures the transistor waveform, with the fit's h1 subtracted or added by the previous sent bit. So the height is the largest vertical opening and the width the span of open phases on a 0.5 ps grid. The lane bench compares both with the transistor eye on the same bits, within the specification's 20 %.
+
+On `synthetic.fit` and the 254 PRBS bits of `tx --seed 1` with jitter, the model eye is 81.1 mV by 0.850 UI (model, run folder build/model_core).
+
+## 6. Tests
 
 `make -C model test` builds and runs every test and ends with a line `N passed, N failed`. The unit tests check each measurement against a signal with a known answer, and a missing or garbled input must fail. The ngspice tests run the generated ladder and transmitter with `num_threads=1` and no transistors. Their limits and the results of the last run are listed in the table below.
 
@@ -84,4 +186,23 @@ Each bit boundary draws one Gaussian value, whether or not the data moves there.
 | jitter at the load | every crossing within 0.2 ps of its jittered edge | 0.000 ps |
 | channel eye against pulse superposition | height within 2 %, width within 0.02 UI | 125.16 against 125.11 mV, 0.630 against 0.630 UI |
 
-The whole suite takes about 90 s of one core, most of it in the two 8.9 ns transmitter and channel runs.
+The link model's tests use pulses with a known answer, mostly a flat 40 mV bit over [100, 150) ps after launch, and are listed in the table below.
+
+| test | known answer |
+|---|---|
+| fit reader | the synthetic fit is read back, and 17 broken copies (a record missing, garbled, repeated or out of range, a cut file, an empty file) and a missing file are refused |
+| code_from_enables | all 64 codes of the logic's decode and the four quadrant-change states, with 0101, a lone top enable and 17 enables refused |
+| sent bits | no error over 8000 samples, phases one UI apart, another seed differs |
+| threshold direction | input shorted, 1 mV noise: code 32 gives 50 % ones, code 33 0.13 % and code 31 99.87 % |
+| slicer offset | 2 mV on up2 alone gives 2.3 % ones on phase 2 |
+| forces and select | force_up and force_dn take their slicer, a free select alternates, no input signal acts as the short |
+| DFE branch | h1 of 48 mV on h0 of 40 mV: no error at ±48 mV, errors when the branches are swapped or the DFE is off |
+| transmit jitter | no error when off, and 1 ps before the bit's end random jitter alone and sinusoidal jitter alone lose the expected share of transitions within 15 % and 10 % |
+| statistical eye, flat bit | 1.0 UI before jitter, opening 1 − 0.1406 − 0.05 − 0.0625 UI |
+| statistical eye, noise | open at Q = 8, closed at Q = 6.7 |
+| statistical eye, ISI | 20 mV of h2 on a 40 mV triangle gives 0.5 UI, and less with 1 mV noise, a flat h1 is removed and a sloped one leaves 0.571 UI |
+| statistical eye, interpolator | an 8 ps step beside the centre code counts and one far from it does not, and a 4 ps sine INL gives 0.056 UI |
+| model against its eye | on synthetic.fit without noise or jitter, 15 error-free code offsets (0.9375 UI) against a model eye of 0.900 UI, within one step |
+| model eye | a flat bit gives 80 mV by 1.0 UI and a triangle with h2 40 mV by 0.5 UI, h1 of 15 mV removed or left in gives 80 or 50 mV, jitter narrows the eye, and a file without its jitter line or with another seed is refused |
+
+The whole suite takes about 90 s of one core, most of it in the two 8.9 ns transmitter and channel runs. The link model's tests take about 4 s.
