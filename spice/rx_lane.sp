@@ -2,14 +2,19 @@
 * rx_lane.sp   miyori-rx receiver lane, pads to demux
 * ============================================================================
 
-.subckt rx_lane inp inn ck0 ck90 ck180 ck270 ibias cal_short force_up force_dn pi0_0
-+ pi0_1 pi0_2 pi0_3 pi0_4 pi0_5 pi1_0 pi1_1 pi1_2 pi1_3 pi1_4 pi1_5 pi2_0 pi2_1 pi2_2
-+ pi2_3 pi2_4 pi2_5 pi3_0 pi3_1 pi3_2 pi3_3 pi3_4 pi3_5 up0_0 up0_1 up0_2 up0_3 up0_4
-+ up0_5 up1_0 up1_1 up1_2 up1_3 up1_4 up1_5 up2_0 up2_1 up2_2 up2_3 up2_4 up2_5 up3_0
-+ up3_1 up3_2 up3_3 up3_4 up3_5 dn0_0 dn0_1 dn0_2 dn0_3 dn0_4 dn0_5 dn1_0 dn1_1 dn1_2
-+ dn1_3 dn1_4 dn1_5 dn2_0 dn2_1 dn2_2 dn2_3 dn2_4 dn2_5 dn3_0 dn3_1 dn3_2 dn3_3 dn3_4
-+ dn3_5 data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12
-+ data13 data14 data15 clk_word vdd vss
+.subckt rx_lane inp inn ck0 ck90 ck180 ck270 ibias cal_short force_up force_dn pi0_en0
++ pi0_en1 pi0_en2 pi0_en3 pi0_en4 pi0_en5 pi0_en6 pi0_en7 pi0_en8 pi0_en9 pi0_en10
++ pi0_en11 pi0_en12 pi0_en13 pi0_en14 pi0_en15 pi0_qi pi0_qq pi1_en0 pi1_en1 pi1_en2
++ pi1_en3 pi1_en4 pi1_en5 pi1_en6 pi1_en7 pi1_en8 pi1_en9 pi1_en10 pi1_en11 pi1_en12
++ pi1_en13 pi1_en14 pi1_en15 pi1_qi pi1_qq pi2_en0 pi2_en1 pi2_en2 pi2_en3 pi2_en4
++ pi2_en5 pi2_en6 pi2_en7 pi2_en8 pi2_en9 pi2_en10 pi2_en11 pi2_en12 pi2_en13 pi2_en14
++ pi2_en15 pi2_qi pi2_qq pi3_en0 pi3_en1 pi3_en2 pi3_en3 pi3_en4 pi3_en5 pi3_en6 pi3_en7
++ pi3_en8 pi3_en9 pi3_en10 pi3_en11 pi3_en12 pi3_en13 pi3_en14 pi3_en15 pi3_qi pi3_qq
++ up0_0 up0_1 up0_2 up0_3 up0_4 up0_5 up1_0 up1_1 up1_2 up1_3 up1_4 up1_5 up2_0 up2_1
++ up2_2 up2_3 up2_4 up2_5 up3_0 up3_1 up3_2 up3_3 up3_4 up3_5 dn0_0 dn0_1 dn0_2 dn0_3
++ dn0_4 dn0_5 dn1_0 dn1_1 dn1_2 dn1_3 dn1_4 dn1_5 dn2_0 dn2_1 dn2_2 dn2_3 dn2_4 dn2_5
++ dn3_0 dn3_1 dn3_2 dn3_3 dn3_4 dn3_5 data0 data1 data2 data3 data4 data5 data6 data7
++ data8 data9 data10 data11 data12 data13 data14 data15 clk_word vdd vss
 + dvtp_up0=0 dvtn_up0=0 dvtp_dn0=0 dvtn_dn0=0 dvtp_up1=0 dvtn_up1=0 dvtp_dn1=0
 + dvtn_dn1=0 dvtp_up2=0 dvtn_up2=0 dvtp_dn2=0 dvtn_dn2=0 dvtp_up3=0 dvtn_up3=0
 + dvtp_dn3=0 dvtn_dn3=0
@@ -25,10 +30,14 @@ Xckrx0  ck0    ckr0 vdd vss                       clk_rx
 Xckrx1  ck90   ckr1 vdd vss                       clk_rx
 Xckrx2  ck180  ckr2 vdd vss                       clk_rx
 Xckrx3  ck270  ckr3 vdd vss                       clk_rx
-Xpi0    ckr0 ckr1 ckr2 ckr3 pi0_0 pi0_1 pi0_2 pi0_3 pi0_4 pi0_5 ph0 vdd vss pi
-Xpi1    ckr0 ckr1 ckr2 ckr3 pi1_0 pi1_1 pi1_2 pi1_3 pi1_4 pi1_5 ph1 vdd vss pi
-Xpi2    ckr0 ckr1 ckr2 ckr3 pi2_0 pi2_1 pi2_2 pi2_3 pi2_4 pi2_5 ph2 vdd vss pi
-Xpi3    ckr0 ckr1 ckr2 ckr3 pi3_0 pi3_1 pi3_2 pi3_3 pi3_4 pi3_5 ph3 vdd vss pi
+Xpi0    ckr0 ckr1 ckr2 ckr3 pi0_en0 pi0_en1 pi0_en2 pi0_en3 pi0_en4 pi0_en5 pi0_en6 pi0_en7 pi0_en8 pi0_en9
++ pi0_en10 pi0_en11 pi0_en12 pi0_en13 pi0_en14 pi0_en15 pi0_qi pi0_qq ph0 vdd vss pi
+Xpi1    ckr0 ckr1 ckr2 ckr3 pi1_en0 pi1_en1 pi1_en2 pi1_en3 pi1_en4 pi1_en5 pi1_en6 pi1_en7 pi1_en8 pi1_en9
++ pi1_en10 pi1_en11 pi1_en12 pi1_en13 pi1_en14 pi1_en15 pi1_qi pi1_qq ph1 vdd vss pi
+Xpi2    ckr0 ckr1 ckr2 ckr3 pi2_en0 pi2_en1 pi2_en2 pi2_en3 pi2_en4 pi2_en5 pi2_en6 pi2_en7 pi2_en8 pi2_en9
++ pi2_en10 pi2_en11 pi2_en12 pi2_en13 pi2_en14 pi2_en15 pi2_qi pi2_qq ph2 vdd vss pi
+Xpi3    ckr0 ckr1 ckr2 ckr3 pi3_en0 pi3_en1 pi3_en2 pi3_en3 pi3_en4 pi3_en5 pi3_en6 pi3_en7 pi3_en8 pi3_en9
++ pi3_en10 pi3_en11 pi3_en12 pi3_en13 pi3_en14 pi3_en15 pi3_qi pi3_qq ph3 vdd vss pi
 
 * four phases, each select takes the previous phase's decision
 Xphase0 slp sln ph0 d3 d0 force_up force_dn

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ============================================================================
-# phase.sh   interpolator phase curve over all 64 codes
+# phase.sh   interpolator phase curve and code-step glitch sweep
 # ============================================================================
 # usage: phase.sh [HEADER NETLIST RUNDIR], with none under signoff
 set -euo pipefail
@@ -8,6 +8,7 @@ set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 clocktool=$root/build/bin/clocktool
+source "$root/benches/lib/spice.sh"
 if [ $# -eq 0 ]; then
   set -- "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}" "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}" \
     "${SIGNOFF_DIR:?SIGNOFF_DIR is not set}"
@@ -20,76 +21,117 @@ rundir=$(realpath "$3")
 [ -r "$header" ] || { echo "phase.sh: no header $header" >&2; exit 1; }
 [ -r "$netlist" ] || { echo "phase.sh: no netlist $netlist" >&2; exit 1; }
 [ -x "$clocktool" ] || { echo "phase.sh: no $clocktool, run make build/bin/clocktool" >&2; exit 1; }
-printf 'set num_threads=1\nosdi %s\n' "${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" \
-  > "$rundir/.spiceinit"
+spiceinit "$rundir"
+started=$(date +%s)
 
 # ----------------------------------------------------------------------------
-# Decks: one job steps up from 63 through 0 to 31, the other down from 0
-# through 63 to 32, one code a segment
+# Plans, one code step a line
 # ----------------------------------------------------------------------------
-# Each code is held for three clock periods and measured at the end of its
-# segment. The weight register takes a new code on the second output edge
-# after it, so the two measured edges still carry the old code. The first
-# segment of each job only settles.
-segment=600
-settle=400
-pids=()
-for job in 0 1; do
-  if [ "$job" -eq 0 ]; then codes="63 $(seq -s ' ' 0 31)"; else codes="0 $(seq -s ' ' 63 -1 32)"; fi
-  deck=$rundir/phase_$job.sp
-  awk -v codes="$codes" -v seg=$segment -v settle=$settle -v job=$job \
-      -v header="$header" -v netlist="$netlist" -v template="$here/phase.sp" '
-    function gray(c, k) { return int(c / 2^k) % 2 != int(c / 2^(k + 1)) % 2 }
+# Curves: every code stepped up and stepped down, in three decks each way,
+# one step a 900 ps segment, so that a clk_word period holds one step at
+# most, as with the logic. A step across a quadrant boundary moves its second
+# bit 100 ps after the first. Each code is measured from 700 ps into its
+# segment, because at ss the mixing node does not reach the rail in a half
+# period and the phase settles over three periods after a step.
+settle=1000
+segment=900
+measure=700
+curves=()
+for part in "up 0 22" "up 22 21" "up 43 21" "down 0 22" "down 42 21" "down 21 21"; do
+  set -- $part
+  curves+=("curve_$1_$2")
+  awk -v settle=$settle -v seg=$segment -v way=$1 -v start=$2 -v count=$3 'BEGIN {
+    print "start " start
+    for (s = 1; s <= count; s++)
+      printf "step %d %d\n", settle + (s - 1) * seg, (start + (way == "up" ? s : 64 - s)) % 64
+  }' > "$rundir/curve_$1_$2.plan"
+done
+
+# Sweeps: 7 to 8 and back, 15 to 16 and back, 47 to 48 and back, each from
+# its own start. Bit changes follow one another a period plus 12.5 ps (7 and
+# 8) or 6.25 ps (both bits at a boundary) apart, so that each of the 2 or 4
+# kinds of change steps through the 200 ps period in 25 ps steps, 8 times.
+# The code only swings between two values, so a clk_word period never holds
+# more than one step, as with the logic. A bit changes about once a period
+# here, four times as often as the logic can change one.
+awk -v settle=$settle 'BEGIN {
+  print "start 7"
+  for (i = 0; i < 16; i++) printf "step %.3f %d\n", settle + i * 212.5, i % 2 ? 7 : 8
+}' > "$rundir/sweep_7.plan"
+for low in 15 47; do
+  awk -v settle=$settle -v low=$low 'BEGIN {
+    print "start " low
+    for (i = 0; i < 16; i++) printf "step %.3f %d 206.25\n", settle + i * 412.5, i % 2 ? low : low + 1
+  }' > "$rundir/sweep_$low.plan"
+done
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+decks=("${curves[@]}" sweep_7 sweep_15 sweep_47)
+for deck in "${decks[@]}"; do
+  "$clocktool" sources "$rundir/$deck.plan" > "$rundir/$deck.sources"
+  last=$(awk '$1 == "step" { t = $2 } END { print t }' "$rundir/$deck.plan")
+  awk -v deck="$deck" -v plan="$rundir/$deck.plan" -v settle=$settle -v measure=$measure -v last="$last" \
+      -v header="$header" -v netlist="$netlist" -v sources="$rundir/$deck.sources" -v template="$here/phase.sp" '
     BEGIN {
-      n = split(codes, code, " ")
       while ((getline line < template) > 0) {
         if (line == "@SOURCES@") {
-          for (k = 0; k < 6; k++) {
-            pwl = "0 {vdd*" gray(code[1], k) "}"
-            for (s = 2; s <= n; s++) {
-              t = settle + (s - 1) * seg
-              pwl = pwl sprintf(" %dp {vdd*%d} %dp {vdd*%d}", t, gray(code[s - 1], k), t + 20, gray(code[s], k))
-            }
-            printf "Vg%d g%d 0 pwl(%s)\n", k, k, pwl
-          }
+          while ((getline source < sources) > 0) print source
         } else if (line == "@MEASURES@") {
-          stop = settle + n * seg + 300
+          stop = last + measure + 500
           printf "tran 1p %dp uic\nlet vhalf = 0.5*@vdd[dc]\n", stop
-          for (s = 2; s <= n; s++) {
-            c = code[s]
-            t = settle + s * seg - 140
-            printf "meas tran tref%d when v(ck0s)=vhalf rise=1 td=%dp\n", c, t
-            printf "meas tran ta%d when v(out0)=vhalf rise=1 td=%dp\n", c, t
-            printf "meas tran tb%d when v(out0)=vhalf rise=2 td=%dp\n", c, t
-            printf "meas tran sw%d pp v(out0) from=%dp to=%dp\n", c, t, t + 400
-            printf "echo \"EDGE %d $&tref%d $&ta%d $&tb%d $&sw%d\"\n", c, c, c, c, c
+          if (deck ~ /^curve/) {
+            while ((getline step < plan) > 0) {
+              split(step, field, " ")
+              if (field[1] != "step") continue
+              c = field[3]
+              t = field[2] + measure
+              printf "meas tran tref%d when v(ck0s)=vhalf rise=1 td=%dp\n", c, t
+              printf "meas tran ta%d when v(out0)=vhalf rise=1 td=%dp\n", c, t
+              printf "meas tran tb%d when v(out0)=vhalf rise=2 td=%dp\n", c, t
+              printf "meas tran sw%d pp v(out0) from=%dp to=%dp\n", c, t, t + 200
+              printf "echo \"EDGE %d $&tref%d $&ta%d $&tb%d $&sw%d\"\n", c, c, c, c, c
+            }
           }
-          printf "meas tran supply avg i(vdd) from=%dp to=%dp\n", settle + seg, stop - 300
-          printf "echo \"SUPPLY %d $&supply\"\n", job
-          printf "wrdata wave_%d v(out0) v(clk_word)\n", job
+          printf "meas tran supply avg i(vdd) from=%dp to=%dp\n", settle, stop
+          printf "echo \"SUPPLY %s $&supply\"\n", deck
+          printf "wrdata wave_%s v(out0) v(clk_word)\n", deck
         } else {
           gsub("@HEADER@", header, line)
           gsub("@NETLIST@", netlist, line)
           print line
         }
       }
-    }' > "$deck"
-  (cd "$rundir" && ngspice -b "$deck" > "phase_$job.log" 2>&1) &
-  pids+=($!)
+    }' > "$rundir/$deck.sp"
 done
+
+# three decks at once, the bench's share of the cores, the long ones first
 status=0
-for pid in "${pids[@]}"; do wait "$pid" || status=1; done
-[ "$status" -eq 0 ] || { echo "phase.sh: ngspice failed" >&2; exit 1; }
+running=0
+for deck in "${decks[@]}"; do
+  if [ "$running" -eq 3 ]; then
+    wait -n || status=1
+    running=$((running - 1))
+  fi
+  run_ngspice "$rundir/$deck.sp" "$rundir/$deck.log" &
+  running=$((running + 1))
+done
+while [ "$running" -gt 0 ]; do
+  wait -n || status=1
+  running=$((running - 1))
+done
+[ "$status" -eq 0 ] || { echo "phase.sh: a deck failed" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
-# Logs and curve
+# Curve and figures
 # ----------------------------------------------------------------------------
-for job in 0 1; do
-  log=$rundir/phase_$job.log
-  if grep -qiE 'error|abort|too small|fatal' "$log"; then
-    echo "phase.sh: simulation error in $log" >&2; exit 1
-  fi
-done
-cat "$rundir"/phase_*.log | awk '$1 == "EDGE"' > "$rundir/edges.txt"
-awk '$1 == "SUPPLY" { printf "supply_ua_%d = %.1f\n", $2, -$3 * 1e6 }' "$rundir"/phase_*.log
-"$clocktool" curve "$rundir/edges.txt" "$rundir/phase.txt" "$rundir/wave_0" "$rundir/wave_1"
+cat "$rundir"/curve_up_*.log | awk '$1 == "EDGE"' > "$rundir/edges_up.txt"
+cat "$rundir"/curve_down_*.log | awk '$1 == "EDGE"' > "$rundir/edges_down.txt"
+awk '$1 == "SUPPLY" && $2 ~ /^curve/ { sum += $3; n++ }
+     END { if (n == 6) printf "supply_ua = %.1f\n", -sum / n * 1e6; else exit 1 }' "$rundir"/curve_*.log \
+  || { echo "phase.sh: supply measures missing" >&2; exit 1; }
+waves=()
+for deck in "${decks[@]}"; do waves+=("$rundir/wave_$deck"); done
+"$clocktool" curve "$rundir/edges_up.txt" "$rundir/edges_down.txt" "$rundir/phase.txt" "${waves[@]}"
+echo "pi_bench_wall_s = $(( $(date +%s) - started ))"

@@ -1,12 +1,12 @@
-* phase.sp   interpolator phase at each code
+* phase.sp   interpolator phase and code-step glitches
 * ============================================================================
-* phase.sp   interpolator phase at each code
+* phase.sp   interpolator phase and code-step glitches
 * ============================================================================
-* Template for phase.sh, which fills in the header, the netlist, the code
-* sources and the measures. Four receivers drive one interpolator, and the
-* other three interpolators of the lane are a capacitor on each receiver.
-* div4 runs on the output, so that a code step that adds or drops an edge
-* shows in clk_word.
+* Template for phase.sh, which fills in the header, the netlist, the enable
+* and select sources and the measures. Four receivers drive one interpolator,
+* and the other three interpolators of the lane are a capacitor on each
+* receiver. div4 runs on the output, so that a code step that adds or drops
+* an edge shows in clk_word.
 
 .include @HEADER@
 .include @NETLIST@
@@ -33,10 +33,11 @@ Xrx2 ck180 m180 vdd 0 clk_rx
 Xrx3 ck270 m270 vdd 0 clk_rx
 
 * ----------------------------------------------------------------------------
-* Interpolator 0 and its code, one step a segment
+* Interpolator 0, its enables and selects from the logic's flip-flops
 * ----------------------------------------------------------------------------
 @SOURCES@
-Xpi0 m0 m90 m180 m270 g0 g1 g2 g3 g4 g5 out0 vdd 0 pi
+Xpi0 m0 m90 m180 m270 en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12
++ en13 en14 en15 qi qq out0 vdd 0 pi
 Xdiv out0 clk_word vdd 0 div4
 
 * ----------------------------------------------------------------------------
