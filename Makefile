@@ -17,7 +17,7 @@ deps:
 # Link model and tools
 # ----------------------------------------------------------------------------
 
-model: build/bin/lanetool build/bin/clocktool
+model: build/bin/lanetool build/bin/clocktool build/bin/miyori-link
 	$(MAKE) -s -C model
 
 build/bin/lanetool: benches/lane/lanetool.cpp
@@ -27,6 +27,55 @@ build/bin/lanetool: benches/lane/lanetool.cpp
 build/bin/clocktool: benches/clock/clocktool.cpp
 	@mkdir -p build/bin
 	g++ -std=c++17 -O2 -Wall -Wextra -o $@ $<
+
+# ----------------------------------------------------------------------------
+# Logic on the link model: miyori-link, logic bench, measurement tests
+# ----------------------------------------------------------------------------
+
+RTL_SOURCES := $(wildcard rtl/*.sv)
+VERILATED   := build/tb/verilated
+HOST_BUILD  := build/tb
+HOST_CXX    := g++ -std=c++17 -O2 -Wall -Wextra
+VERILATOR_INCLUDE = $(shell verilator --getenv VERILATOR_ROOT)/include
+HOST_FLAGS  = -Imodel/src -I$(VERILATED) -isystem $(VERILATOR_INCLUDE) -isystem $(VERILATOR_INCLUDE)/vltstd
+HOST_LIBS   := $(VERILATED)/Vrx_logic__ALL.a $(VERILATED)/libverilated.a build/model/libmiyori.a
+
+.PHONY: logic-bench link-test FORCE
+
+# The generated makefile defaults to -Os, so the levels are set here.
+$(VERILATED)/Vrx_logic__ALL.a: $(RTL_SOURCES)
+	@test -n "$(RTL_SOURCES)" || { echo "no rtl/*.sv to verilate" >&2; exit 1; }
+	@mkdir -p $(VERILATED)
+	verilator --cc -O2 --top-module rx_logic -Mdir $(VERILATED) $(RTL_SOURCES)
+	$(MAKE) -s -C $(VERILATED) -f Vrx_logic.mk Vrx_logic__ALL.a libverilated.a \
+	    CXX=g++ OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2 CFG_CXXFLAGS_STD=-std=c++17
+
+$(VERILATED)/libverilated.a: $(VERILATED)/Vrx_logic__ALL.a
+
+build/model/libmiyori.a: FORCE
+	$(MAKE) -s -C model $(abspath $@)
+
+$(HOST_BUILD)/%.o: tb/%.cpp tb/host.hpp tb/host_measure.hpp $(wildcard model/src/*.hpp) $(VERILATED)/Vrx_logic__ALL.a
+	@mkdir -p $(HOST_BUILD)
+	$(HOST_CXX) $(HOST_FLAGS) -c -o $@ $<
+
+build/bin/miyori-link: $(HOST_BUILD)/host_main.o $(HOST_BUILD)/host.o $(HOST_BUILD)/host_measure.o $(HOST_LIBS)
+	@mkdir -p build/bin
+	$(HOST_CXX) -o $@ $^ -pthread
+
+$(HOST_BUILD)/logic_bench: $(HOST_BUILD)/logic_bench.o $(HOST_BUILD)/host.o $(HOST_BUILD)/host_measure.o $(HOST_LIBS)
+	$(HOST_CXX) -o $@ $^ -pthread
+
+# the measurement tests need the model library but not the RTL
+$(HOST_BUILD)/host_test: tb/host_test.cpp tb/host_measure.cpp tb/host_measure.hpp build/model/libmiyori.a
+	@mkdir -p $(HOST_BUILD)
+	$(HOST_CXX) -Imodel/src -o $@ tb/host_test.cpp tb/host_measure.cpp build/model/libmiyori.a
+
+logic-bench: $(HOST_BUILD)/logic_bench
+	$(HOST_BUILD)/logic_bench --fits tests/cases/link
+
+link-test: $(HOST_BUILD)/host_test
+	$(HOST_BUILD)/host_test
 
 # ----------------------------------------------------------------------------
 # Unit tests of the tools and measurements
@@ -40,10 +89,10 @@ unit: model
 # ----------------------------------------------------------------------------
 
 lane: deps model
-	signoff sim $(CONFIG) lane --corner $(CORNER)
+	signoff sim $(CONFIG) lane --corner $(CORNER) --out build/lane/$(CORNER)
 
-phases: model
-	bash benches/phases/run.sh build/phases $(CORNER)
+phases:
+	signoff sim $(CONFIG) phases --corner $(CORNER) --out build/phases/$(CORNER)
 
 # ----------------------------------------------------------------------------
 # Sign-off
@@ -79,3 +128,40 @@ plots: model
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Logic: lint, reset test and module tests
+# ----------------------------------------------------------------------------
+
+.PHONY: logic-lint logic-reset logic-tests
+
+LOGIC_RTL := $(sort $(wildcard rtl/*.sv))
+LOGIC_RUN := build/logic
+
+# Icarus and Yosys print warnings without failing, so their logs are read.
+logic-lint:
+	@mkdir -p $(LOGIC_RUN)/lint
+	@test -n "$(LOGIC_RTL)" || { echo "logic-lint: no RTL under rtl/"; exit 1; }
+	verilator --lint-only -Wall --top-module rx_logic $(LOGIC_RTL)
+	iverilog -g2012 -Wall -s rx_logic -o $(LOGIC_RUN)/lint/rx_logic.vvp $(LOGIC_RTL) \
+	    > $(LOGIC_RUN)/lint/iverilog.log 2>&1; status=$$?; cat $(LOGIC_RUN)/lint/iverilog.log; \
+	    test $$status -eq 0 && test ! -s $(LOGIC_RUN)/lint/iverilog.log
+	yosys -q -l $(LOGIC_RUN)/lint/yosys.log -p 'read_slang $(LOGIC_RTL) --top rx_logic; synth -top rx_logic'
+	@! grep -E '^(Warning|ERROR)' $(LOGIC_RUN)/lint/yosys.log
+	@echo "logic-lint: Verilator, Icarus and Yosys clean"
+
+logic-reset:
+	bash tb/reset_test.sh $(LOGIC_RUN)/reset
+
+logic-tests:
+	bash tb/test_logic.sh $(LOGIC_RUN)/tests
+
+# ----------------------------------------------------------------------------
+# Logic bench of the sign-off run: reset test and closed-loop cases
+# ----------------------------------------------------------------------------
+
+.PHONY: logic-signoff
+
+logic-signoff: $(HOST_BUILD)/logic_bench
+	bash tb/reset_test.sh build/logic/reset
+	$(HOST_BUILD)/logic_bench --fits tests/cases/link

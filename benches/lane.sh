@@ -1,11 +1,15 @@
 #!/usr/bin/env bash
 # ============================================================================
-# lane.sh   lane bench: block runs, codes, transistor lane
+# lane.sh   model and lane benches from block fits to transistors
 # ============================================================================
 set -euo pipefail
 
-mode=${1:?usage: lane.sh lane}
-[ "$mode" = lane ] || { echo "lane.sh: unknown mode '$mode'" >&2; exit 2; }
+usage="usage: lane.sh model|lane"
+mode=${1:-}
+case $mode in
+    model|lane) ;;
+    *) echo "$usage" >&2; exit 2 ;;
+esac
 
 root=$(pwd)
 bin=$root/build/bin
@@ -13,12 +17,19 @@ header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
+temp=${SIGNOFF_TEMP:?SIGNOFF_TEMP is not set}
+corner=${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}
+jobs=${LANE_JOBS:-$(nproc)}
+step_ps=${LANE_STEP_PS:-1}
 
-for tool in miyori lanetool; do
+for tool in miyori lanetool miyori-link clocktool; do
     [ -x "$bin/$tool" ] || { echo "lane.sh: $bin/$tool is missing, run make model" >&2; exit 1; }
 done
 [ -r "$header" ] && [ -r "$netlist" ] || { echo "lane.sh: header or netlist unreadable" >&2; exit 1; }
+[[ "$jobs" =~ ^[1-9][0-9]*$ ]] || { echo "lane.sh: LANE_JOBS must be a positive count" >&2; exit 2; }
+[[ "$step_ps" =~ ^[12]$ ]] || { echo "lane.sh: LANE_STEP_PS must be 1 or 2" >&2; exit 2; }
 source "$root/benches/lib/spice.sh"
+started=$(date +%s)
 
 # ----------------------------------------------------------------------------
 # Bench constants
@@ -28,20 +39,25 @@ ui=50e-12
 word=800e-12
 leadin_bits=12            # clocks and dividers start at zero differential
 prbs_bits=216             # channel and demux latency, 24-bit lock window, 127 compared bits
-pulse_bits=25
+pulse_bits=36             # pulse run ends 1.8 ns after the launch, past the tail
 clock_start=100e-12       # ck0's first ramp starts here
 clock_edge=112.5e-12      # and crosses vdd/2 here
 iref=50e-6
+tx_pins="txp txn"         # transmitter legs onto the channel
+noise_from=10e6           # noise band of the front-end run; the slicer's
+noise_to=400e9            # integration window weights it
+linear_bits=127           # PRBS run of the superposition check
 
-mkdir -p "$run/channel" "$run/pulse" "$run/trip" "$run/phase" "$run/lane"
+mkdir -p "$run/channel" "$run/pulse" "$run/trip" "$run/phase" "$run/lane" "$run/model" "$run/logs"
 spiceinit "$run"
 
 # ----------------------------------------------------------------------------
 # Channel, transmitter and mismatch
 # ----------------------------------------------------------------------------
 
+# The pulse carries no jitter, because the model adds its own.
 "$bin/miyori" channel --out "$run/channel" > "$run/channel/channel.log"
-"$bin/miyori" tx --pattern pulse --bits "$pulse_bits" --leadin "$leadin_bits" --seed 1 \
+"$bin/miyori" tx --pattern pulse --bits "$pulse_bits" --leadin "$leadin_bits" --seed 1 --no-jitter \
     --out "$run/pulse/tx.sp" > "$run/pulse/tx.log"
 "$bin/miyori" tx --pattern prbs7 --bits "$prbs_bits" --leadin "$leadin_bits" --seed 1 \
     --out "$run/lane/tx.sp" > "$run/lane/tx.log"
@@ -57,13 +73,17 @@ slicers=(up0 dn0 up1 dn1 up2 dn2 up3 dn3)
 # Deck of the whole lane
 # ----------------------------------------------------------------------------
 
-# write_deck FILE TX TSTOP PI(4) UP(4) DN(4) SAVE...
+# code_level BIT: a static control level
+code_level() { if [ "$1" = 1 ]; then echo '{vdd}'; else echo 0; fi; }
+
+# write_deck FILE TX TSTOP PINS(4) UP(4) DN(4) SAVE...
+# PINS are 18 levels a phase (en0 .. en15 qi qq) in one word each, as 0/1 strings
 write_deck() {
     local file=$1 tx=$2 tstop=$3; shift 3
-    local pi=("${@:1:4}") up=("${@:5:4}") dn=("${@:9:4}"); shift 12
-    local k b g
+    local pins=("${@:1:4}") up=("${@:5:4}") dn=("${@:9:4}"); shift 12
+    local k b name
     {
-        echo "* miyori-rx lane, corner ${SIGNOFF_CORNER:-}"
+        echo "* miyori-rx lane, corner $corner"
         echo ".include $header"
         echo ".include $netlist"
         for level in rx_phase demux rx_lane; do echo ".include $root/spice/$level.sp"; done
@@ -72,7 +92,7 @@ write_deck() {
         echo ".include $run/ic.sp"
         echo
         echo "* transmitter and channel"
-        echo "Xtx  txp txn tx_source"
+        echo "Xtx  $tx_pins tx_source"
         echo "Xch  txp txn inp inn channel"
         echo
         echo "* supplies, reference and controls"
@@ -84,30 +104,35 @@ write_deck() {
         echo "Vfdn  force_dn  0 0"
         echo
         echo "* bench clocks behind 50 ohm, 20 ps edges 10 to 90 %"
-        local name=(ck0 ck90 ck180 ck270)
+        name=(ck0 ck90 ck180 ck270)
         for k in 0 1 2 3; do
             echo "Vs${name[$k]} s${name[$k]} 0 PULSE(0 {vdd} $(awk -v s="$clock_start" -v k="$k" 'BEGIN{printf "%.4e", s + k * 50e-12}') 25p 25p 75p 200p)"
             echo "Rs${name[$k]} s${name[$k]} ${name[$k]} 50"
         done
         echo
-        echo "* codes: interpolators in Gray, thresholds in offset binary"
+        echo "* interpolator enables and selects, threshold codes in offset binary"
         for k in 0 1 2 3; do
-            g=$("$bin/miyori" gray --code "${pi[$k]}")
+            local levels=(${pins[$k]})
+            for b in $(seq 0 15); do echo "Vpi${k}_en$b pi${k}_en$b 0 $(code_level "${levels[$b]}")"; done
+            echo "Vpi${k}_qi pi${k}_qi 0 $(code_level "${levels[16]}")"
+            echo "Vpi${k}_qq pi${k}_qq 0 $(code_level "${levels[17]}")"
             for b in 0 1 2 3 4 5; do
-                echo "Vpi${k}_$b pi${k}_$b 0 $([ "${g:$((5 - b)):1}" = 1 ] && echo '{vdd}' || echo 0)"
-                echo "Vup${k}_$b up${k}_$b 0 $([ $(((up[k] >> b) & 1)) = 1 ] && echo '{vdd}' || echo 0)"
-                echo "Vdn${k}_$b dn${k}_$b 0 $([ $(((dn[k] >> b) & 1)) = 1 ] && echo '{vdd}' || echo 0)"
+                echo "Vup${k}_$b up${k}_$b 0 $(code_level $(((up[k] >> b) & 1)))"
+                echo "Vdn${k}_$b dn${k}_$b 0 $(code_level $(((dn[k] >> b) & 1)))"
             done
         done
         echo
         echo "* lane"
         local ports="inp inn ck0 ck90 ck180 ck270 ibias cal_short force_up force_dn"
-        for k in 0 1 2 3; do for b in 0 1 2 3 4 5; do ports+=" pi${k}_$b"; done; done
+        for k in 0 1 2 3; do
+            for b in $(seq 0 15); do ports+=" pi${k}_en$b"; done
+            ports+=" pi${k}_qi pi${k}_qq"
+        done
         for k in 0 1 2 3; do for b in 0 1 2 3 4 5; do ports+=" up${k}_$b"; done; done
         for k in 0 1 2 3; do for b in 0 1 2 3 4 5; do ports+=" dn${k}_$b"; done; done
         for b in $(seq 0 15); do ports+=" data$b"; done
         ports+=" clk_word vdd_lane 0"
-        echo "Xlane $ports rx_lane" | fold -s -w 88 | sed '2,$s/^/+ /' 
+        echo "Xlane $ports rx_lane" | fold -s -w 88 | sed '2,$s/^/+ /'
         local i=0 s
         for k in 0 1 2 3; do
             for s in up dn; do
@@ -119,15 +144,24 @@ write_deck() {
         echo "* loads of the lane's outputs: logic inputs and wire"
         for b in $(seq 0 15); do echo "Cld$b data$b 0 {1f + cwire*wirefactor}"; done
         echo "Cldw clk_word 0 {2f + cwire*wirefactor}"
+        for k in 0 1 2 3; do
+            for b in $(seq 0 15); do echo "Cw_pi${k}_en$b pi${k}_en$b 0 {cwire*wirefactor}"; done
+            echo "Cw_pi${k}_qi pi${k}_qi 0 {cwire*wirefactor}"
+            echo "Cw_pi${k}_qq pi${k}_qq 0 {cwire*wirefactor}"
+        done
         echo
         echo ".options klu"
         echo ".control"
         echo "set wr_singlescale"
         echo "set wr_vecnames"
         echo "option numdgt=9"
-        echo "tran 1p $tstop 0 1p uic"
+        echo "tran 1p $tstop 0 ${step_ps}p uic"
         echo "let vsl = v(xlane.slp) - v(xlane.sln)"
         echo "let isupply = -i(vdd)"
+        echo "let ph0 = v(xlane.ph0)"
+        echo "let ph1 = v(xlane.ph1)"
+        echo "let ph2 = v(xlane.ph2)"
+        echo "let ph3 = v(xlane.ph3)"
         printf '%s\n' "$@"
         echo ".endc"
         echo ".end"
@@ -147,7 +181,7 @@ write_deck() {
 # power up from 0 V.
 mkdir -p "$run/op"
 {
-    echo "* miyori-rx front end operating point, corner ${SIGNOFF_CORNER:-}"
+    echo "* miyori-rx front end operating point, corner $corner"
     echo ".include $header"
     echo ".include $netlist"
     echo ".include $run/channel/channel.sp"
@@ -158,8 +192,7 @@ mkdir -p "$run/op"
     echo "Vbch vddb 0 {vdd}"
     echo "Iref vddb ibias $iref"
     echo "Vcal cal_short 0 0"
-    awk '/^X(bias|term|ctle1|ctle2) / {$0 = " " $0 " "; gsub(/ vdd /, " vdd_lane "); gsub(/ vss /, " 0 "); sub(/^ /, ""); print}' \
-        "$root/spice/rx_lane.sp"
+    front_end_instances "$root/spice/rx_lane.sp"
     echo ".control"
     echo "op"
     echo "print all > $run/op/nodes.txt"
@@ -177,90 +210,217 @@ awk -v lane="ibias vbn vcm tp tn c1p c1n slp sln" '
 ' "$run/op/nodes.txt" > "$run/ic.sp"
 grep -q 'v(xlane.vbn)=' "$run/ic.sp" && grep -q 'v(inp)=' "$run/ic.sp" \
     || { echo "lane.sh: initial conditions lack vbn or the pads" >&2; exit 1; }
-slicer_cm=$(awk '$1 == "slp" || $1 == "sln" || $1 == "v(slp)" || $1 == "v(sln)" {sum += $3; n++} END {if (n == 2) printf "%.4f", sum / 2}' "$run/op/nodes.txt")
-[ -n "$slicer_cm" ] || { echo "lane.sh: no slicer common mode in the operating point" >&2; exit 1; }
+slicer_cm=$(slicer_common_mode "$run/op/nodes.txt")
 echo "slicer_cm_v = $slicer_cm"
 
 # ----------------------------------------------------------------------------
-# Block runs at this corner
+# Block runs
 # ----------------------------------------------------------------------------
 
-# interpolator phase curve, alongside the pulse run
-bash "$root/benches/clock/phase.sh" "$header" "$netlist" "$run/phase" > "$run/phase/figures.log" 2>&1 &
-phase_job=$!
+# Front-end decks of benches/frontend in a folder of their own
+front_end_run() {
+    local deck=$1 dir=$2 pattern=${3:-} bits=${4:-}
+    mkdir -p "$dir/channel"
+    cp "$root/benches/frontend/$deck.sp" "$root/benches/frontend/front_end.sp" "$dir/"
+    cp "$header" "$dir/header.spice"
+    cp "$netlist" "$dir/netlist.spice"
+    cp "$run/channel/channel.sp" "$dir/channel/"
+    if [ -n "$pattern" ]; then
+        "$bin/miyori" tx --pattern "$pattern" --bits "$bits" --leadin 20 --seed 1 --no-jitter \
+            --out "$dir/tx.sp" > "$dir/tx.log"
+    fi
+    # the PRBS deck stops 20 UI after the last bit rather than at its own 16 ns
+    if [ "$deck" = prbs ]; then
+        local stop
+        stop=$(awk -v n="$bits" 'BEGIN {printf "%.3fn", (20 + n + 20) * 0.05}')
+        sed -i "s/16n/$stop/g" "$dir/prbs.sp"
+    fi
+    run_ngspice "$dir/$deck.sp" "$dir/$deck.log"
+}
 
-# pulse response at the slicer input, lane loaded by its own slicers
-pulse_stop=$(awk -v t="$pulse_bit" -v n="$pulse_bits" -v u="$ui" 'BEGIN{printf "%.4e", t + n * u}')
-write_deck "$run/pulse/pulse.sp" "$run/pulse/tx.sp" "$pulse_stop" 0 16 32 48 32 32 32 32 32 32 32 32 \
-    "wrdata $run/pulse/pulse.txt vsl"
-run_ngspice "$run/pulse/pulse.sp" "$run/pulse/pulse.log"
-"$bin/miyori" pulse --wave "$run/pulse/pulse.txt" --column vsl --t0 "$pulse_bit" > "$run/pulse/figures.log"
-
-# trip point of each lane slicer with its own mismatch, at the lane's common mode
 trip() {
     local index=$1 name=${slicers[$1]}
-    mkdir -p "$run/trip/$name"
     TRIP_CM=$slicer_cm bash "$root/benches/slicer/trip.sh" "$header" "$netlist" \
-        "${dvt[$((2 * index))]}" "${dvt[$((2 * index + 1))]}" "$run/trip/$name" \
-        > "$run/trip/$name/figures.log" 2>&1
+        "${dvt[$((2 * index))]}" "${dvt[$((2 * index + 1))]}" "$run/trip/$name"
 }
-status=0
-trip_jobs=()
-for index in "${!slicers[@]}"; do
-    trip "$index" &
-    trip_jobs+=($!)
-    # four at a time
-    if [ "${#trip_jobs[@]}" -eq 4 ]; then
-        for job in "${trip_jobs[@]}"; do wait "$job" || status=1; done
-        trip_jobs=()
-    fi
-done
 
-for job in "${trip_jobs[@]}" $phase_job; do wait "$job" || status=1; done
-if [ "$status" -ne 0 ]; then
-    for log in "$run/phase/figures.log" "$run/trip/"*/figures.log; do
-        [ -r "$log" ] && { echo "== $log"; tail -n 5 "$log"; }
-    done
-    echo "lane.sh: a block run failed" >&2
+# Pulse response at the slicer input in the lane deck, each phase on code 16k.
+# The edges of ph0 .. ph3 there give the clock path delay in the lane's load.
+# A second run sends the pulse with the transmitter's legs swapped, and the
+# pulse is half the difference of the two, because the slicers' clock
+# feedthrough and kickback at the slicer input, a few mV, are the same in both.
+pulse_codes=(0 16 32 48)
+pulse_pins=()
+for code in "${pulse_codes[@]}"; do pulse_pins+=("$("$bin/lanetool" pins --code "$code")"); done
+pulse_stop=$(awk -v t="$pulse_bit" -v n="$pulse_bits" -v u="$ui" 'BEGIN{printf "%.4e", t + n * u}')
+mkdir -p "$run/pulse_neg"
+write_deck "$run/pulse/pulse.sp" "$run/pulse/tx.sp" "$pulse_stop" "${pulse_pins[@]}" 32 32 32 32 32 32 32 32 \
+    "wrdata $run/pulse/plus.txt vsl" \
+    "wrdata $run/pulse/clocks.txt ph0 ph1 ph2 ph3"
+tx_pins="txn txp" write_deck "$run/pulse_neg/pulse.sp" "$run/pulse/tx.sp" "$pulse_stop" "${pulse_pins[@]}" \
+    32 32 32 32 32 32 32 32 "wrdata $run/pulse_neg/minus.txt vsl"
+lane_pulse() { run_ngspice "$run/pulse/pulse.sp" "$run/pulse/pulse.log"; }
+lane_pulse_neg() { run_ngspice "$run/pulse_neg/pulse.sp" "$run/pulse_neg/pulse.log"; }
+
+# Jobs by weight, the weight being the ngspice processes a job runs at once
+declare -A job_name job_weight
+running=0
+failed=()
+reap() {
+    local pid=""
+    if wait -n -p pid; then :; else failed+=("${job_name[$pid]}"); fi
+    running=$((running - job_weight[$pid]))
+}
+start() {
+    local weight=$1 name=$2; shift 2
+    (( weight > jobs )) && weight=$jobs
+    while (( running > 0 && running + weight > jobs )); do reap; done
+    "$@" > "$run/logs/$name.log" 2>&1 &
+    job_name[$!]=$name
+    job_weight[$!]=$weight
+    running=$((running + weight))
+}
+
+# phase.sh runs its three decks at once
+start 3 phase bash "$root/benches/clock/phase.sh" "$header" "$netlist" "$run/phase"
+start 1 lane_pulse lane_pulse
+start 1 lane_pulse_neg lane_pulse_neg
+start 1 front_end_prbs front_end_run prbs "$run/linear/prbs" prbs7 "$linear_bits"
+for index in "${!slicers[@]}"; do start 1 "trip_${slicers[$index]}" trip "$index"; done
+start 1 front_end_pulse front_end_run pulse "$run/linear/pulse" pulse 60
+start 1 noise front_end_run noise "$run/noise"
+start 1 slicer_noise bash "$root/benches/lane/slicer_noise.sh" "$header" "$netlist" "$slicer_cm" "$temp" \
+    "$run/slicer_noise"
+while (( running > 0 )); do reap; done
+if [ "${#failed[@]}" -gt 0 ]; then
+    for name in "${failed[@]}"; do echo "== $name"; tail -n 5 "$run/logs/$name.log"; done
+    echo "lane.sh: block runs failed: ${failed[*]}" >&2
     exit 1
 fi
+echo "block_runs_s = $(( $(date +%s) - started ))"
+
+# ----------------------------------------------------------------------------
+# Block figures
+# ----------------------------------------------------------------------------
+
 : > "$run/trip/trips.txt"
 for name in "${slicers[@]}"; do
-    echo "$name $(figure offset_mv "$run/trip/$name/figures.log") $(figure dac_step_mv "$run/trip/$name/figures.log")" \
+    log=$run/logs/trip_$name.log
+    echo "$name $(figure offset_mv "$log") $(figure dac_step_mv "$log") $(figure aperture_ps "$log")" \
         >> "$run/trip/trips.txt"
 done
+awk '{printf "slicer_%s_offset_mv = %s\nslicer_%s_step_mv = %s\nslicer_%s_aperture_ps = %s\n", $1, $2, $1, $3, $1, $4}' \
+    "$run/trip/trips.txt"
 
+"$bin/lanetool" difference --plus "$run/pulse/plus.txt" --minus "$run/pulse_neg/minus.txt" --column vsl \
+    --out "$run/pulse/pulse.txt"
+"$bin/miyori" pulse --wave "$run/pulse/pulse.txt" --column vsl --t0 "$pulse_bit" > "$run/pulse/figures.log"
 h0=$(figure h0_mv "$run/pulse/figures.log")
 h1=$(figure h1_mv "$run/pulse/figures.log")
-peak=$(figure peak_s "$run/pulse/figures.log")
-aperture=$(figure aperture_ps "$run/trip/up0/figures.log")
+baseline=$(figure baseline_mv "$run/pulse/figures.log")
 echo "h0_mv = $h0"
 echo "h1_mv = $h1"
-echo "aperture_ps = $aperture"
-sed 's/^pi_//; s/^/pi_/' "$run/phase/figures.log" | grep -E '^pi_[a-z_]+ = ' || true
+awk -v h="$h1" 'BEGIN {printf "h1_abs_mv = %.3f\n", h < 0 ? -h : h}'
+grep -E '^(h2_mv|hm1_mv) = ' "$run/pulse/figures.log" || true
+grep -E '^[a-z_0-9]+ = ' "$run/logs/phase.log" | sed 's/^pi_//; s/^/pi_/' || true
+
+# clock path: lane edges of ph0 .. ph3 against the interpolator's own curve
+settled=$(awk -v t="$pulse_bit" -v u="$ui" 'BEGIN{printf "%.4e", t + 6 * u}')
+"$bin/lanetool" shift --phase "$run/phase/phase.txt" --wave "$run/pulse/clocks.txt" --codes 0,16,32,48 \
+    --vdd "$vdd" --clock-edge-s "$clock_edge" --from "$settled" | tee "$run/pulse/shift.log"
+shift_ps=$(figure clock_path_shift_ps "$run/pulse/shift.log")
+
+# superposition of the front end's own pulse on a full-swing PRBS run
+fe_pulse_bit=$(figure first_bit_s "$run/linear/pulse/tx.log")
+fe_first_bit=$(figure first_bit_s "$run/linear/prbs/tx.log")
+"$bin/miyori" pulse --wave "$run/linear/pulse/out.dat" --column out --t0 "$fe_pulse_bit" \
+    > "$run/linear/pulse/figures.log"
+"$bin/lanetool" superpose --pulse-wave "$run/linear/pulse/out.dat" --prbs-wave "$run/linear/prbs/out.dat" \
+    --column out --bits "$run/linear/prbs/tx.bits" \
+    --pulse-launch-s "$(awk -v t="$fe_pulse_bit" -v u="$ui" 'BEGIN{printf "%.6e", t - u / 2}')" \
+    --from "$(awk -v t="$fe_first_bit" -v u="$ui" 'BEGIN{printf "%.6e", t - u / 2}')" \
+    --h0-mv "$(figure h0_mv "$run/linear/pulse/figures.log")"
+
+# noise: an estimate of the slicer's own, and the front end's through the
+# slicer's integration window
+grep -E '^[a-z_0-9]+ = ' "$run/logs/slicer_noise.log"
+slicer_noise=$(figure slicer_noise_mv_rms "$run/logs/slicer_noise.log")
+"$bin/lanetool" noise --wave "$run/noise/out.dat" --from-hz "$noise_from" --to-hz "$noise_to" \
+    --window-ps "$(figure integration_ps "$run/logs/slicer_noise.log")" | sed 's/^/front_end_/' \
+    | tee "$run/noise/figures.log"
+noise=$(figure front_end_noise_mv_rms "$run/noise/figures.log")
 
 # ----------------------------------------------------------------------------
-# Codes from the block runs
+# Fit and training on the model
 # ----------------------------------------------------------------------------
 
-"$bin/lanetool" codes --phase "$run/phase/phase.txt" --trips "$run/trip/trips.txt" \
-    --h1-mv "$h1" --peak-s "$peak" --pulse-bit-s "$pulse_bit" --first-bit-s "$first_bit" \
-    --clock-edge-s "$clock_edge" --aperture-ps "$aperture" > "$run/lane/codes.log"
-cat "$run/lane/codes.log"
-pi=() up=() dn=()
+# ck0's source crosses vdd/2 at clock_edge + 200 j ps. Bit m of the lane's
+# PRBS is launched half a UI before its centre, first_bit + m UI.
+clock_to_bit=$(awk -v c="$clock_edge" -v f="$first_bit" -v u="$ui" 'BEGIN {
+    d = 1e12 * (c - (f - u / 2)); d -= 200 * int(d / 200); if (d < 0) d += 200; printf "%.3f", d }')
+"$bin/lanetool" fit --corner "$corner" --pulse-wave "$run/pulse/pulse.txt" --column vsl \
+    --pulse-launch-s "$(awk -v t="$pulse_bit" -v u="$ui" 'BEGIN{printf "%.6e", t - u / 2}')" \
+    --baseline-mv "$baseline" --phase "$run/phase/phase.txt" --shift-ps "$shift_ps" \
+    --trips "$run/trip/trips.txt" --clock-to-bit-ps "$clock_to_bit" --noise-mv "$noise" \
+    --slicer-noise-mv "$slicer_noise" --h0-mv "$h0" --h1-mv "$h1" --out "$run/fit.txt" > "$run/model/fit.log"
+echo "clock_to_bit_ps = $clock_to_bit"
+
+"$bin/miyori-link" train --fit "$run/fit.txt" --out "$run/model" --bits "$run/lane/tx.bits" \
+    > "$run/model/train.log" 2> "$run/model/train.err" \
+    || { cat "$run/model/train.err" >&2; echo "lane.sh: miyori-link train failed" >&2; exit 1; }
+
+# In the lane bench the transistor eye owns eye_height_mv and eye_width_ui,
+# so the model's figures are printed there with a model_ prefix.
+prefix=
+[ "$mode" = lane ] && prefix=model_
+grep -E '^[a-z_0-9]+ = ' "$run/model/train.log" | sed "s/^/$prefix/"
+
+model_figures=(done fail cause train_us opening_ui eye_height_mv eye_width_ui h1_code scan_centre_code
+               scan_centre_mv scan_left_code scan_right_code)
+for k in 0 1 2 3; do model_figures+=("pi_code$k" "pi_en$k" "pi_qi$k" "pi_qq$k" "dac_up$k" "dac_dn$k"); done
+for name in "${model_figures[@]}"; do figure "$name" "$run/model/train.log" > /dev/null || exit 1; done
+[ "$(figure done "$run/model/train.log")" = 1 ] && [ "$(figure fail "$run/model/train.log")" = 0 ] \
+    || { echo "lane.sh: training on the model ended without done, cause $(figure cause "$run/model/train.log")" >&2; exit 1; }
+
+# codes that the logic drives
+pi=() up=() dn=() pins=()
 for k in 0 1 2 3; do
-    pi+=("$(figure "pi$k" "$run/lane/codes.log")")
-    up+=("$(figure "up$k" "$run/lane/codes.log")")
-    dn+=("$(figure "dn$k" "$run/lane/codes.log")")
+    pi+=("$(figure "pi_code$k" "$run/model/train.log")")
+    up+=("$(figure "dac_up$k" "$run/model/train.log")")
+    dn+=("$(figure "dac_dn$k" "$run/model/train.log")")
+    en=$(figure "pi_en$k" "$run/model/train.log")
+    qi=$(figure "pi_qi$k" "$run/model/train.log")
+    qq=$(figure "pi_qq$k" "$run/model/train.log")
+    levels=""
+    for b in $(seq 0 15); do levels+="$(((en >> b) & 1)) "; done
+    levels+="$qi $qq"
+    pins+=("$levels")
+    # the pins must be what code pi_code decodes to
+    [ "$levels" = "$("$bin/lanetool" pins --code "${pi[$k]}" | sed 's/ *$//')" ] \
+        || { echo "lane.sh: phase $k's enables and selects are not those of code ${pi[$k]}" >&2; exit 1; }
 done
+clamped=0
+for code in "${up[@]}" "${dn[@]}"; do
+    if [ "$code" -le 0 ] || [ "$code" -ge 63 ]; then clamped=$((clamped + 1)); fi
+done
+echo "clamped_codes = $clamped"
+[ "$clamped" -eq 0 ] || { echo "lane.sh: $clamped threshold codes at 0 or 63" >&2; exit 1; }
+
+if [ "$mode" = model ]; then
+    "$bin/lanetool" reach --trips "$run/trip/trips.txt" --h1-mv "$h1" \
+        --height-mv "$(figure eye_height_mv "$run/model/train.log")" | grep ' = '
+    echo "bench_wall_s = $(( $(date +%s) - started ))"
+    exit 0
+fi
 
 # ----------------------------------------------------------------------------
-# Whole transistor lane with PRBS-7
+# Whole transistor lane with PRBS-7 on the trained codes
 # ----------------------------------------------------------------------------
 
 lane_stop=$(awk -v t="$first_bit" -v n="$prbs_bits" -v u="$ui" 'BEGIN{printf "%.4e", t + n * u}')
-write_deck "$run/lane/lane.sp" "$run/lane/tx.sp" "$lane_stop" "${pi[@]}" "${up[@]}" "${dn[@]}" \
+write_deck "$run/lane/lane.sp" "$run/lane/tx.sp" "$lane_stop" "${pins[@]}" "${up[@]}" "${dn[@]}" \
     "wrdata $run/lane/data.txt v(clk_word) $(for b in $(seq 0 15); do printf 'v(data%d) ' "$b"; done)" \
+    "wrdata $run/lane/clocks.txt ph0 ph1 ph2 ph3 v(clk_word)" \
     "wrdata $run/lane/eye.txt vsl" \
     "wrdata $run/lane/supply.txt isupply"
 TIMEFORMAT=%U
@@ -269,18 +429,23 @@ if ! { time run_ngspice "$run/lane/lane.sp" "$run/lane/lane.log" 2> "$run/lane/n
     exit 1
 fi
 cpu=$(tail -n 1 "$run/lane/cpu.txt")
+echo "lane_step_ps = $step_ps"
 echo "lane_cpu_s = $cpu"
 awk -v c="$cpu" -v n="$((leadin_bits + prbs_bits))" 'BEGIN{printf "lane_cpu_s_per_bit = %.2f\n", c / n}'
 
 # ----------------------------------------------------------------------------
-# Figures
+# Figures of the transistor lane
 # ----------------------------------------------------------------------------
 
+# The eye applies the trained h1, in DAC steps of the lane's mean step.
+h1_code=$(figure h1_code "$run/model/train.log")
+eye_h1=$(awk -v c="$h1_code" '{s += $3; n++} END {printf "%.3f", c * s / n}' "$run/trip/trips.txt")
+echo "eye_h1_mv = $eye_h1"
 settle=$(awk -v t="$first_bit" -v u="$ui" 'BEGIN{printf "%.4e", t + 20 * u}')
 "$bin/miyori" words --wave "$run/lane/data.txt" --vdd "$vdd" --from "$first_bit" \
     --out "$run/lane/received.txt"
 "$bin/miyori" compare --sent "$run/lane/tx.bits" --received "$run/lane/received.txt" --count 127
-"$bin/miyori" eye --wave "$run/lane/eye.txt" --column vsl --bits "$run/lane/tx.bits" --h1 "$h1" \
+"$bin/miyori" eye --wave "$run/lane/eye.txt" --column vsl --bits "$run/lane/tx.bits" --h1 "$eye_h1" \
     --from "$settle" --dump "$run/lane/eye_dump.txt" | tee "$run/lane/eye.log"
 "$bin/lanetool" launch --wave "$run/lane/data.txt" --vdd "$vdd" --from "$settle"
 
@@ -289,11 +454,22 @@ energy_stop=$(awk -v a="$first_bit" -v n="$periods" -v w="$word" 'BEGIN{printf "
 "$bin/miyori" energy --wave "$run/lane/supply.txt" --column isupply --vdd "$vdd" \
     --from "$first_bit" --to "$energy_stop" --bitrate 2e10 --iref "$iref"
 
-# reach of each threshold: the DAC's excursion to the eye's inner edge
-height=$(figure eye_height_mv "$run/lane/eye.log")
-while read -r s offset step; do
-    awk -v s="$s" -v o="$offset" -v h1="$h1" -v h="$height" 'BEGIN{
-        target = (substr(s, 1, 2) == "up") ? h1 : -h1
-        d = target - o
-        printf "reach_%s_mv = %.2f\n", s, (d < 0 ? -d : d) + h / 2 }'
-done < "$run/trip/trips.txt"
+# model against transistors, threshold reach on the transistor eye. The
+# transistor lane is silent in transient, so the margin scan that is compared
+# with its eye is rerun on the same training without the model's noise.
+mkdir -p "$run/model_quiet"
+"$bin/miyori-link" train --fit "$run/fit.txt" --out "$run/model_quiet" --bits "$run/lane/tx.bits" --quiet-scan \
+    > "$run/model_quiet/train.log" 2> "$run/model_quiet/train.err" \
+    || { cat "$run/model_quiet/train.err" >&2; echo "lane.sh: quiet miyori-link train failed" >&2; exit 1; }
+for name in pi_code0 dac_up0 dac_dn0; do
+    [ "$(figure "$name" "$run/model_quiet/train.log")" = "$(figure "$name" "$run/model/train.log")" ] \
+        || { echo "lane.sh: the quiet run trained to other codes" >&2; exit 1; }
+done
+for name in scan_centre_mv scan_left_code scan_right_code; do
+    echo "quiet_$name = $(figure "$name" "$run/model_quiet/train.log")"
+done
+"$bin/lanetool" agree --model "$run/model_quiet/train.log" --eye "$run/lane/eye.log" --dump "$run/lane/eye_dump.txt" \
+    --fit "$run/fit.txt"
+"$bin/lanetool" reach --trips "$run/trip/trips.txt" --h1-mv "$h1" \
+    --height-mv "$(figure eye_height_mv "$run/lane/eye.log")" | grep ' = '
+echo "bench_wall_s = $(( $(date +%s) - started ))"

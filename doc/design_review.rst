@@ -43,23 +43,25 @@ yet. Rows that are not built yet also stand in ``signoff/pending``.
      - About -12 dB at DC ahead of CTLE 1 (a quarter tap of the
        termination), no CML node above 0.3 Vppd, h1 at most 30 mV and a
        threshold reach of at most 87 mV.
-     - The lane bench prints h0, h1 and the reach of each of the eight
-       slicers at every corner. The superposition check of a full-swing
-       PRBS run and the agreement rows need the model bench, which is not
-       built yet.
+     - The rows threshold_reach, threshold_spare and h1_magnitude of the
+       lane bench at every corner, the superposition error of a full-swing
+       PRBS run of the front end that the model bench prints at every
+       corner, and the agreement rows.
    * - DR-3
      - A multi-bit interpolator code change, or a step just after an output
        edge, could give a runt or extra edge on pi0 that div4 counts, so the
        logic's own clock could glitch.
      - high
      - Thermometer mixing, quadrant changes only on the zero-weight input,
-       code registers clocked from the interpolator's own output, one step
-       at a time, and one step of clock uncertainty in the logic's timing.
-     - The pi block bench (``benches/clock/phase.sh``) steps the code up
-       from 63 through 0 to 31 and down from 0 through 63 to 32 with div4
-       running, and prints the count of extra or missing edges and the
-       shortest clk_word period at every corner. Steps 16 to 15 and 47 to
-       48 and stepped code skew are not covered yet, and the flow's clock
+       one input bit a step from the logic's flip-flops (the registers of
+       the first lane were removed after LR-1 and LR-2), and clock
+       uncertainty in the logic's timing.
+     - The pi bench steps every code up and down with div4 running and
+       sweeps the steps 7/8, 15/16 and 47/48 across the period, with the
+       rows pi_edge_faults, pi_fall_period_min and _max and
+       word_period_min and _max at every corner. The logic's stepper test
+       checks every code-to-code move, and the logic bench counts the
+       interpolator steps of more than one bit. The flow's clock
        uncertainty is not built yet.
    * - DR-4
      - The 1e-12 opening did not close: 0.147 UI before noise, with the INL
@@ -68,8 +70,9 @@ yet. Rows that are not built yet also stand in ``signoff/pending``.
      - Eye width before jitter budgeted at 0.50 UI at the slow corner,
        quantisation at the largest step, a line for centring error, INL held
        near 3 ps.
-     - The pi bench prints INL and the largest step at every corner. The
-       opening_1e12 row needs the model bench, which is not built yet.
+     - The pi bench prints INL and the largest step at every corner, and
+       the model bench takes both into the opening_1e12 row at every
+       corner.
    * - DR-5
      - A 200-bit deck left no time to settle, and the operating point
        charged the coupling capacitors to a run of seven ones.
@@ -84,22 +87,26 @@ yet. Rows that are not built yet also stand in ``signoff/pending``.
      - medium
      - The slicer's aperture delay is measured at each corner and added to
        the sampling time.
-     - The lane bench measures it in its trip-point run and uses it to place
-       the interpolator code. The agreement rows need the model bench.
+     - The model bench measures each lane slicer's aperture delay in its
+       trip-point run and the model adds it to the sampling time. The lane
+       bench prints phase_offset_ps, the trained code's sampling instant
+       against the transistor eye's centre, and agree_width judges the
+       result.
    * - DR-7
      - With no input signal, or a trim plus h1 beyond code 63, training
        ended in done with no eye.
      - medium
      - Fail with a cause when no error-free window of a set width is found
        or a trim plus or minus h1 leaves codes 0 to 63.
-     - Logic bench cases. The logic is not built yet.
+     - Logic bench cases no_input_signal, trim_plus_h1_beyond_range and
+       offset_above_dac_range and offset_below_dac_range.
    * - DR-8
      - Comparing vertical margins at the centre and two codes off never
        reached the bathtub's walls.
      - medium
      - Compare the centre height and the two walls on the interpolator's
        code grid.
-     - agree_scan at every corner, not built yet.
+     - agree_scan (lane.scan_error_pct) at every corner.
    * - DR-9
      - 800 mVppd read as an open-circuit swing halves the pad signal.
      - low
@@ -126,25 +133,28 @@ the design as it stands, and the table says where it was settled.
        5 GHz domains. A step from 31 to 32 changes six bits, so a register
        sampling within the skew can capture 0 or 63 and move its phase by
        about 100 ps.
-     - The codes arrive as a cyclic 6-bit Gray code and pass two registers
-       clocked from the interpolator's own output before they are decoded,
-       so each register sees only the old or the new code.
-     - The pi block bench with stepped code skew, not built yet.
+     - Settled first by a Gray code and two registers on each
+       interpolator's output, then replaced after LR-1 and LR-2. The logic
+       now drives 16 enables and two selects from its own flip-flops and
+       moves one of them a step, so no multi-bit code crosses a clock.
+     - The logic's stepper test and the pi bench's swept steps (DR-3).
    * - SR-2
      - The opening at 1e-12 took its noise from .noise alone, without the
        StrongARM's own sampling noise (about 1.5 mV at its input), which
        would take the budgeted 0.19 UI to about 0.05 UI.
-     - The slicer's input-referred noise is to be estimated at each corner
-       in the slicer bench and added to the model's noise, statistical eye
-       and budget.
-     - The model and slicer benches, not built yet.
+     - The slicer's input-referred noise is estimated at each corner from
+       its integration phase and added to the front end's .noise in the
+       model's noise and statistical eye.
+     - The model bench prints noise_mv_rms and slicer_noise_mv_rms beside
+       opening_ui at every corner.
    * - SR-3
      - A self-synchronising PRBS checker predicts zeros from zeros, so a
        vertical scan point above the eye reads as open.
      - The checker must count an error for every run of seven zeros, which
        PRBS-7 never contains, and the logic bench must scan past the eye's
        top.
-     - Logic bench, not built yet.
+     - The checker's module test (all zeros counts 16 errors a word) and
+       the logic bench cases scan_above_eye and scan_all_zeros.
    * - SR-4
      - Data launched on clk_word's rising edge and captured by the logic on
        the same edge, later by its clock tree, loses words in a hold race
@@ -155,3 +165,109 @@ the design as it stands, and the table says where it was settled.
        delays.
      - ``data_launch_min_ps`` and ``data_launch_max_ps`` of the lane bench.
        The SDC is not built yet.
+
+3. Findings of the first lane's review
+=====================================
+
+The first transistor lane was measured at tt and ss after it landed, and its
+netlists, benches and measurements were read against the plan. Each finding
+below was shown with a failing case and numbers, and the plan was changed to
+the fix given. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - LR-1
+     - The interpolators' code registers were 494 of each interpolator's 672
+       devices, 54 % of the lane, and the lane cost 7.9 CPU s a bit at tt.
+     - high
+     - The interpolator has no register. rx_logic decodes each code and
+       drives 16 thermometer enables and two quadrant selects from its own
+       flip-flops.
+     - ``lane_cpu_s_per_bit`` of the lane bench at every corner, with the aim
+       of 1 CPU s a bit on the pending list while unmet.
+   * - LR-2
+     - One register with a decode behind it rippled through 7, 15, 11 and 8
+       mixer cells on the step 7 to 8 about 104 ps after ck0 rose at ss,
+       during pi0's falling edge, which clocks div4.
+     - high
+     - Decoding in the logic, one input bit a step, and each quadrant select
+       in a step of its own once its input's weight is zero.
+     - The pi bench's swept steps 7/8, 15/16 and 47/48 at every corner, the
+       logic's stepper test of every code-to-code move, and the logic
+       bench's count of interpolator steps of more than one bit.
+   * - LR-3
+     - The pi bench printed edge_faults but no row judged it, so a dropped
+       5 GHz cycle passed every interpolator row.
+     - high
+     - Project rows on edge_faults and on the periods of pi0's falling edge
+       and of clk_word at every corner.
+     - The rows pi_edge_faults, pi_fall_period_min and _max, and
+       word_period_min and _max at every corner.
+   * - LR-4
+     - The DAC's trim common mode, fixed at 0.714 vdd, gave a 2.42 mV step
+       at ff and 3.24 mV at ss.
+     - high
+     - The trim common mode follows the slicer input common mode through a
+       replica of the CTLE 2 load, with rows on the step at every corner.
+     - Not built in this change. The DAC step and its rows are left to the
+       corners work and stand on the pending list.
+   * - LR-5
+     - A 120 mV slicer offset clamped a code to 0 and the bench still exited
+       0. The reach and h1 were printed and bound nothing.
+     - medium
+     - A clamped code fails its bench, and rows bind each slicer's reach and
+       the size of h1.
+     - The rows threshold_reach, threshold_spare and h1_magnitude at every
+       corner. The lane bench fails on a code that the logic has to clamp,
+       and training fails with cause 2 where a trim plus or minus h1 leaves
+       the code range.
+   * - LR-6
+     - A 2 ps step cap halved a lane run, but bits and the slicer-input eye
+       alone cannot show a moved clock edge, DFE latch or data launch.
+     - medium
+     - The 2 ps cap is taken only where whole lanes at tt and ss agree with
+       1 ps runs on bits, eye, clock edges, data launch and energy.
+     - The step-cap comparison runs at tt and ss recorded in
+       doc/failures.rst (section 5).
+   * - LR-7
+     - h1 at the slicer input is -4.5 mV at tt and +0.3 mV at ss, so the
+       DFE removes almost nothing on this channel.
+     - medium
+     - None to the CTLE. The h1 search is signed and is also tested at
+       +30 mV.
+     - Logic bench cases h1_plus_30_mv and h1_minus_4p5_mv, and training on
+       the fits of tt, ss and ff.
+   * - LR-8
+     - CTLE 2's input pair sits at the edge of triode at ss, below
+       saturation for 71 % of a full-swing PRBS run.
+     - medium
+     - The superposition error of a full-swing run against the pulse
+       response is printed at every corner, and the headroom is mended where
+       it or a crossed corner shows a fault.
+     - ``superposition_error_pct`` of the model bench at every corner. The
+       crossed corners are left to the corners work.
+   * - LR-9
+     - The phases bench drove 0.50 V and 32 mV at every corner, while the
+       DFE chain is slowest at the slow corner's common mode with a few
+       millivolts of overdrive.
+     - medium
+     - The phases bench runs at each corner's slicer common mode with a few
+       millivolts of overdrive.
+     - The phases bench at each corner's slicer common mode, rows
+       ring_window and ring_decisions.
+   * - LR-10
+     - README figures came from a development run of an older deck, the CI
+       wall-time sentence was stale, the unmet aims were not on the pending
+       list and ``make phases`` called a missing script.
+     - medium
+     - Figures from the committed benches, each naming its run, the aims on
+       the pending list while unmet, and the make target mended.
+     - The README's results table, each figure naming its run, and the
+       pending rows ci-wall-time and lane-cpu-aim.

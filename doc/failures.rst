@@ -101,6 +101,33 @@ superposition stopped. The pulse run is now as long as the PRBS run and the
 last bit is continued, and the heights agree to 0.05 mV (test
 ``channel_eye_matches_superposition_of_its_pulse``).
 
+2.6 Synthetic fit's h1 read 0.4 mV short of its cursor
+------------------------------------------------------
+
+The hand-made pulse was built from raised-cosine cursors with h1 = -4.5 mV,
+but h-1 of 3.5 mV moves the largest sample 1 ps early, and h1 read one UI
+after it was -4.12 mV. The cursor is now -4.9 mV, which reads -4.52 mV at
+the sampled peak, and the file's h0_mv and h1_mv are read the same way
+(``build/model_core/make_synthetic.py``).
+
+2.7 Jitter test counted 27 % more errors than expected
+------------------------------------------------------
+
+A flat bit sampled every 0.1 ps ramps between its last sample and the next,
+so its edges sit half a step (0.05 ps) early. At 2 sigma of random jitter
+that moved the expected share of lost samples from 2.3 % to 2.9 %. The test
+now takes the edge 0.95 ps from the sample (test
+``model_transmit_jitter_off_and_on``).
+
+2.8 h1 misread when it exceeds h0
+---------------------------------
+
+The model reads the main cursor at the largest pulse sample, so a pulse
+whose h1 exceeds h0 gives its h1 as the main cursor and the next cursor as
+h1. The statistical eye and ``set_h1_mv`` then work on the wrong cursor.
+Fix: none. The channel's h1 is under 5 mV, and the model's DFE test gives
+its thresholds as DAC codes (test ``model_dfe_branch_survives_a_large_h1``).
+
 3. Slicer, DAC and DFE select
 =============================
 
@@ -192,14 +219,52 @@ interpolator in the deck. The phase and demux benches start with uic from
 0 V, which is also the power-up case that the registers and div4 must
 survive (``build/clock_dev/ph1``).
 
-4.3 Interpolator INL above the 3 ps design target at tt and ff
+4.3 Interpolator INL above the 3 ps design target at ss and ff
 --------------------------------------------------------------
 
 Faster receiver edges at ff overlap less, and the curve in each quadrant
-turns S-shaped. INL is 3.13 ps at ss, 3.53 ps at tt and 5.87 ps at ff, with
-steps up to 6.6 ps at ff (``build/clock_dev/ph_*``). The specification's
-8 ps at ss is met. Fix: none yet. Slower mixer inputs at ff are the next
-trial, traded against the clock path delay at ss.
+turns S-shaped. The registered interpolator gave 3.13 ps at ss, 3.53 ps at
+tt and 5.87 ps at ff (``build/clock_dev/ph_*``). The registerless cell with
+the same 8 fF on the mixing node gave 3.74 ps at tt and 6.09 ps at ff, with
+steps up to 6.7 ps (``build/pi/so_tt2``, ``build/pi/so_ff1``).
+
+A larger capacitor on the mixing node delays its crossing until both inputs
+have switched, which straightens the curve at ff. On the rising-code deck
+alone, 12, 16, 24, 32 and 40 fF gave 5.25, 4.67, 3.57, 2.77 and 2.12 ps at
+ff. At ss the same capacitor rounds the node towards a sine, whose phase
+follows the arctangent of the weights, so 8, 16, 24 and 32 fF gave 3.11,
+3.83, 4.92 and 5.85 ps there, and 32 fF lost a step (``build/pi/exp``).
+Mixer devices of the slvt flavour change less in drive from ss to ff, and
+with 32 fF they gave 3.80 ps at ss and 3.70 ps at ff on the same deck. The
+mixer now has slvt devices and 32 fF, and the bench gives INL of 1.91 ps at
+tt, 3.82 ps at ss and 3.70 ps at ff (``build/pi/so_tt5``, ``build/pi/so_ss4``,
+``build/pi/so_ff4``). The specification's 8 ps at ss is met. The design
+target of 3 ps is met at tt only, because the best capacitor at ff is
+several times the best at ss while the inputs stay 50 ps apart.
+
+4.4 Word periods of the curve decks held two code steps
+-------------------------------------------------------
+
+The first glitch bench took clk_word's period from every deck. The curve
+decks stepped the code every 500 ps and the moves between the swept codes
+came every 412.5 ps, so one clk_word period held two steps of one sign, and
+the bench printed word periods of 789.4 and 810.4 ps at tt with no edge
+fault (``build/pi/so_tt1``). The logic moves at most one bit a clk_word
+cycle. The curve decks now hold each code for 900 ps (4.5), and each swept
+step runs in a deck of its own, in which the code only swings between two
+neighbours, so no clk_word period holds more than one step.
+
+4.5 Phase measured before it settled at ss
+------------------------------------------
+
+With 32 fF the mixing node at ss does not reach the rail in a half period,
+so after a code step the phase settles over about three periods. Measured
+300 ps after each step, the curves stepped up and stepped down were 1.38 ps
+apart and INL read 4.68 ps (``build/pi/so_ss2``). Measured 300, 500, 700
+and 900 ps after the step, they were 1.4, 0.4, 0.1 and 0.1 ps apart, and
+INL settled at 3.81 ps (``build/pi/settle``). The curve decks now hold each
+code for 900 ps and measure it from 700 ps, in six decks instead of two,
+which made the bench about a third longer.
 
 5. Lane
 =======
@@ -236,3 +301,237 @@ A 0.5 ps step with the Sparse solver simulated 0.21 ns a minute, so a
 of 12 bits (the operating point already settles the bias and coupling
 capacitors) and a deck of 212 bits bring it to about 30 minutes at tt.
 The four interpolators, with 672 devices each, are most of the cost.
+
+5.4 The phase bench's curve sat 20 ps late for the lane
+--------------------------------------------------------
+
+The interpolator bench loads its output with 10 fF, more than a lane phase
+drives, so its curve read 91.2 ps at code 0 at tt while ph0 of the lane
+rose 71.3 ps after ck0's source crossing. The lane bench records ph0 to ph3
+in its pulse run with the phases on codes 0, 16, 32 and 48 and shifts the
+curve in the fit by the mean difference, -20.4 ps at tt with 0.7 ps between
+phases (``build/bench/model_tt``), -39.6 ps at ss and -9.3 ps at ff
+(``build/bench/lane_ss``, ``build/bench/lane_ff``).
+
+5.5 Front-end noise integrated to 40 GHz read low
+-------------------------------------------------
+
+The noise density at the slicer input was still 8.2 nV/sqrt(Hz) at 40 GHz,
+where the first noise deck stopped, and 2 nV/sqrt(Hz) at 300 GHz. The
+integral to 40 GHz gave 1.85 mV rms against 2.85 mV to 450 GHz. The deck
+now runs to 500 GHz and the density is weighted by the slicer's integration
+window (3.6 ps at tt, a noise bandwidth of about 140 GHz), which gives
+2.42 mV rms at tt (``build/bench/model_tt``).
+
+5.6 The slicer's own noise closes the opening at 1e-12
+------------------------------------------------------
+
+The StrongARM integrates for only 3.6 ps at tt before its latch takes
+over, with a gain of 2.2 on 0.70 fF nodes, so the estimate of its
+input-referred noise is 4.26 mV rms, 1.53 mV of it kT/C and 3.97 mV the
+pair's channel noise. With the front end's 2.42 mV the model holds
+4.90 mV rms, and its opening at 1e-12 is 0.048 UI at tt against the
+specification's 0.15 UI (``build/bench/model_tt``). The estimate takes the
+integration gain at its first peak and ignores the input pair's share in
+regeneration, so it reads high. At ss the estimate is 5.48 mV and the model's
+total 5.91 mV rms on an h0 of 45.4 mV, and training on the model ended in
+fail with cause 3 (no error-free window) in the fine phase scan, so the lane
+bench stopped before the transistor lane (``build/bench/lane_ss``). At ff
+the estimate is 3.30 mV, the total 4.10 mV and the opening 0.126 UI
+(``build/bench/lane_ff``). Fix: none yet. A longer integration (a weaker tail or larger integrating nodes)
+is the first trial.
+
+5.7 Wrong decisions at 3 mV of overdrive at tt
+----------------------------------------------
+
+The four-phase bench at the tt slicer common mode (0.507 V), with the
+thresholds at +45.9 and -46.3 mV and every bit that follows its equal 3 mV
+beyond the threshold of its branch, gave 11 wrong decisions in 131. With the
+thresholds at codes 43 and 21 placed from the DAC's straight-line fit it gave
+4. Most were a bit after its equal on the dn branch read as its opposite,
+and the others followed a wrong previous decision through the select. The
+windows held (57 ps), and ss and ff gave no wrong decision at 3 mV. A
+threshold measured with a DC input thus moves by about 3 mV in the PRBS run,
+which points at kickback from the other phases through the 300 ohm source,
+because phase k+2 starts its precharge at the instant phase k samples
+(``build/bench/phases2_tt``). Fix: the bench runs at 5 mV, where tt, ss and
+ff gave no wrong decision (``build/bench/phases_od5_tt``,
+``build/bench/phases5_ss``, ``build/bench/phases5_ff``). The kickback at the
+lane's 325 ohm CTLE output is not measured yet.
+
+5.8 A 2 ps step cap moved the ss eye by 1.2 %
+---------------------------------------------
+
+The whole lane ran at 1 ps and at 2 ps of maximum step on the same deck and
+codes, at tt with the codes trained on the model and at ss with the codes
+that training on the model held when it failed there (phase codes 15, 31, 47
+and 63, up codes 34, 34, 34, 28, dn codes 38, 34, 31, 30). The comparison is
+given in the table below, with the second value of each pair at 2 ps.
+
+=========================== ================= =================
+figure                      tt                ss
+=========================== ================= =================
+bits after lock that differ 0 of 153          0 of 153
+PRBS errors                 0 / 0             0 / 0
+eye height, mV              79.32 / 79.24     68.54 / 67.74
+eye width, UI               0.83 / 0.83       0.81 / 0.81
+ph0 to ph3, clk_word edges  0.33 ps apart     0.23 ps apart
+clk_word periods            0.10 ps apart     0.04 ps apart
+data launch min, ps         28.56 / 28.61     38.15 / 38.23
+data launch max, ps         31.20 / 31.22     41.06 / 41.09
+energy, pJ/bit              0.0961 / 0.0961   0.0880 / 0.0880
+CPU, s                      597 / 397         681 / 417
+=========================== ================= =================
+
+The eye height at ss moved by 1.17 %, beyond the 1 % that the 2 ps cap must
+meet, while every other figure agreed. Taking every other time point of the
+1 ps run moved it by only 0.05 mV, so the difference is in the solution and
+not in the eye's interpolation. Fix: the lane stays at 1 ps, 2.62 CPU
+seconds a bit at tt against the aim of 2 (1.74 at 2 ps). Runs:
+``build/bench/lane_tt`` (tt, 1 ps, and ``lane_step2`` inside it) and
+``build/bench/stepcap_ss`` (ss, ``lane`` and ``lane_step2``).
+
+5.9 Slicer kickback in the pulse response narrowed the model's eye
+------------------------------------------------------------------
+
+The pulse run of the lane deck carries the slicers' clock feedthrough and
+kickback at the slicer input, a ripple of about 0.3 mV at 5 GHz and a dip
+of 3.2 mV on the pulse's falling edge 596 ps after launch at tt. The model
+superposed that dip on every bit, and its eye on the lane's bits was
+0.67 UI against the transistors' 0.83 UI, a width error of 19.3 %
+(``build/bench/lane_tt``). Fix: the lane bench runs the pulse a second time
+with the transmitter's legs swapped and takes half the difference of the
+two runs (``lanetool difference``), so what both runs share cancels. The
+model's eye is then 0.78 UI and the width error 6.0 % at tt
+(``build/me/lane_tt``, schematic and model).
+
+5.10 The scan comparison held a noisy model against a silent lane
+-----------------------------------------------------------------
+
+The margin scan on the model counts errors with the model's noise, 4.9 mV
+rms at tt, over 64 words a point, so its vertical opening at the trained
+code was 57.4 mV while the transistor eye, which ngspice simulates without
+device noise, was 79.3 mV. The scan error was 27.6 % at tt and 31.9 % at ff
+(``build/bench/lane_tt``, ``build/bench/lane_ff``), and it measured the
+noise, not the model. Fix: the lane bench reruns the same training with
+``miyori-link train --quiet-scan``, which turns the model's noise off for
+the scan only, and compares that scan with the transistor eye. The model
+bench's own scan and its plots keep the noise. At tt the scan error is then
+5.7 % (``build/me/lane_tt``).
+
+6. Logic bench and link host
+============================
+
+6.1 Interpolators left reset together at code 0
+-----------------------------------------------
+
+The first rx_logic reset all four interpolators to code 0, so after the
+release of rst_n phases 1 to 3 stepped up to codes 16, 32 and 48 one step a
+cycle. For 33 cycles phase k was not at phase 0's code plus 16k, which the
+logic's interface requires at every cycle. The logic bench case
+``phase_offsets_from_reset`` missed on it (``build/link/bench.log``, model
+with the synthetic fit). The interpolator drive of phase k now resets to
+code 16k, and the case passes.
+
+6.2 Verilator's runtime headers buried the harness warnings
+-----------------------------------------------------------
+
+Compiled with -Wall -Wextra, verilated.h and the headers it includes gave
+several hundred lines of unused-parameter and sign-compare warnings, so a
+warning of the harness itself could not be seen. The Verilator include
+folders are now passed with -isystem, and the harness compiles without a
+warning.
+
+6.3 The scan case above the eye passed with a checker blind to zeros
+--------------------------------------------------------------------
+
+The case ``scan_above_eye`` first scanned one point, 20 DAC steps (about
+60 mV) above the trained thresholds. On a copy of rx_logic whose PRBS checker
+no longer counted runs of seven zeros, the case still passed, because the
+largest samples of the synthetic pulse reach past 60 mV and some ones
+remain there (``build/link/mutant``). The case now scans from 20 steps up
+to saturation and requires errors at every point, and on that copy 8 of its
+9 points counted none.
+
+7. Logic
+========
+
+7.1 Scan results read before the scan had started
+-------------------------------------------------
+
+SCAN_CTRL's start bit is registered in the register block and taken by the
+scan one cycle later, so STATUS showed scan busy clear for two cycles after
+the write. A testbench that polled STATUS at once read the previous point's
+SCAN_ERR, and a scan above the eye read 0 errors (``test_bringup``,
+``build/logic/tests``). STATUS now shows a pending start as scan busy.
+
+7.2 PRBS errors counted after done
+----------------------------------
+
+With the second h1 search added (7.3), done came one cycle after the last
+sweep point, whose errors were still in the checker's pipeline. The logic
+bench cases ``train_tt``, ``train_ss`` and ``train_ff`` counted 10 errors in
+the running count cleared at done, against 0 counted by the host
+(``build/logic/bench``, model with the synthetic fit). The sequencer now
+holds the final thresholds for 16 cycles before done, and
+``test_bringup`` checks the running count after done in every trained case.
+
+7.3 h1 read at the coarse phase was two DAC steps low
+-----------------------------------------------------
+
+The first sequencer searched h1 only at the centre of the coarse scan, which
+may be two codes or more off the final phase. Because h1 depends on the
+sampling phase, 30 runs on the model with 10 mV slicer offsets found 24 mV
+or 12 mV where the fit's cursor was 30 mV or 15 mV in 5 runs
+(``build/logic/bench/stress``). The h1 search now runs again at the
+centred phase, and the centre of its window is rounded towards zero. The
+same 30 runs then found h1 within one DAC step of the cursor in every run.
+
+7.4 A behavioural lane read open at the bit edge
+------------------------------------------------
+
+The first lane model of ``test_bringup`` blended a sample fully into the
+neighbouring bit at the bit edge, so a sample there was a clean copy of the
+next bit. The self-synchronising checker accepts a stream slipped by one
+bit, so the scan half a UI off the centre counted no error. The model now
+takes the mean of the two levels from 0.3 UI to the edge, and the eye
+closes there as a real one does.
+
+7.5 Tool traps in the RTL and testbenches
+-----------------------------------------
+
+An instance named ``checker`` stopped Verilator with a syntax error,
+because the word is a keyword of SystemVerilog. Icarus 13 prints a
+"constant selects in always_* processes are not fully supported" notice
+for each part-select inside always_comb, and no flag silences it, so those
+slices are taken by continuous assignments. Icarus 13 also rejected inout
+function arguments and associative-array literals in the testbenches.
+
+7.6 The h1 range compare was the longest logic path
+---------------------------------------------------
+
+The search range of h1 took the largest and smallest bound over the eight
+slicers in a chain of eight compares, 69 levels in Yosys's generic
+synthesis of rx_logic. A pairwise tree with a registered result cut it to
+33 levels. The flow's slack at 1.25 GHz has not been run here.
+
+7.7 A restart during a scan point calibrated on the scan's thresholds
+---------------------------------------------------------------------
+
+A restart written while a scan point was counting left the scan in
+control of the codes until its window ended, so the first calibration steps
+ran with the scan's DAC codes and phase. On a copy of rx_logic without the
+fix, ``test_bringup`` trained after such a restart with two trims wrong and
+h1 out of range (``build/logic/mutant``). A restart now ends the scan point
+at once.
+
+7.8 Offset calibration truncated to the code below
+--------------------------------------------------
+
+The binary search kept the largest code with more ones than zeros, so a
+trim could sit up to one DAC step below the slicer's equal point. On the
+synthetic fit up1 (3.0 mV, one step) trimmed to 30 instead of 31
+(``build/logic/bench/link_tt``, model). The last count of each branch is
+now taken one code above the result, and the trim moves up when the equal
+point lies nearer that code. All eight trims of that fit then matched
+32 minus the offset in steps, rounded.

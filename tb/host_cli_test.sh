@@ -76,6 +76,15 @@ check "eye2d holds the trained code" \
     awk -v code="$(value done scan_centre_code)" '!/^#/ && $1 == code { found = 1 } END { exit !found }' \
         "$work/done/eye2d.txt"
 
+# quiet scan: same training, the scan without the model's noise
+run quiet --fit "$fit" --out "$work/quiet" --quiet-scan
+check "quiet scan trains to the same codes" \
+    test "$(value quiet pi_code0)/$(value quiet dac_up0)" = "$(value done pi_code0)/$(value done dac_up0)"
+check "quiet scan says so" test "$(value quiet scan_noise)/$(value done scan_noise)" = 0/1
+check "quiet scan opens at least as far" \
+    awk -v quiet="$(value quiet scan_centre_mv)" -v noisy="$(value done scan_centre_mv)" \
+        'BEGIN { exit !(quiet >= noisy && quiet > 0) }'
+
 # ----------------------------------------------------------------------------
 # Training to fail
 # ----------------------------------------------------------------------------

@@ -134,7 +134,7 @@ Margins scan_margins(host::Host& logic, const miyori::LinkFit& fit, const std::s
 
 int run_train(const std::vector<std::string>& words)
 {
-    const miyori::Arguments arguments(words, {"fit", "out", "seed", "bits", "h1-mv", "offset-mv"}, {"no-input"});
+    const miyori::Arguments arguments(words, {"fit", "out", "seed", "bits", "h1-mv", "offset-mv"}, {"no-input", "quiet-scan"});
     const std::string fit_path = arguments.text("fit");
     const miyori::LinkFit fit = miyori::LinkFit::read(fit_path);
     const std::string folder = arguments.text("out");
@@ -215,13 +215,27 @@ int run_train(const std::vector<std::string>& words)
     figure("step_max_ps", statistical.step_max_ps);
     figure("noise_mv_rms", statistical.noise_mv_rms);
 
-    const miyori::ModelEye eye = miyori::model_eye(logic.model().fit(), eye_input);
-    // model eye
+    // model eye, with the trained h1 applied per branch as on the transistor
+    // eye, in steps of the eight slicers' mean DAC step
+    miyori::LinkFit eye_fit = logic.model().fit();
+    if (outcome.done) {
+        double step_mv = 0;
+        for (const auto& slicer : eye_fit.slicers)
+            step_mv += slicer.step_mv / double(eye_fit.slicers.size());
+        eye_fit.h1_mv = host::signed_byte(logic.read(host::H1)) * step_mv;
+    }
+    figure("eye_h1_mv", eye_fit.h1_mv);
+    const miyori::ModelEye eye = miyori::model_eye(eye_fit, eye_input);
     figure("eye_height_mv", eye.height_mv);
     figure("eye_width_ui", eye.width_ui);
     figure("eye_bits", eye.samples);
 
     // margin scan after done
+    // The transistor lane is silent in transient, so the scan that is
+    // compared with it runs without the model's noise.
+    if (arguments.has("quiet-scan"))
+        logic.model().set_noise(false);
+    figure("scan_noise", arguments.has("quiet-scan") ? 0 : 1);
     if (outcome.done) {
         const Margins margins = scan_margins(logic, fit, fit_path, folder);
         figure("scan_centre_code", logic.read(host::PI_CODE));
@@ -249,7 +263,7 @@ int main(int argc, char** argv)
 {
     if (argc < 2 || std::string(argv[1]) != "train") {
         std::fprintf(stderr, "usage: miyori-link train --fit FIT --out DIR [--seed N] [--bits TX.bits] "
-                             "[--h1-mv X] [--offset-mv SLICER=X] [--no-input]\n");
+                             "[--h1-mv X] [--offset-mv SLICER=X] [--no-input] [--quiet-scan]\n");
         return 2;
     }
     try {

@@ -64,6 +64,10 @@ run_suite clocktool  build/bin/clocktool test
 run_checks window    bash benches/phases/test_window.sh
 run_checks trip      bash benches/slicer/test_trip.sh
 run_checks offsets   bash benches/slicer/test_offsets.sh
+run_suite link       make -s link-test
+run_checks link-cli  bash tb/host_cli_test.sh
+run_suite logic      make -s logic-tests
+run_checks lint      bash -c 'make -s logic-lint && echo "ok verilator icarus yosys"'
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

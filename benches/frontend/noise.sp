@@ -27,7 +27,9 @@ iref    vdd  ibias 50u
 vcal    cal  0   0
 
 .control
-noise v(slp,sln) vtxp dec 20 100meg 40g
+set wr_singlescale
+set wr_vecnames
+noise v(slp,sln) vtxp dec 20 10meg 500g
 setplot noise2
 let noise_uv = onoise_total*1e6
 echo "noise_rms_uv = $&noise_uv"

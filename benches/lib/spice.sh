@@ -39,3 +39,21 @@ figure() {
     fi
     echo "$value"
 }
+
+# Instance lines of bias, termination and both CTLE stages from rx_lane.sp,
+# on the bench nodes vdd_lane and 0
+front_end_instances() {
+    local lane=$1
+    [ -r "$lane" ] || { echo "spice.sh: cannot read $lane" >&2; return 1; }
+    awk '/^X(bias|term|ctle1|ctle2) / {$0 = " " $0 " "; gsub(/ vdd /, " vdd_lane "); gsub(/ vss /, " 0 "); sub(/^ /, ""); print}' \
+        "$lane"
+}
+
+# Slicer input common mode from 'print all' of an operating point
+slicer_common_mode() {
+    local nodes=$1 cm
+    cm=$(awk '$1 == "slp" || $1 == "sln" || $1 == "v(slp)" || $1 == "v(sln)" {sum += $3; n++}
+              END {if (n == 2) printf "%.4f", sum / 2}' "$nodes")
+    [ -n "$cm" ] || { echo "spice.sh: no slicer common mode in $nodes" >&2; return 1; }
+    echo "$cm"
+}

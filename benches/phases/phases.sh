@@ -34,26 +34,70 @@ spiceinit "$run"
 # Bench constants
 # ----------------------------------------------------------------------------
 
-# The thresholds sit at +-33 mV, outside the +-25 mV levels of a bit that
-# follows its opposite. Such a sample lies between them, the branch not taken
-# disagrees and the select inverts its sel input, which is the case that made
-# the selects ring without their latches. Every decision keeps 32 mV margin.
+# The thresholds sit near +-46 mV, and a bit that follows its opposite lands
+# at +-5 mV, between them. The branch not taken then disagrees and the select
+# inverts its sel input, which is the case that made the selects ring without
+# their latches. A bit that follows its equal lands overdrive_mv beyond the
+# threshold of the branch taken, where the slicer is slowest.
 
 bits=140                 # all of PRBS-7 after the skipped start
 skip_bits=12             # the ring settles from its power-up state
 ui=50e-12
 first_edge=112.5e-12     # 50 % point of ck0's first rise
-aperture=3e-12           # bit centre sits this far after the clock edge
 rise=15e-12
-h0=0.045
-h1=0.020
-common_mode=0.50
 source_ohms=300
-up_code=43               # +33 mV
-dn_code=21               # -33 mV
+up_code=48               # about +46 mV, a code that the trip run measures
+dn_code=16               # about -46 mV, likewise
+opposite_mv=5            # level of a bit after its opposite
+overdrive_mv=${PHASES_OVERDRIVE_MV:-5}   # level of a bit after its equal, beyond the threshold
 demux_load=0.5e-15       # input of one demux flip-flop
+iref=50e-6
 
-t0=$(awk -v e="$first_edge" -v a="$aperture" -v u="$ui" 'BEGIN {printf "%.6e", e + a - u/2}')
+# ----------------------------------------------------------------------------
+# Slicer common mode and thresholds at this corner
+# ----------------------------------------------------------------------------
+
+# The front end's operating point sets the input common mode, and a trip run
+# of a slicer without mismatch at that common mode measures both thresholds.
+# They are read at their own codes, because 3 mV of overdrive leaves no room
+# for the DAC's departure from a straight line.
+mkdir -p "$run/op"
+{
+    echo "* front end operating point"
+    echo ".include $header"
+    echo ".include $netlist"
+    echo "Vdd  vdd_lane 0 {vdd}"
+    echo "Vbch vddb 0 {vdd}"
+    echo "Iref vddb ibias $iref"
+    echo "Vcal cal_short 0 0"
+    front_end_instances "$root/spice/rx_lane.sp"
+    echo ".control"
+    echo "op"
+    echo "print all > $run/op/nodes.txt"
+    echo ".endc"
+    echo ".end"
+} > "$run/op/op.sp"
+run_ngspice "$run/op/op.sp" "$run/op/op.log"
+common_mode=$(slicer_common_mode "$run/op/nodes.txt")
+
+TRIP_CM=$common_mode bash "$root/benches/slicer/trip.sh" "$header" "$netlist" 0 0 "$run/trip" > "$run/trip.log"
+aperture=$(figure aperture_ps "$run/trip.log")
+up_v=$(figure "trip_code_$up_code" "$run/trip/trip.log")
+dn_v=$(figure "trip_code_$dn_code" "$run/trip/trip.log")
+up_mv=$(awk -v v="$up_v" 'BEGIN {printf "%.3f", 1e3 * v}')
+dn_mv=$(awk -v v="$dn_v" 'BEGIN {printf "%.3f", 1e3 * v}')
+read -r h0 h1 < <(awk -v up="$up_mv" -v dn="$dn_mv" -v x="$opposite_mv" -v od="$overdrive_mv" 'BEGIN {
+        same = (up > -dn ? up : -dn) + od
+        printf "%.6f %.6f\n", (same + x) / 2000, (same - x) / 2000 }')
+echo "common_mode_v = $common_mode"
+echo "threshold_up_mv = $up_mv"
+echo "threshold_dn_mv = $dn_mv"
+echo "stimulus_h0_mv = $(awk -v h="$h0" 'BEGIN {printf "%.2f", 1e3 * h}')"
+echo "stimulus_h1_mv = $(awk -v h="$h1" 'BEGIN {printf "%.2f", 1e3 * h}')"
+echo "aperture_ps = $aperture"
+
+# bit centres sit one aperture delay after the clock edges
+t0=$(awk -v e="$first_edge" -v a="$aperture" -v u="$ui" 'BEGIN {printf "%.6e", e + a * 1e-12 - u/2}')
 stop=$(awk -v t="$t0" -v n="$bits" -v u="$ui" 'BEGIN {printf "%.6e", t + (n + 4)*u}')
 skip=$(awk -v t="$t0" -v n="$skip_bits" -v u="$ui" 'BEGIN {printf "%.6e", t + n*u}')
 

@@ -1,0 +1,88 @@
+# Model and lane benches
+
+## 1. Design
+
+`benches/lane.sh` is one script behind two sign-off benches. `lane.sh model`
+simulates every block of the lane at the corner through `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`, writes the fit of the link model to `$SIGNOFF_DIR/fit.txt`
+and trains the logic on the model with `miyori-link train`. `lane.sh lane`
+does the same and then runs the whole transistor lane on the trained codes
+and compares model and transistors. Nothing is kept between the two.
+
+The block runs are listed in the table below. They run in parallel on
+`LANE_JOBS` cores (`nproc` by default).
+
+| run | deck | gives |
+|---|---|---|
+| operating point | transmitter, channel, termination, bias, both CTLE stages | initial conditions of the lane, slicer common mode |
+| pulse | whole lane deck, one bit after a 12-bit lead-in, phases on codes 0, 16, 32, 48 | pulse response at the slicer input, ph0 to ph3 edges |
+| phase curve | `benches/clock/phase.sh` | interpolator delay of each code |
+| trip, eight runs | `benches/slicer/trip.sh` with each lane slicer's own mismatch at the lane's common mode | offset, DAC step, aperture delay |
+| superposition | front end alone, a pulse and 127 PRBS-7 bits at full swing, no jitter | error of the superposed pulse against the PRBS run |
+| noise | `.noise` of the front end, 10 MHz to 500 GHz | front-end noise at the slicer input |
+| slicer noise | `slicer_noise.sh`, two decisions at +-2 mV | integration gain, time and node capacitance |
+
+The phase curve is shifted by the mean difference between the lane's ph0 to
+ph3 edges and the curve at codes 0, 16, 32 and 48, because the phase bench
+loads its interpolator differently. The front-end noise density is weighted by
+the slicer's integration window, |sinc(pi f T)|^2 with T the integration
+time. The slicer's own noise is an estimate from its integration phase:
+kT/C on each integrating node and the pair's channel noise integrated on the
+same nodes, both referred to the input through the integration gain
+(`lanetool slicer-noise`).
+
+## 2. Training and the lane
+
+The model bench fails when training ends without done, when a threshold code
+is 0 or 63, or when a figure is missing. The lane bench drives the enables and
+selects that the logic reports for each interpolator (checked against the
+decode of its code) and the eight DAC codes as static levels, and simulates
+228 bits (12 lead-in and 216 PRBS-7) with KLU. `LANE_STEP_PS` sets the
+maximum time step (1 or 2 ps).
+
+The transistor eye applies the trained h1 (h1 code times the lane's mean DAC
+step). The scan comparison turns the model scan's wall codes into sampling
+instants through the fit's phase curve and each phase's mean aperture, and
+compares them with the phases at which the transistor eye closes.
+
+## 3. Figures
+
+The figures of the model bench are listed in the table below. The lane bench
+prints the same block figures, the model's figures with a `model_` prefix,
+and the transistor figures of the second table.
+
+| figure | meaning |
+|---|---|
+| slicer_cm_v | slicer input common mode |
+| slicer_NAME_offset_mv, _step_mv, _aperture_ps | trip run of each lane slicer |
+| h0_mv, h1_mv, h1_abs_mv, h2_mv, hm1_mv | cursors of the lane's pulse response |
+| pi_* | phase curve figures of `phase.sh` |
+| clock_path_shift_ps, clock_path_shift_spread_ps | lane edges against the phase curve, mean and spread over the four phases |
+| superposition_error_mv, superposition_error_pct, superposition_rms_mv | largest and rms difference of the PRBS run from the superposed pulse, share of h0 |
+| front_end_noise_mv_rms | front-end noise through the slicer's window |
+| slicer_noise_mv_rms | estimate of the slicer's own input-referred noise |
+| clock_to_bit_ps | ck0's source crossing against the bit grid |
+| done, fail, train_us, opening_ui, eye_height_mv, eye_width_ui, scan_*, pi_code0..3, dac_up0..3, dac_dn0..3 and the rest | `miyori-link train` |
+| clamped_codes | threshold codes at 0 or 63 |
+| reach_max_mv, reach_spare_mv | largest offset + \|h1\| + H/2 of the eight slicers, least of 31 steps less that reach |
+
+The transistor figures of the lane bench are listed below.
+
+| figure | meaning |
+|---|---|
+| prbs_errors, prbs_bits, prbs_settle_bits | PRBS check of the received words |
+| eye_height_mv, eye_width_ui, eye_delay_s | slicer-input eye with the trained h1 |
+| data_launch_min_ps, data_launch_max_ps | data[15:0] changes after the falling edge of clk_word |
+| energy_pj_per_bit, supply_current_ma | whole word periods, reference included |
+| lane_cpu_s, lane_cpu_s_per_bit, lane_step_ps | cost of the transistor run |
+| height_error_pct, width_error_pct | model eye on the same bits against the transistor eye |
+| scan_error_pct | worst of scan_centre_error_pct, scan_left_error_pct and scan_right_error_pct |
+| phase_offset_ps, phase_offset_max_ps | trained codes' sampling instants less the transistor eye's centre, mean and largest of four phases |
+| reach_max_mv, reach_spare_mv | as above, on the transistor eye |
+
+## 4. Step cap
+
+`stepcap.sh RUNDIR STEP_PS` reruns a finished lane deck at another maximum
+step in `RUNDIR/lane_stepSTEP` and compares the bits after lock, the eye, the
+edges of ph0 to ph3 and clk_word with clk_word's periods, the data launch and
+the energy.
