@@ -234,8 +234,8 @@ the fix given. No requirement was eased.
      - medium
      - The 2 ps cap is taken only where whole lanes at tt and ss agree with
        1 ps runs on bits, eye, clock edges, data launch and energy.
-     - The step-cap comparison runs at tt and ss recorded in
-       doc/failures.rst (section 5).
+     - The step-cap comparison runs at tt and ss, recorded in the design
+       failures, note 5.8.
    * - LR-7
      - h1 at the slicer input is -4.5 mV at tt and +0.3 mV at ss, so the
        DFE removes almost nothing on this channel.

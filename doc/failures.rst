@@ -199,6 +199,79 @@ point and stopped with no aperture found (``build/me/lane_tt/trip/dn0``).
 The edge now steps around the slicer's own trip point, and the same slicer
 gives 2.36 ps (``build/me/trip2``).
 
+3.9 Slicer noise, first trial: the core three times wider
+---------------------------------------------------------
+
+Every device of the StrongARM core was made three times wider (input pair
+12 fins, trim pair 6, tail 24, latch nmos 9, latch pmos and output
+precharge 6, dp and dn precharge 3), which keeps the integration gain and
+raises the integrating capacitance. The buffers and the output latch are
+unchanged. The model bench gave the figures below, with the slicer noise
+from the lane's own estimate and the opening at 1e-12 from the model
+(``build/slicer_noise/a1_tt``, ``a1_ss`` and ``a1_ff``).
+
+====== ============ ============ =========== ============= ========
+corner slicer noise total noise  width, ISI  opening       training
+       (mV rms)     (mV rms)     and noise   at 1e-12 (UI)
+====== ============ ============ =========== ============= ========
+tt     2.67         3.70         0.47        0.180         done
+ss     3.44         4.18         0.06        -0.268        fail, 3
+ff     2.16         3.36         0.42        0.114         done
+====== ============ ============ =========== ============= ========
+
+The same estimate gives 4.25, 5.48 and 2.87 mV for the present slicer at
+tt, ss and ff (``build/slicer_noise/quick/r_k1_*``). With the slicer noise
+set to 0.1 mV in the same fits, the model opens 0.156 UI at ss, where
+training still ends in fail at the fine phase scan, and 0.154 UI at ff
+(``build/slicer_noise/sens_ss`` and ``sens_ff``). The ss and ff corners are
+therefore held by the front end's ISI and noise, and no slicer reaches
+0.15 UI there. At tt this slicer meets the opening. The ss fit of this
+slicer also fails training with the rx_logic of this change at 0.1 mV of
+slicer noise (cause 3, fine phase scan), while the present slicer's ss fit
+trains to done with 5.9 mV of total noise (``build/me/lane_ss``), which is
+not explained yet.
+
+The DAC step at the lane's common mode is 2.82 to 3.16 mV at tt, 3.29 to
+3.64 mV at ss and 2.31 to 2.62 mV at ff. The present slicer gives 3.10 to
+3.36 mV at ss (``build/bench/lane_ss``) and 2.38 mV at ff without
+mismatch, so the corner spread of note 3.3 is unchanged and the step misses
+3 mV +-10 % at ss and ff with either slicer.
+Clock to output behind the trip bench's clock at ss is 25.6, 24.0 and
+22.6 ps at 2, 5 and 10 mV of overdrive, against 32.9, 30.6 and 28.6 ps
+before (``build/slicer_noise/quick/r_k3_ss``, ``r_k1_ss``). In the lane
+each interpolator output drives 84 fins of slicer clock gates in place of
+28. The slicer bench gives a residual of 3.31, 2.44 and 4.19 mV at tt, ss and
+ff after calibration, and at most 38.7 mV before trim, over 32 seeds
+(``build/slicer_noise/a1_slicer_tt``, ``a1_slicer_ss`` and ``a1_slicer_ff``).
+
+3.10 Slicer noise, second trial: a weaker tail
+----------------------------------------------
+
+A longer integration at a lower overdrive raises the gain per unit of
+current. With the tail at 12 fins under the wider pair of note 3.9, the
+gain at ss rose from 1.93 to 2.08 and the integration from 3.4 to 5.3 ps,
+but the charge that the integrating nodes give up fell to 1.29 fF, so the
+estimate rose to 3.65 mV rms, and clock to output at 2 mV grew to 28.8 ps.
+A core four times wider with the tail equal to the pair gave 3.26 mV
+(``build/slicer_noise/quick/r_v2a_ss`` and ``r_v2c_ss``). Fix: the tail
+stays at twice the pair.
+
+3.11 Slicer noise, third trial: higher latch threshold and a wider core
+-----------------------------------------------------------------------
+
+Regular-threshold latch nmos let dp and dn fall further before the latch
+takes over. At ss the gain rose to 2.22, the noise estimate fell only to
+3.33 mV rms and clock to output at 2 mV grew to 30.5 ps
+(``build/slicer_noise/quick/r_v3_ss``). A core four times wider than today
+gave 2.37 mV at tt and 3.07 mV at ss (``r_k4_tt``, ``r_k4_ss``). In the
+fits of note 3.9 these give a model opening of 0.190 UI at tt and
+-0.238 UI at ss (``build/slicer_noise/hybrid``), at 4/3 of the clock load.
+Fix: none in this change. The core three times wider of note 3.9 is the
+candidate, but it is not taken into the lane, because it leaves ss and ff
+short of the opening, its ss fit fails training, each interpolator buffer
+would drive three times the clock load, and the lane and phases benches
+have not been run with it. The opening stands in ``signoff/pending``.
+
 4. Clock path
 =============
 
@@ -452,6 +525,22 @@ largest samples of the synthetic pulse reach past 60 mV and some ones
 remain there (``build/link/mutant``). The case now scans from 20 steps up
 to saturation and requires errors at every point, and on that copy 8 of its
 9 points counted none.
+
+6.4 The h1 case judged the logic against the pulse's peak
+---------------------------------------------------------
+
+The case h1_plus_30_mv moves the pulse's first post-cursor to +30 mV one UI
+after the pulse's peak and required H1 within one DAC step of +30 mV. The
+logic samples where the eye is widest, not at the peak, and the model's
+pulse there holds less than the nominal value, so the reference was off by
+the pulse's slope. The case now judges H1 against the h1 that phase 0's
+trained code sees without jitter, and prints both. On the tt fit of the
+model bench the trained phase sees +28.9 mV, and the logic finds 9 codes
+(+25.8 mV at 2.87 mV a step), 3.1 mV low, so the case stays a listed miss
+(``make logic-bench``, model, ``tests/cases/link/fit_tt.fit``). The logic
+rounds the centre of the h1 window toward zero (note 7.3 and the sequencer's
+h1 search), which accounts for up to half a step of it. Fix: none yet. The
+miss stands under logic_failures in ``signoff/pending``.
 
 7. Logic
 ========

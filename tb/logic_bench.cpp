@@ -160,6 +160,23 @@ std::string describe_h1(int code, double step_mv, double h1_mv)
     return text;
 }
 
+// h1 that the model's pulse holds one UI after the cursor that phase 0
+// samples at its trained code, without jitter. A pulse whose h1 is moved off
+// its peak by set_h1_mv shows less than the nominal value away from the
+// peak, and the logic must find what its sampling instant sees.
+double h1_at_trained_phase(const miyori::LinkFit& fit, int code)
+{
+    const double instant = fit.clock_to_bit_ps + fit.phase_ps[code] + fit.slicers[miyori::up_slicer(0)].aperture_ps;
+    const double first = instant - fit.ui_ps * std::floor((instant - fit.pulse_start_ps) / fit.ui_ps);
+    double cursor = first, best = -1e9;
+    for (double t = first; t <= fit.pulse_end_ps(); t += fit.ui_ps)
+        if (fit.pulse_at(t) > best) {
+            best = fit.pulse_at(t);
+            cursor = t;
+        }
+    return fit.pulse_at(cursor + fit.ui_ps);
+}
+
 std::string h1_found(double h1_mv)
 {
     const miyori::LinkFit fit = load_fit("tt");
@@ -171,9 +188,11 @@ std::string h1_found(double h1_mv)
     const double step = host::mean_step_mv(fit);
     const int code = host::signed_byte(logic.read(host::H1));
     std::printf("  %s, H1 %d codes\n", describe(outcome).c_str(), code);
+    const double seen = h1_at_trained_phase(logic.model().fit(), logic.read(host::PI_CODE));
+    std::printf("  h1 set at the pulse peak %+.1f mV, seen at the trained phase %+.1f mV\n", h1_mv, seen);
     std::string miss;
-    if (std::fabs(code * step - h1_mv) > step + 1e-9)
-        miss = describe_h1(code, step, h1_mv);
+    if (std::fabs(code * step - seen) > step + 1e-9)
+        miss = describe_h1(code, step, seen);
     return join(miss, step_misses(logic));
 }
 

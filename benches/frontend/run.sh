@@ -22,7 +22,7 @@ work=$(cd "$work" && pwd)
 # ----------------------------------------------------------------------------
 # Bench constants
 # ----------------------------------------------------------------------------
-# The lead-in keeps the transmitter at zero differential until 1 ns, after
+# The idle lead-in keeps the transmitter at zero differential until 1 ns, after
 # the decks' bias windows (0.2 to 0.9 ns). The pulse and PRBS lengths fill
 # the 4 ns and 16 ns runs.
 ui=50e-12
@@ -68,7 +68,7 @@ if [ -n "$pattern" ]; then
 fi
 
 # h1 for the eye comes from the pulse response at the same corner, as in the
-# lane bench. The first bits at the slicers follow the lead-in rather than
+# lane bench. The first bits at the slicers follow the idle lead-in rather than
 # data, so the eye starts skip_bits after the pulse peak.
 if [ "$deck" = prbs ]; then
     mkdir -p "$work/pulse"

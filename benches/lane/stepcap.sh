@@ -60,7 +60,7 @@ for dir in "$first" "$second"; do
         echo "lane_cpu_s = $(tail -n 1 "$dir/cpu.txt")"
     } > "$dir/stepcap.log"
 done
-# Words before the lock hold the lead-in's undecided bits, so the streams
+# Words before the lock hold the idle lead-in's undecided bits, so the streams
 # are compared from the first bit that the PRBS check compares.
 settle_bits=$(figure prbs_settle_bits "$first/stepcap.log")
 [ "$settle_bits" = "$(figure prbs_settle_bits "$second/stepcap.log")" ] || { echo "stepcap.sh: the runs lock at different bits" >&2; exit 1; }

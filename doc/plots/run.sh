@@ -10,7 +10,7 @@ lane_run=${1:-build/signoff/miyori/spec/lane/tt}
 
 command -v gnuplot > /dev/null || { echo "run.sh: gnuplot is missing (Debian gnuplot-nox)" >&2; exit 1; }
 
-mkdir -p build/plots
+mkdir -p build/plots/channel
 build/bin/miyori channel --out build/plots/channel > /dev/null
 gnuplot -e "s21='build/plots/channel/s21.txt'; out='doc/plots/channel_loss.png'" doc/plots/channel_loss.gp
 

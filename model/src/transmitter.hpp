@@ -18,7 +18,7 @@ struct TransmitterSettings {
     int leadin = 20;
     long seed = 1;
     Pattern pattern = Pattern::prbs7;
-    double start = 0;                 // s, start of the lead-in
+    double start = 0;                 // s, start of the idle lead-in
     bool jitter = true;
 
     double unit_interval = 50e-12;

@@ -1,6 +1,6 @@
 # miyori-rx
 
-miyori-rx is a 20 Gb/s NRZ receiver slice for the host side of an optical module, on the ASAP7 predictive FinFET models at 0.7 V ±5 % and 0 to 100 °C. One AC-coupled differential lane is terminated at the pads, equalised by two CML CTLE stages and sampled at quarter rate by four phases, each a loop-unrolled one-tap DFE of two StrongARM slicers whose thresholds come from their own 6-bit offset DACs. Four phase interpolators take the bench's 5 GHz quarter-rate clocks and set the sampling phases, and a divide-by-four and a demux hand 16 bits at 1.25 GHz to the logic. The circuits are hand-written ngspice subcircuits, and the channel, transmitter and measurements are a C++17 program.
+miyori-rx is a 20 Gb/s NRZ receiver slice for the host side of an optical module, on the ASAP7 predictive FinFET models at 0.7 V ±5 % and 0 to 100 °C. One AC-coupled differential lane is terminated at the pads, equalised by two CML CTLE stages and sampled at quarter rate by four phases, each a loop-unrolled one-tap DFE of two StrongARM slicers whose thresholds come from their own 6-bit offset DACs. Four phase interpolators take the bench's 5 GHz quarter-rate clocks and set the sampling phases, and a divide-by-four and a demux hand 16 bits at 1.25 GHz to rx_logic. The logic completes 32-bit words, checks PRBS-7, calibrates the slicers, finds h1 and centres the phase by itself after reset. The circuits are hand-written ngspice subcircuits, the logic is SystemVerilog, and the channel, transmitter, link model and measurements are C++17.
 
 ## 1. Block diagram
 
@@ -15,33 +15,49 @@ miyori-rx is a 20 Gb/s NRZ receiver slice for the host side of an optical module
  d[0..3] ─► demux (retime, 1:4) ─► data[15:0] @ 1.25 GHz ─► rx_logic ─► word[31:0] @ 625 MHz
 ```
 
-The termination taps each 50 Ω leg at a quarter of its length, so CTLE 1 sees −12 dB at every frequency and no CML node carries more than 0.3 Vppd. The interpolator codes arrive as a cyclic Gray code and pass two registers clocked from the interpolator's own output. The demux launches data[15:0] on the falling edge of clk_word. rx_logic is not built yet.
+The termination taps each 50 Ω leg at a quarter of its length, so CTLE 1 sees −12 dB at every frequency and no CML node carries more than 0.3 Vppd. Each interpolator mixes two quadrant clocks in 16 unit cells and holds no register. rx_logic drives its 16 thermometer enables and two quadrant selects from flip-flops and moves one of them a clk_word cycle, and a select changes only while its input carries no weight. The demux launches data[15:0] on the falling edge of clk_word.
 
 ## 2. Results
 
-The table below lists the figures of the lane bench and the block benches. Every figure is from the schematic (ngspice on the hand-written netlists with estimated wire loads), unless the source column says model. No figure comes from an extracted layout, because there is no layout.
+The table below lists the figures of the committed benches. Schematic figures come from ngspice on the hand-written netlists with estimated wire loads, and model figures from the link model on the fit that the model bench made at the same corner. No figure comes from an extracted layout, because there is no layout. Each run named `build/me/lane_X` is `signoff sim signoff/miyori.toml lane --corner X` on the committed lane bench, and its model figures are those that the same run printed with a `model_` prefix.
 
-| figure | value | corner | source and run |
-|---|---|---|---|
-| PRBS-7 bits compared, errors | 127, 0 | tt | schematic, lane bench `benches/lane.sh` (development run `build/me/lane_tt`) |
-| eye height at the slicer inputs, h1 applied per branch | 84.7 mV | tt | schematic, same run |
-| eye width at the slicer inputs | 0.83 UI | tt | schematic, same run |
-| energy of the analog lane, clock buffers and 50 µA reference included | 0.101 pJ/bit (2.84 mA) | tt | schematic, same run |
-| main cursor h0, first post-cursor h1 | 50.7 mV, −4.4 mV | tt | schematic, pulse run of the same bench |
-| h0, h1 | 44.5 mV, −3.5 mV | ff | schematic, pulse run of the lane bench (development run `build/me/lane_ff`) |
-| largest threshold reach of the eight slicers | 58.7 mV | tt | schematic, lane bench (`build/me/lane_tt`) |
-| data[15:0] launch after clk_word falls | 28.5 to 31.4 ps | tt | schematic, same run |
-| interpolator monotonic steps, periods, INL | 64, 1, 3.13 ps | ss | schematic, pi bench (`signoff sim signoff/miyori.toml pi --corner ss`) |
-| interpolator INL | 3.53 ps, 5.87 ps | tt, ff | schematic, pi bench (development runs `build/clock_dev/ph_tt`, `ph_ff`) |
-| slicer offset before trim, residual after calibration, 32 seeds | 35.5 mV, 3.19 mV | tt | schematic, slicer bench (development run `build/phase_dev/off32_tt`, an earlier seed set) |
-| shortest steady window of d[k] at its demux capture edge, wrong decisions | 52.3 ps, 0 | ss | schematic, four-phase bench `benches/phases/phases.sh` (development run `build/phase_dev/final_phases_ss`) |
-| channel loss at 10 GHz | 14.0 dB | none | model, `miyori channel` |
+The figures are listed in the table below.
 
-Every row of the specification at every corner, the slow corner's eye among them, is printed by the whole sign-off run (`make test`), and `build/signoff/miyori/spec/table.md` holds its table. The link model, the logic and its flow are not built yet, so the rows of the opening at 1e-12, the training time, the model agreement and the logic stand in `signoff/pending`.
+| figure | tt | ss | ff | source and run |
+|---|---|---|---|---|
+| PRBS-7 bits compared, errors | 127, 0 | 127, 0 | 127, 0 | schematic, lane bench, `build/me/lane_tt`, `lane_ss`, `lane_ff` |
+| eye height at the slicer inputs, trained h1 applied per branch | 81.0 mV | 66.5 mV | 72.7 mV | schematic, same runs |
+| eye width at the slicer inputs | 0.83 UI | 0.81 UI | 0.83 UI | schematic, same runs |
+| energy of the analog lane, clock buffers and 50 µA reference included | 0.103 pJ/bit | 0.088 pJ/bit | 0.116 pJ/bit | schematic, same runs |
+| main cursor h0, first post-cursor h1 | 50.7, −4.2 mV | 45.1, −1.7 mV | 42.8, −3.5 mV | schematic, pulse runs of the same benches |
+| largest threshold reach, least DAC spare | 65.7, 23.1 mV | 56.2, 43.8 mV | 60.8, 14.2 mV | schematic, same runs |
+| data[15:0] launch after clk_word falls | 28.6 to 31.2 ps | 38.2 to 41.3 ps | 22.5 to 24.9 ps | schematic, same runs |
+| superposition error of a full-swing PRBS run, share of h0 | 4.5 % | 4.7 % | 3.1 % | schematic, same runs |
+| noise at the slicer input, front end and slicer estimate | 2.42, 4.26 mV rms | 2.21, 5.48 mV rms | 2.43, 3.30 mV rms | schematic, same runs |
+| training time from the release of rst_n | 11.6 µs | 11.6 µs | 11.2 µs | model, same runs |
+| horizontal opening at 1e-12, interpolator quantisation included | 0.070 UI | −0.328 UI | 0.136 UI | model estimate, same runs, with 4.9, 5.9 and 4.1 mV rms of noise and the specification's transmit jitter |
+| model eye height, error against the transistors | 79.6 mV, 1.8 % | 67.0 mV, 0.8 % | 71.3 mV, 2.0 % | model, same runs |
+| model eye width, error against the transistors | 0.78 UI, 6.0 % | 0.80 UI, 1.2 % | 0.83 UI, 0.0 % | model, same runs |
+| margin scan against the transistor eye, worst of three phases | 5.7 % | 7.7 % | 6.5 % | model and schematic, same runs |
+| trained phase against the transistor eye's centre | +0.1 ps | −3.4 ps | −0.1 ps | model and schematic, same runs |
+| interpolator monotonic steps, periods, INL | 64, 1, 1.91 ps | 64, 1, 3.82 ps | 64, 1, 3.70 ps | schematic, pi bench, `build/pi/so_tt5`, `so_ss4`, `so_ff4` |
+| interpolator edge faults, pi0 falling-edge period | 0, 195.0 to 204.8 ps | 0, 192.6 to 207.3 ps | 0, 194.7 to 205.5 ps | schematic, same pi runs |
+| shortest steady window of d[k] at its demux capture edge, wrong decisions | 58.5 ps, 0 | 45.8 ps, 0 | 61.0 ps, 0 | schematic, phases bench at the corner's slicer common mode, `build/bench/phases5_tt`, `_ss`, `_ff` |
+| slicer residual offset after calibration, 32 seeds | 3.06 mV | 2.56 mV | 4.06 mV | schematic, slicer bench in the CI run of the previous landing (commit d87caaa), whose slicer, DAC and bench are unchanged |
+| channel loss at 10 GHz | 14.0 dB | | | model, `miyori channel` |
 
-The lane bench compares 127 consecutive PRBS-7 bits after settling. ngspice's devices are silent in transient, so a run of 127 bits shows that the lane recovers the pattern, not a bit error rate. The full list of rows that are not met or not built is `signoff/pending`, which CI prints.
+The logic bench runs 13 cases around the model on the three fits above (`tests/cases/link`), and 12 pass. The miss is the h1 search at +30 mV, 3.1 mV short against one DAC step, which stands in `signoff/pending`. The Icarus reset test finds no unknown output after reset.
 
-Two plots are kept in `doc/plots`. `channel_loss.png` is |SDD21| of the project channel (model, `miyori channel`), and `eye.png` is the slicer-input eye with h1 applied per branch, with its opening against sampling delay, from the lane bench at tt (schematic, development run `build/me/lane_tt`). `doc/plots/run.sh` regenerates both.
+The lane bench compares 127 consecutive PRBS-7 bits after settling. ngspice's devices are silent in transient, so a run of 127 bits shows that the lane recovers the pattern, not a bit error rate. The opening at 1e-12 is an estimate of the model, which assumes the specification's transmit jitter (0.01 UI rms random, 0.05 UI pp sinusoidal at 100 MHz) and the noise printed beside it, the front end's .noise at the slicer input plus an estimate of the slicer's own input-referred noise. Every row of the specification at every corner is printed by the whole sign-off run (`make test`), and `build/signoff/miyori/spec/table.md` holds its table. The list of rows that are not met or not built is `signoff/pending`, which CI prints.
+
+Five plots are kept in `doc/plots`, regenerated by `make plots` (`doc/plots/run.sh`).
+
+| plot | content | source |
+|---|---|---|
+| `channel_loss.png` | \|SDD21\| of the project channel | model, `miyori channel` |
+| `eye.png` | slicer-input eye with h1 applied per branch, and its opening against sampling delay | schematic, lane bench at tt (`build/me/lane_tt`) |
+| `bathtub.png` | errors of the logic's margin scan against phase 0's code | model, `miyori-link train` on `tests/cases/link/fit_tt.fit` |
+| `eye2d.png` | errors of the margin scan against code and threshold | model, the same run |
 
 ## 3. Use
 
@@ -49,35 +65,63 @@ The project needs `signoff`, the sign-off command installed on this machine, to 
 
 | command | what it does |
 |---|---|
-| `make lane` | builds the tools and runs the lane bench at the typical corner (`CORNER=ss` or `ff` for the others) |
+| `make lane` | builds the tools and runs the lane bench at the typical corner (`CORNER=ss` or `ff` for the others), into `build/lane/CORNER` |
 | `make test` | builds everything, runs every unit test, runs `signoff run signoff/miyori.toml` at every corner and prints the pending list |
 
-Both commands install the Debian packages that they use (`.ci/deps.sh`). ngspice 45, the ASAP7 models under `$PDK_ROOT` and `signoff` come with the machine image and are checked, not installed. `make plots` regenerates the two plots in `doc/plots` with gnuplot, and `make sweeps` the gm/ID and delay tables in `doc/tables`. CI runs `bash .ci/run`, which calls `make test`.
+Both commands install the Debian packages that they use (`.ci/deps.sh`). ngspice 45, Verilator 5, Icarus Verilog 13, Yosys with read_slang, the ASAP7 models under `$PDK_ROOT` and `signoff` come with the machine image and are checked, not installed. Other targets are `make phases`, `make logic-bench` (the closed-loop logic bench), `make logic-reset` (the Icarus reset test), `make logic-lint`, `make logic-tests`, `make plots` and `make sweeps` (the gm/ID and delay tables in `doc/tables`). CI runs `bash .ci/run`, which calls `make test`.
 
-## 4. Codes of the lane bench
+## 4. rx_logic
 
-The logic that trains the codes is not built yet, so the lane bench derives every code from its own block runs at the same corner, and no code is typed in by hand.
+rx_logic trains the lane by itself after the release of rst_n, in one clock domain on clk_word. Offset calibration shorts the CTLE input (cal_short) and binary-searches each slicer's code for equal ones and zeros, the four upper slicers under force_up and then the four lower under force_dn. A coarse phase scan follows, then a signed h1 search, a fine phase scan that centres the phase between the walls of its error-free window, and the h1 search again at the final phase. Every count waits for the interpolators to reach their codes and then counts PRBS-7 errors over 2^WORDS_LOG2 words. The checker counts an error for every run of seven zeros, so a stuck input never reads as open. Training ends in done only after both walls of the phase window and of the h1 window have been seen, so done always means an open eye. The worst case of the module tests (`make logic-tests`) takes 20,330 cycles (16.3 µs), and training on the corners' fits takes 11.2 to 11.6 µs (model).
 
-| code | source |
-|---|---|
-| interpolator codes | the pulse response of the lane at the slicer input gives the time of the peak, the phase curve of the interpolator (`benches/clock/phase.sh`) and the slicer's aperture delay give the code that puts phase 0's sample there, and phase k takes that code plus 16k |
-| threshold codes | h1 is read one UI after the pulse peak, each slicer's offset and DAC step are measured with its own mismatch seed at the lane's common mode (`benches/slicer/trip.sh`), and each code puts its slicer's threshold at +h1 or −h1 |
+Training ends with fail and a cause in the cases listed below.
 
-`benches/lane/lanetool.cpp` holds this arithmetic and its tests.
+| cause | meaning | index |
+|---|---|---|
+| 1 | a slicer never trips (all ones at code 63 or all zeros at code 0) | slicer |
+| 2 | the h1 window runs into a code limit, so trim ± h1 would leave 0..63 | slicer at the limit |
+| 3 | no error-free window of MIN_WIDTH codes | step 3, 4 or 5 |
+| 4 | the step's time-out (TIMEOUT × 1024 cycles) expired | step |
 
-## 5. Simulation cost
+The registers and their reset values are given below. Undefined addresses read 0. Slicers are in the order up0, dn0, up1, dn1, up2, dn2, up3, dn3.
 
-The lane bench simulates 228 bits (a 12-bit lead-in and 216 PRBS-7 bits) of the whole transistor lane in one ngspice run with KLU and a 1 ps maximum step, and prints `lane_cpu_s` and `lane_cpu_s_per_bit`. A development run of 212 bits at tt took 1813 s of wall time (8.6 s a bit) on a machine whose cores were shared with other simulations, against the aim of 1 CPU second a bit. The four interpolators, with 672 devices each, are most of the cost. Before that run the block runs take about 15 minutes a corner, and the corners run in parallel.
+| address | name | access | reset | content |
+|---|---|---|---|---|
+| 0x00 | CTRL | rw | 0x00 | bit 0 restarts training (self-clearing), bit 1 holds the codes for the host |
+| 0x01 | STATUS | r | 0x04 | done, fail, training busy, scan busy, scan point saturated |
+| 0x02 | CAUSE | r | 0x00 | bits 2:0 cause, bits 6:4 index |
+| 0x03 | STEP | r | 0 | 0 reset, 1 and 2 calibration, 3 coarse phase, 4 h1, 5 fine phase, 6 done, 7 fail |
+| 0x04–0x07 | PI_CODE0–3 | r, w in hold | 0, 16, 32, 48 | interpolator codes |
+| 0x08–0x0F | TRIM | r | 32 | calibrated trim codes |
+| 0x10–0x17 | DAC | r, w in hold | 32 | applied threshold codes |
+| 0x18 | H1 | r | 0 | h1 in DAC steps, two's complement |
+| 0x19 | MIN_WIDTH | rw | 6 | least error-free window of a phase scan, in codes |
+| 0x1A | WORDS_LOG2 | rw | 6 | words counted a point, as a power of two (above 15 acts as 15) |
+| 0x1B | TIMEOUT | rw | 64 | time-out of each step, in units of 1024 cycles |
+| 0x20 | SCAN_CODE | rw | 0 | phase 0's code of a scan point, the others 16k on |
+| 0x21 | SCAN_THRESH | rw | 0 | threshold offset of a scan point in DAC steps, two's complement |
+| 0x22 | SCAN_CTRL | w | 0 | bit 0 starts one scan point |
+| 0x23, 0x24 | SCAN_ERR | r | 0 | errors at the last scan point, saturating 16 bits |
+| 0x25, 0x26 | PRBS_ERR | r | 0 | running PRBS errors, saturating 16 bits |
+| 0x27 | PRBS_CTRL | w | 0 | bit 0 clears PRBS_ERR |
 
-`.ci/run` prints its wall time as `ci_wall_s`. The last whole sign-off run before this text was stopped part-way, so no CI wall time is recorded here yet, against the aim of 30 minutes.
+## 5. Codes of the lane bench
 
-## 6. Layout of the project
+The lane bench (`benches/lane.sh`) measures every block at its corner, writes the fit of the link model and trains rx_logic on the model with `miyori-link train`. The transistor lane then runs on the enables, selects and DAC codes that the logic drives at the end of training, as static levels. No code is typed in by hand. `benches/lane/README.md` describes the block runs and the figures.
+
+## 6. Simulation cost
+
+The lane bench simulates 228 bits (a 12-bit lead-in and 216 PRBS-7 bits) of the whole transistor lane in one ngspice run with KLU and a 1 ps maximum step, and prints `lane_cpu_s_per_bit`. The lane bench runs took 2.86, 3.05 and 3.34 CPU s a bit at tt, ss and ff (`build/me/lane_*`), and the whole bench 18 to 24 minutes of wall time a corner on three to five cores. A 2 ps step was tried and kept out, because it moved the ss eye height by 1.17 % against the 1 % allowed (design failures, note 5.8). `.ci/run` prints its wall time as `ci_wall_s`, and the aims of 30 minutes for CI and one CPU second a bit for the lane stand in `signoff/pending` while unmet.
+
+## 7. Layout of the project
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a file, leaf cells and the levels rx_phase, demux and rx_lane |
-| `benches/` | the lane bench (`lane.sh`), block benches, sizing sweeps and their tools |
-| `model/` | the C++17 link tools: channel, transmitter and measurements |
+| `benches/` | the model and lane bench (`lane.sh`), block benches, sizing sweeps and their tools |
+| `rtl/` | rx_logic and its modules |
+| `tb/` | the Icarus reset test, module tests, the closed-loop logic bench and `miyori-link` |
+| `model/` | the C++17 link tools and link model |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design failures, sizing tables and plots |
 | `tests/` | unit tests, ngspice tests of the channel and transmitter, and test inputs |

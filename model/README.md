@@ -55,7 +55,7 @@ Above 20 GHz the ladder loses more than the line (1.1 dB more at 30 GHz), becaus
 
 The transmitter subcircuit holds one PWL source a leg behind 50 Ω, with 150 fF of pad to ground on each output. The source swings 1.6 Vppd around 0.35 V, which launches 800 mVppd into a matched 100 Ω load. Edges are linear ramps of 20 ps (12 ps from 20 to 80 %). The first bit starts after M lead-in bits at zero differential, so the coupling capacitors keep their operating-point charge.
 
-The PRBS-7 is x^7 + x^6 + 1, so bit n is b(n−6) XOR b(n−7). The generator's state holds the last seven bits with the newest in bit 0, and starts at 1 + (S mod 127). The pulse pattern sends one bit at +1 after the lead-in and zero differential after it, so its response is the pulse response p(t) of the ±1 bit model. The clock pattern is 1010.
+The PRBS-7 is x^7 + x^6 + 1, so bit n is b(n−6) XOR b(n−7). The generator's state holds the last seven bits with the newest in bit 0, and starts at 1 + (S mod 127). The pulse pattern sends one bit at +1 after the idle lead-in and zero differential after it, so its response is the pulse response p(t) of the ±1 bit model. The clock pattern is 1010.
 
 Each bit boundary draws one Gaussian value, whether or not the data moves there. The values come from a Box-Muller transform on `std::mt19937_64` seeded with S, so a seed gives the same edges with every standard library. The random jitter is 0.01 UI rms, and the sinusoidal jitter is 0.05 UIpp at 100 MHz with zero phase at t = 0. `--no-jitter` removes both.
 
