@@ -22,13 +22,12 @@ corner=${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}
 jobs=${LANE_JOBS:-$(nproc)}
 step_ps=${LANE_STEP_PS:-1}
 
-for tool in miyori lanetool miyori-link clocktool; do
-    [ -x "$bin/$tool" ] || { echo "lane.sh: $bin/$tool is missing, run make model" >&2; exit 1; }
-done
-[ -r "$header" ] && [ -r "$netlist" ] || { echo "lane.sh: header or netlist unreadable" >&2; exit 1; }
+source "$root/benches/lib/spice.sh"
+for tool in miyori miyori-link; do require_tool lane.sh "$bin/$tool"; done
+header=$(readable_file lane.sh "$header")
+netlist=$(readable_file lane.sh "$netlist")
 [[ "$jobs" =~ ^[1-9][0-9]*$ ]] || { echo "lane.sh: LANE_JOBS must be a positive count" >&2; exit 2; }
 [[ "$step_ps" =~ ^[12]$ ]] || { echo "lane.sh: LANE_STEP_PS must be 1 or 2" >&2; exit 2; }
-source "$root/benches/lib/spice.sh"
 started=$(date +%s)
 
 # ----------------------------------------------------------------------------
@@ -48,8 +47,8 @@ noise_from=10e6           # noise band of the front-end run; the slicer's
 noise_to=400e9            # integration window weights it
 linear_bits=127           # PRBS run of the superposition check
 
+run=$(run_folder "$run")
 mkdir -p "$run/channel" "$run/pulse" "$run/trip" "$run/phase" "$run/lane" "$run/model" "$run/logs"
-spiceinit "$run"
 
 # ----------------------------------------------------------------------------
 # Channel, transmitter and mismatch
@@ -97,6 +96,9 @@ write_deck() {
         echo
         echo "* supplies, reference and controls"
         echo "Vdd   vdd_lane 0 {vdd}"
+        echo "Vclk  vdd_clock 0 {vdd}"
+        echo "Vdfe  vdd_dfe 0 {vdd}"
+        echo "Vwrd  vdd_word 0 {vdd}"
         echo "Vbch  vddb  0 {vdd}"
         echo "Iref  vddb  ibias $iref"
         echo "Vcal  cal_short 0 0"
@@ -131,7 +133,7 @@ write_deck() {
         for k in 0 1 2 3; do for b in 0 1 2 3 4 5; do ports+=" up${k}_$b"; done; done
         for k in 0 1 2 3; do for b in 0 1 2 3 4 5; do ports+=" dn${k}_$b"; done; done
         for b in $(seq 0 15); do ports+=" data$b"; done
-        ports+=" clk_word vdd_lane 0"
+        ports+=" clk_word vdd_lane vdd_clock vdd_dfe vdd_word 0"
         echo "Xlane $ports rx_lane" | fold -s -w 88 | sed '2,$s/^/+ /'
         local i=0 s
         for k in 0 1 2 3; do
@@ -157,7 +159,11 @@ write_deck() {
         echo "option numdgt=9"
         echo "tran 1p $tstop 0 ${step_ps}p uic"
         echo "let vsl = v(xlane.slp) - v(xlane.sln)"
-        echo "let isupply = -i(vdd)"
+        echo "let ifront = -i(vdd)"
+        echo "let iclock = -i(vclk)"
+        echo "let idfe = -i(vdfe)"
+        echo "let iword = -i(vwrd)"
+        echo "let isupply = ifront + iclock + idfe + iword"
         echo "let ph0 = v(xlane.ph0)"
         echo "let ph1 = v(xlane.ph1)"
         echo "let ph2 = v(xlane.ph2)"
@@ -251,7 +257,7 @@ trip() {
 # feedthrough and kickback at the slicer input, a few mV, are the same in both.
 pulse_codes=(0 16 32 48)
 pulse_pins=()
-for code in "${pulse_codes[@]}"; do pulse_pins+=("$("$bin/lanetool" pins --code "$code")"); done
+for code in "${pulse_codes[@]}"; do pulse_pins+=("$("$bin/miyori" pins --code "$code")"); done
 pulse_stop=$(awk -v t="$pulse_bit" -v n="$pulse_bits" -v u="$ui" 'BEGIN{printf "%.4e", t + n * u}')
 mkdir -p "$run/pulse_neg"
 write_deck "$run/pulse/pulse.sp" "$run/pulse/tx.sp" "$pulse_stop" "${pulse_pins[@]}" 32 32 32 32 32 32 32 32 \
@@ -312,7 +318,7 @@ done
 awk '{printf "slicer_%s_offset_mv = %s\nslicer_%s_step_mv = %s\nslicer_%s_aperture_ps = %s\n", $1, $2, $1, $3, $1, $4}' \
     "$run/trip/trips.txt"
 
-"$bin/lanetool" difference --plus "$run/pulse/plus.txt" --minus "$run/pulse_neg/minus.txt" --column vsl \
+"$bin/miyori" difference --plus "$run/pulse/plus.txt" --minus "$run/pulse_neg/minus.txt" --column vsl \
     --out "$run/pulse/pulse.txt"
 "$bin/miyori" pulse --wave "$run/pulse/pulse.txt" --column vsl --t0 "$pulse_bit" > "$run/pulse/figures.log"
 h0=$(figure h0_mv "$run/pulse/figures.log")
@@ -326,7 +332,7 @@ grep -E '^[a-z_0-9]+ = ' "$run/logs/phase.log" | sed 's/^pi_//; s/^/pi_/' || tru
 
 # clock path: lane edges of ph0 .. ph3 against the interpolator's own curve
 settled=$(awk -v t="$pulse_bit" -v u="$ui" 'BEGIN{printf "%.4e", t + 6 * u}')
-"$bin/lanetool" shift --phase "$run/phase/phase.txt" --wave "$run/pulse/clocks.txt" --codes 0,16,32,48 \
+"$bin/miyori" shift --phase "$run/phase/phase.txt" --wave "$run/pulse/clocks.txt" --codes 0,16,32,48 \
     --vdd "$vdd" --clock-edge-s "$clock_edge" --from "$settled" | tee "$run/pulse/shift.log"
 shift_ps=$(figure clock_path_shift_ps "$run/pulse/shift.log")
 
@@ -335,7 +341,7 @@ fe_pulse_bit=$(figure first_bit_s "$run/linear/pulse/tx.log")
 fe_first_bit=$(figure first_bit_s "$run/linear/prbs/tx.log")
 "$bin/miyori" pulse --wave "$run/linear/pulse/out.dat" --column out --t0 "$fe_pulse_bit" \
     > "$run/linear/pulse/figures.log"
-"$bin/lanetool" superpose --pulse-wave "$run/linear/pulse/out.dat" --prbs-wave "$run/linear/prbs/out.dat" \
+"$bin/miyori" superpose --pulse-wave "$run/linear/pulse/out.dat" --prbs-wave "$run/linear/prbs/out.dat" \
     --column out --bits "$run/linear/prbs/tx.bits" \
     --pulse-launch-s "$(awk -v t="$fe_pulse_bit" -v u="$ui" 'BEGIN{printf "%.6e", t - u / 2}')" \
     --from "$(awk -v t="$fe_first_bit" -v u="$ui" 'BEGIN{printf "%.6e", t - u / 2}')" \
@@ -345,7 +351,7 @@ fe_first_bit=$(figure first_bit_s "$run/linear/prbs/tx.log")
 # slicer's integration window
 grep -E '^[a-z_0-9]+ = ' "$run/logs/slicer_noise.log"
 slicer_noise=$(figure slicer_noise_mv_rms "$run/logs/slicer_noise.log")
-"$bin/lanetool" noise --wave "$run/noise/out.dat" --from-hz "$noise_from" --to-hz "$noise_to" \
+"$bin/miyori" noise --wave "$run/noise/out.dat" --from-hz "$noise_from" --to-hz "$noise_to" \
     --window-ps "$(figure integration_ps "$run/logs/slicer_noise.log")" | sed 's/^/front_end_/' \
     | tee "$run/noise/figures.log"
 noise=$(figure front_end_noise_mv_rms "$run/noise/figures.log")
@@ -358,7 +364,7 @@ noise=$(figure front_end_noise_mv_rms "$run/noise/figures.log")
 # PRBS is launched half a UI before its centre, first_bit + m UI.
 clock_to_bit=$(awk -v c="$clock_edge" -v f="$first_bit" -v u="$ui" 'BEGIN {
     d = 1e12 * (c - (f - u / 2)); d -= 200 * int(d / 200); if (d < 0) d += 200; printf "%.3f", d }')
-"$bin/lanetool" fit --corner "$corner" --pulse-wave "$run/pulse/pulse.txt" --column vsl \
+"$bin/miyori" fit --corner "$corner" --pulse-wave "$run/pulse/pulse.txt" --column vsl \
     --pulse-launch-s "$(awk -v t="$pulse_bit" -v u="$ui" 'BEGIN{printf "%.6e", t - u / 2}')" \
     --baseline-mv "$baseline" --phase "$run/phase/phase.txt" --shift-ps "$shift_ps" \
     --trips "$run/trip/trips.txt" --clock-to-bit-ps "$clock_to_bit" --noise-mv "$noise" \
@@ -396,7 +402,7 @@ for k in 0 1 2 3; do
     levels+="$qi $qq"
     pins+=("$levels")
     # the pins must be what code pi_code decodes to
-    [ "$levels" = "$("$bin/lanetool" pins --code "${pi[$k]}" | sed 's/ *$//')" ] \
+    [ "$levels" = "$("$bin/miyori" pins --code "${pi[$k]}" | sed 's/ *$//')" ] \
         || { echo "lane.sh: phase $k's enables and selects are not those of code ${pi[$k]}" >&2; exit 1; }
 done
 clamped=0
@@ -407,7 +413,7 @@ echo "clamped_codes = $clamped"
 [ "$clamped" -eq 0 ] || { echo "lane.sh: $clamped threshold codes at 0 or 63" >&2; exit 1; }
 
 if [ "$mode" = model ]; then
-    "$bin/lanetool" reach --trips "$run/trip/trips.txt" --h1-mv "$h1" \
+    "$bin/miyori" reach --trips "$run/trip/trips.txt" --h1-mv "$h1" \
         --height-mv "$(figure eye_height_mv "$run/model/train.log")" | grep ' = '
     echo "bench_wall_s = $(( $(date +%s) - started ))"
     exit 0
@@ -422,7 +428,7 @@ write_deck "$run/lane/lane.sp" "$run/lane/tx.sp" "$lane_stop" "${pins[@]}" "${up
     "wrdata $run/lane/data.txt v(clk_word) $(for b in $(seq 0 15); do printf 'v(data%d) ' "$b"; done)" \
     "wrdata $run/lane/clocks.txt ph0 ph1 ph2 ph3 v(clk_word)" \
     "wrdata $run/lane/eye.txt vsl" \
-    "wrdata $run/lane/supply.txt isupply"
+    "wrdata $run/lane/supply.txt isupply ifront iclock idfe iword"
 TIMEFORMAT=%U
 if ! { time run_ngspice "$run/lane/lane.sp" "$run/lane/lane.log" 2> "$run/lane/ngspice.err"; } 2> "$run/lane/cpu.txt"; then
     cat "$run/lane/ngspice.err" >&2
@@ -447,12 +453,18 @@ settle=$(awk -v t="$first_bit" -v u="$ui" 'BEGIN{printf "%.4e", t + 20 * u}')
 "$bin/miyori" compare --sent "$run/lane/tx.bits" --received "$run/lane/received.txt" --count 127
 "$bin/miyori" eye --wave "$run/lane/eye.txt" --column vsl --bits "$run/lane/tx.bits" --h1 "$eye_h1" \
     --from "$settle" --dump "$run/lane/eye_dump.txt" | tee "$run/lane/eye.log"
-"$bin/lanetool" launch --wave "$run/lane/data.txt" --vdd "$vdd" --from "$settle"
+"$bin/miyori" launch --wave "$run/lane/data.txt" --vdd "$vdd" --from "$settle"
 
 periods=$(awk -v a="$first_bit" -v b="$lane_stop" -v w="$word" 'BEGIN{printf "%d", (b - a) / w}')
 energy_stop=$(awk -v a="$first_bit" -v n="$periods" -v w="$word" 'BEGIN{printf "%.6e", a + n * w}')
 "$bin/miyori" energy --wave "$run/lane/supply.txt" --column isupply --vdd "$vdd" \
     --from "$first_bit" --to "$energy_stop" --bitrate 2e10 --iref "$iref"
+for block in front clock dfe word; do
+    reference=0
+    [ "$block" = front ] && reference=$iref
+    "$bin/miyori" energy --wave "$run/lane/supply.txt" --column "i$block" --vdd "$vdd" \
+        --from "$first_bit" --to "$energy_stop" --bitrate 2e10 --iref "$reference" | sed "s/^/${block}_/"
+done
 
 # model against transistors, threshold reach on the transistor eye. The
 # transistor lane is silent in transient, so the margin scan that is compared
@@ -468,8 +480,8 @@ done
 for name in scan_centre_mv scan_left_code scan_right_code; do
     echo "quiet_$name = $(figure "$name" "$run/model_quiet/train.log")"
 done
-"$bin/lanetool" agree --model "$run/model_quiet/train.log" --eye "$run/lane/eye.log" --dump "$run/lane/eye_dump.txt" \
+"$bin/miyori" agree --model "$run/model_quiet/train.log" --eye "$run/lane/eye.log" --dump "$run/lane/eye_dump.txt" \
     --fit "$run/fit.txt"
-"$bin/lanetool" reach --trips "$run/trip/trips.txt" --h1-mv "$h1" \
+"$bin/miyori" reach --trips "$run/trip/trips.txt" --h1-mv "$h1" \
     --height-mv "$(figure eye_height_mv "$run/lane/eye.log")" | grep ' = '
 echo "bench_wall_s = $(( $(date +%s) - started ))"

@@ -216,8 +216,10 @@ the fix given. No requirement was eased.
      - high
      - The trim common mode follows the slicer input common mode through a
        replica of the CTLE 2 load, with rows on the step at every corner.
-     - Not built in this change. The DAC step and its rows are left to the
-       corners work and stand on the pending list.
+     - The rows dac_step_min and dac_step_max on the eight lane slicers at
+       every corner, and threshold_reach and threshold_spare. The trim node
+       sinks a mirrored tail current through a pull-up to vdd, and the
+       design failures, note 3.3, give the steps.
    * - LR-5
      - A 120 mV slicer offset clamped a code to 0 and the bench still exited
        0. The reach and h1 were printed and bound nothing.

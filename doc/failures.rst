@@ -156,9 +156,21 @@ The trim pair's gain is half the main pair's only when its gate common mode
 (0.714 vdd) equals the input's. At a 0.50 V input the step is 2.47 mV at ss
 and 3.64 mV at ff, and at the CTLE 2 output common mode it falls to about
 2.3 mV at ff, a reach of about 74 mV against the 87 mV of the threshold
-budget. Fix: none yet. The lane bench measures each slicer's step at the
-lane's own common mode and sets its codes from it. A trim common mode that
-tracks the CTLE 2 output is the planned fix (``build/phase_dev/trip_ff``).
+budget (``build/phase_dev/trip_ff``). With the trim common mode fixed at
+0.714 vdd the eight lane slicers gave 2.73 to 3.00 mV at tt, 3.10 to
+3.36 mV at ss and 2.29 to 2.55 mV at ff (``build/me/lane_tt``, ``lane_ss``,
+``lane_ff``).
+
+Fix: each trim node now has a pull-up to vdd (31.6 kohm) and a sink of two
+stacked fins biased from the CTLE tail bias, a scaled replica of the CTLE 2
+load, against an R-2R ladder of 80 kohm. The sink's current tracks the tail
+current within 2 % over the corners, so the trim common mode follows the
+slicer input to +1.5, +13 and -13 mV at tt, ss and ff, where the fixed
+divider missed by -7, +26 and -41 mV. The remaining error comes from the
+ladder's pull towards vdd/2, and it partly offsets the step's own scaling
+with vdd. The eight lane slicers' steps are now 2.88 to 3.15 mV at tt,
+2.90 to 3.15 mV at ss and 2.78 to 3.06 mV at ff at the lane's common mode
+(schematic, trip runs ``build/dac/v2``).
 
 3.4 Code 32 was not zero at the DAC output
 ------------------------------------------
@@ -474,7 +486,7 @@ superposed that dip on every bit, and its eye on the lane's bits was
 0.67 UI against the transistors' 0.83 UI, a width error of 19.3 %
 (``build/bench/lane_tt``). Fix: the lane bench runs the pulse a second time
 with the transmitter's legs swapped and takes half the difference of the
-two runs (``lanetool difference``), so what both runs share cancels. The
+two runs (``miyori difference``), so what both runs share cancels. The
 model's eye is then 0.78 UI and the width error 6.0 % at tt
 (``build/me/lane_tt``, schematic and model).
 
@@ -624,3 +636,43 @@ synthetic fit up1 (3.0 mV, one step) trimmed to 30 instead of 31
 now taken one code above the result, and the trim moves up when the equal
 point lies nearer that code. All eight trims of that fit then matched
 32 minus the offset in steps, rounded.
+
+8. Kickback bench
+=================
+
+8.1 An unpowered phase supply gave a kickback of 0.016 mV
+---------------------------------------------------------
+
+The lane moved its phases onto a supply port of their own (vdd_dfe), and
+the first kickback deck, which took the phase instance lines from rx_lane,
+drove only the front end's supply. ngspice raised no error, every slicer
+output stayed near 0 V and the bench printed 0.016 mV at tt (a run in
+``build/kickback/so_tt``, since run again). The deck now drives the supply
+port of each phase by its position, and the bench fails when a slicer
+output is unresolved at the end of a run or all eight slicers decide alike.
+
+8.2 A brace expression with a conditional inside a B-source read 1
+------------------------------------------------------------------
+
+In a subcircuit, ``V = {nin > 100 ? 1 : 0}*pwl(time, ...)`` took the factor
+as 1 whatever nin was, so the fixture's first CTLE stage also carried the
+kick (``build/kickback/scratch/t4.sp``). The fixture sets the factor with a
+``.param`` line inside the subcircuit, which evaluates correctly.
+
+8.3 A kick switched by the input it disturbs stalled ngspice
+------------------------------------------------------------
+
+The first fixture injected its kick from the slicer, with a size chosen by
+the sign of the slicer's own input. In the trip deck, near the trip point,
+the kick flipped that sign and ngspice stayed at 720 ps for ten minutes
+(``build/kickback/dev/a``, since run again). The kick now comes from the second
+CTLE stage and follows the sign of that stage's input, which it cannot
+reach.
+
+8.4 An awk conditional in printf wrote figures into files
+---------------------------------------------------------
+
+``printf "%s = %.4f\n", n, a > b ? a : b`` is parsed as output redirected
+to a file named by b, so the worst-case figures were missing from the log
+and appeared as files in the working folder. The conditional is now in
+parentheses, and the tests check every worst-case figure.

@@ -3,21 +3,21 @@
 * ============================================================================
 
 .subckt rx_phase inp inn clk dprev d force_up force_dn
-+ u0 u1 u2 u3 u4 u5 n0 n1 n2 n3 n4 n5 vdd vss
++ u0 u1 u2 u3 u4 u5 n0 n1 n2 n3 n4 n5 vbn vdd vss
 + dvtp_up=0 dvtn_up=0 dvtp_dn=0 dvtn_dn=0
 
 * ----------------------------------------------------------------------------
 * Upper slicer, threshold +h1
 * ----------------------------------------------------------------------------
 
-Xdacup   u0 u1 u2 u3 u4 u5 tup tun vdd vss                 offset_dac
+Xdacup   u0 u1 u2 u3 u4 u5 tup tun vbn vdd vss             offset_dac
 Xslup    inp inn tup tun clk qup qbup vdd vss              slicer dvtp={dvtp_up} dvtn={dvtn_up}
 
 * ----------------------------------------------------------------------------
 * Lower slicer, threshold -h1
 * ----------------------------------------------------------------------------
 
-Xdacdn   n0 n1 n2 n3 n4 n5 tdp tdn vdd vss                 offset_dac
+Xdacdn   n0 n1 n2 n3 n4 n5 tdp tdn vbn vdd vss             offset_dac
 Xsldn    inp inn tdp tdn clk qdn qbdn vdd vss              slicer dvtp={dvtp_dn} dvtn={dvtn_dn}
 
 * ----------------------------------------------------------------------------

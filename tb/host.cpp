@@ -136,22 +136,27 @@ long Host::read16(int low_address)
 // Training and scans
 // ----------------------------------------------------------------------------
 
-Outcome Host::train(long cap)
+Outcome Host::train(long cap, const WordWatch& watch)
 {
     reset();
-    return wait_training(cap);
+    return wait_training(cap, watch);
 }
 
 // Training must first be seen running, so that done or fail left over from
 // an earlier run is never taken for the result of a restart.
-Outcome Host::wait_training(long cap)
+Outcome Host::wait_training(long cap, const WordWatch& watch)
 {
     Outcome outcome;
+    if (watch)
+        watch(outcome.cycles);
     bool running = !top_->done && !top_->fail;
-    for (; !running; ++outcome.cycles) {
+    while (!running) {
         if (outcome.cycles >= 16)
             throw LogicError("training did not restart within 16 cycles");
         tick();
+        ++outcome.cycles;
+        if (watch)
+            watch(outcome.cycles);
         running = !top_->done && !top_->fail;
     }
     while (!top_->done && !top_->fail) {
@@ -161,6 +166,8 @@ Outcome Host::wait_training(long cap)
         }
         tick();
         ++outcome.cycles;
+        if (watch)
+            watch(outcome.cycles);
     }
     outcome.done = top_->done;
     outcome.fail = top_->fail;

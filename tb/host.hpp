@@ -5,6 +5,7 @@
 
 #include <array>
 #include <cstdint>
+#include <functional>
 #include <memory>
 #include <optional>
 #include <stdexcept>
@@ -87,6 +88,9 @@ struct Outcome {
     long cycles = 0;    // from the release of rst_n
 };
 
+// hook of training, called before the first edge and after every edge
+using WordWatch = std::function<void(long cycles)>;
+
 struct ScanPoint {
     long errors = 0;
     bool saturated = false;
@@ -110,8 +114,8 @@ public:
     long read16(int low_address);
 
     // training and scans
-    Outcome train(long cap);
-    Outcome wait_training(long cap);
+    Outcome train(long cap, const WordWatch& watch = nullptr);
+    Outcome wait_training(long cap, const WordWatch& watch = nullptr);
     ScanPoint scan(int code, int threshold_steps, long cap = 100000);
 
     // data override, empty for the model's decisions

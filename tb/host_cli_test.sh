@@ -86,6 +86,45 @@ check "quiet scan opens at least as far" \
         'BEGIN { exit !(quiet >= noisy && quiet > 0) }'
 
 # ----------------------------------------------------------------------------
+# Training trace
+# ----------------------------------------------------------------------------
+
+trace=$work/trace/training.txt
+codes="pi_code0 pi_code1 pi_code2 pi_code3 dac_up0 dac_up1 dac_up2 dac_up3 dac_dn0 dac_dn1 dac_dn2 dac_dn3 h1_code"
+printed=$(for name in $codes; do printf '%s ' "$(value done "$name")"; done)
+
+run trace --fit "$fit" --out "$work/trace" --trace
+check "trace run exits 0" status trace 0
+check "trace run prints the same figures" cmp -s "$work/done.out" "$work/trace.out"
+check "trace is written" test -s "$trace"
+check "trace header names miyori-link" grep -q '^# .*written by miyori-link' "$trace"
+check "trace lines hold 15 numbers" \
+    awk '!/^#/ { lines++; for (i = 1; i <= NF; ++i) if ($i !~ /^-?[0-9.]+$/) bad = 1; if (NF != 15) bad = 1 }
+         END { exit bad || lines < 2 }' "$trace"
+check "trace time never decreases" \
+    awk '!/^#/ { if (lines++ && $1 < last) bad = 1; last = $1 } END { exit bad || lines < 2 }' "$trace"
+check "trace starts at 0 in step 0" test "$(grep -v '^#' "$trace" | head -1 | cut -d' ' -f1-2)" = "0.0000 0"
+check "trace ends in step 6" test "$(tail -1 "$trace" | cut -d' ' -f2)" = 6
+check "trace ends at the trained codes" test "$(tail -1 "$trace" | cut -d' ' -f3-) " = "$printed"
+check "trace ends at train_us within one word" \
+    awk -v us="$(value done train_us)" -v last="$(tail -1 "$trace" | cut -d' ' -f1)" \
+        'BEGIN { exit !(us > 0 && (last - us) ^ 2 <= 0.0008 ^ 2) }'
+check "no trace without --trace" test ! -e "$work/done/training.txt"
+
+run retrain --fit "$fit" --out "$work/trace"
+check "a run without --trace removes an earlier trace" test ! -e "$trace"
+
+run silent_trace --fit "$fit" --out "$work/silent_trace" --no-input --trace
+check "failed training traces to step 7" test "$(tail -1 "$work/silent_trace/training.txt" | cut -d' ' -f2)" = 7
+
+touch "$work/plain_file"
+run unwritable --fit "$fit" --out "$work/plain_file/out"
+check "unwritable --out exits 1" status unwritable 1
+run unwritable_trace --fit "$fit" --out "$work/plain_file/out" --trace
+check "unwritable --out with --trace exits 1" status unwritable_trace 1
+check "unwritable --out prints no figure" test ! -s "$work/unwritable_trace.out"
+
+# ----------------------------------------------------------------------------
 # Training to fail
 # ----------------------------------------------------------------------------
 

@@ -2,11 +2,13 @@
 // host_main.cpp   miyori-link, the logic trained on the link model
 // ============================================================================
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <exception>
 #include <filesystem>
 #include <fstream>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -129,12 +131,86 @@ Margins scan_margins(host::Host& logic, const miyori::LinkFit& fit, const std::s
 }
 
 // ----------------------------------------------------------------------------
+// Training trace
+// ----------------------------------------------------------------------------
+
+// STEP, the four interpolator codes, up0..up3, dn0..dn3 and h1
+using TracedCodes = std::array<int, 14>;
+
+TracedCodes traced_codes(host::Host& logic)
+{
+    TracedCodes codes{};
+    codes[0] = logic.read(host::STEP) & 7;
+    for (int phase = 0; phase < 4; ++phase) {
+        codes[1 + phase] = logic.read(host::PI_CODE + phase);
+        codes[5 + phase] = logic.read(host::DAC + miyori::up_slicer(phase));
+        codes[9 + phase] = logic.read(host::DAC + miyori::dn_slicer(phase));
+    }
+    codes[13] = host::signed_byte(logic.read(host::H1));
+    return codes;
+}
+
+class Trace {
+public:
+    Trace(host::Host& logic, const std::string& path, const std::string& fit_path, long seed)
+        : logic_(logic), path_(path), file_(path)
+    {
+        file_ << "# training trace of rx_logic on the link model, written by miyori-link train --trace\n"
+              << "# fit " << fit_path << ", seed " << seed << ", a line at the first and last word and at every change\n"
+              << "# step is the STEP register: 0 reset, 1 up slicer calibration, 2 dn slicer calibration,\n"
+              << "#   3 coarse phase, 4 h1 search, 5 fine phase, 6 done, 7 fail\n"
+              << "# pi0..pi3 from PI_CODE, up0..dn3 from the DAC registers, h1 from H1 in DAC steps\n"
+              << "# time_us step pi0 pi1 pi2 pi3 up0 up1 up2 up3 dn0 dn1 dn2 dn3 h1\n";
+        if (!file_)
+            throw Failure("cannot write " + path_);
+    }
+
+    void operator()(long cycles)
+    {
+        const TracedCodes codes = traced_codes(logic_);
+        if (written_ < 0 || codes != last_)
+            write(cycles, codes);
+        last_ = codes;
+        last_cycles_ = cycles;
+    }
+
+    void close()
+    {
+        if (written_ != last_cycles_)
+            write(last_cycles_, last_);
+        file_.close();
+        if (!file_)
+            throw Failure("cannot write " + path_);
+    }
+
+private:
+    void write(long cycles, const TracedCodes& codes)
+    {
+        char time[32];
+        std::snprintf(time, sizeof time, "%.4f", cycles * host::word_period_ns * 1e-3);
+        file_ << time;
+        for (int code : codes)
+            file_ << " " << code;
+        file_ << "\n";
+        written_ = cycles;
+    }
+
+    host::Host& logic_;
+    std::string path_;
+    std::ofstream file_;
+    TracedCodes last_{};
+    long last_cycles_ = 0;
+    long written_ = -1;
+};
+
+// ----------------------------------------------------------------------------
 // train
 // ----------------------------------------------------------------------------
 
 int run_train(const std::vector<std::string>& words)
 {
-    const miyori::Arguments arguments(words, {"fit", "out", "seed", "bits", "h1-mv", "offset-mv"}, {"no-input", "quiet-scan"});
+    const miyori::Arguments arguments(words, {"fit", "out", "seed", "bits", "h1-mv", "offset-mv"},
+                                      {"no-input", "quiet-scan", "trace"});
     const std::string fit_path = arguments.text("fit");
     const miyori::LinkFit fit = miyori::LinkFit::read(fit_path);
     const std::string folder = arguments.text("out");
@@ -143,9 +219,10 @@ int run_train(const std::vector<std::string>& words)
         throw Failure("--seed must not be negative");
     std::filesystem::create_directories(folder);
 
-    // a scan left from an earlier run must not pass for this one
+    // a scan or trace left from an earlier run must not pass for this one
     std::filesystem::remove(folder + "/bathtub.txt");
     std::filesystem::remove(folder + "/eye2d.txt");
+    std::filesystem::remove(folder + "/training.txt");
 
     // model eye on the given bits, or on the bench transmitter's own PRBS
     std::string bits_path = arguments.text("bits", "");
@@ -167,7 +244,15 @@ int run_train(const std::vector<std::string>& words)
         apply_offsets(logic.model(), arguments.text("offset-mv"));
 
     // training from reset
-    const host::Outcome outcome = logic.train(training_cap);
+    std::optional<Trace> trace;
+    if (arguments.has("trace"))
+        trace.emplace(logic, folder + "/training.txt", fit_path, seed);
+    host::WordWatch watch;
+    if (trace)
+        watch = [&trace](long cycles) { (*trace)(cycles); };
+    const host::Outcome outcome = logic.train(training_cap, watch);
+    if (trace)
+        trace->close();
     if (outcome.capped) {
         std::fprintf(stderr, "miyori-link train: neither done nor fail after %ld cycles, step %d\n",
                      training_cap, logic.read(host::STEP));
@@ -263,7 +348,7 @@ int main(int argc, char** argv)
 {
     if (argc < 2 || std::string(argv[1]) != "train") {
         std::fprintf(stderr, "usage: miyori-link train --fit FIT --out DIR [--seed N] [--bits TX.bits] "
-                             "[--h1-mv X] [--offset-mv SLICER=X] [--no-input] [--quiet-scan]\n");
+                             "[--h1-mv X] [--offset-mv SLICER=X] [--no-input] [--quiet-scan] [--trace]\n");
         return 2;
     }
     try {

@@ -59,11 +59,10 @@ run_checks() {
 }
 
 run_suite model      make -s -C model test
-run_suite lanetool   build/bin/lanetool test
-run_suite clocktool  build/bin/clocktool test
-run_checks window    bash benches/phases/test_window.sh
+run_checks phases    bash benches/phases/test_window.sh
 run_checks trip      bash benches/slicer/test_trip.sh
 run_checks offsets   bash benches/slicer/test_offsets.sh
+run_checks kickback  bash benches/slicer/test_kickback.sh
 run_suite link       make -s link-test
 run_checks link-cli  bash tb/host_cli_test.sh
 run_suite logic      make -s logic-tests

@@ -7,17 +7,13 @@ set -euo pipefail
 
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
-clocktool=$root/build/bin/clocktool
-[ $# -eq 3 ] || { echo "usage: demux.sh HEADER NETLIST RUNDIR" >&2; exit 2; }
-header=$(realpath "$1")
-netlist=$(realpath "$2")
-mkdir -p "$3"
-rundir=$(realpath "$3")
-[ -r "$header" ] || { echo "demux.sh: no header $header" >&2; exit 1; }
-[ -r "$netlist" ] || { echo "demux.sh: no netlist $netlist" >&2; exit 1; }
-[ -x "$clocktool" ] || { echo "demux.sh: no $clocktool, run make build/bin/clocktool" >&2; exit 1; }
-printf 'set num_threads=1\nosdi %s\n' "${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" \
-  > "$rundir/.spiceinit"
+miyori=$root/build/bin/miyori
+source "$root/benches/lib/spice.sh"
+argument_count 3 $# "usage: demux.sh HEADER NETLIST RUNDIR"
+header=$(readable_file demux.sh "$1")
+netlist=$(readable_file demux.sh "$2")
+require_tool demux.sh "$miyori"
+rundir=$(run_folder "$3")
 
 # PRBS-7 (x^7 + x^6 + 1), bit 4n + k on d[k] in cycle n
 cycles=48
@@ -59,4 +55,4 @@ awk -v cycles=$cycles -v header="$header" -v netlist="$netlist" \
 if grep -qiE 'error|abort|too small|fatal' "$rundir/demux.log"; then
   echo "demux.sh: simulation error in $rundir/demux.log" >&2; exit 1
 fi
-"$clocktool" demux "$rundir/wave.txt" "$rundir/bits.txt"
+"$miyori" demux "$rundir/wave.txt" "$rundir/bits.txt"

@@ -7,21 +7,17 @@ set -euo pipefail
 
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
-clocktool=$root/build/bin/clocktool
+miyori=$root/build/bin/miyori
 source "$root/benches/lib/spice.sh"
 if [ $# -eq 0 ]; then
   set -- "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}" "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}" \
     "${SIGNOFF_DIR:?SIGNOFF_DIR is not set}"
 fi
-[ $# -eq 3 ] || { echo "usage: phase.sh [HEADER NETLIST RUNDIR]" >&2; exit 2; }
-header=$(realpath "$1")
-netlist=$(realpath "$2")
-mkdir -p "$3"
-rundir=$(realpath "$3")
-[ -r "$header" ] || { echo "phase.sh: no header $header" >&2; exit 1; }
-[ -r "$netlist" ] || { echo "phase.sh: no netlist $netlist" >&2; exit 1; }
-[ -x "$clocktool" ] || { echo "phase.sh: no $clocktool, run make build/bin/clocktool" >&2; exit 1; }
-spiceinit "$rundir"
+argument_count 3 $# "usage: phase.sh [HEADER NETLIST RUNDIR]"
+header=$(readable_file phase.sh "$1")
+netlist=$(readable_file phase.sh "$2")
+require_tool phase.sh "$miyori"
+rundir=$(run_folder "$3")
 started=$(date +%s)
 
 # ----------------------------------------------------------------------------
@@ -70,7 +66,7 @@ done
 # ----------------------------------------------------------------------------
 decks=("${curves[@]}" sweep_7 sweep_15 sweep_47)
 for deck in "${decks[@]}"; do
-  "$clocktool" sources "$rundir/$deck.plan" > "$rundir/$deck.sources"
+  "$miyori" sources "$rundir/$deck.plan" > "$rundir/$deck.sources"
   last=$(awk '$1 == "step" { t = $2 } END { print t }' "$rundir/$deck.plan")
   awk -v deck="$deck" -v plan="$rundir/$deck.plan" -v settle=$settle -v measure=$measure -v last="$last" \
       -v header="$header" -v netlist="$netlist" -v sources="$rundir/$deck.sources" -v template="$here/phase.sp" '
@@ -133,5 +129,5 @@ awk '$1 == "SUPPLY" && $2 ~ /^curve/ { sum += $3; n++ }
   || { echo "phase.sh: supply measures missing" >&2; exit 1; }
 waves=()
 for deck in "${decks[@]}"; do waves+=("$rundir/wave_$deck"); done
-"$clocktool" curve "$rundir/edges_up.txt" "$rundir/edges_down.txt" "$rundir/phase.txt" "${waves[@]}"
+"$miyori" curve "$rundir/edges_up.txt" "$rundir/edges_down.txt" "$rundir/phase.txt" "${waves[@]}"
 echo "pi_bench_wall_s = $(( $(date +%s) - started ))"

@@ -4,21 +4,19 @@
 # ============================================================================
 set -euo pipefail
 
-usage="usage: slicer_noise.sh HEADER NETLIST COMMON_MODE TEMP_C RUNDIR"
-[ $# -eq 5 ] || { echo "$usage" >&2; exit 2; }
-header=$1 netlist=$2 common_mode=$3 temp=$4 run=$5
-
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 root=$(cd "$here/../.." && pwd)
+bin=$root/build/bin
 source "$root/benches/lib/spice.sh"
-for file in "$header" "$netlist"; do
-    [ -r "$file" ] || { echo "slicer_noise.sh: cannot read $file" >&2; exit 1; }
-done
-header=$(realpath "$header")
-netlist=$(realpath "$netlist")
-mkdir -p "$run"
-run=$(realpath "$run")
-spiceinit "$run"
+
+argument_count 5 $# "usage: slicer_noise.sh HEADER NETLIST COMMON_MODE TEMP_C RUNDIR"
+common_mode=$3 temp=$4
+require_number slicer_noise.sh "$common_mode"
+require_number slicer_noise.sh "$temp"
+header=$(readable_file slicer_noise.sh "$1")
+netlist=$(readable_file slicer_noise.sh "$2")
+require_tool slicer_noise.sh "$bin/miyori"
+run=$(run_folder "$5")
 
 # ----------------------------------------------------------------------------
 # Bench constants
@@ -57,7 +55,10 @@ Vb3      b3    0     0
 Vb4      b4    0     0
 Vb5      b5    0     {vdd}
 
-Xdac     b0 b1 b2 b3 b4 b5 trimp trimn vdd vss   offset_dac
+Iref     vdd   ibias 50u
+Xbias    ibias vbn vcm vdd vss                  bias_gen
+
+Xdac     b0 b1 b2 b3 b4 b5 trimp trimn vbn vdd vss   offset_dac
 Xslicer  inp inn trimp trimn clk q qb vdd vsl    slicer
 Xload    q vss vdd vss vss clk d vdd vss         dfe_select
 
@@ -69,6 +70,8 @@ Cw_qb    qb    vss   {cwire*wirefactor}
 Cw_trimp trimp vss   {cwire*wirefactor}
 Cw_trimn trimn vss   {cwire*wirefactor}
 Cw_d     d     vss   {cwire*wirefactor}
+Cw_vbn   vbn   vss   {cwire*wirefactor}
+Cw_ibias ibias vss   {cwire*wirefactor}
 
 .control
 set wr_singlescale
@@ -97,5 +100,5 @@ run_ngspice "$deck" "$log"
 for side in plus minus; do
     sed -i '1s/v(clk)/clk/; 1s/v(xslicer\.dp)/dp/; 1s/v(xslicer\.dn)/dn/; 1s/i(vsl)/isl/' "$run/$side.txt"
 done
-"$root/build/bin/lanetool" slicer-noise --plus "$run/plus.txt" --minus "$run/minus.txt" \
+"$bin/miyori" slicer-noise --plus "$run/plus.txt" --minus "$run/minus.txt" \
     --input-mv "$input_mv" --vdd "$(figure supply_v "$log")" --temp-c "$temp"

@@ -4,15 +4,16 @@
 # ============================================================================
 set -euo pipefail
 
-usage="usage: stepcap.sh LANE_RUNDIR STEP_PS"
-[ $# -eq 2 ] || { echo "$usage" >&2; exit 2; }
-source_run=$(realpath "$1")
-step=$2
-[[ "$step" =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "stepcap.sh: step '$step' is not a number of ps" >&2; exit 2; }
-
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 bin=$root/build/bin
 source "$root/benches/lib/spice.sh"
+
+argument_count 2 $# "usage: stepcap.sh LANE_RUNDIR STEP_PS"
+source_run=$(realpath "$1")
+step=$2
+# the step goes into a tran line and a folder name, so a plain decimal only
+[[ "$step" =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "stepcap.sh: step '$step' is not a number of ps" >&2; exit 2; }
+require_tool stepcap.sh "$bin/miyori"
 first=$source_run/lane
 [ -r "$source_run/command.log" ] || { echo "stepcap.sh: $source_run/command.log is missing" >&2; exit 1; }
 for file in lane.sp tx.sp tx.bits clocks.txt data.txt eye.txt supply.txt eye.log cpu.txt; do
@@ -27,12 +28,11 @@ vdd=$(awk '$1 == ".param" && $2 ~ /^vdd=/ {sub(/^vdd=/, "", $2); print $2}' \
 # ----------------------------------------------------------------------------
 
 second=$source_run/lane_step$step
-mkdir -p "$second"
+second=$(run_folder "$second")
 cp "$first/tx.bits" "$first/tx.sp" "$second/"
 sed -e "s|^tran 1p \([^ ]*\) 0 [0-9.]*p uic|tran 1p \1 0 ${step}p uic|" -e "s|$first/|$second/|g" \
     "$first/lane.sp" > "$second/lane.sp"
 grep -q "^tran 1p .* 0 ${step}p uic" "$second/lane.sp" || { echo "stepcap.sh: no tran line to change" >&2; exit 1; }
-spiceinit "$second"
 TIMEFORMAT=%U
 if ! { time run_ngspice "$second/lane.sp" "$second/lane.log" 2> "$second/ngspice.err"; } 2> "$second/cpu.txt"; then
     cat "$second/ngspice.err" >&2
@@ -54,7 +54,7 @@ for dir in "$first" "$second"; do
         "$bin/miyori" words --wave "$dir/data.txt" --vdd "$vdd" --from "$first_bit" --out "$dir/received.txt"
         "$bin/miyori" compare --sent "$dir/tx.bits" --received "$dir/received.txt" --count 127
         "$bin/miyori" eye --wave "$dir/eye.txt" --column vsl --bits "$dir/tx.bits" --h1 "$h1" --from "$settle"
-        "$bin/lanetool" launch --wave "$dir/data.txt" --vdd "$vdd" --from "$settle"
+        "$bin/miyori" launch --wave "$dir/data.txt" --vdd "$vdd" --from "$settle"
         "$bin/miyori" energy --wave "$dir/supply.txt" --column isupply --vdd "$vdd" \
             --from "$first_bit" --to "$energy_stop" --bitrate 2e10 --iref 50e-6
         echo "lane_cpu_s = $(tail -n 1 "$dir/cpu.txt")"
@@ -70,7 +70,7 @@ differing=$(paste -d ' ' <(tr -d ' \n' < "$first/received.txt" | cut -c "$((sett
     d = (length($1) != length($2))
     for (i = 1; i <= n; i++) d += substr($1, i, 1) != substr($2, i, 1)
     print d }')
-"$bin/lanetool" edges --first "$first/clocks.txt" --second "$second/clocks.txt" \
+"$bin/miyori" edges --first "$first/clocks.txt" --second "$second/clocks.txt" \
     --columns ph0,ph1,ph2,ph3,clk_word --vdd "$vdd" --from "$first_bit" > "$second/edges.log"
 
 # ----------------------------------------------------------------------------

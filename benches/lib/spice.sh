@@ -2,6 +2,51 @@
 # spice.sh   ngspice helpers shared by the bench scripts
 # ============================================================================
 
+number_pattern='^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$'
+
+# ----------------------------------------------------------------------------
+# Arguments and run folders
+# ----------------------------------------------------------------------------
+
+# argument_count WANTED GIVEN USAGE: exit 2 with the usage line on another count
+argument_count() {
+    local wanted=$1 given=$2 usage=$3
+    [ "$given" -eq "$wanted" ] || { echo "$usage" >&2; exit 2; }
+}
+
+# require_number SCRIPT VALUE: exit 2 unless VALUE is a decimal number
+require_number() {
+    local script=$1 value=$2
+    [[ "$value" =~ $number_pattern ]] || { echo "$script: '$value' is not a number" >&2; exit 2; }
+}
+
+# require_tool SCRIPT PROGRAM: exit 1 unless the built PROGRAM is there
+require_tool() {
+    local script=$1 program=$2
+    [ -x "$program" ] || { echo "$script: $program is missing, run make model" >&2; exit 1; }
+}
+
+# The two below are called in $(...), where set -e does not reach, so every
+# step returns its own failure.
+
+# readable_file SCRIPT FILE: absolute path of a readable file
+readable_file() {
+    local script=$1 file=$2
+    [ -r "$file" ] || { echo "$script: cannot read $file" >&2; return 1; }
+    realpath "$file"
+}
+
+# run_folder DIR: the folder, made and given its .spiceinit, as an absolute path
+run_folder() {
+    local dir
+    mkdir -p "$1" && dir=$(realpath "$1") && spiceinit "$dir" || return 1
+    echo "$dir"
+}
+
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
+
 # .spiceinit for a run folder
 spiceinit() {
     local dir=$1
@@ -33,7 +78,7 @@ figure() {
     local name=$1 log=$2
     local value
     value=$(awk -v n="$name" '$1 == n && $2 == "=" {v = $3} END {print v}' "$log")
-    if ! [[ "$value" =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]]; then
+    if ! [[ "$value" =~ $number_pattern ]]; then
         echo "figure '$name' missing or not a number in $log" >&2
         return 1
     fi

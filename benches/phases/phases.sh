@@ -4,31 +4,22 @@
 # ============================================================================
 set -euo pipefail
 
-# With no arguments the bench runs under signoff, at its corner
-usage="usage: phases.sh [HEADER NETLIST RUNDIR]"
-if [ $# -eq 0 ]; then
-    header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
-    netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
-    run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
-elif [ $# -eq 3 ]; then
-    header=$1 netlist=$2 run=$3
-else
-    echo "$usage" >&2
-    exit 2
-fi
-
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 root=$(cd "$here/../.." && pwd)
+bin=$root/build/bin
 source "$root/benches/lib/spice.sh"
 
-for file in "$header" "$netlist" "$root/spice/rx_phase.sp"; do
-    [ -r "$file" ] || { echo "phases.sh: cannot read $file" >&2; exit 1; }
-done
-header=$(cd "$(dirname "$header")" && pwd)/$(basename "$header")
-netlist=$(cd "$(dirname "$netlist")" && pwd)/$(basename "$netlist")
-mkdir -p "$run"
-run=$(cd "$run" && pwd)
-spiceinit "$run"
+# With no arguments the bench runs under signoff, at its corner
+if [ $# -eq 0 ]; then
+    set -- "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}" "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}" \
+        "${SIGNOFF_DIR:?SIGNOFF_DIR is not set}"
+fi
+argument_count 3 $# "usage: phases.sh [HEADER NETLIST RUNDIR]"
+header=$(readable_file phases.sh "$1")
+netlist=$(readable_file phases.sh "$2")
+readable_file phases.sh "$root/spice/rx_phase.sp" > /dev/null
+require_tool phases.sh "$bin/miyori"
+run=$(run_folder "$3")
 
 # ----------------------------------------------------------------------------
 # Bench constants
@@ -102,12 +93,10 @@ stop=$(awk -v t="$t0" -v n="$bits" -v u="$ui" 'BEGIN {printf "%.6e", t + (n + 4)
 skip=$(awk -v t="$t0" -v n="$skip_bits" -v u="$ui" 'BEGIN {printf "%.6e", t + n*u}')
 
 # ----------------------------------------------------------------------------
-# Measurement tool
+# Stimulus
 # ----------------------------------------------------------------------------
 
-tool=$run/window
-g++ -std=c++17 -O2 -Wall -Wextra -o "$tool" "$here/window.cpp"
-"$tool" stimulus --bits "$bits" --t0 "$t0" --ui "$ui" --rise "$rise" \
+"$bin/miyori" stimulus --bits "$bits" --t0 "$t0" --ui "$ui" --rise "$rise" \
     --h0 "$h0" --h1 "$h1" --cm "$common_mode" --out "$run/input"
 
 # ----------------------------------------------------------------------------
@@ -143,6 +132,8 @@ Vdd      vdd   0     {vdd}
 Vss      vss   0     0
 Vfu      fu    0     0
 Vfd      fd    0     0
+Iref     vdd   ibias $iref
+Xbias    ibias vbn vcm vdd vss bias_gen
 EOF
 for k in 0 1 2 3; do
     delay=$(awk -v k="$k" 'BEGIN {printf "%dp", 100 + 50*k}')
@@ -157,17 +148,17 @@ cat <<EOF
 Rip      ips   inp   $source_ohms
 Rin      ins   inn   $source_ohms
 
-Xphase0  inp inn ck0 d3 d0 fu fd u0 u1 u2 u3 u4 u5 n0 n1 n2 n3 n4 n5 vdd vss rx_phase
-Xphase1  inp inn ck1 d0 d1 fu fd u0 u1 u2 u3 u4 u5 n0 n1 n2 n3 n4 n5 vdd vss rx_phase
-Xphase2  inp inn ck2 d1 d2 fu fd u0 u1 u2 u3 u4 u5 n0 n1 n2 n3 n4 n5 vdd vss rx_phase
-Xphase3  inp inn ck3 d2 d3 fu fd u0 u1 u2 u3 u4 u5 n0 n1 n2 n3 n4 n5 vdd vss rx_phase
+Xphase0  inp inn ck0 d3 d0 fu fd u0 u1 u2 u3 u4 u5 n0 n1 n2 n3 n4 n5 vbn vdd vss rx_phase
+Xphase1  inp inn ck1 d0 d1 fu fd u0 u1 u2 u3 u4 u5 n0 n1 n2 n3 n4 n5 vbn vdd vss rx_phase
+Xphase2  inp inn ck2 d1 d2 fu fd u0 u1 u2 u3 u4 u5 n0 n1 n2 n3 n4 n5 vbn vdd vss rx_phase
+Xphase3  inp inn ck3 d2 d3 fu fd u0 u1 u2 u3 u4 u5 n0 n1 n2 n3 n4 n5 vbn vdd vss rx_phase
 
 Cl0      d0    vss   $demux_load
 Cl1      d1    vss   $demux_load
 Cl2      d2    vss   $demux_load
 Cl3      d3    vss   $demux_load
 EOF
-for net in inp inn ck0 ck1 ck2 ck3 d0 d1 d2 d3 fu fd; do
+for net in inp inn ck0 ck1 ck2 ck3 d0 d1 d2 d3 fu fd ibias vbn vcm; do
     printf 'Cw_%-5s %-5s vss   {cwire*wirefactor}\n' "$net" "$net"
 done
 for net in u0 u1 u2 u3 u4 u5 n0 n1 n2 n3 n4 n5; do
@@ -202,6 +193,6 @@ run_ngspice "$deck" "$log"
 # ----------------------------------------------------------------------------
 
 vdd=$(figure supply_v "$log")
-"$tool" measure --waves "$run/waves.txt" --bits "$run/input_bits.txt" \
+"$bin/miyori" measure --waves "$run/waves.txt" --bits "$run/input_bits.txt" \
     --vdd "$vdd" --t0 "$t0" --ui "$ui" --skip "$skip" | tee "$run/window.txt"
 echo "supply_uw = $(figure supply_uw "$log")"

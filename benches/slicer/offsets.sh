@@ -11,14 +11,9 @@ run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 source "$here/../lib/spice.sh"
 
-for file in "$header" "$netlist"; do
-    [ -r "$file" ] || { echo "offsets.sh: cannot read $file" >&2; exit 1; }
-done
-header=$(cd "$(dirname "$header")" && pwd)/$(basename "$header")
-netlist=$(cd "$(dirname "$netlist")" && pwd)/$(basename "$netlist")
-mkdir -p "$run"
-run=$(cd "$run" && pwd)
-spiceinit "$run"
+header=$(readable_file offsets.sh "$header")
+netlist=$(readable_file offsets.sh "$netlist")
+run=$(run_folder "$run")
 
 # ----------------------------------------------------------------------------
 # Bench constants
@@ -28,8 +23,8 @@ seeds=${OFFSET_SEEDS:-32}
 jobs=${OFFSET_JOBS:-4}   # decks run at once, each with its share of the slicers
 sigma=7.07e-3            # per device, 10 mV per pair
 seed=11
-common_mode=${TRIP_CM:-0.50}
 source_ohms=300
+iref=50e-6
 span=0.20                # offset search, -100 to +100 mV, 0.8 mV resolution
 span_steps=8
 trim_span=0.016          # residual search, -8 to +8 mV, 0.13 mV resolution
@@ -37,6 +32,32 @@ trim_steps=7
 
 [[ "$seeds" =~ ^[0-9]+$ ]] && (( seeds >= 1 )) || { echo "offsets.sh: bad seed count '$seeds'" >&2; exit 2; }
 [[ "$jobs" =~ ^[0-9]+$ ]] && (( jobs >= 1 )) || { echo "offsets.sh: bad job count '$jobs'" >&2; exit 2; }
+
+# ----------------------------------------------------------------------------
+# Input common mode of the lane at this corner
+# ----------------------------------------------------------------------------
+
+# The front end's operating point sets the slicers' input common mode, which
+# the DAC's trim common mode follows.
+mkdir -p "$run/op"
+{
+    echo "* front end operating point"
+    echo ".include $header"
+    echo ".include $netlist"
+    echo "Vdd  vdd_lane 0 {vdd}"
+    echo "Vbch vddb 0 {vdd}"
+    echo "Iref vddb ibias $iref"
+    echo "Vcal cal_short 0 0"
+    front_end_instances "$here/../../spice/rx_lane.sp"
+    echo ".control"
+    echo "op"
+    echo "print all > $run/op/nodes.txt"
+    echo ".endc"
+    echo ".end"
+} > "$run/op/op.sp"
+run_ngspice "$run/op/op.sp" "$run/op/op.log"
+common_mode=$(slicer_common_mode "$run/op/nodes.txt")
+echo "common_mode_v = $common_mode"
 
 # ----------------------------------------------------------------------------
 # Mismatch
@@ -71,7 +92,7 @@ instances() {
         for bit in 0 1 2 3 4 5; do
             if (( bit == 5 )); then echo "Vc${i}_$bit c${i}_$bit 0 {vdd}"; else echo "Vc${i}_$bit c${i}_$bit 0 0"; fi
         done
-        echo "Xdac$i c${i}_0 c${i}_1 c${i}_2 c${i}_3 c${i}_4 c${i}_5 tp$i tn$i vdd vss offset_dac"
+        echo "Xdac$i c${i}_0 c${i}_1 c${i}_2 c${i}_3 c${i}_4 c${i}_5 tp$i tn$i vbn vdd vss offset_dac"
         echo "Xsl$i  sp$i sn$i tp$i tn$i clk q$i qb$i vdd vss slicer dvtp=${dvt[$((2 * (first + i)))]} dvtn=${dvt[$((2 * (first + i) + 1))]}"
         echo "Xld$i  q$i vss vdd vss vss clk d$i vdd vss dfe_select"
         for net in sp$i sn$i tp$i tn$i q$i qb$i d$i; do
@@ -199,7 +220,11 @@ Vdd      vdd   0     {vdd}
 Vss      vss   0     0
 Vck      cks   0     pulse(0 {vdd} 100p 25p 25p 75p 200p)
 Rck      cks   clk   50
+Iref     vdd   ibias $iref
+Xbias    ibias vbn vcm vdd vss bias_gen
 Cw_clk   clk   vss   {cwire*wirefactor}
+Cw_vbn   vbn   vss   {cwire*wirefactor}
+Cw_ibias ibias vss   {cwire*wirefactor}
 
 EOF
         instances

@@ -4,25 +4,16 @@
 # ============================================================================
 set -euo pipefail
 
-usage="usage: trip.sh HEADER NETLIST DVTP DVTN RUNDIR"
-[ $# -eq 5 ] || { echo "$usage" >&2; exit 2; }
-header=$1 netlist=$2 dvtp=$3 dvtn=$4 run=$5
-
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 source "$here/../lib/spice.sh"
 
-number='^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$'
-for value in "$dvtp" "$dvtn"; do
-    [[ "$value" =~ $number ]] || { echo "trip.sh: '$value' is not a number" >&2; exit 2; }
-done
-for file in "$header" "$netlist"; do
-    [ -r "$file" ] || { echo "trip.sh: cannot read $file" >&2; exit 1; }
-done
-header=$(cd "$(dirname "$header")" && pwd)/$(basename "$header")
-netlist=$(cd "$(dirname "$netlist")" && pwd)/$(basename "$netlist")
-mkdir -p "$run"
-run=$(cd "$run" && pwd)
-spiceinit "$run"
+argument_count 5 $# "usage: trip.sh HEADER NETLIST DVTP DVTN RUNDIR"
+dvtp=$3 dvtn=$4
+require_number trip.sh "$dvtp"
+require_number trip.sh "$dvtn"
+header=$(readable_file trip.sh "$1")
+netlist=$(readable_file trip.sh "$2")
+run=$(run_folder "$5")
 
 # ----------------------------------------------------------------------------
 # Bench constants
@@ -169,7 +160,10 @@ Vb3      b3    0     0
 Vb4      b4    0     0
 Vb5      b5    0     0
 
-Xdac     b0 b1 b2 b3 b4 b5 trimp trimn vdd vss   offset_dac
+Iref     vdd   ibias 50u
+Xbias    ibias vbn vcm vdd vss                  bias_gen
+
+Xdac     b0 b1 b2 b3 b4 b5 trimp trimn vbn vdd vss   offset_dac
 Xslicer  inp inn trimp trimn clk q qb vdd vss    slicer dvtp=$dvtp dvtn=$dvtn
 Xload    q vss vdd vss vss clk d vdd vss         dfe_select
 
@@ -181,6 +175,8 @@ Cw_qb    qb    vss   {cwire*wirefactor}
 Cw_trimp trimp vss   {cwire*wirefactor}
 Cw_trimn trimn vss   {cwire*wirefactor}
 Cw_d     d     vss   {cwire*wirefactor}
+Cw_vbn   vbn   vss   {cwire*wirefactor}
+Cw_ibias ibias vss   {cwire*wirefactor}
 
 .control
 let vsupply = 0

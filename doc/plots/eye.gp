@@ -1,14 +1,15 @@
 # ============================================================================
 # eye.gp   slicer-input eye from a miyori eye dump
 # ============================================================================
-# build/bin/miyori eye --wave WAVE --bits FILE.bits --h1 MV --dump build/eye.dump && gnuplot -e "dump='build/eye.dump'; out='doc/plots/eye.png'" doc/plots/eye.gp
+# build/bin/miyori eye --wave WAVE --bits FILE.bits --h1 MV --dump build/eye.dump && gnuplot -e "dump='build/eye.dump'; corner='tt'; out='doc/plots/eye_tt.png'" doc/plots/eye.gp
 
 if (!exists("dump")) dump = "build/eye.dump"
-if (!exists("out")) out = "doc/plots/eye.png"
+if (!exists("corner")) corner = "tt"
+if (!exists("out")) out = "doc/plots/eye_".corner.".png"
 
 set terminal pngcairo size 640,640 font ",10"
 set output out
-set multiplot layout 2,1
+set multiplot layout 2,1 title sprintf("slicer-input eye, %s corner", corner)
 
 # traces with h1 applied
 set xlabel "time from eye centre (ps)"

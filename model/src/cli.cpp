@@ -1,21 +1,27 @@
 // ============================================================================
-// cli.cpp   option parsing with strict number checks
+// cli.cpp   options, strict numbers and text files
 // ============================================================================
 #include "cli.hpp"
 
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
+#include <fstream>
+#include <sstream>
 
 namespace miyori {
 
 Arguments::Arguments(const std::vector<std::string>& words, const std::set<std::string>& valued,
-                     const std::set<std::string>& flags)
+                     const std::set<std::string>& flags, Positional positional)
 {
     for (std::size_t i = 0; i < words.size(); ++i) {
         const std::string& word = words[i];
-        if (word.rfind("--", 0) != 0)
-            throw Failure("unexpected argument '" + word + "'");
+        if (word.rfind("--", 0) != 0) {
+            if (positional_.size() >= positional.most)
+                throw Failure("unexpected argument '" + word + "'");
+            positional_.push_back(word);
+            continue;
+        }
         const std::string name = word.substr(2);
         if (values_.count(name))
             throw Failure("option --" + name + " given twice");
@@ -29,6 +35,9 @@ Arguments::Arguments(const std::vector<std::string>& words, const std::set<std::
             throw Failure("option --" + name + " needs a value");
         values_[name] = words[++i];
     }
+    if (positional_.size() < positional.least)
+        throw Failure("needs " + std::to_string(positional.least) + " arguments, got " +
+                      std::to_string(positional_.size()));
 }
 
 bool Arguments::has(const std::string& name) const { return values_.count(name) != 0; }
@@ -64,6 +73,8 @@ double parse_number(const std::string& text, const std::string& what)
 {
     if (text.empty())
         throw Failure("empty value for " + what);
+    if (text.find_first_of("xXpP") != std::string::npos)
+        throw Failure("not a number for " + what + ": '" + text + "'");
     const char* begin = text.c_str();
     char* end = nullptr;
     errno = 0;
@@ -86,6 +97,16 @@ long parse_integer(const std::string& text, const std::string& what)
     if (end != begin + text.size() || errno == ERANGE)
         throw Failure("not an integer for " + what + ": '" + text + "'");
     return value;
+}
+
+std::string read_text(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw Failure("cannot read " + path);
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
 }
 
 }  // namespace miyori

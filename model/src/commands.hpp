@@ -20,4 +20,31 @@ int run_gray(const std::vector<std::string>& words);
 int run_stateye(const std::vector<std::string>& words);
 int run_modeleye(const std::vector<std::string>& words);
 
+// lane bench
+int run_pins(const std::vector<std::string>& words);
+int run_difference(const std::vector<std::string>& words);
+int run_shift(const std::vector<std::string>& words);
+int run_fit(const std::vector<std::string>& words);
+int run_superpose(const std::vector<std::string>& words);
+int run_noise(const std::vector<std::string>& words);
+int run_slicer_noise(const std::vector<std::string>& words);
+int run_reach(const std::vector<std::string>& words);
+int run_agree(const std::vector<std::string>& words);
+int run_launch(const std::vector<std::string>& words);
+int run_edges(const std::vector<std::string>& words);
+int run_kickback(const std::vector<std::string>& words);
+
+// pi and demux benches
+int run_decode(const std::vector<std::string>& words);
+int run_sources(const std::vector<std::string>& words);
+int run_curve(const std::vector<std::string>& words);
+int run_demux(const std::vector<std::string>& words);
+
+// four-phase bench
+int run_stimulus(const std::vector<std::string>& words);
+int run_measure(const std::vector<std::string>& words);
+
+// wiring sensitivity
+int run_wires(const std::vector<std::string>& words);
+
 }  // namespace miyori

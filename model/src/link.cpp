@@ -205,6 +205,15 @@ Enables enables_from_code(int code)
     return enables;
 }
 
+std::string pin_levels(int code)
+{
+    const Enables enables = enables_from_code(code);
+    std::string line;
+    for (int k = 0; k < 16; ++k)
+        line += ((enables.en16 >> k) & 1u) ? "1 " : "0 ";
+    return line + (enables.qi ? "1 " : "0 ") + (enables.qq ? "1\n" : "0\n");
+}
+
 // ----------------------------------------------------------------------------
 // step response
 // ----------------------------------------------------------------------------

@@ -56,9 +56,16 @@ int code_from_enables(unsigned en16, bool qi, bool qq);
 struct Enables {
     unsigned en16 = 0;
     bool qi = false, qq = false;
+    bool operator==(const Enables& other) const
+    {
+        return en16 == other.en16 && qi == other.qi && qq == other.qq;
+    }
 };
 
 Enables enables_from_code(int code);
+
+// levels of en0 to en15, qi and qq, one line
+std::string pin_levels(int code);
 
 // ----------------------------------------------------------------------------
 // transmit jitter

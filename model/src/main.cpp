@@ -16,6 +16,21 @@ int main(int argc, char** argv)
         {"compare", miyori::run_compare}, {"eye", miyori::run_eye},       {"pulse", miyori::run_pulse},
         {"energy", miyori::run_energy},   {"gauss", miyori::run_gauss},   {"gray", miyori::run_gray},
         {"stateye", miyori::run_stateye}, {"modeleye", miyori::run_modeleye},
+
+        {"pins", miyori::run_pins},           {"difference", miyori::run_difference},
+        {"shift", miyori::run_shift},         {"fit", miyori::run_fit},
+        {"superpose", miyori::run_superpose}, {"noise", miyori::run_noise},
+        {"slicer-noise", miyori::run_slicer_noise},
+        {"reach", miyori::run_reach},         {"agree", miyori::run_agree},
+        {"launch", miyori::run_launch},       {"edges", miyori::run_edges},
+        {"kickback", miyori::run_kickback},
+
+        {"decode", miyori::run_decode},       {"sources", miyori::run_sources},
+        {"curve", miyori::run_curve},         {"demux", miyori::run_demux},
+
+        {"stimulus", miyori::run_stimulus},   {"measure", miyori::run_measure},
+
+        {"wires", miyori::run_wires},
     };
     if (argc < 2 || !commands.count(argv[1])) {
         std::fprintf(stderr, "miyori: unknown or missing subcommand%s%s\n", argc < 2 ? "" : " ",

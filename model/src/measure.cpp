@@ -6,7 +6,6 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <fstream>
 #include <limits>
 #include <ostream>
 #include <sstream>
@@ -15,25 +14,11 @@
 
 namespace miyori {
 
-namespace {
-
-std::string slurp(const std::string& path)
-{
-    std::ifstream in(path);
-    if (!in)
-        throw Failure("cannot read " + path);
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-}  // namespace
-
 // ----------------------------------------------------------------------------
 // bit files
 // ----------------------------------------------------------------------------
 
-SentBits read_sent_bits(const std::string& path) { return parse_sent_bits(slurp(path), path); }
+SentBits read_sent_bits(const std::string& path) { return parse_sent_bits(read_text(path), path); }
 
 SentBits parse_sent_bits(const std::string& text, const std::string& origin)
 {
@@ -66,7 +51,7 @@ SentBits parse_sent_bits(const std::string& text, const std::string& origin)
     return sent;
 }
 
-std::vector<int> read_received(const std::string& path) { return parse_received(slurp(path), path); }
+std::vector<int> read_received(const std::string& path) { return parse_received(read_text(path), path); }
 
 std::vector<int> parse_received(const std::string& text, const std::string& origin)
 {
@@ -108,11 +93,7 @@ std::vector<int> sample_words(const WaveTable& table, double vdd, double from)
 
     const double threshold = 0.5 * vdd;
     std::vector<int> bits;
-    for (std::size_t i = 1; i < time.size(); ++i) {
-        if (!(clock[i - 1] < threshold && clock[i] >= threshold))
-            continue;
-        const double fraction = (threshold - clock[i - 1]) / (clock[i] - clock[i - 1]);
-        const double crossing = time[i - 1] + fraction * (time[i] - time[i - 1]);
+    for (double crossing : crossings(time, clock, threshold, true)) {
         if (crossing < from)
             continue;
         for (const auto* column : data)

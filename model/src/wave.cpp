@@ -5,7 +5,6 @@
 
 #include <algorithm>
 #include <cctype>
-#include <fstream>
 #include <sstream>
 
 #include "cli.hpp"
@@ -30,17 +29,18 @@ std::string bare(const std::string& name)
     return low;
 }
 
+std::vector<std::string> split_fields(const std::string& line)
+{
+    std::istringstream row(line);
+    std::vector<std::string> fields;
+    for (std::string field; row >> field;)
+        fields.push_back(field);
+    return fields;
+}
+
 }  // namespace
 
-WaveTable WaveTable::read(const std::string& path)
-{
-    std::ifstream in(path);
-    if (!in)
-        throw Failure("cannot read " + path);
-    std::stringstream text;
-    text << in.rdbuf();
-    return parse(text.str(), path);
-}
+WaveTable WaveTable::read(const std::string& path) { return parse(read_text(path), path); }
 
 WaveTable WaveTable::parse(const std::string& text, const std::string& origin)
 {
@@ -64,26 +64,69 @@ WaveTable WaveTable::parse(const std::string& text, const std::string& origin)
     int line_number = 1;
     while (std::getline(in, line)) {
         ++line_number;
-        std::istringstream row(line);
-        std::vector<std::string> fields;
-        for (std::string field; row >> field;)
-            fields.push_back(field);
+        const std::vector<std::string> fields = split_fields(line);
         if (fields.empty())
             continue;
         if (fields.size() != table.names_.size())
             throw Failure(origin + ": line " + std::to_string(line_number) + " has " +
                           std::to_string(fields.size()) + " fields, header has " +
                           std::to_string(table.names_.size()));
-        for (std::size_t i = 0; i < fields.size(); ++i)
-            table.columns_[i].push_back(
-                parse_number(fields[i], origin + " line " + std::to_string(line_number)));
-        const auto& t = table.columns_.front();
-        if (t.size() > 1 && t[t.size() - 1] < t[t.size() - 2])
-            throw Failure(origin + ": time goes backwards at line " + std::to_string(line_number));
+        table.add_row(fields, line_number);
     }
-    if (table.columns_.front().size() < 2)
-        throw Failure(origin + ": fewer than two rows");
+    table.require_rows();
     return table;
+}
+
+WaveTable WaveTable::read_pairs(const std::string& path, const std::vector<std::string>& names)
+{
+    return parse_pairs(read_text(path), path, names);
+}
+
+WaveTable WaveTable::parse_pairs(const std::string& text, const std::string& origin,
+                                 const std::vector<std::string>& names)
+{
+    WaveTable table;
+    table.origin_ = origin;
+    table.names_.push_back("time");
+    table.names_.insert(table.names_.end(), names.begin(), names.end());
+    table.columns_.assign(table.names_.size(), {});
+    const std::size_t width = 2 * names.size();
+
+    std::istringstream in(text);
+    std::string line;
+    int line_number = 0;
+    while (std::getline(in, line)) {
+        ++line_number;
+        const std::vector<std::string> fields = split_fields(line);
+        if (fields.empty())
+            continue;
+        if (fields.size() != width)
+            throw Failure(origin + ": line " + std::to_string(line_number) + " has " +
+                          std::to_string(fields.size()) + " fields, " + std::to_string(width) + " expected");
+        std::vector<std::string> kept = {fields[0]};
+        for (std::size_t i = 1; i < width; i += 2)
+            kept.push_back(fields[i]);
+        table.add_row(kept, line_number);
+    }
+    if (table.columns_.front().empty())
+        throw Failure(origin + ": empty file");
+    table.require_rows();
+    return table;
+}
+
+void WaveTable::add_row(const std::vector<std::string>& fields, int line_number)
+{
+    for (std::size_t i = 0; i < fields.size(); ++i)
+        columns_[i].push_back(parse_number(fields[i], origin_ + " line " + std::to_string(line_number)));
+    const auto& t = columns_.front();
+    if (t.size() > 1 && t[t.size() - 1] < t[t.size() - 2])
+        throw Failure(origin_ + ": time goes backwards at line " + std::to_string(line_number));
+}
+
+void WaveTable::require_rows() const
+{
+    if (columns_.front().size() < 2)
+        throw Failure(origin_ + ": fewer than two rows");
 }
 
 int WaveTable::find(const std::string& name) const
@@ -129,6 +172,28 @@ double value_at(const std::vector<double>& time, const std::vector<double>& valu
     if (span <= 0)
         return value[upper];
     return value[lower] + (value[upper] - value[lower]) * (t - time[lower]) / span;
+}
+
+double held_value_at(const std::vector<double>& time, const std::vector<double>& value, double t)
+{
+    const long last_held = long(time.size()) - 2;
+    const long index = long(std::upper_bound(time.begin(), time.end(), t) - time.begin()) - 1;
+    return value[std::size_t(std::clamp(index, 0L, std::max(last_held, 0L)))];
+}
+
+std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value, double level,
+                              bool rising)
+{
+    std::vector<double> found;
+    for (std::size_t i = 1; i < time.size(); ++i) {
+        const bool up = value[i - 1] < level && value[i] >= level;
+        const bool down = value[i - 1] >= level && value[i] < level;
+        if (rising ? up : down) {
+            const double fraction = (level - value[i - 1]) / (value[i] - value[i - 1]);
+            found.push_back(time[i - 1] + fraction * (time[i] - time[i - 1]));
+        }
+    }
+    return found;
 }
 
 }  // namespace miyori

@@ -41,6 +41,30 @@ inline void near(double value, double expected, double tolerance, const std::str
     }
 }
 
+// A case may count several checks. Each one passes or fails without
+// stopping the case and adds one to the totals.
+void count(bool condition, const std::string& what);
+void count_near(double value, double expected, double tolerance, const std::string& what);
+
+template <typename Body>
+void count_refusal(Body body, const std::string& what)
+{
+    try {
+        body();
+    } catch (const std::runtime_error&) {
+        count(true, what);
+        return;
+    }
+    count(false, what + " was accepted");
+}
+
+struct Counted {
+    bool passed;
+    std::string what;
+};
+
+std::vector<Counted>& counted();
+
 // folders and programs the tests use, set by the runner
 std::string root();
 std::string scratch(const std::string& name);

@@ -2,6 +2,7 @@
 // runner.cpp   runs every registered test and counts the results
 // ============================================================================
 #include <array>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
@@ -18,6 +19,25 @@ std::vector<Case>& registry()
 {
     static std::vector<Case> cases;
     return cases;
+}
+
+std::vector<Counted>& counted()
+{
+    static std::vector<Counted> checks;
+    return checks;
+}
+
+void count(bool condition, const std::string& what) { counted().push_back({condition, what}); }
+
+void count_near(double value, double expected, double tolerance, const std::string& what)
+{
+    if (std::fabs(value - expected) <= tolerance) {
+        count(true, what);
+        return;
+    }
+    std::ostringstream text;
+    text << what << ": " << value << " against " << expected << " +- " << tolerance;
+    count(false, text.str());
 }
 
 std::string root()
@@ -91,14 +111,36 @@ int main(int argc, char** argv)
     for (const check::Case& test : check::registry()) {
         if (!only.empty() && test.name.find(only) == std::string::npos)
             continue;
+        check::counted().clear();
+        std::string stopped;
         try {
             test.body();
-            ++passed;
-            std::printf("ok    %s\n", test.name.c_str());
         } catch (const std::exception& error) {
-            ++failed;
-            std::printf("FAIL  %s: %s\n", test.name.c_str(), error.what());
+            stopped = error.what();
         }
+
+        // counted checks, then the case itself when it counted none or stopped
+        int case_failures = 0;
+        for (const check::Counted& result : check::counted()) {
+            if (result.passed) {
+                ++passed;
+                continue;
+            }
+            ++case_failures;
+            std::printf("FAIL  %s: %s\n", test.name.c_str(), result.what.c_str());
+        }
+        const std::size_t checks = check::counted().size();
+        if (!stopped.empty()) {
+            ++case_failures;
+            std::printf("FAIL  %s: %s\n", test.name.c_str(), stopped.c_str());
+        } else if (checks == 0) {
+            ++passed;
+        }
+        failed += case_failures;
+        if (case_failures == 0 && checks == 0)
+            std::printf("ok    %s\n", test.name.c_str());
+        else if (case_failures == 0)
+            std::printf("ok    %s, %zu checks\n", test.name.c_str(), checks);
         std::fflush(stdout);
     }
     std::printf("%d passed, %d failed\n", passed, failed);

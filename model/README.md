@@ -2,9 +2,9 @@
 
 ## 1. Design
 
-`miyori` is one C++17 program with a subcommand for each link tool: the project channel, the bench transmitter, the measurements that the lane and model benches take from ngspice waveforms, and the bit-by-bit link model. `make -C model` builds `build/bin/miyori` and the library `build/model/libmiyori.a`, whose headers stay in `model/src`. `miyori-link`, which wraps the Verilated rx_logic, links against that library through `model/src/link.hpp`. `make -C model test` runs the unit tests and the ngspice tests of the channel ladder and the transmitter. Every subcommand exits with a non-zero status and a one-line message on a missing, wrong or garbled argument or file.
+`miyori` is one C++17 program with a subcommand for each link tool: the project channel, the bench transmitter, the measurements that the lane, pi, demux and four-phase benches take from ngspice waveforms, and the bit-by-bit link model. `make -C model` builds `build/bin/miyori` and the library `build/model/libmiyori.a`, whose headers stay in `model/src`. `miyori-link`, which wraps the Verilated rx_logic, links against that library through `model/src/link.hpp`. `make -C model test` runs the unit tests and the ngspice tests of the channel ladder and the transmitter. Every subcommand exits with a non-zero status and a one-line message on a missing, wrong or garbled argument or file.
 
-The subcommands are listed in the table below.
+The subcommands of the channel, transmitter, link measurements and link model are listed in the table below.
 
 | subcommand | purpose | figures printed |
 |---|---|---|
@@ -20,7 +20,41 @@ The subcommands are listed in the table below.
 | `stateye --fit FIT [--no-jitter]` | statistical eye at 1e-12 from a fit | `opening_ui`, `eye_width_isi_ui`, `rj_ui_rms`, `rj_ui`, `sj_ui_pp`, `quantisation_ui`, `centring_ui`, `noise_mv_rms`, `inl_ps`, `step_max_ps`, `centre_ps`, `centre_code` |
 | `modeleye --fit FIT --bits FILE.bits [--from T]` | model eye on the bits and edges that `tx` sent | `eye_height_mv`, `eye_width_ui`, `eye_delay_s`, `eye_bits` |
 
-Wave files are ngspice `wrdata` output written with `set wr_singlescale` and `set wr_vecnames`. A column may be named with or without `v(...)`, and `P,N` selects the difference of two columns.
+The subcommands of the lane bench (`benches/lane.sh` and its scripts) are listed in the table below.
+
+| subcommand | purpose | figures printed |
+|---|---|---|
+| `pins --code C` | levels of en0 to en15, qi and qq of an interpolator code | none, one line |
+| `difference --plus FILE --minus FILE --column NAME --out FILE` | half the difference of two runs of opposite polarity | none, writes `time NAME` |
+| `shift --phase PHASE_TXT --wave FILE --codes C0,C1,C2,C3 --vdd V --clock-edge-s T --from T` | lane edges of ph0 to ph3 against the phase curve | `lane_ph0_delay_ps` to `lane_ph3_delay_ps`, `clock_path_shift_ps`, `clock_path_shift_spread_ps` |
+| `fit --corner NAME --pulse-wave FILE --column NAME --pulse-launch-s T --baseline-mv MV --phase PHASE_TXT --shift-ps PS --trips FILE --clock-to-bit-ps PS --noise-mv MV --slicer-noise-mv MV --h0-mv MV --h1-mv MV --out FIT` | writes the fit of the link model | `fit_pulse_samples` |
+| `superpose --pulse-wave FILE --prbs-wave FILE --column NAME --bits FILE.bits --pulse-launch-s T --from T --h0-mv MV` | PRBS run against the superposed pulse | `superposition_error_mv`, `superposition_error_pct`, `superposition_rms_mv` |
+| `noise --wave FILE --from-hz F --to-hz F2 --window-ps T` | noise density integrated over a band | `noise_mv_rms`, `noise_unweighted_mv_rms` |
+| `slicer-noise --plus FILE --minus FILE --input-mv MV --vdd V --temp-c C` | slicer integration phase and its input-referred noise | `integration_gain`, `integration_ps`, `integration_drop_v`, `node_cap_ff`, `slicer_noise_mv_rms`, `slicer_reset_noise_mv_rms`, `slicer_thermal_noise_mv_rms` |
+| `reach --trips FILE --h1-mv MV --height-mv MV` | threshold reach and DAC steps of the eight slicers | `reach_max_mv`, `reach_spare_mv`, `dac_step_min_mv`, `dac_step_max_mv`, and the lines `reach_worst_slicer NAME` and `reach_tightest_slicer NAME` |
+| `agree --model LOG --eye LOG --dump FILE --fit FIT` | model against the transistor eye | `height_error_pct`, `width_error_pct`, `scan_centre_error_pct`, `scan_left_error_pct`, `scan_right_error_pct`, `scan_error_pct`, `eye_wall_left_ps`, `eye_wall_right_ps`, `scan_left_ps`, `scan_right_ps`, `phase_offset_ps`, `phase_offset_max_ps` |
+| `launch --wave FILE --vdd V [--from T]` | data transitions after the falling edge of clk_word | `data_launch_min_ps`, `data_launch_max_ps`, `data_transitions` |
+| `edges --first FILE --second FILE --columns A,B,... --vdd V --from T` | edges of two runs of one deck | `edge_shift_max_ps`, `period_shift_max_ps`, `edges_compared` |
+
+The subcommands of the pi, demux and four-phase benches are listed in the table below. The first four take bare file names and codes, as `benches/clock/phase.sh` and `demux.sh` call them.
+
+| subcommand | purpose | figures printed |
+|---|---|---|
+| `decode CODE` | levels of en0 to en15, qi and qq of a code, as `pins` | none, one line |
+| `sources PLAN` | PWL sources of en0 to en15, qi and qq for a plan of code steps | none, 18 lines |
+| `curve UP_EDGES DOWN_EDGES PHASE_TXT WAVE...` | writes the phase curve and checks the clock waves | `pi_delay_min_ps`, `pi_step_max_ps`, `pi_step_min_ps`, `inl_ps`, `dnl_ps`, `monotonic_steps`, `turns`, `pi_up_down_ps`, `edge_faults`, `pi0_fall_period_min_ps`, `pi0_fall_period_max_ps`, `pi0_pulse_min_ps`, `word_period_min_ps`, `word_period_max_ps` |
+| `demux WAVE BITS` | word order and launch delay of the demux, exit status 1 on a bit error | `words_checked`, `bit_errors`, `launch_min_ps`, `launch_max_ps` |
+| `stimulus --bits N --t0 T --ui T --rise T --h0 V --h1 V --cm V --out PREFIX` | PRBS-7 input of the four-phase bench | none, writes `PREFIX_p.pwl`, `PREFIX_n.pwl` and `PREFIX_bits.txt` |
+| `measure --waves FILE --bits FILE --vdd V --t0 T --ui T --skip T` | latch windows of d0 to d3 at the demux capture edges | `setup_dK_ps`, `hold_dK_ps`, `window_dK_ps` for K of 0 to 3, `window_min_ps`, `captures`, `wrong_decisions` |
+
+The slicer kickback bench and the wiring-sensitivity table use the two subcommands below.
+
+| subcommand | purpose | figures printed |
+|---|---|---|
+| `kickback --plus FILES --minus FILES --decisions both\|sign,... [--levels NAMES] --slp NET --sln NET --clocks A,B,C,D --outputs Q,... --t-ref T --from T --to T --aperture-ps PS --samples N --vdd V` | slicer kickback at slp/sln for each input level and sign, worst of all | `[LEVEL_]plus_*` and `[LEVEL_]minus_*` (input_mv, kick_mv, next_sample_mv, cm_mv, slicer_ones), `LEVEL_kickback_*`, `kickback_mv`, `kickback_next_sample_mv`, `kickback_cm_mv` |
+| `wires --single CSV --double CSV` | each row's figure at single and double wire load from two runs' `spec/values.csv`, exit status 1 when a row lacks a figure in either | none, an RST table on stdout |
+
+Wave files are ngspice `wrdata` output written with `set wr_singlescale` and `set wr_vecnames`. A column may be named with or without `v(...)`, and `P,N` selects the difference of two columns. `curve` reads out0 and clk_word, and `demux` reads clk_word and data0 to data15, from `wrdata` files written without both settings, which hold no header and a time column before each vector. Every subcommand reads its waves with the same reader and its numbers with the same parser, which refuses hex, infinite and NaN values, so a failed ngspice measure never becomes a figure.
 
 ## 2. Channel
 
@@ -63,6 +97,8 @@ Each bit boundary draws one Gaussian value, whether or not the data moves there.
 
 ## 4. Measurements
 
+### 4.1 Link measurements
+
 `compare` settles at the first received window (24 bits by default) that appears anywhere in the sent list and skips the bits up to its end. It then compares the next `--count` received bits against every shift of the sent list and prints the fewest errors. A stream in which no window is found (stuck or inverted output) is compared from its first bit and counts about half its bits in error. Too few bits after settling is a failure.
 
 `eye` samples the differential column at every sent bit after `--from`. It subtracts h1 when the previous sent bit is 1 and adds it when it is 0. The latency is found by correlating the samples with the sent bits on a 1 ps grid, taking the first peak above 80 % of the largest, because a periodic pattern correlates again one period later. The open region is found over two UI around that peak, and the eye is then scanned over one UI around the region's middle on a 0.5 ps grid. The opening at a phase is the lowest one minus the highest zero. The height is the largest opening, and the width is the longest circular run of open phases. `eye_centre_s` is the absolute time of the first compared sample at the centre of that run. `--dump` writes the traces and the opening curve for `doc/plots/eye.gp`.
@@ -70,6 +106,50 @@ Each bit boundary draws one Gaussian value, whether or not the data moves there.
 `pulse` takes the baseline as the mean over the last 10 UI before `--t0`, clear of the start-up near time zero, and the peak on a 0.1 ps grid after `--t0`. h1 and h−1 are read one UI after and before the peak. A response whose largest excursion is negative is refused as a swapped pair.
 
 `energy` averages the current column over [T, T2] by the trapezoid rule and adds the reference current at vdd. By default the column is the supply current, positive when the supply delivers power (for example `let isupply = -i(vdd)`). ngspice reports a source's current as flowing into its + node, so a raw `i(vdd)` column reads negative and needs `--current source`, which negates it. A mean supply current that is not positive is refused, because it means the column or the convention is wrong.
+
+Level crossings are interpolated linearly between samples. A rising crossing goes from below the level to at or above it and a falling one back, so rising and falling crossings alternate. Every bench measurement below uses vdd/2 as its level unless it says otherwise.
+
+### 4.2 Lane bench
+
+`difference` takes half the difference of a run and a run with the transmitter's legs swapped, interpolated onto the first run's time points. What the slicers' clock feedthrough and kickback add to both runs cancels, and the pulse remains. The second run must span the first.
+
+`shift` averages the rising edges of each phase after `--from`, taken against the ck0 source crossings at the clock edge plus 200 ps steps, and subtracts the phase curve's delay of that phase's code. Each shift is wrapped into (−100, 100] ps. The mean and the spread over the four phases are printed.
+
+`fit` samples the pulse on a 1 ps grid from its launch to the end of the run, less the baseline, adds the shift to the phase curve and writes the fit records of section 5.2 with `pulse_start_ps 0` and `pulse_step_ps 1`.
+
+`superpose` launches bit m half a UI before its centre, sums ±(pulse − its baseline) over the sent bits, adds the PRBS run's baseline (its mean over the last 10 UI before the first launch) and compares the sum with the PRBS run from `--from` to the end of the last bit. Fewer than 100 compared points is a failure.
+
+`noise` integrates the density squared over the band by the trapezoid rule, weighted by |sin(πfT)/(πfT)|² with T the integration window, and prints the rms with and without the weight. The run must span the band.
+
+`slicer-noise` reads two runs of a slicer at opposite inputs with the columns clk, dp, dn and isl (its ground current). The integration gain is the first peak of the difference of dp − dn between the runs over twice the input, within 40 ps of the clock's rising crossing, and ends where the gain falls below half its peak. The node capacitance is the ground charge from 20 ps before the edge to the peak over twice the common-mode drop. The input-referred noise is 2kT/(C A²) for the reset of both nodes plus 4kTγ(1 + 0.5)/(A C) for the input and trim pairs, with γ of 1.
+
+`reach` takes |offset| + |h1| + H/2 of each slicer as the DAC excursion that the vertical scan needs, and 31 steps less that reach as its spare. The largest reach and the least spare are printed with their slicers.
+
+`agree` compares the model's eye height, width and scan centre with the transistor eye as shares of the transistor figures. The transistor eye's walls are where its opening curve (from `eye --dump`) first falls to zero on each side of the centre. The model's wall codes become sampling instants through the fit's clock_to_bit, phase curve and each phase's mean aperture, averaged over the four phases on codes c + 16k, and their errors are shares of the transistor eye's width. `scan_error_pct` is the largest of the three errors. `phase_offset_ps` is the mean of the four trained codes' sampling instants less the eye centre, and `phase_offset_max_ps` the largest of them.
+
+`launch` times every transition of data0 to data15 after `--from` from the latest falling clk_word crossing before it. `edges` pairs the rising and falling crossings of each named column after `--from` in two runs, which must count the same edges, and prints the largest shift and the largest change of the last column's rising-edge periods.
+
+### 4.3 Pi and demux benches
+
+A plan holds `start CODE` once and then `step TIME_PS CODE [GAP_PS]` lines, one code step a line. A step across a quadrant boundary moves its second bit GAP_PS (100 ps unless given) after the first, and a quadrant select moves only while no cell takes its input. Bit changes closer than the 20 ps ramp are refused. `sources` prints one PWL source a pin with 20 ps ramps between `0` and `{vdd}`.
+
+`curve` reads `EDGE code tref t1 t2 swing` lines of every code in each direction. A code whose output period is more than 10 ps from 200 ps, or whose swing is below 0.45 V, is refused. Each curve is unwrapped from code 0 into a delay within half a period of its neighbour. The INL is the largest departure from a line of 3.125 ps a code through the curve's mean, the DNL the largest step error including the step from code 63 back to code 0, and `turns` the total of the steps in periods, rounded half to even. The written curve is the mean of both directions on one unwrapping. Each wave is checked from 1 ns on, at half its highest out0 level, for the faults in the table below, which add over waves. Successive rising or falling edges fall in slots of 200 ps for out0 and 800 ps for clk_word. Over directions and waves `monotonic_steps` and every `*min_ps` figure take the least, `turns` the count furthest from 1 and the rest the most.
+
+| fault | counted when |
+|---|---|
+| missing edge | a slot without an edge, one fault a slot |
+| extra edge | two edges in one slot |
+| edge off its slot | an edge more than 50 ps from its slot |
+| short pulse | out0 high or low for less than 60 ps |
+| runt | out0 or clk_word leaves the band below 20 % or above 80 % of the top and returns without reaching the other |
+
+`demux` takes half of clk_word's highest level as its level. It captures data0 to data15 at each rising clk_word crossing by the last sample at or before it, skips the first three words and needs six more. It finds the first of them in the bit list and counts the bit errors of every word that the list still covers. Launch delays are the data transitions within 400 ps after each falling clk_word crossing from the fourth on, and at least 16 are needed.
+
+### 4.4 Four-phase bench
+
+`stimulus` drives h0 a(n) + h1 a(n−1) split over both sides around the common mode, with a(n) = ±1 of PRBS-7 (x^7 + x^6 + 1) from the all-ones state, and a linear ramp of `--rise` at the start of each bit.
+
+`measure` takes d0 and d3 on the falling crossings of ck0 and d1 and d2 on its rising ones, after `--skip`. The bit behind a capture is the one whose UI holds the latest rising crossing of the phase's own clock before it, counted from `--t0`. Setup is the time from the last change of d[k] to the capture, hold the time from the capture to the next change, and the window the smaller of the two. A phase without a capture, without a change or without a change on one side of its captures is refused, as is a wave file whose first column is not named time.
 
 ## 5. Link model
 
@@ -173,7 +253,7 @@ On `synthetic.fit` and the 254 PRBS bits of `tx --seed 1` with jitter, the model
 
 ## 6. Tests
 
-`make -C model test` builds and runs every test and ends with a line `N passed, N failed`. The unit tests check each measurement against a signal with a known answer, and a missing or garbled input must fail. The ngspice tests run the generated ladder and transmitter with `num_threads=1` and no transistors. Their limits and the results of the last run are listed in the table below.
+`make -C model test` builds and runs every test and ends with a line `N passed, N failed`. A case counts one, or each of its own checks when it counts several, as the bench measurement cases do (`test_lane_tools.cpp`, `test_clock_tools.cpp` and `test_window.cpp`). The unit tests check each measurement against a signal with a known answer, and a missing or garbled input must fail. The ngspice tests run the generated ladder and transmitter with `num_threads=1` and no transistors. Their limits and the results of the last run are listed in the table below.
 
 | test | limit | last run |
 |---|---|---|
@@ -205,4 +285,4 @@ The link model's tests use pulses with a known answer, mostly a flat 40 mV bit o
 | model against its eye | on synthetic.fit without noise or jitter, 15 error-free code offsets (0.9375 UI) against a model eye of 0.900 UI, within one step |
 | model eye | a flat bit gives 80 mV by 1.0 UI and a triangle with h2 40 mV by 0.5 UI, h1 of 15 mV removed or left in gives 80 or 50 mV, jitter narrows the eye, and a file without its jitter line or with another seed is refused |
 
-The whole suite takes about 90 s of one core, most of it in the two 8.9 ns transmitter and channel runs. The link model's tests take about 4 s.
+The whole suite takes about 90 s of one core, most of it in the two 8.9 ns transmitter and channel runs. The link model's tests take about 4 s, and those of the bench measurements under 1 s.

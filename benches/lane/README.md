@@ -29,7 +29,7 @@ the slicer's integration window, |sinc(pi f T)|^2 with T the integration
 time. The slicer's own noise is an estimate from its integration phase:
 kT/C on each integrating node and the pair's channel noise integrated on the
 same nodes, both referred to the input through the integration gain
-(`lanetool slicer-noise`).
+(`miyori slicer-noise`).
 
 ## 2. Training and the lane
 
@@ -65,6 +65,7 @@ and the transistor figures of the second table.
 | done, fail, train_us, opening_ui, eye_height_mv, eye_width_ui, scan_*, pi_code0..3, dac_up0..3, dac_dn0..3 and the rest | `miyori-link train` |
 | clamped_codes | threshold codes at 0 or 63 |
 | reach_max_mv, reach_spare_mv | largest offset + \|h1\| + H/2 of the eight slicers, least of 31 steps less that reach |
+| dac_step_min_mv, dac_step_max_mv | smallest and largest DAC step of the eight slicers at the lane's common mode |
 
 The transistor figures of the lane bench are listed below.
 
@@ -74,6 +75,7 @@ The transistor figures of the lane bench are listed below.
 | eye_height_mv, eye_width_ui, eye_delay_s | slicer-input eye with the trained h1 |
 | data_launch_min_ps, data_launch_max_ps | data[15:0] changes after the falling edge of clk_word |
 | energy_pj_per_bit, supply_current_ma | whole word periods, reference included |
+| front_, clock_, dfe_, word_energy_pj_per_bit and _supply_current_ma | the same split by supply: front end with the reference, clock receivers and interpolators, the four phases, divider and demux |
 | lane_cpu_s, lane_cpu_s_per_bit, lane_step_ps | cost of the transistor run |
 | height_error_pct, width_error_pct | model eye on the same bits against the transistor eye |
 | scan_error_pct | worst of scan_centre_error_pct, scan_left_error_pct and scan_right_error_pct |

@@ -44,6 +44,8 @@ d0 and d3 are taken on the falling edge of ck0, d1 and d2 on its rising
 edge. Every change of d[k] counts, so a glitch while a latch is transparent
 shortens the window.
 
-`window.cpp` writes the stimulus and measures the waveforms. `test_window.sh`
-checks it on known waveforms, a flipped bit, the PRBS-7 sequence and bad
-input.
+`miyori stimulus` writes the stimulus and `miyori measure` measures the
+waveforms. Their known-answer tests are part of the model tests
+(`tests/model/test_window.cpp`). `test_window.sh` checks the script's
+arguments without simulating, and the two subcommands with the options and
+figures that the script uses.
