@@ -676,3 +676,14 @@ reach.
 to a file named by b, so the worst-case figures were missing from the log
 and appeared as files in the working folder. The conditional is now in
 parentheses, and the tests check every worst-case figure.
+
+8.5 The small input level sat on a slicer's threshold at a crossed corner
+-------------------------------------------------------------------------
+
+At ss with R and C at 0.85 (a crossed corner), the kickback bench's small
+level of +4 mV lay within a fraction of a millivolt of slicer dn3's
+threshold (offset +4.8 mV at tt). dn3 did not resolve within the run and the
+bench failed on an unresolved output (``build/crossed/kickback_ss_rc_low``).
+The small level is now 2 mV, which keeps every lane slicer's threshold at
+least 1.2 mV from the input at the three corners and still gives both
+decision directions in each run.

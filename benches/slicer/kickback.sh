@@ -26,9 +26,12 @@ run=$(run_folder "$3")
 # Bench constants
 # ----------------------------------------------------------------------------
 
-# slp - sln before the clocks start, both signs. The large level sits near
-# +-h0, where all eight slicers resolve hard.
-declare -A input_mv=([small]=4 [large]=40)
+# slp - sln before the clocks start, both signs. The small level keeps every
+# lane slicer's threshold at least 1 mV away, because at 4 mV dn3 sat within
+# a fraction of a millivolt of it at ss with R and C at 0.85 and stayed
+# unresolved. The large level sits near +-h0, where all eight slicers resolve
+# hard.
+declare -A input_mv=([small]=2 [large]=40)
 probe=0.040              # source differential of the gain operating point
 min_gain=0.01            # least gain from the source to slp - sln
 source_ohms=50           # transmitter leg

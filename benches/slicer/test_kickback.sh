@@ -69,8 +69,8 @@ bash "$here/kickback.sh" "$header" "$cells" "$work/a" > "$work/a.txt" 2>&1 \
     || { echo "FAIL kickback.sh refused the fixture"; tail -n 5 "$work/a.txt"; exit 1; }
 check common_mode_v 0.5 0.001 "$work/a.txt"
 check aperture_ps 2.5 0.7 "$work/a.txt"
-check small_plus_input_mv 4.0 0.01 "$work/a.txt"
-check small_minus_input_mv -4.0 0.01 "$work/a.txt"
+check small_plus_input_mv 2.0 0.01 "$work/a.txt"
+check small_minus_input_mv -2.0 0.01 "$work/a.txt"
 check large_plus_input_mv 40.0 0.05 "$work/a.txt"
 check large_minus_input_mv -40.0 0.05 "$work/a.txt"
 check small_plus_kick_mv -3.0 0.02 "$work/a.txt"

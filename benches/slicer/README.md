@@ -85,9 +85,10 @@ clocks at 5 GHz, 50 ps apart with 25 ps edges behind 50 ohm, drive the
 phases' clk directly. The first ramp starts at 100 ps.
 
 The source is set for two input levels at slp/sln, each with both signs, in
-four runs. At the small level of 4 mV, six of the eight slicers decide one in
+four runs. At the small level of 2 mV, six of the eight slicers decide one in
 the positive run and five in the negative one with the lane's mismatch, so
-both regeneration directions occur in each run. The large level of 40 mV lies
+both regeneration directions occur in each run, and every threshold lies at
+least 1 mV from the input. The large level of 40 mV lies
 near h0, where the lane's data sit. There every slicer resolves hard and all
 eight decide with the input's sign. Because the source is set from the
 probe's gain, the front end's compression leaves the large level at about
@@ -128,17 +129,7 @@ unresolved at the end, when all eight slicers decide alike at the small
 level, when a slicer decides against the input's sign at the large level,
 and when a plus run's input is not positive or a minus run's not negative.
 
-The schematic gave the figures below, from the run folders
-build/kickback2/so_tt, so_ss and so_ff.
-
-| corner | level | kickback_mv | kickback_next_sample_mv | kickback_cm_mv | input_mv |
-|---|---|---|---|---|---|
-| tt | small | 0.44 | 0.38 | 3.48 | 4.00 |
-| tt | large | 1.50 | 1.49 | 3.70 | 39.32 |
-| ss | small | 0.34 | 0.32 | 2.55 | 4.00 |
-| ss | large | 1.35 | 1.35 | 2.44 | 39.06 |
-| ff | small | 0.67 | 0.43 | 5.49 | 4.00 |
-| ff | large | 1.62 | 1.57 | 5.90 | 39.42 |
+The figures at each corner are given in the datasheet, section 8.
 
 The large level sets kickback_mv and kickback_next_sample_mv at every
 corner. The kick is mostly common mode, which the slicers reject. At the
