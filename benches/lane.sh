@@ -384,9 +384,11 @@ grep -E '^[a-z_0-9]+ = ' "$run/model/train.log" | sed "s/^/$prefix/"
 model_figures=(done fail cause train_us opening_ui eye_height_mv eye_width_ui h1_code scan_centre_code
                scan_centre_mv scan_left_code scan_right_code)
 for k in 0 1 2 3; do model_figures+=("pi_code$k" "pi_en$k" "pi_qi$k" "pi_qq$k" "dac_up$k" "dac_dn$k"); done
-for name in "${model_figures[@]}"; do figure "$name" "$run/model/train.log" > /dev/null || exit 1; done
+# A failed training prints no train_us, so its outcome is read first.
+for name in done fail cause; do figure "$name" "$run/model/train.log" > /dev/null || exit 1; done
 [ "$(figure done "$run/model/train.log")" = 1 ] && [ "$(figure fail "$run/model/train.log")" = 0 ] \
     || { echo "lane.sh: training on the model ended without done, cause $(figure cause "$run/model/train.log")" >&2; exit 1; }
+for name in "${model_figures[@]}"; do figure "$name" "$run/model/train.log" > /dev/null || exit 1; done
 
 # codes that the logic drives
 pi=() up=() dn=() pins=()

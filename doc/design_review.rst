@@ -253,8 +253,10 @@ the fix given. No requirement was eased.
      - The superposition error of a full-swing run against the pulse
        response is printed at every corner, and the headroom is mended where
        it or a crossed corner shows a fault.
-     - ``superposition_error_pct`` of the model bench at every corner. The
-       crossed corners are left to the corners work.
+     - ``superposition_error_pct`` of the model bench at every corner, and
+       the crossed-corner runs of the datasheet, section 9, which give
+       17.1 % at ff with R and C at 1.15. That case stands in the pending
+       list (crossed-ctle-headroom).
    * - LR-9
      - The phases bench drove 0.50 V and 32 mV at every corner, while the
        DFE chain is slowest at the slow corner's common mode with a few

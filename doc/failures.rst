@@ -687,3 +687,46 @@ bench failed on an unresolved output (``build/crossed/kickback_ss_rc_low``).
 The small level is now 2 mV, which keeps every lane slicer's threshold at
 least 1.2 mV from the input at the three corners and still gives both
 decision directions in each run.
+
+9. Crossed corners
+==================
+
+Each block's shortest bench ran once, outside CI, at ss and 0 C, at ff with
+0.665 V and 100 C, at ss with R and C at 0.85 and at ff with R and C at 1.15
+(``build/crossed``). The locked corners pair slow devices with high
+resistance and fast devices with low resistance, so the CML stages' gm and
+loads partly cancel. The crossings undo that pairing, and the front end's
+gain, which goes roughly with the square of the load, spreads about 2:1.
+
+9.1 The lane does not train at ss with R and C at 0.85
+------------------------------------------------------
+
+The DC gain from the source to the slicer input fell to 0.046 (0.065 at ss),
+h0 to 24.4 mV and the model eye to 39.7 mV, and with 5.5 mV rms of noise the
+h1 search found no vertical window (cause 3, step 4). Fix: none yet. The
+front end needs gain that does not follow the load resistors, for example a
+replica-biased load or a tail current set against a resistor of the same
+kind, and the case stands in the pending list
+(``build/crossed/model_ss_rc_low``).
+
+9.2 The DAC step leaves its band where supply and resistors do not co-vary
+--------------------------------------------------------------------------
+
+The trim node's sink carries a copy of the tail current through a pull-up of
+the same resistor kind, but the ladder pulls the node towards vdd/2, so the
+trim common mode follows only about half of the CTLE 2 load's drop. At the
+locked corners the remaining error offsets the step's scaling with vdd. At
+the crossings it does not: the steps were 2.52 to 2.74 mV at ss with R and C
+at 0.85, 2.62 to 2.87 mV at ff with 0.665 V and 100 C, and 3.30 to 3.61 mV at
+ff with R and C at 1.15 (``build/crossed/model_*``, ``build/crossed/dac_cm``).
+Fix: none yet. A ladder referred to the trim common mode rather than to the
+rails would remove the error.
+
+9.3 CTLE 2 runs out of headroom at ff with R and C at 1.15
+----------------------------------------------------------
+
+h0 rose to 77.9 mV, the superposition error of a full-swing run to 17.1 %
+(3.1 % at ff) and the threshold reach on the model eye to 86.6 mV against the
+85 mV row, with CTLE 2's input pair at 0.125 V of Vds. This is the headroom
+of design review LR-8 at its worst corner so far. Fix: none yet
+(``build/crossed/model_ff_rc_high``).

@@ -1,0 +1,440 @@
+.. ============================================================================
+.. datasheet.rst   miyori-rx receiver slice datasheet
+.. ============================================================================
+
+=======================
+miyori-rx datasheet
+=======================
+
+1. Description
+==============
+
+miyori-rx is a 20 Gb/s NRZ receiver slice for the host-facing electrical
+side of an optical module. It takes one AC-coupled differential lane from
+the host across a board trace and an edge connector, and hands 32-bit words
+at 625 MHz to the module's retimer core. It is a pre-layout design on the
+ASAP7 predictive FinFET models at 0.7 V.
+
+The pads are terminated by 50 ohm a leg, tapped at a quarter so that the
+first stage sees -12 dB at every frequency. Two source-degenerated CML CTLE
+stages equalise the channel. Four sampling phases at 5 GHz each hold two
+StrongARM slicers, whose thresholds of +h1 and -h1 come from their own 6-bit
+offset DACs, and a 2:1 select driven by the previous phase's decision (a
+loop-unrolled one-tap DFE). Four phase interpolators take the quarter-rate
+clocks of the host and place the sampling phases in 64 codes a 200 ps
+period. A divide-by-four from the first phase and a demux retime the four
+decisions into 16 bits at 1.25 GHz, and rx_logic completes the 32-bit word.
+
+rx_logic trains the lane by itself after reset. It calibrates every slicer's
+offset with the inputs shorted, finds h1, centres the sampling phase from its
+own margin scan and holds the results in a small register block. The same
+PRBS-7 checker and code steps give a bathtub and a two-dimensional eye on
+request.
+
+Every figure in this datasheet comes from the schematic (ngspice on the
+hand-written netlists with estimated wire loads of 0.15 fF a net) or from the
+link model, and each names the run that made it. Nothing is drawn, so no
+figure comes from an extracted layout. A transistor run of 127 bits shows
+that the lane recovers the pattern, not an error rate, and every error rate
+below is a model estimate.
+
+2. Operating conditions
+=======================
+
+The design is signed off at the three corners below. Resistors and
+capacitors are ideal values scaled by rscale and cscale, and every local net
+carries 0.15 fF to ground. Each slicer's input pair carries a fixed-seed
+threshold offset of 10 mV sigma.
+
+====== ======= ======= ====== ====== ============================
+corner process supply  temp   R, C   role
+====== ======= ======= ====== ====== ============================
+tt     typical 0.700 V 25 C   1.00   typical
+ss     slow    0.665 V 100 C  1.15   slow (hot is slower on ASAP7)
+ff     fast    0.735 V 0 C    0.85   fast
+====== ======= ======= ====== ====== ============================
+
+The crossed corners of section 8 are run outside sign-off.
+
+The far end is a bench transmitter of 800 mVppd behind 50 ohm a leg with
+12 ps edges and 150 fF of pad, 0.01 UI rms random and 0.05 UI peak-to-peak
+sinusoidal jitter at 100 MHz. The channel is the project's own coupled
+stripline with skin and dielectric loss and a connector step, 14.0 dB at
+10 GHz (model, ``miyori channel``). No compliance with a standard is
+claimed.
+
+3. Ports
+========
+
+3.1 Analog lane (rx_lane)
+-------------------------
+
+The transistor lane is the subcircuit ``rx_lane`` of ``spice/rx_lane.sp``.
+Its ports are listed below.
+
+=============================== ====== ================================================
+port                            dir    function
+=============================== ====== ================================================
+inp, inn                        in     lane pads, AC-coupled at the far end
+ck0, ck90, ck180, ck270         in     quarter-rate clocks, 5 GHz, 90 degrees apart
+ibias                           in     50 uA bias reference, into the pin
+cal_short                       in     shorts the CTLE input to its common mode
+force_up, force_dn              in     force every select to its upper or lower slicer
+pi0_en0 .. pi3_en15             in     thermometer enables of the four interpolators
+pi0_qi .. pi3_qq                in     quadrant selects of the four interpolators
+up0_0 .. up3_5, dn0_0 .. dn3_5  in     offset-binary codes of the eight threshold DACs
+data0 .. data15                 out    decisions, launched on the fall of clk_word
+clk_word                        out    1.25 GHz word clock, pi0 divided by four
+vdd                             supply front end (bias, termination, CTLE stages)
+vdd_clock                       supply clock receivers and interpolators
+vdd_dfe                         supply slicers, DACs, selects and latches
+vdd_word                        supply divider and demux
+vss                             ground
+=============================== ====== ================================================
+
+3.2 Logic (rx_logic)
+--------------------
+
+rx_logic runs in one clock domain on clk_word. Its ports are listed below.
+
+=============================================== ====== ===============================================
+port                                            dir    function
+=============================================== ====== ===============================================
+clk_word                                        in     word clock of the lane
+rst_n                                           in     asynchronous reset, active low
+data[15:0]                                      in     the lane's decisions
+reg_addr[5:0], reg_wdata[7:0], reg_we           in     register write port
+reg_rdata[7:0]                                  out    register read data
+cal_short, force_up, force_dn                   out    calibration controls of the lane
+pi_en0[15:0] .. pi_en3[15:0], pi_qi, pi_qq      out    interpolator enables and quadrant selects
+dac_up0[5:0] .. dac_up3, dac_dn0 .. dac_dn3     out    threshold DAC codes
+word[31:0], word_clk                            out    received word at 625 MHz
+done, fail                                      out    training result
+=============================================== ====== ===============================================
+
+4. Operation
+============
+
+4.1 Training
+------------
+
+After the release of rst_n, rx_logic shorts the CTLE input (cal_short) and
+binary-searches each slicer's code for equal ones and zeros, the four upper
+slicers under force_up and then the four lower under force_dn. A coarse
+phase scan follows, then a signed h1 search, a fine phase scan that centres
+the phase between the walls of its error-free window, and the h1 search
+again at the final phase. Every count waits for the interpolators to reach
+their codes and then counts PRBS-7 errors over 2^WORDS_LOG2 words. The
+checker counts an error for every run of seven zeros, so a stuck input never
+reads as open. Training ends in done only after both walls of the phase
+window and of the h1 window have been seen, so done always means an open
+eye. Every step has its own time-out.
+
+Training ends with fail and a cause in the cases listed below.
+
+===== ================================================================= ===================
+cause meaning                                                           index
+===== ================================================================= ===================
+1     a slicer never trips (all ones at code 63 or all zeros at 0)      slicer
+2     the h1 window runs into a code limit, so trim +- h1 leaves 0..63  slicer at the limit
+3     no error-free window of MIN_WIDTH codes                           step 3, 4 or 5
+4     the step's time-out (TIMEOUT x 1024 cycles) expired               step
+===== ================================================================= ===================
+
+4.2 Interpolator codes
+----------------------
+
+Each interpolator mixes two quadrant clocks in 16 unit cells and holds no
+register. rx_logic drives its 16 thermometer enables and two quadrant
+selects from flip-flops and moves one of them a clk_word cycle, and a select
+changes only while its input carries no weight, so a code step moves an
+edge by at most one step and div4 never sees a runt.
+
+4.3 Margin scan
+---------------
+
+With CTRL bit 1 set the codes are held for the host. A scan point sets phase
+0's code (the others follow 16 codes apart) and a threshold offset in DAC
+steps, counts errors over 2^WORDS_LOG2 words and reports them in SCAN_ERR.
+A point whose threshold would leave the DAC's range is reported as
+saturated (STATUS), never as open.
+
+5. Registers
+============
+
+The registers and their reset values are given below. Undefined addresses
+read 0. Slicers are in the order up0, dn0, up1, dn1, up2, dn2, up3, dn3.
+
+=========== =========== ============ ========== ==================================================================
+address     name        access       reset      content
+=========== =========== ============ ========== ==================================================================
+0x00        CTRL        rw           0x00       bit 0 restarts training (self-clearing), bit 1 holds the codes for the host
+0x01        STATUS      r            0x04       done, fail, training busy, scan busy, scan point saturated
+0x02        CAUSE       r            0x00       bits 2:0 cause, bits 6:4 index
+0x03        STEP        r            0          0 reset, 1 and 2 calibration, 3 coarse phase, 4 h1, 5 fine phase, 6 done, 7 fail
+0x04-0x07   PI_CODE0-3  r, w in hold 0, 16,     interpolator codes
+                                     32, 48
+0x08-0x0F   TRIM        r            32         calibrated trim codes
+0x10-0x17   DAC         r, w in hold 32         applied threshold codes
+0x18        H1          r            0          h1 in DAC steps, two's complement
+0x19        MIN_WIDTH   rw           6          least error-free window of a phase scan, in codes
+0x1A        WORDS_LOG2  rw           6          words counted a point, as a power of two (above 15 acts as 15)
+0x1B        TIMEOUT     rw           64         time-out of each step, in units of 1024 cycles
+0x20        SCAN_CODE   rw           0          phase 0's code of a scan point, the others 16k on
+0x21        SCAN_THRESH rw           0          threshold offset of a scan point in DAC steps, two's complement
+0x22        SCAN_CTRL   w            0          bit 0 starts one scan point
+0x23, 0x24  SCAN_ERR    r            0          errors at the last scan point, saturating 16 bits
+0x25, 0x26  PRBS_ERR    r            0          running PRBS errors, saturating 16 bits
+0x27        PRBS_CTRL   w            0          bit 0 clears PRBS_ERR
+=========== =========== ============ ========== ==================================================================
+
+6. Characteristics
+==================
+
+The figures below come from one whole sign-off run, ``signoff run
+signoff/miyori.toml`` on commit b0f52ea, with the kickback bench of commit
+0dba0a9 (changed before that bench started), into ``build/wires/single``,
+started on 2026-12-20 at 14:41, whose table the run also wrote to
+``build/wires/single/spec/table.md``. Schematic figures are ngspice on the
+netlists with estimated wire loads. Model figures come from the link model
+on the fit that the model bench made at the same corner in the same run.
+Limits are the specification's, or the project's own where marked.
+
+6.1 Lane
+--------
+
+The transistor lane carries PRBS-7 from the transmitter through the channel
+and pads, and the demux's words are compared with the bits sent. The lane
+runs on the enables, selects and DAC codes that rx_logic drove at the end of
+its training on the model at the same corner. The results are listed below.
+
+====================================================== ========= ============ ============ ============
+figure                                                 unit      tt           ss           ff
+====================================================== ========= ============ ============ ============
+PRBS-7 bits compared, errors                                     127, 0       127, 0       127, 0
+eye height at the slicer inputs, h1 applied per branch mV        81.8         66.6         74.3
+eye width at the slicer inputs                         UI        0.83         0.81         0.86
+energy of the analog lane                              pJ/bit    0.104        0.090        0.118
+main cursor h0, first post-cursor h1                   mV        50.7, -4.2   45.1, -1.7   42.8, -3.5
+DAC step of the eight slicers                          mV        2.87 to 3.14 2.89 to 3.14 2.77 to 3.06
+largest threshold reach, least DAC spare               mV        66.2, 26.9   56.4, 37.0   61.9, 28.5
+data[15:0] launch after clk_word falls                 ps        28.6 to 31.2 38.1 to 41.1 22.5 to 24.9
+superposition error of a full-swing run, share of h0   %         4.5          4.7          3.1
+slicer input common mode                               V         0.507        0.449        0.566
+lane simulation cost                                   CPU s/bit 3.23         2.97         3.17
+====================================================== ========= ============ ============ ============
+
+6.2 Blocks
+----------
+
+The block benches give the figures below.
+
+=========================================================== ==== ============== ============== ==============
+figure                                                      unit tt             ss             ff
+=========================================================== ==== ============== ============== ==============
+slicer offset before trim, largest of 32                    mV   38.7           38.7           38.7
+slicer residual offset after calibration, largest of 32     mV   3.06           3.19           3.31
+interpolator monotonic codes, periods                            64, 1          64, 1          64, 1
+interpolator INL                                            ps   1.91           3.81           3.70
+interpolator edge faults                                         0              0              0
+pi0 falling-edge period over code steps                     ps   195.0 to 204.8 192.6 to 207.3 194.7 to 205.5
+clk_word period over code steps                             ps   795.2 to 804.3 793.8 to 805.7 794.7 to 805.3
+steady window of d[k] at its demux capture, wrong decisions ps   58.5, 0        46.1, 0        61.0, 0
+slicer kickback at the input, worst level and sign          mV   1.50           1.35           1.61
+kickback at the next sampling instant                       mV   1.49           1.35           1.57
+kickback, common mode                                       mV   3.70           2.47           5.90
+=========================================================== ==== ============== ============== ==============
+
+6.3 Link model
+--------------
+
+The model's figures are listed below. The opening at 1e-12 is an estimate,
+which assumes the specification's transmit jitter (0.01 UI rms random and
+0.05 UI peak-to-peak sinusoidal at 100 MHz), the interpolator's
+quantisation and the noise given in the table, the front end's .noise at the
+slicer input plus an estimate of the slicer's own input-referred noise.
+
+============================================================= ====== ========== ========== ==========
+figure                                                        unit   tt         ss         ff
+============================================================= ====== ========== ========== ==========
+training time from the release of rst_n                       us     11.6       11.6       11.6
+horizontal opening at 1e-12 (estimate)                        UI     0.060      -0.328     0.156
+noise assumed, front end and slicer estimate                  mV rms 2.42, 4.29 2.21, 5.32 2.47, 3.15
+model eye height, error against the transistors               mV, %  82.4, 0.8  67.0, 0.6  73.2, 1.5
+model eye width, error against the transistors                UI, %  0.79, 4.8  0.80, 1.2  0.85, 1.2
+margin scan against the transistor eye, worst of three phases %      4.3        13.9       9.6
+trained phase against the transistor eye centre               ps     -2.9       -3.5       -0.1
+============================================================= ====== ========== ========== ==========
+
+The logic bench closes rx_logic's loops around the model in 13 cases on
+fits of tt, ss and ff kept in ``tests/cases/link``, which the model bench
+wrote before the DAC's trim common mode was changed (each file names its
+run). Twelve cases pass. The miss, kept as a listed miss, is the
+h1 search at +30 mV, which ends one DAC step short. The Icarus reset test finds no unknown output after
+reset.
+
+7. Energy
+=========
+
+Energy is the mean supply current over whole word periods times vdd,
+divided by the bits received, with the 50 uA reference counted at vdd and
+the logic left out. The lane has one supply a block group, and the split
+below comes from the lane bench at each corner (schematic, same run).
+
+=================================== ====== ====== ====== ======
+figure                              unit   tt     ss     ff
+=================================== ====== ====== ====== ======
+front end, bias and 50 uA reference pJ/bit 0.0661 0.0603 0.0721
+clock receivers and interpolators   pJ/bit 0.0246 0.0177 0.0292
+slicers, DACs, selects and latches  pJ/bit 0.0098 0.0085 0.0118
+divider and demux                   pJ/bit 0.0038 0.0033 0.0046
+whole lane                          pJ/bit 0.1043 0.0898 0.1177
+=================================== ====== ====== ====== ======
+
+The front end, with its two CML stages always on, takes about two thirds of
+the energy. Every corner lies far below the specification's 0.6 pJ/bit and
+the stretch value of 0.45 pJ/bit.
+
+8. Slicer kickback
+==================
+
+The StrongARM slicers' regeneration kicks back through their input pairs
+onto the CTLE 2 output, where the next phase samples about 50 ps later. The
+kickback bench places the four phases in the lane's load on the real front
+end, holds a DC input at slp/sln and clocks the phases from bench clocks. It
+measures the deviation of slp - sln from its value before the clocks start,
+at 2 mV, where the slicers decide both ways, and at 40 mV, near h0, where all
+eight resolve hard. The large level sets the figures below (schematic, same
+run as section 6). The project's row holds the differential kick to at most
+5 mV, the target of architecture, section 2.
+
+======================================= ====== ====== ====== ======
+figure                                  unit   tt     ss     ff
+======================================= ====== ====== ====== ======
+differential kick, worst level and sign mV     1.50   1.35   1.61
+differential kick at the next sample    mV     1.49   1.35   1.57
+common-mode kick                        mV     3.70   2.47   5.90
+======================================= ====== ====== ====== ======
+
+The kick at the next sampling instant takes 1.5 mV of the eye, which is
+1.8 % of the eye height at tt and 2.0 % at ss, or about 4 % of a half-eye.
+The kick acts against the input, like a small loss of gain at the instant of
+decision, and the common-mode part is rejected by the slicers' input pairs.
+The transistor lane of section 6 carries the kick in its eye, while the
+model's pulse response, the half difference of two runs of opposite
+polarity, leaves it out.
+
+9. Crossed corners
+==================
+
+Each block's shortest bench ran once, outside CI, at four crossings of the
+specification's ranges that the locked corners leave out: ss at 0 C
+(ss_cold), ff at 0.665 V and 100 C (ff_hot_low), ss with R and C at 0.85
+(ss_rc_low) and ff with R and C at 1.15 (ff_rc_high). The benches were the
+slicer, phases, pi and kickback benches and the model bench, which holds the
+front end's runs and the training on the model. The runs are in
+``build/crossed/BENCH_CROSSING`` (schematic, and model where marked). The
+table below gives them beside the locked ss and ff corners of section 6.
+
+================================== =========== =========== ============= =========== =========== ===========
+figure                             ss          ss_cold     ss_rc_low     ff          ff_hot_low  ff_rc_high
+================================== =========== =========== ============= =========== =========== ===========
+slicer input common mode (V)       0.449       0.450       0.503         0.566       0.498       0.509
+h0, h1 at the slicer input (mV)    45.1, -1.7  67.8, -7.4  24.4, 1.0     42.8, -3.5  28.6, -0.1  77.9, -12.0
+superposition error (%)            4.7         7.0         1.8           3.1         2.9         17.1
+DAC step of 8 slicers (mV)         2.89-3.14   2.90-3.17   2.52-2.74     2.77-3.06   2.62-2.87   3.30-3.61
+training on the model              done        done        fail, cause 3 done        done        done
+model eye height (mV)              67.0        94.2        39.7          73.2        48.7        107.0
+opening at 1e-12, model (UI)       -0.328      0.099       -0.295        0.156       -0.299      0.236
+threshold reach, model eye (mV)    56.6        75.7        --            61.3        45.6        86.6
+slicer residual offset (mV)        3.19        3.06        2.81          3.31        2.81        3.69
+DFE window (ps), wrong decisions   46.1, 0     48.6, 0     46.1, 0       61.0, 0     59.8, 0     61.0, 0
+interpolator INL (ps), edge faults 3.81, 0     2.51, 0     2.48, 0       3.70, 0     2.64, 0     2.60, 0
+pi0 fall period (ps)               192.6-207.3 193.0-206.9 193.9-206.0   194.7-205.5 194.9-205.0 194.9-205.0
+clk_word period (ps)               793.8-805.7 794.0-805.6 794.6-804.9   794.7-805.3 795.2-804.7 795.2-804.6
+slicer kickback (mV)               1.35        1.41        1.04          1.61        1.57        2.17
+================================== =========== =========== ============= =========== =========== ===========
+
+The slicer, DFE select, interpolator, divider and kickback hold their rows at
+every crossing. The locked corners pair slow devices with high resistance and
+fast devices with low resistance, so the CML stages' gm and loads partly
+cancel. The crossings undo that pairing, and the front end's gain, which goes
+roughly with the square of the load, spreads about 2:1. Three cases fail and
+stand in the pending list (design failures, section 9):
+
+- At ss_rc_low the front end's DC gain falls to 0.046, h0 to 24.4 mV and the
+  model eye to 39.7 mV, and training on the model ends in fail at the h1
+  search, so the lane does not train there.
+- The DAC step leaves 3 mV +- 10 % at ss_rc_low, ff_hot_low and ff_rc_high,
+  because the trim common mode follows only about half of the CTLE 2 load's
+  drop.
+- At ff_rc_high h0 reaches 77.9 mV, the superposition error 17.1 % and the
+  threshold reach on the model eye 86.6 mV against 85 mV.
+
+The opening at 1e-12 misses 0.15 UI at ss_cold and ff_hot_low as it does at
+the locked corners. The kickback runs at ss_cold, ss_rc_low and ff_hot_low
+were repeated with the 2 mV small level (``build/crossed/kickback_*_2mv``),
+because the first run at ss_rc_low failed on a slicer whose threshold sat on
+the 4 mV input (design failures, note 8.5).
+
+10. Wiring sensitivity
+======================
+
+Nothing is drawn, so the wiring sensitivity stands in for layout. Every row
+was rerun with every local wire load doubled (``signoff run
+signoff/miyori.toml -D wires=double`` into ``build/wires/double``, at the
+same commit and time as the single run of section 6), and ``make
+wires-table`` lists each row's figure at single and double load with its
+movement. The double run ended in SIGNOFF OPEN with the same rows open as the
+single run, so no row fails at double wire load that passes at single load.
+
+The largest movements toward a limit are listed below.
+
+- The margin scan against the transistor eye at ss moves from 13.9 % to
+  19.1 %, against the limit of 20 %.
+- The interpolator's INL at ss moves from 3.81 to 6.92 ps, against the
+  specification's 8 ps and the 3 ps design target.
+- The DFE window at ss shrinks from 46.1 to 31.0 ps, against 25 ps.
+- The eye height falls by 3.4 to 3.8 mV at every corner, and the data launch
+  moves 3 to 9 ps later.
+- The opening at 1e-12 at ff falls from 0.156 to 0.085 UI.
+
+The table below is generated, so its rows follow the run's order.
+
+.. include:: wires_table.rst
+
+11. Plots
+=========
+
+The plots below are kept in ``doc/plots`` and written by ``make plots``
+(``doc/plots/run.sh``) from the lane runs of section 6 and the model.
+
+=========================== =============================================================== ================================================
+plot                        content                                                         source
+=========================== =============================================================== ================================================
+channel_loss.png            \|SDD21\| of the project channel                                  model, ``miyori channel``
+eye_tt.png, _ss, _ff        slicer-input eye with h1 applied per branch, and its opening     schematic, lane bench of section 6
+                            against sampling delay
+bathtub.png                 errors of the logic's margin scan against phase 0's code        model, ``miyori-link train`` on the tt fit
+eye2d.png                   errors of the margin scan against code and threshold            model, the same run
+training.png                phase 0's code and the eight DAC codes through training, with   model, ``miyori-link train --trace``, the same fit
+                            the sequencer's step
+=========================== =============================================================== ================================================
+
+12. Items not met
+=================
+
+The items below are not met or not built, and each stands in the pending
+list, which CI prints in full.
+
+- Horizontal opening at 1e-12 (specification: at least 0.15 UI, model
+  estimate): 0.060 UI at tt, -0.328 UI at ss and 0.156 UI at ff, with 4.9,
+  5.8 and 4.0 mV rms of noise assumed, most of it the slicer's own noise
+  estimate. Three slicer attempts are recorded in the design failures.
+- The logic bench misses one of 13 cases, the h1 search at +30 mV.
+- The logic's OpenROAD flow and its six rows, and the four planted faults,
+  are not built yet.
+- The crossed-corner cases of section 9.
+- Aims: CI in 30 minutes, the lane at 2 CPU seconds a bit or less, the
+  interpolator's INL near 3 ps at every corner, and an h1 that the DFE
+  removes (the CTLE equalises h1 to -4.2 to -1.7 mV on this channel).

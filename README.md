@@ -19,36 +19,30 @@ The termination taps each 50 Ω leg at a quarter of its length, so CTLE 1 sees �
 
 ## 2. Results
 
-The table below lists the figures of the committed benches. Schematic figures come from ngspice on the hand-written netlists with estimated wire loads, and model figures from the link model on the fit that the model bench made at the same corner. No figure comes from an extracted layout, because there is no layout. Each run named `build/me/lane_X` is `signoff sim signoff/miyori.toml lane --corner X` on the committed lane bench, and its model figures are those that the same run printed with a `model_` prefix.
+The table below lists the main figures of one whole sign-off run, `signoff run signoff/miyori.toml` into `build/wires/single` on commit b0f52ea (with the kickback bench of commit 0dba0a9), the run that the datasheet reports. Schematic figures come from ngspice on the hand-written netlists with estimated wire loads, and model figures from the link model on the fit that the model bench made at the same corner. No figure comes from an extracted layout, because there is no layout. The datasheet gives every figure, the energy by block, the crossed corners and the wiring sensitivity.
 
-The figures are listed in the table below.
-
-| figure | tt | ss | ff | source and run |
+| figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| PRBS-7 bits compared, errors | 127, 0 | 127, 0 | 127, 0 | schematic, lane bench, `build/me/lane_tt`, `lane_ss`, `lane_ff` |
-| eye height at the slicer inputs, trained h1 applied per branch | 81.0 mV | 66.5 mV | 72.7 mV | schematic, same runs |
-| eye width at the slicer inputs | 0.83 UI | 0.81 UI | 0.83 UI | schematic, same runs |
-| energy of the analog lane, clock buffers and 50 µA reference included | 0.103 pJ/bit | 0.088 pJ/bit | 0.116 pJ/bit | schematic, same runs |
-| main cursor h0, first post-cursor h1 | 50.7, −4.2 mV | 45.1, −1.7 mV | 42.8, −3.5 mV | schematic, pulse runs of the same benches |
-| largest threshold reach, least DAC spare | 65.7, 23.1 mV | 56.2, 43.8 mV | 60.8, 14.2 mV | schematic, same runs |
-| data[15:0] launch after clk_word falls | 28.6 to 31.2 ps | 38.2 to 41.3 ps | 22.5 to 24.9 ps | schematic, same runs |
-| superposition error of a full-swing PRBS run, share of h0 | 4.5 % | 4.7 % | 3.1 % | schematic, same runs |
-| noise at the slicer input, front end and slicer estimate | 2.42, 4.26 mV rms | 2.21, 5.48 mV rms | 2.43, 3.30 mV rms | schematic, same runs |
-| training time from the release of rst_n | 11.6 µs | 11.6 µs | 11.2 µs | model, same runs |
-| horizontal opening at 1e-12, interpolator quantisation included | 0.070 UI | −0.328 UI | 0.136 UI | model estimate, same runs, with 4.9, 5.9 and 4.1 mV rms of noise and the specification's transmit jitter |
-| model eye height, error against the transistors | 79.6 mV, 1.8 % | 67.0 mV, 0.8 % | 71.3 mV, 2.0 % | model, same runs |
-| model eye width, error against the transistors | 0.78 UI, 6.0 % | 0.80 UI, 1.2 % | 0.83 UI, 0.0 % | model, same runs |
-| margin scan against the transistor eye, worst of three phases | 5.7 % | 7.7 % | 6.5 % | model and schematic, same runs |
-| trained phase against the transistor eye's centre | +0.1 ps | −3.4 ps | −0.1 ps | model and schematic, same runs |
-| interpolator monotonic steps, periods, INL | 64, 1, 1.91 ps | 64, 1, 3.82 ps | 64, 1, 3.70 ps | schematic, pi bench, `build/pi/so_tt5`, `so_ss4`, `so_ff4` |
-| interpolator edge faults, pi0 falling-edge period | 0, 195.0 to 204.8 ps | 0, 192.6 to 207.3 ps | 0, 194.7 to 205.5 ps | schematic, same pi runs |
-| shortest steady window of d[k] at its demux capture edge, wrong decisions | 58.5 ps, 0 | 45.8 ps, 0 | 61.0 ps, 0 | schematic, phases bench at the corner's slicer common mode, `build/bench/phases5_tt`, `_ss`, `_ff` |
-| slicer residual offset after calibration, 32 seeds | 3.06 mV | 2.56 mV | 4.06 mV | schematic, slicer bench in the CI run of the previous landing (commit d87caaa), whose slicer, DAC and bench are unchanged |
+| PRBS-7 bits compared, errors | 127, 0 | 127, 0 | 127, 0 | schematic, lane bench |
+| eye height at the slicer inputs, trained h1 applied per branch | 81.8 mV | 66.6 mV | 74.3 mV | schematic, lane bench |
+| eye width at the slicer inputs | 0.83 UI | 0.81 UI | 0.86 UI | schematic, lane bench |
+| energy of the analog lane, clock buffers and 50 µA reference included | 0.104 pJ/bit | 0.090 pJ/bit | 0.118 pJ/bit | schematic, lane bench |
+| main cursor h0, first post-cursor h1 | 50.7, −4.2 mV | 45.1, −1.7 mV | 42.8, −3.5 mV | schematic, pulse runs of the lane bench |
+| DAC step of the eight lane slicers | 2.87 to 3.14 mV | 2.89 to 3.14 mV | 2.77 to 3.06 mV | schematic, trip runs of the lane bench |
+| largest threshold reach, least DAC spare | 66.2, 26.9 mV | 56.4, 37.0 mV | 61.9, 28.5 mV | schematic, lane bench |
+| horizontal opening at 1e-12, interpolator quantisation included | 0.060 UI | −0.328 UI | 0.156 UI | model estimate, lane bench, with the noise and jitter of the datasheet, section 6.3 |
+| training time from the release of rst_n | 11.6 µs | 11.6 µs | 11.6 µs | model, lane bench |
+| model eye height and width, error against the transistors | 0.8 %, 4.8 % | 0.6 %, 1.2 % | 1.5 %, 1.2 % | model and schematic, lane bench |
+| margin scan against the transistor eye, worst of three phases | 4.3 % | 13.9 % | 9.6 % | model and schematic, lane bench |
+| slicer residual offset after calibration, 32 seeds | 3.06 mV | 3.19 mV | 3.31 mV | schematic, slicer bench |
+| interpolator monotonic codes, INL | 64, 1.91 ps | 64, 3.81 ps | 64, 3.70 ps | schematic, pi bench |
+| steady window of d[k] at its demux capture, wrong decisions | 58.5 ps, 0 | 46.1 ps, 0 | 61.0 ps, 0 | schematic, phases bench |
+| slicer kickback at the input | 1.50 mV | 1.35 mV | 1.61 mV | schematic, kickback bench |
 | channel loss at 10 GHz | 14.0 dB | | | model, `miyori channel` |
 
-The logic bench runs 13 cases around the model on the three fits above (`tests/cases/link`), and 12 pass. The miss is the h1 search at +30 mV, 3.1 mV short against one DAC step, which stands in `signoff/pending`. The Icarus reset test finds no unknown output after reset.
+The logic bench runs 13 cases around the model on fits kept in `tests/cases/link`, and 12 pass. The miss is the h1 search at +30 mV, one DAC step short, which stands in `signoff/pending`. The Icarus reset test finds no unknown output after reset.
 
-The lane bench compares 127 consecutive PRBS-7 bits after settling. ngspice's devices are silent in transient, so a run of 127 bits shows that the lane recovers the pattern, not a bit error rate. The opening at 1e-12 is an estimate of the model, which assumes the specification's transmit jitter (0.01 UI rms random, 0.05 UI pp sinusoidal at 100 MHz) and the noise printed beside it, the front end's .noise at the slicer input plus an estimate of the slicer's own input-referred noise. Every row of the specification at every corner is printed by the whole sign-off run (`make test`), and `build/signoff/miyori/spec/table.md` holds its table. The list of rows that are not met or not built is `signoff/pending`, which CI prints.
+The lane bench compares 127 consecutive PRBS-7 bits after settling. ngspice's devices are silent in transient, so a run of 127 bits shows that the lane recovers the pattern, not a bit error rate. The opening at 1e-12 is an estimate of the model. Every row of the specification at every corner is printed by the whole sign-off run (`make test`), and `build/signoff/miyori/spec/table.md` holds its table. The list of rows that are not met or not built is `signoff/pending`, which CI prints.
 
 The plots kept in `doc/plots` (channel loss, the eye at each corner, bathtub, two-dimensional eye and a training trace) are listed in the datasheet, section 11, and `make plots` writes them.
 
@@ -60,6 +54,7 @@ The project needs `signoff`, the sign-off command installed on this machine, to 
 |---|---|
 | `make lane` | builds the tools and runs the lane bench at the typical corner (`CORNER=ss` or `ff` for the others), into `build/lane/CORNER` |
 | `make test` | builds everything, runs every unit test, runs `signoff run signoff/miyori.toml` at every corner and prints the pending list |
+| `make wires-double` | reruns every row with wire loads doubled (`-D wires=double`) into `build/wires/double` and writes the table of movements against the last whole single run (`WIRES_SINGLE`, by default `build/signoff/miyori`) into `doc/wires_table.rst` through `make wires-table` |
 
 Both commands install the Debian packages that they use (`.ci/deps.sh`). ngspice 45, Verilator 5, Icarus Verilog 13, Yosys with read_slang, the ASAP7 models under `$PDK_ROOT` and `signoff` come with the machine image and are checked, not installed. Other targets are `make phases`, `make logic-bench` (the closed-loop logic bench), `make logic-reset` (the Icarus reset test), `make logic-lint`, `make logic-tests`, `make plots` and `make sweeps` (the gm/ID and delay tables in `doc/tables`). CI runs `bash .ci/run`, which calls `make test`.
 
@@ -75,7 +70,7 @@ The lane bench (`benches/lane.sh`) measures every block at its corner, writes th
 
 ## 6. Simulation cost
 
-The lane bench simulates 228 bits (a 12-bit lead-in and 216 PRBS-7 bits) of the whole transistor lane in one ngspice run with KLU and a 1 ps maximum step, and prints `lane_cpu_s_per_bit`. The lane bench runs took 2.86, 3.05 and 3.34 CPU s a bit at tt, ss and ff (`build/me/lane_*`), and the whole bench 18 to 24 minutes of wall time a corner on three to five cores. A 2 ps step was tried and kept out, because it moved the ss eye height by 1.17 % against the 1 % allowed (design failures, note 5.8). `.ci/run` prints its wall time as `ci_wall_s`, and the aims of 30 minutes for CI and one CPU second a bit for the lane stand in `signoff/pending` while unmet.
+The lane bench simulates 228 bits (a 12-bit lead-in and 216 PRBS-7 bits) of the whole transistor lane in one ngspice run with KLU and a 1 ps maximum step, and prints `lane_cpu_s_per_bit`. The lane benches of the run in section 2 took 3.23, 2.97 and 3.17 CPU s a bit at tt, ss and ff, while a second whole run shared the eight cores. A 2 ps step was tried and kept out, because it moved the ss eye height by 1.17 % against the 1 % allowed (design failures, note 5.8). `.ci/run` prints its wall time as `ci_wall_s`, and the aims of 30 minutes for CI and one CPU second a bit for the lane stand in `signoff/pending` while unmet.
 
 ## 7. Layout of the project
 
