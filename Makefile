@@ -172,3 +172,20 @@ logic-tests:
 logic-signoff: $(HOST_BUILD)/logic_bench
 	bash tb/reset_test.sh build/logic/reset
 	$(HOST_BUILD)/logic_bench --fits tests/cases/link
+
+# ----------------------------------------------------------------------------
+# Logic flow: rx_logic through OpenROAD to the routed layout, parser tests
+# ----------------------------------------------------------------------------
+
+.PHONY: flow flow-tests flow-plot
+
+flow:
+	SIGNOFF_DIR=build/flow bash flow/run.sh
+
+flow-tests:
+	bash flow/test_flow.sh
+
+# The picture is drawn from the last run of `make flow`.
+flow-plot:
+	$(PYTHON_EXE) flow/plot.py build/flow/results/asap7/rx_logic/base/6_final.gds \
+	    $(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp doc/plots/flow_routed.png

@@ -17,8 +17,10 @@ if [ "${#missing[@]}" -gt 0 ]; then
 fi
 
 # tools of the machine image that no registry serves
-for tool in ngspice signoff; do
+for tool in ngspice signoff verilator iverilog yosys openroad klayout; do
     command -v "$tool" > /dev/null || { echo "deps.sh: $tool is not on PATH" >&2; exit 1; }
 done
 [ -r "${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" ] \
     || { echo "deps.sh: the ASAP7 models are not under PDK_ROOT" >&2; exit 1; }
+[ -r "${FLOW_HOME:-/opt/orfs/flow}/Makefile" ] \
+    || { echo "deps.sh: the OpenROAD flow is not under FLOW_HOME" >&2; exit 1; }

@@ -31,10 +31,12 @@ own margin scan and holds the results in a small register block. The same
 PRBS-7 checker and code steps give a bathtub and a two-dimensional eye on
 request.
 
-Every figure in this datasheet comes from the schematic (ngspice on the
-hand-written netlists with estimated wire loads of 0.15 fF a net) or from the
-link model, and each names the run that made it. Nothing is drawn, so no
-figure comes from an extracted layout. A transistor run of 127 bits shows
+Every figure of the analog lane in this datasheet comes from the schematic
+(ngspice on the hand-written netlists with estimated wire loads of 0.15 fF a
+net) or from the link model, and each names the run that made it. The lane
+is not drawn, so none of its figures comes from an extracted layout. Only
+rx_logic is placed and routed, and its timing (section 6.4) comes from the
+routed layout with extracted parasitics. A transistor run of 127 bits shows
 that the lane recovers the pattern, not an error rate, and every error rate
 below is a model estimate.
 
@@ -191,11 +193,12 @@ address     name        access       reset      content
 6. Characteristics
 ==================
 
-The figures below come from one whole sign-off run, ``signoff run
-signoff/miyori.toml`` on commit b0f52ea, with the kickback bench of commit
-0dba0a9 (changed before that bench started), into ``build/wires/single``,
-started on 2026-12-20 at 14:41, whose table the run also wrote to
-``build/wires/single/spec/table.md``. Schematic figures are ngspice on the
+The figures below come from the CI run of commit 1ac6b03 (``.ci/run`` in a
+fresh clone, ``signoff run signoff/miyori.toml`` at every corner). The
+circuits and benches have not changed since. The whole sign-off run into
+``build/wires/single`` (commit b0f52ea with the kickback bench of commit
+0dba0a9, the single-load half of section 10) printed the same row figures
+but for the lane's CPU seconds a bit at tt. Schematic figures are ngspice on the
 netlists with estimated wire loads. Model figures come from the link model
 on the fit that the model bench made at the same corner in the same run.
 Limits are the specification's, or the project's own where marked.
@@ -221,7 +224,7 @@ largest threshold reach, least DAC spare               mV        66.2, 26.9   56
 data[15:0] launch after clk_word falls                 ps        28.6 to 31.2 38.1 to 41.1 22.5 to 24.9
 superposition error of a full-swing run, share of h0   %         4.5          4.7          3.1
 slicer input common mode                               V         0.507        0.449        0.566
-lane simulation cost                                   CPU s/bit 3.23         2.97         3.17
+lane simulation cost                                   CPU s/bit 3.37         3.24         3.63
 ====================================================== ========= ============ ============ ============
 
 6.2 Blocks
@@ -267,11 +270,55 @@ trained phase against the transistor eye centre               ps     -2.9       
 ============================================================= ====== ========== ========== ==========
 
 The logic bench closes rx_logic's loops around the model in 13 cases on
-fits of tt, ss and ff kept in ``tests/cases/link``, which the model bench
-wrote before the DAC's trim common mode was changed (each file names its
-run). Twelve cases pass. The miss, kept as a listed miss, is the
-h1 search at +30 mV, which ends one DAC step short. The Icarus reset test finds no unknown output after
-reset.
+the fits of tt, ss and ff that the model bench of the same CI run wrote,
+kept in ``tests/cases/link``. All 13 cases pass (``make logic-bench``,
+model, ``build/h1check/withdrawn``). The Icarus reset test finds no unknown output
+after reset.
+
+6.4 Logic timing
+----------------
+
+rx_logic goes through the stock OpenROAD flow on the asap7 platform
+(``make flow``, ``flow/run.sh``). It is synthesised at the slow corner,
+repaired at the slow and fast corners together, placed, routed and
+finished. Its figures come from static timing of the routed layout with the
+flow's extracted parasitics, one corner loaded a session. The timing
+constraints are listed below, in the flow's units.
+
+================================ ===================================================
+constraint                       value
+================================ ===================================================
+clk_word period                  800 ps
+clock uncertainty, setup, hold   10 ps (an interpolator code step moves a period
+                                 by up to 5.7 ps, and the word period rows allow
+                                 790 to 810 ps)
+derate, early and late           0.95 and 1.05 of every cell and net delay
+data[15:0] input delay           10 to 300 ps after the falling edge of clk_word
+                                 at the port, the window of the data launch rows
+other inputs, outputs            200 ps of the period outside, 40 ps and 0 ps of
+                                 hold
+================================ ===================================================
+
+The figures of the run into ``build/flow`` (four cores, 19 minutes) are
+listed below. Synthesis gives 7,883 cells, and the placed design covers
+1,235 um2, 59 % of the core.
+
+=============================================== ====== ==========
+figure                                          unit   value
+=============================================== ====== ==========
+worst setup slack, slow corner                  ns     0.028
+worst hold slack, slow corner                   ns     0.034
+worst setup slack, fast corner                  ns     0.123
+worst hold slack, fast corner                   ns     0.017
+detailed-routing violations                            0
+derate measured on the worst paths              %      5.000
+=============================================== ====== ==========
+
+The worst setup path runs from the h1 window's run length to the h1 result
+in the sequencer, and the worst hold path from a data register to the PRBS
+checker's history. The derate is measured, not read from the constraints,
+as the ratio of each worst path's delay to the same path's delay with the
+derate removed.
 
 7. Energy
 =========
@@ -380,7 +427,7 @@ the 4 mV input (design failures, note 8.5).
 10. Wiring sensitivity
 ======================
 
-Nothing is drawn, so the wiring sensitivity stands in for layout. Every row
+The lane is not drawn, so the wiring sensitivity stands in for its layout. Every row
 was rerun with every local wire load doubled (``signoff run
 signoff/miyori.toml -D wires=double`` into ``build/wires/double``, at the
 same commit and time as the single run of section 6), and ``make
@@ -419,6 +466,8 @@ bathtub.png                 errors of the logic's margin scan against phase 0's 
 eye2d.png                   errors of the margin scan against code and threshold            model, the same run
 training.png                phase 0's code and the eight DAC codes through training, with   model, ``miyori-link train --trace``, the same fit
                             the sequencer's step
+flow_routed.png             routed rx_logic, metals 2 to 7                                  layout of ``make flow`` in section 6.4
+                                                                                            (``make flow-plot``)
 =========================== =============================================================== ================================================
 
 12. Items not met
@@ -431,10 +480,9 @@ list, which CI prints in full.
   estimate): 0.060 UI at tt, -0.328 UI at ss and 0.156 UI at ff, with 4.9,
   5.8 and 4.0 mV rms of noise assumed, most of it the slicer's own noise
   estimate. Three slicer attempts are recorded in the design failures.
-- The logic bench misses one of 13 cases, the h1 search at +30 mV.
-- The logic's OpenROAD flow and its six rows, and the four planted faults,
-  are not built yet.
 - The crossed-corner cases of section 9.
+- The h1 search ends more than one DAC step from the h1 at the trained
+  phase in 102 of 800 seeded runs on the model (design failures, note 7.9).
 - Aims: CI in 30 minutes, the lane at 2 CPU seconds a bit or less, the
   interpolator's INL near 3 ps at every corner, and an h1 that the DFE
   removes (the CTLE equalises h1 to -4.2 to -1.7 mV on this channel).

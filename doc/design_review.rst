@@ -61,8 +61,10 @@ yet. Rows that are not built yet also stand in ``signoff/pending``.
        rows pi_edge_faults, pi_fall_period_min and _max and
        word_period_min and _max at every corner. The logic's stepper test
        checks every code-to-code move, and the logic bench counts the
-       interpolator steps of more than one bit. The flow's clock
-       uncertainty is not built yet.
+       interpolator steps of more than one bit. The logic's SDC carries
+       10 ps of clock uncertainty, which covers the 790 to 810 ps that the
+       word_period rows allow, and the flow rows hold the routed logic to
+       it at the slow and fast corners.
    * - DR-4
      - The 1e-12 opening did not close: 0.147 UI before noise, with the INL
        centring error and quantisation taken at nominal.
@@ -163,8 +165,11 @@ the design as it stands, and the table says where it was settled.
        bench measures the launch delay of every data transition from that
        edge at each corner, and those figures become the SDC's input
        delays.
-     - ``data_launch_min_ps`` and ``data_launch_max_ps`` of the lane bench.
-       The SDC is not built yet.
+     - ``data_launch_min_ps`` and ``data_launch_max_ps`` of the lane bench,
+       held to 10 ps and 300 ps by the rows data_launch_early and
+       data_launch_late. The logic's SDC takes that window as its input
+       delays on data[15:0] from clk_word's falling edge, and the flow rows
+       time the routed logic against it.
 
 3. Findings of the first lane's review
 =====================================

@@ -547,12 +547,12 @@ logic samples where the eye is widest, not at the peak, and the model's
 pulse there holds less than the nominal value, so the reference was off by
 the pulse's slope. The case now judges H1 against the h1 that phase 0's
 trained code sees without jitter, and prints both. On the tt fit of the
-model bench the trained phase sees +28.9 mV, and the logic finds 9 codes
-(+25.8 mV at 2.87 mV a step), 3.1 mV low, so the case stays a listed miss
-(``make logic-bench``, model, ``tests/cases/link/fit_tt.fit``). The logic
-rounds the centre of the h1 window toward zero (note 7.3 and the sequencer's
-h1 search), which accounts for up to half a step of it. Fix: none yet. The
-miss stands under logic_failures in ``signoff/pending``.
+model bench then kept the trained phase saw +28.9 mV, and the logic found 9
+codes (+25.8 mV at 2.87 mV a step), 3.1 mV low, so the case missed
+(``make logic-bench``, model). Note 7.9 gives the cause. On the fits of the
+CI run of commit 1ac6b03, with a mean step of 3.01 mV, the trained phase
+sees +28.6 mV and the logic finds 9 codes (+27.1 mV), and all 13 cases pass
+with the sequencer of commit 1ac6b03 (``build/h1check/withdrawn``, model).
 
 7. Logic
 ========
@@ -636,6 +636,43 @@ synthetic fit up1 (3.0 mV, one step) trimmed to 30 instead of 31
 now taken one code above the result, and the trim moves up when the equal
 point lies nearer that code. All eight trims of that fit then matched
 32 minus the offset in steps, rounded.
+
+7.9 A half-step h1 centre rounded towards zero
+----------------------------------------------
+
+When the centre of the error-free h1 window falls half way between two
+codes, the sequencer takes the code nearer zero. On the earlier tt fit
+(2.87 mV mean step) the case ``h1_plus_30_mv`` found the window -1 to 20
+codes at a phase whose h1 is +28.9 mV, or 10.07 steps. Of the 3.1 mV miss,
+1.4 mV came from the rounding and 1.6 mV from the window's centre at 9.5
+codes. The window is shared by the eight slicers, whose steps run from 2.73
+to 3.00 mV, whose trims leave -0.99 to +1.38 mV and whose phases see 28.4
+to 28.9 mV of h1, and noise moves its edges. Over 40 seeds its centre lay
+0.19 steps below the mean of the slicers' h1 with a spread of 0.54 steps.
+
+A rule that moves a half-step centre to the side whose point just outside
+the window counted fewer errors was tried. The table below gives the runs
+outside one DAC step in 200 seeds at each of +30, -4.5, +15 and -15 mV
+(model, ``build/logic_s6/h1_sweep_summary.txt``).
+
+=================================== ================= ============
+rule for a half-step centre          earlier tt fit    tt fit of
+                                                       1ac6b03
+=================================== ================= ============
+towards zero (kept)                  111 of 800        102 of 800
+to nearest, away from zero           118 of 800         80 of 800
+to the side with fewer errors        69 of 800          45 of 800
+=================================== ================= ============
+
+On the model bench's own fits and bits of the CI run of commit 1ac6b03 the
+trial rule moved h1 from 0 to +1 code at ss, where the pulse's h1 is
+-1.7 mV, and from -1 to -2 codes at ff, where it is -3.5 mV, and the model
+eye at ff fell from 73.2 to 69.4 mV and from 0.85 to 0.81 UI
+(``build/h1check``). The error counts at the window's outer points decide
+a half step on noise, and the eye is what the rule must serve, so the trial
+was withdrawn and the rounding towards zero kept. With the fits of that run
+all 13 logic bench cases pass (``build/h1check/withdrawn``). A centre
+chosen from the eye's own margin at both candidate codes is the next step.
 
 8. Kickback bench
 =================
@@ -730,3 +767,78 @@ h0 rose to 77.9 mV, the superposition error of a full-swing run to 17.1 %
 85 mV row, with CTLE 2's input pair at 0.125 V of Vds. This is the headroom
 of design review LR-8 at its worst corner so far. Fix: none yet
 (``build/crossed/model_ff_rc_high``).
+
+10. Logic flow
+==============
+
+rx_logic goes through the stock OpenROAD flow on asap7, synthesised at the
+slow corner and repaired at the slow and fast corners together. The figures
+below come from static timing of the flow's databases, with placement
+estimates after the clock tree and with extracted parasitics after routing.
+Every run used four cores.
+
+10.1 Ripple-carry adders miss the slow corner
+---------------------------------------------
+
+The platform's adder map turns every adder into a chain of FA and HA cells.
+The first routed run had -819 ps of setup slack at the slow corner, on a
+path from run_length through 14 carry stages and the h1 centre arithmetic
+to h1 in bringup_seq, 1577 ps of data delay in an 800 ps period
+(``build/flow/try1``). Fix: ADDER_MAP_FILE is left empty, so Yosys builds
+the adders from gates and ABC restructures them for delay. The worst slack
+after the clock tree rose to -414 ps (``build/flow/try2``).
+
+10.2 RVT cells alone miss the slow corner by 400 ps
+---------------------------------------------------
+
+With the adders built from gates, 604 endpoints still failed after the
+clock tree. The worst ran from trim to low_index through the h1 range
+compare of bringup_seq, 22 gates of about 50 ps each at the slow corner
+(``build/flow/try2``). Fix: ASAP7_USE_VT lists RVT and SLVT, so synthesis
+and repair may take SLVT cells (about a fifth of the synthesised cells). After the
+clock tree only the register read port still failed, by 61 ps
+(``build/flow/try3``).
+
+10.3 Host budgets add up on the register read path
+--------------------------------------------------
+
+reg_rdata is a multiplexer of reg_addr without a register, so the input and
+output budgets of the host fall on one path. With 40 % of the period for
+the input and 30 % for the output, 230 ps were left for two port buffers
+and the decoder, and the path missed by 62 ps at the slow corner
+(``build/flow/try3``). Fix: each side takes a quarter of the period, which
+covers a host register's clock to output of about 130 ps at the slow corner
+and its wire. The routed read path has 32 ps of slack (``build/flow``).
+
+10.4 Data inputs timed from the tree's mean arrival
+---------------------------------------------------
+
+Counted from the mean register latency, the 100 ps between the latest
+launch of data[15:0] and the next rising edge also had to hold the late
+derate of the reference register's latency against the early derate of the
+capture register's. Every data input missed by 33 to 41 ps after the clock
+tree (``build/flow/try2``). The lane's launch rows are measured against
+clk_word at the lane's output, which is this block's clk_word port, so the
+data delays now count from the port. The 10 to 300 ps window is unchanged,
+and the routed data paths have 134 ps of setup slack at the slow corner and
+123 ps at the fast one (``build/flow``).
+
+10.5 A derate of 5 % measured as 4.9999 %
+-----------------------------------------
+
+The first measurement summed the rounded increments of a four-digit timing
+report. On a hold path of about 60 ps the rounding gave 4.9999 %, below the
+specification's 5 % although the SDC sets exactly 5 %
+(``build/flow/scratch``, reports of ``build/flow/try4``). Fix: the sessions
+report six digits, the delay is the difference of two arrival times, and
+the figure is printed with three decimals.
+
+10.6 The fast Liberty files disagree with the slow ones
+-------------------------------------------------------
+
+With both corners loaded, OpenROAD warns (STA-1111) that arcs of the XOR,
+XNOR and HA cells in the fast SIMPLE library are missing from the slow one.
+The platform's fast file holds a newer release of that library than the
+slow file. The flow's own fast-corner hold slack was 14.3 ps against 16.5 ps
+from a session that loads the fast corner alone (``build/flow``). The
+script's figures come from single-corner sessions only.

@@ -67,6 +67,7 @@ run_suite link       make -s link-test
 run_checks link-cli  bash tb/host_cli_test.sh
 run_suite logic      make -s logic-tests
 run_checks lint      bash -c 'make -s logic-lint && echo "ok verilator icarus yosys"'
+run_checks flow      bash flow/test_flow.sh
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

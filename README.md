@@ -19,7 +19,7 @@ The termination taps each 50 Ω leg at a quarter of its length, so CTLE 1 sees �
 
 ## 2. Results
 
-The table below lists the main figures of one whole sign-off run, `signoff run signoff/miyori.toml` into `build/wires/single` on commit b0f52ea (with the kickback bench of commit 0dba0a9), the run that the datasheet reports. Schematic figures come from ngspice on the hand-written netlists with estimated wire loads, and model figures from the link model on the fit that the model bench made at the same corner. No figure comes from an extracted layout, because there is no layout. The datasheet gives every figure, the energy by block, the crossed corners and the wiring sensitivity.
+The table below lists the main figures of the CI run of commit 1ac6b03 (`.ci/run` in a fresh clone), the run that the datasheet reports. The circuits and benches have not changed since. Schematic figures come from ngspice on the hand-written netlists with estimated wire loads, and model figures from the link model on the fit that the model bench made at the same corner. No figure of the analog lane comes from an extracted layout, because the lane is not drawn. Only rx_logic is placed and routed, and its timing comes from the routed layout with extracted parasitics. The datasheet gives every figure, the energy by block, the crossed corners and the wiring sensitivity.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
@@ -40,7 +40,18 @@ The table below lists the main figures of one whole sign-off run, `signoff run s
 | slicer kickback at the input | 1.50 mV | 1.35 mV | 1.61 mV | schematic, kickback bench |
 | channel loss at 10 GHz | 14.0 dB | | | model, `miyori channel` |
 
-The logic bench runs 13 cases around the model on fits kept in `tests/cases/link`, and 12 pass. The miss is the h1 search at +30 mV, one DAC step short, which stands in `signoff/pending`. The Icarus reset test finds no unknown output after reset.
+rx_logic goes through the stock OpenROAD flow on the asap7 platform (`make flow`, into `build/flow`). With 10 ps of clock uncertainty and a derate of 5 % early and late, the routed layout has 28 ps of setup and 34 ps of hold slack at the slow corner and 123 ps and 17 ps at the fast one, with extracted parasitics and no routing violation (datasheet, section 6.4).
+
+The logic bench runs 13 cases around the model on the fits of the same CI run's model bench, kept in `tests/cases/link`, and all 13 pass (`make logic-bench`, model, `build/h1check/withdrawn`). The Icarus reset test finds no unknown output after reset.
+
+The sign-off run also plants four faults, each a patch under `tests/faults` that it applies to a copy of the project, and each must make a row fail that passes without it. They are listed below with the figures that single-bench runs at tt printed with each patch applied (schematic or routed layout; the sign-off run reruns each row at every corner).
+
+| fault | patch | row that must fail | figure with the fault |
+|---|---|---|---|
+| bit 5's leg of the offset DAC's ladder is R where it must be 2R | `dac_leg_value.patch` | dac_step_max, a row of the model bench | 4.00 mV against 3.3 mV (`build/faults_s6/dac_leg_value_tt`) |
+| the DFE select's two select inputs swapped | `dfe_select_swap.patch` | ring_decisions | 44 wrong decisions of 131 (`build/faults_s6/dfe_select_swap_tt`) |
+| the PRBS checker without its seven-zeros rule | `prbs_no_zero_rule.patch` | logic_failures | 2 cases miss, no_input_signal and scan_all_zeros (`build/faultcheck`, model) |
+| the logic's SDC without its derate | `sdc_no_derate.patch` | flow_derate | 0.000 % against 5 % (`build/flow/fault_copy`, a copy that held the withdrawn h1 rule of design failures, note 7.9) |
 
 The lane bench compares 127 consecutive PRBS-7 bits after settling. ngspice's devices are silent in transient, so a run of 127 bits shows that the lane recovers the pattern, not a bit error rate. The opening at 1e-12 is an estimate of the model. Every row of the specification at every corner is printed by the whole sign-off run (`make test`), and `build/signoff/miyori/spec/table.md` holds its table. The list of rows that are not met or not built is `signoff/pending`, which CI prints.
 
@@ -56,11 +67,11 @@ The project needs `signoff`, the sign-off command installed on this machine, to 
 | `make test` | builds everything, runs every unit test, runs `signoff run signoff/miyori.toml` at every corner and prints the pending list |
 | `make wires-double` | reruns every row with wire loads doubled (`-D wires=double`) into `build/wires/double` and writes the table of movements against the last whole single run (`WIRES_SINGLE`, by default `build/signoff/miyori`) into `doc/wires_table.rst` through `make wires-table` |
 
-Both commands install the Debian packages that they use (`.ci/deps.sh`). ngspice 45, Verilator 5, Icarus Verilog 13, Yosys with read_slang, the ASAP7 models under `$PDK_ROOT` and `signoff` come with the machine image and are checked, not installed. Other targets are `make phases`, `make logic-bench` (the closed-loop logic bench), `make logic-reset` (the Icarus reset test), `make logic-lint`, `make logic-tests`, `make plots` and `make sweeps` (the gm/ID and delay tables in `doc/tables`). CI runs `bash .ci/run`, which calls `make test`.
+Both commands install the Debian packages that they use (`.ci/deps.sh`). ngspice 45, Verilator 5, Icarus Verilog 13, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, the ASAP7 models under `$PDK_ROOT` and `signoff` come with the machine image and are checked, not installed. Other targets are `make phases`, `make logic-bench` (the closed-loop logic bench), `make logic-reset` (the Icarus reset test), `make logic-lint`, `make logic-tests`, `make flow` (rx_logic through the OpenROAD flow, also run by the sign-off), `make flow-plot`, `make plots` and `make sweeps` (the gm/ID and delay tables in `doc/tables`). CI runs `bash .ci/run`, which calls `make test`.
 
 ## 4. rx_logic
 
-rx_logic trains the lane by itself after the release of rst_n, in one clock domain on clk_word. Offset calibration shorts the CTLE input (cal_short) and binary-searches each slicer's code for equal ones and zeros, the four upper slicers under force_up and then the four lower under force_dn. A coarse phase scan follows, then a signed h1 search, a fine phase scan that centres the phase between the walls of its error-free window, and the h1 search again at the final phase. Every count waits for the interpolators to reach their codes and then counts PRBS-7 errors over 2^WORDS_LOG2 words. The checker counts an error for every run of seven zeros, so a stuck input never reads as open. Training ends in done only after both walls of the phase window and of the h1 window have been seen, so done always means an open eye. The worst case of the module tests (`make logic-tests`) takes 20,330 cycles (16.3 µs), and training on the corners' fits takes 11.2 to 11.6 µs (model).
+rx_logic trains the lane by itself after the release of rst_n, in one clock domain on clk_word. Offset calibration shorts the CTLE input (cal_short) and binary-searches each slicer's code for equal ones and zeros, the four upper slicers under force_up and then the four lower under force_dn. A coarse phase scan follows, then a signed h1 search, a fine phase scan that centres the phase between the walls of its error-free window, and the h1 search again at the final phase. Every count waits for the interpolators to reach their codes and then counts PRBS-7 errors over 2^WORDS_LOG2 words. The checker counts an error for every run of seven zeros, so a stuck input never reads as open. Training ends in done only after both walls of the phase window and of the h1 window have been seen, so done always means an open eye. The worst case of the module tests (`make logic-tests`) takes 20,330 cycles (16.3 µs), and training on the corners' fits in `tests/cases/link` takes 11.6 µs (model, `make logic-bench`, `build/h1check/withdrawn`).
 
 Training ends with done, or with fail and a cause. The causes, the ports and the register map are given in the datasheet, sections 3 to 5.
 
@@ -70,7 +81,7 @@ The lane bench (`benches/lane.sh`) measures every block at its corner, writes th
 
 ## 6. Simulation cost
 
-The lane bench simulates 228 bits (a 12-bit lead-in and 216 PRBS-7 bits) of the whole transistor lane in one ngspice run with KLU and a 1 ps maximum step, and prints `lane_cpu_s_per_bit`. The lane benches of the run in section 2 took 3.23, 2.97 and 3.17 CPU s a bit at tt, ss and ff, while a second whole run shared the eight cores. A 2 ps step was tried and kept out, because it moved the ss eye height by 1.17 % against the 1 % allowed (design failures, note 5.8). `.ci/run` prints its wall time as `ci_wall_s`, and the aims of 30 minutes for CI and one CPU second a bit for the lane stand in `signoff/pending` while unmet.
+The lane bench simulates 228 bits (a 12-bit lead-in and 216 PRBS-7 bits) of the whole transistor lane in one ngspice run with KLU and a 1 ps maximum step, and prints `lane_cpu_s_per_bit`. The lane benches of the run in section 2 took 3.37, 3.24 and 3.63 CPU s a bit at tt, ss and ff, while the other benches shared the eight cores. A 2 ps step was tried and kept out, because it moved the ss eye height by 1.17 % against the 1 % allowed (design failures, note 5.8). `.ci/run` prints its wall time as `ci_wall_s`, and the aims of 30 minutes for CI and one CPU second a bit for the lane stand in `signoff/pending` while unmet.
 
 ## 7. Layout of the project
 
@@ -83,6 +94,7 @@ The lane bench simulates 228 bits (a 12-bit lead-in and 216 PRBS-7 bits) of the 
 | `model/` | the C++17 link tools, the benches' measurements (`miyori` subcommands) and the link model |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, wiring-sensitivity table, design review, design failures, sizing tables and plots |
-| `tests/` | unit tests, ngspice tests of the channel and transmitter, and test inputs |
+| `flow/` | the OpenROAD flow script of rx_logic, its configuration and timing constraints |
+| `tests/` | unit tests, ngspice tests of the channel and transmitter, test inputs and the planted faults (`tests/faults`) |
 
 The locked files (`signoff/miyori.limits.toml`, `spice/wires_single.sp` and `spice/wires_double.sp`) are equal copies of the project's locks and are never edited.
