@@ -842,3 +842,16 @@ The platform's fast file holds a newer release of that library than the
 slow file. The flow's own fast-corner hold slack was 14.3 ps against 16.5 ps
 from a session that loads the fast corner alone (``build/flow``). The
 script's figures come from single-corner sessions only.
+
+10.7 The flow ran on one thread under sign-off
+----------------------------------------------
+
+Sign-off starts every bench with OMP_NUM_THREADS=1, and GNU nproc obeys
+that variable, so the flow script gave the flow one core. In the CI run of
+commit f83a64b the detailed router ran on one thread for over 25 minutes,
+and the flow and its planted fault would have taken CI past its 120-minute
+limit, so the run was stopped. The same flow took 16 minutes on eight
+threads (``build/flow8``). Fix: the script counts the cores with nproc
+after removing the OpenMP variables, so it still obeys the CPU affinity.
+The lane bench counts its block jobs the same way as before and runs them
+one at a time under sign-off.

@@ -171,7 +171,9 @@ fi
 command -v openroad > /dev/null || fail "openroad is not on PATH"
 
 run=${SIGNOFF_DIR:-$root/build/flow}
-jobs=${FLOW_JOBS:-$(nproc)}
+# Sign-off sets OMP_NUM_THREADS=1 for its simulators, which nproc obeys, so
+# the count is taken without it.
+jobs=${FLOW_JOBS:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
 mkdir -p "$run"
 run=$(cd "$run" && pwd)
 cd "$run"
