@@ -170,8 +170,10 @@ logic-tests:
 .PHONY: logic-signoff
 
 logic-signoff: $(HOST_BUILD)/logic_bench
-	bash tb/reset_test.sh build/logic/reset
-	$(HOST_BUILD)/logic_bench --fits tests/cases/link
+	@start=$$(date +%s); \
+	bash tb/reset_test.sh build/logic/reset && \
+	$(HOST_BUILD)/logic_bench --fits tests/cases/link && \
+	echo "bench_wall_s = $$(( $$(date +%s) - start ))"
 
 # ----------------------------------------------------------------------------
 # Logic flow: rx_logic through OpenROAD to the routed layout, parser tests

@@ -19,7 +19,9 @@ run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 temp=${SIGNOFF_TEMP:?SIGNOFF_TEMP is not set}
 corner=${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}
-jobs=${LANE_JOBS:-$(nproc)}
+# Sign-off sets OMP_NUM_THREADS=1 for each bench, which nproc obeys, so the
+# block runs count the machine's cores without it.
+jobs=${LANE_JOBS:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
 step_ps=${LANE_STEP_PS:-1}
 
 source "$root/benches/lib/spice.sh"
@@ -287,13 +289,20 @@ start() {
     running=$((running + weight))
 }
 
-# phase.sh runs its three decks at once
-start 3 phase bash "$root/benches/clock/phase.sh" "$header" "$netlist" "$run/phase"
+# The phase curve is the longest block run, so its three decks start first.
+# Its down curve and glitch sweeps are the pi bench's.
+phase_jobs=$(( jobs < 3 ? jobs : 3 ))
+start "$phase_jobs" phase env PHASE_JOBS="$phase_jobs" \
+    bash "$root/benches/clock/phase.sh" --curve-only "$header" "$netlist" "$run/phase"
 start 1 lane_pulse lane_pulse
 start 1 lane_pulse_neg lane_pulse_neg
-start 1 front_end_prbs front_end_run prbs "$run/linear/prbs" prbs7 "$linear_bits"
+if [ "$mode" = model ]; then
+    start 1 front_end_prbs front_end_run prbs "$run/linear/prbs" prbs7 "$linear_bits"
+fi
 for index in "${!slicers[@]}"; do start 1 "trip_${slicers[$index]}" trip "$index"; done
-start 1 front_end_pulse front_end_run pulse "$run/linear/pulse" pulse 60
+if [ "$mode" = model ]; then
+    start 1 front_end_pulse front_end_run pulse "$run/linear/pulse" pulse 60
+fi
 start 1 noise front_end_run noise "$run/noise"
 start 1 slicer_noise bash "$root/benches/lane/slicer_noise.sh" "$header" "$netlist" "$slicer_cm" "$temp" \
     "$run/slicer_noise"
@@ -336,16 +345,19 @@ settled=$(awk -v t="$pulse_bit" -v u="$ui" 'BEGIN{printf "%.4e", t + 6 * u}')
     --vdd "$vdd" --clock-edge-s "$clock_edge" --from "$settled" | tee "$run/pulse/shift.log"
 shift_ps=$(figure clock_path_shift_ps "$run/pulse/shift.log")
 
-# superposition of the front end's own pulse on a full-swing PRBS run
-fe_pulse_bit=$(figure first_bit_s "$run/linear/pulse/tx.log")
-fe_first_bit=$(figure first_bit_s "$run/linear/prbs/tx.log")
-"$bin/miyori" pulse --wave "$run/linear/pulse/out.dat" --column out --t0 "$fe_pulse_bit" \
-    > "$run/linear/pulse/figures.log"
-"$bin/miyori" superpose --pulse-wave "$run/linear/pulse/out.dat" --prbs-wave "$run/linear/prbs/out.dat" \
-    --column out --bits "$run/linear/prbs/tx.bits" \
-    --pulse-launch-s "$(awk -v t="$fe_pulse_bit" -v u="$ui" 'BEGIN{printf "%.6e", t - u / 2}')" \
-    --from "$(awk -v t="$fe_first_bit" -v u="$ui" 'BEGIN{printf "%.6e", t - u / 2}')" \
-    --h0-mv "$(figure h0_mv "$run/linear/pulse/figures.log")"
+# superposition of the front end's own pulse on a full-swing PRBS run, a
+# figure of the model bench alone
+if [ "$mode" = model ]; then
+    fe_pulse_bit=$(figure first_bit_s "$run/linear/pulse/tx.log")
+    fe_first_bit=$(figure first_bit_s "$run/linear/prbs/tx.log")
+    "$bin/miyori" pulse --wave "$run/linear/pulse/out.dat" --column out --t0 "$fe_pulse_bit" \
+        > "$run/linear/pulse/figures.log"
+    "$bin/miyori" superpose --pulse-wave "$run/linear/pulse/out.dat" --prbs-wave "$run/linear/prbs/out.dat" \
+        --column out --bits "$run/linear/prbs/tx.bits" \
+        --pulse-launch-s "$(awk -v t="$fe_pulse_bit" -v u="$ui" 'BEGIN{printf "%.6e", t - u / 2}')" \
+        --from "$(awk -v t="$fe_first_bit" -v u="$ui" 'BEGIN{printf "%.6e", t - u / 2}')" \
+        --h0-mv "$(figure h0_mv "$run/linear/pulse/figures.log")"
+fi
 
 # noise: an estimate of the slicer's own, and the front end's through the
 # slicer's integration window

@@ -130,7 +130,10 @@ their codes and then counts PRBS-7 errors over 2^WORDS_LOG2 words. The
 checker counts an error for every run of seven zeros, so a stuck input never
 reads as open. Training ends in done only after both walls of the phase
 window and of the h1 window have been seen, so done always means an open
-eye. Every step has its own time-out.
+eye. Every step has its own time-out. Its unit grows with the count length
+above WORDS_LOG2 = 6, so every length that WORDS_LOG2 accepts (2^0 to 2^15
+words) trains within the reset time-out. A restart or a hold aborts a count
+window in progress, so the next count starts afresh.
 
 Training ends with fail and a cause in the cases listed below.
 
@@ -140,7 +143,7 @@ cause meaning                                                           index
 1     a slicer never trips (all ones at code 63 or all zeros at 0)      slicer
 2     the h1 window runs into a code limit, so trim +- h1 leaves 0..63  slicer at the limit
 3     no error-free window of MIN_WIDTH codes                           step 3, 4 or 5
-4     the step's time-out (TIMEOUT x 1024 cycles) expired               step
+4     the step's time-out (TIMEOUT units, see section 5) expired        step
 ===== ================================================================= ===================
 
 4.2 Interpolator codes
@@ -159,7 +162,10 @@ With CTRL bit 1 set the codes are held for the host. A scan point sets phase
 0's code (the others follow 16 codes apart) and a threshold offset in DAC
 steps, counts errors over 2^WORDS_LOG2 words and reports them in SCAN_ERR.
 A point whose threshold would leave the DAC's range is reported as
-saturated (STATUS), never as open.
+saturated (STATUS), never as open. Codes 0 and 63 are in range, and only a
+point beyond them is saturated. A start outside done or hold is refused. A
+refused point, or one that a restart cuts short, reads 65535 errors and
+saturated.
 
 5. Registers
 ============
@@ -181,11 +187,11 @@ address     name        access       reset      content
 0x18        H1          r            0          h1 in DAC steps, two's complement
 0x19        MIN_WIDTH   rw           6          least error-free window of a phase scan, in codes
 0x1A        WORDS_LOG2  rw           6          words counted a point, as a power of two (above 15 acts as 15)
-0x1B        TIMEOUT     rw           64         time-out of each step, in units of 1024 cycles
+0x1B        TIMEOUT     rw           64         time-out of each step, in units of 1024 cycles, or of 16 x 2^WORDS_LOG2 cycles above WORDS_LOG2 = 6
 0x20        SCAN_CODE   rw           0          phase 0's code of a scan point, the others 16k on
 0x21        SCAN_THRESH rw           0          threshold offset of a scan point in DAC steps, two's complement
 0x22        SCAN_CTRL   w            0          bit 0 starts one scan point
-0x23, 0x24  SCAN_ERR    r            0          errors at the last scan point, saturating 16 bits
+0x23, 0x24  SCAN_ERR    r            0          errors at the last scan point, saturating 16 bits, 65535 for a refused point
 0x25, 0x26  PRBS_ERR    r            0          running PRBS errors, saturating 16 bits
 0x27        PRBS_CTRL   w            0          bit 0 clears PRBS_ERR
 =========== =========== ============ ========== ==================================================================
@@ -195,7 +201,9 @@ address     name        access       reset      content
 
 The figures below come from the CI run of commit 1ac6b03 (``.ci/run`` in a
 fresh clone, ``signoff run signoff/miyori.toml`` at every corner). The
-circuits and benches have not changed since. The whole sign-off run into
+circuits have not changed since, while the trip and offset searches now
+step at 2 ps and the model and lane benches take the phase curve from up
+steps alone (design failures, notes 11.1 and 11.3). The whole sign-off run into
 ``build/wires/single`` (commit b0f52ea with the kickback bench of commit
 0dba0a9, the single-load half of section 10) printed the same row figures
 but for the lane's CPU seconds a bit at tt. Schematic figures are ngspice on the
@@ -269,11 +277,13 @@ margin scan against the transistor eye, worst of three phases %      4.3        
 trained phase against the transistor eye centre               ps     -2.9       -3.5       -0.1
 ============================================================= ====== ========== ========== ==========
 
-The logic bench closes rx_logic's loops around the model in 13 cases on
+The logic bench closes rx_logic's loops around the model in 16 cases on
 the fits of tt, ss and ff that the model bench of the same CI run wrote,
-kept in ``tests/cases/link``. All 13 cases pass (``make logic-bench``,
-model, ``build/h1check/withdrawn``). The Icarus reset test finds no unknown output
-after reset.
+kept in ``tests/cases/link``. All 16 cases pass (``make logic-bench``,
+model, ``build/logicfix/final``), among them scans of a lane whose training
+failed or timed out and training at the largest count length, which takes
+5,541,440 cycles. The Icarus reset test finds no unknown output after
+reset.
 
 6.4 Logic timing
 ----------------
@@ -299,26 +309,33 @@ other inputs, outputs            200 ps of the period outside, 40 ps and 0 ps of
                                  hold
 ================================ ===================================================
 
-The figures of the run into ``build/flow`` (four cores, 19 minutes) are
-listed below. Synthesis gives 7,883 cells, and the placed design covers
-1,235 um2, 59 % of the core.
+The figures of the run into ``build/flowfix/full`` (three cores on a shared
+machine, 48 minutes, routed layout with extracted parasitics) are listed
+below. Synthesis gives 8,179 cells.
 
 =============================================== ====== ==========
 figure                                          unit   value
 =============================================== ====== ==========
-worst setup slack, slow corner                  ns     0.028
-worst hold slack, slow corner                   ns     0.034
-worst setup slack, fast corner                  ns     0.123
-worst hold slack, fast corner                   ns     0.017
+worst setup slack, slow corner                  ns     0.030
+worst hold slack, slow corner                   ns     0.027
+worst setup slack, fast corner                  ns     0.121
+worst hold slack, fast corner                   ns     0.018
 detailed-routing violations                            0
 derate measured on the worst paths              %      5.000
 =============================================== ====== ==========
 
-The worst setup path runs from the h1 window's run length to the h1 result
-in the sequencer, and the worst hold path from a data register to the PRBS
-checker's history. The derate is measured, not read from the constraints,
-as the ratio of each worst path's delay to the same path's delay with the
-derate removed.
+The worst setup path at the slow corner runs from reg_addr[4] to
+reg_rdata[0], the register read. The derate is measured, not read from the
+constraints. The worst setup and hold paths at each corner are reported
+with both clock paths expanded. The launch clock network, the data path and
+the capture clock network of each are compared with the same path with the
+derate removed, and the least ratio is given. The launch clock and data are
+taken on the side of the check and the capture clock on the other side,
+except that the clock of an output delay's reference pin is taken on the
+check's own side, as OpenSTA times it. The short bench ``flow/run.sh --cts``
+measures the same figure on the netlist with its clock tree built, before
+routing, with parasitics estimated from the placement (5.000 %,
+``build/flowfix/cts_1core``).
 
 7. Energy
 =========

@@ -280,3 +280,108 @@ the fix given. No requirement was eased.
        the pending list while unmet, and the make target mended.
      - The README's results table, each figure naming its run, and the
        pending rows ci-wall-time and lane-cpu-aim.
+
+4. Findings of the trained lane's review
+========================================
+
+The trained lane was measured after the logic, model, corners, flow and
+faults landed. Its netlists were read, the link model's statistical eye was
+recomputed from the committed fits, and the logic's sequencer and scan were
+driven through cases that the logic bench did not hold. Each finding below
+was shown with a failing case and numbers. No requirement was eased. TL-1,
+TL-2 and TL-8 are open and stand in ``signoff/pending`` under
+opening_1e12, because they are settled with the slicer's noise and the
+statistical eye.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - TL-1
+     - The statistical eye took its span at 1e-12 from ISI and voltage noise
+       and then subtracted 2 x 7.03 x 0.01 UI of random jitter, so two
+       independent tails both sat at 1e-12. It also used the ideal h1 and
+       0.7 x INL in place of the trained codes.
+     - high
+     - Open. The jitter is to be convolved into the sampling time, with each
+       slicer's residual offset, the trained h1 code and each phase's
+       trained code against its own eye's centre.
+     - Not built yet. The opening_1e12 row stays on the pending list.
+   * - TL-2
+     - The opening was called out of reach after three slicer trials, none
+       of which added capacitance to the integrating nodes. The slicer's
+       noise estimate is 4.29, 5.32 and 3.15 mV at tt, ss and ff.
+     - high
+     - Open. A noise budget of 2 mV for the slicer, checked by a second
+       measurement.
+     - Not built yet. The opening_1e12 row stays on the pending list.
+   * - TL-3
+     - A scan start refused outside done or hold kept the old error count
+       and saturated flag, so a failed lane read open. With no input,
+       training failed with cause 3 and seven points read 0 errors.
+     - high
+     - A refused start, or a point that a restart cuts short, loads
+       SCAN_ERR with 65535 and sets saturated.
+     - Logic bench cases scan_after_failed_training and
+       scan_after_time_out, and the refused-scan checks of test_rx_regs and
+       test_bringup.
+   * - TL-4
+     - A restart in the last words of an h1 count window left the window
+       and its finish running into calibration, and two or three upper
+       slicers took code 32.
+     - medium
+     - A restart or hold aborts the count window and drops a finish
+       already on its way.
+     - test_bringup's restarts at words 60 to 63 of an h1 window, which
+       check the first calibration decision and the trims.
+   * - TL-5
+     - The step rows compared codes 16 and 48, which differ in bit 5 alone.
+       A leg of R in place of 2R on bit 4 moved that step by -1.4 % and
+       passed, while 31 to 32 stepped back 2.2 steps and 15 to 16 and 47 to
+       48 jumped 7.1 steps (ideal loaded ladder).
+     - medium
+     - The dac bench takes trimp - trimn at all 64 codes from operating
+       points and scales every step by each lane slicer's own trip gains,
+       from trip searches at codes 0, 16, 48 and 63, because the gain falls
+       by about 2 % towards the ends of the range. Rows bind the smallest
+       and largest of the 63 steps from 0-1 to 62-63 at every corner.
+     - The rows dac_code_step_min (1.5 mV) and dac_code_step_max (4.5 mV),
+       the tests of ``miyori dac-steps`` on an ideal and a wrong bit-4
+       ladder, and the planted fault ``dac_leg_value.patch``, now on bit 4,
+       which gives -8.19 and 22.34 mV at tt (schematic,
+       ``build/dacfix/fault_tt_2ps``).
+   * - TL-6
+     - WORDS_LOG2 accepted 0 to 15, but from 9 up training could not finish
+       within the time-out, and at 15 calibration failed with cause 4.
+     - low
+     - Above WORDS_LOG2 6 the step timer advances once every
+       2^(WORDS_LOG2-6) cycles, so every accepted length trains.
+     - Logic bench case train_largest_count_length at WORDS_LOG2 15, done
+       after 5,541,440 cycles (model).
+   * - TL-7
+     - The flow script measured each path from the launch clock pin, so the
+       clock network's latency never entered the derate figure, and a
+       derate limited to data left derate_pct at 5.000.
+     - low
+     - The derate figure also compares the launch and capture clock
+       networks of derated and underated reports, each on the side that
+       OpenSTA times it, and takes the least of clocks and data.
+     - The flow_derate row, the project row cts_derate on the short bench
+       flow_cts (stock flow to the built clock tree), the planted fault
+       ``sdc_data_only_derate.patch`` (0.000 % against 5 %,
+       ``build/flowfix/cts_fault``) and the parser tests in
+       ``flow/test_flow.sh``.
+   * - TL-8
+     - The planted DAC leg is caught by a figure that the model bench
+       measures on transistor trip runs, and no row that the model computes
+       moves with it.
+     - medium
+     - Open. A circuit fault caught by a row of the model once the opening
+       is met.
+     - Not built yet. The DAC leg fault is now caught by the dac bench's
+       rows.

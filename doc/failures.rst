@@ -674,6 +674,41 @@ was withdrawn and the rounding towards zero kept. With the fits of that run
 all 13 logic bench cases pass (``build/h1check/withdrawn``). A centre
 chosen from the eye's own margin at both candidate codes is the next step.
 
+7.10 A refused scan point read as open
+--------------------------------------
+
+A scan start outside done or hold was dropped, and SCAN_ERR and the
+saturated flag kept their old values. With no input the lane failed with
+cause 3 and seven points read 0 errors, not saturated. After a restart that
+timed out, a point half a UI off read the 203 errors of the trained lane
+(``build/logicfix/base``, model). Fix: a refused start, or a point that a
+restart cuts short, loads 65535 errors and sets saturated.
+
+7.11 A restart handed an abandoned count to calibration
+-------------------------------------------------------
+
+A restart cleared the measuring flag but left the count window running. A
+restart at word 61 or 62 of an h1 window let calibration act on that
+window's finish 5 or 4 cycles later, and two or three upper slicers took
+code 32 (``test_bringup``, ``build/logicfix/base_bringup``). Fix: a restart
+or hold aborts the window and drops a finish already on its way.
+
+7.12 Long count windows timed out
+---------------------------------
+
+The time-out counted cycles while a step's work grows with 2^WORDS_LOG2.
+At WORDS_LOG2 15 and the reset TIMEOUT, calibration failed with cause 4
+after 65,541 cycles (``build/logicfix/base``, model). Fix: above WORDS_LOG2
+6 the timer advances once every 2^(WORDS_LOG2-6) cycles, and WORDS_LOG2 15
+trains in 5,541,440 cycles.
+
+7.13 Scan points on codes 0 and 63 read saturated
+-------------------------------------------------
+
+The scan clamp flagged a threshold that landed exactly on code 0 or 63,
+which the DAC holds (``test_rx_regs``, ``build/logicfix/base_tests2``).
+Fix: only a code below 0 or above 63 saturates.
+
 8. Kickback bench
 =================
 
@@ -855,3 +890,72 @@ threads (``build/flow8``). Fix: the script counts the cores with nproc
 after removing the OpenMP variables, so it still obeys the CPU affinity.
 The lane bench counts its block jobs the same way as before and runs them
 one at a time under sign-off.
+
+10.8 An unreadable report gave a derate of 0 and exit status 0
+--------------------------------------------------------------
+
+In a parser test of the clock-aware derate, a report whose path sections
+could not be read gave ``derate_pct = 0.000`` and exit status 0. The parse
+ran in a command substitution on the left of ``||``, where bash ignores
+``set -e``, so the empty result went on into the ratio. The earlier figure
+failed on such input only because awk stopped on a division by zero. Fix:
+each parse in ``derate`` ends in ``|| exit 1``, and the ratio refuses any
+line without its six fields or with no figure, with tests for collapsed,
+cut and unknown-line reports.
+
+11. Continuous integration
+==========================
+
+11.1 The model and lane benches ran their block runs one at a time
+------------------------------------------------------------------
+
+Sign-off starts every bench with OMP_NUM_THREADS=1, and the lane script took
+its block job count from nproc, which obeys that variable. Under sign-off
+the phase curve, the two pulse runs, the eight trip runs and the front-end
+runs of each model and lane bench therefore ran one after another. On a
+clean clone of commit a0ac204 with eight cores, with a model bench of
+another clone beside it on three cores for part of the time, no model bench
+finished within its 45 minutes, and the whole run took about 166 minutes. Fix: the
+script counts the cores without the OpenMP variables, as the flow script
+does (note 10.7). The phase curve of these benches steps the codes up only
+and leaves the glitch sweeps out, because the pi bench runs both
+directions and the sweeps at every corner and the two directions agreed
+within 0.06 ps at tt (``build/sim/model_tt``). The superposition runs are
+left out of the lane bench, which has no row on them. With three block
+jobs the model bench took 896 s at tt and 2,483 CPU seconds
+(``build/sim/model_tt``, before the step changes of note 11.3).
+
+11.2 Two planted faults reran the longest benches
+-------------------------------------------------
+
+The DAC leg fault was caught by dac_step_max, a figure of the model bench,
+so sign-off reran the model bench with its fit and training at three
+corners. The SDC fault was caught by flow_derate, so the whole flow ran a
+second time. In the same clean-clone run the DAC fault had not finished
+after 60 minutes. Fix: each fault is aimed at the shortest bench that
+catches it (the datasheet, section 6.5, gives the whole run's times).
+
+11.3 Step caps of the trip and offset searches
+----------------------------------------------
+
+The eight trip runs of each model and lane bench took more CPU time than
+their phase curve, and more than half of each went to the aperture
+searches at a 0.25 ps step. Against the committed settings at tt, a
+0.5 ps step in the aperture search gave 2.3573 ps against 2.3569 ps, and a
+2 ps step in the trip search left the offset at -0.635 mV and moved the
+DAC step from 3.137 to 3.131 mV (one search step of 0.1 mV at one code).
+The trip run fell from 151 to 93 CPU seconds (``build/probe/trip``,
+``trip05`` and ``trip2``, a slicer without mismatch). The offsets bench's
+searches at a 2 ps step gave every one of the 32 seeds the same code and
+offset before trim as at 1 ps, moved six residuals by one search step of
+0.125 mV, left the worst residual at 3.062 mV and cut the bench from 1,399
+to 885 CPU seconds at tt (``build/sim/slicer_tt`` and
+``build/sim/slicer2p_tt``). The three steps are kept.
+
+11.4 A 2 ps step aborted the phase curve
+----------------------------------------
+
+The three curve decks of the model and lane benches took about 9 CPU
+minutes at tt. With a 2 ps maximum step, two of them stopped with
+"timestep too small" on a quadrant select's branch current at 17 ns
+(``build/probe/phase_up2p``). The curve decks keep the 1 ps step.

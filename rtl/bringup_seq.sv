@@ -84,11 +84,16 @@ module bringup_seq (
     logic              counting;
     logic              finished;
     logic [15:0]       error_total;
+    logic              abandon;
+
+    // a restart or hold drops the open count window
+    assign abandon = (restart && !hold) || (hold && busy);
 
     window_count #(.SETTLE(SETTLE)) window (
         .clk_word    (clk_word),
         .rst_n       (rst_n),
         .start       (measure_start),
+        .abort       (abandon),
         .ready       (pi_settled),
         .words_log2  (words_log2),
         .errors      (errors),
@@ -118,6 +123,15 @@ module bringup_seq (
     assign timed_out = step >= 3'd1 && step <= 3'd5 && step == last_step
                     && timer >= {timeout, 10'd0};
     assign busy      = state != IDLE && state != TRAINED && state != FAILED;
+
+    // The timer steps once every 2^(words_log2 - 6) cycles above 6, so the
+    // time-out grows with the count length and every length trains.
+    logic [8:0] prescale;
+    logic [8:0] tick_mask;
+    logic       tick;
+
+    assign tick_mask = words_log2 > 4'd6 ? 9'((10'd1 << (words_log2 - 4'd6)) - 10'd1) : 9'd0;
+    assign tick      = (prescale & tick_mask) == tick_mask;
 
     // ------------------------------------------------------------------------
     // Threshold arithmetic
@@ -316,7 +330,7 @@ module bringup_seq (
             never_trips_q <= 4'd0;
             rounded_q     <= '0;
         end else begin
-            evaluate      <= finished;
+            evaluate      <= finished && !abandon;
             more_ones_q   <= more_ones;
             never_trips_q <= never_trips;
             rounded_q     <= rounded;
@@ -590,6 +604,7 @@ module bringup_seq (
     always_ff @(posedge clk_word or negedge rst_n) begin
         if (!rst_n) begin
             last_step <= 3'd0;
+            prescale  <= 9'd0;
             timer     <= 18'd0;
             cal_short <= 1'b0;
             force_up  <= 1'b0;
@@ -598,7 +613,11 @@ module bringup_seq (
             fail      <= 1'b0;
         end else begin
             last_step <= step;
-            timer     <= step != last_step ? 18'd0 : timer + 18'd1;
+            prescale  <= step != last_step ? 9'd0 : prescale + 9'd1;
+            if (step != last_step)
+                timer <= 18'd0;
+            else if (tick)
+                timer <= timer + 18'd1;
             cal_short <= state == CALIBRATE;
             force_up  <= state == CALIBRATE && !branch;
             force_dn  <= state == CALIBRATE && branch;

@@ -42,6 +42,7 @@ module margin_scan (
         .clk_word    (clk_word),
         .rst_n       (rst_n),
         .start       (window_start),
+        .abort       (abort),
         .ready       (pi_settled),
         .words_log2  (words_log2),
         .errors      (errors),
@@ -50,16 +51,17 @@ module margin_scan (
         .error_total (error_total)
     );
 
-    // Thresholds of the point, clamped to the DAC's range
+    // Thresholds of the point, clamped to the DAC's range. Codes 0 and 63
+    // are in range, and only a point beyond them is saturated.
     always_comb begin
         point_saturated = 1'b0;
         for (int i = 0; i < 8; i++) begin
             logic signed [8:0] value;
             value = $signed({3'b000, base_dac[i]}) + $signed(scan_thresh);
-            if (value <= 9'sd0) begin
+            if (value < 9'sd0) begin
                 point_dac[i]    = 6'd0;
                 point_saturated = 1'b1;
-            end else if (value >= 9'sd63) begin
+            end else if (value > 9'sd63) begin
                 point_dac[i]    = 6'd63;
                 point_saturated = 1'b1;
             end else
@@ -71,7 +73,9 @@ module margin_scan (
     assign busy   = state != IDLE;
 
     // The codes go back when active drops, and busy holds until the
-    // interpolators have stepped back.
+    // interpolators have stepped back. A refused start or a point cut short
+    // by a restart reads full-scale errors and saturated, so a host never
+    // takes it for an open eye.
     always_ff @(posedge clk_word or negedge rst_n) begin
         if (!rst_n) begin
             state        <= IDLE;
@@ -90,11 +94,16 @@ module margin_scan (
                         dac          <= point_dac;
                         saturated    <= point_saturated;
                         window_start <= 1'b1;
+                    end else if (start) begin
+                        error_count <= 16'hFFFF;
+                        saturated   <= 1'b1;
                     end
                 MEASURE:
-                    if (abort)
-                        state <= IDLE;
-                    else if (finished) begin
+                    if (abort) begin
+                        state       <= IDLE;
+                        error_count <= 16'hFFFF;
+                        saturated   <= 1'b1;
+                    end else if (finished) begin
                         state       <= RESTORE;
                         error_count <= error_total;
                     end

@@ -8,6 +8,7 @@ module window_count #(
     input  logic        clk_word,
     input  logic        rst_n,
     input  logic        start,
+    input  logic        abort,
     input  logic        ready,
     input  logic [3:0]  words_log2,
     input  logic [4:0]  errors,
@@ -32,8 +33,9 @@ module window_count #(
     assign error_sum = {1'b0, error_total} + {12'd0, errors};
     assign counting  = state == COUNTING;
 
-    // A start in any state begins a fresh window, so an abandoned window
-    // never reports into the next one.
+    // An abort drops the window, and a start in any state begins a fresh
+    // one. A finish raised on the edge before an abort is still high in the
+    // abort's cycle, so the owner must drop it.
     always_ff @(posedge clk_word or negedge rst_n) begin
         if (!rst_n) begin
             state       <= IDLE;
@@ -42,7 +44,10 @@ module window_count #(
             error_total <= 16'd0;
         end else begin
             finished <= 1'b0;
-            if (start) begin
+            if (abort) begin
+                state <= IDLE;
+                words <= 16'd0;
+            end else if (start) begin
                 state       <= WAIT_READY;
                 words       <= 16'd0;
                 error_total <= 16'd0;

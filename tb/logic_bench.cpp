@@ -17,6 +17,11 @@ namespace {
 constexpr long training_cap = 400000;
 constexpr long check_words = 10000;    // 32-bit words after training
 
+// WORDS_LOG2 15 trains in about 5.5 million cycles
+constexpr int largest_words_log2 = 15;
+constexpr long largest_training_cap = 12000000;
+constexpr long full_scale = 0xFFFF;
+
 std::string fit_folder = "tests/cases/link";
 
 // a case that could not be run, as against one that ran and missed
@@ -152,6 +157,77 @@ std::string step_time_out()
     return join(miss, step_misses(logic));
 }
 
+// The largest count length must train to done within the reset time-out.
+std::string train_largest_count_length()
+{
+    host::Host logic(load_fit("tt"), 1);
+    logic.reset();
+    logic.write(host::WORDS_LOG2, largest_words_log2);
+    logic.write(host::CTRL, 1);
+    const host::Outcome outcome = logic.wait_training(largest_training_cap);
+    std::printf("  WORDS_LOG2 %d: %s (%.0f us)\n", largest_words_log2, describe(outcome).c_str(),
+                outcome.cycles * host::word_period_ns * 1e-3);
+    std::string miss;
+    if (!outcome.done)
+        miss = "expected done at WORDS_LOG2 " + std::to_string(largest_words_log2) + ", got " + describe(outcome);
+    return join(miss, step_misses(logic));
+}
+
+// A refused scan point must read full-scale errors and saturated.
+std::string refused_point(host::Host& logic, int code, int steps)
+{
+    const host::ScanPoint point = logic.scan(code, steps);
+    if (point.errors == full_scale && point.saturated)
+        return "";
+    return "point at code " + std::to_string(code) + ", " + std::to_string(steps) + " steps read " +
+           std::to_string(point.errors) + " errors" + (point.saturated ? ", saturated" : ", not saturated");
+}
+
+// Scans on a lane that failed to train with no input, at five codes and
+// at thresholds far above and below the trims
+std::string scan_after_failed_training()
+{
+    host::Host logic(load_fit("tt"), 1, false);
+    const host::Outcome outcome = logic.train(training_cap);
+    std::printf("  %s\n", describe(outcome).c_str());
+    std::string miss;
+    if (!outcome.fail || outcome.cause != 3)
+        miss = "expected fail with cause 3, got " + describe(outcome);
+    for (const int code : {0, 13, 26, 39, 52})
+        miss = join(miss, refused_point(logic, code, 0));
+    miss = join(miss, refused_point(logic, 0, 100));
+    miss = join(miss, refused_point(logic, 0, -100));
+    return join(miss, step_misses(logic));
+}
+
+// A point half a UI off counts errors on a trained lane, and after a
+// restart that times out the same point must read full scale.
+std::string scan_after_time_out()
+{
+    host::Host logic(load_fit("tt"), 1);
+    const host::Outcome outcome = logic.train(training_cap);
+    if (!outcome.done)
+        return join("expected done before the scan, got " + describe(outcome), step_misses(logic));
+
+    const int code = (logic.read(host::PI_CODE) + 8) % 64;
+    const host::ScanPoint trained = logic.scan(code, 0);
+    std::printf("  trained lane, code %d: %ld errors%s\n", code, trained.errors,
+                trained.saturated ? ", saturated" : "");
+    std::string miss;
+    if (trained.errors <= 0 || trained.errors == full_scale || trained.saturated)
+        miss = "half a UI off on the trained lane read " + std::to_string(trained.errors) + " errors" +
+               (trained.saturated ? ", saturated" : "");
+
+    logic.write(host::TIMEOUT, 1);
+    logic.write(host::CTRL, 1);
+    const host::Outcome restarted = logic.wait_training(training_cap);
+    std::printf("  after the restart: %s\n", describe(restarted).c_str());
+    if (!restarted.fail || restarted.cause != 4)
+        miss = join(miss, "expected fail with cause 4 after the restart, got " + describe(restarted));
+    miss = join(miss, refused_point(logic, code, 0));
+    return join(miss, step_misses(logic));
+}
+
 std::string describe_h1(int code, double step_mv, double h1_mv)
 {
     char text[160];
@@ -263,8 +339,11 @@ int main(int argc, char** argv)
         {"scan_above_eye", [] { return scan_above_eye(false); }},
         {"scan_all_zeros", [] { return scan_above_eye(true); }},
         {"step_time_out", step_time_out},
+        {"scan_after_failed_training", scan_after_failed_training},
+        {"scan_after_time_out", scan_after_time_out},
         {"h1_plus_30_mv", [] { return h1_found(30); }},
         {"h1_minus_4p5_mv", [] { return h1_found(-4.5); }},
+        {"train_largest_count_length", train_largest_count_length},
     };
 
     int failures = 0, unrunnable = 0;

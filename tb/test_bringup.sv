@@ -235,6 +235,38 @@ module test_bringup;
         $display("     cycles %0d after the restart", train_cycles);
     endtask
 
+    // Waits until the h1 search's window reaches the word before `word`,
+    // then writes a restart, which the sequencer takes at `word`.
+    task automatic restart_at_h1_word(input int word, output bit found);
+        int cycles = 0;
+        found = 1'b0;
+        while (!found && cycles < 100000) begin
+            @(posedge clk_word);
+            #0.1 cycles++;
+            found = dut.step == 3'd4 && dut.sequencer.window.counting
+                 && int'(dut.sequencer.window.words) == word - 1;
+        end
+        if (found)
+            write_register(6'h00, 8'h01);
+    endtask
+
+    // cycles from a restart to the first offset calibration decision
+    task automatic first_decision(output int cycles);
+        cycles = 1;
+        while (!(dut.step == 3'd1 && dut.sequencer.measuring && dut.sequencer.evaluate) && cycles < 10000) begin
+            @(posedge clk_word);
+            #0.1 cycles++;
+        end
+    endtask
+
+    task automatic wait_step(input int wanted);
+        int cycles = 0;
+        while (int'(dut.step) != wanted && cycles < 100000) begin
+            @(posedge clk_word);
+            #0.1 cycles++;
+        end
+    endtask
+
     function automatic int alias_distance(input int code, input int centre);
         int difference = ((code - centre) % 16 + 16) % 16;
         return difference > 8 ? 16 - difference : difference;
@@ -408,6 +440,27 @@ module test_bringup;
         wait_training();
         expect_trained("restart after hold", -3, 0);
 
+        // Restarts taken at words 60 to 63 of an h1 count window.
+        // Calibration must count a fresh window, so its first decision comes
+        // no sooner than 16 settle cycles and 64 words after the restart.
+        write_register(6'h00, 8'h01);
+        for (int word = 60; word <= 63; word++) begin
+            bit    found;
+            bit    trims_good;
+            int    cycles;
+            string name;
+            name = $sformatf("restart taken at word %0d of 0..63 of an h1 window", word);
+            restart_at_h1_word(word, found);
+            first_decision(cycles);
+            $display("     first calibration decision %0d cycles after the restart", cycles);
+            report({name, ": first calibration decision after a fresh window"}, found && cycles >= 80);
+            wait_step(3);
+            trims_match(trims_good);
+            report({name, ": trims cancel the slicer offsets within 0.75 code"}, trims_good);
+        end
+        wait_training();
+        expect_trained("restarts in the last words of h1 windows", -3, 0);
+
         // slow corner: h1 of +0.3 mV
         set_lane(13.0, 0.1, 1'b1, -1.2, 4.4, -7.7, 2.2, 0.0, -0.6, 9.1, -4.8);
         centre_code = 45;
@@ -439,6 +492,9 @@ module test_bringup;
         set_lane(15.0, -1.5, 1'b0, 3.2, -2.1, 0.4, 5.3, -6.2, 1.1, -3.4, 7.0);
         train(64);
         expect_fail("no input ends in fail, no window at coarse phase", 3, 3);
+        scan(0, 0);
+        report("scan after a failed training reads 65535 errors and saturated",
+               scan_errors == 65535 && scan_saturated);
 
         // eye of about 7 steps in height and 9 codes in width, with
         // MIN_WIDTH 8: the phase scan passes and the h1 window is too short

@@ -69,6 +69,17 @@ module test_rx_regs;
         #0.1;
     endtask
 
+    task automatic read_scan(output int errors, output bit saturated);
+        int status;
+        int low;
+        int high;
+        read_register(8'h01, status);
+        read_register(8'h23, low);
+        read_register(8'h24, high);
+        errors = low + 256 * high;
+        saturated = (status & 16) != 0;
+    endtask
+
     // scan point with the all-zero data of this bench, returning SCAN_ERR
     task automatic scan_zeros(output int errors, output bit started);
         int status;
@@ -97,6 +108,7 @@ module test_rx_regs;
     int  errors;
     bit  good;
     bit  started;
+    bit  saturated;
     int  reset_values[64];
     bit  defined[64];
     int  read_write[64];
@@ -214,6 +226,35 @@ module test_rx_regs;
         read_register(8'h13, other);
         report("codes return to the hold values after a scan", value == 10 && other == 50);
 
+        // Points landing exactly on codes 0 and 63 are in range, with up0 at
+        // 5 the lowest code and dn1 at 50 the highest.
+        write_register(8'h10, 5);
+        for (int address = 8'h11; address <= 8'h17; address++)
+            if (address != 8'h13)
+                write_register(address, 30);
+        write_register(8'h21, -5);
+        scan_zeros(errors, started);
+        read_scan(errors, saturated);
+        report("scan with up0 exactly at code 0 is not saturated", started && !saturated && errors == 1024);
+        write_register(8'h21, -6);
+        scan_zeros(errors, started);
+        read_scan(errors, saturated);
+        report("scan with up0 one step below code 0 is saturated", started && saturated);
+        write_register(8'h21, 13);
+        scan_zeros(errors, started);
+        read_scan(errors, saturated);
+        report("scan with dn1 exactly at code 63 is not saturated", started && !saturated && errors == 1024);
+        write_register(8'h21, 14);
+        scan_zeros(errors, started);
+        read_scan(errors, saturated);
+        report("scan with dn1 one step above code 63 is saturated", started && saturated);
+
+        // a counted point, not saturated, ahead of the refused start below
+        write_register(8'h21, 0);
+        scan_zeros(errors, started);
+        read_scan(errors, saturated);
+        report("scan at threshold 0 in hold counts 1024, not saturated", !saturated && errors == 1024);
+
         // running PRBS count
         read_register(8'h26, value);
         report("PRBS count grows on zero data", value != 0);
@@ -242,11 +283,13 @@ module test_rx_regs;
         read_register(8'h00, other);
         report("restart starts training and self-clears", value == 1 && other == 0);
 
-        // scans are refused while training
+        // scans are refused while training, and read full scale
         write_register(8'h22, 1);
         wait_cycles(3);
         read_register(8'h01, value);
         report("scan refused while training", (value & 8) == 0);
+        read_scan(errors, saturated);
+        report("refused scan reads 65535 errors and saturated", errors == 16'hFFFF && saturated);
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)

@@ -7,14 +7,30 @@ set -uo pipefail
 passed=0
 failed=0
 
+# A suite started early runs in the background, and its summary is read at
+# its own place in the list.
+declare -A early
+start_early() {
+    local name=$1; shift
+    mkdir -p build/unit
+    ( "$@" > "build/unit/$name.log" 2>&1 ) &
+    early[$name]=$!
+}
+
 # suites print their own 'N passed, N failed' as the last such line
 run_suite() {
     local name=$1; shift
     local log=build/unit/$name.log
     mkdir -p build/unit
     echo "== $name"
-    "$@" > "$log" 2>&1
-    local status=$?
+    local status
+    if [ -n "${early[$name]:-}" ]; then
+        wait "${early[$name]}"
+        status=$?
+    else
+        "$@" > "$log" 2>&1
+        status=$?
+    fi
     local line
     line=$(grep -E '^[0-9]+ passed, [0-9]+ failed' "$log" | tail -n 1)
     tail -n 25 "$log"
@@ -58,9 +74,13 @@ run_checks() {
     failed=$((failed + f))
 }
 
+# The module tests of the logic take longest and share no build with the rest.
+start_early logic    make -s logic-tests
+
 run_suite model      make -s -C model test
 run_checks phases    bash benches/phases/test_window.sh
 run_checks trip      bash benches/slicer/test_trip.sh
+run_checks dac       bash benches/slicer/test_dac.sh
 run_checks offsets   bash benches/slicer/test_offsets.sh
 run_checks kickback  bash benches/slicer/test_kickback.sh
 run_suite link       make -s link-test

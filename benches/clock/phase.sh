@@ -2,18 +2,25 @@
 # ============================================================================
 # phase.sh   interpolator phase curve and code-step glitch sweep
 # ============================================================================
-# usage: phase.sh [HEADER NETLIST RUNDIR], with none under signoff
+# usage: phase.sh [--curve-only] [HEADER NETLIST RUNDIR], with none under signoff
 set -euo pipefail
 
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 miyori=$root/build/bin/miyori
 source "$root/benches/lib/spice.sh"
+curve_only=0
+if [ "${1:-}" = --curve-only ]; then
+  curve_only=1
+  shift
+fi
+jobs=${PHASE_JOBS:-3}
+[[ "$jobs" =~ ^[1-9][0-9]*$ ]] || { echo "phase.sh: PHASE_JOBS must be a positive count" >&2; exit 2; }
 if [ $# -eq 0 ]; then
   set -- "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}" "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}" \
     "${SIGNOFF_DIR:?SIGNOFF_DIR is not set}"
 fi
-argument_count 3 $# "usage: phase.sh [HEADER NETLIST RUNDIR]"
+argument_count 3 $# "usage: phase.sh [--curve-only] [HEADER NETLIST RUNDIR]"
 header=$(readable_file phase.sh "$1")
 netlist=$(readable_file phase.sh "$2")
 require_tool phase.sh "$miyori"
@@ -32,8 +39,13 @@ started=$(date +%s)
 settle=1000
 segment=900
 measure=700
+# The model and lane benches take the up curve alone, because the two
+# directions agree within a fraction of a ps once a code has settled; the
+# pi bench prints that difference as pi_up_down_ps.
+parts=("up 0 22" "up 22 21" "up 43 21")
+[ "$curve_only" -eq 1 ] || parts+=("down 0 22" "down 42 21" "down 21 21")
 curves=()
-for part in "up 0 22" "up 22 21" "up 43 21" "down 0 22" "down 42 21" "down 21 21"; do
+for part in "${parts[@]}"; do
   set -- $part
   curves+=("curve_$1_$2")
   awk -v settle=$settle -v seg=$segment -v way=$1 -v start=$2 -v count=$3 'BEGIN {
@@ -64,7 +76,9 @@ done
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-decks=("${curves[@]}" sweep_7 sweep_15 sweep_47)
+# The sweeps are judged on this bench's own run, not in the curve-only one.
+decks=("${curves[@]}")
+[ "$curve_only" -eq 1 ] || decks+=(sweep_7 sweep_15 sweep_47)
 for deck in "${decks[@]}"; do
   "$miyori" sources "$rundir/$deck.plan" > "$rundir/$deck.sources"
   last=$(awk '$1 == "step" { t = $2 } END { print t }' "$rundir/$deck.plan")
@@ -102,11 +116,11 @@ for deck in "${decks[@]}"; do
     }' > "$rundir/$deck.sp"
 done
 
-# three decks at once, the bench's share of the cores, the long ones first
+# PHASE_JOBS decks at once, the long ones first
 status=0
 running=0
 for deck in "${decks[@]}"; do
-  if [ "$running" -eq 3 ]; then
+  if [ "$running" -eq "$jobs" ]; then
     wait -n || status=1
     running=$((running - 1))
   fi
@@ -123,11 +137,17 @@ done
 # Curve and figures
 # ----------------------------------------------------------------------------
 cat "$rundir"/curve_up_*.log | awk '$1 == "EDGE"' > "$rundir/edges_up.txt"
-cat "$rundir"/curve_down_*.log | awk '$1 == "EDGE"' > "$rundir/edges_down.txt"
-awk '$1 == "SUPPLY" && $2 ~ /^curve/ { sum += $3; n++ }
-     END { if (n == 6) printf "supply_ua = %.1f\n", -sum / n * 1e6; else exit 1 }' "$rundir"/curve_*.log \
+edges=("$rundir/edges_up.txt")
+if [ "$curve_only" -eq 1 ]; then
+  edges=(--up-only "${edges[@]}")
+else
+  cat "$rundir"/curve_down_*.log | awk '$1 == "EDGE"' > "$rundir/edges_down.txt"
+  edges+=("$rundir/edges_down.txt")
+fi
+awk -v decks="${#curves[@]}" '$1 == "SUPPLY" && $2 ~ /^curve/ { sum += $3; n++ }
+     END { if (n == decks) printf "supply_ua = %.1f\n", -sum / n * 1e6; else exit 1 }' "$rundir"/curve_*.log \
   || { echo "phase.sh: supply measures missing" >&2; exit 1; }
 waves=()
 for deck in "${decks[@]}"; do waves+=("$rundir/wave_$deck"); done
-"$miyori" curve "$rundir/edges_up.txt" "$rundir/edges_down.txt" "$rundir/phase.txt" "${waves[@]}"
+"$miyori" curve "${edges[@]}" "$rundir/phase.txt" "${waves[@]}"
 echo "pi_bench_wall_s = $(( $(date +%s) - started ))"

@@ -196,3 +196,4 @@ vdd=$(figure supply_v "$log")
 "$bin/miyori" measure --waves "$run/waves.txt" --bits "$run/input_bits.txt" \
     --vdd "$vdd" --t0 "$t0" --ui "$ui" --skip "$skip" | tee "$run/window.txt"
 echo "supply_uw = $(figure supply_uw "$log")"
+echo "bench_wall_s = $SECONDS"

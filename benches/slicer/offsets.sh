@@ -101,10 +101,12 @@ instances() {
     done
 }
 
-# one transient, then q of every slicer averaged over the last two cycles
+# One transient, then q of every slicer averaged over the last two cycles.
+# Against a 1 ps step, 2 ps gave every code and offset before trim as they
+# were at tt and moved a residual by one search step at most.
 sample() {
     local i
-    echo "  tran 1p 0.6n"
+    echo "  tran 2p 0.6n"
     for ((i = 0; i < count; i++)); do
         echo "  let qa$i = -1"
         echo "  meas tran qa$i avg v(q$i) from=0.4n to=0.6n"
@@ -303,3 +305,4 @@ awk -v n="$seeds" '
         if (count != n) { print "offsets.sh: " count " of " n " slicers reported" > "/dev/stderr"; exit 1 }
         printf "offset_mv = %.3f\nresidual_mv = %.3f\nsamples = %d\n", worst_before, worst_after, count
     }' "$run/slicers.txt"
+echo "bench_wall_s = $SECONDS"

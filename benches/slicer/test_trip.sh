@@ -61,12 +61,28 @@ bash "$here/trip.sh" "$work/header.sp" "$work/cells.sp" -0.001 0.004 "$work/b" >
 check offset_mv 5.0 0.2 "$work/b.txt"
 
 # ----------------------------------------------------------------------------
+# Trip points of listed codes alone
+# ----------------------------------------------------------------------------
+
+TRIP_CODES="48 16" bash "$here/trip.sh" "$work/header.sp" "$work/cells.sp" 0.004 -0.001 "$work/f" > "$work/f.txt" 2>&1
+check trip_code_16_mv -53.0 0.2 "$work/f.txt"
+check trip_code_48_mv 43.0 0.2 "$work/f.txt"
+if grep -Eq '^(offset_mv|aperture_ps) ' "$work/f.txt"; then
+    echo "FAIL listed codes still ran the offset or aperture search"
+    failures=$((failures + 1))
+else
+    echo "ok   listed codes skip the offset and aperture searches"
+fi
+
+# ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
 
 must_fail "a missing netlist" bash "$here/trip.sh" "$work/header.sp" "$work/none.sp" 0 0 "$work/c"
 must_fail "a garbled offset" bash "$here/trip.sh" "$work/header.sp" "$work/cells.sp" 1x 0 "$work/d"
 must_fail "a missing argument" bash "$here/trip.sh" "$work/header.sp" "$work/cells.sp" 0 0
+must_fail "a code beyond 63" env TRIP_CODES="16 64" bash "$here/trip.sh" "$work/header.sp" "$work/cells.sp" 0 0 "$work/g"
+must_fail "a garbled code" env TRIP_CODES="16 4x" bash "$here/trip.sh" "$work/header.sp" "$work/cells.sp" 0 0 "$work/h"
 must_fail "a slicer that never trips" bash "$here/trip.sh" "$work/header.sp" "$work/stuck.sp" 0 0 "$work/e"
 
 echo "test_trip: $failures failures"

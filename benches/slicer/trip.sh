@@ -20,6 +20,7 @@ run=$(run_folder "$5")
 # ----------------------------------------------------------------------------
 
 common_mode=${TRIP_CM:-0.50}     # CTLE 2 output common mode
+codes=${TRIP_CODES:-}            # trip points at these codes alone, when set
 source_ohms=300                  # CTLE 2 output resistance per side
 span=0.40                        # trip search from -span/2 to +span/2
 trip_steps=12                    # 0.1 mV resolution
@@ -29,12 +30,18 @@ edge_step=0.040                  # aperture edge, -20 mV to +20 mV
 edge_rise=10e-12
 edge_steps=9                     # 0.16 ps resolution over 80 ps
 
+for code in $codes; do
+    [[ "$code" =~ ^[0-9]+$ ]] && (( code <= 63 )) || { echo "trip.sh: bad code '$code' in TRIP_CODES" >&2; exit 2; }
+done
+
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
 # Trip search at one code. Each point runs four clock cycles of a DC input and
-# calls it a one when q averages above mid-supply over the last three.
+# calls it a one when q averages above mid-supply over the last two. Against
+# a 1 ps step, 2 ps left the offset as it was and moved the DAC step by 0.2 %
+# at tt.
 bisect() {
     local code=$1 name=$2 bit
     for bit in 0 1 2 3 4 5; do
@@ -54,7 +61,7 @@ while k < $trip_steps
   let vn = vcm - mid/2
   alter vipd dc = \$&vp
   alter vind dc = \$&vn
-  tran 1p 0.8n
+  tran 2p 0.8n
   let qavg = -1
   meas tran qavg avg v(q) from=0.4n to=0.8n
   if qavg < -0.5
@@ -80,6 +87,7 @@ EOF
 
 # Data edge search. The input steps by edge_step across the second clock
 # edge, and the edge time is moved until the decision of that cycle flips.
+# A 0.5 ps step gives the aperture of a 0.25 ps step within 0.001 ps at tt.
 aperture() {
     local sign=$1 name=$2 test
     if (( sign > 0 )); then test='qend > 0.5*vsupply'; else test='qend < 0.5*vsupply'; fi
@@ -90,7 +98,7 @@ let k = 0
 while k < $edge_steps
   let te = (lo + hi)/2
 $(edge "$sign")
-  tran 0.25p 500p
+  tran 0.5p 500p
   let qend = -1
   meas tran qend find v(q) at=495p
   if qend < -0.5
@@ -107,7 +115,7 @@ $(edge "$sign")
 end
 let te = (lo + hi)/2
 $(edge "$sign")
-tran 0.25p 500p
+tran 0.5p 500p
 let tcross = -1
 let vdiff = v(inp) - v(inn) - trip_mid
 meas tran tcross when vdiff=0 cross=1
@@ -132,6 +140,56 @@ edge() {
   let vb = ($sign)*$edge_step/4
   alter @vipe[pulse] = [ \$&va \$&vb \$&te $edge_rise $edge_rise 1n 2n ]
   alter @vine[pulse] = [ \$&vb \$&va \$&te $edge_rise $edge_rise 1n 2n ]
+EOF
+}
+
+# Offset, step and aperture, or the trip points of the listed codes alone
+searches() {
+    local code
+    if [ -n "$codes" ]; then
+        for code in $codes; do
+            bisect "$code" "trip_at_$code"
+            echo "let trip_mv = 1e3*trip_at_$code"
+            echo "echo \"trip_code_${code}_mv = \$&trip_mv\""
+        done
+        return
+    fi
+    cat <<EOF
+$(bisect 32 trip_mid)
+$(bisect $low_code trip_low)
+$(bisect $high_code trip_high)
+
+alter vb0 dc = 0
+alter vb1 dc = 0
+alter vb2 dc = 0
+alter vb3 dc = 0
+alter vb4 dc = 0
+alter vb5 dc = \$&vsupply
+let vp = vcm + trip_mid/2
+let vn = vcm - trip_mid/2
+alter vipd dc = \$&vp
+alter vind dc = \$&vn
+tran 0.5p 500p
+let tclk = -1
+meas tran tclk when v(clk)=\$&vsupply/2 rise=2
+if tclk < 0
+  echo "trip_error no clock edge"
+  quit 1
+end
+destroy all
+$(aperture 1 aperture_rise)
+$(aperture -1 aperture_fall)
+
+let offset_mv = 1e3*trip_mid
+let dac_step_mv = 1e3*(trip_high - trip_low)/($high_code - $low_code)
+let aperture_ps = 1e12*(aperture_rise + aperture_fall)/2
+echo "offset_mv = \$&offset_mv"
+echo "dac_step_mv = \$&dac_step_mv"
+echo "aperture_ps = \$&aperture_ps"
+let rise_ps = 1e12*aperture_rise
+let fall_ps = 1e12*aperture_fall
+echo "aperture_rise_ps = \$&rise_ps"
+echo "aperture_fall_ps = \$&fall_ps"
 EOF
 }
 
@@ -203,41 +261,7 @@ let trip_high = 0
 let aperture_rise = 0
 let aperture_fall = 0
 
-$(bisect 32 trip_mid)
-$(bisect $low_code trip_low)
-$(bisect $high_code trip_high)
-
-alter vb0 dc = 0
-alter vb1 dc = 0
-alter vb2 dc = 0
-alter vb3 dc = 0
-alter vb4 dc = 0
-alter vb5 dc = \$&vsupply
-let vp = vcm + trip_mid/2
-let vn = vcm - trip_mid/2
-alter vipd dc = \$&vp
-alter vind dc = \$&vn
-tran 0.25p 500p
-let tclk = -1
-meas tran tclk when v(clk)=\$&vsupply/2 rise=2
-if tclk < 0
-  echo "trip_error no clock edge"
-  quit 1
-end
-destroy all
-$(aperture 1 aperture_rise)
-$(aperture -1 aperture_fall)
-
-let offset_mv = 1e3*trip_mid
-let dac_step_mv = 1e3*(trip_high - trip_low)/($high_code - $low_code)
-let aperture_ps = 1e12*(aperture_rise + aperture_fall)/2
-echo "offset_mv = \$&offset_mv"
-echo "dac_step_mv = \$&dac_step_mv"
-echo "aperture_ps = \$&aperture_ps"
-let rise_ps = 1e12*aperture_rise
-let fall_ps = 1e12*aperture_fall
-echo "aperture_rise_ps = \$&rise_ps"
-echo "aperture_fall_ps = \$&fall_ps"
+$(searches)
 quit 0
 .endc
 .end
@@ -250,7 +274,11 @@ if grep -q '^trip_error' "$log"; then
     exit 1
 fi
 
-for name in offset_mv dac_step_mv aperture_ps; do
+names="offset_mv dac_step_mv aperture_ps"
+if [ -n "$codes" ]; then
+    names=$(for code in $codes; do echo "trip_code_${code}_mv"; done)
+fi
+for name in $names; do
     value=$(figure "$name" "$log")
     echo "$name = $value"
 done

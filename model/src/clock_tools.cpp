@@ -307,24 +307,25 @@ FigureList write_phase_curve(const std::string& up_edges, const std::string& dow
     if (waves.empty())
         throw Failure("no wave to count edges in");
     const auto up_raw = read_edges(read_lines(up_edges));
-    const auto down_raw = read_edges(read_lines(down_edges));
     FigureList clock;
     for (const auto& wave : waves)
         merge(clock, clock_figures(read_clock_wave(wave)));
 
     std::vector<double> up, down;
     FigureList result = curve_figures(up_raw, up);
-    merge(result, curve_figures(down_raw, down));
+    std::vector<double> delay = up;
 
     // both directions on one unwrapping, then their mean
-    const double shift = nearest(down[0], up[0]) - down[0];
-    double apart = 0;
-    std::vector<double> delay;
-    for (int c = 0; c < interpolator_codes; ++c) {
-        apart = std::max(apart, std::fabs(down[c] + shift - up[c]));
-        delay.push_back(0.5 * (up[c] + down[c] + shift));
+    if (!down_edges.empty()) {
+        merge(result, curve_figures(read_edges(read_lines(down_edges)), down));
+        const double shift = nearest(down[0], up[0]) - down[0];
+        double apart = 0;
+        for (int c = 0; c < interpolator_codes; ++c) {
+            apart = std::max(apart, std::fabs(down[c] + shift - up[c]));
+            delay[c] = 0.5 * (up[c] + down[c] + shift);
+        }
+        result.set("pi_up_down_ps", apart);
     }
-    result.set("pi_up_down_ps", apart);
     merge(result, clock);
 
     std::ofstream file(output);
@@ -581,10 +582,15 @@ int run_sources(const std::vector<std::string>& words)
     return 0;
 }
 
+// With --up-only the down edges are left out: UP OUT WAVES...
 int run_curve(const std::vector<std::string>& words)
 {
-    const Arguments arguments(words, {}, {}, {4, words.size()});
-    const auto& files = arguments.positional();
+    const Arguments arguments(words, {}, {"up-only"}, {3, words.size()});
+    auto files = arguments.positional();
+    if (arguments.has("up-only"))
+        files.insert(files.begin() + 1, "");
+    if (files.size() < 4)
+        throw Failure("usage: curve [--up-only] UP_EDGES [DOWN_EDGES] PHASE_OUT WAVE...");
     const FigureList figures =
         write_phase_curve(files[0], files[1], files[2], std::vector<std::string>(files.begin() + 3, files.end()));
     std::cout << figure_lines(figures, 3);

@@ -396,6 +396,22 @@ TEST_CASE(phase_curve_written_from_files)
                          faulty.text.find("\nword_period_max_ps = 800.") == std::string::npos,
                      name + ": word periods of both waves");
     }
+    // up edges alone: the up curve itself, with no directions figure
+    auto shifted = ideal;
+    for (auto& delay : shifted)
+        delay += 0.4;
+    const std::string shifted_path = write_edges("edges-shifted.txt", shifted);
+    const Printed up_only = printed_by(run_curve, {"--up-only", shifted_path, phase_path, wave_path});
+    const auto up_phase = read_lines(phase_path);
+    check::count(up_only.status == 0 && up_phase.size() == 65 && up_phase[1] == "     0    130.40" &&
+                     up_phase[33] == "    32    230.40",
+                 "up-only phase.txt is the up curve");
+    check::count(up_only.text.find("pi_up_down_ps") == std::string::npos, "up-only prints no directions figure");
+    check::count(up_only.text.find("\nmonotonic_steps = 64\n") != std::string::npos, "up-only curve figures");
+    check::count(printed_by(run_curve, {"--up-only", up_path, phase_path}).status != 0, "up-only without a wave");
+    check::count(printed_by(run_curve, {"--up-only", none, phase_path, wave_path}).status != 0,
+                 "up-only with missing edges");
+
     check::count_refusal([&] { write_phase_curve(none, down_path, phase_path, {wave_path}); }, "missing up edges");
     check::count_refusal([&] { write_phase_curve(up_path, none, phase_path, {wave_path}); }, "missing down edges");
     check::count_refusal([&] { write_phase_curve(up_path, down_path, phase_path, {}); }, "no wave");

@@ -19,7 +19,7 @@ The termination taps each 50 Î© leg at a quarter of its length, so CTLE 1 sees â
 
 ## 2. Results
 
-The table below lists the main figures of the CI run of commit 1ac6b03 (`.ci/run` in a fresh clone), the run that the datasheet reports. The circuits and benches have not changed since. Schematic figures come from ngspice on the hand-written netlists with estimated wire loads, and model figures from the link model on the fit that the model bench made at the same corner. No figure of the analog lane comes from an extracted layout, because the lane is not drawn. Only rx_logic is placed and routed, and its timing comes from the routed layout with extracted parasitics. The datasheet gives every figure, the energy by block, the crossed corners and the wiring sensitivity.
+The table below lists the main figures of the CI run of commit 1ac6b03 (`.ci/run` in a fresh clone), the run that the datasheet reports. The circuits have not changed since, while the trip and offset searches now step at 2 ps and the model and lane benches take the phase curve from up steps alone (design failures, notes 11.1 and 11.3). Schematic figures come from ngspice on the hand-written netlists with estimated wire loads, and model figures from the link model on the fit that the model bench made at the same corner. No figure of the analog lane comes from an extracted layout, because the lane is not drawn. Only rx_logic is placed and routed, and its timing comes from the routed layout with extracted parasitics. The datasheet gives every figure, the energy by block, the crossed corners and the wiring sensitivity.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
@@ -40,18 +40,18 @@ The table below lists the main figures of the CI run of commit 1ac6b03 (`.ci/run
 | slicer kickback at the input | 1.50 mV | 1.35 mV | 1.61 mV | schematic, kickback bench |
 | channel loss at 10 GHz | 14.0 dB | | | model, `miyori channel` |
 
-rx_logic goes through the stock OpenROAD flow on the asap7 platform (`make flow`, into `build/flow`). With 10 ps of clock uncertainty and a derate of 5 % early and late, the routed layout has 28 ps of setup and 34 ps of hold slack at the slow corner and 123 ps and 17 ps at the fast one, with extracted parasitics and no routing violation (datasheet, section 6.4).
+rx_logic goes through the stock OpenROAD flow on the asap7 platform (`make flow`, into `build/flow`). With 10 ps of clock uncertainty and a derate of 5 % early and late, the routed layout has 30 ps of setup and 27 ps of hold slack at the slow corner and 121 ps and 18 ps at the fast one, with extracted parasitics and no routing violation (`build/flowfix/full`, datasheet, section 6.4). The derate is measured on the clock networks as well as the data paths, and a second, shorter run of the flow to the built clock tree (`flow/run.sh --cts`) measures it before routing.
 
-The logic bench runs 13 cases around the model on the fits of the same CI run's model bench, kept in `tests/cases/link`, and all 13 pass (`make logic-bench`, model, `build/h1check/withdrawn`). The Icarus reset test finds no unknown output after reset.
+The logic bench runs 16 cases around the model on the fits of the CI run of commit 1ac6b03, kept in `tests/cases/link`, and all 16 pass (`make logic-bench`, model, `build/logicfix/final`). Three of them scan a lane whose training failed or timed out and train at the largest count length. The Icarus reset test finds no unknown output after reset.
 
 The sign-off run also plants four faults, each a patch under `tests/faults` that it applies to a copy of the project, and each must make a row fail that passes without it. They are listed below with the figures that single-bench runs at tt printed with each patch applied (schematic or routed layout; the sign-off run reruns each row at every corner).
 
 | fault | patch | row that must fail | figure with the fault |
 |---|---|---|---|
-| bit 5's leg of the offset DAC's ladder is R where it must be 2R | `dac_leg_value.patch` | dac_step_max, a row of the model bench | 4.00 mV against 3.3 mV (`build/faults_s6/dac_leg_value_tt`) |
+| bit 4's leg of the offset DAC's ladder is R where it must be 2R | `dac_leg_value.patch` | dac_code_step_min, a row of the dac bench | -8.19 mV against 1.5 mV, from code 31 to 32 (`build/dacfix/fault_tt_2ps`) |
 | the DFE select's two select inputs swapped | `dfe_select_swap.patch` | ring_decisions | 44 wrong decisions of 131 (`build/faults_s6/dfe_select_swap_tt`) |
-| the PRBS checker without its seven-zeros rule | `prbs_no_zero_rule.patch` | logic_failures | 2 cases miss, no_input_signal and scan_all_zeros (`build/faultcheck`, model) |
-| the logic's SDC without its derate | `sdc_no_derate.patch` | flow_derate | 0.000 % against 5 % (`build/flow/fault_copy`, a copy that held the withdrawn h1 rule of design failures, note 7.9) |
+| the PRBS checker without its seven-zeros rule | `prbs_no_zero_rule.patch` | logic_failures | 4 cases miss, no_input_signal, scan_above_eye, scan_all_zeros and scan_after_failed_training (`build/logicfix/faultcheck`, model) |
+| the logic's SDC derates data paths only, so both clock trees are timed underated | `sdc_data_only_derate.patch` | cts_derate, a row of the short flow bench to the clock tree | 0.000 % against 5 % (`build/flowfix/cts_fault`, placed netlist with the clock tree built) |
 
 The lane bench compares 127 consecutive PRBS-7 bits after settling. ngspice's devices are silent in transient, so a run of 127 bits shows that the lane recovers the pattern, not a bit error rate. The opening at 1e-12 is an estimate of the model. Every row of the specification at every corner is printed by the whole sign-off run (`make test`), and `build/signoff/miyori/spec/table.md` holds its table. The list of rows that are not met or not built is `signoff/pending`, which CI prints.
 
