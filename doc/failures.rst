@@ -959,3 +959,17 @@ The three curve decks of the model and lane benches took about 9 CPU
 minutes at tt. With a 2 ps maximum step, two of them stopped with
 "timestep too small" on a quadrant select's branch current at 17 ns
 (``build/probe/phase_up2p``). The curve decks keep the 1 ps step.
+
+11.5 Three sign-off slots a core starved the niced benches
+----------------------------------------------------------
+
+With a slot a core, niced block benches that wait for the cores hold
+slots, and the flow and two corners' model benches queue behind them. A
+whole run with three slots a core (``signoff run -j 24`` on eight cores,
+commit 8c6419b) started all 24 bench runs at once, with about a hundred
+processes on eight cores. The niced benches then ran only as the others
+left them cores. After 30 minutes only the logic bench (383 s) and two dac
+benches (1,791 and 1,822 s against 40 minutes) had finished, and the
+kickback benches, still in their trip runs, had passed their 30-minute
+time-out, so the run was stopped. Fix: sign-off keeps its own slot a core,
+so a bench's time runs from a start at which it gets a share of the cores.

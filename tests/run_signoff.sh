@@ -8,13 +8,7 @@ config=${1:?configuration}
 log=build/signoff-run.log
 mkdir -p build
 
-# Sign-off hands one slot to each bench run, while the model, lane and dac
-# benches run their own block runs on every core and the block benches run
-# niced. With a slot a core, niced benches waiting for the cores hold slots
-# that the flow and two corners' model benches queue behind, so sign-off
-# gets three slots a core. On eight cores every run then starts at once.
-cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
-signoff run "$config" -j "$(( 3 * cores ))" 2>&1 | tee "$log"
+signoff run "$config" 2>&1 | tee "$log"
 status=${PIPESTATUS[0]}
 
 echo
