@@ -311,7 +311,8 @@ other inputs, outputs            200 ps of the period outside, 40 ps and 0 ps of
 
 The figures of the run into ``build/flowfix/full`` (three cores on a shared
 machine, 48 minutes, routed layout with extracted parasitics) are listed
-below. Synthesis gives 8,179 cells.
+below. Synthesis gives 8,179 cells. The CI run of commit 0d64a7d gave the
+same six figures.
 
 =============================================== ====== ==========
 figure                                          unit   value
@@ -334,8 +335,67 @@ taken on the side of the check and the capture clock on the other side,
 except that the clock of an output delay's reference pin is taken on the
 check's own side, as OpenSTA times it. The short bench ``flow/run.sh --cts``
 measures the same figure on the netlist with its clock tree built, before
-routing, with parasitics estimated from the placement (5.000 %,
-``build/flowfix/cts_1core``).
+routing, with parasitics estimated from the placement (5.000 % in
+``build/flowfix/cts_1core`` and in the CI run of commit 0d64a7d).
+
+6.5 DAC steps between adjacent codes
+------------------------------------
+
+The dac bench takes the DAC's differential output at all 64 codes from
+operating points and scales each step by each lane slicer's own trip gains,
+measured at codes 0, 16, 48 and 63. The smallest and largest of the 63 steps
+of the eight lane slicers are listed below (schematic, CI run of commit
+0d64a7d). The smallest step is always the one from code 31 to 32, where every
+bit changes and the bit drivers' on-resistance counts most.
+
+====================================== ====== ============ ============ ============ ===========
+figure                                 unit   tt           ss           ff           limit
+====================================== ====== ============ ============ ============ ===========
+smallest step, codes 31 to 32 (up1)    mV     1.91         1.68         1.92         1.5 (project)
+largest step, codes 26 to 27 (up2)     mV     3.23         3.26         3.14         4.5 (project)
+====================================== ====== ============ ============ ============ ===========
+
+6.6 Sign-off run time
+---------------------
+
+The CI run of commit 0d64a7d (``.ci/run`` in a fresh clone on eight cores)
+took 6,278 s. The build and unit tests took 397 s, the specification's
+rows 4,972 s and the planted faults 907 s. Sign-off runs one bench
+at a corner on each core, and the model, lane and dac benches run their own
+block runs on every core. The time of each bench run is listed below, with
+its time-out and the share of the time-out that it used. The lanes, the
+flow and the flow to the clock tree used more than half of their time-outs,
+and the run missed both the 30-minute aim and 60 minutes (design failures,
+note 11.6).
+
+========= ====== ========== ========== ========
+bench     corner minutes    time-out   share
+========= ====== ========== ========== ========
+dac       ff     12.8       40         32 %
+dac       ss     12.8       40         32 %
+dac       tt     5.0        40         12 %
+flow      tt     42.1       75         56 %
+flow_cts  tt     15.4       30         51 %
+kickback  ff     7.9        30         26 %
+kickback  ss     10.3       30         34 %
+kickback  tt     11.1       30         37 %
+lane      ff     63.8       90         71 %
+lane      ss     54.9       90         61 %
+lane      tt     59.6       90         66 %
+logic     tt     2.5        20         13 %
+model     ff     11.7       45         26 %
+model     ss     10.6       45         24 %
+model     tt     19.6       45         44 %
+phases    ff     25.4       100        25 %
+phases    ss     25.6       100        26 %
+phases    tt     25.8       100        26 %
+pi        ff     16.6       100        17 %
+pi        ss     48.1       100        48 %
+pi        tt     20.2       100        20 %
+slicer    ff     34.5       100        34 %
+slicer    ss     36.6       100        37 %
+slicer    tt     33.3       100        33 %
+========= ====== ========== ========== ========
 
 7. Energy
 =========

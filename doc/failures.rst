@@ -933,7 +933,7 @@ so sign-off reran the model bench with its fit and training at three
 corners. The SDC fault was caught by flow_derate, so the whole flow ran a
 second time. In the same clean-clone run the DAC fault had not finished
 after 60 minutes. Fix: each fault is aimed at the shortest bench that
-catches it (the datasheet, section 6.5, gives the whole run's times).
+catches it (the datasheet, section 6.6, gives the whole run's times).
 
 11.3 Step caps of the trip and offset searches
 ----------------------------------------------
@@ -973,3 +973,33 @@ benches (1,791 and 1,822 s against 40 minutes) had finished, and the
 kickback benches, still in their trip runs, had passed their 30-minute
 time-out, so the run was stopped. Fix: sign-off keeps its own slot a core,
 so a bench's time runs from a start at which it gets a share of the cores.
+
+11.6 The whole run took 105 minutes, and five benches used over half their time-outs
+----------------------------------------------------------------------------------------
+
+In the CI run of commit 0d64a7d the specification's rows took 4,972 s on
+eight cores, the faults 907 s and the whole run 6,278 s, against the
+30-minute aim and 60 minutes. The lanes used 61 to 71 % of their 90-minute
+time-outs, the flow 56 % of 75 minutes and the flow to the clock tree 51 %
+of 30 minutes (datasheet, section 6.6). The block runs of the three lanes
+and of the tt model bench finished together after about 20 minutes, and the
+three lane transients then ran at nice 5 beside the ss and ff model
+benches, the flow and the niced block benches. Each got about half a core
+(18 CPU minutes in 34 minutes), so the lane cost 4.95 to 5.69 CPU s a bit
+against 3.24 to 3.63 in the CI run of commit 1ac6b03. The flow started
+after 35 minutes, fourth in the queue behind the ss and ff model benches
+and the logic bench, and the flow to the clock tree after 67 minutes. Most
+of the run is bound by the cores. The model and lane benches repeat the
+same block runs at every corner, an estimated 30 CPU minutes a bench at tt
+after the steps of notes 11.1 and 11.3 (41 measured before them), and the
+slicer bench adds about 15 CPU minutes a corner (885 CPU s at tt,
+``build/sim/slicer2p_tt``). The rows ended when the flow to the clock
+tree, queued last, and the tt and ff pi benches, which run three decks at a
+time, finished after 80 to 83 minutes. The planted faults took 907 s more,
+set by the DFE select fault, whose phases bench ran at three corners on two
+slots (906 s), ahead of the SDC fault's flow to the clock tree (730 s).
+Fix: none yet. The levers are fewer CPU minutes in the block runs that the
+model and lane benches share, the lane transients ahead of the block
+benches, the flow to the clock tree earlier in the queue and the pi bench's
+decks on every free core. The aim stands in ``signoff/pending``
+(ci-wall-time).
