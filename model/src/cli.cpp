@@ -99,6 +99,15 @@ long parse_integer(const std::string& text, const std::string& what)
     return value;
 }
 
+std::vector<std::string> words_of(const std::string& line)
+{
+    std::istringstream in(line);
+    std::vector<std::string> words;
+    for (std::string word; in >> word;)
+        words.push_back(word);
+    return words;
+}
+
 std::string read_text(const std::string& path)
 {
     std::ifstream in(path);

@@ -47,4 +47,7 @@ long parse_integer(const std::string& text, const std::string& what);
 
 std::string read_text(const std::string& path);
 
+// whitespace-separated words of a line
+std::vector<std::string> words_of(const std::string& line);
+
 }  // namespace miyori

@@ -30,15 +30,6 @@ constexpr int skip_words = 3;
 constexpr int min_words = 6;
 constexpr double launch_window_s = 400e-12;
 
-std::vector<std::string> fields_of(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> fields;
-    for (std::string field; stream >> field;)
-        fields.push_back(field);
-    return fields;
-}
-
 std::string fixed(double value, int digits)
 {
     char text[64];
@@ -148,7 +139,7 @@ std::vector<double> read_edges(const std::vector<std::string>& lines)
     std::vector<double> raw(interpolator_codes, 0.0);
     std::vector<bool> seen(interpolator_codes, false);
     for (std::size_t number = 1; number <= lines.size(); ++number) {
-        const auto fields = fields_of(lines[number - 1]);
+        const auto fields = words_of(lines[number - 1]);
         if (fields.empty())
             continue;
         const std::string where = "line " + std::to_string(number);
@@ -391,7 +382,7 @@ std::vector<Change> read_plan(const std::vector<std::string>& lines, Enables& st
     int code = -1;
     double last_ps = -HUGE_VAL;
     for (std::size_t number = 1; number <= lines.size(); ++number) {
-        const auto fields = fields_of(lines[number - 1]);
+        const auto fields = words_of(lines[number - 1]);
         if (fields.empty() || fields[0][0] == '#')
             continue;
         const std::string where = "plan line " + std::to_string(number) + ": ";
@@ -490,7 +481,7 @@ std::vector<int> read_bit_list(const std::string& path)
 {
     std::vector<int> bits;
     for (const auto& line : read_lines(path))
-        for (const auto& field : fields_of(line)) {
+        for (const auto& field : words_of(line)) {
             if (field != "0" && field != "1")
                 throw Failure(path + ": not a bit: '" + field + "'");
             bits.push_back(field == "1");

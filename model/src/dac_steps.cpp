@@ -16,15 +16,6 @@ namespace miyori {
 
 namespace {
 
-std::vector<std::string> words_of(const std::string& line)
-{
-    std::istringstream in(line);
-    std::vector<std::string> words;
-    for (std::string word; in >> word;)
-        words.push_back(word);
-    return words;
-}
-
 std::vector<std::string> split_list(const std::string& text)
 {
     std::vector<std::string> parts;

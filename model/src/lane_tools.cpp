@@ -39,15 +39,6 @@ double wrap(double t, double period)
     return folded;
 }
 
-std::vector<std::string> words_of(const std::string& line)
-{
-    std::istringstream in(line);
-    std::vector<std::string> words;
-    for (std::string word; in >> word;)
-        words.push_back(word);
-    return words;
-}
-
 int code_of(const std::string& text, const std::string& what)
 {
     const long code = parse_integer(text, what);
