@@ -5,6 +5,8 @@
 SHELL      := /bin/bash
 CONFIG     := signoff/miyori.toml
 CORNER     ?= tt
+# cores for the compiles below, counted without sign-off's OMP_NUM_THREADS
+NPROC      := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 .PHONY: deps all model unit lane phases signoff wires-double wires-table test pending plots sweeps clean
 
@@ -18,7 +20,7 @@ deps:
 # ----------------------------------------------------------------------------
 
 model: build/bin/miyori-link
-	$(MAKE) -s -C model
+	$(MAKE) -s -C model -j$(NPROC)
 
 # ----------------------------------------------------------------------------
 # Logic on the link model: miyori-link, logic bench, measurement tests
@@ -39,13 +41,13 @@ $(VERILATED)/Vrx_logic__ALL.a: $(RTL_SOURCES)
 	@test -n "$(RTL_SOURCES)" || { echo "no rtl/*.sv to verilate" >&2; exit 1; }
 	@mkdir -p $(VERILATED)
 	verilator --cc -O2 --top-module rx_logic -Mdir $(VERILATED) $(RTL_SOURCES)
-	$(MAKE) -s -C $(VERILATED) -f Vrx_logic.mk Vrx_logic__ALL.a libverilated.a \
+	$(MAKE) -s -C $(VERILATED) -j$(NPROC) -f Vrx_logic.mk Vrx_logic__ALL.a libverilated.a \
 	    CXX=g++ OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2 CFG_CXXFLAGS_STD=-std=c++17
 
 $(VERILATED)/libverilated.a: $(VERILATED)/Vrx_logic__ALL.a
 
 build/model/libmiyori.a: FORCE
-	$(MAKE) -s -C model $(abspath $@)
+	$(MAKE) -s -C model -j$(NPROC) $(abspath $@)
 
 $(HOST_BUILD)/%.o: tb/%.cpp tb/host.hpp tb/host_measure.hpp $(wildcard model/src/*.hpp) $(VERILATED)/Vrx_logic__ALL.a
 	@mkdir -p $(HOST_BUILD)

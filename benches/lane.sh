@@ -270,7 +270,11 @@ tx_pins="txn txp" write_deck "$run/pulse_neg/pulse.sp" "$run/pulse/tx.sp" "$puls
 lane_pulse() { run_ngspice "$run/pulse/pulse.sp" "$run/pulse/pulse.log"; }
 lane_pulse_neg() { run_ngspice "$run/pulse_neg/pulse.sp" "$run/pulse_neg/pulse.log"; }
 
-# Jobs by weight, the weight being the ngspice processes a job runs at once
+# Jobs by weight, the weight being the ngspice processes a job runs at once.
+# Each job runs two nice levels below the bench, so that the lane's
+# transient, which comes after them and runs alone, keeps the bench's own
+# level against the block runs of every other model and lane bench.
+block_nice=2
 declare -A job_name job_weight
 running=0
 failed=()
@@ -283,7 +287,7 @@ start() {
     local weight=$1 name=$2; shift 2
     (( weight > jobs )) && weight=$jobs
     while (( running > 0 && running + weight > jobs )); do reap; done
-    "$@" > "$run/logs/$name.log" 2>&1 &
+    ( renice --relative "$block_nice" -p "$BASHPID" > /dev/null && "$@" ) > "$run/logs/$name.log" 2>&1 &
     job_name[$!]=$name
     job_weight[$!]=$weight
     running=$((running + weight))

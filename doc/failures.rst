@@ -1003,3 +1003,91 @@ model and lane benches share, the lane transients ahead of the block
 benches, the flow to the clock tree earlier in the queue and the pi bench's
 decks on every free core. The aim stands in ``signoff/pending``
 (ci-wall-time).
+
+11.7 The trip run searched 80 ps for an aperture of 2 to 4 ps
+-------------------------------------------------------------
+
+Each trip run searched codes 16 and 48 over the same 400 mV as code 32 and
+the aperture over 80 ps at a 0.5 ps step, and the eight trip runs of each
+model and lane bench were still the largest block-run item after the phase
+curve (8 of 21 CPU minutes of the model bench at tt, ``build/probe/model_tt``).
+Codes 16 and 48 are now searched over 100 mV on their own side of code 32's
+trip point, ten steps of 0.1 mV, and the aperture over 20 ps around the
+clock edge at a 1 ps step, seven steps of 0.16 ps; a result at either end
+of a span fails the run. Side by side on the eight lane slicers at tt, the
+trip run fell from 99 to 66 CPU seconds, every offset stayed as it was, the
+DAC steps moved by 0.006 mV at most (one search step over 32 codes) and the
+apertures by 0.08 ps at most, half the search's resolution
+(``build/probe/trip``, ``v0`` and ``v3``). The apertures at ss are 3.6 to
+3.8 ps (``build/probe/lane_new_ss``, a lane bench run with this change). Three clock
+cycles a trip point in place of four moved every offset by about +0.5 mV
+(``v2``), so the decision depends on the cycles before it and four are kept.
+
+11.8 A 2 ps step stopped the phase curve at a bench clock's corner
+------------------------------------------------------------------
+
+At 2 ps, two of the three up decks at tt stopped with "timestep too small"
+at 17.08 and 17.95 ns, a corner of ck90's bench pulse, with the step
+divided down to 2.5e-24 s on the quadrant select's branch current (note
+11.4). Gear integration, a larger minimum breakpoint spacing, a smaller
+minimum step and a 2 ps print step each left at least one deck stopped, and
+1.9 ps stopped another (``build/probe/phase_caps``). At 2.5 ps all
+eighteen curve decks of the pi bench ran at tt, ss and ff, and against the
+1 ps curve the INL moved from 1.912 to 1.925 ps at tt, 3.815 to 3.807 ps at
+ss and 3.697 to 3.625 ps at ff, every step by 0.1 ps at most, the edges by
+0.2 ps at most, and the falling-edge period range stayed within 0.15 ps of
+the datasheet's (``build/probe/pi_tt`` with ``pi25_tt``, and likewise at ss
+and ff; the 1 ps curves at ss and ff were read from that run's deck logs).
+Fix: the curve decks step at 2.5 ps, and a curve deck that still stops so
+is rerun at 1 ps, which the bench prints as ``curve_decks_at_1ps``. The
+glitch sweeps, whose figures are edge times just after a code step, keep
+1 ps.
+
+11.9 Niced block benches held the slots that the flow waited for
+----------------------------------------------------------------
+
+Sign-off starts bench runs in row order, a slot a core: the three lanes,
+the three slicer benches, the ss pi bench and the tt model bench first, the
+flow fourteenth and the flow to the clock tree last. The slicer and pi
+benches ran at nice 10 behind the lanes' and model benches' block runs, so
+they held their slots longest, and the flow started 35 minutes into the CI
+run of commit 0d64a7d. The lane transients ran at nice 5 beside those
+block runs and got about half a core. Fix: the lane's transient, the flows
+and the logic bench run at nice 0, the lane's block runs at nice 2, the
+model bench's block runs and the block benches at nice 3, and the pi bench
+runs all nine of its decks at once, so that the benches queued first leave
+their slots sooner.
+
+11.10 One Icarus run held the unit tests for four minutes
+---------------------------------------------------------
+
+The bring-up module test ran every training case in one Icarus process, 228
+s, and the unit tests took 5 minutes 7 s one suite after another. Fix: the
+test takes ``+part=1`` to ``3`` (the typical lane with its scans and
+restarts, the other h1 values, the failures), each part from its own reset
+and with the centre code that the earlier cases left, and the three parts
+run side by side with the other module tests; the script tests start with
+them, and the model's compiles use every core. The same 135 module checks
+and 821 unit checks pass, in 1 minute 53 s with benches running beside
+them.
+
+11.11 A bench script edited during its own run
+----------------------------------------------
+
+bash reads a script as it runs, so a lane bench and two pi benches whose
+script was edited while they ran stopped at their ends with "syntax error
+near unexpected token" (``build/probe/lane_tt``, ``pi_ss``, ``pi_ff``).
+Their deck logs were complete, and the curves of note 11.8 were read from
+them. Fix: trial runs are made from a copy of the tree.
+
+11.12 A 1.5 ps step moved the pulse's first post-cursor by 0.5 mV
+-----------------------------------------------------------------
+
+The pulse pair of each model and lane bench and the lane's PRBS run are
+whole-lane decks at a 1 ps cap (note 5.8). At 1.5 ps the first 0.8 ns of
+the pulse deck took 655 time points against 912 and 51 s against 59 s,
+but the pulse pair's cursors moved: h1 from -4.174 to -4.689 mV and h-1
+from 1.775 to 2.162 mV at tt, h1 from -1.711 to -2.034 mV and h-1 from
+4.402 to 4.951 mV at ss, with h0 within 0.11 mV and the clock-path shift
+within 0.1 ps (``build/probe/pulse15`` against the pulse runs of the lane
+benches of note 11.7). The whole-lane decks keep the 1 ps cap.

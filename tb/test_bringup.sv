@@ -376,7 +376,17 @@ module test_bringup;
     bit         restored;
     int         value;
 
+    // The cases run in three parts, each from its own reset, so that
+    // test_logic.sh can run them side by side: +part=1 the typical lane,
+    // its scans and restarts, +part=2 the other h1 values, +part=3 the
+    // failures. With no +part every case runs.
+    int         part = 0;
+
     initial begin
+        if (!$value$plusargs("part=%d", part))
+            part = 0;
+        if (part < 0 || part > 3)
+            $fatal(1, "test_bringup: +part must be 1, 2 or 3");
         for (int i = 0; i < 127; i++)
             prbs_bits[i] = 1'b0;
         begin
@@ -387,6 +397,7 @@ module test_bringup;
             end
         end
 
+        if (part == 0 || part == 1) begin
         // typical corner: h1 of -4.5 mV
         set_lane(15.0, -1.5, 1'b1, 3.2, -2.1, 0.4, 5.3, -6.2, 1.1, -3.4, 7.0);
         train(64);
@@ -460,6 +471,9 @@ module test_bringup;
         end
         wait_training();
         expect_trained("restarts in the last words of h1 windows", -3, 0);
+        end
+
+        if (part == 0 || part == 2) begin
 
         // slow corner: h1 of +0.3 mV
         set_lane(13.0, 0.1, 1'b1, -1.2, 4.4, -7.7, 2.2, 0.0, -0.6, 9.1, -4.8);
@@ -487,6 +501,11 @@ module test_bringup;
         train(64);
         expect_trained("h1 -15 steps, third coarse attempt", -16, -14);
         report("h1 -15 steps: coarse scan ran three attempts", step_cycles[3] > 6000);
+        end
+
+        if (part == 0 || part == 3) begin
+        // the centre that the cases above leave behind
+        centre_code = 40;
 
         // no input signal
         set_lane(15.0, -1.5, 1'b0, 3.2, -2.1, 0.4, 5.3, -6.2, 1.1, -3.4, 7.0);
@@ -529,6 +548,7 @@ module test_bringup;
         expect_fail("TIMEOUT 0 ends in fail, time-out, step 1", 4, 1);
         train(1);
         expect_fail("TIMEOUT 1 ends in fail, time-out, step 3", 4, 3);
+        end
 
         $display("     longest training %0d cycles", worst_cycles);
         $display("%0d passed, %0d failed", passed, failed);

@@ -12,43 +12,57 @@ for tool in iverilog vvp; do
     command -v "$tool" > /dev/null || { echo "FAIL $tool is not on PATH"; echo "0 passed, 1 failed"; exit 1; }
 done
 
-# test name and the RTL it needs
+# test name, its runs (plusargs, one word a run, '-' for none) and the RTL
+# it needs. The bring-up cases run in three parts side by side.
 suites=(
-    "test_pi_drive   rtl/pi_drive.sv"
-    "test_prbs_check rtl/prbs_check.sv"
-    "test_rx_word    rtl/rx_word.sv"
-    "test_rx_regs    rtl/*.sv"
-    "test_bringup    rtl/*.sv"
+    "test_pi_drive   -              rtl/pi_drive.sv"
+    "test_prbs_check -              rtl/prbs_check.sv"
+    "test_rx_word    -              rtl/rx_word.sv"
+    "test_rx_regs    -              rtl/*.sv"
+    "test_bringup    part=1,part=2,part=3 rtl/*.sv"
 )
 
 passed=0
 failed=0
+runs=()
 for entry in "${suites[@]}"; do
-    read -r name sources <<< "$entry"
-    log=$work/$name.log
-    echo "== $name"
-
+    read -r name plusargs sources <<< "$entry"
     # shellcheck disable=SC2086
-    if ! (cd "$root" && iverilog -g2012 -Wall -Wno-timescale -o "$work/$name.vvp" -s "$name" "tb/$name.sv" $sources) > "$log" 2>&1; then
-        cat "$log"
+    if ! (cd "$root" && iverilog -g2012 -Wall -Wno-timescale -o "$work/$name.vvp" -s "$name" "tb/$name.sv" $sources) \
+        > "$work/$name.compile.log" 2>&1; then
+        cat "$work/$name.compile.log"
         echo "FAIL $name does not compile"
         failed=$((failed + 1))
         continue
     fi
-    vvp -n "$work/$name.vvp" >> "$log" 2>&1
+    IFS=, read -r -a parts <<< "$plusargs"
+    for plusarg in "${parts[@]}"; do
+        if [ "$plusarg" = - ]; then run=$name; args=(); else run=$name.${plusarg#*=}; args=("+$plusarg"); fi
+        cat "$work/$name.compile.log" > "$work/$run.log"
+        vvp -n "$work/$name.vvp" "${args[@]}" >> "$work/$run.log" 2>&1 &
+        runs+=("$run:$!")
+    done
+done
+
+# every run is read, in the order of the list, once all have ended
+for entry in "${runs[@]}"; do
+    run=${entry%%:*}
+    wait "${entry##*:}"
     status=$?
+    log=$work/$run.log
+    echo "== $run"
     grep -E '^(ok|FAIL) |^     ' "$log"
 
     line=$(grep -E '^[0-9]+ passed, [0-9]+ failed' "$log" | tail -n 1)
     if [ -z "$line" ]; then
-        echo "FAIL $name printed no summary (exit $status)"
+        echo "FAIL $run printed no summary (exit $status)"
         failed=$((failed + 1))
         continue
     fi
     suite_passed=$(echo "$line" | awk '{print $1}')
     suite_failed=$(echo "$line" | awk '{print $3}')
     if [ "$status" -ne 0 ] && [ "$suite_failed" -eq 0 ]; then
-        echo "FAIL $name exited $status with no failure counted"
+        echo "FAIL $run exited $status with no failure counted"
         suite_failed=1
     fi
     passed=$((passed + suite_passed))

@@ -56,8 +56,14 @@ run_checks() {
     local log=build/unit/$name.log
     mkdir -p build/unit
     echo "== $name"
-    "$@" > "$log" 2>&1
-    local status=$?
+    local status
+    if [ -n "${early[$name]:-}" ]; then
+        wait "${early[$name]}"
+        status=$?
+    else
+        "$@" > "$log" 2>&1
+        status=$?
+    fi
     local p f
     p=$(grep -c '^ok ' "$log")
     f=$(grep -c '^FAIL' "$log")
@@ -75,9 +81,19 @@ run_checks() {
 }
 
 # The module tests of the logic take longest and share no build with the rest.
+# The script tests use only the tools that the model target built, so they
+# start early too; the model and link suites build, so they run in turn.
 start_early logic    make -s logic-tests
+start_early phases   bash benches/phases/test_window.sh
+start_early trip     bash benches/slicer/test_trip.sh
+start_early dac      bash benches/slicer/test_dac.sh
+start_early offsets  bash benches/slicer/test_offsets.sh
+start_early kickback bash benches/slicer/test_kickback.sh
+start_early link-cli bash tb/host_cli_test.sh
+start_early lint     bash -c 'make -s logic-lint && echo "ok verilator icarus yosys"'
+start_early flow     bash flow/test_flow.sh
 
-run_suite model      make -s -C model test
+run_suite model      make -s -C model -j"$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)" test
 run_checks phases    bash benches/phases/test_window.sh
 run_checks trip      bash benches/slicer/test_trip.sh
 run_checks dac       bash benches/slicer/test_dac.sh

@@ -14,7 +14,7 @@ if [ "${1:-}" = --curve-only ]; then
   curve_only=1
   shift
 fi
-jobs=${PHASE_JOBS:-3}
+jobs=${PHASE_JOBS:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
 [[ "$jobs" =~ ^[1-9][0-9]*$ ]] || { echo "phase.sh: PHASE_JOBS must be a positive count" >&2; exit 2; }
 if [ $# -eq 0 ]; then
   set -- "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}" "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}" \
@@ -39,6 +39,12 @@ started=$(date +%s)
 settle=1000
 segment=900
 measure=700
+# The curve decks step at most 2.5 ps. Against a 1 ps step their edges moved
+# by 0.2 ps at most and their periods by 0.2 ps at tt. At 2 ps and 1.9 ps some
+# decks stopped with "timestep too small" at a bench clock's corner, so a
+# curve deck that stops so reruns at 1 ps, and the bench prints how many did.
+# The sweeps, whose figures are edge times after a code step, keep 1 ps.
+curve_cap_ps=2.5
 # The model and lane benches take the up curve alone, because the two
 # directions agree within a fraction of a ps once a code has settled; the
 # pi bench prints that difference as pi_up_down_ps.
@@ -83,6 +89,7 @@ for deck in "${decks[@]}"; do
   "$miyori" sources "$rundir/$deck.plan" > "$rundir/$deck.sources"
   last=$(awk '$1 == "step" { t = $2 } END { print t }' "$rundir/$deck.plan")
   awk -v deck="$deck" -v plan="$rundir/$deck.plan" -v settle=$settle -v measure=$measure -v last="$last" \
+      -v cap="$curve_cap_ps" \
       -v header="$header" -v netlist="$netlist" -v sources="$rundir/$deck.sources" -v template="$here/phase.sp" '
     BEGIN {
       while ((getline line < template) > 0) {
@@ -90,7 +97,11 @@ for deck in "${decks[@]}"; do
           while ((getline source < sources) > 0) print source
         } else if (line == "@MEASURES@") {
           stop = last + measure + 500
-          printf "tran 1p %dp uic\nlet vhalf = 0.5*@vdd[dc]\n", stop
+          if (deck ~ /^curve/)
+            printf "tran 1p %dp 0 %sp uic\n", stop, cap
+          else
+            printf "tran 1p %dp uic\n", stop
+          printf "let vhalf = 0.5*@vdd[dc]\n"
           if (deck ~ /^curve/) {
             while ((getline step < plan) > 0) {
               split(step, field, " ")
@@ -116,7 +127,26 @@ for deck in "${decks[@]}"; do
     }' > "$rundir/$deck.sp"
 done
 
+# run_deck DECK: one deck, and a curve deck that stops on a time step too
+# small once more at 1 ps
+run_deck() {
+  local deck=$1
+  if run_ngspice "$rundir/$deck.sp" "$rundir/$deck.log" 2> "$rundir/$deck.err"; then
+    return 0
+  fi
+  if [[ "$deck" == curve_* ]] && grep -qi 'timestep too small' "$rundir/$deck.log"; then
+    mv "$rundir/$deck.log" "$rundir/$deck.stopped.log"
+    sed -i "s/^tran 1p \([0-9]*p\) 0 ${curve_cap_ps}p uic\$/tran 1p \1 uic/" "$rundir/$deck.sp"
+    grep -q '^tran 1p [0-9]*p uic$' "$rundir/$deck.sp" || { echo "phase.sh: no tran line to change in $deck" >&2; return 1; }
+    echo "$deck" > "$rundir/$deck.rerun"
+    run_ngspice "$rundir/$deck.sp" "$rundir/$deck.log" 2> "$rundir/$deck.err" && return 0
+  fi
+  cat "$rundir/$deck.err" >&2
+  return 1
+}
+
 # PHASE_JOBS decks at once, the long ones first
+rm -f "$rundir"/*.rerun
 status=0
 running=0
 for deck in "${decks[@]}"; do
@@ -124,7 +154,7 @@ for deck in "${decks[@]}"; do
     wait -n || status=1
     running=$((running - 1))
   fi
-  run_ngspice "$rundir/$deck.sp" "$rundir/$deck.log" &
+  run_deck "$deck" &
   running=$((running + 1))
 done
 while [ "$running" -gt 0 ]; do
@@ -150,4 +180,5 @@ awk -v decks="${#curves[@]}" '$1 == "SUPPLY" && $2 ~ /^curve/ { sum += $3; n++ }
 waves=()
 for deck in "${decks[@]}"; do waves+=("$rundir/wave_$deck"); done
 "$miyori" curve "${edges[@]}" "$rundir/phase.txt" "${waves[@]}"
+echo "curve_decks_at_1ps = $(find "$rundir" -maxdepth 1 -name '*.rerun' | wc -l)"
 echo "pi_bench_wall_s = $(( $(date +%s) - started ))"

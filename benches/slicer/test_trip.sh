@@ -23,6 +23,12 @@ cp "$here/fixture_header.sp" "$work/header.sp"
 cp "$here/fixture_cells.sp" "$work/cells.sp"
 
 sed 's/^Bq    q vss V = v(hq)/Bq    q vss V = 0/' "$work/cells.sp" > "$work/stuck.sp"
+# 8 mV a code puts code 16 133 mV below code 32, beyond the 100 mV that
+# the search of codes 16 and 48 spans
+sed 's/0\.003\*(v(code)/0.008*(v(code)/' "$work/cells.sp" > "$work/wide.sp"
+# sampling at 0.69 V of clk, 12 ps after its 50 % point, beyond the 10 ps
+# that the aperture search spans
+sed 's/^\.model track sw vt=0.28/.model track sw vt=0.01/' "$work/cells.sp" > "$work/late.sp"
 
 failures=0
 check() {
@@ -44,6 +50,17 @@ must_fail() {
         failures=$((failures + 1))
     else
         echo "ok   $what is refused"
+    fi
+}
+
+# said TEXT LOG: the run stopped for the reason given
+said() {
+    local text=$1 log=$2
+    if grep -q "^trip_error $text" "$log" 2> /dev/null; then
+        echo "ok   the run says: $text"
+    else
+        echo "FAIL the run does not say: $text"
+        failures=$((failures + 1))
     fi
 }
 
@@ -83,6 +100,10 @@ must_fail "a garbled offset" bash "$here/trip.sh" "$work/header.sp" "$work/cells
 must_fail "a missing argument" bash "$here/trip.sh" "$work/header.sp" "$work/cells.sp" 0 0
 must_fail "a code beyond 63" env TRIP_CODES="16 64" bash "$here/trip.sh" "$work/header.sp" "$work/cells.sp" 0 0 "$work/g"
 must_fail "a garbled code" env TRIP_CODES="16 4x" bash "$here/trip.sh" "$work/header.sp" "$work/cells.sp" 0 0 "$work/h"
+must_fail "a DAC step beyond the search span of codes 16 and 48" bash "$here/trip.sh" "$work/header.sp" "$work/wide.sp" 0 0 "$work/w"
+said "no trip point within the search span at code 16" "$work/w/trip.log"
+must_fail "an aperture beyond the search span" bash "$here/trip.sh" "$work/header.sp" "$work/late.sp" 0 0 "$work/l"
+said "no aperture within 10 ps of the clock edge" "$work/l/trip.log"
 must_fail "a slicer that never trips" bash "$here/trip.sh" "$work/header.sp" "$work/stuck.sp" 0 0 "$work/e"
 
 echo "test_trip: $failures failures"

@@ -26,9 +26,12 @@ span=0.40                        # trip search from -span/2 to +span/2
 trip_steps=12                    # 0.1 mV resolution
 low_code=16
 high_code=48
+near_span=0.10                   # codes 16 and 48: 100 mV on one side of code 32's trip
+near_steps=10                    # 0.1 mV resolution
 edge_step=0.040                  # aperture edge, -20 mV to +20 mV
 edge_rise=10e-12
-edge_steps=9                     # 0.16 ps resolution over 80 ps
+edge_half_ps=10                  # aperture search from tclk - 10 ps to tclk + 10 ps
+edge_steps=7                     # 0.16 ps resolution over 20 ps
 
 for code in $codes; do
     [[ "$code" =~ ^[0-9]+$ ]] && (( code <= 63 )) || { echo "trip.sh: bad code '$code' in TRIP_CODES" >&2; exit 2; }
@@ -38,12 +41,14 @@ done
 # Deck
 # ----------------------------------------------------------------------------
 
-# Trip search at one code. Each point runs four clock cycles of a DC input and
-# calls it a one when q averages above mid-supply over the last two. Against
-# a 1 ps step, 2 ps left the offset as it was and moved the DAC step by 0.2 %
-# at tt.
+# Trip search at one code, between LO and HI (expressions of the control
+# script). Each point runs four clock cycles of a DC input and calls it a one
+# when q averages above mid-supply over the last two. Against a 1 ps step,
+# 2 ps left the offset as it was and moved the DAC step by 0.2 % at tt. Three
+# cycles, averaged over the last, moved every offset by about +0.5 mV, so the
+# decision still depends on the cycles before it and four are kept.
 bisect() {
-    local code=$1 name=$2 bit
+    local code=$1 name=$2 lo=$3 hi=$4 steps=$5 bit
     for bit in 0 1 2 3 4 5; do
         if (( (code >> bit) & 1 )); then
             echo "alter vb$bit dc = \$&vsupply"
@@ -52,10 +57,10 @@ bisect() {
         fi
     done
     cat <<EOF
-let lo = -$span/2
-let hi = $span/2
+let lo = $lo
+let hi = $hi
 let k = 0
-while k < $trip_steps
+while k < $steps
   let mid = (lo + hi)/2
   let vp = vcm + mid/2
   let vn = vcm - mid/2
@@ -78,7 +83,11 @@ while k < $trip_steps
 end
 let $name = (lo + hi)/2
 echo "trip_code_$code = \$&$name"
-if abs($name) > $span/2 - 1m
+if $name < $lo + 1m
+  echo "trip_error no trip point within the search span at code $code"
+  quit 1
+end
+if $name > $hi - 1m
   echo "trip_error no trip point within the search span at code $code"
   quit 1
 end
@@ -87,18 +96,21 @@ EOF
 
 # Data edge search. The input steps by edge_step across the second clock
 # edge, and the edge time is moved until the decision of that cycle flips.
-# A 0.5 ps step gives the aperture of a 0.25 ps step within 0.001 ps at tt.
+# A 0.5 ps step gave the aperture of a 0.25 ps step within 0.001 ps at tt.
+# A 1 ps step and the 20 ps span gave the eight lane slicers' apertures of
+# the 0.5 ps step and 80 ps span within 0.08 ps, half the search's
+# resolution, at tt; the apertures are 2 to 3 ps.
 aperture() {
     local sign=$1 name=$2 test
     if (( sign > 0 )); then test='qend > 0.5*vsupply'; else test='qend < 0.5*vsupply'; fi
     cat <<EOF
-let lo = tclk - 40p
-let hi = tclk + 40p
+let lo = tclk - ${edge_half_ps}p
+let hi = tclk + ${edge_half_ps}p
 let k = 0
 while k < $edge_steps
   let te = (lo + hi)/2
 $(edge "$sign")
-  tran 0.5p 500p
+  tran 1p 500p
   let qend = -1
   meas tran qend find v(q) at=495p
   if qend < -0.5
@@ -115,7 +127,7 @@ $(edge "$sign")
 end
 let te = (lo + hi)/2
 $(edge "$sign")
-tran 0.5p 500p
+tran 1p 500p
 let tcross = -1
 let vdiff = v(inp) - v(inn) - trip_mid
 meas tran tcross when vdiff=0 cross=1
@@ -124,8 +136,8 @@ if tcross < 0
   quit 1
 end
 let $name = tcross - tclk
-if abs(te - tclk) > 39p
-  echo "trip_error no aperture within 40 ps of the clock edge"
+if abs(te - tclk) > ${edge_half_ps}p - 1p
+  echo "trip_error no aperture within $edge_half_ps ps of the clock edge"
   quit 1
 end
 destroy all
@@ -148,16 +160,16 @@ searches() {
     local code
     if [ -n "$codes" ]; then
         for code in $codes; do
-            bisect "$code" "trip_at_$code"
+            bisect "$code" "trip_at_$code" "-$span/2" "$span/2" "$trip_steps"
             echo "let trip_mv = 1e3*trip_at_$code"
             echo "echo \"trip_code_${code}_mv = \$&trip_mv\""
         done
         return
     fi
     cat <<EOF
-$(bisect 32 trip_mid)
-$(bisect $low_code trip_low)
-$(bisect $high_code trip_high)
+$(bisect 32 trip_mid "-$span/2" "$span/2" "$trip_steps")
+$(bisect $low_code trip_low "trip_mid - $near_span" "trip_mid" "$near_steps")
+$(bisect $high_code trip_high "trip_mid" "trip_mid + $near_span" "$near_steps")
 
 alter vb0 dc = 0
 alter vb1 dc = 0
@@ -169,7 +181,7 @@ let vp = vcm + trip_mid/2
 let vn = vcm - trip_mid/2
 alter vipd dc = \$&vp
 alter vind dc = \$&vn
-tran 0.5p 500p
+tran 1p 500p
 let tclk = -1
 meas tran tclk when v(clk)=\$&vsupply/2 rise=2
 if tclk < 0

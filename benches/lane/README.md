@@ -10,15 +10,17 @@ does the same and then runs the whole transistor lane on the trained codes
 and compares model and transistors. Nothing is kept between the two.
 
 The block runs are listed in the table below. They run in parallel on
-`LANE_JOBS` cores. By default that is every core of the machine, counted
-without the OpenMP variables that sign-off sets to one for each bench. The
-superposition runs belong to the model bench alone.
+`LANE_JOBS` cores, two nice levels below the bench, so that the lane's own
+transient, which runs alone after them, keeps its share of a core. By
+default that is every core of the machine, counted without the OpenMP
+variables that sign-off sets to one for each bench. The superposition runs
+belong to the model bench alone.
 
 | run | deck | gives |
 |---|---|---|
 | operating point | transmitter, channel, termination, bias, both CTLE stages | initial conditions of the lane, slicer common mode |
 | pulse | whole lane deck, one bit after a 12-bit lead-in, phases on codes 0, 16, 32, 48 | pulse response at the slicer input, ph0 to ph3 edges |
-| phase curve | `benches/clock/phase.sh --curve-only`, codes stepped up only, no glitch sweeps | interpolator delay of each code |
+| phase curve | `benches/clock/phase.sh --curve-only`, codes stepped up only at a 2.5 ps maximum step, no glitch sweeps | interpolator delay of each code |
 | trip, eight runs | `benches/slicer/trip.sh` with each lane slicer's own mismatch at the lane's common mode | offset, DAC step, aperture delay |
 | superposition | front end alone, a pulse and 127 PRBS-7 bits at full swing, no jitter | error of the superposed pulse against the PRBS run |
 | noise | `.noise` of the front end, 10 MHz to 500 GHz | front-end noise at the slicer input |

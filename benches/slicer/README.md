@@ -20,11 +20,13 @@ The figures below are printed as `name = value`.
 | dac_step_mv | trip-point change per code, from codes 16 and 48 |
 | aperture_ps | delay from the clock's 50 % point to the crossing of the slicer's own trip point that it resolves, mean of a rising and a falling data edge |
 
-Each trip point is a bisection of a DC input over 12 steps (0.1 mV), with
-four clock cycles a step. The aperture is a bisection of the data edge time
-over 9 steps within 40 ps of the second clock edge. The script exits
-non-zero when ngspice reports an error, when a trip point lies at the end of
-the 400 mV search span, or when no aperture lies within 40 ps.
+Each trip point is a bisection of a DC input with four clock cycles a step:
+code 32 over 12 steps of a 400 mV span, codes 16 and 48 over 10 steps of the
+100 mV below or above code 32's trip point, each to 0.1 mV. The aperture is
+a bisection of the data edge time over 7 steps within 10 ps of the second
+clock edge, at a 1 ps maximum step. The script exits non-zero when ngspice
+reports an error, when a trip point lies at the end of its search span, or
+when no aperture lies within 10 ps.
 
 A positive DVTP lowers the threshold of the inp device, so the measured
 offset is close to DVTN - DVTP plus the cell's own offset. The DAC takes its
