@@ -1052,11 +1052,11 @@ flow fourteenth and the flow to the clock tree last. The slicer and pi
 benches ran at nice 10 behind the lanes' and model benches' block runs, so
 they held their slots longest, and the flow started 35 minutes into the CI
 run of commit 0d64a7d. The lane transients ran at nice 5 beside those
-block runs and got about half a core. Fix: the lane's transient, the flows
-and the logic bench run at nice 0, the lane's block runs at nice 2, the
-model bench's block runs and the block benches at nice 3, and the pi bench
-runs all nine of its decks at once, so that the benches queued first leave
-their slots sooner.
+block runs and got about half a core. First fix (commit 014e1f0): the
+lane's transient, the flows and the logic bench at nice 0, the lane's block
+runs at nice 2, the model bench's block runs and the block benches at nice
+3, and the pi bench's nine decks at once, so that the benches queued first
+leave their slots sooner. Note 11.13 gives that run.
 
 11.10 One Icarus run held the unit tests for four minutes
 ---------------------------------------------------------
@@ -1091,3 +1091,24 @@ from 1.775 to 2.162 mV at tt, h1 from -1.711 to -2.034 mV and h-1 from
 4.402 to 4.951 mV at ss, with h0 within 0.11 mV and the clock-path shift
 within 0.1 ps (``build/probe/pulse15`` against the pulse runs of the lane
 benches of note 11.7). The whole-lane decks keep the 1 ps cap.
+
+11.13 Sixty processes at nice 3 held the lanes' transients to part of a core
+----------------------------------------------------------------------------
+
+In the CI run of commit 014e1f0 (notes 11.7 to 11.10 in) the whole run took
+4,528 s: build and unit tests 2.5 minutes, the specification's rows 3,691 s
+against 4,972 s and the faults 690 s (the SDC fault's flow to the clock tree 684 s, the DFE select fault's phases benches 624 s). The lanes ended after 45.6, 47.6
+and 49.0 minutes at ss, tt and ff against their 90-minute time-out, and the
+flow took 40.4 of its 75 minutes from its start 21.1 minutes in; every
+other bench used less than half of its time-out, the flow to the clock tree
+14.5 of 30 minutes (datasheet, section 6.6, gives the run's table). The
+lanes' block runs ended after 17 minutes, and their transients then ran 28
+to 32 minutes for 228 bits at 4.6 to 5.0 CPU seconds a bit: a nice-0
+process gets a core only where the processes beside it weigh little, and
+the model benches' block runs, the dac, phases and pi benches and the
+flow's router threads beside them, at nice 0 and 3, held the load average
+near 50 in the first ten minutes and between 14 and 28 until the lanes ended.
+The flow's detailed routing ran beside the three transients. Fix: the model
+bench's block runs and the block benches run at nice 8, so that each weighs
+a sixth of a nice-0 process, and the flow to the clock tree, whose row comes
+first of the project's rows now, starts right after the flow.

@@ -84,6 +84,7 @@ run_checks() {
 # The script tests use only the tools that the model target built, so they
 # start early too; the model and link suites build, so they run in turn.
 start_early logic    make -s logic-tests
+start_early spice    bash benches/lib/test_spice.sh
 start_early phases   bash benches/phases/test_window.sh
 start_early trip     bash benches/slicer/test_trip.sh
 start_early dac      bash benches/slicer/test_dac.sh
@@ -94,6 +95,7 @@ start_early lint     bash -c 'make -s logic-lint && echo "ok verilator icarus yo
 start_early flow     bash flow/test_flow.sh
 
 run_suite model      make -s -C model -j"$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)" test
+run_checks spice    bash benches/lib/test_spice.sh
 run_checks phases    bash benches/phases/test_window.sh
 run_checks trip      bash benches/slicer/test_trip.sh
 run_checks dac       bash benches/slicer/test_dac.sh

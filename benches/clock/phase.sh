@@ -131,18 +131,11 @@ done
 # small once more at 1 ps
 run_deck() {
   local deck=$1
-  if run_ngspice "$rundir/$deck.sp" "$rundir/$deck.log" 2> "$rundir/$deck.err"; then
-    return 0
+  if [[ "$deck" == curve_* ]]; then
+    run_ngspice_or_finer "$rundir/$deck.sp" "$rundir/$deck.log" "$curve_cap_ps"
+  else
+    run_ngspice "$rundir/$deck.sp" "$rundir/$deck.log"
   fi
-  if [[ "$deck" == curve_* ]] && grep -qi 'timestep too small' "$rundir/$deck.log"; then
-    mv "$rundir/$deck.log" "$rundir/$deck.stopped.log"
-    sed -i "s/^tran 1p \([0-9]*p\) 0 ${curve_cap_ps}p uic\$/tran 1p \1 uic/" "$rundir/$deck.sp"
-    grep -q '^tran 1p [0-9]*p uic$' "$rundir/$deck.sp" || { echo "phase.sh: no tran line to change in $deck" >&2; return 1; }
-    echo "$deck" > "$rundir/$deck.rerun"
-    run_ngspice "$rundir/$deck.sp" "$rundir/$deck.log" 2> "$rundir/$deck.err" && return 0
-  fi
-  cat "$rundir/$deck.err" >&2
-  return 1
 }
 
 # PHASE_JOBS decks at once, the long ones first

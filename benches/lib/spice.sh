@@ -73,6 +73,29 @@ run_ngspice() {
     fi
 }
 
+# Run a deck whose tran line ends in "0 CAPp uic" (a maximum step of CAP ps).
+# When ngspice stops on a time step too small, the stopped log is kept as
+# LOG.stopped, the deck runs once more with its tran line at the default
+# maximum step, its print step, and DECK's name with .rerun in place of .sp
+# is written. Any other failure fails.
+run_ngspice_or_finer() {
+    local deck=$1 log=$2 cap=$3
+    local rerun=${deck%.sp}.rerun
+    rm -f "$rerun" "$log.stopped"
+    if run_ngspice "$deck" "$log"; then
+        return 0
+    fi
+    grep -qi 'timestep too small' "$log" || return 1
+    local cap_pattern=${cap//./\\.}
+    grep -q "^tran [^ ]* [^ ]* 0 ${cap_pattern}p uic\$" "$deck" \
+        || { echo "spice.sh: no tran line with a ${cap} ps cap in $deck" >&2; return 1; }
+    mv "$log" "$log.stopped"
+    sed -i "s/^\(tran [^ ]* [^ ]*\) 0 ${cap_pattern}p uic\$/\1 uic/" "$deck"
+    echo "stopped on a time step too small at a ${cap} ps cap, run again at the print step" > "$rerun"
+    echo "spice.sh: $deck stopped at a ${cap} ps cap and runs again" >&2
+    run_ngspice "$deck" "$log"
+}
+
 # value of 'name = number' in a log; fails when absent or not a number
 figure() {
     local name=$1 log=$2
