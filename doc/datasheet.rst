@@ -358,44 +358,54 @@ largest step, codes 26 to 27 (up2)     mV     3.23         3.26         3.14    
 6.6 Sign-off run time
 ---------------------
 
-The CI run of commit 0d64a7d (``.ci/run`` in a fresh clone on eight cores)
-took 6,278 s. The build and unit tests took 397 s, the specification's
-rows 4,972 s and the planted faults 907 s. Sign-off runs one bench
-at a corner on each core, and the model, lane and dac benches run their own
-block runs on every core. The time of each bench run is listed below, with
-its time-out and the share of the time-out that it used. The lanes, the
-flow and the flow to the clock tree used more than half of their time-outs,
-and the run missed both the 30-minute aim and 60 minutes (design failures,
-note 11.6).
+The CI run of commit fe45665 (``.ci/run`` in a fresh clone on eight cores)
+took 4,379 s. The build, unit tests and lock check took 158 s, the
+specification's rows 3,608 s and the planted faults 613 s, set by the DFE
+select fault's phases benches (611 s) ahead of the SDC fault's flow to the
+clock tree (525 s), both read from their folders' times. Sign-off starts
+one bench at a corner on each core, in the order of the rows, and the
+model, lane, dac and
+pi benches run their own block runs or decks on every core. The lane's
+transient, the flows and the logic bench run at nice 0, the lane's block
+runs at nice 2, and the model bench's block runs and the block benches at
+nice 8. The time of each bench run is listed below, with its start and end
+in minutes from the start of the rows, read from the times of its command
+files, its time-out and the share of the time-out that it used. The tt
+model bench used more than half of its time-out, and the run missed both
+the 30-minute aim and 60 minutes (design failures, notes 11.13 and 11.14).
 
-========= ====== ========== ========== ========
-bench     corner minutes    time-out   share
-========= ====== ========== ========== ========
-dac       ff     12.8       40         32 %
-dac       ss     12.8       40         32 %
-dac       tt     5.0        40         12 %
-flow      tt     42.1       75         56 %
-flow_cts  tt     15.4       30         51 %
-kickback  ff     7.9        30         26 %
-kickback  ss     10.3       30         34 %
-kickback  tt     11.1       30         37 %
-lane      ff     63.8       90         71 %
-lane      ss     54.9       90         61 %
-lane      tt     59.6       90         66 %
-logic     tt     2.5        20         13 %
-model     ff     11.7       45         26 %
-model     ss     10.6       45         24 %
-model     tt     19.6       45         44 %
-phases    ff     25.4       100        25 %
-phases    ss     25.6       100        26 %
-phases    tt     25.8       100        26 %
-pi        ff     16.6       100        17 %
-pi        ss     48.1       100        48 %
-pi        tt     20.2       100        20 %
-slicer    ff     34.5       100        34 %
-slicer    ss     36.6       100        37 %
-slicer    tt     33.3       100        33 %
-========= ====== ========== ========== ========
+========= ====== ====== ====== ========== ========== ========
+bench     corner start  end    minutes    time-out   share
+========= ====== ====== ====== ========== ========== ========
+dac       ff     38.9   44.9   6.0        40         15 %
+dac       ss     37.8   43.8   6.0        40         15 %
+dac       tt     37.5   43.1   5.7        40         14 %
+flow      tt     27.7   60.1   32.5       75         43 %
+flow_cts  tt     28.6   41.9   13.2       30         44 %
+kickback  ff     30.9   37.8   6.9        30         23 %
+kickback  ss     30.1   37.5   7.4        30         25 %
+kickback  tt     29.0   36.9   7.8        30         26 %
+lane      ff     0.0    32.1   32.1       90         36 %
+lane      ss     0.0    30.1   30.1       90         33 %
+lane      tt     0.0    30.9   30.9       90         34 %
+logic     tt     26.9   28.6   1.8        20         9 %
+model     ff     25.3   38.9   13.5       45         30 %
+model     ss     17.7   35.0   17.3       45         38 %
+model     tt     0.0    25.3   25.3       45         56 %
+phases    ff     36.9   55.3   18.5       100        18 %
+phases    ss     35.0   53.4   18.4       100        18 %
+phases    tt     32.1   51.2   19.0       100        19 %
+pi        ff     43.1   53.1   10.0       100        10 %
+pi        ss     0.0    17.7   17.7       100        18 %
+pi        tt     41.9   52.0   10.1       100        10 %
+slicer    ff     0.0    27.7   27.7       100        28 %
+slicer    ss     0.0    29.0   29.0       100        29 %
+slicer    tt     0.0    26.9   26.9       100        27 %
+========= ====== ====== ====== ========== ========== ========
+
+The lanes' transients ran at 4.70, 4.54 and 4.90 CPU seconds a bit at tt,
+ss and ff in this run, against 2.62 at tt in the step-cap comparison of
+design failures, note 5.8.
 
 7. Energy
 =========

@@ -1048,7 +1048,7 @@ glitch sweeps, whose figures are edge times just after a code step, keep
 
 Sign-off starts bench runs in row order, a slot a core: the three lanes,
 the three slicer benches, the ss pi bench and the tt model bench first, the
-flow fourteenth and the flow to the clock tree last. The slicer and pi
+flow twelfth and the flow to the clock tree last. The slicer and pi
 benches ran at nice 10 behind the lanes' and model benches' block runs, so
 they held their slots longest, and the flow started 35 minutes into the CI
 run of commit 0d64a7d. The lane transients ran at nice 5 beside those
@@ -1092,16 +1092,19 @@ from 1.775 to 2.162 mV at tt, h1 from -1.711 to -2.034 mV and h-1 from
 within 0.1 ps (``build/probe/pulse15`` against the pulse runs of the lane
 benches of note 11.7). The whole-lane decks keep the 1 ps cap.
 
-11.13 Sixty processes at nice 3 held the lanes' transients to part of a core
-----------------------------------------------------------------------------
+11.13 Processes at nice 3 held the lanes' transients to part of a core
+----------------------------------------------------------------------
 
 In the CI run of commit 014e1f0 (notes 11.7 to 11.10 in) the whole run took
 4,528 s: build and unit tests 2.5 minutes, the specification's rows 3,691 s
-against 4,972 s and the faults 690 s (the SDC fault's flow to the clock tree 684 s, the DFE select fault's phases benches 624 s). The lanes ended after 45.6, 47.6
+against 4,972 s and the faults 690 s, set by the DFE select fault's phases
+benches (686 s) and the SDC fault's flow to the clock tree (677 s), both
+read from their folders' times. The lanes ended after 45.6, 47.6
 and 49.0 minutes at ss, tt and ff against their 90-minute time-out, and the
 flow took 40.4 of its 75 minutes from its start 21.1 minutes in; every
 other bench used less than half of its time-out, the flow to the clock tree
-14.5 of 30 minutes (datasheet, section 6.6, gives the run's table). The
+14.5 of 30 minutes (table below, minutes from the start of the rows, read
+from the times of each run's command files). The
 lanes' block runs ended after 17 minutes, and their transients then ran 28
 to 32 minutes for 228 bits at 4.6 to 5.0 CPU seconds a bit: a nice-0
 process gets a core only where the processes beside it weigh little, and
@@ -1112,3 +1115,69 @@ The flow's detailed routing ran beside the three transients. Fix: the model
 bench's block runs and the block benches run at nice 8, so that each weighs
 a sixth of a nice-0 process, and the flow to the clock tree, whose row comes
 first of the project's rows now, starts right after the flow.
+
+========= ====== ====== ====== ========
+bench     corner start  end    time-out
+========= ====== ====== ====== ========
+lane      ff     0.0    49.0   90
+lane      ss     0.0    45.6   90
+lane      tt     0.0    47.6   90
+model     tt     0.0    19.8   45
+pi        ss     0.0    13.9   100
+slicer    ff     0.0    21.1   100
+slicer    ss     0.0    22.6   100
+slicer    tt     0.0    20.6   100
+model     ss     14.0   27.2   45
+model     ff     19.8   30.8   45
+logic     tt     20.6   24.5   20
+flow      tt     21.1   61.5   75
+kickback  tt     22.6   29.4   30
+kickback  ss     24.5   30.8   30
+kickback  ff     27.2   31.7   30
+phases    tt     29.4   39.8   100
+phases    ff     30.8   43.5   100
+phases    ss     30.8   42.6   100
+dac       tt     31.8   34.5   40
+dac       ss     34.5   37.8   40
+dac       ff     37.8   41.9   40
+pi        tt     39.8   47.6   100
+pi        ff     41.9   49.1   100
+flow_cts  tt     42.6   57.0   30
+========= ====== ====== ====== ========
+
+11.14 At nice 8 the tt model bench and the flow's start came late
+-----------------------------------------------------------------
+
+In the CI run of commit fe45665 the whole run took 4,379 s: build, unit
+tests and lock check 158 s, the rows 3,608 s and the faults 613 s
+(datasheet, section 6.6, gives each bench's times). The lanes' block runs
+ended after 11.5 minutes against 17, and their transients got their cores:
+the lanes ended after 30.1 to 32.1 of their 90 minutes, at 4.54 to 4.90
+CPU seconds a bit.
+The flow to the clock tree took 13.2 of its 30 minutes and the flow 32.5 of
+its 75. But the slicer benches, at nice 8 beside the lanes' block runs,
+ended after 27 to 29 minutes against 21 to 23, so the flow, twelfth in the
+queue, started 27.7 minutes in against 21.1 and ended the rows at 60.1
+minutes, and the tt model bench, started at once at nice 8, took 25.3 of
+its 45 minutes, over half.
+
+The rows are bound by the cores, and nice levels only move which bench is
+late: at nice 3 the lanes and the flow were, at nice 8 the tt model bench.
+Run one bench at a time at tt, some beside trial decks, the model bench
+took 1,280 CPU s before notes 11.7 and 11.8, the pi bench 926, the slicer
+bench 697, the dac bench 534, the phases bench 259 and the kickback bench
+224 (``build/probe/cpu``), and the flow to the clock tree 933
+(``build/probe/flow_cts``). The lane bench, not measured alone here, is
+about the model bench less its superposition runs plus 228 bits at about
+3.3 CPU s. At three corners these come to about 300 CPU minutes without
+the flows, whose own was not measured, about 40 minutes on eight cores, and
+the large decks run about 1.4 times slower beside each other (the lanes'
+4.5 to 4.9 CPU s a bit against 3.3). Notes 11.7 and 11.8 took about 40 CPU
+minutes of it. Of what is left, the whole-lane decks at a 1 ps step, the
+two pulse runs of each model and lane bench and the lane's PRBS run, are
+more than a quarter, the block runs that the lane bench repeats from the
+model bench about an eighth, and the slicer bench's 32 seeds about a
+seventh. A 1.5 or 2 ps step in the whole-lane decks moved the pulse's
+cursors or the ss eye beyond what note 5.8 allows (note 11.12), so 60
+minutes waits for a cheaper lane deck or fewer block runs; the aim stands
+in ``signoff/pending`` (ci-wall-time).

@@ -81,7 +81,7 @@ The lane bench (`benches/lane.sh`) measures every block at its corner, writes th
 
 ## 6. Simulation cost
 
-The lane bench simulates 228 bits (a 12-bit lead-in and 216 PRBS-7 bits) of the whole transistor lane in one ngspice run with KLU and a 1 ps maximum step, and prints `lane_cpu_s_per_bit`. The lane benches of the run in section 2 took 3.37, 3.24 and 3.63 CPU s a bit at tt, ss and ff, while the other benches shared the eight cores. A 2 ps step was tried and kept out, because it moved the ss eye height by 1.17 % against the 1 % allowed (design failures, note 5.8). `.ci/run` prints its wall time as `ci_wall_s`, and the aims of 30 minutes for CI and one CPU second a bit for the lane stand in `signoff/pending` while unmet.
+The lane bench simulates 228 bits (a 12-bit lead-in and 216 PRBS-7 bits) of the whole transistor lane in one ngspice run with KLU and a 1 ps maximum step, and prints `lane_cpu_s_per_bit`. The lane benches of the run in section 2 took 3.37, 3.24 and 3.63 CPU s a bit at tt, ss and ff, while the other benches shared the eight cores, and those of the CI run of commit fe45665 took 4.70, 4.54 and 4.90 (datasheet, section 6.6). A 2 ps step was tried and kept out, because it moved the ss eye height by 1.17 % against the 1 % allowed (design failures, note 5.8), and a 1.5 ps step moved the pulse's h1 by 0.5 mV (note 11.12). `.ci/run` prints its wall time as `ci_wall_s`, and the aims of 30 minutes for CI and one CPU second a bit for the lane stand in `signoff/pending` while unmet.
 
 ## 7. Layout of the project
 
