@@ -17,20 +17,26 @@ start_early() {
     early[$name]=$!
 }
 
+# run_or_wait NAME LOG COMMAND...: the exit status of a suite started early,
+# or of COMMAND run now into LOG
+run_or_wait() {
+    local name=$1 log=$2; shift 2
+    mkdir -p build/unit
+    if [ -n "${early[$name]:-}" ]; then
+        wait "${early[$name]}"
+    else
+        "$@" > "$log" 2>&1
+    fi
+}
+
 # suites print their own 'N passed, N failed' as the last such line
 run_suite() {
     local name=$1; shift
     local log=build/unit/$name.log
-    mkdir -p build/unit
     echo "== $name"
     local status
-    if [ -n "${early[$name]:-}" ]; then
-        wait "${early[$name]}"
-        status=$?
-    else
-        "$@" > "$log" 2>&1
-        status=$?
-    fi
+    run_or_wait "$name" "$log" "$@"
+    status=$?
     local line
     line=$(grep -E '^[0-9]+ passed, [0-9]+ failed' "$log" | tail -n 1)
     tail -n 25 "$log"
@@ -54,16 +60,10 @@ run_suite() {
 run_checks() {
     local name=$1; shift
     local log=build/unit/$name.log
-    mkdir -p build/unit
     echo "== $name"
     local status
-    if [ -n "${early[$name]:-}" ]; then
-        wait "${early[$name]}"
-        status=$?
-    else
-        "$@" > "$log" 2>&1
-        status=$?
-    fi
+    run_or_wait "$name" "$log" "$@"
+    status=$?
     local p f
     p=$(grep -c '^ok ' "$log")
     f=$(grep -c '^FAIL' "$log")

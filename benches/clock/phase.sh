@@ -139,7 +139,6 @@ run_deck() {
 }
 
 # PHASE_JOBS decks at once, the long ones first
-rm -f "$rundir"/*.rerun
 status=0
 running=0
 for deck in "${decks[@]}"; do
