@@ -403,7 +403,7 @@ slicer    ss     0.0    29.0   29.0       100        29 %
 slicer    tt     0.0    26.9   26.9       100        27 %
 ========= ====== ====== ====== ========== ========== ========
 
-The lanes' transients ran at 4.70, 4.54 and 4.90 CPU seconds a bit at tt,
+The schematic lanes' transients ran at 4.70, 4.54 and 4.90 CPU seconds a bit at tt,
 ss and ff in this run, against 2.62 at tt in the step-cap comparison of
 design failures, note 5.8.
 

@@ -1022,6 +1022,7 @@ apertures by 0.08 ps at most, half the search's resolution
 3.8 ps (``build/probe/lane_new_ss``, a lane bench run with this change). Three clock
 cycles a trip point in place of four moved every offset by about +0.5 mV
 (``v2``), so the decision depends on the cycles before it and four are kept.
+Every figure of this note is from the schematic.
 
 11.8 A 2 ps step stopped the phase curve at a bench clock's corner
 ------------------------------------------------------------------
@@ -1041,7 +1042,7 @@ and ff; the 1 ps curves at ss and ff were read from that run's deck logs).
 Fix: the curve decks step at 2.5 ps, and a curve deck that still stops so
 is rerun at 1 ps, which the bench prints as ``curve_decks_at_1ps``. The
 glitch sweeps, whose figures are edge times just after a code step, keep
-1 ps.
+1 ps. Every figure of this note is from the schematic.
 
 11.9 Niced block benches held the slots that the flow waited for
 ----------------------------------------------------------------
@@ -1090,7 +1091,8 @@ but the pulse pair's cursors moved: h1 from -4.174 to -4.689 mV and h-1
 from 1.775 to 2.162 mV at tt, h1 from -1.711 to -2.034 mV and h-1 from
 4.402 to 4.951 mV at ss, with h0 within 0.11 mV and the clock-path shift
 within 0.1 ps (``build/probe/pulse15`` against the pulse runs of the lane
-benches of note 11.7). The whole-lane decks keep the 1 ps cap.
+benches of note 11.7), all on the schematic. The whole-lane decks keep the
+1 ps cap.
 
 11.13 Processes at nice 3 held the lanes' transients to part of a core
 ----------------------------------------------------------------------
@@ -1106,7 +1108,8 @@ other bench used less than half of its time-out, the flow to the clock tree
 14.5 of 30 minutes (table below, minutes from the start of the rows, read
 from the times of each run's command files). The
 lanes' block runs ended after 17 minutes, and their transients then ran 28
-to 32 minutes for 228 bits at 4.6 to 5.0 CPU seconds a bit: a nice-0
+to 32 minutes for 228 bits of the schematic lane at 4.6 to 5.0 CPU seconds
+a bit: a nice-0
 process gets a core only where the processes beside it weigh little, and
 the model benches' block runs, the dac, phases and pi benches and the
 flow's router threads beside them, at nice 0 and 3, held the load average
@@ -1153,7 +1156,7 @@ tests and lock check 158 s, the rows 3,608 s and the faults 613 s
 (datasheet, section 6.6, gives each bench's times). The lanes' block runs
 ended after 11.5 minutes against 17, and their transients got their cores:
 the lanes ended after 30.1 to 32.1 of their 90 minutes, at 4.54 to 4.90
-CPU seconds a bit.
+CPU seconds a bit on the schematic lane.
 The flow to the clock tree took 13.2 of its 30 minutes and the flow 32.5 of
 its 75. But the slicer benches, at nice 8 beside the lanes' block runs,
 ended after 27 to 29 minutes against 21 to 23, so the flow, twelfth in the
