@@ -367,8 +367,9 @@ fi
 # slicer's integration window
 grep -E '^[a-z_0-9]+ = ' "$run/logs/slicer_noise.log"
 slicer_noise=$(figure slicer_noise_mv_rms "$run/logs/slicer_noise.log")
+integration=$(figure integration_ps "$run/logs/slicer_noise.log")
 "$bin/miyori" noise --wave "$run/noise/out.dat" --from-hz "$noise_from" --to-hz "$noise_to" \
-    --window-ps "$(figure integration_ps "$run/logs/slicer_noise.log")" | sed 's/^/front_end_/' \
+    --window-ps "$integration" | sed 's/^/front_end_/' \
     | tee "$run/noise/figures.log"
 noise=$(figure front_end_noise_mv_rms "$run/noise/figures.log")
 
@@ -384,7 +385,8 @@ clock_to_bit=$(awk -v c="$clock_edge" -v f="$first_bit" -v u="$ui" 'BEGIN {
     --pulse-launch-s "$(awk -v t="$pulse_bit" -v u="$ui" 'BEGIN{printf "%.6e", t - u / 2}')" \
     --baseline-mv "$baseline" --phase "$run/phase/phase.txt" --shift-ps "$shift_ps" \
     --trips "$run/trip/trips.txt" --clock-to-bit-ps "$clock_to_bit" --noise-mv "$noise" \
-    --slicer-noise-mv "$slicer_noise" --h0-mv "$h0" --h1-mv "$h1" --out "$run/fit.txt" > "$run/model/fit.log"
+    --slicer-noise-mv "$slicer_noise" --h0-mv "$h0" --h1-mv "$h1" --integration-ps "$integration" \
+    --out "$run/fit.txt" > "$run/model/fit.log"
 echo "clock_to_bit_ps = $clock_to_bit"
 
 "$bin/miyori-link" train --fit "$run/fit.txt" --out "$run/model" --bits "$run/lane/tx.bits" \

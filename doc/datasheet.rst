@@ -264,6 +264,9 @@ which assumes the specification's transmit jitter (0.01 UI rms random and
 0.05 UI peak-to-peak sinusoidal at 100 MHz), the interpolator's
 quantisation and the noise given in the table, the front end's .noise at the
 slicer input plus an estimate of the slicer's own input-referred noise.
+The table's opening is the stacked figure of this run. The statistical eye
+was rebuilt after it (design failures, note 2.9), and the rebuilt eye's
+opening follows the table.
 
 ============================================================= ====== ========== ========== ==========
 figure                                                        unit   tt         ss         ff
@@ -277,12 +280,36 @@ margin scan against the transistor eye, worst of three phases %      4.3        
 trained phase against the transistor eye centre               ps     -2.9       -3.5       -0.1
 ============================================================= ====== ========== ========== ==========
 
-The logic bench closes rx_logic's loops around the model in 16 cases on
-the fits of tt, ss and ff that the model bench of the same CI run wrote,
-kept in ``tests/cases/link``. All 16 cases pass (``make logic-bench``,
-model, ``build/logicfix/final``), among them scans of a lane whose training
-failed or timed out and training at the largest count length, which takes
-5,541,440 cycles. The Icarus reset test finds no unknown output after
+The rebuilt eye averages the voltage error rate over the transmit jitter's
+density at each sampling time, filters the pulse by the slicer's integration
+window, sets each slicer's threshold from its trained DAC code and reduces
+each phase's span by twice the distance of its trained sampling time from
+its own centre, never by less than the largest interpolator step near the
+code. On the fits of the CI run of commit 014e1f0, trained through
+``miyori-link train`` (model, ``build/eye/noise_fit``), it gives the
+figures below, with the stacked figure beside it as
+``opening_stacked_ui``.
+
+============================================================= ====== ========== ========== ==========
+figure                                                        unit   tt         ss         ff
+============================================================= ====== ========== ========== ==========
+horizontal opening at 1e-12                                   UI     0.225      -0.180     0.326
+stacked figure                                                UI     0.059      -0.327     0.156
+worst phase                                                          0          2          0
+its span, ISI, noise and jitter                               UI     0.300      0          0.390
+its trained sampling time from its own centre                 ps     1.23       4.50       1.59
+total noise, front end and slicer estimate                    mV rms 4.93       5.76       4.00
+slicer integration window                                     ps     3.58       4.89       2.07
+============================================================= ====== ========== ========== ==========
+
+The logic bench closes rx_logic's loops around the model in 19 cases on
+the fits of tt, ss and ff that the model bench of the CI run of commit
+014e1f0 wrote, kept in ``tests/cases/link`` and refitted there with the
+integration window by ``tests/cases/link/refit.sh``. All 19 cases pass
+(``make logic-bench``, model, ``build/logic19``), among them scans of a
+lane whose training failed or timed out, training at the largest count
+length, which takes 5,541,440 cycles, and training of each corner's fit
+with the slicer's noise at 0.1 mV. The Icarus reset test finds no unknown output after
 reset.
 
 6.4 Logic timing
@@ -564,9 +591,10 @@ The items below are not met or not built, and each stands in the pending
 list, which CI prints in full.
 
 - Horizontal opening at 1e-12 (specification: at least 0.15 UI, model
-  estimate): 0.060 UI at tt, -0.328 UI at ss and 0.156 UI at ff, with 4.9,
-  5.8 and 4.0 mV rms of noise assumed, most of it the slicer's own noise
-  estimate. Three slicer attempts are recorded in the design failures.
+  estimate): 0.225 UI at tt, -0.180 UI at ss and 0.326 UI at ff on the
+  fits of the CI run of commit 014e1f0 (section 6.3), with 4.9, 5.8 and
+  4.0 mV rms of noise assumed, most of it the slicer's own noise estimate
+  of 4.29, 5.32 and 3.15 mV against the 2 mV of the noise budget.
 - The crossed-corner cases of section 9.
 - The h1 search ends more than one DAC step from the h1 at the trained
   phase in 102 of 800 seeded runs on the model (design failures, note 7.9).

@@ -288,10 +288,9 @@ The trained lane was measured after the logic, model, corners, flow and
 faults landed. Its netlists were read, the link model's statistical eye was
 recomputed from the committed fits, and the logic's sequencer and scan were
 driven through cases that the logic bench did not hold. Each finding below
-was shown with a failing case and numbers. No requirement was eased. TL-1,
-TL-2 and TL-8 are open and stand in ``signoff/pending`` under
-opening_1e12, because they are settled with the slicer's noise and the
-statistical eye.
+was shown with a failing case and numbers. No requirement was eased. TL-2
+and TL-8 are open and stand in ``signoff/pending`` under opening_1e12,
+because they are settled with the slicer's noise.
 
 .. list-table::
    :header-rows: 1
@@ -308,10 +307,14 @@ statistical eye.
        independent tails both sat at 1e-12. It also used the ideal h1 and
        0.7 x INL in place of the trained codes.
      - high
-     - Open. The jitter is to be convolved into the sampling time, with each
-       slicer's residual offset, the trained h1 code and each phase's
-       trained code against its own eye's centre.
-     - Not built yet. The opening_1e12 row stays on the pending list.
+     - The jitter is convolved into the sampling time, the pulse is
+       filtered by the slicer's window, each slicer's threshold comes from
+       its trained DAC code, and each phase's trained code is measured
+       against its own eye's centre. The stacked figure is printed beside
+       the opening as opening_stacked_ui.
+     - The model's tests statistical_eye_* and the opening row at every
+       corner, which stays on the pending list while ss is closed with the
+       present slicer noise (design failures, note 2.9).
    * - TL-2
      - The opening was called out of reach after three slicer trials, none
        of which added capacitance to the integrating nodes. The slicer's

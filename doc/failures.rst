@@ -128,6 +128,30 @@ h1. The statistical eye and ``set_h1_mv`` then work on the wrong cursor.
 Fix: none. The channel's h1 is under 5 mV, and the model's DFE test gives
 its thresholds as DAC codes (test ``model_dfe_branch_survives_a_large_h1``).
 
+2.9 The opening at 1e-12 stacked the random jitter on a span already at 1e-12
+-----------------------------------------------------------------------------
+
+The statistical eye took the span where ISI and voltage noise give 1e-12 and
+then subtracted 2 x 7.03 x 0.01 UI of random jitter and 0.05 UI of
+sinusoidal jitter, so two independent tails sat at 1e-12 at one instant. It
+also sampled the pulse at an instant while the front end's noise was
+weighted by the slicer's window, used the ideal h1 and no slicer offset, and
+charged 0.7 x INL for centring where the logic trains real codes. The eye
+now averages the voltage error rate over the transmit jitter's density
+(Gaussian and arcsine) at each sampling time, filters the pulse by a box of
+the slicer's integration time centred on the sampling instant, sets each
+slicer's threshold from its trained DAC code, and takes each phase's span
+about its own centre less twice the distance of its trained sampling time,
+never less than the largest interpolator step within two codes. The fit
+carries the integration time as ``integration_ps``. On the fits of the CI
+run of commit 014e1f0 trained through ``miyori-link train`` (model,
+``build/eye/noise_fit``) the opening is 0.225 / -0.180 / 0.326 UI at tt / ss
+/ ff against a stacked figure of 0.059 / -0.327 / 0.156 UI, which is still
+printed beside it as ``opening_stacked_ui``. With the slicer's noise set to
+2.0 mV it is 0.435 / 0.228 / 0.458 UI (``build/eye/noise_2.0``). At ss there the
+trained codes sit 4.5 to 5.0 ps from each phase's centre, which costs 0.18
+to 0.20 UI (tests ``statistical_eye_*``).
+
 3. Slicer, DAC and DFE select
 =============================
 

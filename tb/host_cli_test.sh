@@ -61,8 +61,16 @@ check "training ends in done" test "$(value done done)" = 1
 names="done fail cause cause_index train_cycles train_us pi_code0 pi_code1 pi_code2 pi_code3 pi_en0 pi_en1
        pi_en2 pi_en3 pi_qi0 pi_qi1 pi_qi2 pi_qi3 pi_qq0 pi_qq1 pi_qq2 pi_qq3 dac_up0 dac_up1 dac_up2 dac_up3
        dac_dn0 dac_dn1 dac_dn2 dac_dn3 trim_up0 trim_up1 trim_up2 trim_up3 trim_dn0 trim_dn1 trim_dn2 trim_dn3
-       h1_code opening_ui rj_ui_rms sj_ui_pp noise_mv_rms eye_height_mv eye_width_ui scan_centre_code
-       scan_centre_mv scan_left_code scan_right_code scan_words"
+       h1_code opening_ui opening_phase rj_ui_rms sj_ui_pp sj_hz noise_mv_rms window_ps
+       opening_stacked_ui stacked_eye_width_isi_ui stacked_rj_ui stacked_sj_ui_pp stacked_quantisation_ui
+       stacked_centring_ui stacked_inl_ps stacked_step_max_ps stacked_centre_ps stacked_centre_code
+       eye_height_mv eye_width_ui scan_centre_code scan_centre_mv scan_left_code scan_right_code scan_words"
+for k in 0 1 2 3; do
+    for term in up_threshold_mv dn_threshold_mv span_ui centre_ps sampling_ps distance_ps step_ps reduction_ui \
+                opening_ui; do
+        names+=" phase${k}_$term"
+    done
+done
 missing=0
 for name in $names; do
     [ "$(awk -v name="$name" '$1 == name && $2 == "="' "$work/done.out" | wc -l)" = 1 ] || missing=$((missing + 1))
@@ -71,6 +79,17 @@ check "every figure printed once" test "$missing" = 0
 check "train_us is train_cycles times 0.8 ns" \
     awk -v cycles="$(value done train_cycles)" -v us="$(value done train_us)" \
         'BEGIN { exit !(cycles > 0 && (us - cycles * 0.0008) ^ 2 < 1e-8) }'
+check "opening_ui is the worst phase's opening" \
+    awk -v opening="$(value done opening_ui)" -v worst="$(value done "phase$(value done opening_phase)_opening_ui")" \
+        -v a="$(value done phase0_opening_ui)" -v b="$(value done phase1_opening_ui)" \
+        -v c="$(value done phase2_opening_ui)" -v d="$(value done phase3_opening_ui)" \
+        'BEGIN { low = a; if (b < low) low = b; if (c < low) low = c; if (d < low) low = d
+                 exit !(opening == worst && opening == low) }'
+check "each phase's opening is its span less its reduction" \
+    awk -v s="$(value done phase2_span_ui)" -v r="$(value done phase2_reduction_ui)" \
+        -v o="$(value done phase2_opening_ui)" 'BEGIN { exit !((s - r - o) ^ 2 < 1e-10) }'
+check "the window is the fit's integration time" \
+    test "$(value done window_ps)" = "$(awk '$1 == "integration_ps" { print $2 }' "$fit")"
 check "bathtub holds 64 codes" test "$(grep -vc '^#' "$work/done/bathtub.txt")" = 64
 check "eye2d holds the trained code" \
     awk -v code="$(value done scan_centre_code)" '!/^#/ && $1 == code { found = 1 } END { exit !found }' \
@@ -133,5 +152,7 @@ check "no input exits 0" status silent 0
 check "no input ends in fail with cause 3" test "$(value silent fail)/$(value silent cause)" = 1/3
 check "no input leaves no bathtub" test ! -e "$work/done/bathtub.txt"
 check "no input prints the scan as nan" test "$(value silent scan_centre_mv)" = nan
+check "no input prints the opening as nan" test "$(value silent opening_ui)/$(value silent phase3_span_ui)" = nan/nan
+check "no input still prints the stacked bound" awk -v x="$(value silent opening_stacked_ui)" 'BEGIN { exit !(x == x + 0) }'
 
 [ "$failed" -eq 0 ]

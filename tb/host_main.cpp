@@ -204,6 +204,52 @@ private:
 };
 
 // ----------------------------------------------------------------------------
+// Statistical eye
+// ----------------------------------------------------------------------------
+
+// The eye needs trained codes, so a training that failed prints its figures as nan.
+void print_statistical_eye(host::Host& logic, bool done)
+{
+    std::optional<miyori::StatisticalEye> eye;
+    if (done) {
+        miyori::TrainedCodes codes;
+        for (int phase = 0; phase < 4; ++phase) {
+            codes.pi_code[phase] = logic.read(host::PI_CODE + phase);
+            codes.dac_up[phase] = logic.read(host::DAC + miyori::up_slicer(phase));
+            codes.dac_dn[phase] = logic.read(host::DAC + miyori::dn_slicer(phase));
+        }
+        eye = miyori::statistical_eye(logic.model().fit(), codes);
+    }
+    auto print = [&](const std::string& name, double value) {
+        if (eye)
+            figure(name, value);
+        else
+            figure_missing(name.c_str());
+    };
+
+    print("opening_ui", eye ? eye->opening_ui : 0);
+    print("opening_phase", eye ? eye->worst_phase : 0);
+    for (int phase = 0; phase < 4; ++phase) {
+        const miyori::PhaseEye terms = eye ? eye->phases[phase] : miyori::PhaseEye{};
+        const std::string prefix = "phase" + std::to_string(phase) + "_";
+        print(prefix + "up_threshold_mv", terms.up_threshold_mv);
+        print(prefix + "dn_threshold_mv", terms.dn_threshold_mv);
+        print(prefix + "span_ui", terms.span_ui);
+        print(prefix + "centre_ps", terms.centre_ps);
+        print(prefix + "sampling_ps", terms.sampling_ps);
+        print(prefix + "distance_ps", terms.distance_ps);
+        print(prefix + "step_ps", terms.step_ps);
+        print(prefix + "reduction_ui", terms.reduction_ui);
+        print(prefix + "opening_ui", terms.opening_ui);
+    }
+    print("rj_ui_rms", eye ? eye->rj_ui_rms : 0);
+    print("sj_ui_pp", eye ? eye->sj_ui_pp : 0);
+    print("sj_hz", eye ? eye->sj_hz : 0);
+    print("noise_mv_rms", eye ? eye->noise_mv_rms : 0);
+    print("window_ps", eye ? eye->window_ps : 0);
+}
+
+// ----------------------------------------------------------------------------
 // train
 // ----------------------------------------------------------------------------
 
@@ -287,18 +333,19 @@ int run_train(const std::vector<std::string>& words)
         figure("trim_dn" + std::to_string(phase), logic.read(host::TRIM + miyori::dn_slicer(phase)));
     figure("h1_code", host::signed_byte(logic.read(host::H1)));
 
-    // statistical eye
-    const miyori::StatisticalEye statistical = miyori::statistical_eye(logic.model().fit());
-    figure("opening_ui", statistical.opening_ui);
-    figure("eye_width_isi_ui", statistical.eye_width_isi_ui);
-    figure("rj_ui_rms", statistical.rj_ui_rms);
-    figure("rj_ui", statistical.rj_ui);
-    figure("sj_ui_pp", statistical.sj_ui_pp);
-    figure("quantisation_ui", statistical.quantisation_ui);
-    figure("centring_ui", statistical.centring_ui);
-    figure("inl_ps", statistical.inl_ps);
-    figure("step_max_ps", statistical.step_max_ps);
-    figure("noise_mv_rms", statistical.noise_mv_rms);
+    // statistical eye on the trained codes, and the stacked bound beside it
+    print_statistical_eye(logic, outcome.done);
+    const miyori::StackedEye stacked = miyori::stacked_eye(logic.model().fit());
+    figure("opening_stacked_ui", stacked.opening_ui);
+    figure("stacked_eye_width_isi_ui", stacked.eye_width_isi_ui);
+    figure("stacked_rj_ui", stacked.rj_ui);
+    figure("stacked_sj_ui_pp", stacked.sj_ui_pp);
+    figure("stacked_quantisation_ui", stacked.quantisation_ui);
+    figure("stacked_centring_ui", stacked.centring_ui);
+    figure("stacked_inl_ps", stacked.inl_ps);
+    figure("stacked_step_max_ps", stacked.step_max_ps);
+    figure("stacked_centre_ps", stacked.centre_ps);
+    figure("stacked_centre_code", stacked.centre_code);
 
     // model eye, with the trained h1 applied per branch as on the transistor
     // eye, in steps of the eight slicers' mean DAC step

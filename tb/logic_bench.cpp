@@ -85,9 +85,9 @@ std::string expect_fail(host::Host& logic, int cause, int index)
     return join(miss, step_misses(logic));
 }
 
-std::string train_corner(const std::string& corner)
+std::string train_fit(const std::string& corner, const miyori::LinkFit& fit)
 {
-    host::Host logic(load_fit(corner), 1);
+    host::Host logic(fit, 1);
     const host::Outcome outcome = logic.train(training_cap);
     if (!outcome.done)
         return join("expected done, got " + describe(outcome), step_misses(logic));
@@ -104,6 +104,16 @@ std::string train_corner(const std::string& corner)
                 outcome.cycles, outcome.cycles * host::word_period_ns * 1e-3, logic.read(host::PI_CODE),
                 host::signed_byte(logic.read(host::H1)));
     return join(miss, step_misses(logic));
+}
+
+std::string train_corner(const std::string& corner) { return train_fit(corner, load_fit(corner)); }
+
+// A quieter slicer must never make training fail.
+std::string train_quiet_slicer(const std::string& corner)
+{
+    miyori::LinkFit fit = load_fit(corner);
+    fit.slicer_noise_mv_rms = 0.1;
+    return train_fit(corner, fit);
 }
 
 // Phase k's code must stay phase 0's plus 16k from the release of rst_n on.
@@ -331,6 +341,9 @@ int main(int argc, char** argv)
         {"train_tt", [] { return train_corner("tt"); }},
         {"train_ss", [] { return train_corner("ss"); }},
         {"train_ff", [] { return train_corner("ff"); }},
+        {"train_tt_quiet_slicer", [] { return train_quiet_slicer("tt"); }},
+        {"train_ss_quiet_slicer", [] { return train_quiet_slicer("ss"); }},
+        {"train_ff_quiet_slicer", [] { return train_quiet_slicer("ff"); }},
         {"phase_offsets_from_reset", phase_offsets_from_reset},
         {"offset_above_dac_range", [] { return offset_beyond_range("up2", 120); }},
         {"offset_below_dac_range", [] { return offset_beyond_range("dn1", -120); }},

@@ -17,7 +17,6 @@ int run_pulse(const std::vector<std::string>& words);
 int run_energy(const std::vector<std::string>& words);
 int run_gauss(const std::vector<std::string>& words);
 int run_gray(const std::vector<std::string>& words);
-int run_stateye(const std::vector<std::string>& words);
 int run_modeleye(const std::vector<std::string>& words);
 
 // lane bench

@@ -18,9 +18,10 @@ constexpr double pi = 3.14159265358979323846;
 
 const std::array<const char*, 8> slicer_names = {"up0", "dn0", "up1", "dn1", "up2", "dn2", "up3", "dn3"};
 
-const std::set<std::string> scalar_keys = {"ui_ps",        "period_ps",          "clock_to_bit_ps",
-                                           "pulse_start_ps", "pulse_step_ps",    "noise_mv_rms",
-                                           "slicer_noise_mv_rms", "h0_mv",       "h1_mv"};
+const std::set<std::string> scalar_keys = {"ui_ps",          "period_ps",           "clock_to_bit_ps",
+                                           "pulse_start_ps", "pulse_step_ps",       "noise_mv_rms",
+                                           "slicer_noise_mv_rms", "h0_mv",          "h1_mv",
+                                           "integration_ps"};
 
 // x folded into [-period/2, period/2)
 double wrap(double x, double period) { return x - period * std::floor(x / period + 0.5); }
@@ -132,6 +133,7 @@ LinkFit LinkFit::parse(const std::string& text, const std::string& origin)
     fit.slicer_noise_mv_rms = scalars["slicer_noise_mv_rms"];
     fit.h0_mv = scalars["h0_mv"];
     fit.h1_mv = scalars["h1_mv"];
+    fit.integration_ps = scalars["integration_ps"];
 
     // values the model depends on
     if (!(fit.ui_ps > 0) || std::fabs(fit.period_ps - 4 * fit.ui_ps) > 1e-6 * fit.ui_ps)
@@ -140,6 +142,8 @@ LinkFit LinkFit::parse(const std::string& text, const std::string& origin)
         throw Failure(origin + ": pulse_step_ps must be positive");
     if (fit.noise_mv_rms < 0 || fit.slicer_noise_mv_rms < 0)
         throw Failure(origin + ": negative noise");
+    if (fit.integration_ps < 0 || fit.integration_ps > fit.ui_ps)
+        throw Failure(origin + ": integration_ps must lie between 0 and one UI");
     for (const SlicerFit& slicer : fit.slicers)
         if (!(slicer.step_mv > 0) || slicer.aperture_ps < 0)
             throw Failure(origin + ": slicer " + slicer.name + " needs a positive step and a non-negative aperture");

@@ -32,6 +32,7 @@ struct LinkFit {
     std::array<double, 64> phase_ps;
     std::array<SlicerFit, 8> slicers;  // up0 dn0 up1 dn1 up2 dn2 up3 dn3
     double noise_mv_rms, slicer_noise_mv_rms, h0_mv, h1_mv;
+    double integration_ps;  // slicer's integration window
 
     static LinkFit read(const std::string& path);
     static LinkFit parse(const std::string& text, const std::string& origin);
@@ -152,24 +153,57 @@ private:
 // eyes
 // ----------------------------------------------------------------------------
 
+// codes of a trained lane, as the logic drives them
+struct TrainedCodes {
+    std::array<int, 4> pi_code{};
+    std::array<int, 4> dac_up{}, dac_dn{};
+};
+
+struct PhaseEye {
+    double up_threshold_mv = 0, dn_threshold_mv = 0;
+    double span_ui = 0;       // open at 1e-12 with jitter, noise and window
+    double centre_ps = 0;     // middle of that span after the launch
+    double sampling_ps = 0;   // trained code's sampling time, same origin
+    double distance_ps = 0;   // sampling time against the centre, folded into one UI
+    double step_ps = 0;       // largest interpolator step within two codes
+    double reduction_ui = 0;  // larger of twice the distance and the step
+    double opening_ui = 0;
+};
+
 struct StatisticalEye {
-    double opening_ui = 0;        // at 1e-12, after every term below
-    double eye_width_isi_ui = 0;  // ISI and noise only
+    double opening_ui = 0;  // worst phase
+    int worst_phase = 0;
+    std::array<PhaseEye, 4> phases;
     double rj_ui_rms = 0;
-    double rj_ui = 0;             // both sides at Q = 7.03
+    double sj_ui_pp = 0;
+    double sj_hz = 0;
+    double noise_mv_rms = 0;
+    double window_ps = 0;
+};
+
+// span at 1e-12 of ISI and noise alone, less dual-Dirac jitter and interpolator terms
+struct StackedEye {
+    double opening_ui = 0;
+    double eye_width_isi_ui = 0;
+    double rj_ui_rms = 0;
+    double rj_ui = 0;  // both sides at Q = 7.03
     double sj_ui_pp = 0;
     double quantisation_ui = 0;
     double centring_ui = 0;
     double noise_mv_rms = 0;
     double inl_ps = 0;
     double step_max_ps = 0;
-    double centre_ps = 0;         // eye centre after the launch
-    int centre_code = 0;          // phase 0
+    double centre_ps = 0;  // eye centre after the launch
+    int centre_code = 0;   // phase 0
 };
 
 constexpr double q_1e12 = 7.03;
 
-StatisticalEye statistical_eye(const LinkFit& fit, const TransmitJitter& jitter = {});
+StatisticalEye statistical_eye(const LinkFit& fit, const TrainedCodes& codes, const TransmitJitter& jitter = {});
+StackedEye stacked_eye(const LinkFit& fit, const TransmitJitter& jitter = {});
+
+// pulse averaged over a box of width_ps centred on each sampling time
+LinkFit windowed_fit(const LinkFit& fit, double width_ps);
 
 // sent bits with their levels (+1, -1 or 0) and jittered launch edges in seconds
 struct ModelEyeInput {

@@ -15,7 +15,7 @@ int main(int argc, char** argv)
         {"channel", miyori::run_channel}, {"tx", miyori::run_tx},         {"words", miyori::run_words},
         {"compare", miyori::run_compare}, {"eye", miyori::run_eye},       {"pulse", miyori::run_pulse},
         {"energy", miyori::run_energy},   {"gauss", miyori::run_gauss},   {"gray", miyori::run_gray},
-        {"stateye", miyori::run_stateye}, {"modeleye", miyori::run_modeleye},
+        {"modeleye", miyori::run_modeleye},
 
         {"pins", miyori::run_pins},           {"difference", miyori::run_difference},
         {"shift", miyori::run_shift},         {"fit", miyori::run_fit},

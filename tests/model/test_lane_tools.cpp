@@ -191,6 +191,7 @@ TEST_CASE(fit_file_written_and_read_back)
     fit.slicer_noise_mv_rms = 1.1;
     fit.h0_mv = 40;
     fit.h1_mv = -4;
+    fit.integration_ps = 3.6;
     const std::string path = check::scratch("lane_tools") + "/fit.txt";
     {
         std::ofstream out(path);
@@ -202,6 +203,14 @@ TEST_CASE(fit_file_written_and_read_back)
     check::count(back.slicers[7].name == "dn3" && near(back.slicers[7].offset_mv, -4, 1e-9), "fit keeps slicer order");
     check::count(check::read_file(path).find("slicer_noise_mv_rms 1.1000") != std::string::npos,
                  "fit holds the slicer noise");
+    check::count(near(back.integration_ps, 3.6, 1e-9), "fit keeps the integration window");
+    check::count_refusal(
+        [&] {
+            std::string text = check::read_file(path);
+            text.erase(text.find("integration_ps"));
+            LinkFit::parse(text, "fit without its window");
+        },
+        "a fit without its integration window fails");
 
     fit.slicers[7] = SlicerFit{};
     check::count_refusal(

@@ -193,6 +193,7 @@ TEST_CASE(fit_reader_reads_the_synthetic_fit)
     check::near(fit.slicers[3].step_mv, 3.0, 0, "step");
     check::near(fit.slicers[3].aperture_ps, 8.0, 0, "aperture");
     check::near(fit.total_noise_mv_rms(), 1.0, 1e-12, "0.8 and 0.6 mV give 1.0 mV");
+    check::near(fit.integration_ps, 3.5, 0, "integration window");
     check::near(fit.h0_mv, fit.pulse_at(fit.peak_ps()), 0.001, "h0 at the peak");
     check::near(fit.h1_mv, fit.pulse_at(fit.peak_ps() + 50), 0.001, "h1 one UI after the peak");
     check::near(fit.h1_mv, -4.5, 0.1, "h1 about -4.5 mV");
@@ -221,6 +222,11 @@ TEST_CASE(fit_reader_refuses_missing_garbled_and_short_files)
         {replace_line(good, "period_ps", "period_ps 100"), "period not four UI"},
         {replace_line(good, "corner", "corner tt\ncorner ss"), "corner twice"},
         {replace_line(good, "h0_mv", "h0_mv 50\nvdd 0.7"), "unknown record"},
+        {replace_line(good, "integration_ps", ""), "no integration window"},
+        {replace_line(good, "integration_ps", "integration_ps 3.5ps"), "garbled integration window"},
+        {replace_line(good, "integration_ps", "integration_ps"), "integration window without a value"},
+        {replace_line(good, "integration_ps", "integration_ps -3.5"), "negative integration window"},
+        {replace_line(good, "integration_ps", "integration_ps 3.5\nintegration_ps 3.5"), "integration window twice"},
         {good.substr(0, good.size() / 2), "file cut in the pulse"},
         {"", "empty file"},
     };
@@ -483,14 +489,14 @@ TEST_CASE(model_synthetic_fit_trains_open)
 }
 
 // ----------------------------------------------------------------------------
-// statistical eye
+// stacked eye
 // ----------------------------------------------------------------------------
 
-TEST_CASE(statistical_eye_of_an_ideal_rectangle)
+TEST_CASE(stacked_eye_of_an_ideal_rectangle)
 {
     // no ISI and no noise: the full UI less jitter and quantisation
     const LinkFit fit = make_fit(rectangle(40, 100, 150, 0.1, 400), 0.1);
-    const StatisticalEye eye = statistical_eye(fit);
+    const StackedEye eye = stacked_eye(fit);
     check::near(eye.eye_width_isi_ui, 1.0, 0.011, "width before jitter");
     check::near(eye.rj_ui_rms, 0.01, 0, "random jitter");
     check::near(eye.rj_ui, 2 * 7.03 * 0.01, 1e-12, "random jitter at 1e-12");
@@ -500,47 +506,47 @@ TEST_CASE(statistical_eye_of_an_ideal_rectangle)
     check::near(eye.opening_ui, 1.0 - 0.1406 - 0.05 - 0.0625, 0.011, "opening");
     check::near(eye.centre_ps, 125, 0.5, "centre");
 
-    const StatisticalEye quiet = statistical_eye(fit, TransmitJitter{false});
+    const StackedEye quiet = stacked_eye(fit, TransmitJitter{false});
     check::near(quiet.opening_ui, 1.0 - 0.0625, 0.011, "opening without transmit jitter");
 }
 
-TEST_CASE(statistical_eye_noise_at_q_7_03)
+TEST_CASE(stacked_eye_noise_at_q_7_03)
 {
     // 40 mV against 5 mV rms is Q = 8, against 6 mV Q = 6.7
     LinkFit fit = make_fit(rectangle(40, 100, 150, 0.1, 400), 0.1);
     fit.noise_mv_rms = 3;
     fit.slicer_noise_mv_rms = 4;
-    const StatisticalEye open = statistical_eye(fit);
+    const StackedEye open = stacked_eye(fit);
     check::near(open.noise_mv_rms, 5, 1e-12, "noise summed in power");
     check::near(open.eye_width_isi_ui, 1.0, 0.011, "open at Q = 8");
     fit.slicer_noise_mv_rms = std::sqrt(36.0 - 9.0);
-    check::near(statistical_eye(fit).eye_width_isi_ui, 0, 0, "closed at Q = 6.7");
+    check::near(stacked_eye(fit).eye_width_isi_ui, 0, 0, "closed at Q = 6.7");
 }
 
-TEST_CASE(statistical_eye_with_isi)
+TEST_CASE(stacked_eye_with_isi)
 {
     // a triangle of 40 mV and 20 mV of h2: open while 40 (1 - |d| / 25) > 20 + 7.03 sigma
     std::vector<double> pulse = triangle(40, 125, 25, 0.1, 400);
     pulse = rectangle(20, 200, 250, 0.1, 400, pulse);
     LinkFit fit = make_fit(pulse, 0.1);
-    check::near(statistical_eye(fit).eye_width_isi_ui, 0.5, 0.011, "no noise");
+    check::near(stacked_eye(fit).eye_width_isi_ui, 0.5, 0.011, "no noise");
     fit.noise_mv_rms = 1;
-    check::near(statistical_eye(fit).eye_width_isi_ui, 2 * 25 * (1 - 27.03 / 40) / 50, 0.011, "1 mV noise");
+    check::near(stacked_eye(fit).eye_width_isi_ui, 2 * 25 * (1 - 27.03 / 40) / 50, 0.011, "1 mV noise");
 
     // h1 is removed by the DFE at the peak only; away from it the residual counts
     std::vector<double> with_h1 = rectangle(30, 150, 200, 0.1, 400, triangle(40, 125, 25, 0.1, 400));
     const LinkFit dfe = make_fit(with_h1, 0.1);
-    check::near(statistical_eye(dfe).eye_width_isi_ui, 1.0, 0.011, "flat h1 removed everywhere");
+    check::near(stacked_eye(dfe).eye_width_isi_ui, 1.0, 0.011, "flat h1 removed everywhere");
     std::vector<double> sloped = triangle(40, 125, 25, 0.1, 400);
     const std::vector<double> post = triangle(30, 175, 25, 0.1, 400);
     for (std::size_t i = 0; i < sloped.size(); ++i)
         sloped[i] += post[i];
     // residual 30 |d| / 25 against main 40 (1 - |d| / 25): open while |d| < 25 x 40 / 70
-    check::near(statistical_eye(make_fit(sloped, 0.1)).eye_width_isi_ui, 2 * 25 * 40.0 / 70 / 50, 0.011,
+    check::near(stacked_eye(make_fit(sloped, 0.1)).eye_width_isi_ui, 2 * 25 * 40.0 / 70 / 50, 0.011,
                 "sloped h1");
 }
 
-TEST_CASE(statistical_eye_interpolator_terms)
+TEST_CASE(stacked_eye_interpolator_terms)
 {
     const std::vector<double> pulse = rectangle(40, 100, 150, 0.1, 400);
 
@@ -551,24 +557,240 @@ TEST_CASE(statistical_eye_interpolator_terms)
         near_step.phase_ps[std::size_t(code)] = near_step.phase_ps[std::size_t(code - 1)] + (code == 9 ? 8 : 192.0 / 63);
         far_step.phase_ps[std::size_t(code)] = far_step.phase_ps[std::size_t(code - 1)] + (code == 15 ? 8 : 192.0 / 63);
     }
-    const StatisticalEye near_eye = statistical_eye(near_step);
+    const StackedEye near_eye = stacked_eye(near_step);
     check::expect(near_eye.centre_code % 16 == 7 || near_eye.centre_code % 16 == 8,
                   "centre code " + std::to_string(near_eye.centre_code) + ", 7 or 8 on some bit");
     check::near(near_eye.step_max_ps, 8.0, 1e-9, "step near the centre");
     check::near(near_eye.quantisation_ui, 0.16, 1e-9, "quantisation");
-    check::near(statistical_eye(far_step).step_max_ps, 192.0 / 63, 1e-9, "far step ignored");
+    check::near(stacked_eye(far_step).step_max_ps, 192.0 / 63, 1e-9, "far step ignored");
 
     // a sine INL of 4 ps gives 0.7 x 4 ps of centring error
     LinkFit sine = make_fit(pulse, 0.1);
     for (int code = 0; code < 64; ++code)
         sine.phase_ps[std::size_t(code)] += 4 * std::sin(2 * pi * code / 16);
-    const StatisticalEye sine_eye = statistical_eye(sine);
+    const StackedEye sine_eye = stacked_eye(sine);
     check::near(sine_eye.inl_ps, 4, 0.01, "INL");
     check::near(sine_eye.centring_ui, 0.7 * 4 / 50, 0.0005, "centring");
     check::near(sine_eye.opening_ui,
                 sine_eye.eye_width_isi_ui - sine_eye.rj_ui - sine_eye.sj_ui_pp - sine_eye.quantisation_ui -
                     sine_eye.centring_ui,
                 1e-12, "opening is the width less every term");
+}
+
+// ----------------------------------------------------------------------------
+// statistical eye
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// x at which the Gaussian tail 0.5 erfc(x / sqrt 2) falls to rate
+double q_inverse(double rate)
+{
+    double low = 0, high = 40;
+    for (int i = 0; i < 200; ++i) {
+        const double middle = 0.5 * (low + high);
+        (0.5 * std::erfc(middle / std::sqrt(2.0)) > rate ? low : high) = middle;
+    }
+    return 0.5 * (low + high);
+}
+
+double tail(double x) { return 0.5 * std::erfc(x / std::sqrt(2.0)); }
+
+// the level p at which rate(p) falls to 1e-12, rate falling with p
+template <typename Rate>
+double level_at_1e12(Rate rate)
+{
+    double low = 0, high = 200;
+    for (int i = 0; i < 200; ++i) {
+        const double middle = 0.5 * (low + high);
+        (rate(middle) > 1e-12 ? low : high) = middle;
+    }
+    return 0.5 * (low + high);
+}
+
+// 40 mV triangle centred 125 ps after launch, 25 ps each side
+std::vector<double> centred_triangle() { return triangle(40, 125, 25, 0.1, 400); }
+
+// span in UI of that triangle above a level in mV
+double triangle_span_ui(double level_mv) { return 2 * 25 * (1 - level_mv / 40) / ui; }
+
+// code 8 + 16k samples 25 ps into each bit on make_fit's curve, with the DACs at code 32
+TrainedCodes centred_codes(int up = 32, int dn = 32)
+{
+    TrainedCodes codes;
+    for (int k = 0; k < 4; ++k) {
+        codes.pi_code[std::size_t(k)] = 8 + 16 * k;
+        codes.dac_up[std::size_t(k)] = up;
+        codes.dac_dn[std::size_t(k)] = dn;
+    }
+    return codes;
+}
+
+const TransmitJitter no_jitter{false};
+
+}  // namespace
+
+TEST_CASE(statistical_eye_single_cursor_closed_form)
+{
+    // Q(p / sigma) = 1e-12 on a 40 mV triangle, at 1 and 2 mV
+    LinkFit fit = make_fit(centred_triangle(), 0.1);
+    for (double sigma : {1.0, 2.0}) {
+        fit.noise_mv_rms = sigma;
+        const StatisticalEye eye = statistical_eye(fit, centred_codes(), no_jitter);
+        const std::string at = " at " + std::to_string(sigma) + " mV";
+        check::near(eye.noise_mv_rms, sigma, 1e-12, "noise" + at);
+        for (int k = 0; k < 4; ++k) {
+            const PhaseEye& phase = eye.phases[std::size_t(k)];
+            check::near(phase.span_ui, triangle_span_ui(sigma * q_inverse(1e-12)), 0.002, "span" + at);
+            check::near(phase.centre_ps, 125, 0.05, "centre" + at);
+            check::near(std::fmod(phase.sampling_ps, ui), 25, 1e-9, "sampling time" + at);
+            check::near(phase.distance_ps, 0, 0.05, "distance" + at);
+            check::near(phase.step_ps, 3.125, 1e-9, "step near the code" + at);
+            check::near(phase.reduction_ui, 3.125 / ui, 0.002, "one step at the centre" + at);
+        }
+        check::near(eye.opening_ui, triangle_span_ui(sigma * q_inverse(1e-12)) - 3.125 / ui, 0.003, "opening" + at);
+    }
+
+    // 20 mV of h2 either way: 0.5 Q((p - 20) / sigma) + 0.5 Q((p + 20) / sigma)
+    fit = make_fit(rectangle(20, 200, 250, 0.1, 400, centred_triangle()), 0.1);
+    fit.noise_mv_rms = 1;
+    const double level = level_at_1e12([](double p) { return 0.5 * tail(p - 20) + 0.5 * tail(p + 20); });
+    check::near(statistical_eye(fit, centred_codes(), no_jitter).phases[2].span_ui, triangle_span_ui(level), 0.002,
+                "triangle with h2");
+}
+
+TEST_CASE(statistical_eye_jitter_on_vertical_edges_matches_the_stacked_figure)
+{
+    // no noise and a flat bit: only the transmit jitter closes the edges
+    const LinkFit fit = make_fit(rectangle(40, 100, 150, 0.1, 400), 0.1);
+    const StatisticalEye eye = statistical_eye(fit, centred_codes());
+    const StackedEye stacked = stacked_eye(fit);
+    check::near(eye.rj_ui_rms, 0.01, 0, "random jitter");
+    check::near(eye.sj_ui_pp, 0.05, 0, "sinusoidal jitter");
+    check::near(eye.sj_hz, 100e6, 0, "sinusoidal frequency");
+    check::near(eye.phases[0].span_ui, stacked.eye_width_isi_ui - stacked.rj_ui - stacked.sj_ui_pp, 0.01,
+                "span against the stacked span");
+    check::near(eye.opening_ui, stacked.opening_ui, 0.01, "opening against the stacked opening");
+    check::near(statistical_eye(fit, centred_codes(), no_jitter).phases[0].span_ui, 1.0, 0.002, "without jitter");
+}
+
+TEST_CASE(statistical_eye_jitter_costs_less_on_a_sloped_edge)
+{
+    // 1 mV on a 1.6 mV/ps edge is 0.625 ps, and 0.5 ps of random jitter adds in quadrature
+    LinkFit fit = make_fit(centred_triangle(), 0.1);
+    fit.noise_mv_rms = 1;
+    TransmitJitter random;
+    random.sinusoidal_ui_pp = 0;
+    const double q = q_inverse(1e-12);
+    const double quiet = statistical_eye(fit, centred_codes(), no_jitter).phases[0].span_ui;
+    const double jittered = statistical_eye(fit, centred_codes(), random).phases[0].span_ui;
+    check::near(jittered, 2 * (25 - q * std::hypot(1 / 1.6, 0.5)) / ui, 0.003, "quadrature");
+    check::expect(quiet - jittered < 0.5 * 2 * q_1e12 * 0.01, "random jitter costs under half the stacked term");
+
+    // both terms together still cost less than stacking them
+    const StatisticalEye both = statistical_eye(fit, centred_codes());
+    check::expect(both.phases[0].span_ui < jittered, "sinusoidal jitter costs something");
+    check::expect(quiet - both.phases[0].span_ui < 0.5 * (2 * q_1e12 * 0.01 + 0.05),
+                  "both together cost under half the stacked terms");
+}
+
+TEST_CASE(statistical_eye_residual_offset_of_either_sign)
+{
+    // an offset d on one of a phase's two slicers: 0.25 Q((p - d) / s) + 0.25 Q((p + d) / s) + 0.5 Q(p / s)
+    LinkFit fit = make_fit(centred_triangle(), 0.1);
+    fit.noise_mv_rms = 1;
+    auto span_with = [](double offset) {
+        return triangle_span_ui(level_at_1e12(
+            [&](double p) { return 0.25 * tail(p - offset) + 0.25 * tail(p + offset) + 0.5 * tail(p); }));
+    };
+    const double clean = triangle_span_ui(q_inverse(1e-12));
+
+    // the larger offset sets the opening whichever slicer holds it
+    for (int order = 0; order < 2; ++order) {
+        LinkFit offsets = fit;
+        offsets.slicers[std::size_t(up_slicer(1))].offset_mv = order == 0 ? 2 : -4;
+        offsets.slicers[std::size_t(dn_slicer(3))].offset_mv = order == 0 ? -4 : 2;
+        const StatisticalEye eye = statistical_eye(offsets, centred_codes(), no_jitter);
+        const std::string at = order == 0 ? " (+2 on up1, -4 on dn3)" : " (-4 on up1, +2 on dn3)";
+        check::near(eye.phases[1].up_threshold_mv, order == 0 ? 2 : -4, 1e-12, "up1 threshold" + at);
+        check::near(eye.phases[3].dn_threshold_mv, order == 0 ? -4 : 2, 1e-12, "dn3 threshold" + at);
+        check::near(eye.phases[1].span_ui, span_with(order == 0 ? 2 : 4), 0.002, "phase 1" + at);
+        check::near(eye.phases[3].span_ui, span_with(order == 0 ? 4 : 2), 0.002, "phase 3" + at);
+        check::near(eye.phases[0].span_ui, clean, 0.002, "phase 0 untouched" + at);
+        check::expect(eye.worst_phase == (order == 0 ? 3 : 1), "worst phase" + at);
+        check::near(eye.opening_ui, span_with(4) - 3.125 / ui, 0.003, "opening" + at);
+    }
+    check::expect(span_with(4) < clean - 0.08, "4 mV loses about 0.1 UI");
+}
+
+TEST_CASE(statistical_eye_trained_h1_codes)
+{
+    // a flat h1 of 12 mV, and DAC steps of 3 mV: +-12 mV is codes 36 and 28
+    LinkFit fit = make_fit(rectangle(12, 150, 200, 0.1, 400, centred_triangle()), 0.1);
+    fit.noise_mv_rms = 1;
+    const double q = q_inverse(1e-12), q2 = q_inverse(2e-12);
+    auto span = [&](int up, int dn) { return statistical_eye(fit, centred_codes(up, dn), no_jitter).phases[0].span_ui; };
+    check::near(span(36, 28), triangle_span_ui(q), 0.002, "h1 cancelled by the trained thresholds");
+    check::near(span(32, 32), triangle_span_ui(12 + q2), 0.002, "no DFE leaves 12 mV");
+    check::near(span(28, 36), triangle_span_ui(24 + q2), 0.002, "swapped branches cost 24 mV");
+}
+
+TEST_CASE(statistical_eye_trained_phase_codes)
+{
+    // phase 2 two codes late is 6.25 ps off its centre, so it loses 12.5 ps
+    LinkFit fit = make_fit(centred_triangle(), 0.1);
+    fit.noise_mv_rms = 1;
+    TrainedCodes codes = centred_codes();
+    codes.pi_code[2] = 42;
+    const StatisticalEye late = statistical_eye(fit, codes, no_jitter);
+    check::near(late.phases[2].distance_ps, 6.25, 0.05, "distance of phase 2");
+    check::near(late.phases[2].reduction_ui, 12.5 / ui, 0.002, "twice the distance");
+    check::expect(late.worst_phase == 2, "phase 2 is the worst");
+    check::near(late.opening_ui, triangle_span_ui(q_inverse(1e-12)) - 12.5 / ui, 0.003, "opening");
+
+    // an 8 ps step beside a centred code is the floor, one far from it is not
+    LinkFit stepped = fit;
+    for (int code = 1; code < 64; ++code)
+        stepped.phase_ps[std::size_t(code)] = stepped.phase_ps[std::size_t(code - 1)] + (code == 9 ? 8 : 192.0 / 63);
+    codes = centred_codes();
+    const double centre = 125 - stepped.phase_ps[8];
+    stepped.clock_to_bit_ps = centre;
+    const StatisticalEye near_eye = statistical_eye(stepped, codes, no_jitter);
+    check::near(near_eye.phases[0].step_ps, 8, 1e-9, "step beside code 8");
+    check::near(near_eye.phases[0].reduction_ui, 8 / ui, 0.002, "the step sets the floor");
+    codes.pi_code[0] = 20;
+    check::near(statistical_eye(stepped, codes, no_jitter).phases[0].step_ps, 192.0 / 63, 1e-9, "far step");
+
+    codes.dac_dn[3] = 64;
+    check::expect(fails([&] { statistical_eye(fit, codes); }), "DAC code 64");
+    codes = centred_codes();
+    codes.pi_code[1] = -1;
+    check::expect(fails([&] { statistical_eye(fit, codes); }), "interpolator code -1");
+}
+
+TEST_CASE(statistical_eye_slicer_window)
+{
+    // A box of W on a flat 40 mV bit ramps each edge over W, with the next bit's
+    // ramp as ISI: 0.5 Q(-80 u / (W sigma)) at u from the edge.
+    LinkFit fit = make_fit(rectangle(40, 100, 150, 0.1, 400), 0.1);
+    const double q2 = q_inverse(2e-12);
+    for (const auto& [width, sigma] : {std::pair<double, double>{10, 1}, {20, 2}}) {
+        fit.integration_ps = width;
+        fit.noise_mv_rms = sigma;
+        const StatisticalEye eye = statistical_eye(fit, centred_codes(), no_jitter);
+        const std::string at = " with " + std::to_string(width) + " ps";
+        check::near(eye.window_ps, width, 0, "window" + at);
+        check::near(eye.phases[0].span_ui, (ui - 2 * q2 * width * sigma / 80) / ui, 0.003, "span" + at);
+        check::near(eye.phases[0].centre_ps, 125, 0.1, "box centred on the sampling time" + at);
+    }
+
+    // the filter alone: a ramp of 10 ps across the edge, half height at the edge
+    const LinkFit windowed = windowed_fit(fit, 10);
+    check::near(windowed.pulse_at(125), 40, 1e-9, "flat top");
+    check::near(windowed.pulse_at(150), 20, 0.3, "half at the edge");
+    check::near(windowed.pulse_at(147.5), 30, 0.3, "three quarters 2.5 ps before it");
+    check::near(windowed.pulse_at(156), 0, 1e-9, "zero past the window");
+    check::expect(fails([&] { windowed_fit(fit, -1); }), "negative window");
 }
 
 // ----------------------------------------------------------------------------
@@ -641,18 +863,10 @@ TEST_CASE(model_eye_refuses_a_bits_file_it_cannot_regenerate)
 // subcommands
 // ----------------------------------------------------------------------------
 
-TEST_CASE(stateye_and_modeleye_subcommands)
+TEST_CASE(modeleye_subcommand)
 {
     const std::string fit = synthetic_path();
     std::string output;
-    check::expect(check::run(check::binary() + " stateye --fit " + fit, &output) == 0, "stateye runs");
-    const double opening = check::figure(output, "opening_ui");
-    const double sum = check::figure(output, "eye_width_isi_ui") - check::figure(output, "rj_ui") -
-                       check::figure(output, "sj_ui_pp") - check::figure(output, "quantisation_ui") -
-                       check::figure(output, "centring_ui");
-    check::near(opening, sum, 0.0005, "printed terms add up");
-    check::near(check::figure(output, "noise_mv_rms"), 1.0, 1e-4, "noise");
-
     const std::string bits = write_transmitter("command", true, 1);
     check::expect(check::run(check::binary() + " modeleye --fit " + fit + " --bits " + bits, &output) == 0,
                   "modeleye runs");
@@ -661,10 +875,11 @@ TEST_CASE(stateye_and_modeleye_subcommands)
 
     const std::string folder = check::scratch("link_fit");
     check::write_file(folder + "/garbled.fit", replace_line(check::read_file(fit), "h0_mv", "h0_mv fifty"));
+    check::write_file(folder + "/no_window.fit", replace_line(check::read_file(fit), "integration_ps", ""));
     for (const std::string& arguments :
-         {std::string("stateye"), std::string("stateye --fit /nonexistent.fit"), "stateye --fit " + folder + "/garbled.fit",
-          "modeleye --fit " + fit, "modeleye --fit " + fit + " --bits /nonexistent.bits",
-          "stateye --fit " + fit + " --jitter"}) {
+         {"modeleye --fit " + fit, "modeleye --fit " + fit + " --bits /nonexistent.bits",
+          "modeleye --fit " + folder + "/garbled.fit --bits " + bits,
+          "modeleye --fit " + folder + "/no_window.fit --bits " + bits, "stateye --fit " + fit}) {
         check::expect(check::run(check::binary() + " " + arguments, &output) != 0, "refused: " + arguments);
         check::expect(output.rfind("miyori", 0) == 0 && output.find('\n') == output.size() - 1,
                       "one line for: " + arguments);

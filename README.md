@@ -30,7 +30,7 @@ The table below lists the main figures of the CI run of commit 1ac6b03 (`.ci/run
 | main cursor h0, first post-cursor h1 | 50.7, −4.2 mV | 45.1, −1.7 mV | 42.8, −3.5 mV | schematic, pulse runs of the lane bench |
 | DAC step of the eight lane slicers | 2.87 to 3.14 mV | 2.89 to 3.14 mV | 2.77 to 3.06 mV | schematic, trip runs of the lane bench |
 | largest threshold reach, least DAC spare | 66.2, 26.9 mV | 56.4, 37.0 mV | 61.9, 28.5 mV | schematic, lane bench |
-| horizontal opening at 1e-12, interpolator quantisation included | 0.060 UI | −0.328 UI | 0.156 UI | model estimate, lane bench, with the noise and jitter of the datasheet, section 6.3 |
+| horizontal opening at 1e-12, trained codes, jitter convolved | 0.225 UI | −0.180 UI | 0.326 UI | model estimate on the fits of the CI run of commit 014e1f0 (`build/eye/noise_fit`), with the noise and jitter of the datasheet, section 6.3; the stacked figure is 0.059 / −0.327 / 0.156 UI |
 | training time from the release of rst_n | 11.6 µs | 11.6 µs | 11.6 µs | model, lane bench |
 | model eye height and width, error against the transistors | 0.8 %, 4.8 % | 0.6 %, 1.2 % | 1.5 %, 1.2 % | model and schematic, lane bench |
 | margin scan against the transistor eye, worst of three phases | 4.3 % | 13.9 % | 9.6 % | model and schematic, lane bench |
@@ -42,7 +42,7 @@ The table below lists the main figures of the CI run of commit 1ac6b03 (`.ci/run
 
 rx_logic goes through the stock OpenROAD flow on the asap7 platform (`make flow`, into `build/flow`). With 10 ps of clock uncertainty and a derate of 5 % early and late, the routed layout has 30 ps of setup and 27 ps of hold slack at the slow corner and 121 ps and 18 ps at the fast one, with extracted parasitics and no routing violation (`build/flowfix/full`, datasheet, section 6.4). The derate is measured on the clock networks as well as the data paths, and a second, shorter run of the flow to the built clock tree (`flow/run.sh --cts`) measures it before routing.
 
-The logic bench runs 16 cases around the model on the fits of the CI run of commit 1ac6b03, kept in `tests/cases/link`, and all 16 pass (`make logic-bench`, model, `build/logicfix/final`). Three of them scan a lane whose training failed or timed out and train at the largest count length. The Icarus reset test finds no unknown output after reset.
+The logic bench runs 19 cases around the model on the fits of the CI run of commit 014e1f0, kept in `tests/cases/link` with their generator `refit.sh`, and all 19 pass (`make logic-bench`, model, `build/logic19`). Three of them scan a lane whose training failed or timed out and train at the largest count length, and three train each corner's fit with the slicer's noise at 0.1 mV. The Icarus reset test finds no unknown output after reset.
 
 The sign-off run also plants four faults, each a patch under `tests/faults` that it applies to a copy of the project, and each must make a row fail that passes without it. They are listed below with the figures that single-bench runs at tt printed with each patch applied (schematic or routed layout; the sign-off run reruns each row at every corner).
 

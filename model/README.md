@@ -17,7 +17,6 @@ The subcommands of the channel, transmitter, link measurements and link model ar
 | `energy --wave FILE --column NAME --vdd V --from T --to T2 [--bitrate 2e10] [--iref 50e-6] [--current supply\|source]` | energy per bit | `supply_current_ma`, `energy_pj_per_bit` |
 | `gauss --seed S --sigma V --count N` | fixed-seed Gaussian values, one a line | none |
 | `gray --code C` or `gray --check` | 6-bit cyclic Gray code g5 to g0, or its one-bit-a-step check | `gray_steps`, `gray_errors` |
-| `stateye --fit FIT [--no-jitter]` | statistical eye at 1e-12 from a fit | `opening_ui`, `eye_width_isi_ui`, `rj_ui_rms`, `rj_ui`, `sj_ui_pp`, `quantisation_ui`, `centring_ui`, `noise_mv_rms`, `inl_ps`, `step_max_ps`, `centre_ps`, `centre_code` |
 | `modeleye --fit FIT --bits FILE.bits [--from T]` | model eye on the bits and edges that `tx` sent | `eye_height_mv`, `eye_width_ui`, `eye_delay_s`, `eye_bits` |
 
 The subcommands of the lane bench (`benches/lane.sh` and its scripts) are listed in the table below.
@@ -27,7 +26,7 @@ The subcommands of the lane bench (`benches/lane.sh` and its scripts) are listed
 | `pins --code C` | levels of en0 to en15, qi and qq of an interpolator code | none, one line |
 | `difference --plus FILE --minus FILE --column NAME --out FILE` | half the difference of two runs of opposite polarity | none, writes `time NAME` |
 | `shift --phase PHASE_TXT --wave FILE --codes C0,C1,C2,C3 --vdd V --clock-edge-s T --from T` | lane edges of ph0 to ph3 against the phase curve | `lane_ph0_delay_ps` to `lane_ph3_delay_ps`, `clock_path_shift_ps`, `clock_path_shift_spread_ps` |
-| `fit --corner NAME --pulse-wave FILE --column NAME --pulse-launch-s T --baseline-mv MV --phase PHASE_TXT --shift-ps PS --trips FILE --clock-to-bit-ps PS --noise-mv MV --slicer-noise-mv MV --h0-mv MV --h1-mv MV --out FIT` | writes the fit of the link model | `fit_pulse_samples` |
+| `fit --corner NAME --pulse-wave FILE --column NAME --pulse-launch-s T --baseline-mv MV --phase PHASE_TXT --shift-ps PS --trips FILE --clock-to-bit-ps PS --noise-mv MV --slicer-noise-mv MV --h0-mv MV --h1-mv MV --integration-ps PS --out FIT` | writes the fit of the link model | `fit_pulse_samples` |
 | `superpose --pulse-wave FILE --prbs-wave FILE --column NAME --bits FILE.bits --pulse-launch-s T --from T --h0-mv MV` | PRBS run against the superposed pulse | `superposition_error_mv`, `superposition_error_pct`, `superposition_rms_mv` |
 | `noise --wave FILE --from-hz F --to-hz F2 --window-ps T` | noise density integrated over a band | `noise_mv_rms`, `noise_unweighted_mv_rms` |
 | `slicer-noise --plus FILE --minus FILE --input-mv MV --vdd V --temp-c C` | slicer integration phase and its input-referred noise | `integration_gain`, `integration_ps`, `integration_drop_v`, `node_cap_ff`, `slicer_noise_mv_rms`, `slicer_reset_noise_mv_rms`, `slicer_thermal_noise_mv_rms` |
@@ -193,7 +192,9 @@ The calls of `link.hpp` are listed in the table below.
 | `LinkModel::set_offset_mv(slicer, mv)` | offset of one slicer, up0 dn0 up1 dn1 ... |
 | `LinkModel::set_h1_mv(mv)` | moves the first post-cursor to mv |
 | `LinkModel::set_jitter`, `set_noise` | transmit jitter and noise on or off, for tests |
-| `statistical_eye(fit)` | horizontal opening at 1e-12 and its terms |
+| `statistical_eye(fit, codes)` | horizontal opening at 1e-12 of a trained lane and its terms |
+| `stacked_eye(fit)` | the stacked bound printed beside it |
+| `windowed_fit(fit, width_ps)` | the fit with its pulse averaged over the slicer's window |
 | `regenerate_transmitter(bits)`, `model_eye(fit, input)` | model eye on the bits of a `tx` run |
 
 The interpolator code of a pattern is 16Q + s, with the quadrant Q from qi and qq (0 for neither, 1 for qi, 2 for both, 3 for qq) and s the count of enables, or 16 minus the count in an odd quadrant. A quadrant select changes in a step of its own (architecture, section 2), and the states that this passes through, all 16 cells on cq or none in an odd quadrant, read as the next quadrant's first code. So every state that the logic drives gives a valid code.
@@ -215,35 +216,55 @@ The fit is plain text with `#` comments and one record a line, written by the mo
 | `slicer NAME OFFSET_MV STEP_MV APERTURE_PS` | 8 lines, up0 dn0 up1 dn1 up2 dn2 up3 dn3, step positive |
 | `noise_mv_rms`, `slicer_noise_mv_rms` | front-end noise integrated over the band, and the slicer's own |
 | `h0_mv`, `h1_mv` | cursors at the pulse peak and one UI later |
+| `integration_ps` | the slicer's integration time from the slicer noise run, 0 to one UI |
 
 Transmit jitter is not part of the fit. The model uses the specification's 0.01 UI rms random and 0.05 UIpp sinusoidal jitter at 100 MHz.
 
-`tests/cases/model/synthetic.fit` is a hand-made input for the tests and for `miyori-link` before the model bench runs. Its pulse is a sum of raised-cosine pulses (roll-off 1) scaled to cursors of 50 mV (h0) and −4.9 mV (h1, −4.52 mV one UI after the sampled peak), peaking 699 ps after launch. Its phase curve is linear at 3.125 ps a code, its slicers have offsets within 3.3 mV, 3 mV steps and 8 ps aperture, and its noise is 1.0 mV in all.
+`tests/cases/model/synthetic.fit` is a hand-made input for the tests and for `miyori-link` before the model bench runs. Its pulse is a sum of raised-cosine pulses (roll-off 1) scaled to cursors of 50 mV (h0) and −4.9 mV (h1, −4.52 mV one UI after the sampled peak), peaking 699 ps after launch. Its phase curve is linear at 3.125 ps a code, its slicers have offsets within 3.3 mV, 3 mV steps and 8 ps aperture, its noise is 1.0 mV in all, and its integration window is 3.5 ps.
 
 ### 5.3 Statistical eye
 
-The statistical eye scans the sampling time over two UI round the pulse peak on a 0.5 ps grid. At each time the cursors other than h0 and h1 form the ISI distribution, each one ±c with equal weight, on 0.01 mV bins. The DFE removes h1 as measured one UI after the peak, so each branch keeps a residual ±(p(t + T) − h1). The error rate is the distribution's weight below −h0 − residual after the Gaussian noise, averaged over both branches, and a time is open when it is at most 1e-12. The longest open run, at most one UI, is the eye width before jitter. The horizontal opening at 1e-12 is that width less the terms in the table below, as in the timing budget of the architecture, section 4.2.
+The statistical eye estimates the horizontal opening at 1e-12 of a trained lane. `miyori-link train` takes it after training, on the codes that the logic holds (each phase's interpolator code and the up and dn DAC codes of its two slicers), and prints it as `opening_ui`. A training that ends in fail prints every figure of this eye as nan.
+
+The pulse is first averaged over a box of the fit's `integration_ps`, the window that already weights the front end's noise. The box is centred on the sampling time, because the aperture delay is measured where an input edge flips the decision, which is the middle of the window.
+
+Sampling times run over two UI round the pulse peak on a 0.1 ps grid. At each time the cursors other than h0 and h1 form the ISI distribution, each one ±c with equal weight, on 0.01 mV bins. Each slicer has the threshold T = (code − 32) × step + offset with which the model decides. The up slicer follows a one, so a one is lost when h0 + h1 + ISI + noise ≤ T and a zero when −h0 + h1 + ISI + noise > T, and the dn slicer mirrors this with −h1. The voltage error rate of a slicer is the mean of its two cases with Gaussian noise of `noise_mv_rms` and `slicer_noise_mv_rms` summed in power. A phase's rate is the mean of its two slicers, each taken at its own aperture, on times that carry the mean aperture of the phase.
+
+The transmit jitter is averaged into the sampling time: the error rate at t is the mean of the voltage error rate at t + j over the density of j, which is the 0.01 UI rms Gaussian (kept to 10 sigma) convolved with the arcsine density of the 0.05 UIpp sinusoid. At 100 MHz the sinusoid's phase is random over a training. The span of a phase is its longest run at or below 1e-12, at most one UI, with its edges placed between grid points on the logarithm of the rate, and its centre is the middle of that run. A closed eye is centred on its lowest rate.
+
+Each phase's trained sampling time is clock_to_bit_ps + φ(code) + the mean aperture, as the model samples. Its distance from the phase's own centre is folded into ±UI/2. The phase's span is reduced by twice that distance, and never by less than the largest interpolator step within two codes of the trained code, which covers the quantisation. The opening is the smallest reduced span of the four phases. Its terms are printed in the table below, with K of 0 to 3.
+
+| figure | meaning |
+|---|---|
+| `opening_ui`, `opening_phase` | opening at 1e-12 and the phase that sets it |
+| `phaseK_up_threshold_mv`, `phaseK_dn_threshold_mv` | trained thresholds of the phase's two slicers |
+| `phaseK_span_ui`, `phaseK_centre_ps` | open span and its centre after the launch |
+| `phaseK_sampling_ps`, `phaseK_distance_ps` | trained sampling time and its folded distance from the centre |
+| `phaseK_step_ps`, `phaseK_reduction_ui`, `phaseK_opening_ui` | largest step near the code, the reduction and the reduced span |
+| `rj_ui_rms`, `sj_ui_pp`, `sj_hz` | transmit jitter assumed |
+| `noise_mv_rms`, `window_ps` | total noise assumed and the slicer's window |
+
+The stacked figure is printed beside the opening as `opening_stacked_ui`, a conservative bound that keeps the earlier method. It takes the longest run open at 1e-12 on a 0.5 ps grid from ISI and noise alone, without the window, with h1 as measured one UI after the peak and no slicer offset, and subtracts the terms in the table below. Its figures carry the prefix `stacked_`.
 
 | term | value |
 |---|---|
-| random jitter | 2 × 7.03 × 0.01 UI (dual-Dirac at Q = 7.03 each side) |
-| sinusoidal jitter | 0.05 UI peak to peak |
-| quantisation | largest interpolator step within two codes of each phase's centre code, in UI |
-| centring | 0.7 × INL amplitude, the INL taken as the largest deviation from a line of 200/64 ps a code through the curve's mean, as the pi bench reads it |
+| random jitter, `stacked_rj_ui` | 2 × 7.03 × 0.01 UI (dual-Dirac at Q = 7.03 each side) |
+| sinusoidal jitter, `stacked_sj_ui_pp` | 0.05 UI peak to peak |
+| quantisation, `stacked_quantisation_ui` | largest interpolator step within two codes of each phase's centre code, in UI |
+| centring, `stacked_centring_ui` | 0.7 × INL amplitude, the INL taken as the largest deviation from a line of 200/64 ps a code through the curve's mean, as the pi bench reads it |
 
-The centre code is phase 0's code whose sampling time lies nearest the eye centre on the bit grid. The other phases take it plus 16k. `--no-jitter` leaves out both transmit jitter terms.
+The stacked centre code (`stacked_centre_code`) is phase 0's code whose sampling time lies nearest the eye centre on the bit grid, and the other phases take it plus 16k.
 
-The statistical eye of `synthetic.fit`, from the model (`miyori stateye`, run folder build/model_core), is listed in the table below.
+The opening on the fits in `tests/cases/link`, trained through `miyori-link train` with the bits of each corner's lane run, is listed in the table below (model, run folders build/eye/noise_fit, noise_2.0 and noise_1.0, the last two on copies of the fits with `slicer_noise_mv_rms` set to 2.0 and 1.0 mV).
 
-| figure | value |
-|---|---|
-| eye width before jitter, ISI and 1.0 mV noise | 0.810 UI |
-| random jitter at 1e-12 | −0.141 UI |
-| sinusoidal jitter | −0.050 UI |
-| quantisation, 3.125 ps step | −0.063 UI |
-| centring, no INL | 0 UI |
-| opening at 1e-12 | 0.557 UI |
-| centre | 699.5 ps after launch, code 7 |
+| slicer noise | tt | ss | ff |
+|---|---|---|---|
+| fit's own (4.29, 5.32 and 3.15 mV), opening | 0.225 UI | −0.180 UI | 0.326 UI |
+| fit's own, stacked | 0.059 UI | −0.327 UI | 0.156 UI |
+| 2.0 mV, opening | 0.435 UI | 0.228 UI | 0.458 UI |
+| 2.0 mV, stacked | 0.279 UI | 0.162 UI | 0.276 UI |
+| 1.0 mV, opening | 0.474 UI | 0.265 UI | 0.497 UI |
+| 1.0 mV, stacked | 0.329 UI | 0.242 UI | 0.326 UI |
 
 ### 5.4 Model eye
 
@@ -270,7 +291,7 @@ The link model's tests use pulses with a known answer, mostly a flat 40 mV bit o
 
 | test | known answer |
 |---|---|
-| fit reader | the synthetic fit is read back, and 17 broken copies (a record missing, garbled, repeated or out of range, a cut file, an empty file) and a missing file are refused |
+| fit reader | the synthetic fit is read back, and 22 broken copies (a record missing, garbled, repeated or out of range, the integration window missing, garbled, negative or repeated, a cut file, an empty file) and a missing file are refused |
 | code_from_enables | all 64 codes of the logic's decode and the four quadrant-change states, with 0101, a lone top enable and 17 enables refused |
 | sent bits | no error over 8000 samples, phases one UI apart, another seed differs |
 | threshold direction | input shorted, 1 mV noise: code 32 gives 50 % ones, code 33 0.13 % and code 31 99.87 % |
@@ -278,11 +299,19 @@ The link model's tests use pulses with a known answer, mostly a flat 40 mV bit o
 | forces and select | force_up and force_dn take their slicer, a free select alternates, no input signal acts as the short |
 | DFE branch | h1 of 48 mV on h0 of 40 mV: no error at ±48 mV, errors when the branches are swapped or the DFE is off |
 | transmit jitter | no error when off, and 1 ps before the bit's end random jitter alone and sinusoidal jitter alone lose the expected share of transitions within 15 % and 10 % |
-| statistical eye, flat bit | 1.0 UI before jitter, opening 1 − 0.1406 − 0.05 − 0.0625 UI |
-| statistical eye, noise | open at Q = 8, closed at Q = 6.7 |
-| statistical eye, ISI | 20 mV of h2 on a 40 mV triangle gives 0.5 UI, and less with 1 mV noise, a flat h1 is removed and a sloped one leaves 0.571 UI |
-| statistical eye, interpolator | an 8 ps step beside the centre code counts and one far from it does not, and a 4 ps sine INL gives 0.056 UI |
+| stacked eye, flat bit | 1.0 UI before jitter, opening 1 − 0.1406 − 0.05 − 0.0625 UI |
+| stacked eye, noise | open at Q = 8, closed at Q = 6.7 |
+| stacked eye, ISI | 20 mV of h2 on a 40 mV triangle gives 0.5 UI, and less with 1 mV noise, a flat h1 is removed and a sloped one leaves 0.571 UI |
+| stacked eye, interpolator | an 8 ps step beside the centre code counts and one far from it does not, and a 4 ps sine INL gives 0.056 UI |
+| statistical eye, one cursor | a 40 mV triangle with 1 and 2 mV of noise spans 2 × 25 (1 − Q⁻¹(1e-12) σ / 40) ps, centred, less one step, and with 20 mV of h2 the span solves ½ Q((p − 20)/σ) + ½ Q((p + 20)/σ) = 1e-12 |
+| statistical eye, vertical edges | on a flat bit without noise the convolved jitter matches the stacked span and opening within 0.01 UI |
+| statistical eye, sloped edge | random jitter alone adds in quadrature to 0.625 ps of timing noise, 2 × (25 − Q⁻¹ √(0.625² + 0.5²)) ps, under half the stacked cost, and both jitter terms cost under half their stacked sum |
+| statistical eye, offsets | +2 mV on up1 with −4 mV on dn3 and the reverse each give the closed-form span of each phase, the worst phase follows the 4 mV slicer, and phase 0 keeps its span |
+| statistical eye, trained h1 | a flat 12 mV h1 is cancelled by codes 36 and 28, leaves 12 mV at codes 32 and 24 mV with the codes swapped |
+| statistical eye, trained codes | phase 2 two codes late loses 12.5 ps and sets the opening, an 8 ps step beside the code is the floor, one far from it is not, and codes outside 0 to 63 are refused |
+| statistical eye, window | a flat bit under a 10 ps and a 20 ps box spans 50 − 2 Q⁻¹(2e-12) W σ / 80 ps centred on the bit, the filtered edge is half height at the edge, and a negative window is refused |
 | model against its eye | on synthetic.fit without noise or jitter, 15 error-free code offsets (0.9375 UI) against a model eye of 0.900 UI, within one step |
 | model eye | a flat bit gives 80 mV by 1.0 UI and a triangle with h2 40 mV by 0.5 UI, h1 of 15 mV removed or left in gives 80 or 50 mV, jitter narrows the eye, and a file without its jitter line or with another seed is refused |
+| modeleye subcommand | the synthetic fit opens, and a missing argument or bits file, a garbled fit, a fit without its window and an unknown subcommand (stateye) are refused with one line |
 
 The whole suite takes about 90 s of one core, most of it in the two 8.9 ns transmitter and channel runs. The link model's tests take about 4 s, and those of the bench measurements under 1 s.
