@@ -271,10 +271,10 @@ lane_pulse() { run_ngspice "$run/pulse/pulse.sp" "$run/pulse/pulse.log"; }
 lane_pulse_neg() { run_ngspice "$run/pulse_neg/pulse.sp" "$run/pulse_neg/pulse.log"; }
 
 # Jobs by weight, the weight being the ngspice processes a job runs at once.
-# Each job runs two nice levels below the bench, so that the lane's
-# transient, which comes after them and runs alone, keeps the bench's own
-# level against the block runs of every other model and lane bench.
-block_nice=2
+# Each job runs eight nice levels below the bench, level with the block
+# benches, so that the model benches share the cores evenly with the lanes'
+# block runs while the lanes' transients and the flows keep theirs.
+block_nice=8
 declare -A job_name job_weight
 running=0
 failed=()

@@ -10,8 +10,9 @@ does the same and then runs the whole transistor lane on the trained codes
 and compares model and transistors. Nothing is kept between the two.
 
 The block runs are listed in the table below. They run in parallel on
-`LANE_JOBS` cores, two nice levels below the bench, so that the lane's own
-transient, which runs alone after them, keeps its share of a core. By
+`LANE_JOBS` cores, eight nice levels below the bench and level with the
+block benches, so that the lane's own transient, which runs alone after
+them, keeps its core and the model benches share the rest evenly. By
 default that is every core of the machine, counted without the OpenMP
 variables that sign-off sets to one for each bench. The superposition runs
 belong to the model bench alone.
