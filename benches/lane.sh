@@ -267,6 +267,23 @@ write_deck "$run/pulse/pulse.sp" "$run/pulse/tx.sp" "$pulse_stop" "${pulse_pins[
     "wrdata $run/pulse/clocks.txt ph0 ph1 ph2 ph3"
 tx_pins="txn txp" write_deck "$run/pulse_neg/pulse.sp" "$run/pulse/tx.sp" "$pulse_stop" "${pulse_pins[@]}" \
     32 32 32 32 32 32 32 32 "wrdata $run/pulse_neg/minus.txt vsl"
+
+# Slicer noise by both methods in one job, because the transient run places
+# its input levels and sample spacing from the estimate. It takes up0's
+# mismatch, as the trip run of up0 does.
+slicer_noise_runs() {
+    local estimate=$run/slicer_noise/estimate.log
+    mkdir -p "$run/slicer_noise"
+    bash "$root/benches/lane/slicer_noise.sh" "$header" "$netlist" "$slicer_cm" "$temp" "$run/slicer_noise" \
+        > "$estimate" || return 1
+    cat "$estimate"
+    local placement integration
+    placement=$(figure slicer_noise_mv_rms "$estimate") || return 1
+    integration=$(figure integration_ps "$estimate") || return 1
+    bash "$root/benches/lane/slicer_noise_transient.sh" "$header" "$netlist" "$slicer_cm" "$temp" \
+        "${dvt[0]}" "${dvt[1]}" "$placement" "$integration" "$run/slicer_noise_transient"
+}
+
 lane_pulse() { run_ngspice "$run/pulse/pulse.sp" "$run/pulse/pulse.log"; }
 lane_pulse_neg() { run_ngspice "$run/pulse_neg/pulse.sp" "$run/pulse_neg/pulse.log"; }
 
@@ -294,10 +311,13 @@ start() {
 }
 
 # The phase curve is the longest block run, so its three decks start first.
-# Its down curve and glitch sweeps are the pi bench's.
+# Its down curve and glitch sweeps are the pi bench's. The two slicer noise
+# runs follow each other in one job of about two CPU minutes, the next
+# longest, so it starts second.
 phase_jobs=$(( jobs < 3 ? jobs : 3 ))
 start "$phase_jobs" phase env PHASE_JOBS="$phase_jobs" \
     bash "$root/benches/clock/phase.sh" --curve-only "$header" "$netlist" "$run/phase"
+start 1 slicer_noise slicer_noise_runs
 start 1 lane_pulse lane_pulse
 start 1 lane_pulse_neg lane_pulse_neg
 if [ "$mode" = model ]; then
@@ -308,8 +328,6 @@ if [ "$mode" = model ]; then
     start 1 front_end_pulse front_end_run pulse "$run/linear/pulse" pulse 60
 fi
 start 1 noise front_end_run noise "$run/noise"
-start 1 slicer_noise bash "$root/benches/lane/slicer_noise.sh" "$header" "$netlist" "$slicer_cm" "$temp" \
-    "$run/slicer_noise"
 while (( running > 0 )); do reap; done
 if [ "${#failed[@]}" -gt 0 ]; then
     for name in "${failed[@]}"; do echo "== $name"; tail -n 5 "$run/logs/$name.log"; done
@@ -366,8 +384,17 @@ fi
 # noise: an estimate of the slicer's own, and the front end's through the
 # slicer's integration window
 grep -E '^[a-z_0-9]+ = ' "$run/logs/slicer_noise.log"
-slicer_noise=$(figure slicer_noise_mv_rms "$run/logs/slicer_noise.log")
+slicer_estimate=$(figure slicer_noise_mv_rms "$run/logs/slicer_noise.log")
+slicer_transient=$(figure slicer_noise_transient_mv_rms "$run/logs/slicer_noise.log")
 integration=$(figure integration_ps "$run/logs/slicer_noise.log")
+
+# The estimate feeds the fit unless the larger of the two exceeds the smaller
+# by more than 30 %, in which case the larger one does. Only a transient
+# figure above the estimate can therefore take its place.
+read -r slicer_noise from_transient < <(awk -v e="$slicer_estimate" -v t="$slicer_transient" 'BEGIN {
+    if (t > 1.3 * e) print t, 1; else print e, 0 }')
+echo "slicer_noise_fit_mv_rms = $slicer_noise"
+echo "slicer_noise_fit_from_transient = $from_transient"
 "$bin/miyori" noise --wave "$run/noise/out.dat" --from-hz "$noise_from" --to-hz "$noise_to" \
     --window-ps "$integration" | sed 's/^/front_end_/' \
     | tee "$run/noise/figures.log"

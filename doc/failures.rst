@@ -308,6 +308,35 @@ short of the opening, its ss fit fails training, each interpolator buffer
 would drive three times the clock load, and the lane and phases benches
 have not been run with it. The opening stands in ``signoff/pending``.
 
+3.12 The latch adds about as much noise as the input pair
+---------------------------------------------------------
+
+A second measurement injects seeded channel noise into up0's devices in
+transient and fits the spread of 120 decisions at four input levels
+(``benches/lane/slicer_noise_transient.sh``). It gives 6.58, 9.12 and
+6.06 mV rms at tt, ss and ff, with standard errors of 0.87, 1.23 and
+0.82 mV, against the estimate's 4.29, 5.32 and 3.15 mV (schematic,
+``build/noise/c_tt``, ``c_ss`` and ``c_ff``). Other seeds gave 5.23 mV at
+tt, and samples at half the spacing gave 6.79 mV (``build/noise/seed_tt``,
+``fine_tt``). With noise in the input pair, the trim pair and the dp and
+dn precharge devices alone, which is what the estimate counts, the
+measurement gives 4.86 mV at tt and 5.03 mV at ss, in line with the
+estimate. The tail, the latch and the output precharge devices alone give
+4.19 mV at tt and 5.93 mV at ss (``build/noise/split_pair_tt``,
+``split_latch_tt``, ``split_pair_ss`` and ``split_latch_ss``, standard
+errors of 0.66 to 0.85 mV). The two parts add in power to about the whole.
+With 5 mV rms of known noise on the input and every device silent the
+measurement returned 4.94 mV (``build/noise/known_tt``).
+
+At an integration gain of about 2 the latch's own noise reaches the input
+divided by that gain alone, and the estimate leaves the latch out. Fix:
+none yet. The lane bench now feeds the larger figure to the fit
+where the two differ by more than 30 %, which is the transient figure at
+every corner in these runs. At tt the margin is about two standard errors,
+so another seed can hand the fit back to the estimate there. A higher
+integration gain lowers the latch's share in proportion, so the slicer's
+redesign is judged on the transient figure against the 2 mV budget.
+
 4. Clock path
 =============
 

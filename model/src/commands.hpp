@@ -33,6 +33,8 @@ int run_launch(const std::vector<std::string>& words);
 int run_edges(const std::vector<std::string>& words);
 int run_kickback(const std::vector<std::string>& words);
 int run_dac_steps(const std::vector<std::string>& words);
+int run_decisions(const std::vector<std::string>& words);
+int run_probit(const std::vector<std::string>& words);
 
 // pi and demux benches
 int run_decode(const std::vector<std::string>& words);

@@ -24,6 +24,7 @@ int main(int argc, char** argv)
         {"reach", miyori::run_reach},         {"agree", miyori::run_agree},
         {"launch", miyori::run_launch},       {"edges", miyori::run_edges},
         {"kickback", miyori::run_kickback},   {"dac-steps", miyori::run_dac_steps},
+        {"decisions", miyori::run_decisions}, {"probit", miyori::run_probit},
 
         {"decode", miyori::run_decode},       {"sources", miyori::run_sources},
         {"curve", miyori::run_curve},         {"demux", miyori::run_demux},

@@ -30,6 +30,8 @@ The subcommands of the lane bench (`benches/lane.sh` and its scripts) are listed
 | `superpose --pulse-wave FILE --prbs-wave FILE --column NAME --bits FILE.bits --pulse-launch-s T --from T --h0-mv MV` | PRBS run against the superposed pulse | `superposition_error_mv`, `superposition_error_pct`, `superposition_rms_mv` |
 | `noise --wave FILE --from-hz F --to-hz F2 --window-ps T` | noise density integrated over a band | `noise_mv_rms`, `noise_unweighted_mv_rms` |
 | `slicer-noise --plus FILE --minus FILE --input-mv MV --vdd V --temp-c C` | slicer integration phase and its input-referred noise | `integration_gain`, `integration_ps`, `integration_drop_v`, `node_cap_ff`, `slicer_noise_mv_rms`, `slicer_reset_noise_mv_rms`, `slicer_thermal_noise_mv_rms` |
+| `decisions --wave FILE --vdd V --count N [--skip K]` | slicer decisions read from q three quarters of a period after each rising clock edge, exactly N after the first K | `decisions`, `ones` |
+| `probit --levels FILE` | maximum-likelihood fit of a normal CDF to `input_mv ones decisions` lines, with standard errors from the Fisher information, failing unless ones rise with the input and two levels hold both decisions | `sigma_mv`, `sigma_error_mv`, `trip_mv`, `trip_error_mv`, `decisions` |
 | `reach --trips FILE --h1-mv MV --height-mv MV` | threshold reach and DAC steps of the eight slicers | `reach_max_mv`, `reach_spare_mv`, `dac_step_min_mv`, `dac_step_max_mv`, and the lines `reach_worst_slicer NAME` and `reach_tightest_slicer NAME` |
 | `agree --model LOG --eye LOG --dump FILE --fit FIT` | model against the transistor eye | `height_error_pct`, `width_error_pct`, `scan_centre_error_pct`, `scan_left_error_pct`, `scan_right_error_pct`, `scan_error_pct`, `eye_wall_left_ps`, `eye_wall_right_ps`, `scan_left_ps`, `scan_right_ps`, `phase_offset_ps`, `phase_offset_max_ps` |
 | `launch --wave FILE --vdd V [--from T]` | data transitions after the falling edge of clk_word | `data_launch_min_ps`, `data_launch_max_ps`, `data_transitions` |

@@ -25,7 +25,7 @@ belong to the model bench alone.
 | trip, eight runs | `benches/slicer/trip.sh` with each lane slicer's own mismatch at the lane's common mode | offset, DAC step, aperture delay |
 | superposition | front end alone, a pulse and 127 PRBS-7 bits at full swing, no jitter | error of the superposed pulse against the PRBS run |
 | noise | `.noise` of the front end, 10 MHz to 500 GHz | front-end noise at the slicer input |
-| slicer noise | `slicer_noise.sh`, two decisions at +-2 mV | integration gain, time and node capacitance |
+| slicer noise | `slicer_noise.sh`, two decisions at +-2 mV, then `slicer_noise_transient.sh` with up0's mismatch | integration gain, time and node capacitance; input-referred noise from the spread of 120 decisions |
 
 The phase curve is shifted by the mean difference between the lane's ph0 to
 ph3 edges and the curve at codes 0, 16, 32 and 48, because the phase bench
@@ -35,6 +35,29 @@ time. The slicer's own noise is an estimate from its integration phase:
 kT/C on each integrating node and the pair's channel noise integrated on the
 same nodes, both referred to the input through the integration gain
 (`miyori slicer-noise`).
+
+The second measurement of the slicer's noise injects seeded noise into its
+devices in transient. A current source from drain to source of each core
+device (input pair, trim pair, tail, latch nmos and pmos) carries a PWL of
+Gaussian samples from `miyori gauss`, of variance 2kT gamma gm / dt at a
+spacing dt of a fifth of the integration time, 0.5 ps at most. gm is each
+device's own, taken from a noiseless run at the trip point at the same
+instants of the cycle, and gamma is 1, the value that the estimate uses, so
+that the two methods differ in the integration and not in the device
+noise. The four precharge devices sit in triode at zero drain-source
+voltage, where the channel noise is 4kT gds, and carry that instead, which
+gives the reset noise. A window starts 15 ps before the clock's 50 %
+crossing and ends 2 ps after the latch outputs split by vdd/2, and the
+sources are zero outside it. The offset DAC and bias are replaced by their
+code-32 operating point and the slicer's outputs carry wire load alone.
+The slicer makes 30 counted decisions at each of four DC inputs, +-1.5
+and +-3 times the estimate about the noiseless trip point, and `miyori
+probit` fits a normal CDF to the fraction of ones. The levels carry the
+most information on sigma where they sit 1 to 2 sigma from the trip point,
+and with 120 decisions there the standard error of sigma is about 15 %.
+
+The estimate feeds the fit unless the larger of the two figures exceeds the
+smaller by more than 30 %, in which case the larger one does.
 
 ## 2. Training and the lane
 
@@ -66,6 +89,10 @@ and the transistor figures of the second table.
 | superposition_error_mv, superposition_error_pct, superposition_rms_mv | largest and rms difference of the PRBS run from the superposed pulse, share of h0 |
 | front_end_noise_mv_rms | front-end noise through the slicer's window |
 | slicer_noise_mv_rms | estimate of the slicer's own input-referred noise |
+| slicer_noise_transient_mv_rms, _error_mv | slicer noise fitted from the decisions with injected device noise, and its standard error |
+| slicer_noise_transient_trip_mv, _noiseless_trip_mv | fitted and noiseless trip point of up0 |
+| slicer_noise_transient_decisions, _spacing_ps, _window_ps, _decided_ps, _gamma, _cpu_s | decisions counted, sample spacing, noise window, latch split after the clock edge, channel noise factor, CPU time of the run |
+| slicer_noise_fit_mv_rms, slicer_noise_fit_from_transient | slicer noise that the fit takes, 1 when it is the transient figure |
 | clock_to_bit_ps | ck0's source crossing against the bit grid |
 | done, fail, train_us, opening_ui, eye_height_mv, eye_width_ui, scan_*, pi_code0..3, dac_up0..3, dac_dn0..3 and the rest | `miyori-link train` |
 | clamped_codes | threshold codes at 0 or 63 |
