@@ -256,6 +256,27 @@ kickback at the next sampling instant                       mV   1.49           
 kickback, common mode                                       mV   3.70           2.47           5.90
 =========================================================== ==== ============== ============== ==============
 
+The slicer's input-referred noise is measured in two ways, both on up0 with
+its lane mismatch at the lane's common mode. The estimate takes the
+integration gain, time and node capacitance from one noiseless decision.
+The transient measurement injects seeded channel noise into the core and
+precharge devices, counts 120 decisions at four input levels and fits
+their spread. The larger figure feeds the model's fit where the two differ
+by more than 30 %. The figures below are from the schematic
+(``build/noise/c_tt``, ``c_ss`` and ``c_ff``), against the plan's budget of
+2 mV rms.
+
+=========================================================== ====== ========== ========== ==========
+figure                                                      unit   tt         ss         ff
+=========================================================== ====== ========== ========== ==========
+slicer noise, estimate                                      mV rms 4.29       5.32       3.15
+slicer noise, transient decisions, with standard error      mV rms 6.58, 0.87 9.12, 1.23 6.06, 0.82
+figure that feeds the fit                                          transient  transient  transient
+=========================================================== ====== ========== ========== ==========
+
+The latch, which the estimate leaves out, adds about as much as the input
+pair at an integration gain of about 2 (design failures, note 3.12).
+
 6.3 Link model
 --------------
 

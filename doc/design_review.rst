@@ -320,9 +320,13 @@ because they are settled with the slicer's noise.
        of which added capacitance to the integrating nodes. The slicer's
        noise estimate is 4.29, 5.32 and 3.15 mV at tt, ss and ff.
      - high
-     - Open. A noise budget of 2 mV for the slicer, checked by a second
-       measurement.
-     - Not built yet. The opening_1e12 row stays on the pending list.
+     - Partly built. The second measurement (seeded transient noise,
+       decisions fitted by probit) gives 6.58, 9.12 and 6.06 mV, because the
+       latch adds about as much as the pair, and the larger figure feeds the
+       fit. The slicer's redesign to the 2 mV budget is open.
+     - The model and lane benches print both figures at every corner
+       (design failures, note 3.12). The opening_1e12 row stays on the
+       pending list.
    * - TL-3
      - A scan start refused outside done or hold kept the old error count
        and saturated flag, so a failed lane read open. With no input,
