@@ -323,7 +323,9 @@ because they are settled with the slicer's noise.
      - Partly built. The second measurement (seeded transient noise,
        decisions fitted by probit) gives 6.58, 9.12 and 6.06 mV, because the
        latch adds about as much as the pair, and the larger figure feeds the
-       fit. The slicer's redesign to the 2 mV budget is open.
+       fit. The slicer now has 4 fF on dp and dn and a core 3.5 times wider, 1.59,
+       1.81 and 1.49 mV by the estimate and 2.63, 3.58 and 2.68 mV by the
+       transient measurement, which still misses 2 mV.
      - The model and lane benches print both figures at every corner
        (design failures, note 3.12). The opening_1e12 row stays on the
        pending list.

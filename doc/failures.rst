@@ -337,6 +337,138 @@ so another seed can hand the fit back to the estimate there. A higher
 integration gain lowers the latch's share in proportion, so the slicer's
 redesign is judged on the transient figure against the 2 mV budget.
 
+3.13 Slicer noise, fourth trial: capacitance on dp and dn with a wider core
+---------------------------------------------------------------------------
+
+The trials of notes 3.9 to 3.11 widened the core and added no capacitance to
+dp and dn. Capacitance there lengthens the integration at a nearly fixed
+gain, and width raises the capacitance at a fixed integration time, at the
+cost of clock load on the interpolators and gate load on CTLE 2. The
+capacitance was therefore sized against the DFE window at ss with doubled
+wires, and the rest of the noise was taken from width.
+
+Each trial ran the lane's noise estimate (``benches/lane/slicer_noise.sh``)
+and a clock-to-output deck at ss. In that deck q crosses vdd/2 after the
+clock's 50 % point, with 2 or 5 mV at the input and its sign alternating
+each cycle, and the slower of the two q edges is given. The deck was run
+again with doubled wires, and the candidates went through the phases bench
+with doubled wires. In the table below k is the core's width against the
+first slicer (input pair 4k fins, trim pair 2k, tail 8k, latch nmos 3k,
+latch pmos and output precharge 2k) and Cint the capacitor on each of dp and
+dn before cscale, returned to vdd (note 3.13). The figures are schematic
+runs at ss in ``build/slicer/q_TRIAL_ss`` and ``q_TRIAL_ss_dw``, with TRIAL
+from the first column, and the windows are in
+``build/slicer/p_TRIAL_ss_dw``.
+
+======= ==== ====== ========= =========== ======== ============ ============= ==========
+trial   k    Cint   precharge integration noise    clock to q   clock to q,   DFE window,
+             (fF)   (fins)    (ps)        (mV rms) at 2 mV (ps) 5 mV, doubled doubled
+                                                                wires (ps)    wires (ps)
+======= ==== ====== ========= =========== ======== ============ ============= ==========
+t0      1    0      1         4.89        5.32     34.0         39.2          31.06
+k1c03   1    0.3    1         7.69        4.46     36.7         41.5          --
+k1c06   1    0.6    2         10.28       3.85     40.0         44.5          25.98
+k1c1    1    1.0    2         13.28       3.44     44.1         48.3          22.09
+k3      3    0      3         3.40        3.32     27.0         --            --
+k3c3    3    3.0    6         12.78       2.01     37.9         39.7          --
+k3c35   3    3.5    6         14.08       1.93     39.8         41.5          28.98
+k3c4    3    4.0    6         15.38       1.86     41.6         43.2          27.17
+k35c3   3.5  3.0    6         11.56       1.94     35.9         37.6          --
+k35c35  3.5  3.5    6         12.76       1.87     37.5         39.2          --
+k35c4   3.5  4.0    6         13.86       1.80     39.1         40.7          29.72
+k4c2    4    2.2    8         9.13        2.02     32.3         34.0          --
+k4c25   4    2.5    6         9.64        1.98     32.9         34.6          --
+k4c3    4    3.0    6         10.64       1.89     34.3         36.0          34.36
+k5c2    5    2.0    6         7.50        1.98     30.0         31.6          --
+k5c25   5    2.5    8         8.59        1.87     31.2         32.8          --
+======= ==== ====== ========= =========== ======== ============ ============= ==========
+
+The noise estimate follows mainly the total capacitance of dp and dn, and
+the window falls by about as much as clock to output at 5 mV rises.
+Capacitance alone breaks the window first: 1 fF gave 3.44 mV and a window of
+22.09 ps, and 0.6 fF, which left 25.98 ps, reached only 3.85 mV. At 3 and
+3.5 times the width, about 4 fF is what the window allows with a few ps to
+spare. The k4c3 core keeps more of the window, at 10 % more clock load and
+14 % more CTLE 2 gate load than k35c4. Trial t0 is the slicer before this
+change (``build/slicer/t0_ss`` and ``t0_ss_dw``), and k1c03 to k1c1 keep its
+devices apart from the precharge.
+
+Fix: the core is k35c4, 3.5 times the first (input pair 14 fins, trim pair
+7, tail 28, latch nmos 10, latch pmos and output precharge 7), with 4 fF
+times cscale on each of dp and dn and a six-fin precharge of dp and dn,
+about 27 ps on that node at ss, which leaves dp within 1 mV of vdd at the
+next edge. Each slicer clock takes 2.9 fF at tt against 0.75 fF before, from
+the charge of a clock edge (``build/slicer/clkload``), so each interpolator
+output drives about 4.3 fF more. The interpolator's output buffer was scaled
+by 1.5 (6 and 15 fins), and the pi bench's load on its output rose from 10
+to 14.5 fF. The table below gives the schematic figures of the new slicer.
+The noise estimate ran on sign-off's header and netlist of the phases runs
+(``build/slicer/n_tt``, ``n_ss`` and ``n_ff``), and the other figures come
+from sign-off's block benches in ``build/slicer/f_BENCH_CORNER``, with
+doubled wires in ``f_phases_CORNER_dw`` and the pi bench at ss in ``pi_ss``.
+The DAC step from codes 16 to 48 is taken from the trip runs of the dac
+bench. The figures in parentheses are those before the change, from the
+datasheet, section 6.2, for the block benches, and from trial t0 and
+``build/slicer/base_kick_ss`` for the noise, the doubled-wire window and the
+aperture delay.
+
+=========================================== ======== ============== ============== ==============
+figure                                      unit     tt             ss             ff
+=========================================== ======== ============== ============== ==============
+slicer noise estimate                       mV rms   1.59           1.81 (5.32)    1.49
+integration time, gain                      ps       9.13, 1.77     13.86, 1.61    5.92, 1.86
+aperture delay (kickback bench)             ps       5.15           7.78 (3.68)    2.99
+DFE window                                  ps       56.45 (58.5)   41.34 (46.1)   60.97 (61.0)
+DFE window with doubled wires               ps       50.52          29.72 (31.06)  61.31
+kickback at the input                       mV       3.30 (1.50)    2.35 (1.35)    4.54 (1.61)
+kickback at the next sampling instant       mV       1.46           0.45           2.16
+kickback, common mode                       mV       7.38           6.12           6.69
+residual offset after calibration, of 32    mV       3.19 (3.06)    2.94 (3.19)    3.19 (3.31)
+DAC step of the eight slicers, 16 to 48     mV       2.94 to 3.11   2.87 to 3.05   2.98 to 3.15
+single-code DAC step of the eight slicers   mV       1.95 to 3.20   1.67 to 3.16   2.06 to 3.24
+interpolator INL                            ps       1.90 (1.91)    4.13 (3.81)    3.58 (3.70)
+pi0 falling-edge period over code steps     ps       194.9 to 204.7 192.4 to 207.4 194.8 to 205.3
+clk_word period over code steps             ps       795.0 to 804.4 793.5 to 805.5 794.8 to 805.2
+=========================================== ======== ============== ============== ==============
+
+Every row of these benches is met at the three corners, with no wrong
+decision in the phases bench and no edge fault of the interpolator. The
+kickback rose with the pair's width to 4.54 mV at ff against the 5 mV limit,
+and the interpolator's INL at ss rose from 3.81 to 4.13 ps. The input pairs
+of the eight slicers put 112 fins of gate on each CTLE 2 output in place of
+32, so the slicer-load stand-ins of the front-end decks grew from 6 to 21
+fins each. The front end's pulse with them gave h0 of 50.39, 44.72 and 42.14
+mV at tt, ss and ff, against 50.67, 44.92 and 42.45 mV with the old
+stand-ins (``build/slicer/fe_new_CORNER`` and ``fe_old_CORNER``). The
+aperture delay at ss doubled.
+
+The transient measurement of note 3.12, which also counts the latch, gives
+2.63, 3.58 and 2.68 mV rms for this slicer at tt, ss and ff, with standard
+errors of 0.35, 0.49 and 0.36 mV (schematic, ``build/noise/k35c4_tt``,
+``k35c4_ss`` and ``k35c4_ff``), against 6.58, 9.12 and 6.06 mV before. It
+feeds the fit at every corner, and the slicer misses the 2 mV budget by
+that measurement. The latch's share still falls only with the integration
+gain, 1.61 to 1.86 here. On the fits of the CI run of commit 014e1f0 with
+these noise figures and integration times in place of the old slicer's, the
+model opens 0.389, 0.044 and 0.394 UI at tt, ss and ff (model,
+``build/noisefit2``), where ss loses 0.18 to 0.20 UI to the trained codes'
+distance from each phase's centre (note 2.9).
+
+3.14 The slicer noise estimate missed capacitance to the slicer's ground
+------------------------------------------------------------------------
+
+The estimate takes the capacitance of dp and dn from the charge that the
+slicer's own ground source delivers up to the end of integration. The charge
+that the pair takes from a capacitor between dp and the slicer's vss returns
+to that capacitor through the same ground and never passes the source. With
+2.2 fF times cscale on each node to vss, the estimate read 2.61 fF and 2.83
+mV rms at ss, and with the same capacitors to vdd it read 5.14 fF and 2.02
+mV on the same waveforms, a gain of 1.759 over 9.13 ps
+(``build/slicer/q_k4c2g_ss`` and ``q_k4c2_ss``). Fix: the integrating
+capacitors return to vdd. The wire load of dp and dn and the junctions of
+the pair and the latch nmos still return to vss, so the estimate reads high
+by their share, as it did for every slicer before.
+
 4. Clock path
 =============
 
@@ -403,6 +535,159 @@ and 900 ps after the step, they were 1.4, 0.4, 0.1 and 0.1 ps apart, and
 INL settled at 3.81 ps (``build/pi/settle``). The curve decks now hold each
 code for 900 ps and measure it from 700 ps, in six decks instead of two,
 which made the bench about a third longer.
+
+4.6 Slow mixer inputs rounded the mixing node towards a sine
+------------------------------------------------------------
+
+With 32 fF on the mixing node the pi bench gave INL of 1.93, 3.81 and
+3.63 ps at tt, ss and ff (CI run; ``build/pi/base_ss`` repeats 3.81 ps at
+ss). In every quadrant the steps were smallest at its two ends and largest
+near its middle, the shape of two sines 90 degrees apart. A static code-8
+deck at ss showed ci rising for the whole 100 ps half period without
+reaching the rail, and mix swinging only from 0.21 to 0.45 V
+(``build/pi/var/base/probe_ss_8``). The mixing node integrates the cells'
+currents, and the integral of two square currents 50 ps apart crosses its
+mean exactly in proportion to the weights, while the integral of two
+triangles does not.
+
+The receiver driver now has 6 fins, so that the mixer gates rise in 46 ps
+at ss and 25 ps at ff (10 to 90 %), and the mixing node has 96 fF. Fast
+inputs and the larger capacitor moved the node's centre away from the
+output buffer's threshold (0.326 V at ss, 0.351 V at ff), so the pull-up
+enable devices have 2 fins. With 1-fin enables and 64 fF the ss node swung
+from 0.16 to 0.31 V and the output stopped (``build/pi/var/A64/probe_ss_8``).
+The larger capacitor also kept its power-up charge past the first
+measured code of a deck. At ss with 96 fF code 44, the first of its deck,
+read 2.36 ps off the line against 0.85 and 0.73 ps for its neighbours, and
+with two 20 k and two 8 k resistors tying the node to vdd/2 it read 1.59
+and 1.38 ps. The interpolator has the 8 k pair. Notes 4.7 and 4.8 give the
+select buffers and the resistor value.
+
+The trials below were run with the curve-only form of the pi bench, which
+takes the rising-code decks alone, so their edge-fault and period figures
+leave out the falling-code decks and the swept steps. Each folder is
+``build/pi/var/TRIAL/curve_CORNER``. Trial B has the 6-fin driver and the
+2-fin pull-up enables, C adds the select buffers of note 4.7, D adds two
+20 k resistors to vdd/2, G two 8 k and H two 4 k. The number is Cmix in fF.
+
+===== ====== ==== ============ ===== ===== ====== ============== ==============
+Trial Corner INL  Steps        Mono- Turns Edge   Fall period    Word period
+             (ps) (ps)         tonic       faults (ps)           (ps)
+===== ====== ==== ============ ===== ===== ====== ============== ==============
+B48   ss     1.76 2.38 to 3.51 64    1     0      198.5 to 205.6 798.2 to 806.4
+B48   ff     4.22 1.70 to 4.60 64    1     0      199.5 to 205.4 799.7 to 805.1
+B64   ff     3.34 2.00 to 4.20 64    1     0      199.2 to 205.1 799.1 to 804.5
+B80   ff     2.69 2.25 to 4.00 64    1     0      198.9 to 205.2 799.0 to 804.4
+C80   tt     0.92 2.46 to 3.40 64    1     0      198.8 to 205.3 798.3 to 805.6
+C80   ss     1.47 2.30 to 3.87 64    1     0      198.1 to 208.0 796.4 to 809.5
+C80   ff     2.28 2.28 to 3.94 64    1     0      199.0 to 205.1 798.9 to 804.3
+C96   ss     2.35 1.50 to 4.63 64    1     0      197.9 to 209.5 795.2 to 811.3
+C112  ss     3.68 0.40 to 5.94 64    1     0      196.9 to 211.5 794.1 to 813.7
+C112  ff     1.62 2.27 to 3.61 64    1     0      198.7 to 205.3 798.4 to 805.1
+D96   tt     1.02 2.34 to 3.40 64    1     0      198.7 to 205.3 798.3 to 805.7
+D96   ss     1.59 2.19 to 3.90 64    1     0      198.0 to 208.0 796.2 to 809.4
+D96   ff     2.07 2.36 to 3.92 64    1     0      198.9 to 205.2 798.8 to 804.4
+H96   ss     1.52 1.90 to 3.54 64    1     0      198.4 to 205.8 797.9 to 806.6
+H96   ff     3.02 2.10 to 4.20 64    1     0      199.2 to 205.2 799.2 to 804.6
+G96   ss     1.52 2.08 to 3.63 64    1     0      198.2 to 206.9 797.2 to 808.0
+G96   ff     2.50 2.23 to 4.04 64    1     0      199.0 to 205.2 798.9 to 804.4
+===== ====== ==== ============ ===== ===== ====== ============== ==============
+
+A larger capacitor straightens ff, whose steps still fall from about 3.9
+to 2.3 ps across each quadrant, because the node's swing there (0.12 to
+0.62 V at code 0 with 96 fF) takes the cells out of saturation. At ss it
+shrinks the swing to about 0.12 V at 96 fF, and the steps alternate
+between odd and even codes by about 0.5, 0.8 and 1.3 ps with 80, 96 and
+112 fF. A 900 ps segment is 4.5 periods, so consecutive codes are measured
+at opposite states of div4, but the cause was not isolated. Cmix 112 fF gave
+3.68 ps at ss, a word period of 813.7 ps and a falling-edge period of
+211.5 ps.
+
+Three trials did not help. A self-biased lvt inverter tied to mix through
+4 k or 8 k moved the node's centre by 3 mV (static probes
+``build/pi/var/E96r4``, ``E96r8``). Mixer enables of the lvt flavour, or
+every mixer device lvt, moved the centre at ss and ff by under 10 mV and in
+the same direction at both, so the node still sat 11 to 20 mV below the
+buffer's threshold at ss and 10 to 17 mV above it at ff (``build/pi/var/F1``,
+``F2``). Unequal cell weights, estimated from the measured D96 curves and
+not simulated, took ss from 1.59 to 1.27 ps and left ff at 2.07 ps or
+above (``build/pi/tools/opt2.py``). The thermometer fills from en0 and
+empties from en15, so every cell serves mirrored positions in neighbouring
+quadrants. Only a weight profile symmetric about the quadrant's middle is
+possible, and it can't cancel a step size that falls steadily across the
+quadrant.
+
+The full pi bench of the present interpolator (trial G96) gives the
+figures below (``build/pi/g96_tt``, ``g96_ss``, ``g96_ff``), every row
+of the interpolator met. Its bench supply, with the four receivers and
+div4, rose from 265.5, 228.3 and 291.7 uA (CI run) to 371.3, 307.2 and
+443.6 uA at tt, ss and ff.
+
+====== ===== ============ ========= ===== ====== ============== ==============
+Corner INL   Steps        Monotonic Turns Edge   Fall period    Word period
+       (ps)  (ps)         steps           faults (ps)           (ps)
+====== ===== ============ ========= ===== ====== ============== ==============
+tt     1.38  2.20 to 3.50 64        1     0      193.9 to 205.7 793.6 to 805.2
+ss     1.52  1.87 to 3.66 64        1     0      191.0 to 208.0 791.7 to 808.1
+ff     2.50  2.23 to 4.04 64        1     0      194.5 to 205.2 794.1 to 804.4
+====== ===== ============ ========= ===== ====== ============== ==============
+
+4.7 Quadrants 0 and 2 of the interpolator 1.9 ps apart at ss
+------------------------------------------------------------
+
+With trial B48 of note 4.6 the ss curve sat 0.91 ps early on average in
+quadrant 0 and 0.95 ps late in quadrant 2, while quadrants 1 and 3 were
+centred (``build/pi/var/B48/curve_ss``). Static decks at codes 0 and 32
+put the output 101.7 ps apart instead of 100 ps. In quadrant 0 both
+conducting pass-gate nmos took their gates from the 1-fin select
+inverters, and in quadrant 2 both took them straight from qi and qq. The
+pass gates now take both polarities from inverters, a second inverter
+after each select inverter driving the gates that qi and qq drove, and the
+quadrant means at ss came within 0.01 ps of the curve's mean (trial G96).
+
+4.8 A code step's charge on mix shortened a falling-edge period at ss
+---------------------------------------------------------------------
+
+The full pi bench of trial D96 of note 4.6 missed the falling-edge period
+row at ss with 189.44 ps, and its word periods ran from 790.38 to
+809.40 ps (``build/pi/d96_ss``). The shortest periods came in the 7/8
+sweep, where a step falls at every phase of the period. On an ideal
+integrator, a cell that moves from ci to cq between their edges leaves up
+to 100 ps of its current on the node, which shifts the next edges by up to
+100 ps / 16, about 6 ps on top of the 3 ps step, until the node's leak
+removes it. The 20 k resistors gave a leak time constant of 1.3 ns at ss.
+The 7/8 sweep deck of that run, rerun alone on each trial's netlist, gave a
+shortest falling-edge period of 189.44, 190.97 and 192.21 ps with 20 k, 8 k
+and 4 k (``build/pi/var/D96/sweep_ss``, ``G96/sweep_ss``,
+``H96/sweep_ss``). The leak also makes ff less linear, because its time
+constant there is about 0.55 of that at ss, and the ff INL grew from 2.07
+to 2.50 and 3.02 ps (note 4.6). The interpolator has 8 k, which keeps ff at
+2.5 ps and the ss period about 1 ps inside the row.
+
+With wire loads doubled, the ss bench gives INL of 2.01 ps (6.92 ps with
+32 fF) and every row met but this one, whose shortest falling-edge period
+is 189.43 ps, again in the 7/8 sweep (``build/pi/g96_ss_double``). Rerun
+alone with doubled wires, that deck gave 190.07 ps with 6 k and 190.96 ps
+with 4 k (``build/pi/var/K96/sweep_ssdouble``,
+``build/pi/var/H96/sweep_ssdouble``), so either value costs ff INL to meet
+it. Fix: none yet.
+
+With the slicer of note 3.13, whose clock load raised the pi bench's
+output load from 10 to 14.5 fF and the output buffer to 6 and 15 fins, the
+ss bench with 8 k missed the row again with 189.75 ps
+(``build/pi/r8k_slicer_ss``). Two 6 k resistors gave 190.39 ps at ss and
+2.68 ps of INL at ff (``build/pi/r6k_ss``, ``r6k_ff``), and two 5 k
+resistors, which the interpolator now has, give the figures below, every
+row met (``build/pi/r5k_tt``, ``r5k_ss``, ``r5k_ff``, schematic).
+
+====== ===== ========= ===== ====== ============== ==============
+Corner INL   Monotonic Turns Edge   Fall period    Word period
+       (ps)  steps           faults (ps)           (ps)
+====== ===== ========= ===== ====== ============== ==============
+tt     1.71  64        1     0      194.1 to 205.6 794.1 to 804.9
+ss     1.99  64        1     0      190.8 to 208.4 791.8 to 807.8
+ff     2.87  64        1     0      194.6 to 205.1 794.4 to 804.5
+====== ===== ========= ===== ====== ============== ==============
 
 5. Lane
 =======

@@ -13,11 +13,11 @@
 * ----------------------------------------------------------------------------
 .subckt mixer_cell ci cq en enb mix vdd vss
 Nip1 iu  ci  vdd vdd pmos_slvt nfin=1 l=20n   $ 1 fin: a sixteenth of the current, slvt for the least spread over corners
-Nip2 mix en  iu  vdd pmos_slvt nfin=1 l=20n   $ 1 fin: same current as the input device
+Nip2 mix en  iu  vdd pmos_slvt nfin=2 l=20n   $ 2 fins: lifts the pull-up so mix centres near the buffer's threshold
 Nin2 mix enb id  vss nmos_slvt nfin=1 l=20n   $ 1 fin: same current as the input device
 Nin1 id  ci  vss vss nmos_slvt nfin=1 l=20n   $ 1 fin: a sixteenth of the current, slvt for the least spread over corners
 Nqp1 qu  cq  vdd vdd pmos_slvt nfin=1 l=20n   $ 1 fin: as the ci side, equal weights
-Nqp2 mix enb qu  vdd pmos_slvt nfin=1 l=20n   $ 1 fin: as the ci side
+Nqp2 mix enb qu  vdd pmos_slvt nfin=2 l=20n   $ 2 fins: as nip2
 Nqn2 mix en  qd  vss nmos_slvt nfin=1 l=20n   $ 1 fin: as the ci side
 Nqn1 qd  cq  vss vss nmos_slvt nfin=1 l=20n   $ 1 fin: as the ci side
 
@@ -30,21 +30,25 @@ Cw_qd qd vss {cwire*wirefactor}
 * ----------------------------------------------------------------------------
 * Select inverters
 * ----------------------------------------------------------------------------
-Nqip qib qi vdd vdd pmos_lvt nfin=1 l=20n   $ 1 fin: two transmission-gate gates, static between steps
+Nqip qib qi vdd vdd pmos_lvt nfin=1 l=20n   $ 1 fin: two transmission-gate gates and nqdp, static between steps
 Nqin qib qi vss vss nmos_lvt nfin=1 l=20n   $ 1 fin: as nqip
-Nqqp qqb qq vdd vdd pmos_lvt nfin=1 l=20n   $ 1 fin: two transmission-gate gates, static between steps
+Nqqp qqb qq vdd vdd pmos_lvt nfin=1 l=20n   $ 1 fin: two transmission-gate gates and nqcp, static between steps
 Nqqn qqb qq vss vss nmos_lvt nfin=1 l=20n   $ 1 fin: as nqqp
+Nqdp qid qib vdd vdd pmos_lvt nfin=1 l=20n   $ 1 fin: as nqip, so both gates of a pass gate see one driver
+Nqdn qid qib vss vss nmos_lvt nfin=1 l=20n   $ 1 fin: as nqip
+Nqcp qqd qqb vdd vdd pmos_lvt nfin=1 l=20n   $ 1 fin: as nqqp
+Nqcn qqd qqb vss vss nmos_lvt nfin=1 l=20n   $ 1 fin: as nqqp
 
 * ----------------------------------------------------------------------------
 * Quadrant select, ci from ck0 or ck180, cq from ck90 or ck270
 * ----------------------------------------------------------------------------
 Ntg0n   ci qib ck0   vss nmos_lvt nfin=2 l=20n   $ 2 fins: about 4 ps of RC into 16 mixer gates
-Ntg0p   ci qi  ck0   vdd pmos_lvt nfin=2 l=20n   $ 2 fins: as the nmos, keeps the mixer edge symmetric
-Ntg180n ci qi  ck180 vss nmos_lvt nfin=2 l=20n   $ 2 fins: about 4 ps of RC into 16 mixer gates
+Ntg0p   ci qid ck0   vdd pmos_lvt nfin=2 l=20n   $ 2 fins: as the nmos, keeps the mixer edge symmetric
+Ntg180n ci qid ck180 vss nmos_lvt nfin=2 l=20n   $ 2 fins: about 4 ps of RC into 16 mixer gates
 Ntg180p ci qib ck180 vdd pmos_lvt nfin=2 l=20n   $ 2 fins: as the nmos
 Ntg90n  cq qqb ck90  vss nmos_lvt nfin=2 l=20n   $ 2 fins: about 4 ps of RC into 16 mixer gates
-Ntg90p  cq qq  ck90  vdd pmos_lvt nfin=2 l=20n   $ 2 fins: as the nmos
-Ntg270n cq qq  ck270 vss nmos_lvt nfin=2 l=20n   $ 2 fins: about 4 ps of RC into 16 mixer gates
+Ntg90p  cq qqd ck90  vdd pmos_lvt nfin=2 l=20n   $ 2 fins: as the nmos
+Ntg270n cq qqd ck270 vss nmos_lvt nfin=2 l=20n   $ 2 fins: about 4 ps of RC into 16 mixer gates
 Ntg270p cq qqb ck270 vdd pmos_lvt nfin=2 l=20n   $ 2 fins: as the nmos
 
 * ----------------------------------------------------------------------------
@@ -103,23 +107,27 @@ Xcell13 ci cq en13 enb13 mix vdd vss mixer_cell
 Xcell14 ci cq en14 enb14 mix vdd vss mixer_cell
 Xcell15 ci cq en15 enb15 mix vdd vss mixer_cell
 
-Cmix mix vss {32f*cscale}   $ 32 fF: both inputs switch before mix crosses at ff, ss settles in 3 periods
+Cmix  mix vss {96f*cscale}   $ 96 fF: holds the ff swing near the cells' saturation, 80 fF gave 2.3 ps of INL there
+Rmixt vdd mix {5k*rscale}    $ 2.5 k to vdd/2: drains the charge that a code step leaves on mix
+Rmixb mix vss {5k*rscale}    $ as rmixt, 70 uA at tt
 
 * ----------------------------------------------------------------------------
 * Output buffer
 * ----------------------------------------------------------------------------
 Nob1p o1  mix vdd vdd pmos_lvt nfin=2 l=20n    $ 2 fins: small load on the slow mixing node
 Nob1n o1  mix vss vss nmos_lvt nfin=2 l=20n    $ 2 fins: as nob1p
-Nob2p o2  o1  vdd vdd pmos_lvt nfin=4 l=20n    $ 4 fins: fanout 2 from ob1, 2.5 into ob3
-Nob2n o2  o1  vss vss nmos_lvt nfin=4 l=20n    $ 4 fins: as nob2p
-Nob3p out o2  vdd vdd pmos_lvt nfin=10 l=20n   $ 10 fins: about 10 to 20 fF of slicer clocks and wire
-Nob3n out o2  vss vss nmos_lvt nfin=10 l=20n   $ 10 fins: as nob3p
+Nob2p o2  o1  vdd vdd pmos_lvt nfin=6 l=20n    $ 6 fins: fanout 3 from ob1, 2.5 into ob3
+Nob2n o2  o1  vss vss nmos_lvt nfin=6 l=20n    $ 6 fins: as nob2p
+Nob3p out o2  vdd vdd pmos_lvt nfin=15 l=20n   $ 15 fins: about 15 fF of slicer clocks, select latch and wire
+Nob3n out o2  vss vss nmos_lvt nfin=15 l=20n   $ 15 fins: as nob3p
 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 Cw_qib   qib   vss {cwire*wirefactor}
 Cw_qqb   qqb   vss {cwire*wirefactor}
+Cw_qid   qid   vss {cwire*wirefactor}
+Cw_qqd   qqd   vss {cwire*wirefactor}
 Cw_ci    ci    vss {cwire*wirefactor}
 Cw_cq    cq    vss {cwire*wirefactor}
 Cw_enb0  enb0  vss {cwire*wirefactor}

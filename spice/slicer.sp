@@ -8,21 +8,27 @@
 * StrongARM core
 * ----------------------------------------------------------------------------
 
-Ntail    tail  clk   vss   vss   nmos_lvt  nfin=8  l=20n                  $ twice the pair, keeps tail drop small at 0.40 V cm
-Ninp     dp    inp   tail  vss   nmos_slvt nfin=4  l=20n delvtrand={dvtp} $ slvt for gm at 0.40 V cm, 4 fins keep the CTLE load light
-Ninn     dn    inn   tail  vss   nmos_slvt nfin=4  l=20n delvtrand={dvtn} $ matches Ninp
-Ntrimp   dn    trimp tail  vss   nmos_slvt nfin=2  l=20n                  $ half the main pair, half its gain at equal cm
-Ntrimn   dp    trimn tail  vss   nmos_slvt nfin=2  l=20n                  $ matches Ntrimp
+Ntail    tail  clk   vss   vss   nmos_lvt  nfin=28 l=20n                  $ twice the pair, keeps tail drop small at 0.40 V cm
+Ninp     dp    inp   tail  vss   nmos_slvt nfin=14 l=20n delvtrand={dvtp} $ slvt for gm at 0.40 V cm, 14 fins with Cint for 2 mV rms at ss
+Ninn     dn    inn   tail  vss   nmos_slvt nfin=14 l=20n delvtrand={dvtn} $ matches Ninp
+Ntrimp   dn    trimp tail  vss   nmos_slvt nfin=7  l=20n                  $ half the main pair, half its gain at equal cm
+Ntrimn   dp    trimn tail  vss   nmos_slvt nfin=7  l=20n                  $ matches Ntrimp
 
-Nlatn    outn  outp  dp    vss   nmos_lvt  nfin=3  l=20n                  $ regeneration speed against the dp load
-Nlatp    outp  outn  dn    vss   nmos_lvt  nfin=3  l=20n                  $ matches Nlatn
-Nplatn   outn  outp  vdd   vdd   pmos_lvt  nfin=2  l=20n                  $ restores the high side, small to limit kickback
-Nplatp   outp  outn  vdd   vdd   pmos_lvt  nfin=2  l=20n                  $ matches Nplatn
+Nlatn    outn  outp  dp    vss   nmos_lvt  nfin=10 l=20n                  $ regeneration speed against the dp load
+Nlatp    outp  outn  dn    vss   nmos_lvt  nfin=10 l=20n                  $ matches Nlatn
+Nplatn   outn  outp  vdd   vdd   pmos_lvt  nfin=7  l=20n                  $ restores the high side, 0.7 of the latch nmos as before
+Nplatp   outp  outn  vdd   vdd   pmos_lvt  nfin=7  l=20n                  $ matches Nplatn
 
-Npprn    outn  clk   vdd   vdd   pmos_lvt  nfin=2  l=20n                  $ precharges the output within half a 5 GHz cycle
-Npprp    outp  clk   vdd   vdd   pmos_lvt  nfin=2  l=20n                  $ matches Npprn
-Npprdp   dp    clk   vdd   vdd   pmos_lvt  nfin=1  l=20n                  $ clears dp between decisions, limits memory of the last one
-Npprdn   dn    clk   vdd   vdd   pmos_lvt  nfin=1  l=20n                  $ matches Npprdp
+Npprn    outn  clk   vdd   vdd   pmos_lvt  nfin=7  l=20n                  $ precharges the output within half a 5 GHz cycle
+Npprp    outp  clk   vdd   vdd   pmos_lvt  nfin=7  l=20n                  $ matches Npprn
+Npprdp   dp    clk   vdd   vdd   pmos_lvt  nfin=6  l=20n                  $ about 27 ps on dp at ss, within 1 mV of vdd at the next edge
+Npprdn   dn    clk   vdd   vdd   pmos_lvt  nfin=6  l=20n                  $ matches Npprdp
+
+* Integrating capacitors, ideal because the kit has no capacitor device.
+* They return to vdd, where dp and dn are precharged, so they hold no charge
+* in reset and the noise bench's ground charge counts them.
+Cint_dp  dp    vdd   {4f*cscale}                                          $ 14 ps of integration at ss, what the doubled-wire DFE window allows
+Cint_dn  dn    vdd   {4f*cscale}                                          $ matches Cint_dp
 
 * ----------------------------------------------------------------------------
 * Set and reset buffers

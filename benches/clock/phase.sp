@@ -43,7 +43,9 @@ Xdiv out0 clk_word vdd 0 div4
 * ----------------------------------------------------------------------------
 * Loads: two slicer clocks, a select latch, div4 and wire
 * ----------------------------------------------------------------------------
-Cl0 out0 0 {10f*cscale}
+* Each slicer clock takes 2.9 fF at tt in place of 0.75 fF, from the charge
+* of its clock edge.
+Cl0 out0 0 {14.5f*cscale}
 Cw_ck0   ck0   0 {cwire*wirefactor}
 Cw_ck90  ck90  0 {cwire*wirefactor}
 Cw_ck180 ck180 0 {cwire*wirefactor}

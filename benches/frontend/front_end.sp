@@ -15,27 +15,28 @@ Xctle2  c1p c1n slp sln vbn vdd 0                ctle_stage nin=144 ntail=72 rl=
 * ----------------------------------------------------------------------------
 * Slicer load
 * ----------------------------------------------------------------------------
-* Eight slicer inputs per side, each an nmos_lvt gate of 6 fins whose
-* source sits near the StrongARM tail node. Their drains have their own
-* source so that the front end's supply current excludes them.
+* Eight slicer inputs per side, each an nmos_lvt gate of 21 fins (1.5 times
+* the input pair) whose source sits near the StrongARM tail node. Their
+* drains have their own source so that the front end's supply current
+* excludes them.
 vslsrc  slsrc 0 0.25
 vsldrn  sldrn 0 {vdd}
-Nlp0 sldrn slp slsrc 0 nmos_lvt nfin=6 l=20n
-Nlp1 sldrn slp slsrc 0 nmos_lvt nfin=6 l=20n
-Nlp2 sldrn slp slsrc 0 nmos_lvt nfin=6 l=20n
-Nlp3 sldrn slp slsrc 0 nmos_lvt nfin=6 l=20n
-Nlp4 sldrn slp slsrc 0 nmos_lvt nfin=6 l=20n
-Nlp5 sldrn slp slsrc 0 nmos_lvt nfin=6 l=20n
-Nlp6 sldrn slp slsrc 0 nmos_lvt nfin=6 l=20n
-Nlp7 sldrn slp slsrc 0 nmos_lvt nfin=6 l=20n
-Nln0 sldrn sln slsrc 0 nmos_lvt nfin=6 l=20n
-Nln1 sldrn sln slsrc 0 nmos_lvt nfin=6 l=20n
-Nln2 sldrn sln slsrc 0 nmos_lvt nfin=6 l=20n
-Nln3 sldrn sln slsrc 0 nmos_lvt nfin=6 l=20n
-Nln4 sldrn sln slsrc 0 nmos_lvt nfin=6 l=20n
-Nln5 sldrn sln slsrc 0 nmos_lvt nfin=6 l=20n
-Nln6 sldrn sln slsrc 0 nmos_lvt nfin=6 l=20n
-Nln7 sldrn sln slsrc 0 nmos_lvt nfin=6 l=20n
+Nlp0 sldrn slp slsrc 0 nmos_lvt nfin=21 l=20n
+Nlp1 sldrn slp slsrc 0 nmos_lvt nfin=21 l=20n
+Nlp2 sldrn slp slsrc 0 nmos_lvt nfin=21 l=20n
+Nlp3 sldrn slp slsrc 0 nmos_lvt nfin=21 l=20n
+Nlp4 sldrn slp slsrc 0 nmos_lvt nfin=21 l=20n
+Nlp5 sldrn slp slsrc 0 nmos_lvt nfin=21 l=20n
+Nlp6 sldrn slp slsrc 0 nmos_lvt nfin=21 l=20n
+Nlp7 sldrn slp slsrc 0 nmos_lvt nfin=21 l=20n
+Nln0 sldrn sln slsrc 0 nmos_lvt nfin=21 l=20n
+Nln1 sldrn sln slsrc 0 nmos_lvt nfin=21 l=20n
+Nln2 sldrn sln slsrc 0 nmos_lvt nfin=21 l=20n
+Nln3 sldrn sln slsrc 0 nmos_lvt nfin=21 l=20n
+Nln4 sldrn sln slsrc 0 nmos_lvt nfin=21 l=20n
+Nln5 sldrn sln slsrc 0 nmos_lvt nfin=21 l=20n
+Nln6 sldrn sln slsrc 0 nmos_lvt nfin=21 l=20n
+Nln7 sldrn sln slsrc 0 nmos_lvt nfin=21 l=20n
 
 * ----------------------------------------------------------------------------
 * Wires

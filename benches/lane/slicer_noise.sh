@@ -32,7 +32,9 @@ input_mv=2               # differential input, run at + and -
 # The integration phase is read from two decisions at +-2 mV, so the
 # slicer's own offset cancels in the gain. The slicer has a ground source of
 # its own, whose charge up to the end of integration is the charge taken
-# from the two integrating nodes.
+# from the two integrating nodes. Capacitance from those nodes to the
+# slicer's vss is missed, because its charge returns through the same
+# ground, so the estimate reads high by that share.
 deck=$run/noise.sp
 cat > "$deck" <<EOF
 * slicer integration phase at the lane's common mode
