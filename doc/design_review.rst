@@ -394,3 +394,60 @@ because they are settled with the slicer's noise.
        is met.
      - Not built yet. The DAC leg fault is now caught by the dac bench's
        rows.
+
+The plan's changes after that review, the noise budget and the statistical
+eye, were read once more with the fits and the model run on copies. Each
+finding below was checked and the plan was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - TP-1
+     - Capacitance alone to 2 mV at ss stretches the integration from about
+       3.5 to 25 ps and puts the DFE window under 25 ps, under 10 ps with
+       doubled wires.
+     - high
+     - 4 fF on each of dp and dn, sized from the DFE window at ss with
+       doubled wires (29.7 ps), and the rest from a core 3.5 times wider.
+     - The ring_window row at every corner and the doubled-wire phases runs
+       of the slicer trials (design failures, note 3.13).
+   * - TP-2
+     - A one-fin precharge cannot reset a larger integrating node within
+       half a clock.
+     - high
+     - The dp and dn precharge devices have 6 fins, about 27 ps on the node
+       at ss, and the interpolator's output buffer has 6 and 15 fins for
+       the slicers' clock load.
+     - The slicer trials' clock-to-output runs and the pi bench with a
+       14.5 fF load (design failures, notes 3.13 and 4.8).
+   * - TP-3
+     - A wider core alone needs about nine times and moves the DAC step.
+     - high
+     - The trim pair is scaled with the main pair, and the core is 3.5
+       times wider with the capacitors of TP-1.
+     - The DAC step rows dac_step_min, dac_step_max and the single-code
+       rows of the dac bench at every corner.
+   * - TP-4
+     - The slicer's window weighted the front end's noise but not the
+       pulse, so the opening read 0.045 to 0.055 UI high with a 25 ps
+       window.
+     - medium
+     - The pulse is filtered by a box of the slicer's integration time,
+       carried in the fit as ``integration_ps``.
+     - The model test statistical_eye_slicer_window and the opening
+       row.
+   * - TP-5
+     - The logic centres in codes, and at ss the trained code sat 4 to 5 ps
+       before the worst phase's own centre, 0.17 to 0.20 UI of the opening.
+     - medium
+     - The opening is measured from each phase's own centre, and the
+       interpolator's INL is 1.71, 1.99 and 2.87 ps at tt, ss and ff
+       (design failures, notes 4.6 and 4.8).
+     - The opening row at every corner and the pi bench's INL at every
+       corner.

@@ -678,7 +678,10 @@ ss bench with 8 k missed the row again with 189.75 ps
 (``build/pi/r8k_slicer_ss``). Two 6 k resistors gave 190.39 ps at ss and
 2.68 ps of INL at ff (``build/pi/r6k_ss``, ``r6k_ff``), and two 5 k
 resistors, which the interpolator now has, give the figures below, every
-row met (``build/pi/r5k_tt``, ``r5k_ss``, ``r5k_ff``, schematic).
+row met (``build/pi/r5k_tt``, ``r5k_ss``, ``r5k_ff``, schematic). With
+wire loads doubled the ss bench still misses the falling-edge period row
+with 189.09 ps, and the word period row with 789.993 ps against 790 ps, at
+2.62 ps of INL (``build/pi/r5k_ss_double``).
 
 ====== ===== ========= ===== ====== ============== ==============
 Corner INL   Monotonic Turns Edge   Fall period    Word period
