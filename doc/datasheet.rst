@@ -199,17 +199,15 @@ address     name        access       reset      content
 6. Characteristics
 ==================
 
-The figures below come from the CI run of commit 1ac6b03 (``.ci/run`` in a
-fresh clone, ``signoff run signoff/miyori.toml`` at every corner). The
-circuits have not changed since, while the trip and offset searches now
-step at 2 ps and the model and lane benches take the phase curve from up
-steps alone (design failures, notes 11.1 and 11.3). The whole sign-off run into
-``build/wires/single`` (commit b0f52ea with the kickback bench of commit
-0dba0a9, the single-load half of section 10) printed the same row figures
-but for the lane's CPU seconds a bit at tt. Schematic figures are ngspice on the
-netlists with estimated wire loads. Model figures come from the link model
-on the fit that the model bench made at the same corner in the same run.
-Limits are the specification's, or the project's own where marked.
+The figures below come from the CI run of commit 391b8ba (``.ci/run`` in a
+fresh clone, ``signoff run signoff/miyori.toml`` at every corner). Every
+row of that run ran, and all passed but the opening's pending row, which
+failed because the opening was met at every corner; commit f7aa0bf removed
+that row, and the run was stopped in its planted faults. Schematic figures
+are ngspice on the netlists with estimated wire loads. Model figures come
+from the link model on the fit that the model bench made at the same corner
+in the same run. Limits are the specification's, or the project's own where
+marked.
 
 6.1 Lane
 --------
@@ -223,16 +221,16 @@ its training on the model at the same corner. The results are listed below.
 figure                                                 unit      tt           ss           ff
 ====================================================== ========= ============ ============ ============
 PRBS-7 bits compared, errors                                     127, 0       127, 0       127, 0
-eye height at the slicer inputs, h1 applied per branch mV        81.8         66.6         74.3
-eye width at the slicer inputs                         UI        0.83         0.81         0.86
-energy of the analog lane                              pJ/bit    0.104        0.090        0.118
-main cursor h0, first post-cursor h1                   mV        50.7, -4.2   45.1, -1.7   42.8, -3.5
-DAC step of the eight slicers                          mV        2.87 to 3.14 2.89 to 3.14 2.77 to 3.06
-largest threshold reach, least DAC spare               mV        66.2, 26.9   56.4, 37.0   61.9, 28.5
-data[15:0] launch after clk_word falls                 ps        28.6 to 31.2 38.1 to 41.1 22.5 to 24.9
-superposition error of a full-swing run, share of h0   %         4.5          4.7          3.1
+eye height at the slicer inputs, h1 applied per branch mV        81.0         61.9         77.6
+eye width at the slicer inputs                         UI        0.83         0.81         0.85
+energy of the analog lane                              pJ/bit    0.134        0.114        0.159
+main cursor h0, first post-cursor h1                   mV        51.4, -2.4   43.3, -2.3   42.6, -3.4
+DAC step of the eight slicers                          mV        2.94 to 3.11 2.88 to 3.04 2.97 to 3.16
+largest threshold reach, least DAC spare               mV        64.1, 29.6   54.6, 37.1   63.4, 31.5
+data[15:0] launch after clk_word falls                 ps        28.5 to 31.0 38.1 to 41.1 22.5 to 24.9
+superposition error of a full-swing run, share of h0   %         4.5          4.6          3.0
 slicer input common mode                               V         0.507        0.449        0.566
-lane simulation cost                                   CPU s/bit 3.37         3.24         3.63
+lane simulation cost                                   CPU s/bit 4.89         4.56         5.11
 ====================================================== ========= ============ ============ ============
 
 6.2 Blocks
@@ -244,16 +242,16 @@ The block benches give the figures below.
 figure                                                      unit tt             ss             ff
 =========================================================== ==== ============== ============== ==============
 slicer offset before trim, largest of 32                    mV   38.7           38.7           38.7
-slicer residual offset after calibration, largest of 32     mV   3.06           3.19           3.31
+slicer residual offset after calibration, largest of 32     mV   3.19           2.94           3.19
 interpolator monotonic codes, periods                            64, 1          64, 1          64, 1
-interpolator INL                                            ps   1.91           3.81           3.70
+interpolator INL                                            ps   1.71           1.99           2.87
 interpolator edge faults                                         0              0              0
-pi0 falling-edge period over code steps                     ps   195.0 to 204.8 192.6 to 207.3 194.7 to 205.5
-clk_word period over code steps                             ps   795.2 to 804.3 793.8 to 805.7 794.7 to 805.3
-steady window of d[k] at its demux capture, wrong decisions ps   58.5, 0        46.1, 0        61.0, 0
-slicer kickback at the input, worst level and sign          mV   1.50           1.35           1.61
-kickback at the next sampling instant                       mV   1.49           1.35           1.57
-kickback, common mode                                       mV   3.70           2.47           5.90
+pi0 falling-edge period over code steps                     ps   194.1 to 205.6 190.8 to 208.4 194.6 to 205.1
+clk_word period over code steps                             ps   794.1 to 804.9 791.8 to 807.8 794.4 to 804.5
+steady window of d[k] at its demux capture, wrong decisions ps   56.5, 0        41.3, 0        61.0, 0
+slicer kickback at the input, worst level and sign          mV   3.30           2.35           4.54
+kickback at the next sampling instant                       mV   1.46           0.74           2.16
+kickback, common mode                                       mV   7.38           6.12           6.69
 =========================================================== ==== ============== ============== ==============
 
 The slicer's input-referred noise is measured in two ways, both on up0 with
@@ -263,64 +261,51 @@ The transient measurement injects seeded channel noise into the core and
 precharge devices, counts 120 decisions at four input levels and fits
 their spread. The larger figure feeds the model's fit where the two differ
 by more than 30 %. The figures below are from the schematic
-(``build/noise/c_tt``, ``c_ss`` and ``c_ff``), against the plan's budget of
-2 mV rms.
+(same run), against the plan's budget of 2 mV rms. The slicer before the
+redesign of design failures, note 3.13, gave 4.29, 5.32 and 3.15 mV by the
+estimate and 6.58, 9.12 and 6.06 mV by the transient measurement
+(``build/noise/c_tt``, ``c_ss`` and ``c_ff``).
 
 =========================================================== ====== ========== ========== ==========
 figure                                                      unit   tt         ss         ff
 =========================================================== ====== ========== ========== ==========
-slicer noise, estimate                                      mV rms 4.29       5.32       3.15
-slicer noise, transient decisions, with standard error      mV rms 6.58, 0.87 9.12, 1.23 6.06, 0.82
+slicer noise, estimate                                      mV rms 1.59       1.81       1.49
+slicer noise, transient decisions, with standard error      mV rms 2.63, 0.35 3.58, 0.49 2.68, 0.36
+slicer integration time                                     ps     9.13       13.86      5.92
 figure that feeds the fit                                          transient  transient  transient
 =========================================================== ====== ========== ========== ==========
 
-The latch, which the estimate leaves out, adds about as much as the input
-pair at an integration gain of about 2 (design failures, note 3.12).
+The latch, which the estimate leaves out, reaches the input divided only by
+the integration gain of 1.6 to 1.9, so the transient figure misses the
+budget (design failures, notes 3.12 and 3.13).
 
 6.3 Link model
 --------------
 
 The model's figures are listed below. The opening at 1e-12 is an estimate,
 which assumes the specification's transmit jitter (0.01 UI rms random and
-0.05 UI peak-to-peak sinusoidal at 100 MHz), the interpolator's
-quantisation and the noise given in the table, the front end's .noise at the
-slicer input plus an estimate of the slicer's own input-referred noise.
-The table's opening is the stacked figure of this run. The statistical eye
-was rebuilt after it (design failures, note 2.9), and the rebuilt eye's
-opening follows the table.
+0.05 UI peak-to-peak sinusoidal at 100 MHz) and the noise given in the
+table, the front end's .noise at the slicer input weighted by the slicer's
+window plus the slicer's own noise. The statistical eye averages the
+voltage error rate over the transmit jitter's density at each sampling
+time, filters the pulse by the slicer's integration window, sets each
+slicer's threshold from its trained DAC code and reduces each phase's span
+by twice the distance of its trained sampling time from its own centre,
+never by less than the largest interpolator step near the code (design
+failures, note 2.9). The stacked figure, with the jitter as dual-Dirac on
+the span of ISI and noise, is printed beside it.
 
 ============================================================= ====== ========== ========== ==========
 figure                                                        unit   tt         ss         ff
 ============================================================= ====== ========== ========== ==========
 training time from the release of rst_n                       us     11.6       11.6       11.6
-horizontal opening at 1e-12 (estimate)                        UI     0.060      -0.328     0.156
-noise assumed, front end and slicer estimate                  mV rms 2.42, 4.29 2.21, 5.32 2.47, 3.15
-model eye height, error against the transistors               mV, %  82.4, 0.8  67.0, 0.6  73.2, 1.5
-model eye width, error against the transistors                UI, %  0.79, 4.8  0.80, 1.2  0.85, 1.2
-margin scan against the transistor eye, worst of three phases %      4.3        13.9       9.6
-trained phase against the transistor eye centre               ps     -2.9       -3.5       -0.1
-============================================================= ====== ========== ========== ==========
-
-The rebuilt eye averages the voltage error rate over the transmit jitter's
-density at each sampling time, filters the pulse by the slicer's integration
-window, sets each slicer's threshold from its trained DAC code and reduces
-each phase's span by twice the distance of its trained sampling time from
-its own centre, never by less than the largest interpolator step near the
-code. On the fits of the CI run of commit 014e1f0, trained through
-``miyori-link train`` (model, ``build/eye/noise_fit``), it gives the
-figures below, with the stacked figure beside it as
-``opening_stacked_ui``.
-
-============================================================= ====== ========== ========== ==========
-figure                                                        unit   tt         ss         ff
-============================================================= ====== ========== ========== ==========
-horizontal opening at 1e-12                                   UI     0.225      -0.180     0.326
-stacked figure                                                UI     0.059      -0.327     0.156
+horizontal opening at 1e-12 (estimate)                        UI     0.401      0.152      0.426
+stacked figure                                                UI     0.273      0.079      0.262
 worst phase                                                          0          2          0
-its span, ISI, noise and jitter                               UI     0.300      0          0.390
-its trained sampling time from its own centre                 ps     1.23       4.50       1.59
-total noise, front end and slicer estimate                    mV rms 4.93       5.76       4.00
-slicer integration window                                     ps     3.58       4.89       2.07
+noise assumed, front end and slicer                           mV rms 1.83, 2.63 1.56, 3.58 1.86, 2.68
+model eye height, error against the transistors               mV, %  77.2, 4.7  55.0, 11.2 72.2, 7.0
+model eye width, error against the transistors                UI, %  0.81, 2.4  0.79, 2.5  0.83, 2.4
+margin scan against the transistor eye, worst of three phases %      6.6        13.9       9.1
 ============================================================= ====== ========== ========== ==========
 
 The logic bench closes rx_logic's loops around the model in 19 cases on
@@ -330,8 +315,12 @@ integration window by ``tests/cases/link/refit.sh``. All 19 cases pass
 (``make logic-bench``, model, ``build/logic19``), among them scans of a
 lane whose training failed or timed out, training at the largest count
 length, which takes 5,541,440 cycles, and training of each corner's fit
-with the slicer's noise at 0.1 mV. The Icarus reset test finds no unknown output after
-reset.
+with the slicer's noise at 0.1 mV. On the fits of the CI run of commit
+391b8ba, with the present slicer and interpolator, the case h1_minus_4p5_mv
+misses, because the h1 search ends at -1 code (-3.0 mV) against -6.1 mV at
+the trained phase (``build/logic_391b8ba.log``), so those fits are not
+committed yet (section 12). The Icarus reset test finds no unknown output
+after reset.
 
 6.4 Logic timing
 ----------------
@@ -406,54 +395,55 @@ largest step, codes 26 to 27 (up2)     mV     3.23         3.26         3.14    
 6.6 Sign-off run time
 ---------------------
 
-The CI run of commit fe45665 (``.ci/run`` in a fresh clone on eight cores)
-took 4,379 s. The build, unit tests and lock check took 158 s, the
-specification's rows 3,608 s and the planted faults 613 s, set by the DFE
-select fault's phases benches (611 s) ahead of the SDC fault's flow to the
-clock tree (525 s), both read from their folders' times. Sign-off starts
-one bench at a corner on each core, in the order of the rows, and the
-model, lane, dac and
+The CI run of commit f7aa0bf (``.ci/run`` in a fresh clone on eight cores),
+whose circuits and benches are those of commit 391b8ba, took 3,899 s. The
+build, unit tests and lock check took 144 s, the specification's rows
+3,154 s and the planted faults 601 s. Sign-off starts one bench at a
+corner on each core, in the order of the rows, and the model, lane, dac and
 pi benches run their own block runs or decks on every core. The lane's
-transient, the flows and the logic bench run at nice 0, the lane's block
-runs at nice 2, and the model bench's block runs and the block benches at
-nice 8. The time of each bench run is listed below, with its start and end
-in minutes from the start of the rows, read from the times of its command
-files, its time-out and the share of the time-out that it used. The tt
-model bench used more than half of its time-out, and the run missed both
-the 30-minute aim and 60 minutes (design failures, notes 11.13 and 11.14).
+transient, the trainings, the flows and the logic bench run at nice 0, and
+every block run and block bench at nice 8. The time of each bench run is
+listed below, with its start and end in minutes from the start of the rows,
+read from the times of its command files, its time-out and the share of the
+time-out that it used. Every bench used less than half of its time-out, and
+the run missed both the 30-minute aim and 60 minutes (design failures, note
+11.15).
 
 ========= ====== ====== ====== ========== ========== ========
 bench     corner start  end    minutes    time-out   share
 ========= ====== ====== ====== ========== ========== ========
-dac       ff     38.9   44.9   6.0        40         15 %
-dac       ss     37.8   43.8   6.0        40         15 %
-dac       tt     37.5   43.1   5.7        40         14 %
-flow      tt     27.7   60.1   32.5       75         43 %
-flow_cts  tt     28.6   41.9   13.2       30         44 %
-kickback  ff     30.9   37.8   6.9        30         23 %
-kickback  ss     30.1   37.5   7.4        30         25 %
-kickback  tt     29.0   36.9   7.8        30         26 %
-lane      ff     0.0    32.1   32.1       90         36 %
-lane      ss     0.0    30.1   30.1       90         33 %
-lane      tt     0.0    30.9   30.9       90         34 %
-logic     tt     26.9   28.6   1.8        20         9 %
-model     ff     25.3   38.9   13.5       45         30 %
-model     ss     17.7   35.0   17.3       45         38 %
-model     tt     0.0    25.3   25.3       45         56 %
-phases    ff     36.9   55.3   18.5       100        18 %
-phases    ss     35.0   53.4   18.4       100        18 %
-phases    tt     32.1   51.2   19.0       100        19 %
-pi        ff     43.1   53.1   10.0       100        10 %
-pi        ss     0.0    17.7   17.7       100        18 %
-pi        tt     41.9   52.0   10.1       100        10 %
-slicer    ff     0.0    27.7   27.7       100        28 %
-slicer    ss     0.0    29.0   29.0       100        29 %
-slicer    tt     0.0    26.9   26.9       100        27 %
+dac       ff     38.8   47.1   8.2        40         20 %
+dac       ss     37.4   46.4   8.9        40         22 %
+dac       tt     35.6   44.5   8.9        40         22 %
+flow      tt     19.5   51.9   32.4       75         43 %
+flow_cts  tt     19.6   32.2   12.6       30         42 %
+kickback  ff     31.2   35.6   4.4        30         15 %
+kickback  ss     29.0   34.7   5.7        30         19 %
+kickback  tt     21.5   31.2   9.8        30         33 %
+lane      ff     0.0    40.3   40.3       90         45 %
+lane      ss     0.0    37.4   37.4       90         42 %
+lane      tt     0.0    38.8   38.8       90         43 %
+logic     tt     19.3   21.5   2.1        20         10 %
+model     ff     18.6   33.9   15.2       45         34 %
+model     ss     12.0   29.0   17.0       45         38 %
+model     tt     0.0    18.6   18.6       45         41 %
+phases    ff     34.7   51.1   16.4       100        16 %
+phases    ss     33.9   50.5   16.6       100        17 %
+phases    tt     32.2   49.9   17.6       100        18 %
+pi        ff     44.5   50.3   5.8        100        6 %
+pi        ss     0.0    12.0   12.0       100        12 %
+pi        tt     40.3   50.0   9.8        100        10 %
+slicer    ff     0.0    19.6   19.6       100        20 %
+slicer    ss     0.0    19.3   19.3       100        19 %
+slicer    tt     0.0    19.5   19.5       100        20 %
 ========= ====== ====== ====== ========== ========== ========
 
-The schematic lanes' transients ran at 4.70, 4.54 and 4.90 CPU seconds a bit at tt,
-ss and ff in this run, against 2.62 at tt in the step-cap comparison of
-design failures, note 5.8.
+The schematic lanes' transients ran at 4.25, 4.10 and 4.37 CPU seconds a bit at tt, ss and
+ff in this run, against 2.62 at tt in the step-cap comparison of design
+failures, note 5.8. In the CI run of commit 391b8ba, with the same benches,
+the rows took 3,611 s, and the flow (38.6 of 75 minutes), the flow to the
+clock tree (15.7 of 30) and the ff lane (47.0 of 90) used more than half of
+their time-outs.
 
 7. Energy
 =========
@@ -467,14 +457,15 @@ below comes from the lane bench at each corner (schematic, same run).
 figure                              unit   tt     ss     ff
 =================================== ====== ====== ====== ======
 front end, bias and 50 uA reference pJ/bit 0.0661 0.0603 0.0721
-clock receivers and interpolators   pJ/bit 0.0246 0.0177 0.0292
-slicers, DACs, selects and latches  pJ/bit 0.0098 0.0085 0.0118
-divider and demux                   pJ/bit 0.0038 0.0033 0.0046
-whole lane                          pJ/bit 0.1043 0.0898 0.1177
+clock receivers and interpolators   pJ/bit 0.0438 0.0315 0.0598
+slicers, DACs, selects and latches  pJ/bit 0.0199 0.0185 0.0222
+divider and demux                   pJ/bit 0.0038 0.0032 0.0045
+whole lane                          pJ/bit 0.1336 0.1136 0.1586
 =================================== ====== ====== ====== ======
 
-The front end, with its two CML stages always on, takes about two thirds of
-the energy. Every corner lies far below the specification's 0.6 pJ/bit and
+The front end, with its two CML stages always on, takes about half of the
+energy, and the interpolators' fast receiver edges and leaks about a
+third. Every corner lies far below the specification's 0.6 pJ/bit and
 the stretch value of 0.45 pJ/bit.
 
 8. Slicer kickback
@@ -493,13 +484,14 @@ run as section 6). The project's row holds the differential kick to at most
 ======================================= ====== ====== ====== ======
 figure                                  unit   tt     ss     ff
 ======================================= ====== ====== ====== ======
-differential kick, worst level and sign mV     1.50   1.35   1.61
-differential kick at the next sample    mV     1.49   1.35   1.57
-common-mode kick                        mV     3.70   2.47   5.90
+differential kick, worst level and sign mV     3.30   2.35   4.54
+differential kick at the next sample    mV     1.46   0.74   2.16
+common-mode kick                        mV     7.38   6.12   6.69
 ======================================= ====== ====== ====== ======
 
-The kick at the next sampling instant takes 1.5 mV of the eye, which is
-1.8 % of the eye height at tt and 2.0 % at ss, or about 4 % of a half-eye.
+The kick at the next sampling instant takes 1.5 mV of the eye at tt and
+2.2 mV at ff, 1.8 % and 2.8 % of the eye height there. The kick grew with
+the slicer's input pair, 3.5 times wider since design failures, note 3.13.
 The kick acts against the input, like a small loss of gain at the instant of
 decision, and the common-mode part is rejected by the slicers' input pairs.
 The transistor lane of section 6 carries the kick in its eye, while the
@@ -611,14 +603,19 @@ flow_routed.png             routed rx_logic, metals 2 to 7                      
 The items below are not met or not built, and each stands in the pending
 list, which CI prints in full.
 
-- Horizontal opening at 1e-12 (specification: at least 0.15 UI, model
-  estimate): 0.225 UI at tt, -0.180 UI at ss and 0.326 UI at ff on the
-  fits of the CI run of commit 014e1f0 (section 6.3), with 4.9, 5.8 and
-  4.0 mV rms of noise assumed, most of it the slicer's own noise estimate
-  of 4.29, 5.32 and 3.15 mV against the 2 mV of the noise budget.
+- The slicer's input-referred noise is 2.63, 3.58 and 2.68 mV rms at tt,
+  ss and ff by the transient measurement against the plan's 2 mV (section
+  6.2). The opening at 1e-12 is met at every corner with it, at ss by
+  0.002 UI (section 6.3).
 - The crossed-corner cases of section 9.
 - The h1 search ends more than one DAC step from the h1 at the trained
-  phase in 102 of 800 seeded runs on the model (design failures, note 7.9).
+  phase in 102 of 800 seeded runs on the model (design failures, note 7.9),
+  and on the fits of the CI run of commit 391b8ba in the logic bench's case
+  h1_minus_4p5_mv, so the committed fits are still those of commit 014e1f0.
+- With wire loads doubled, the interpolator's shortest falling-edge period
+  at ss is 189.09 ps against 190 ps and its shortest word period 789.993 ps
+  against 790 ps (design failures, note 4.8).
 - Aims: CI in 30 minutes, the lane at 2 CPU seconds a bit or less, the
-  interpolator's INL near 3 ps at every corner, and an h1 that the DFE
-  removes (the CTLE equalises h1 to -4.2 to -1.7 mV on this channel).
+  interpolator's INL near 2 ps at every corner (2.87 ps at ff), and an h1
+  that the DFE removes (the CTLE equalises h1 to -3.4 to -2.3 mV on this
+  channel).

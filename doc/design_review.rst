@@ -172,7 +172,7 @@ the design as it stands, and the table says where it was settled.
        time the routed logic against it.
 
 3. Findings of the first lane's review
-=====================================
+======================================
 
 The first transistor lane was measured at tt and ss after it landed, and its
 netlists, benches and measurements were read against the plan. Each finding
@@ -288,9 +288,9 @@ The trained lane was measured after the logic, model, corners, flow and
 faults landed. Its netlists were read, the link model's statistical eye was
 recomputed from the committed fits, and the logic's sequencer and scan were
 driven through cases that the logic bench did not hold. Each finding below
-was shown with a failing case and numbers. No requirement was eased. TL-2
-and TL-8 are open and stand in ``signoff/pending`` under opening_1e12,
-because they are settled with the slicer's noise.
+was shown with a failing case and numbers. No requirement was eased. The
+slicer's noise budget of TL-2 and the fault of TL-8 are open and stand in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -313,22 +313,23 @@ because they are settled with the slicer's noise.
        against its own eye's centre. The stacked figure is printed beside
        the opening as opening_stacked_ui.
      - The model's tests statistical_eye_* and the opening row at every
-       corner, which stays on the pending list while ss is closed with the
-       present slicer noise (design failures, note 2.9).
+       corner, met with 0.401, 0.152 and 0.426 UI in the CI run of commit
+       391b8ba (design failures, note 2.9).
    * - TL-2
      - The opening was called out of reach after three slicer trials, none
        of which added capacitance to the integrating nodes. The slicer's
        noise estimate is 4.29, 5.32 and 3.15 mV at tt, ss and ff.
      - high
-     - Partly built. The second measurement (seeded transient noise,
+     - The second measurement (seeded transient noise,
        decisions fitted by probit) gives 6.58, 9.12 and 6.06 mV, because the
        latch adds about as much as the pair, and the larger figure feeds the
        fit. The slicer now has 4 fF on dp and dn and a core 3.5 times wider, 1.59,
        1.81 and 1.49 mV by the estimate and 2.63, 3.58 and 2.68 mV by the
-       transient measurement, which still misses 2 mV.
+       transient measurement, which still misses 2 mV
+       (slicer-noise-budget in ``signoff/pending``).
      - The model and lane benches print both figures at every corner
-       (design failures, note 3.12). The opening_1e12 row stays on the
-       pending list.
+       (design failures, notes 3.12 and 3.13), and the opening row is met
+       at every corner.
    * - TL-3
      - A scan start refused outside done or hold kept the old error count
        and saturated flag, so a failed lane read open. With no input,
@@ -392,8 +393,8 @@ because they are settled with the slicer's noise.
      - medium
      - Open. A circuit fault caught by a row of the model once the opening
        is met.
-     - Not built yet. The DAC leg fault is now caught by the dac bench's
-       rows.
+     - Not built yet (tl8-model-fault in ``signoff/pending``). The DAC leg
+       fault is now caught by the dac bench's rows.
 
 The plan's changes after that review, the noise budget and the statistical
 eye, were read once more with the fits and the model run on copies. Each

@@ -265,7 +265,12 @@ therefore held by the front end's ISI and noise, and no slicer reaches
 slicer also fails training with the rx_logic of this change at 0.1 mV of
 slicer noise (cause 3, fine phase scan), while the present slicer's ss fit
 trains to done with 5.9 mV of total noise (``build/me/lane_ss``), which is
-not explained yet.
+not explained yet. With the slicer of note 3.13 the fits of the CI run of
+commit 391b8ba train to done at every corner with their own noise and with
+the slicer's noise set to 0.1 mV (model, logic bench cases
+train_CORNER_quiet_slicer on those fits, ``build/logic_391b8ba.log``), so
+the failure is gone with that slicer. The fits of the three-times core are
+no longer at hand, and its cause was not found.
 
 The DAC step at the lane's common mode is 2.82 to 3.16 mV at tt, 3.29 to
 3.64 mV at ss and 2.31 to 2.62 mV at ff. The present slicer gives 3.10 to
@@ -1525,3 +1530,26 @@ seventh. A 1.5 or 2 ps step in the whole-lane decks moved the pulse's
 cursors or the ss eye beyond what note 5.8 allows (note 11.12), so 60
 minutes waits for a cheaper lane deck or fewer block runs; the aim stands
 in ``signoff/pending`` (ci-wall-time).
+
+11.15 Block runs at nice 8 beside the lanes moved the late bench to the flows
+-----------------------------------------------------------------------------
+
+The model bench now runs at nice 0 and every block run of the model and
+lane benches at nice 8, level with the block benches, so that the tt model
+bench shares the cores evenly with the lanes' block runs. In the CI run of
+commit 391b8ba, which also carries the slicer's transient noise runs and the
+new slicer and interpolator, the rows took 3,611 s. The tt model bench took
+20.5 of its 45 minutes against 25.3, and the ss and ff model benches 20.4
+and 18.4. The lanes' block runs took 20 to 22 minutes, and the lanes ended
+after 41.1 to 47.0 of their 90 minutes, the ff lane over half. The flow
+started 21.6 minutes in against 27.7 but took 38.6 of its 75 minutes, and
+the flow to the clock tree 15.7 of its 30, both over half, because they ran
+beside the lanes' transients and the block benches (datasheet, section 6.6).
+The faults of that run were not timed, because the run was stopped after
+the opening's stale pending row failed the rows. The CI run of commit
+f7aa0bf, with the same benches, took 3,899 s in all: the rows 3,154 s, with
+every bench inside half of its time-out (the ff lane 40.3 of 90 minutes, the
+flow 32.4 of 75 and the tt model bench 18.6 of 45), and the faults 601 s.
+The two runs differ only in how the benches fell beside each other on the
+cores. Fix: none yet. The rows are still bound by the cores, and the aim
+stands in ``signoff/pending`` (ci-wall-time).

@@ -26,19 +26,27 @@ for corner in tt ss ff; do
     run=$source/$corner
     out=tests/cases/link/fit_$corner.fit
 
-    # arguments as benches/lane.sh gives them, read back from the run's files
+    # arguments as benches/lane.sh gives them, read back from the run's files;
+    # runs before the transient noise measurement fed the estimate to the fit
+    if grep -q '^slicer_noise_fit_mv_rms = ' "$run/command.log"; then
+        slicer_noise=$(figure slicer_noise_fit_mv_rms "$run/command.log")
+    else
+        slicer_noise=$(figure slicer_noise_mv_rms "$run/logs/slicer_noise.log")
+    fi
     launch=$(awk -v t="$(figure first_bit_s "$run/pulse/tx.log")" 'BEGIN { printf "%.6e", t - 25e-12 }')
     "$bin" fit --corner "$corner" --pulse-wave "$run/pulse/pulse.txt" --column vsl \
         --pulse-launch-s "$launch" --baseline-mv "$(figure baseline_mv "$run/pulse/figures.log")" \
         --phase "$run/phase/phase.txt" --shift-ps "$(figure clock_path_shift_ps "$run/pulse/shift.log")" \
         --trips "$run/trip/trips.txt" --clock-to-bit-ps "$(figure clock_to_bit_ps "$run/command.log")" \
         --noise-mv "$(figure front_end_noise_mv_rms "$run/noise/figures.log")" \
-        --slicer-noise-mv "$(figure slicer_noise_mv_rms "$run/logs/slicer_noise.log")" \
+        --slicer-noise-mv "$slicer_noise" \
         --h0-mv "$(figure h0_mv "$run/pulse/figures.log")" --h1-mv "$(figure h1_mv "$run/pulse/figures.log")" \
         --integration-ps "$(figure integration_ps "$run/logs/slicer_noise.log")" --out "$scratch/fit.txt" \
         > /dev/null
-    if ! cmp -s <(grep -v '^integration_ps ' "$scratch/fit.txt") <(grep -v '^integration_ps ' "$run/fit.txt"); then
-        echo "refit.sh: the refit of $corner differs from $run/fit.txt beyond integration_ps" >&2
+    # runs before the integration window was carried lack its record
+    if ! cmp -s <(grep -v '^integration_ps ' "$scratch/fit.txt") <(grep -v '^integration_ps ' "$run/fit.txt")  \
+        || { grep -q '^integration_ps ' "$run/fit.txt" && ! cmp -s "$scratch/fit.txt" "$run/fit.txt"; }; then
+        echo "refit.sh: the refit of $corner differs from $run/fit.txt" >&2
         exit 1
     fi
 

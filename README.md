@@ -19,30 +19,31 @@ The termination taps each 50 Ω leg at a quarter of its length, so CTLE 1 sees �
 
 ## 2. Results
 
-The table below lists the main figures of the CI run of commit 1ac6b03 (`.ci/run` in a fresh clone), the run that the datasheet reports. The circuits have not changed since, while the trip and offset searches now step at 2 ps and the model and lane benches take the phase curve from up steps alone (design failures, notes 11.1 and 11.3). Schematic figures come from ngspice on the hand-written netlists with estimated wire loads, and model figures from the link model on the fit that the model bench made at the same corner. No figure of the analog lane comes from an extracted layout, because the lane is not drawn. Only rx_logic is placed and routed, and its timing comes from the routed layout with extracted parasitics. The datasheet gives every figure, the energy by block, the crossed corners and the wiring sensitivity.
+The table below lists the main figures of the CI run of commit 391b8ba (`.ci/run` in a fresh clone). Its rows all ran and all but the opening's pending row passed; the opening was met at every corner, so sign-off failed the stale pending row, which commit f7aa0bf removed, and the run was stopped in its planted faults. Schematic figures come from ngspice on the hand-written netlists with estimated wire loads, and model figures from the link model on the fit that the model bench made at the same corner. No figure of the analog lane comes from an extracted layout, because the lane is not drawn. Only rx_logic is placed and routed, and its timing comes from the routed layout with extracted parasitics. The datasheet gives every figure, the energy by block, the crossed corners and the wiring sensitivity.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
 | PRBS-7 bits compared, errors | 127, 0 | 127, 0 | 127, 0 | schematic, lane bench |
-| eye height at the slicer inputs, trained h1 applied per branch | 81.8 mV | 66.6 mV | 74.3 mV | schematic, lane bench |
-| eye width at the slicer inputs | 0.83 UI | 0.81 UI | 0.86 UI | schematic, lane bench |
-| energy of the analog lane, clock buffers and 50 µA reference included | 0.104 pJ/bit | 0.090 pJ/bit | 0.118 pJ/bit | schematic, lane bench |
-| main cursor h0, first post-cursor h1 | 50.7, −4.2 mV | 45.1, −1.7 mV | 42.8, −3.5 mV | schematic, pulse runs of the lane bench |
-| DAC step of the eight lane slicers | 2.87 to 3.14 mV | 2.89 to 3.14 mV | 2.77 to 3.06 mV | schematic, trip runs of the lane bench |
-| largest threshold reach, least DAC spare | 66.2, 26.9 mV | 56.4, 37.0 mV | 61.9, 28.5 mV | schematic, lane bench |
-| horizontal opening at 1e-12, trained codes, jitter convolved | 0.225 UI | −0.180 UI | 0.326 UI | model estimate on the fits of the CI run of commit 014e1f0 (`build/eye/noise_fit`), with the noise and jitter of the datasheet, section 6.3; the stacked figure is 0.059 / −0.327 / 0.156 UI |
-| training time from the release of rst_n | 11.6 µs | 11.6 µs | 11.6 µs | model, lane bench |
-| model eye height and width, error against the transistors | 0.8 %, 4.8 % | 0.6 %, 1.2 % | 1.5 %, 1.2 % | model and schematic, lane bench |
-| margin scan against the transistor eye, worst of three phases | 4.3 % | 13.9 % | 9.6 % | model and schematic, lane bench |
-| slicer residual offset after calibration, 32 seeds | 3.06 mV | 3.19 mV | 3.31 mV | schematic, slicer bench |
-| interpolator monotonic codes, INL | 64, 1.91 ps | 64, 3.81 ps | 64, 3.70 ps | schematic, pi bench |
-| steady window of d[k] at its demux capture, wrong decisions | 58.5 ps, 0 | 46.1 ps, 0 | 61.0 ps, 0 | schematic, phases bench |
-| slicer kickback at the input | 1.50 mV | 1.35 mV | 1.61 mV | schematic, kickback bench |
+| eye height at the slicer inputs, trained h1 applied per branch | 81.0 mV | 61.9 mV | 77.6 mV | schematic, lane bench |
+| eye width at the slicer inputs | 0.83 UI | 0.81 UI | 0.85 UI | schematic, lane bench |
+| energy of the analog lane, clock buffers and 50 µA reference included | 0.134 pJ/bit | 0.114 pJ/bit | 0.159 pJ/bit | schematic, lane bench |
+| main cursor h0, first post-cursor h1 | 51.4, −2.4 mV | 43.3, −2.3 mV | 42.6, −3.4 mV | schematic, pulse runs of the lane bench |
+| DAC step of the eight lane slicers | 2.94 to 3.11 mV | 2.88 to 3.04 mV | 2.97 to 3.16 mV | schematic, trip runs of the model bench |
+| largest threshold reach, least DAC spare | 64.1, 29.6 mV | 54.6, 37.1 mV | 63.4, 31.5 mV | schematic, lane bench |
+| slicer noise, estimate and transient measurement | 1.59, 2.63 mV | 1.81, 3.58 mV | 1.49, 2.68 mV | schematic, model bench, up0 |
+| horizontal opening at 1e-12, trained codes, jitter convolved | 0.401 UI | 0.152 UI | 0.426 UI | model estimate, model bench, with the noise and jitter of the datasheet, section 6.3; the stacked figure is 0.273 / 0.079 / 0.262 UI |
+| training time from the release of rst_n | 11.6 µs | 11.6 µs | 11.6 µs | model, model bench |
+| model eye height and width, error against the transistors | 4.7 %, 2.4 % | 11.2 %, 2.5 % | 7.0 %, 2.4 % | model and schematic, lane bench |
+| margin scan against the transistor eye, worst of three phases | 6.6 % | 13.9 % | 9.1 % | model and schematic, lane bench |
+| slicer residual offset after calibration, 32 seeds | 3.19 mV | 2.94 mV | 3.19 mV | schematic, slicer bench |
+| interpolator monotonic codes, INL | 64, 1.71 ps | 64, 1.99 ps | 64, 2.87 ps | schematic, pi bench |
+| steady window of d[k] at its demux capture, wrong decisions | 56.5 ps, 0 | 41.3 ps, 0 | 61.0 ps, 0 | schematic, phases bench |
+| slicer kickback at the input | 3.30 mV | 2.35 mV | 4.54 mV | schematic, kickback bench |
 | channel loss at 10 GHz | 14.0 dB | | | model, `miyori channel` |
 
 rx_logic goes through the stock OpenROAD flow on the asap7 platform (`make flow`, into `build/flow`). With 10 ps of clock uncertainty and a derate of 5 % early and late, the routed layout has 30 ps of setup and 27 ps of hold slack at the slow corner and 121 ps and 18 ps at the fast one, with extracted parasitics and no routing violation (`build/flowfix/full`, datasheet, section 6.4). The derate is measured on the clock networks as well as the data paths, and a second, shorter run of the flow to the built clock tree (`flow/run.sh --cts`) measures it before routing.
 
-The logic bench runs 19 cases around the model on the fits of the CI run of commit 014e1f0, kept in `tests/cases/link` with their generator `refit.sh`, and all 19 pass (`make logic-bench`, model, `build/logic19`). Three of them scan a lane whose training failed or timed out and train at the largest count length, and three train each corner's fit with the slicer's noise at 0.1 mV. The Icarus reset test finds no unknown output after reset.
+The logic bench runs 19 cases around the model on the fits of the CI run of commit 014e1f0, kept in `tests/cases/link` with their generator `refit.sh`, and all 19 pass (`make logic-bench`, model, `build/logic19`). On the fits of the CI run of commit 391b8ba, with the present slicer and interpolator, case h1_minus_4p5_mv misses: the h1 search ends at −1 code (−3.0 mV) against −6.1 mV at the trained phase (`build/logic_391b8ba.log`), so those fits are not committed yet (`signoff/pending`, h1-search-seeds). Three of them scan a lane whose training failed or timed out and train at the largest count length, and three train each corner's fit with the slicer's noise at 0.1 mV. The Icarus reset test finds no unknown output after reset.
 
 The sign-off run also plants four faults, each a patch under `tests/faults` that it applies to a copy of the project, and each must make a row fail that passes without it. They are listed below with the figures that single-bench runs at tt printed with each patch applied (schematic or routed layout; the sign-off run reruns each row at every corner).
 
