@@ -245,6 +245,7 @@ void print_statistical_eye(host::Host& logic, bool done)
     print("rj_ui_rms", eye ? eye->rj_ui_rms : 0);
     print("sj_ui_pp", eye ? eye->sj_ui_pp : 0);
     print("sj_hz", eye ? eye->sj_hz : 0);
+    print("clock_jitter_ps_rms", eye ? eye->clock_jitter_ps_rms : 0);
     print("noise_mv_rms", eye ? eye->noise_mv_rms : 0);
     print("window_ps", eye ? eye->window_ps : 0);
 }

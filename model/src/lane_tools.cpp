@@ -237,7 +237,8 @@ void write_fit(std::ostream& out, const LinkFit& fit)
     std::snprintf(line, sizeof line, "noise_mv_rms %.4f\nslicer_noise_mv_rms %.4f\nh0_mv %.3f\nh1_mv %.3f\n",
                   fit.noise_mv_rms, fit.slicer_noise_mv_rms, fit.h0_mv, fit.h1_mv);
     out << line;
-    std::snprintf(line, sizeof line, "integration_ps %.3f\n", fit.integration_ps);
+    std::snprintf(line, sizeof line, "integration_ps %.3f\nclock_jitter_ps %.3f\n", fit.integration_ps,
+                  fit.clock_jitter_ps);
     out << line;
 }
 
@@ -679,7 +680,7 @@ int run_fit(const std::vector<std::string>& words)
 {
     const Arguments arguments(words, {"corner", "pulse-wave", "pulse-launch-s", "column", "baseline-mv", "shift-ps",
                                       "phase", "trips", "clock-to-bit-ps", "noise-mv", "slicer-noise-mv", "h0-mv",
-                                      "h1-mv", "integration-ps", "out"});
+                                      "h1-mv", "integration-ps", "clock-jitter-ps", "out"});
     LinkFit fit{};
     fit.corner = arguments.text("corner");
     fit.ui_ps = 1e12 * unit_interval;
@@ -702,10 +703,13 @@ int run_fit(const std::vector<std::string>& words)
     fit.h0_mv = arguments.number("h0-mv");
     fit.h1_mv = arguments.number("h1-mv");
     fit.integration_ps = arguments.number("integration-ps");
+    fit.clock_jitter_ps = arguments.number("clock-jitter-ps");
     if (!(fit.noise_mv_rms > 0) || !(fit.slicer_noise_mv_rms > 0) || !(fit.h0_mv > 0))
         throw Failure("noise and h0 must be positive");
     if (!(fit.integration_ps > 0) || fit.integration_ps > fit.ui_ps)
         throw Failure("--integration-ps must be positive and at most one UI");
+    if (fit.clock_jitter_ps < 0)
+        throw Failure("--clock-jitter-ps must not be negative");
 
     std::ofstream out = open_output(arguments.text("out"));
     write_fit(out, fit);

@@ -21,7 +21,7 @@ const std::array<const char*, 8> slicer_names = {"up0", "dn0", "up1", "dn1", "up
 const std::set<std::string> scalar_keys = {"ui_ps",          "period_ps",           "clock_to_bit_ps",
                                            "pulse_start_ps", "pulse_step_ps",       "noise_mv_rms",
                                            "slicer_noise_mv_rms", "h0_mv",          "h1_mv",
-                                           "integration_ps"};
+                                           "integration_ps", "clock_jitter_ps"};
 
 // x folded into [-period/2, period/2)
 double wrap(double x, double period) { return x - period * std::floor(x / period + 0.5); }
@@ -134,6 +134,7 @@ LinkFit LinkFit::parse(const std::string& text, const std::string& origin)
     fit.h0_mv = scalars["h0_mv"];
     fit.h1_mv = scalars["h1_mv"];
     fit.integration_ps = scalars["integration_ps"];
+    fit.clock_jitter_ps = scalars["clock_jitter_ps"];
 
     // values the model depends on
     if (!(fit.ui_ps > 0) || std::fabs(fit.period_ps - 4 * fit.ui_ps) > 1e-6 * fit.ui_ps)
@@ -142,6 +143,8 @@ LinkFit LinkFit::parse(const std::string& text, const std::string& origin)
         throw Failure(origin + ": pulse_step_ps must be positive");
     if (fit.noise_mv_rms < 0 || fit.slicer_noise_mv_rms < 0)
         throw Failure(origin + ": negative noise");
+    if (fit.clock_jitter_ps < 0)
+        throw Failure(origin + ": negative clock jitter");
     if (fit.integration_ps < 0 || fit.integration_ps > fit.ui_ps)
         throw Failure(origin + ": integration_ps must lie between 0 and one UI");
     for (const SlicerFit& slicer : fit.slicers)
@@ -358,6 +361,8 @@ std::array<int, 16> LinkModel::word(const LaneInputs& in)
             const bool up = in.force_up || (!in.force_dn && previous_decision_ == 1);
             const int slicer = up ? up_slicer(k) : dn_slicer(k);
             const int code = up ? in.dac_up[k] : in.dac_dn[k];
+            // The fit's receiver clock jitter enters the statistical eye only, so
+            // the random draws of training do not depend on it.
             const double t = fit_.clock_to_bit_ps + phase0_ps_ + after_phase0[k] +
                              fit_.slicers[std::size_t(slicer)].aperture_ps + period * double(cycle_ + j);
             last_sample_ps_[k] = t;

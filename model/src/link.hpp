@@ -33,6 +33,7 @@ struct LinkFit {
     std::array<SlicerFit, 8> slicers;  // up0 dn0 up1 dn1 up2 dn2 up3 dn3
     double noise_mv_rms, slicer_noise_mv_rms, h0_mv, h1_mv;
     double integration_ps;  // slicer's integration window
+    double clock_jitter_ps;  // receiver clock path, rms
 
     static LinkFit read(const std::string& path);
     static LinkFit parse(const std::string& text, const std::string& origin);
@@ -177,6 +178,7 @@ struct StatisticalEye {
     double rj_ui_rms = 0;
     double sj_ui_pp = 0;
     double sj_hz = 0;
+    double clock_jitter_ps_rms = 0;  // receiver's, convolved with the transmit random jitter
     double noise_mv_rms = 0;
     double window_ps = 0;
 };
@@ -186,7 +188,8 @@ struct StackedEye {
     double opening_ui = 0;
     double eye_width_isi_ui = 0;
     double rj_ui_rms = 0;
-    double rj_ui = 0;  // both sides at Q = 7.03
+    double clock_jitter_ps_rms = 0;
+    double rj_ui = 0;  // both sides at Q = 7.03, transmit and receiver summed in power
     double sj_ui_pp = 0;
     double quantisation_ui = 0;
     double centring_ui = 0;

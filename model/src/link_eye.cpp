@@ -137,14 +137,15 @@ private:
 };
 
 // ----------------------------------------------------------------------------
-// transmit jitter
+// transmit and receiver jitter
 // ----------------------------------------------------------------------------
 
 // probability of each grid offset, Gaussian random convolved with the arcsine
-// density of a sinusoid of random phase
-std::vector<double> jitter_weights(const TransmitJitter& jitter, double ui_ps)
+// density of a sinusoid of random phase; the receiver's clock jitter joins the
+// transmit random jitter in power
+std::vector<double> jitter_weights(const TransmitJitter& jitter, double ui_ps, double clock_jitter_ps)
 {
-    const double sigma = jitter.enabled ? jitter.random_ui_rms * ui_ps : 0.0;
+    const double sigma = std::hypot(jitter.enabled ? jitter.random_ui_rms * ui_ps : 0.0, clock_jitter_ps);
     const double amplitude = jitter.enabled ? 0.5 * jitter.sinusoidal_ui_pp * ui_ps : 0.0;
 
     auto binned = [](long reach, auto cdf) {
@@ -291,6 +292,7 @@ StatisticalEye statistical_eye(const LinkFit& fit, const TrainedCodes& codes, co
         eye.sj_ui_pp = jitter.sinusoidal_ui_pp;
         eye.sj_hz = jitter.sinusoidal_hz;
     }
+    eye.clock_jitter_ps_rms = fit.clock_jitter_ps;
 
     // The box is centred on the sampling instant. The aperture delay is where
     // an input edge flips the decision, the middle of the window, and it is
@@ -309,7 +311,7 @@ StatisticalEye statistical_eye(const LinkFit& fit, const TrainedCodes& codes, co
     // Each slicer's voltage error rate on one grid of sampling times, two UI
     // round the peak and the jitter's reach beyond. The up slicer follows a one,
     // so both levels carry +h1 against its threshold, and the dn slicer's -h1.
-    const std::vector<double> kernel = jitter_weights(jitter, ui);
+    const std::vector<double> kernel = jitter_weights(jitter, ui, fit.clock_jitter_ps);
     const long kernel_reach = long(kernel.size() / 2);
     double aperture_spread = 0;
     for (int k = 0; k < 4; ++k)
@@ -367,7 +369,7 @@ StatisticalEye statistical_eye(const LinkFit& fit, const TrainedCodes& codes, co
             voltage[i] = 0.5 * (rate_at(up, t + aperture_up - aperture) + rate_at(dn, t + aperture_dn - aperture));
         }
 
-        // transmit jitter averaged into the sampling time
+        // transmit and receiver jitter averaged into the sampling time
         std::vector<double> rate(std::size_t(inner), 0.0);
         for (long i = 0; i < inner; ++i)
             for (std::size_t n = 0; n < kernel.size(); ++n)
@@ -419,12 +421,13 @@ StackedEye stacked_eye(const LinkFit& fit, const TransmitJitter& jitter)
     eye.eye_width_isi_ui = std::min(span.length, one_ui) * scan_step_ps / ui;
     eye.centre_ps = span.length > 0 ? first + (span.start + 0.5 * (span.length - 1)) * scan_step_ps : peak;
 
-    // transmit jitter as dual-Dirac
+    // transmit and receiver jitter as dual-Dirac
     if (jitter.enabled) {
         eye.rj_ui_rms = jitter.random_ui_rms;
         eye.sj_ui_pp = jitter.sinusoidal_ui_pp;
     }
-    eye.rj_ui = 2 * q_1e12 * eye.rj_ui_rms;
+    eye.clock_jitter_ps_rms = fit.clock_jitter_ps;
+    eye.rj_ui = 2 * q_1e12 * std::hypot(eye.rj_ui_rms, eye.clock_jitter_ps_rms / ui);
 
     // interpolator: the code nearest the centre on phase 0, the same bit position on the others
     const std::array<double, 64> delay = fit.unwrapped_phase_ps();

@@ -3,6 +3,7 @@
 // ============================================================================
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <fstream>
 #include <functional>
 #include <sstream>
@@ -192,6 +193,7 @@ TEST_CASE(fit_file_written_and_read_back)
     fit.h0_mv = 40;
     fit.h1_mv = -4;
     fit.integration_ps = 3.6;
+    fit.clock_jitter_ps = 0.25;
     const std::string path = check::scratch("lane_tools") + "/fit.txt";
     {
         std::ofstream out(path);
@@ -204,13 +206,16 @@ TEST_CASE(fit_file_written_and_read_back)
     check::count(check::read_file(path).find("slicer_noise_mv_rms 1.1000") != std::string::npos,
                  "fit holds the slicer noise");
     check::count(near(back.integration_ps, 3.6, 1e-9), "fit keeps the integration window");
+    check::count(near(back.clock_jitter_ps, 0.25, 1e-9), "fit keeps the receiver clock jitter");
+    check::count(check::read_file(path).find("integration_ps 3.600\nclock_jitter_ps 0.250\n") != std::string::npos,
+                 "the clock jitter follows the integration window, to three places");
     check::count_refusal(
         [&] {
             std::string text = check::read_file(path);
-            text.erase(text.find("integration_ps"));
-            LinkFit::parse(text, "fit without its window");
+            text.erase(text.find("clock_jitter_ps"));
+            LinkFit::parse(text, "fit without its clock jitter");
         },
-        "a fit without its integration window fails");
+        "a fit without its clock jitter fails");
 
     fit.slicers[7] = SlicerFit{};
     check::count_refusal(
@@ -229,6 +234,39 @@ TEST_CASE(fit_file_written_and_read_back)
 
 // ----------------------------------------------------------------------------
 // pulse as half the difference of two runs
+TEST_CASE(fit_command_takes_the_receiver_clock_jitter)
+{
+    // a 40 mV triangle 600 ps after a launch at 1 ns, on a 10 mV baseline
+    const std::string wave = write_file("fit_pulse.txt", wave_text({"vsl"}, 2500e-12, [](double t) {
+        return std::vector<double>{0.010 + 0.040 * std::max(0.0, 1 - std::fabs(t - 1600e-12) / 50e-12)};
+    }));
+    std::string curve;
+    for (int c = 0; c < 64; ++c)
+        curve += std::to_string(c) + " " + std::to_string(40 + 3.125 * c) + "\n";
+    const std::string folder = check::scratch("lane_tools");
+    const std::string common = check::binary() + " fit --corner tt --pulse-wave " + wave +
+                               " --column vsl --pulse-launch-s 1e-9 --baseline-mv 10 --phase " +
+                               write_file("fit_curve.txt", curve) + " --shift-ps 0 --trips " +
+                               write_file("fit_trips.txt", trips_text(2.0, -4.0)) +
+                               " --clock-to-bit-ps 62.5 --noise-mv 0.8 --slicer-noise-mv 1.1 --h0-mv 40 --h1-mv -4"
+                               " --integration-ps 3.6 --out " + folder + "/command.fit";
+
+    std::string output;
+    check::count(check::run(common + " --clock-jitter-ps 0.4", &output) == 0, "fit runs: " + output);
+    const std::string text = check::read_file(folder + "/command.fit");
+    check::count(text.find("integration_ps 3.600\nclock_jitter_ps 0.400\n") != std::string::npos,
+                 "clock_jitter_ps 0.400 after integration_ps");
+    check::count(near(LinkFit::read(folder + "/command.fit").clock_jitter_ps, 0.4, 1e-12), "the fit reads it back");
+    check::count(check::run(common + " --clock-jitter-ps 0", &output) == 0, "no receiver jitter is a value");
+
+    for (const std::string option :
+         {"", " --clock-jitter-ps", " --clock-jitter-ps -0.1", " --clock-jitter-ps 0.4ps", " --clock-jitter-ps nan"}) {
+        std::remove((folder + "/command.fit").c_str());
+        check::count(check::run(common + option, &output) != 0, "refused: fit" + option);
+        check::count(!std::ifstream(folder + "/command.fit"), "no fit written: fit" + option);
+    }
+}
+
 // ----------------------------------------------------------------------------
 
 TEST_CASE(half_difference_cancels_what_both_runs_share)

@@ -194,6 +194,7 @@ TEST_CASE(fit_reader_reads_the_synthetic_fit)
     check::near(fit.slicers[3].aperture_ps, 8.0, 0, "aperture");
     check::near(fit.total_noise_mv_rms(), 1.0, 1e-12, "0.8 and 0.6 mV give 1.0 mV");
     check::near(fit.integration_ps, 3.5, 0, "integration window");
+    check::near(fit.clock_jitter_ps, 0.3, 0, "receiver clock jitter");
     check::near(fit.h0_mv, fit.pulse_at(fit.peak_ps()), 0.001, "h0 at the peak");
     check::near(fit.h1_mv, fit.pulse_at(fit.peak_ps() + 50), 0.001, "h1 one UI after the peak");
     check::near(fit.h1_mv, -4.5, 0.1, "h1 about -4.5 mV");
@@ -227,6 +228,11 @@ TEST_CASE(fit_reader_refuses_missing_garbled_and_short_files)
         {replace_line(good, "integration_ps", "integration_ps"), "integration window without a value"},
         {replace_line(good, "integration_ps", "integration_ps -3.5"), "negative integration window"},
         {replace_line(good, "integration_ps", "integration_ps 3.5\nintegration_ps 3.5"), "integration window twice"},
+        {replace_line(good, "clock_jitter_ps", ""), "no clock jitter"},
+        {replace_line(good, "clock_jitter_ps", "clock_jitter_ps 0.3ps"), "garbled clock jitter"},
+        {replace_line(good, "clock_jitter_ps", "clock_jitter_ps"), "clock jitter without a value"},
+        {replace_line(good, "clock_jitter_ps", "clock_jitter_ps -0.3"), "negative clock jitter"},
+        {replace_line(good, "clock_jitter_ps", "clock_jitter_ps 0.3\nclock_jitter_ps 0.3"), "clock jitter twice"},
         {good.substr(0, good.size() / 2), "file cut in the pulse"},
         {"", "empty file"},
     };
@@ -508,6 +514,14 @@ TEST_CASE(stacked_eye_of_an_ideal_rectangle)
 
     const StackedEye quiet = stacked_eye(fit, TransmitJitter{false});
     check::near(quiet.opening_ui, 1.0 - 0.0625, 0.011, "opening without transmit jitter");
+
+    // 0.5 ps of receiver jitter joins the transmit 0.01 UI in power
+    LinkFit clock = fit;
+    clock.clock_jitter_ps = 0.5;
+    const StackedEye jittered = stacked_eye(clock);
+    check::near(jittered.clock_jitter_ps_rms, 0.5, 0, "receiver jitter stated");
+    check::near(jittered.rj_ui, 2 * 7.03 * 0.01 * std::sqrt(2.0), 1e-12, "random jitter at 1e-12, both");
+    check::near(stacked_eye(clock, TransmitJitter{false}).rj_ui, 2 * 7.03 * 0.01, 1e-12, "receiver alone");
 }
 
 TEST_CASE(stacked_eye_noise_at_q_7_03)
@@ -692,6 +706,65 @@ TEST_CASE(statistical_eye_jitter_costs_less_on_a_sloped_edge)
     check::expect(both.phases[0].span_ui < jittered, "sinusoidal jitter costs something");
     check::expect(quiet - both.phases[0].span_ui < 0.5 * (2 * q_1e12 * 0.01 + 0.05),
                   "both together cost under half the stacked terms");
+}
+
+TEST_CASE(statistical_eye_receiver_clock_jitter)
+{
+    // 1 mV on a 1.6 mV/ps edge is 0.625 ps, and 0.5 ps of each random jitter adds in power
+    LinkFit fit = make_fit(centred_triangle(), 0.1);
+    fit.noise_mv_rms = 1;
+    TransmitJitter random;
+    random.sinusoidal_ui_pp = 0;
+    const double q = q_inverse(1e-12);
+    fit.clock_jitter_ps = 0.5;
+    const StatisticalEye both = statistical_eye(fit, centred_codes(), random);
+    check::near(both.clock_jitter_ps_rms, 0.5, 0, "receiver jitter stated");
+    check::near(both.rj_ui_rms, 0.01, 0, "transmit jitter stated apart");
+    check::near(both.phases[0].span_ui, 2 * (25 - q * std::sqrt(0.625 * 0.625 + 0.5 * 0.5 + 0.5 * 0.5)) / ui, 0.003,
+                "transmit and receiver in power");
+    check::near(statistical_eye(fit, centred_codes(), no_jitter).phases[0].span_ui,
+                2 * (25 - q * std::hypot(0.625, 0.5)) / ui, 0.003, "receiver alone");
+
+    // as much receiver as transmit random jitter is the transmit figure times root 2
+    LinkFit quiet_clock = fit;
+    quiet_clock.clock_jitter_ps = 0;
+    TransmitJitter scaled;
+    scaled.random_ui_rms = 0.01 * std::sqrt(2.0);
+    const StatisticalEye equal = statistical_eye(fit, centred_codes());
+    const StatisticalEye root2 = statistical_eye(quiet_clock, centred_codes(), scaled);
+    check::near(equal.opening_ui, root2.opening_ui, 1e-9, "opening against root 2 of transmit jitter");
+    check::near(equal.phases[2].span_ui, root2.phases[2].span_ui, 1e-9, "span against root 2 of transmit jitter");
+
+    // the opening falls with every step of receiver jitter
+    double previous = 1;
+    for (double jitter : {0.0, 0.2, 0.4, 0.8, 1.6}) {
+        fit.clock_jitter_ps = jitter;
+        const double opening = statistical_eye(fit, centred_codes()).opening_ui;
+        check::expect(opening < previous, "opening " + std::to_string(opening) + " at " + std::to_string(jitter) +
+                                              " ps against " + std::to_string(previous) + " before");
+        previous = opening;
+    }
+}
+
+TEST_CASE(statistical_eye_without_receiver_jitter_keeps_the_transmit_figure)
+{
+    // the synthetic fit at its centre code 7 and thresholds at +-h1 opens 0.624965 UI
+    // with the transmit jitter alone
+    LinkFit fit = LinkFit::read(synthetic_path());
+    TrainedCodes codes;
+    for (int k = 0; k < 4; ++k) {
+        const auto& up = fit.slicers[std::size_t(up_slicer(k))];
+        const auto& dn = fit.slicers[std::size_t(dn_slicer(k))];
+        codes.pi_code[std::size_t(k)] = 7 + 16 * k;
+        codes.dac_up[std::size_t(k)] = 32 + int(std::lround((fit.h1_mv - up.offset_mv) / up.step_mv));
+        codes.dac_dn[std::size_t(k)] = 32 + int(std::lround((-fit.h1_mv - dn.offset_mv) / dn.step_mv));
+    }
+    const double with_record = statistical_eye(fit, codes).opening_ui;
+    fit.clock_jitter_ps = 0;
+    const StatisticalEye eye = statistical_eye(fit, codes);
+    check::near(eye.opening_ui, 0.624965, 1e-6, "opening without receiver jitter");
+    check::near(eye.clock_jitter_ps_rms, 0, 0, "no receiver jitter stated");
+    check::expect(with_record < eye.opening_ui, "the fit's 0.3 ps costs something");
 }
 
 TEST_CASE(statistical_eye_residual_offset_of_either_sign)

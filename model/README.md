@@ -26,7 +26,7 @@ The subcommands of the lane bench (`benches/lane.sh` and its scripts) are listed
 | `pins --code C` | levels of en0 to en15, qi and qq of an interpolator code | none, one line |
 | `difference --plus FILE --minus FILE --column NAME --out FILE` | half the difference of two runs of opposite polarity | none, writes `time NAME` |
 | `shift --phase PHASE_TXT --wave FILE --codes C0,C1,C2,C3 --vdd V --clock-edge-s T --from T` | lane edges of ph0 to ph3 against the phase curve | `lane_ph0_delay_ps` to `lane_ph3_delay_ps`, `clock_path_shift_ps`, `clock_path_shift_spread_ps` |
-| `fit --corner NAME --pulse-wave FILE --column NAME --pulse-launch-s T --baseline-mv MV --phase PHASE_TXT --shift-ps PS --trips FILE --clock-to-bit-ps PS --noise-mv MV --slicer-noise-mv MV --h0-mv MV --h1-mv MV --integration-ps PS --out FIT` | writes the fit of the link model | `fit_pulse_samples` |
+| `fit --corner NAME --pulse-wave FILE --column NAME --pulse-launch-s T --baseline-mv MV --phase PHASE_TXT --shift-ps PS --trips FILE --clock-to-bit-ps PS --noise-mv MV --slicer-noise-mv MV --h0-mv MV --h1-mv MV --integration-ps PS --clock-jitter-ps PS --out FIT` | writes the fit of the link model | `fit_pulse_samples` |
 | `superpose --pulse-wave FILE --prbs-wave FILE --column NAME --bits FILE.bits --pulse-launch-s T --from T --h0-mv MV` | PRBS run against the superposed pulse | `superposition_error_mv`, `superposition_error_pct`, `superposition_rms_mv` |
 | `noise --wave FILE --from-hz F --to-hz F2 --window-ps T` | noise density integrated over a band | `noise_mv_rms`, `noise_unweighted_mv_rms` |
 | `slicer-noise --plus FILE --minus FILE --input-mv MV --vdd V --temp-c C` | slicer integration phase and its input-referred noise | `integration_gain`, `integration_ps`, `integration_drop_v`, `node_cap_ff`, `slicer_noise_mv_rms`, `slicer_reset_noise_mv_rms`, `slicer_thermal_noise_mv_rms` |
@@ -162,7 +162,7 @@ y(t) = Σ (a(m) − a(m−1)) s(t − e(m)),  s(t) = Σ_{k≥0} p(t − kT)
 
 with a(m) = ±1 the bits, e(m) the jittered launch edges and T one UI. With nominal edges this is the bit model y = Σ a(m) p(t − mT) of the architecture, section 7. Written as steps, an edge at which the data does not change carries no jitter, as in the bench transmitter. Past the pulse record s(t) repeats every UI, and bits that have left the record enter as one settled level at their nominal edge.
 
-The model's transmitter sends PRBS-7 from state 1 + (seed mod 127) and jitters each edge exactly as `tx` does, from a Gaussian source seeded with the seed. The noise v is Gaussian with the rms of `noise_mv_rms` and `slicer_noise_mv_rms` summed in power, from a second source seeded with the seed XOR 0x9E3779B97F4A7C15, and is added to every sample.
+The model's transmitter sends PRBS-7 from state 1 + (seed mod 127) and jitters each edge exactly as `tx` does, from a Gaussian source seeded with the seed. The noise v is Gaussian with the rms of `noise_mv_rms` and `slicer_noise_mv_rms` summed in power, from a second source seeded with the seed XOR 0x9E3779B97F4A7C15, and is added to every sample. The receiver's clock jitter of the fit does not move the model's samples, so training draws the same random values whatever its figure. Only the statistical eye counts it.
 
 Phase k of clock cycle j samples at
 
@@ -219,10 +219,11 @@ The fit is plain text with `#` comments and one record a line, written by the mo
 | `noise_mv_rms`, `slicer_noise_mv_rms` | front-end noise integrated over the band, and the slicer's own |
 | `h0_mv`, `h1_mv` | cursors at the pulse peak and one UI later |
 | `integration_ps` | the slicer's integration time from the slicer noise run, 0 to one UI |
+| `clock_jitter_ps` | rms random jitter that the receiver's clock path (clk_rx, the interpolator's mixer and buffer) adds at the slicer clock, not negative |
 
-Transmit jitter is not part of the fit. The model uses the specification's 0.01 UI rms random and 0.05 UIpp sinusoidal jitter at 100 MHz.
+Transmit jitter is not part of the fit. The model uses the specification's 0.01 UI rms random and 0.05 UIpp sinusoidal jitter at 100 MHz. The receiver's clock jitter is measured at each corner and so belongs to the fit.
 
-`tests/cases/model/synthetic.fit` is a hand-made input for the tests and for `miyori-link` before the model bench runs. Its pulse is a sum of raised-cosine pulses (roll-off 1) scaled to cursors of 50 mV (h0) and −4.9 mV (h1, −4.52 mV one UI after the sampled peak), peaking 699 ps after launch. Its phase curve is linear at 3.125 ps a code, its slicers have offsets within 3.3 mV, 3 mV steps and 8 ps aperture, its noise is 1.0 mV in all, and its integration window is 3.5 ps.
+`tests/cases/model/synthetic.fit` is a hand-made input for the tests and for `miyori-link` before the model bench runs. Its pulse is a sum of raised-cosine pulses (roll-off 1) scaled to cursors of 50 mV (h0) and −4.9 mV (h1, −4.52 mV one UI after the sampled peak), peaking 699 ps after launch. Its phase curve is linear at 3.125 ps a code, its slicers have offsets within 3.3 mV, 3 mV steps and 8 ps aperture, its noise is 1.0 mV in all, its integration window is 3.5 ps and its receiver clock jitter 0.3 ps rms.
 
 ### 5.3 Statistical eye
 
@@ -232,7 +233,7 @@ The pulse is first averaged over a box of the fit's `integration_ps`, the window
 
 Sampling times run over two UI round the pulse peak on a 0.1 ps grid. At each time the cursors other than h0 and h1 form the ISI distribution, each one ±c with equal weight, on 0.01 mV bins. Each slicer has the threshold T = (code − 32) × step + offset with which the model decides. The up slicer follows a one, so a one is lost when h0 + h1 + ISI + noise ≤ T and a zero when −h0 + h1 + ISI + noise > T, and the dn slicer mirrors this with −h1. The voltage error rate of a slicer is the mean of its two cases with Gaussian noise of `noise_mv_rms` and `slicer_noise_mv_rms` summed in power. A phase's rate is the mean of its two slicers, each taken at its own aperture, on times that carry the mean aperture of the phase.
 
-The transmit jitter is averaged into the sampling time: the error rate at t is the mean of the voltage error rate at t + j over the density of j, which is the 0.01 UI rms Gaussian (kept to 10 sigma) convolved with the arcsine density of the 0.05 UIpp sinusoid. At 100 MHz the sinusoid's phase is random over a training. The span of a phase is its longest run at or below 1e-12, at most one UI, with its edges placed between grid points on the logarithm of the rate, and its centre is the middle of that run. A closed eye is centred on its lowest rate.
+The transmit and receiver jitter are averaged into the sampling time: the error rate at t is the mean of the voltage error rate at t + j over the density of j. That density is a Gaussian of the transmit 0.01 UI rms and the fit's `clock_jitter_ps` summed in power (kept to 10 sigma), convolved with the arcsine density of the 0.05 UIpp sinusoid. At 100 MHz the sinusoid's phase is random over a training. The span of a phase is its longest run at or below 1e-12, at most one UI, with its edges placed between grid points on the logarithm of the rate, and its centre is the middle of that run. A closed eye is centred on its lowest rate.
 
 Each phase's trained sampling time is clock_to_bit_ps + φ(code) + the mean aperture, as the model samples. Its distance from the phase's own centre is folded into ±UI/2. The phase's span is reduced by twice that distance, and never by less than the largest interpolator step within two codes of the trained code, which covers the quantisation. The opening is the smallest reduced span of the four phases. Its terms are printed in the table below, with K of 0 to 3.
 
@@ -244,20 +245,21 @@ Each phase's trained sampling time is clock_to_bit_ps + φ(code) + the mean aper
 | `phaseK_sampling_ps`, `phaseK_distance_ps` | trained sampling time and its folded distance from the centre |
 | `phaseK_step_ps`, `phaseK_reduction_ui`, `phaseK_opening_ui` | largest step near the code, the reduction and the reduced span |
 | `rj_ui_rms`, `sj_ui_pp`, `sj_hz` | transmit jitter assumed |
+| `clock_jitter_ps_rms` | receiver clock jitter assumed, the fit's `clock_jitter_ps` |
 | `noise_mv_rms`, `window_ps` | total noise assumed and the slicer's window |
 
 The stacked figure is printed beside the opening as `opening_stacked_ui`, a conservative bound that keeps the earlier method. It takes the longest run open at 1e-12 on a 0.5 ps grid from ISI and noise alone, without the window, with h1 as measured one UI after the peak and no slicer offset, and subtracts the terms in the table below. Its figures carry the prefix `stacked_`.
 
 | term | value |
 |---|---|
-| random jitter, `stacked_rj_ui` | 2 × 7.03 × 0.01 UI (dual-Dirac at Q = 7.03 each side) |
+| random jitter, `stacked_rj_ui` | 2 × 7.03 × the transmit 0.01 UI and the receiver's clock jitter summed in power (dual-Dirac at Q = 7.03 each side) |
 | sinusoidal jitter, `stacked_sj_ui_pp` | 0.05 UI peak to peak |
 | quantisation, `stacked_quantisation_ui` | largest interpolator step within two codes of each phase's centre code, in UI |
 | centring, `stacked_centring_ui` | 0.7 × INL amplitude, the INL taken as the largest deviation from a line of 200/64 ps a code through the curve's mean, as the pi bench reads it |
 
 The stacked centre code (`stacked_centre_code`) is phase 0's code whose sampling time lies nearest the eye centre on the bit grid, and the other phases take it plus 16k.
 
-The opening on the fits in `tests/cases/link`, trained through `miyori-link train` with the bits of each corner's lane run, is listed in the table below (model, run folders build/eye/noise_fit, noise_2.0 and noise_1.0, the last two on copies of the fits with `slicer_noise_mv_rms` set to 2.0 and 1.0 mV).
+The opening on the fits in `tests/cases/link`, without receiver clock jitter and trained through `miyori-link train` with the bits of each corner's lane run, is listed in the table below (model, run folders build/eye/noise_fit, noise_2.0 and noise_1.0, the last two on copies of the fits with `slicer_noise_mv_rms` set to 2.0 and 1.0 mV).
 
 | slicer noise | tt | ss | ff |
 |---|---|---|---|
@@ -293,7 +295,7 @@ The link model's tests use pulses with a known answer, mostly a flat 40 mV bit o
 
 | test | known answer |
 |---|---|
-| fit reader | the synthetic fit is read back, and 22 broken copies (a record missing, garbled, repeated or out of range, the integration window missing, garbled, negative or repeated, a cut file, an empty file) and a missing file are refused |
+| fit reader | the synthetic fit is read back, and 27 broken copies (a record missing, garbled, repeated or out of range, the integration window and the clock jitter each missing, garbled, without a value, negative or repeated, a cut file, an empty file) and a missing file are refused |
 | code_from_enables | all 64 codes of the logic's decode and the four quadrant-change states, with 0101, a lone top enable and 17 enables refused |
 | sent bits | no error over 8000 samples, phases one UI apart, another seed differs |
 | threshold direction | input shorted, 1 mV noise: code 32 gives 50 % ones, code 33 0.13 % and code 31 99.87 % |
@@ -301,13 +303,15 @@ The link model's tests use pulses with a known answer, mostly a flat 40 mV bit o
 | forces and select | force_up and force_dn take their slicer, a free select alternates, no input signal acts as the short |
 | DFE branch | h1 of 48 mV on h0 of 40 mV: no error at ±48 mV, errors when the branches are swapped or the DFE is off |
 | transmit jitter | no error when off, and 1 ps before the bit's end random jitter alone and sinusoidal jitter alone lose the expected share of transitions within 15 % and 10 % |
-| stacked eye, flat bit | 1.0 UI before jitter, opening 1 − 0.1406 − 0.05 − 0.0625 UI |
+| stacked eye, flat bit | 1.0 UI before jitter, opening 1 − 0.1406 − 0.05 − 0.0625 UI, and 0.5 ps of receiver jitter makes the random term √2 × 0.1406 UI |
 | stacked eye, noise | open at Q = 8, closed at Q = 6.7 |
 | stacked eye, ISI | 20 mV of h2 on a 40 mV triangle gives 0.5 UI, and less with 1 mV noise, a flat h1 is removed and a sloped one leaves 0.571 UI |
 | stacked eye, interpolator | an 8 ps step beside the centre code counts and one far from it does not, and a 4 ps sine INL gives 0.056 UI |
 | statistical eye, one cursor | a 40 mV triangle with 1 and 2 mV of noise spans 2 × 25 (1 − Q⁻¹(1e-12) σ / 40) ps, centred, less one step, and with 20 mV of h2 the span solves ½ Q((p − 20)/σ) + ½ Q((p + 20)/σ) = 1e-12 |
 | statistical eye, vertical edges | on a flat bit without noise the convolved jitter matches the stacked span and opening within 0.01 UI |
 | statistical eye, sloped edge | random jitter alone adds in quadrature to 0.625 ps of timing noise, 2 × (25 − Q⁻¹ √(0.625² + 0.5²)) ps, under half the stacked cost, and both jitter terms cost under half their stacked sum |
+| statistical eye, receiver jitter | on the sloped edge 0.5 ps of receiver jitter adds in power to the transmit 0.5 ps and the 0.625 ps of timing noise, alone it gives 2 × (25 − Q⁻¹ √(0.625² + 0.5²)) ps, as much receiver as transmit random jitter opens exactly as √2 times the transmit figure alone, and the opening falls at 0, 0.2, 0.4, 0.8 and 1.6 ps |
+| statistical eye, no receiver jitter | the synthetic fit at code 7 with thresholds at ±h1 opens 0.624965 UI, the transmit jitter's figure, and its own 0.3 ps opens less |
 | statistical eye, offsets | +2 mV on up1 with −4 mV on dn3 and the reverse each give the closed-form span of each phase, the worst phase follows the 4 mV slicer, and phase 0 keeps its span |
 | statistical eye, trained h1 | a flat 12 mV h1 is cancelled by codes 36 and 28, leaves 12 mV at codes 32 and 24 mV with the codes swapped |
 | statistical eye, trained codes | phase 2 two codes late loses 12.5 ps and sets the opening, an 8 ps step beside the code is the floor, one far from it is not, and codes outside 0 to 63 are refused |
