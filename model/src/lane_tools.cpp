@@ -206,6 +206,8 @@ void write_fit(std::ostream& out, const LinkFit& fit)
 {
     if (fit.pulse_mv.size() < 100)
         throw Failure("the pulse is shorter than 100 ps");
+    if (fit.h1_change.mv != 0)
+        throw Failure("the fit file holds no record of a flat h1 change");
     for (std::size_t i = 0; i < fit.slicers.size(); ++i)
         if (fit.slicers[i].name != slicer_names[i])
             throw Failure("the fit needs the eight slicers up0 to dn3 in order");

@@ -155,6 +155,14 @@ LinkFit LinkFit::parse(const std::string& text, const std::string& origin)
     return fit;
 }
 
+double FlatChange::summed_at(double t_ps, double ui_ps) const
+{
+    // copies k >= 0 with from <= t - k UI < to
+    const double last = std::floor((t_ps - from_ps) / ui_ps);
+    const double first = std::max(0.0, std::floor((t_ps - to_ps) / ui_ps) + 1);
+    return mv * std::max(0.0, last - first + 1);
+}
+
 double LinkFit::pulse_at(double t_ps) const
 {
     const double position = (t_ps - pulse_start_ps) / pulse_step_ps;
@@ -162,7 +170,7 @@ double LinkFit::pulse_at(double t_ps) const
         return 0;
     const std::size_t index = std::min(std::size_t(position), pulse_mv.size() - 2);
     const double fraction = position - double(index);
-    return pulse_mv[index] + fraction * (pulse_mv[index + 1] - pulse_mv[index]);
+    return pulse_mv[index] + fraction * (pulse_mv[index + 1] - pulse_mv[index]) + h1_change.at(t_ps);
 }
 
 double LinkFit::pulse_end_ps() const { return pulse_start_ps + double(pulse_mv.size() - 1) * pulse_step_ps; }
@@ -226,15 +234,22 @@ std::string pin_levels(int code)
 // ----------------------------------------------------------------------------
 
 StepResponse::StepResponse(const LinkFit& fit)
-    : start_ps_(fit.pulse_start_ps), end_ps_(fit.pulse_end_ps()), step_ps_(fit.pulse_step_ps), ui_ps_(fit.ui_ps)
+    : start_ps_(fit.pulse_start_ps),
+      end_ps_(fit.pulse_end_ps()),
+      step_ps_(fit.pulse_step_ps),
+      ui_ps_(fit.ui_ps),
+      change_(fit.h1_change)
 {
+    // The flat change is summed exactly in at(), because the grid would ramp its edges over a sample.
+    LinkFit samples = fit;
+    samples.h1_change = {};
     const std::size_t extra = std::size_t(std::ceil(ui_ps_ / step_ps_)) + 2;
     values_mv_.assign(fit.pulse_mv.size() + extra, 0.0);
     for (std::size_t i = 0; i < values_mv_.size(); ++i) {
         const double x = start_ps_ + double(i) * step_ps_;
         double sum = 0;
         for (double shifted = x; shifted >= start_ps_ - 1e-9; shifted -= ui_ps_)
-            sum += fit.pulse_at(shifted);
+            sum += samples.pulse_at(shifted);
         values_mv_[i] = sum;
     }
 }
@@ -248,7 +263,8 @@ double StepResponse::at(double t_ps) const
     const double position = (t_ps - start_ps_) / step_ps_;
     const std::size_t index = std::min(std::size_t(position), values_mv_.size() - 2);
     const double fraction = position - double(index);
-    return values_mv_[index] + fraction * (values_mv_[index + 1] - values_mv_[index]);
+    return values_mv_[index] + fraction * (values_mv_[index + 1] - values_mv_[index]) +
+           change_.summed_at(t_ps, ui_ps_);
 }
 
 // ----------------------------------------------------------------------------
@@ -387,14 +403,14 @@ void LinkModel::set_offset_mv(int slicer, double mv)
 
 void LinkModel::set_h1_mv(double mv)
 {
-    // a triangle one UI wide each side of the h1 cursor leaves h0 and h2 where they are
+    // Flat over the h1 cursor's UI, so every sampling time within half a UI of
+    // the peak sees h1 move by the same amount and h0, h2 and h-1 stay.
     const double ui = fit_.ui_ps;
     const double cursor = fit_.peak_ps() + ui;
-    const double change = mv - fit_.pulse_at(cursor);
-    for (std::size_t i = 0; i < fit_.pulse_mv.size(); ++i) {
-        const double t = fit_.pulse_start_ps + double(i) * fit_.pulse_step_ps;
-        fit_.pulse_mv[i] += change * std::max(0.0, 1.0 - std::fabs(t - cursor) / ui);
-    }
+    if (cursor - 0.5 * ui < fit_.pulse_start_ps || cursor + 0.5 * ui > fit_.pulse_end_ps())
+        throw Failure("the pulse record does not hold the UI round its h1 cursor");
+    fit_.h1_change = {};
+    fit_.h1_change = {cursor - 0.5 * ui, cursor + 0.5 * ui, mv - fit_.pulse_at(cursor)};
     fit_.h1_mv = mv;
     step_ = StepResponse(fit_);
 }

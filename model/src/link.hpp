@@ -25,6 +25,14 @@ struct SlicerFit {
     double offset_mv, step_mv, aperture_ps;
 };
 
+// a change added flat over [from_ps, to_ps) of the pulse
+struct FlatChange {
+    double from_ps = 0, to_ps = 0, mv = 0;
+
+    double at(double t_ps) const { return t_ps >= from_ps && t_ps < to_ps ? mv : 0.0; }
+    double summed_at(double t_ps, double ui_ps) const;  // over copies 0, 1, 2 ... UI later
+};
+
 struct LinkFit {
     std::string corner;
     double ui_ps, period_ps, clock_to_bit_ps, pulse_start_ps, pulse_step_ps;
@@ -34,10 +42,11 @@ struct LinkFit {
     double noise_mv_rms, slicer_noise_mv_rms, h0_mv, h1_mv;
     double integration_ps;  // slicer's integration window
     double clock_jitter_ps;  // receiver clock path, rms
+    FlatChange h1_change;    // set by LinkModel::set_h1_mv, no record of the file
 
     static LinkFit read(const std::string& path);
     static LinkFit parse(const std::string& text, const std::string& origin);
-    double pulse_at(double t_ps) const;
+    double pulse_at(double t_ps) const;  // samples and h1_change
 
     double pulse_end_ps() const;
     double peak_ps() const;                   // time of the largest pulse sample
@@ -93,7 +102,8 @@ public:
 
 private:
     double start_ps_, end_ps_, step_ps_, ui_ps_;
-    std::vector<double> values_mv_;
+    std::vector<double> values_mv_;  // samples only
+    FlatChange change_;
 };
 
 // ----------------------------------------------------------------------------
@@ -112,7 +122,7 @@ public:
 
     std::array<int, 16> word(const LaneInputs& in);  // data[4j+k] = phase k in cycle j, [0] oldest
     void set_offset_mv(int slicer, double mv);
-    void set_h1_mv(double mv);
+    void set_h1_mv(double mv);  // h1 one UI after the peak becomes mv, h0 and h2 stay
 
     // test and bench controls, effective for bits not yet generated
     void set_jitter(bool enabled) { jitter_.enabled = enabled; }

@@ -247,6 +247,8 @@ LinkFit windowed_fit(const LinkFit& fit, double width_ps)
     LinkFit windowed = fit;
     if (width_ps == 0)
         return windowed;
+    windowed.h1_change = {};
+    const FlatChange& change = fit.h1_change;
 
     // exact integral of the linearly interpolated pulse, zero outside the record
     const std::vector<double>& pulse = fit.pulse_mv;
@@ -267,7 +269,10 @@ LinkFit windowed_fit(const LinkFit& fit, double width_ps)
 
     for (std::size_t i = 0; i < pulse.size(); ++i) {
         const double t = fit.pulse_start_ps + double(i) * step;
-        windowed.pulse_mv[i] = (integral(t + 0.5 * width_ps) - integral(t - 0.5 * width_ps)) / width_ps;
+        const double inside = std::max(0.0, std::min(t + 0.5 * width_ps, change.to_ps) -
+                                                std::max(t - 0.5 * width_ps, change.from_ps));
+        windowed.pulse_mv[i] =
+            (integral(t + 0.5 * width_ps) - integral(t - 0.5 * width_ps) + change.mv * inside) / width_ps;
     }
     return windowed;
 }

@@ -216,6 +216,21 @@ TEST_CASE(fit_file_written_and_read_back)
             LinkFit::parse(text, "fit without its clock jitter");
         },
         "a fit without its clock jitter fails");
+    LinkFit changed = fit;
+    changed.h1_change = {625, 675, 3};
+    check::count_refusal(
+        [&] {
+            std::ostringstream out;
+            write_fit(out, changed);
+        },
+        "a fit with a flat h1 change is not written");
+    check::count_refusal(
+        [&] {
+            std::string text = check::read_file(path);
+            text.erase(text.find("integration_ps"));
+            LinkFit::parse(text, "fit without its window");
+        },
+        "a fit without its integration window fails");
 
     fit.slicers[7] = SlicerFit{};
     check::count_refusal(

@@ -439,6 +439,75 @@ TEST_CASE(model_set_h1_moves_only_the_first_post_cursor)
     check::near(model.fit().pulse_at(peak - 50), fit.pulse_at(peak - 50), 1e-9, "h-1");
 }
 
+TEST_CASE(model_set_h1_is_flat_over_the_cursor_ui)
+{
+    // at every sampling time within half a UI of the peak only the cursor one UI later moves
+    const LinkFit fit = LinkFit::read(synthetic_path());
+    const double peak = fit.peak_ps();
+    const double change = 10 - fit.pulse_at(peak + ui);
+    LinkModel model(fit, 1);
+    model.set_h1_mv(10);
+    const StepResponse before(fit), after(model.fit());
+    for (double d : {-24.99, -17.3, -8.0, 0.0, 0.6, 11.5, 24.99}) {
+        const double t = peak + d;
+        const std::string at = " at the peak " + std::to_string(d) + " ps";
+        check::near(model.fit().pulse_at(t + ui) - fit.pulse_at(t + ui), change, 1e-9, "h1" + at);
+        check::near(model.fit().pulse_at(t), fit.pulse_at(t), 1e-9, "h0" + at);
+        check::near(model.fit().pulse_at(t + 2 * ui), fit.pulse_at(t + 2 * ui), 1e-9, "h2" + at);
+        check::near(model.fit().pulse_at(t - ui), fit.pulse_at(t - ui), 1e-9, "h-1" + at);
+
+        // the step response that the model sums steps by h1's change from the h1 cursor on
+        check::near(after.at(t) - before.at(t), 0, 1e-9, "step at h0" + at);
+        check::near(after.at(t + ui) - before.at(t + ui), change, 1e-9, "step at h1" + at);
+        check::near(after.at(t + 5 * ui) - before.at(t + 5 * ui), change, 1e-9, "step at h5" + at);
+        check::near(after.at(t + 3000) - before.at(t + 3000), change, 1e-9, "step past the record" + at);
+    }
+    check::near(model.fit().h1_mv, 10, 0, "h1 figure");
+
+    // a second call replaces the first
+    model.set_h1_mv(-3);
+    check::near(model.fit().pulse_at(peak + ui + 20), fit.pulse_at(peak + ui + 20) + (-3 - fit.pulse_at(peak + ui)),
+                1e-9, "h1 set twice");
+
+    LinkFit short_record = fit;
+    short_record.pulse_mv.resize(std::size_t(peak + 70));
+    LinkModel cut(short_record, 1);
+    check::expect(fails([&] { cut.set_h1_mv(10); }), "a record that ends within the h1 cursor's UI");
+}
+
+TEST_CASE(model_set_h1_matches_a_pulse_edited_by_hand)
+{
+    // +10 mV of h1 on the synthetic fit, thresholds at +-10 mV and the centre code 7
+    const LinkFit fit = LinkFit::read(synthetic_path());
+    const double peak = fit.peak_ps();
+    LinkModel model(fit, 1);
+    model.set_h1_mv(10);
+
+    LinkFit by_hand = fit;
+    for (std::size_t i = 0; i < by_hand.pulse_mv.size(); ++i) {
+        const double t = fit.pulse_start_ps + double(i) * fit.pulse_step_ps;
+        if (t >= peak + 0.5 * ui && t < peak + 1.5 * ui)
+            by_hand.pulse_mv[i] += 10 - fit.pulse_at(peak + ui);
+    }
+    by_hand.h1_mv = 10;
+
+    TrainedCodes codes;
+    for (int k = 0; k < 4; ++k) {
+        const auto& up = fit.slicers[std::size_t(up_slicer(k))];
+        const auto& dn = fit.slicers[std::size_t(dn_slicer(k))];
+        codes.pi_code[std::size_t(k)] = 7 + 16 * k;
+        codes.dac_up[std::size_t(k)] = 32 + int(std::lround((10 - up.offset_mv) / up.step_mv));
+        codes.dac_dn[std::size_t(k)] = 32 + int(std::lround((-10 - dn.offset_mv) / dn.step_mv));
+    }
+    const StatisticalEye set = statistical_eye(model.fit(), codes);
+    const StatisticalEye edited = statistical_eye(by_hand, codes);
+    check::near(set.opening_ui, edited.opening_ui, 0.002, "opening against the pulse edited by hand");
+    for (int k = 0; k < 4; ++k)
+        check::near(set.phases[std::size_t(k)].span_ui, edited.phases[std::size_t(k)].span_ui, 0.002,
+                    "span of phase " + std::to_string(k));
+    check::near(stacked_eye(model.fit()).opening_ui, stacked_eye(by_hand).opening_ui, 0.011, "stacked opening");
+}
+
 TEST_CASE(model_transmit_jitter_off_and_on)
 {
     // code 15 samples 149 ps after launch, 1 ps before the bit's end

@@ -186,13 +186,13 @@ The calls of `link.hpp` are listed in the table below.
 | call | function |
 |---|---|
 | `LinkFit::read(path)` | reads a fit, throws `Failure` on a missing, garbled or incomplete file |
-| `LinkFit::pulse_at(t_ps)` | pulse at t by linear interpolation, 0 outside the record |
+| `LinkFit::pulse_at(t_ps)` | pulse at t by linear interpolation with any flat h1 change added, 0 outside the record |
 | `code_from_enables(en16, qi, qq)` | interpolator code of the enables and quadrant selects, throws on a non-thermometer pattern |
 | `enables_from_code(code)` | enables and quadrant selects of a code |
 | `LinkModel(fit, seed, input_signal)` | model with a fixed seed, no input signal when `input_signal` is false |
 | `LinkModel::word(inputs)` | next 16 decisions, data[4j+k] is phase k in cycle j, [0] oldest |
 | `LinkModel::set_offset_mv(slicer, mv)` | offset of one slicer, up0 dn0 up1 dn1 ... |
-| `LinkModel::set_h1_mv(mv)` | moves the first post-cursor to mv |
+| `LinkModel::set_h1_mv(mv)` | moves the first post-cursor one UI after the peak to mv, flat over its UI |
 | `LinkModel::set_jitter`, `set_noise` | transmit jitter and noise on or off, for tests |
 | `statistical_eye(fit, codes)` | horizontal opening at 1e-12 of a trained lane and its terms |
 | `stacked_eye(fit)` | the stacked bound printed beside it |
@@ -201,7 +201,7 @@ The calls of `link.hpp` are listed in the table below.
 
 The interpolator code of a pattern is 16Q + s, with the quadrant Q from qi and qq (0 for neither, 1 for qi, 2 for both, 3 for qq) and s the count of enables, or 16 minus the count in an odd quadrant. A quadrant select changes in a step of its own (architecture, section 2), and the states that this passes through, all 16 cells on cq or none in an odd quadrant, read as the next quadrant's first code. So every state that the logic drives gives a valid code.
 
-`set_h1_mv` adds a triangle one UI wide each side of the cursor one UI after the pulse peak, so h0, h2 and h−1 keep their values.
+`set_h1_mv` adds its change flat over the UI centred on the cursor one UI after the pulse peak, so at every sampling time within half a UI of the peak h1 moves by the change and h0, h2 and h−1 keep their values. The change is held beside the samples (`LinkFit::h1_change`) and summed exactly by `pulse_at`, the step response and the slicer's window, because the 1 ps grid would ramp its edges into h0 and h2. It has no record in the fit file, and the fit writer refuses a fit that carries one.
 
 ### 5.2 Fit file
 
@@ -302,6 +302,7 @@ The link model's tests use pulses with a known answer, mostly a flat 40 mV bit o
 | slicer offset | 2 mV on up2 alone gives 2.3 % ones on phase 2 |
 | forces and select | force_up and force_dn take their slicer, a free select alternates, no input signal acts as the short |
 | DFE branch | h1 of 48 mV on h0 of 40 mV: no error at ±48 mV, errors when the branches are swapped or the DFE is off |
+| flat h1 | +10 mV on the synthetic fit moves h1 by the change at the peak + d for d from −24.99 to +24.99 ps and leaves h0, h2 and h−1, the step response moves by the change from the h1 cursor on, and the statistical eye of each phase is within 0.002 UI of a pulse edited by hand on its grid |
 | transmit jitter | no error when off, and 1 ps before the bit's end random jitter alone and sinusoidal jitter alone lose the expected share of transitions within 15 % and 10 % |
 | stacked eye, flat bit | 1.0 UI before jitter, opening 1 − 0.1406 − 0.05 − 0.0625 UI, and 0.5 ps of receiver jitter makes the random term √2 × 0.1406 UI |
 | stacked eye, noise | open at Q = 8, closed at Q = 6.7 |
