@@ -171,6 +171,15 @@ std::string replace_line(const std::string& text, const std::string& start, cons
     return out.str();
 }
 
+// the first line that starts with start, with a field added at its end
+std::string add_field(const std::string& text, const std::string& start, const std::string& field)
+{
+    const std::size_t line = text.find("\n" + start) + 1;
+    if (line == 0)
+        throw check::Miss("no line starts with '" + start + "'");
+    return text.substr(0, text.find('\n', line)) + " " + field + text.substr(text.find('\n', line));
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -238,6 +247,14 @@ TEST_CASE(fit_reader_refuses_missing_garbled_and_short_files)
     };
     for (const auto& [text, what] : bad)
         check::expect(fails([&] { LinkFit::parse(text, what); }), what + " accepted");
+
+    // a field too many on every record of fixed length
+    for (const std::string start :
+         {"corner", "ui_ps", "period_ps", "clock_to_bit_ps", "pulse_start_ps", "pulse_step_ps", "phase 12",
+          "slicer up0", "noise_mv_rms", "slicer_noise_mv_rms", "h0_mv", "h1_mv", "integration_ps", "clock_jitter_ps"})
+        check::expect(fails([&] { LinkFit::parse(add_field(good, start, "99"), start + " 99"); }),
+                      start + " with a field too many accepted");
+    LinkFit::parse(add_field(good, "slicer up0", "# a comment"), "a comment after the slicer's fields");
 
     // the same through a file
     const std::string folder = check::scratch("link_fit");
@@ -506,6 +523,20 @@ TEST_CASE(model_set_h1_matches_a_pulse_edited_by_hand)
         check::near(set.phases[std::size_t(k)].span_ui, edited.phases[std::size_t(k)].span_ui, 0.002,
                     "span of phase " + std::to_string(k));
     check::near(stacked_eye(model.fit()).opening_ui, stacked_eye(by_hand).opening_ui, 0.011, "stacked opening");
+}
+
+TEST_CASE(model_aperture_enters_the_sampling_time_once)
+{
+    // 7.7 ps of aperture, as the ss fit's, and 12.3 ps of clock_to_bit: code 8 samples
+    // 45 ps into each bit, 5 ps before its end, so a second aperture lands in the next bit
+    LinkFit fit = make_fit(rectangle(40, 100, 150, 0.1, 400), 0.1, 12.3);
+    for (SlicerFit& slicer : fit.slicers)
+        slicer.aperture_ps = 7.7;
+    LinkModel model(fit, 5);
+    model.set_jitter(false);
+    const Run run = run_words(model, inputs_at(8), 500);
+    check::near(std::fmod(run.times_ps.front(), 50.0), 45, 1e-9, "sampling time on the bit grid");
+    check::expect(rectangle_errors(run, 5) == 0, "errors against the sent bits");
 }
 
 TEST_CASE(model_transmit_jitter_off_and_on)
@@ -834,6 +865,35 @@ TEST_CASE(statistical_eye_without_receiver_jitter_keeps_the_transmit_figure)
     check::near(eye.opening_ui, 0.624965, 1e-6, "opening without receiver jitter");
     check::near(eye.clock_jitter_ps_rms, 0, 0, "no receiver jitter stated");
     check::expect(with_record < eye.opening_ui, "the fit's 0.3 ps costs something");
+}
+
+TEST_CASE(statistical_eye_aperture_enters_the_sampling_time_once)
+{
+    // 7.7 ps of aperture and 92.3 ps of clock_to_bit put code 8 + 16k on the triangle's centre
+    LinkFit fit = make_fit(centred_triangle(), 0.1, 92.3);
+    fit.noise_mv_rms = 1;
+    for (SlicerFit& slicer : fit.slicers)
+        slicer.aperture_ps = 7.7;
+    const double q = q_inverse(1e-12);
+    const StatisticalEye eye = statistical_eye(fit, centred_codes(), no_jitter);
+    for (int k = 0; k < 4; ++k) {
+        const PhaseEye& phase = eye.phases[std::size_t(k)];
+        const std::string at = " of phase " + std::to_string(k);
+        check::near(phase.sampling_ps, 125 + 50 * k, 1e-9, "sampling time" + at);
+        check::near(phase.distance_ps, 0, 0.05, "distance" + at);
+        check::near(phase.span_ui, triangle_span_ui(q), 0.002, "span" + at);
+    }
+    check::near(eye.opening_ui, triangle_span_ui(q) - 3.125 / ui, 0.003, "opening");
+
+    // up1 at 6.7 and dn1 at 8.7 ps, the same mean: each slicer sees the triangle 1 ps, 1.6 mV, off the phase's time
+    fit.slicers[std::size_t(up_slicer(1))].aperture_ps = 6.7;
+    fit.slicers[std::size_t(dn_slicer(1))].aperture_ps = 8.7;
+    const StatisticalEye spread = statistical_eye(fit, centred_codes(), no_jitter);
+    const double level = level_at_1e12([](double p) { return 0.5 * tail(p - 1.6) + 0.5 * tail(p + 1.6); });
+    check::near(spread.phases[1].sampling_ps, 175, 1e-9, "sampling time at the mean aperture");
+    check::near(spread.phases[1].span_ui, triangle_span_ui(level), 0.002, "span with the slicers 2 ps apart");
+    check::near(spread.phases[0].span_ui, triangle_span_ui(q), 0.002, "phase 0 untouched");
+    check::expect(spread.worst_phase == 1, "phase 1 is the worst");
 }
 
 TEST_CASE(statistical_eye_residual_offset_of_either_sign)

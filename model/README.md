@@ -295,9 +295,10 @@ The link model's tests use pulses with a known answer, mostly a flat 40 mV bit o
 
 | test | known answer |
 |---|---|
-| fit reader | the synthetic fit is read back, and 27 broken copies (a record missing, garbled, repeated or out of range, the integration window and the clock jitter each missing, garbled, without a value, negative or repeated, a cut file, an empty file) and a missing file are refused |
+| fit reader | the synthetic fit is read back, and 27 broken copies (a record missing, garbled, repeated or out of range, the integration window and the clock jitter each missing, garbled, without a value, negative or repeated, a cut file, an empty file), 14 copies with a field too many on one record of fixed length (every record but the pulse) and a missing file are refused, while a comment after a slicer's fields is read |
 | code_from_enables | all 64 codes of the logic's decode and the four quadrant-change states, with 0101, a lone top enable and 17 enables refused |
 | sent bits | no error over 8000 samples, phases one UI apart, another seed differs |
+| aperture | 7.7 ps of aperture and 12.3 ps of clock_to_bit sample 45 ps into each bit without error, where a second aperture would land in the next bit |
 | threshold direction | input shorted, 1 mV noise: code 32 gives 50 % ones, code 33 0.13 % and code 31 99.87 % |
 | slicer offset | 2 mV on up2 alone gives 2.3 % ones on phase 2 |
 | forces and select | force_up and force_dn take their slicer, a free select alternates, no input signal acts as the short |
@@ -313,6 +314,7 @@ The link model's tests use pulses with a known answer, mostly a flat 40 mV bit o
 | statistical eye, sloped edge | random jitter alone adds in quadrature to 0.625 ps of timing noise, 2 × (25 − Q⁻¹ √(0.625² + 0.5²)) ps, under half the stacked cost, and both jitter terms cost under half their stacked sum |
 | statistical eye, receiver jitter | on the sloped edge 0.5 ps of receiver jitter adds in power to the transmit 0.5 ps and the 0.625 ps of timing noise, alone it gives 2 × (25 − Q⁻¹ √(0.625² + 0.5²)) ps, as much receiver as transmit random jitter opens exactly as √2 times the transmit figure alone, and the opening falls at 0, 0.2, 0.4, 0.8 and 1.6 ps |
 | statistical eye, no receiver jitter | the synthetic fit at code 7 with thresholds at ±h1 opens 0.624965 UI, the transmit jitter's figure, and its own 0.3 ps opens less |
+| statistical eye, aperture | with 7.7 ps of aperture each phase samples at 125 + 50k ps, on the triangle's centre, with the span of the triangle, and with up1 at 6.7 ps and dn1 at 8.7 ps phase 1 spans the level that solves ½ Q((p − 1.6)/σ) + ½ Q((p + 1.6)/σ) = 1e-12 and sets the opening |
 | statistical eye, offsets | +2 mV on up1 with −4 mV on dn3 and the reverse each give the closed-form span of each phase, the worst phase follows the 4 mV slicer, and phase 0 keeps its span |
 | statistical eye, trained h1 | a flat 12 mV h1 is cancelled by codes 36 and 28, leaves 12 mV at codes 32 and 24 mV with the codes swapped |
 | statistical eye, trained codes | phase 2 two codes late loses 12.5 ps and sets the opening, an 8 ps step beside the code is the floor, one far from it is not, and codes outside 0 to 63 are refused |
