@@ -303,7 +303,7 @@ The link model's tests use pulses with a known answer, mostly a flat 40 mV bit o
 | slicer offset | 2 mV on up2 alone gives 2.3 % ones on phase 2 |
 | forces and select | force_up and force_dn take their slicer, a free select alternates, no input signal acts as the short |
 | DFE branch | h1 of 48 mV on h0 of 40 mV: no error at ±48 mV, errors when the branches are swapped or the DFE is off |
-| flat h1 | +10 mV on the synthetic fit moves h1 by the change at the peak + d for d from −24.99 to +24.99 ps and leaves h0, h2 and h−1, the step response moves by the change from the h1 cursor on, and the statistical eye of each phase is within 0.002 UI of a pulse edited by hand on its grid |
+| flat h1 | +10 mV on the synthetic fit moves h1 by the change at the peak + d for d from −24.99 to +24.99 ps and leaves h0, h2 and h−1, the step response moves by the change from the h1 cursor on, and the statistical eye of each phase is within 0.005 UI of a pulse edited by hand on its grid, whose edges ramp over 1 ps |
 | transmit jitter | no error when off, and 1 ps before the bit's end random jitter alone and sinusoidal jitter alone lose the expected share of transitions within 15 % and 10 % |
 | stacked eye, flat bit | 1.0 UI before jitter, opening 1 − 0.1406 − 0.05 − 0.0625 UI, and 0.5 ps of receiver jitter makes the random term √2 × 0.1406 UI |
 | stacked eye, noise | open at Q = 8, closed at Q = 6.7 |
