@@ -209,36 +209,27 @@ TEST_CASE(fit_file_written_and_read_back)
     check::count(near(back.clock_jitter_ps, 0.25, 1e-9), "fit keeps the receiver clock jitter");
     check::count(check::read_file(path).find("integration_ps 3.600\nclock_jitter_ps 0.250\n") != std::string::npos,
                  "the clock jitter follows the integration window, to three places");
-    check::count_refusal(
-        [&] {
-            std::string text = check::read_file(path);
-            text.erase(text.find("clock_jitter_ps"));
-            LinkFit::parse(text, "fit without its clock jitter");
-        },
-        "a fit without its clock jitter fails");
+
+    // the file cut before a record, which drops it and what follows
+    auto cut_before = [&](const std::string& record) {
+        std::string text = check::read_file(path);
+        text.erase(text.find(record));
+        LinkFit::parse(text, "fit cut before " + record);
+    };
+    check::count_refusal([&] { cut_before("clock_jitter_ps"); }, "a fit without its clock jitter fails");
+    check::count_refusal([&] { cut_before("integration_ps"); }, "a fit without its integration window fails");
+
+    // a fit carrying a flat h1 change, or lacking a slicer, has no file form
     LinkFit changed = fit;
     changed.h1_change = {625, 675, 3};
-    check::count_refusal(
-        [&] {
-            std::ostringstream out;
-            write_fit(out, changed);
-        },
-        "a fit with a flat h1 change is not written");
-    check::count_refusal(
-        [&] {
-            std::string text = check::read_file(path);
-            text.erase(text.find("integration_ps"));
-            LinkFit::parse(text, "fit without its window");
-        },
-        "a fit without its integration window fails");
+    auto write = [](const LinkFit& written) {
+        std::ostringstream out;
+        write_fit(out, written);
+    };
+    check::count_refusal([&] { write(changed); }, "a fit with a flat h1 change is not written");
 
     fit.slicers[7] = SlicerFit{};
-    check::count_refusal(
-        [&] {
-            std::ostringstream out;
-            write_fit(out, fit);
-        },
-        "a fit lacking a slicer fails");
+    check::count_refusal([&] { write(fit); }, "a fit lacking a slicer fails");
     check::count_refusal([] { read_trips(write_file("trips_short.txt", "up0 1.0 3.0\n")); }, "garbled trip file fails");
     std::string swapped = trips_text(0, 0);
     std::swap(swapped[0], swapped[1]);

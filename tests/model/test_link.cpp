@@ -171,6 +171,20 @@ std::string replace_line(const std::string& text, const std::string& start, cons
     return out.str();
 }
 
+// the synthetic fit's centre code 7 + 16k, thresholds at +-h1_mv less each slicer's offset
+TrainedCodes synthetic_codes(const LinkFit& fit, double h1_mv)
+{
+    TrainedCodes codes;
+    for (int k = 0; k < 4; ++k) {
+        const auto& up = fit.slicers[std::size_t(up_slicer(k))];
+        const auto& dn = fit.slicers[std::size_t(dn_slicer(k))];
+        codes.pi_code[std::size_t(k)] = 7 + 16 * k;
+        codes.dac_up[std::size_t(k)] = 32 + int(std::lround((h1_mv - up.offset_mv) / up.step_mv));
+        codes.dac_dn[std::size_t(k)] = 32 + int(std::lround((-h1_mv - dn.offset_mv) / dn.step_mv));
+    }
+    return codes;
+}
+
 // the first line that starts with start, with a field added at its end
 std::string add_field(const std::string& text, const std::string& start, const std::string& field)
 {
@@ -508,14 +522,7 @@ TEST_CASE(model_set_h1_matches_a_pulse_edited_by_hand)
     }
     by_hand.h1_mv = 10;
 
-    TrainedCodes codes;
-    for (int k = 0; k < 4; ++k) {
-        const auto& up = fit.slicers[std::size_t(up_slicer(k))];
-        const auto& dn = fit.slicers[std::size_t(dn_slicer(k))];
-        codes.pi_code[std::size_t(k)] = 7 + 16 * k;
-        codes.dac_up[std::size_t(k)] = 32 + int(std::lround((10 - up.offset_mv) / up.step_mv));
-        codes.dac_dn[std::size_t(k)] = 32 + int(std::lround((-10 - dn.offset_mv) / dn.step_mv));
-    }
+    const TrainedCodes codes = synthetic_codes(fit, 10);
     // The grid ramps each edge of the hand edit over 1 ps, which the jitter's tails
     // reach from the eye's edges, so the two agree within 0.005 UI and not exactly.
     const StatisticalEye set = statistical_eye(model.fit(), codes);
@@ -744,6 +751,21 @@ TrainedCodes centred_codes(int up = 32, int dn = 32)
 
 const TransmitJitter no_jitter{false};
 
+// the triangle with 1 mV of noise: 0.625 ps of timing noise on its 1.6 mV/ps edges
+LinkFit sloped_fit()
+{
+    LinkFit fit = make_fit(centred_triangle(), 0.1);
+    fit.noise_mv_rms = 1;
+    return fit;
+}
+
+TransmitJitter random_jitter_only()
+{
+    TransmitJitter random;
+    random.sinusoidal_ui_pp = 0;
+    return random;
+}
+
 }  // namespace
 
 TEST_CASE(statistical_eye_single_cursor_closed_form)
@@ -792,11 +814,9 @@ TEST_CASE(statistical_eye_jitter_on_vertical_edges_matches_the_stacked_figure)
 
 TEST_CASE(statistical_eye_jitter_costs_less_on_a_sloped_edge)
 {
-    // 1 mV on a 1.6 mV/ps edge is 0.625 ps, and 0.5 ps of random jitter adds in quadrature
-    LinkFit fit = make_fit(centred_triangle(), 0.1);
-    fit.noise_mv_rms = 1;
-    TransmitJitter random;
-    random.sinusoidal_ui_pp = 0;
+    // 0.5 ps of random jitter adds in quadrature to the edge's 0.625 ps
+    const LinkFit fit = sloped_fit();
+    const TransmitJitter random = random_jitter_only();
     const double q = q_inverse(1e-12);
     const double quiet = statistical_eye(fit, centred_codes(), no_jitter).phases[0].span_ui;
     const double jittered = statistical_eye(fit, centred_codes(), random).phases[0].span_ui;
@@ -812,14 +832,11 @@ TEST_CASE(statistical_eye_jitter_costs_less_on_a_sloped_edge)
 
 TEST_CASE(statistical_eye_receiver_clock_jitter)
 {
-    // 1 mV on a 1.6 mV/ps edge is 0.625 ps, and 0.5 ps of each random jitter adds in power
-    LinkFit fit = make_fit(centred_triangle(), 0.1);
-    fit.noise_mv_rms = 1;
-    TransmitJitter random;
-    random.sinusoidal_ui_pp = 0;
+    // 0.5 ps of receiver and of transmit random jitter add in power to the edge's 0.625 ps
+    LinkFit fit = sloped_fit();
     const double q = q_inverse(1e-12);
     fit.clock_jitter_ps = 0.5;
-    const StatisticalEye both = statistical_eye(fit, centred_codes(), random);
+    const StatisticalEye both = statistical_eye(fit, centred_codes(), random_jitter_only());
     check::near(both.clock_jitter_ps_rms, 0.5, 0, "receiver jitter stated");
     check::near(both.rj_ui_rms, 0.01, 0, "transmit jitter stated apart");
     check::near(both.phases[0].span_ui, 2 * (25 - q * std::sqrt(0.625 * 0.625 + 0.5 * 0.5 + 0.5 * 0.5)) / ui, 0.003,
@@ -853,14 +870,7 @@ TEST_CASE(statistical_eye_without_receiver_jitter_keeps_the_transmit_figure)
     // the synthetic fit at its centre code 7 and thresholds at +-h1 opens 0.624965 UI
     // with the transmit jitter alone
     LinkFit fit = LinkFit::read(synthetic_path());
-    TrainedCodes codes;
-    for (int k = 0; k < 4; ++k) {
-        const auto& up = fit.slicers[std::size_t(up_slicer(k))];
-        const auto& dn = fit.slicers[std::size_t(dn_slicer(k))];
-        codes.pi_code[std::size_t(k)] = 7 + 16 * k;
-        codes.dac_up[std::size_t(k)] = 32 + int(std::lround((fit.h1_mv - up.offset_mv) / up.step_mv));
-        codes.dac_dn[std::size_t(k)] = 32 + int(std::lround((-fit.h1_mv - dn.offset_mv) / dn.step_mv));
-    }
+    const TrainedCodes codes = synthetic_codes(fit, fit.h1_mv);
     const double with_record = statistical_eye(fit, codes).opening_ui;
     fit.clock_jitter_ps = 0;
     const StatisticalEye eye = statistical_eye(fit, codes);
