@@ -409,7 +409,7 @@ void LinkModel::set_h1_mv(double mv)
     const double cursor = fit_.peak_ps() + ui;
     if (cursor - 0.5 * ui < fit_.pulse_start_ps || cursor + 0.5 * ui > fit_.pulse_end_ps())
         throw Failure("the pulse record does not hold the UI round its h1 cursor");
-    fit_.h1_change = {};
+    fit_.h1_change = {};  // the change is taken against the samples alone
     fit_.h1_change = {cursor - 0.5 * ui, cursor + 0.5 * ui, mv - fit_.pulse_at(cursor)};
     fit_.h1_mv = mv;
     step_ = StepResponse(fit_);

@@ -495,6 +495,14 @@ TEST_CASE(model_set_h1_is_flat_over_the_cursor_ui)
     }
     check::near(model.fit().h1_mv, 10, 0, "h1 figure");
 
+    // a 10 ps window sees all of the change inside, half at its edge and none 5 ps before it
+    auto windowed_change = [&](double t) {
+        return windowed_fit(model.fit(), 10).pulse_at(t) - windowed_fit(fit, 10).pulse_at(t);
+    };
+    check::near(windowed_change(peak + ui), change, 1e-9, "window inside the change");
+    check::near(windowed_change(peak + 0.5 * ui), 0.5 * change, 1e-9, "window on its edge");
+    check::near(windowed_change(peak + 0.5 * ui - 5), 0, 1e-9, "window before it");
+
     // a second call replaces the first
     model.set_h1_mv(-3);
     check::near(model.fit().pulse_at(peak + ui + 20), fit.pulse_at(peak + ui + 20) + (-3 - fit.pulse_at(peak + ui)),
