@@ -162,7 +162,7 @@ y(t) = Σ (a(m) − a(m−1)) s(t − e(m)),  s(t) = Σ_{k≥0} p(t − kT)
 
 with a(m) = ±1 the bits, e(m) the jittered launch edges and T one UI. With nominal edges this is the bit model y = Σ a(m) p(t − mT) of the architecture, section 7. Written as steps, an edge at which the data does not change carries no jitter, as in the bench transmitter. Past the pulse record s(t) repeats every UI, and bits that have left the record enter as one settled level at their nominal edge.
 
-The model's transmitter sends PRBS-7 from state 1 + (seed mod 127) and jitters each edge exactly as `tx` does, from a Gaussian source seeded with the seed. The noise v is Gaussian with the rms of `noise_mv_rms` and `slicer_noise_mv_rms` summed in power, from a second source seeded with the seed XOR 0x9E3779B97F4A7C15, and is added to every sample. The receiver's clock jitter of the fit does not move the model's samples, so training draws the same random values whatever its figure. Only the statistical eye counts it.
+The model's transmitter sends PRBS-7 from state 1 + (seed mod 127) and jitters each edge exactly as `tx` does, from a Gaussian source seeded with the seed. The noise v is Gaussian with the rms of `noise_mv_rms` and `slicer_noise_mv_rms` summed in power, from a second source seeded with the seed XOR 0x9E3779B97F4A7C15, and is added to every sample. The receiver's clock jitter of the fit does not move the model's samples, so training draws the same random values whatever its figure. Only the statistical eye and the stacked bound count it.
 
 Phase k of clock cycle j samples at
 
@@ -303,7 +303,7 @@ The link model's tests use pulses with a known answer, mostly a flat 40 mV bit o
 | slicer offset | 2 mV on up2 alone gives 2.3 % ones on phase 2 |
 | forces and select | force_up and force_dn take their slicer, a free select alternates, no input signal acts as the short |
 | DFE branch | h1 of 48 mV on h0 of 40 mV: no error at ±48 mV, errors when the branches are swapped or the DFE is off |
-| flat h1 | +10 mV on the synthetic fit moves h1 by the change at the peak + d for d from −24.99 to +24.99 ps and leaves h0, h2 and h−1, the step response moves by the change from the h1 cursor on, and the statistical eye of each phase is within 0.005 UI of a pulse edited by hand on its grid, whose edges ramp over 1 ps |
+| flat h1 | +10 mV on the synthetic fit moves h1 by the change at the peak + d for d from −24.99 to +24.99 ps and leaves h0, h2 and h−1, the step response moves by the change from the h1 cursor on, a 10 ps window sees all of it inside, half on its edge and none 5 ps before, and the statistical eye of each phase is within 0.005 UI of a pulse edited by hand on its grid, whose edges ramp over 1 ps |
 | transmit jitter | no error when off, and 1 ps before the bit's end random jitter alone and sinusoidal jitter alone lose the expected share of transitions within 15 % and 10 % |
 | stacked eye, flat bit | 1.0 UI before jitter, opening 1 − 0.1406 − 0.05 − 0.0625 UI, and 0.5 ps of receiver jitter makes the random term √2 × 0.1406 UI |
 | stacked eye, noise | open at Q = 8, closed at Q = 6.7 |
