@@ -1,5 +1,5 @@
 // ============================================================================
-// clock_tools.cpp   interpolator codes, phase curve, glitches and demux order
+// clock_tools.cpp   interpolator codes, phase curve, jitter and demux order
 // ============================================================================
 #include "clock_tools.hpp"
 
@@ -29,6 +29,7 @@ constexpr double second_bit_ps = 100.0;
 constexpr int skip_words = 3;
 constexpr int min_words = 6;
 constexpr double launch_window_s = 400e-12;
+constexpr double pairing_limit_ps = clock_period_ps / 4;
 
 std::string fixed(double value, int digits)
 {
@@ -335,6 +336,72 @@ FigureList write_phase_curve(const std::string& up_edges, const std::string& dow
 }
 
 // ----------------------------------------------------------------------------
+// edge jitter against a noiseless run
+// ----------------------------------------------------------------------------
+
+EdgePairs paired_rising_edges(const WaveTable& noisy, const WaveTable& quiet, const std::string& column, double vdd,
+                              int skip, int count)
+{
+    if (!(vdd > 0) || skip < 0 || count < 2)
+        throw Failure("--vdd must be positive, --skip not negative and --count at least 2");
+    const auto all = crossings(quiet.time(), quiet.signal(column), vdd / 2, true);
+    if (all.size() < std::size_t(skip + count + 1))
+        throw Failure("the noiseless run holds " + std::to_string(all.size()) + " rising edges of " + column +
+                      ", at least " + std::to_string(skip) + " + " + std::to_string(count) + " + 1 needed");
+    EdgePairs pairs;
+    pairs.quiet.assign(all.begin() + skip, all.begin() + skip + count);
+    const double from = skip > 0 ? 0.5 * (all[skip - 1] + all[skip]) : -HUGE_VAL;
+    const double to = 0.5 * (all[skip + count - 1] + all[skip + count]);
+    for (double t : crossings(noisy.time(), noisy.signal(column), vdd / 2, true))
+        if (t >= from && t < to)
+            pairs.noisy.push_back(t);
+    if (pairs.noisy.size() != std::size_t(count))
+        throw Failure("the noisy run holds " + std::to_string(pairs.noisy.size()) + " rising edges of " + column +
+                      " where the noiseless run holds " + std::to_string(count));
+    return pairs;
+}
+
+FigureList jitter_figures(const std::vector<double>& noisy, const std::vector<double>& quiet)
+{
+    if (noisy.size() != quiet.size() || noisy.size() < 2)
+        throw Failure("the runs give " + std::to_string(noisy.size()) + " and " + std::to_string(quiet.size()) +
+                      " edges, at least two and the same count needed");
+    const std::size_t count = noisy.size();
+    std::vector<double> difference;
+    for (std::size_t k = 0; k < count; ++k) {
+        const double apart = (noisy[k] - quiet[k]) * 1e12;
+        if (!(std::fabs(apart) < pairing_limit_ps))
+            throw Failure("edge " + std::to_string(k) + " lies " + fixed(apart, 1) + " ps from its noiseless edge");
+        difference.push_back(apart);
+    }
+
+    double square = 0, sum = 0, largest = 0;
+    for (double d : difference) {
+        square += d * d;
+        sum += d;
+        largest = std::max(largest, std::fabs(d));
+    }
+    const double rms = std::sqrt(square / count), mean = sum / count;
+
+    // lag-1 correlation about the mean, zero when the differences do not vary
+    double spread = 0, lagged = 0;
+    for (std::size_t k = 0; k < count; ++k) {
+        spread += (difference[k] - mean) * (difference[k] - mean);
+        if (k > 0)
+            lagged += (difference[k] - mean) * (difference[k - 1] - mean);
+    }
+
+    FigureList figures;
+    figures.set("clock_jitter_ps_rms", rms);
+    figures.set("clock_jitter_stderr_ps", rms / std::sqrt(2.0 * double(count - 1)));
+    figures.set("clock_jitter_edges", double(count), true);
+    figures.set("clock_jitter_mean_ps", mean);
+    figures.set("clock_jitter_max_ps", largest);
+    figures.set("clock_jitter_lag1", spread > 0 ? lagged / spread : 0.0);
+    return figures;
+}
+
+// ----------------------------------------------------------------------------
 // code steps and their sources
 // ----------------------------------------------------------------------------
 
@@ -595,6 +662,19 @@ int run_demux(const std::vector<std::string>& words)
     const FigureList figures = demux_figures(read_demux_wave(arguments.positional()[0]), bits);
     std::cout << figure_lines(figures, 2);
     return figures["bit_errors"] == 0 ? 0 : 1;
+}
+
+// Edges of --column in both runs: --noisy and --quiet waves of one deck
+int run_jitter(const std::vector<std::string>& words)
+{
+    const Arguments arguments(words, {"noisy", "quiet", "column", "vdd", "skip", "count"});
+    const std::string column = arguments.text("column");
+    const double vdd = arguments.number("vdd");
+    const int skip = int(arguments.integer("skip")), count = int(arguments.integer("count"));
+    const EdgePairs pairs = paired_rising_edges(WaveTable::read(arguments.text("noisy")),
+                                                WaveTable::read(arguments.text("quiet")), column, vdd, skip, count);
+    std::cout << figure_lines(jitter_figures(pairs.noisy, pairs.quiet), 4);
+    return 0;
 }
 
 }  // namespace miyori

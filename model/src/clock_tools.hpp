@@ -1,5 +1,5 @@
 // ============================================================================
-// clock_tools.hpp   interpolator codes, phase curve, glitches and demux order
+// clock_tools.hpp   interpolator codes, phase curve, jitter and demux order
 // ============================================================================
 #pragma once
 
@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "link.hpp"
+#include "wave.hpp"
 
 namespace miyori {
 
@@ -74,6 +75,27 @@ FigureList clock_figures(const ClockWave& wave);
 // both curves and every wave
 FigureList write_phase_curve(const std::string& up_edges, const std::string& down_edges, const std::string& output,
                              const std::vector<std::string>& waves);
+
+// ----------------------------------------------------------------------------
+// edge jitter against a noiseless run
+// ----------------------------------------------------------------------------
+
+// Rising vdd/2 crossings of one column in two runs of one deck: the
+// noiseless run's edges after its first 'skip', 'count' of them with at least
+// one more after, and the noisy run's edges in the same span, which reaches
+// halfway to the noiseless edges on either side. The noisy run must hold
+// exactly 'count' there, so a missing or extra edge fails.
+struct EdgePairs {
+    std::vector<double> noisy, quiet;
+};
+
+EdgePairs paired_rising_edges(const WaveTable& noisy, const WaveTable& quiet, const std::string& column, double vdd,
+                              int skip, int count);
+
+// Edge k of the noisy run against edge k of the noiseless one: the rms,
+// mean and largest difference, the standard error of the rms for Gaussian
+// differences, and the lag-1 correlation of the differences about their mean
+FigureList jitter_figures(const std::vector<double>& noisy, const std::vector<double>& quiet);
 
 // ----------------------------------------------------------------------------
 // code steps and their sources

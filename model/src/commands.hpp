@@ -36,11 +36,12 @@ int run_dac_steps(const std::vector<std::string>& words);
 int run_decisions(const std::vector<std::string>& words);
 int run_probit(const std::vector<std::string>& words);
 
-// pi and demux benches
+// pi, demux and clock jitter benches
 int run_decode(const std::vector<std::string>& words);
 int run_sources(const std::vector<std::string>& words);
 int run_curve(const std::vector<std::string>& words);
 int run_demux(const std::vector<std::string>& words);
+int run_jitter(const std::vector<std::string>& words);
 
 // four-phase bench
 int run_stimulus(const std::vector<std::string>& words);

@@ -28,6 +28,7 @@ int main(int argc, char** argv)
 
         {"decode", miyori::run_decode},       {"sources", miyori::run_sources},
         {"curve", miyori::run_curve},         {"demux", miyori::run_demux},
+        {"jitter", miyori::run_jitter},
 
         {"stimulus", miyori::run_stimulus},   {"measure", miyori::run_measure},
 

@@ -1,5 +1,5 @@
 // ============================================================================
-// test_clock_tools.cpp   known answers for the pi and demux bench measurements
+// test_clock_tools.cpp   known answers for the pi, demux and jitter measurements
 // ============================================================================
 #include <algorithm>
 #include <cmath>
@@ -689,4 +689,179 @@ TEST_CASE(demux_through_files)
     check::count_refusal([&] { read_bit_list(write_file("bits-empty.txt", "")); }, "empty bits");
     check::count_refusal([&] { run_demux({none, bits_path}); }, "missing demux wave");
     check::count_refusal([&] { run_demux({none, folder() + "/none-bits"}); }, "missing bits");
+}
+
+// ----------------------------------------------------------------------------
+// edge jitter
+// ----------------------------------------------------------------------------
+
+namespace {
+
+constexpr int jitter_skip = 6;
+constexpr int jitter_count = 60;
+constexpr int jitter_edges = jitter_skip + jitter_count + 1;
+
+// 200 ps clock of 20 ps ramps as "time v(out)" rows, 0.5 ps a sample. Edge k
+// rises from 100 + 200 k + rise[k] ps and falls 100 ps later plus fall[k]; a
+// NaN rise leaves its cycle low. A glitch is a 30 ps pulse from its start.
+std::string jitter_wave(const std::vector<double>& rise, const std::vector<double>& fall, bool inverted = false,
+                        double glitch_ps = -1)
+{
+    std::vector<std::pair<double, double>> pulses;
+    for (std::size_t k = 0; k < rise.size(); ++k)
+        if (!std::isnan(rise[k]))
+            pulses.push_back({100 + 200.0 * k + rise[k], 200 + 200.0 * k + rise[k] + fall[k]});
+    if (glitch_ps >= 0)
+        pulses.push_back({glitch_ps, glitch_ps + 30});
+
+    std::string text = "time v(out)\n";
+    for (int i = 0; i <= int(400 * (rise.size() + 1)); ++i) {
+        const double t = 0.5 * i;
+        double level = 0;
+        for (const auto& [up, down] : pulses)
+            level = std::max(level, std::clamp((t - up) / 20, 0.0, 1.0) - std::clamp((t - down) / 20, 0.0, 1.0));
+        char line[64];
+        std::snprintf(line, sizeof line, "%.6e %.6f\n", t * 1e-12, 0.7 * (inverted ? 1 - level : level));
+        text += line;
+    }
+    return text;
+}
+
+// shifts of the counted edges after jitter_skip others, and one edge after
+std::vector<double> counted(const std::vector<double>& shifts, double skipped = 0)
+{
+    std::vector<double> all(jitter_skip, skipped);
+    all.insert(all.end(), shifts.begin(), shifts.end());
+    all.push_back(0);
+    return all;
+}
+
+// +0.2, -0.2, +0.4, -0.4 ps repeated: rms sqrt(0.1) ps
+std::vector<double> alternating(double offset = 0)
+{
+    std::vector<double> shifts;
+    for (int k = 0; k < jitter_count; ++k)
+        shifts.push_back(offset + (k % 4 < 2 ? 0.2 : 0.4) * (k % 2 ? -1 : 1));
+    return shifts;
+}
+
+FigureList jitter_of(const std::string& noisy, const std::string& quiet)
+{
+    const EdgePairs pairs = paired_rising_edges(WaveTable::parse(noisy, "noisy"), WaveTable::parse(quiet, "quiet"),
+                                                "out", 0.7, jitter_skip, jitter_count);
+    return jitter_figures(pairs.noisy, pairs.quiet);
+}
+
+}  // namespace
+
+TEST_CASE(jitter_of_known_edge_offsets)
+{
+    const std::vector<double> none(jitter_edges, 0.0);
+    const std::string quiet = jitter_wave(none, none);
+
+    // falling edges 5 ps late and skipped edges 20 ps late count for nothing
+    const std::vector<double> late_falls(jitter_edges, 5.0);
+    FigureList r = jitter_of(jitter_wave(counted(alternating(), 20.0), late_falls), quiet);
+    check::count_near(r["clock_jitter_ps_rms"], std::sqrt(0.1), 1e-4, "rms of +-0.2 and +-0.4 ps");
+    check::count_near(r["clock_jitter_stderr_ps"], std::sqrt(0.1 / 118), 1e-5, "standard error over 60 edges");
+    check::count_near(r["clock_jitter_edges"], jitter_count, 0, "edge count");
+    check::count_near(r["clock_jitter_mean_ps"], 0, 1e-4, "zero mean");
+    check::count_near(r["clock_jitter_max_ps"], 0.4, 1e-4, "largest difference");
+    // a cycle of (a, -a, b, -b) gives -(a + b)^2 a cycle over 2 (a^2 + b^2), less one -ab at the end
+    check::count_near(r["clock_jitter_lag1"], (-0.36 * 15 + 0.08) / 6.0, 1e-3, "lag-1 correlation");
+
+    // the same offsets on the falling edges alone give nothing
+    r = jitter_of(jitter_wave(none, counted(alternating())), quiet);
+    check::count_near(r["clock_jitter_ps_rms"], 0, 1e-6, "falling-edge offsets are not jitter");
+
+    // an inverted wave rises where the clock falls
+    check::count_refusal([&] { jitter_of(jitter_wave(none, none, true), quiet); }, "inverted wave");
+
+    // every edge 1 ps late: rms and mean 1 ps
+    r = jitter_of(jitter_wave(std::vector<double>(jitter_edges, 1.0), none), quiet);
+    check::count_near(r["clock_jitter_ps_rms"], 1.0, 1e-4, "constant 1 ps rms");
+    check::count_near(r["clock_jitter_mean_ps"], 1.0, 1e-4, "constant 1 ps mean");
+
+    // equal runs: nothing, and no variation to correlate
+    r = jitter_figures({1e-9, 1.2e-9, 1.4e-9}, {1e-9, 1.2e-9, 1.4e-9});
+    check::count(r["clock_jitter_ps_rms"] == 0 && r["clock_jitter_lag1"] == 0, "equal runs give zero");
+}
+
+TEST_CASE(jitter_in_both_orders)
+{
+    const std::vector<double> none(jitter_edges, 0.0);
+    const std::string quiet = jitter_wave(none, none);
+
+    // mean 0.1 ps and the largest offset first, then last
+    auto shifts = alternating(0.1);
+    shifts.front() = 1.5;
+    const FigureList first = jitter_of(jitter_wave(counted(shifts), none), quiet);
+    std::reverse(shifts.begin(), shifts.end());
+    const FigureList last = jitter_of(jitter_wave(counted(shifts), none), quiet);
+    check::count_near(first["clock_jitter_max_ps"], 1.5, 1e-4, "largest difference at the first edge");
+    check::count_near(last["clock_jitter_max_ps"], 1.5, 1e-4, "largest difference at the last edge");
+    check::count_near(first["clock_jitter_ps_rms"], last["clock_jitter_ps_rms"], 1e-6, "rms in either order");
+
+    // swapped runs: same rms, mean of the other sign
+    const std::string noisy = jitter_wave(counted(shifts), none);
+    const FigureList straight = jitter_of(noisy, quiet), swapped = jitter_of(quiet, noisy);
+    check::count_near(swapped["clock_jitter_ps_rms"], straight["clock_jitter_ps_rms"], 1e-6, "rms of swapped runs");
+    check::count(straight["clock_jitter_mean_ps"] > 0.1, "a late noisy edge gives a positive mean");
+    check::count_near(swapped["clock_jitter_mean_ps"], -straight["clock_jitter_mean_ps"], 1e-6,
+                      "mean of swapped runs");
+}
+
+TEST_CASE(jitter_refuses_bad_runs)
+{
+    const std::vector<double> none(jitter_edges, 0.0);
+    const std::string quiet = jitter_wave(none, none);
+
+    // a missing edge, an extra one, a noisy run an edge short and a noiseless
+    // run without an edge after the counted ones
+    std::vector<double> dropped = none;
+    dropped[30] = std::nan("");
+    check::count_refusal([&] { jitter_of(jitter_wave(dropped, none), quiet); }, "a missing edge");
+    check::count_refusal([&] { jitter_of(jitter_wave(none, none, false, 8250), quiet); }, "an extra edge");
+    const std::vector<double> noisy_short(jitter_edges - 2, 0.0), quiet_short(jitter_edges - 1, 0.0);
+    check::count_refusal([&] { jitter_of(jitter_wave(noisy_short, noisy_short), quiet); }, "a noisy run an edge short");
+    check::count_refusal([&] { jitter_of(quiet, jitter_wave(quiet_short, quiet_short)); },
+                         "a noiseless run that ends with the counted edges");
+
+    // a runt or glitch while the path settles counts for nothing
+    dropped = counted(alternating());
+    dropped[0] = std::nan("");
+    FigureList r = jitter_of(jitter_wave(dropped, none, false, 250), quiet);
+    check::count_near(r["clock_jitter_ps_rms"], std::sqrt(0.1), 1e-4, "an edge missing and one extra while settling");
+
+    // edges paired across a period
+    for (double shift : {60.0, 150.0})
+        check::count_refusal([&] { jitter_of(jitter_wave(std::vector<double>(none.size(), shift), none), quiet); },
+                             "edges " + std::to_string(int(shift)) + " ps from their noiseless edges");
+    check::count_refusal([&] { jitter_figures({1e-9, 2e-9}, {1e-9}); }, "unequal edge counts");
+    check::count_refusal([&] { jitter_figures({1e-9}, {1e-9}); }, "a single edge");
+
+    // garbled and missing input
+    std::string garbled = quiet;
+    garbled.replace(garbled.find("0.700000"), 8, "0.7OOOOO");
+    check::count_refusal([&] { jitter_of(garbled, quiet); }, "a garbled sample");
+    check::count_refusal([&] { WaveTable::parse(quiet + "1e-9\n", "short row"); }, "a short row");
+    const std::string quiet_path = write_file("jitter-quiet.txt", quiet);
+    const std::string none_path = folder() + "/none";
+    auto command = [&](const std::string& noisy, const std::string& column, const std::string& count) {
+        return printed_by(run_jitter, {"--noisy", noisy, "--quiet", quiet_path, "--column", column, "--vdd", "0.7",
+                                       "--skip", std::to_string(jitter_skip), "--count", count});
+    };
+    check::count(command(none_path, "out", "60").status != 0, "a missing noisy wave fails");
+    check::count(command(quiet_path, "clk", "60").status != 0, "a missing column fails");
+    check::count(command(quiet_path, "out", "1").status != 0, "a count of one fails");
+    check::count_refusal([&] { run_jitter({"--noisy", quiet_path, "--quiet", quiet_path, "--column", "out"}); },
+                         "no vdd, skip or count");
+
+    // whole command on files
+    const std::string noisy_path = write_file("jitter-noisy.txt", jitter_wave(counted(alternating()), none));
+    const Printed printed = command(noisy_path, "out", "60");
+    check::count(printed.status == 0 && printed.text.find("clock_jitter_ps_rms = 0.3162\n"
+                                                         "clock_jitter_stderr_ps = 0.0291\n"
+                                                         "clock_jitter_edges = 60\n") == 0,
+                 "jitter command on files: " + printed.text);
 }
