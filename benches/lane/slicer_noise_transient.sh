@@ -344,12 +344,7 @@ done
 # ----------------------------------------------------------------------------
 
 "$bin/miyori" probit --levels "$run/levels.txt" > "$run/fit.log"
-# CPU time of the children, from this shell, since a subshell keeps its own
-times > "$run/times.txt"
-cpu=$(awk 'NR == 2 {
-    split($1, u, "m"); split($2, s, "m"); sub(/s/, "", u[2]); sub(/s/, "", s[2])
-    printf "%.1f", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$run/times.txt")
-[[ "$cpu" =~ $number_pattern ]] || { echo "slicer_noise_transient.sh: no CPU time in $run/times.txt" >&2; exit 1; }
+children_cpu slicer_noise_transient.sh "$run/times.txt"
 
 echo "slicer_noise_transient_mv_rms = $(figure sigma_mv "$run/fit.log")"
 echo "slicer_noise_transient_error_mv = $(figure sigma_error_mv "$run/fit.log")"
@@ -361,5 +356,5 @@ echo "slicer_noise_transient_spacing_ps = $spacing_ps"
 echo "slicer_noise_transient_window_ps = $(figure window_ps "$run/window.txt")"
 echo "slicer_noise_transient_decided_ps = $(figure decided_ps "$run/window.txt")"
 echo "slicer_noise_transient_gamma = $gamma"
-echo "slicer_noise_transient_cpu_s = $cpu"
+echo "slicer_noise_transient_cpu_s = $cpu_seconds"
 awk '{printf "slicer_noise_transient_level %s mV: %s ones in %s\n", $1, $2, $3}' "$run/levels.txt"

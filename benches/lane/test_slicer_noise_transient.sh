@@ -10,15 +10,7 @@ script=$here/slicer_noise_transient.sh
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
-failures=0
-pass() { echo "ok   $1"; }
-fail() { echo "FAIL $1"; failures=$((failures + 1)); }
-
-# must_fail WHAT ARGS...: the script exits non-zero
-must_fail() {
-    local what=$1; shift
-    if bash "$script" "$@" > "$work/out" 2>&1; then fail "$what: accepted"; else pass "$what is refused"; fi
-}
+source "$root/benches/lib/checks.sh"
 
 # ----------------------------------------------------------------------------
 # Fixtures

@@ -96,6 +96,18 @@ run_ngspice_or_finer() {
     run_ngspice "$deck" "$log"
 }
 
+# CPU seconds of the calling shell's finished children into cpu_seconds,
+# through FILE. 'times' in a subshell counts that subshell's children alone,
+# so this is called directly and never in $(...).
+children_cpu() {
+    local script=$1 file=$2
+    times > "$file"
+    cpu_seconds=$(awk 'NR == 2 {
+        split($1, u, "m"); split($2, s, "m"); sub(/s/, "", u[2]); sub(/s/, "", s[2])
+        printf "%.1f", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$file")
+    [[ "$cpu_seconds" =~ $number_pattern ]] || { echo "$script: no CPU time in $file" >&2; return 1; }
+}
+
 # value of 'name = number' in a log; fails when absent or not a number
 figure() {
     local name=$1 log=$2

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ============================================================================
-# test_spice.sh   tests of the rerun at a finer step in spice.sh
+# test_spice.sh   tests of the finer rerun and CPU count in spice.sh
 # ============================================================================
 set -uo pipefail
 
@@ -90,6 +90,20 @@ result "a stop with no tran line at the given cap fails" \
 deck looks "tran 1p 4000p 0 2x5p uic" "* STUCK"
 run_ngspice_or_finer "$work/looks/deck.sp" "$work/looks/deck.log" 2.5 2> /dev/null
 result "a cap is read as a number, not a pattern" "$([ $? -ne 0 ] && grep -qx 'tran 1p 4000p 0 2x5p uic' "$work/looks/deck.sp" && echo 1)"
+
+# ----------------------------------------------------------------------------
+# CPU time of finished children
+# ----------------------------------------------------------------------------
+
+# A child that counts for about a CPU second, against the shell's own count
+children_cpu test "$work/before.txt"
+before=$cpu_seconds
+awk 'BEGIN {for (i = 0; i < 3e7; i++) s += i}'
+children_cpu test "$work/after.txt"
+result "a busy child's CPU time is counted" "$(awk -v a="$before" -v b="$cpu_seconds" 'BEGIN {if (b - a > 0.2) print 1}')"
+cpu_seconds=none
+( children_cpu test "$work/none/times.txt" ) 2> /dev/null
+result "an unwritable times file fails" "$([ $? -ne 0 ] && echo 1)"
 
 echo "test_spice: $failures failures"
 [ "$failures" -eq 0 ]
