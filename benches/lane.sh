@@ -313,11 +313,13 @@ start() {
 # The phase curve is the longest block run, so its three decks start first.
 # Its down curve and glitch sweeps are the pi bench's. The two slicer noise
 # runs follow each other in one job of about two CPU minutes, the next
-# longest, so it starts second.
+# longest, so it starts second, and the clock path's jitter, about a minute
+# and a half, third.
 phase_jobs=$(( jobs < 3 ? jobs : 3 ))
 start "$phase_jobs" phase env PHASE_JOBS="$phase_jobs" \
     bash "$root/benches/clock/phase.sh" --curve-only "$header" "$netlist" "$run/phase"
 start 1 slicer_noise slicer_noise_runs
+start 1 clock_jitter bash "$root/benches/clock/clock_jitter.sh" "$header" "$netlist" "$temp" "$run/clock_jitter"
 start 1 lane_pulse lane_pulse
 start 1 lane_pulse_neg lane_pulse_neg
 if [ "$mode" = model ]; then
@@ -400,6 +402,10 @@ echo "slicer_noise_fit_from_transient = $from_transient"
     | tee "$run/noise/figures.log"
 noise=$(figure front_end_noise_mv_rms "$run/noise/figures.log")
 
+# random jitter of the receiver's clock path at the slicer clock
+grep -E '^clock_jitter_[a-z_0-9]+ = ' "$run/logs/clock_jitter.log"
+jitter=$(figure clock_jitter_ps_rms "$run/logs/clock_jitter.log")
+
 # ----------------------------------------------------------------------------
 # Fit and training on the model
 # ----------------------------------------------------------------------------
@@ -413,7 +419,7 @@ clock_to_bit=$(awk -v c="$clock_edge" -v f="$first_bit" -v u="$ui" 'BEGIN {
     --baseline-mv "$baseline" --phase "$run/phase/phase.txt" --shift-ps "$shift_ps" \
     --trips "$run/trip/trips.txt" --clock-to-bit-ps "$clock_to_bit" --noise-mv "$noise" \
     --slicer-noise-mv "$slicer_noise" --h0-mv "$h0" --h1-mv "$h1" --integration-ps "$integration" \
-    --out "$run/fit.txt" > "$run/model/fit.log"
+    --clock-jitter-ps "$jitter" --out "$run/fit.txt" > "$run/model/fit.log"
 echo "clock_to_bit_ps = $clock_to_bit"
 
 "$bin/miyori-link" train --fit "$run/fit.txt" --out "$run/model" --bits "$run/lane/tx.bits" \
