@@ -26,6 +26,7 @@ belong to the model bench alone.
 | superposition | front end alone, a pulse and 127 PRBS-7 bits at full swing, no jitter | error of the superposed pulse against the PRBS run |
 | noise | `.noise` of the front end, 10 MHz to 500 GHz | front-end noise at the slicer input |
 | slicer noise | `slicer_noise.sh`, two decisions at +-2 mV, then `slicer_noise_transient.sh` with up0's mismatch | integration gain, time and node capacitance; input-referred noise from the spread of 120 decisions |
+| clock jitter | `benches/clock/clock_jitter.sh`, two receivers and one interpolator at code 8, with and without seeded device noise | random jitter of the slicer clock's rising edge over 60 edges |
 
 The phase curve is shifted by the mean difference between the lane's ph0 to
 ph3 edges and the curve at codes 0, 16, 32 and 48, because the phase bench
@@ -58,6 +59,27 @@ and with 120 decisions there the standard error of sigma is about 15 %.
 
 The estimate feeds the fit unless the larger of the two figures exceeds the
 smaller by more than 30 %, in which case the larger one does.
+
+The receiver's own clock jitter is measured in the same way. Two receivers
+take ck0 and ck90 behind 50 ohm, with 25 ps ramps, and drive one
+interpolator at code 8, the middle of a quadrant, where both clocks carry
+equal weight and the mixing node's edge is slowest. The output carries the
+pi bench's load. Each device that conducts while the edge forms carries a
+B source of Gaussian samples from `miyori gauss`, of variance 2kT g / dt at
+a spacing dt of 2 ps, which gives a one-sided band of 250 GHz. g is the
+larger of gamma gm and gds of the device at each sample, from a noiseless
+run of the same deck, with gamma 1, and each of the mixing node's two
+resistors carries 4kT/R. These are the receivers' four devices each, the
+two selected pass gates, the enabled half of each of the 16 mixer cells and
+the three output inverters. The disabled cell halves, the unselected pass
+gates and the select and enable inverters hold static levels and carry
+none, nor do the bench's 50 ohm sources. A B source's pwl of time finds its
+segment by bisection and breaks no time step, so the time step is capped at
+1 ps, two steps a sample. `miyori jitter` pairs the output's rising edges
+at vdd/2, where the slicers sample, with those of the noiseless run, leaves
+out the first six while the mixing node settles, and prints the rms of 60
+differences with its standard error, rms / sqrt(2 * 59), or 9.2 %. The figure
+goes to the fit as `--clock-jitter-ps`.
 
 ## 2. Training and the lane
 
@@ -93,6 +115,9 @@ and the transistor figures of the second table.
 | slicer_noise_transient_trip_mv, _noiseless_trip_mv | fitted and noiseless trip point of up0 |
 | slicer_noise_transient_decisions, _spacing_ps, _window_ps, _decided_ps, _gamma, _cpu_s | decisions counted, sample spacing, noise window, latch split after the clock edge, channel noise factor, CPU time of the run |
 | slicer_noise_fit_mv_rms, slicer_noise_fit_from_transient | slicer noise that the fit takes, 1 when it is the transient figure |
+| clock_jitter_ps_rms, _stderr_ps, _edges | random jitter of the slicer clock, its standard error and the edges counted |
+| clock_jitter_mean_ps, _max_ps, _lag1 | mean and largest edge difference and the lag-1 correlation of the differences |
+| clock_jitter_code, _skipped_edges, _sources, _spacing_ps, _gamma, _cpu_s | interpolator code, settling edges left out, noise sources, sample spacing, channel noise factor, CPU time of the run |
 | clock_to_bit_ps | ck0's source crossing against the bit grid |
 | done, fail, train_us, opening_ui, eye_height_mv, eye_width_ui, scan_*, pi_code0..3, dac_up0..3, dac_dn0..3 and the rest | `miyori-link train` |
 | clamped_codes | threshold codes at 0 or 63 |
