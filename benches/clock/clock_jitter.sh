@@ -278,6 +278,8 @@ rm "$run/samples.txt" "$run/conductance.txt"
 } > "$run/noisy.sp"
 run_ngspice "$run/noisy.sp" "$run/noisy.log"
 
+# The slicers sample on the clock's rising edge, where their tail device
+# turns on and precharge ends.
 "$bin/miyori" jitter --noisy "$run/noisy.txt" --quiet "$run/quiet.txt" --column out --vdd "$vdd" \
     --skip "$skip" --count "$edges" > "$run/jitter.log"
 children_cpu clock_jitter.sh "$run/times.txt"
