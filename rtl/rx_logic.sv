@@ -160,11 +160,12 @@ module rx_logic (
         .fail        (fail)
     );
 
+    // done lags a restart by a cycle, so a start also needs training idle
     margin_scan scan (
         .clk_word    (clk_word),
         .rst_n       (rst_n),
         .start       (scan_start),
-        .allowed     (done || hold),
+        .allowed     (hold || (done && !busy)),
         .abort       (restart && !hold),
         .scan_code   (scan_code),
         .scan_thresh (scan_thresh),

@@ -344,6 +344,12 @@ module test_bringup;
 
     int scan_errors;
     bit scan_saturated;
+    int scan_cycles = 0;
+
+    // cycles in which a scan point drives the codes
+    always @(posedge clk_word)
+        if (dut.scan_active)
+            scan_cycles++;
 
     task automatic scan(input int point_code, input int thresh);
         int cycles;
@@ -450,6 +456,28 @@ module test_bringup;
         write_register(6'h00, 8'h01);
         wait_training();
         expect_trained("restart after hold", -3, 0);
+
+        // A scan start written in the cycle after a restart, while done
+        // still reads its old value
+        write_register(6'h20, 8'((code + 8) % 64));
+        write_register(6'h21, 8'd20);
+        scan_cycles = 0;
+        write_register(6'h00, 8'h01);
+        write_register(6'h22, 8'h01);
+        read_register(6'h01, value);
+        while ((value & 8) != 0) begin
+            @(posedge clk_word);
+            #0.1 read_register(6'h01, value);
+        end
+        read_register(6'h23, scan_errors);
+        read_register(6'h24, value);
+        scan_errors += 256 * value;
+        read_register(6'h01, value);
+        report("scan start after a restart reads 65535 errors and saturated",
+               scan_errors == 65535 && (value & 16) != 0);
+        wait_training();
+        expect_trained("scan start after a restart", -3, 0);
+        report("scan start after a restart moves no code", scan_cycles == 0);
 
         // Restarts taken at words 60 to 63 of an h1 count window.
         // Calibration must count a fresh window, so its first decision comes
