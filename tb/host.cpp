@@ -18,10 +18,11 @@ int slicer_index(const std::string& name)
     throw std::invalid_argument("unknown slicer '" + name + "'");
 }
 
-// one context for every Host of the program
+// one context for every Host of a thread, so that benches may train on
+// several threads
 static VerilatedContext& context()
 {
-    static VerilatedContext shared;
+    thread_local VerilatedContext shared;
     return shared;
 }
 

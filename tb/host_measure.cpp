@@ -6,9 +6,8 @@
 #include <algorithm>
 #include <bitset>
 #include <cmath>
+#include <limits>
 #include <string>
-
-#include "link.hpp"
 
 namespace host {
 
@@ -86,6 +85,25 @@ double opening_mv(const Opening& opening, double step_mv)
     if (!(std::isfinite(step_mv) && step_mv > 0))
         throw MeasureError("DAC step must be a positive number of mV");
     return opening.span_steps() * step_mv;
+}
+
+double h1_at_phase_mv(const miyori::LinkFit& fit, int code)
+{
+    if (code < 0 || code > 63)
+        throw MeasureError("interpolator code " + std::to_string(code) + " outside 0 to 63");
+    if (!(fit.ui_ps > 0) || fit.pulse_mv.size() < 2)
+        throw MeasureError("fit has no pulse to read h1 from");
+
+    const double instant = fit.clock_to_bit_ps + fit.phase_ps[std::size_t(code)] +
+                           fit.slicers[std::size_t(miyori::up_slicer(0))].aperture_ps;
+    const double first = instant - fit.ui_ps * std::floor((instant - fit.pulse_start_ps) / fit.ui_ps);
+    double cursor = first, best = -std::numeric_limits<double>::infinity();
+    for (double t = first; t <= fit.pulse_end_ps(); t += fit.ui_ps)
+        if (fit.pulse_at(t) > best) {
+            best = fit.pulse_at(t);
+            cursor = t;
+        }
+    return fit.pulse_at(cursor + fit.ui_ps);
 }
 
 void PinCheck::add(const std::array<unsigned, 4>& enables, unsigned qi, unsigned qq, bool check)

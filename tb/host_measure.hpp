@@ -8,6 +8,8 @@
 #include <stdexcept>
 #include <vector>
 
+#include "link.hpp"
+
 namespace host {
 
 struct MeasureError : std::invalid_argument {
@@ -45,6 +47,11 @@ struct Opening {
 Opening vertical_opening(std::vector<ThresholdPoint> points);
 
 double opening_mv(const Opening& opening, double step_mv);
+
+// h1 that the pulse holds one UI after the cursor that phase 0 samples at
+// its code, without jitter. The logic's h1 search must find this value,
+// which differs from the pulse's h1 one UI after its peak.
+double h1_at_phase_mv(const miyori::LinkFit& fit, int code);
 
 // Decodes the four interpolators' pins each cycle and counts what breaks
 // their interface. A pattern that is not thermometer keeps the last code.

@@ -1,6 +1,7 @@
 // ============================================================================
 // host_test.cpp   tests of the harness measurements
 // ============================================================================
+#include <algorithm>
 #include <array>
 #include <cmath>
 #include <cstdint>
@@ -372,6 +373,51 @@ void pin_check()
     check(reset.codes() == std::array<int, 4>{9, 40, 2, 50}, "codes decoded in reset");
 }
 
+// ----------------------------------------------------------------------------
+// h1 at the trained phase
+// ----------------------------------------------------------------------------
+
+// Triangle of 50 mV peaking at 300 ps and a triangle of h1 one UI later,
+// both 50 ps wide each side; code c samples at 190 + 3.125 c + 10 ps.
+miyori::LinkFit triangle_fit(double h1_mv)
+{
+    miyori::LinkFit fit{};
+    fit.ui_ps = 50;
+    fit.period_ps = 200;
+    fit.clock_to_bit_ps = 190;
+    fit.pulse_start_ps = 0;
+    fit.pulse_step_ps = 1;
+    auto triangle = [](double x) { return std::max(0.0, 1 - std::fabs(x)); };
+    for (int t = 0; t <= 800; ++t)
+        fit.pulse_mv.push_back(50 * triangle((t - 300) / 50.0) + h1_mv * triangle((t - 350) / 50.0));
+    for (int code = 0; code < 64; ++code)
+        fit.phase_ps[std::size_t(code)] = 3.125 * code;
+    for (auto& slicer : fit.slicers)
+        slicer = {"", 0, 3, 10};
+    return fit;
+}
+
+void h1_at_phase()
+{
+    auto near = [](double value, double expected) { return std::fabs(value - expected) < 1e-9; };
+
+    // on the peak, a quarter UI after it and a quarter UI before it
+    check(near(host::h1_at_phase_mv(triangle_fit(-4), 32), -4), "h1 of -4 mV sampled on the peak");
+    check(near(host::h1_at_phase_mv(triangle_fit(8), 32), 8), "h1 of +8 mV sampled on the peak");
+    check(near(host::h1_at_phase_mv(triangle_fit(-4), 36), -3), "a quarter UI late sees three quarters of h1");
+    check(near(host::h1_at_phase_mv(triangle_fit(8), 36), 6), "a quarter UI late, positive h1");
+    check(near(host::h1_at_phase_mv(triangle_fit(-4), 28), 9.5), "a quarter UI early sees the main cursor's tail");
+
+    // the aperture delay moves the instant
+    miyori::LinkFit late = triangle_fit(-4);
+    late.slicers[0].aperture_ps = 22.5;
+    check(near(host::h1_at_phase_mv(late, 32), -3), "aperture delay of up0 counted");
+
+    check_throws([] { host::h1_at_phase_mv(triangle_fit(-4), 64); }, "code 64");
+    check_throws([] { host::h1_at_phase_mv(triangle_fit(-4), -1); }, "code -1");
+    check_throws([] { host::h1_at_phase_mv(miyori::LinkFit{}, 32); }, "fit without a pulse");
+}
+
 }  // namespace
 
 int main()
@@ -380,6 +426,7 @@ int main()
     opening();
     prbs();
     pin_check();
+    h1_at_phase();
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;
 }

@@ -1,12 +1,18 @@
 // ============================================================================
 // logic_bench.cpp   closed-loop rx_logic cases on the link model
 // ============================================================================
+#include <algorithm>
+#include <atomic>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
+#include <ctime>
 #include <exception>
 #include <functional>
+#include <optional>
 #include <sstream>
 #include <string>
+#include <thread>
 #include <vector>
 
 #include "host.hpp"
@@ -67,6 +73,22 @@ std::string step_misses(const host::Host& logic)
     return miss;
 }
 
+// H1 against the h1 that phase 0 sees at its trained code, empty when
+// within one mean DAC step
+std::string h1_miss(host::Host& logic)
+{
+    const miyori::LinkFit& fit = logic.model().fit();
+    const double step = host::mean_step_mv(fit);
+    const int code = host::signed_byte(logic.read(host::H1));
+    const double seen = host::h1_at_phase_mv(fit, logic.read(host::PI_CODE));
+    if (std::fabs(code * step - seen) <= step + 1e-9)
+        return "";
+    char text[160];
+    std::snprintf(text, sizeof text, "H1 of %d codes (%+.1f mV) is more than one DAC step (%.2f mV) from %+.1f mV",
+                  code, code * step, step, seen);
+    return text;
+}
+
 // ----------------------------------------------------------------------------
 // Cases, each returning an empty string when met
 // ----------------------------------------------------------------------------
@@ -100,9 +122,12 @@ std::string train_fit(const std::string& corner, const miyori::LinkFit& fit)
     if (counted != 0 || logic.prbs_errors() != 0)
         miss = std::to_string(counted) + " PRBS errors counted by the logic and " +
                std::to_string(logic.prbs_errors()) + " by the host over " + std::to_string(check_words) + " words";
-    std::printf("  %s fit: done after %ld cycles (%.1f us) at code %d with h1 %d codes\n", corner.c_str(),
-                outcome.cycles, outcome.cycles * host::word_period_ns * 1e-3, logic.read(host::PI_CODE),
-                host::signed_byte(logic.read(host::H1)));
+    std::printf("  %s fit: done after %ld cycles (%.1f us) at code %d with h1 %d codes, %+.1f mV at the trained "
+                "phase\n",
+                corner.c_str(), outcome.cycles, outcome.cycles * host::word_period_ns * 1e-3,
+                logic.read(host::PI_CODE), host::signed_byte(logic.read(host::H1)),
+                host::h1_at_phase_mv(logic.model().fit(), logic.read(host::PI_CODE)));
+    miss = join(miss, h1_miss(logic));
     return join(miss, step_misses(logic));
 }
 
@@ -238,48 +263,17 @@ std::string scan_after_time_out()
     return join(miss, step_misses(logic));
 }
 
-std::string describe_h1(int code, double step_mv, double h1_mv)
-{
-    char text[160];
-    std::snprintf(text, sizeof text, "H1 of %d codes (%+.1f mV) is more than one DAC step (%.2f mV) from %+.1f mV",
-                  code, code * step_mv, step_mv, h1_mv);
-    return text;
-}
-
-// h1 that the model's pulse holds one UI after the cursor that phase 0
-// samples at its trained code, without jitter. A pulse whose h1 is moved off
-// its peak by set_h1_mv shows less than the nominal value away from the
-// peak, and the logic must find what its sampling instant sees.
-double h1_at_trained_phase(const miyori::LinkFit& fit, int code)
-{
-    const double instant = fit.clock_to_bit_ps + fit.phase_ps[code] + fit.slicers[miyori::up_slicer(0)].aperture_ps;
-    const double first = instant - fit.ui_ps * std::floor((instant - fit.pulse_start_ps) / fit.ui_ps);
-    double cursor = first, best = -1e9;
-    for (double t = first; t <= fit.pulse_end_ps(); t += fit.ui_ps)
-        if (fit.pulse_at(t) > best) {
-            best = fit.pulse_at(t);
-            cursor = t;
-        }
-    return fit.pulse_at(cursor + fit.ui_ps);
-}
-
 std::string h1_found(double h1_mv)
 {
-    const miyori::LinkFit fit = load_fit("tt");
-    host::Host logic(fit, 1);
+    host::Host logic(load_fit("tt"), 1);
     logic.model().set_h1_mv(h1_mv);
     const host::Outcome outcome = logic.train(training_cap);
     if (!outcome.done)
         return join("expected done, got " + describe(outcome), step_misses(logic));
-    const double step = host::mean_step_mv(fit);
-    const int code = host::signed_byte(logic.read(host::H1));
-    std::printf("  %s, H1 %d codes\n", describe(outcome).c_str(), code);
-    const double seen = h1_at_trained_phase(logic.model().fit(), logic.read(host::PI_CODE));
-    std::printf("  h1 set at the pulse peak %+.1f mV, seen at the trained phase %+.1f mV\n", h1_mv, seen);
-    std::string miss;
-    if (std::fabs(code * step - seen) > step + 1e-9)
-        miss = describe_h1(code, step, seen);
-    return join(miss, step_misses(logic));
+    std::printf("  %s, H1 %d codes\n", describe(outcome).c_str(), host::signed_byte(logic.read(host::H1)));
+    std::printf("  h1 set at the pulse peak %+.1f mV, seen at the trained phase %+.1f mV\n", h1_mv,
+                host::h1_at_phase_mv(logic.model().fit(), logic.read(host::PI_CODE)));
+    return join(h1_miss(logic), step_misses(logic));
 }
 
 // From 20 steps (about 60 mV) above the trained thresholds up to saturation
@@ -319,6 +313,122 @@ std::string scan_above_eye(bool all_zeros)
     return join(miss, step_misses(logic));
 }
 
+// ----------------------------------------------------------------------------
+// Seeded h1 sweep
+// ----------------------------------------------------------------------------
+
+// A group without an h1 trains on its fit's own pulse.
+struct SweepGroup {
+    std::string corner;
+    std::optional<double> h1_mv;
+    int runs;
+};
+
+const std::vector<SweepGroup> sweep_groups = {
+    {"tt", 30.0, 200}, {"tt", -4.5, 200},        {"tt", 15.0, 200},
+    {"tt", -15.0, 200}, {"ss", std::nullopt, 40}, {"ff", std::nullopt, 40},
+};
+
+enum class SweepResult { hit, miss, untrained };
+
+struct SweepRun {
+    std::size_t group = 0;
+    int seed = 0;
+    SweepResult result = SweepResult::hit;
+    std::string error;    // a run that could not be run
+};
+
+// Each run has its own seed and Host, so the results do not depend on the
+// thread count or order.
+void sweep_run(const miyori::LinkFit& fit, SweepRun& run)
+{
+    host::Host logic(fit, std::uint64_t(run.seed));
+    if (sweep_groups[run.group].h1_mv)
+        logic.model().set_h1_mv(*sweep_groups[run.group].h1_mv);
+    try {
+        const host::Outcome outcome = logic.train(training_cap);
+        if (!outcome.done)
+            run.result = SweepResult::untrained;
+        else if (!h1_miss(logic).empty())
+            run.result = SweepResult::miss;
+    } catch (const host::LogicError&) {
+        run.result = SweepResult::untrained;
+    }
+}
+
+std::string group_name(const SweepGroup& group)
+{
+    char text[64];
+    if (group.h1_mv)
+        std::snprintf(text, sizeof text, "%s fit, h1 %+.1f mV", group.corner.c_str(), *group.h1_mv);
+    else
+        std::snprintf(text, sizeof text, "%s fit, its own h1", group.corner.c_str());
+    return text;
+}
+
+// Runs that end more than one DAC step from the h1 at the trained phase,
+// or not in done. Returns false when the sweep could not run.
+bool h1_sweep(int threads)
+{
+    std::vector<miyori::LinkFit> fits;
+    std::vector<SweepRun> runs;
+    try {
+        for (std::size_t group = 0; group < sweep_groups.size(); ++group) {
+            fits.push_back(load_fit(sweep_groups[group].corner));
+            for (int seed = 1; seed <= sweep_groups[group].runs; ++seed)
+                runs.push_back({group, seed, SweepResult::hit, ""});
+        }
+    } catch (const std::exception& error) {
+        runs.clear();
+        runs.push_back({0, 0, SweepResult::hit, error.what()});
+    }
+
+    std::atomic<std::size_t> next{0};
+    auto worker = [&] {
+        for (std::size_t index = next++; index < runs.size() && runs[index].error.empty(); index = next++)
+            try {
+                sweep_run(fits.at(runs[index].group), runs[index]);
+            } catch (const std::exception& error) {
+                runs[index].error = error.what();
+            }
+    };
+    std::vector<std::thread> pool;
+    for (int thread = 0; thread < threads; ++thread)
+        pool.emplace_back(worker);
+    for (auto& thread : pool)
+        thread.join();
+
+    for (const SweepRun& run : runs)
+        if (!run.error.empty()) {
+            std::printf("h1 sweep could not run: %s\n", run.error.c_str());
+            for (const char* name : {"h1_sweep_runs", "h1_miss_runs", "h1_untrained_runs", "h1_miss_pct"})
+                std::printf("%s = nan\n", name);
+            return false;
+        }
+
+    long misses = 0, untrained = 0;
+    for (std::size_t group = 0; group < sweep_groups.size(); ++group) {
+        long group_misses = 0, group_untrained = 0;
+        std::string seeds;
+        for (const SweepRun& run : runs)
+            if (run.group == group && run.result != SweepResult::hit) {
+                ++group_misses;
+                group_untrained += run.result == SweepResult::untrained;
+                seeds += " " + std::to_string(run.seed) + (run.result == SweepResult::untrained ? "u" : "");
+            }
+        std::printf("  h1 sweep, %s: %ld of %d runs miss, %ld of them untrained%s%s\n",
+                    group_name(sweep_groups[group]).c_str(), group_misses, sweep_groups[group].runs,
+                    group_untrained, seeds.empty() ? "" : ", seeds", seeds.c_str());
+        misses += group_misses;
+        untrained += group_untrained;
+    }
+    std::printf("h1_sweep_runs = %zu\n", runs.size());
+    std::printf("h1_miss_runs = %ld\n", misses);
+    std::printf("h1_untrained_runs = %ld\n", untrained);
+    std::printf("h1_miss_pct = %.2f\n", 100.0 * double(misses) / double(runs.size()));
+    return true;
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -327,12 +437,15 @@ std::string scan_above_eye(bool all_zeros)
 
 int main(int argc, char** argv)
 {
+    int threads = int(std::clamp(std::thread::hardware_concurrency(), 1u, 4u));
     for (int i = 1; i < argc; ++i) {
         const std::string word = argv[i];
         if (word == "--fits" && i + 1 < argc) {
             fit_folder = argv[++i];
+        } else if (word == "--threads" && i + 1 < argc && std::atoi(argv[i + 1]) >= 1) {
+            threads = std::atoi(argv[++i]);
         } else {
-            std::fprintf(stderr, "usage: logic_bench [--fits FOLDER]\n");
+            std::fprintf(stderr, "usage: logic_bench [--fits FOLDER] [--threads N]\n");
             return 2;
         }
     }
@@ -379,9 +492,13 @@ int main(int argc, char** argv)
         std::fflush(stdout);
     }
 
+    std::printf("h1 sweep on %d threads\n", threads);
+    const bool swept = h1_sweep(threads);
+
     const int count = int(cases.size());
     std::printf("failures = %d\n", failures);
     std::printf("cases = %d\n", count);
     std::printf("%d passed, %d failed\n", count - failures, failures);
-    return unrunnable ? 1 : 0;
+    std::printf("bench_cpu_s = %.1f\n", double(std::clock()) / CLOCKS_PER_SEC);
+    return unrunnable || !swept ? 1 : 0;
 }
