@@ -13,6 +13,7 @@ module bringup_seq (
     input  logic              pi_settled,
     input  logic [15:0]       data,
     input  logic [4:0]        errors,
+    input  logic [4:0]        bit_errors,
     output logic [5:0]        code,
     output logic [7:0][5:0]   dac,
     output logic [7:0][5:0]   trim,
@@ -36,6 +37,7 @@ module bringup_seq (
     localparam int COARSE_LAST  = 23;    // 24 points, two codes apart
     localparam int FINE_HALF    = 12;
     localparam int FINE_LAST    = 2 * FINE_HALF;
+    localparam int H1_LAST      = 31;    // h1 search from -31 to +31 steps
 
     localparam logic [2:0] CAUSE_NONE    = 3'd0;
     localparam logic [2:0] CAUSE_TRIP    = 3'd1;
@@ -49,6 +51,7 @@ module bringup_seq (
         CALIBRATE,
         COARSE,
         H1_SEARCH,
+        H1_DECIDE,
         FINE,
         CENTRE,
         APPLY,
@@ -72,8 +75,12 @@ module bringup_seq (
     logic signed [7:0] position;
     logic signed [7:0] run_start;
     logic [7:0]        run_length;
+    logic [15:0]       run_before;      // errors of the point below the run
     logic signed [7:0] best_start;
     logic [7:0]        best_length;
+    logic [15:0]       best_before;
+    logic [15:0]       best_after;      // errors of the point above the best run
+    logic [15:0]       last_errors;
     logic [5:0]        coarse_centre;
     logic [5:0]        fine_base;
     logic [2:0]        last_step;
@@ -84,6 +91,7 @@ module bringup_seq (
     logic              counting;
     logic              finished;
     logic [15:0]       error_total;
+    logic [1:0]        wrong_bits;      // saturates at two
     logic              abandon;
 
     // a restart or hold drops the open count window
@@ -111,6 +119,7 @@ module bringup_seq (
             CALIBRATE:     step = branch ? 3'd2 : 3'd1;
             COARSE:        step = 3'd3;
             H1_SEARCH,
+            H1_DECIDE,
             APPLY:         step = 3'd4;
             FINE, CENTRE:  step = 3'd5;
             TRAINED:       step = 3'd6;
@@ -155,6 +164,9 @@ module bringup_seq (
         endcase
     endfunction
 
+    // The h1 search sweeps beyond the codes of a slicer whose trim lies
+    // far from 32, which then holds code 0 or 63 while the others find the
+    // window's walls. A centre beyond its codes fails with cause 2.
     logic signed [7:0] shift;
     logic [7:0][5:0]   shifted_dac;
     logic              shift_fits;
@@ -169,7 +181,7 @@ module bringup_seq (
         for (int i = 0; i < 8; i++) begin
             logic signed [7:0] value;
             value          = shifted(trim[i], i % 2 == 1, shift);
-            shifted_dac[i] = 6'(value);
+            shifted_dac[i] = value < 8'sd0 ? 6'd0 : value > 8'sd63 ? 6'd63 : 6'(value);
             shift_fits     = shift_fits && fits(value);
         end
     end
@@ -177,7 +189,7 @@ module bringup_seq (
     // Range of h1 that keeps all eight codes in 0..63, and the slicer that
     // sets each end. Both ends include 0 because every trim is a code. The
     // range is registered to keep the eight-way compare out of the search's
-    // paths, and the trims settle long before the search reads it.
+    // paths, and the trims settle long before the search ends.
     logic signed [7:0] h_low;
     logic signed [7:0] h_high;
     logic [2:0]        low_index;
@@ -240,31 +252,40 @@ module bringup_seq (
     // Error-free window of a scan
     // ------------------------------------------------------------------------
 
+    // A point of the h1 search with one wrong bit is clean, so a stray bit
+    // never splits its window. The phase scans take error-free points only.
     logic              clean;
     logic signed [7:0] run_start_next;
     logic [7:0]        run_length_next;
+    logic [15:0]       run_before_next;
     logic signed [7:0] best_start_next;
     logic [7:0]        best_length_next;
-    logic signed [7:0] best_end_next;
+    logic [15:0]       best_before_next;
+    logic [15:0]       best_after_next;
     logic [8:0]        needed;
 
-    assign clean  = error_total == 16'd0;
+    assign clean  = state == H1_SEARCH ? wrong_bits < 2'd2 : error_total == 16'd0;
     assign needed = min_width == 8'd0 ? 9'd1 : {1'b0, min_width};
 
     always_comb begin
         run_start_next   = run_start;
         run_length_next  = 8'd0;
+        run_before_next  = run_before;
         best_start_next  = best_start;
         best_length_next = best_length;
+        best_before_next = best_before;
+        best_after_next  = best_after;
         if (clean) begin
             run_start_next  = run_length == 8'd0 ? position : run_start;
+            run_before_next = run_length == 8'd0 ? last_errors : run_before;
             run_length_next = run_length + 8'd1;
             if (run_length_next > best_length) begin
                 best_start_next  = run_start_next;
                 best_length_next = run_length_next;
+                best_before_next = run_before_next;
             end
-        end
-        best_end_next = best_start_next + $signed(best_length_next) - 8'sd1;
+        end else if (run_length != 8'd0 && run_length == best_length && run_start == best_start)
+            best_after_next = error_total;
     end
 
     // Centres of the phase windows, coarse points two codes apart
@@ -274,21 +295,31 @@ module bringup_seq (
     assign coarse_pick = 6'(best_start_next) + 6'(best_start_next) + 6'(best_length_next) - 6'd1;
     assign fine_pick   = fine_base + 6'(best_start_next) + 6'((best_length_next - 8'd1) >> 1);
 
-    // Centre of the h1 window, a half step rounded towards zero, so the
-    // DFE never takes more h1 than it measured
+    // Centre of the h1 window. A half step goes to the side whose point
+    // outside the window counted fewer errors, where the eye reaches
+    // further, and a tie goes away from zero.
+    logic signed [7:0] best_end;
     logic signed [8:0] h1_sum;
+    logic              h1_up;
     logic signed [7:0] h1_centre;
+    logic              h1_fits;
 
-    assign h1_sum    = 9'(best_start_next) + 9'(best_end_next);
-    assign h1_centre = 8'((h1_sum + (h1_sum < 0 ? 9'sd1 : 9'sd0)) >>> 1);
+    assign best_end  = best_start + $signed(best_length) - 8'sd1;
+    assign h1_sum    = 9'(best_start) + 9'(best_end);
+    assign h1_up     = best_after < best_before || (best_after == best_before && h1_sum > 9'sd0);
+    assign h1_centre = 8'((h1_sum + (h1_sum[0] && h1_up ? 9'sd1 : 9'sd0)) >>> 1);
+    assign h1_fits   = h1_centre >= h_low && h1_centre <= h_high;
 
     // ------------------------------------------------------------------------
     // Offset calibration decisions
     // ------------------------------------------------------------------------
 
     // The last count is taken one code above the search's result, and the
-    // result moves up when the equal point lies nearer that code. Codes 0
-    // and 63 are counted as they are, for the never-trips check.
+    // result moves up when the equal point lies nearer that code: ones at
+    // the two codes add to more than one full count. A tie keeps the lower
+    // code. A result of 0 or 63 is counted again as it is, for the
+    // never-trips check, and 0 is rounded against the count at code 1 of
+    // the search's last step.
     logic [3:0][5:0] trial;
     logic [3:0]      more_ones;
     logic [3:0]      never_trips;
@@ -311,7 +342,7 @@ module bringup_seq (
             more_ones[k]   = ones[k] > half_count;
             never_trips[k] = (sar_code[k] == 6'd63 && ones[k] == full_count)
                           || (sar_code[k] == 6'd0 && ones[k] == 18'd0);
-            round_up[k]    = !edge_code[k] && {1'b0, sar_ones[k]} + {1'b0, ones[k]} > {1'b0, full_count};
+            round_up[k]    = sar_code[k] != 6'd63 && {1'b0, sar_ones[k]} + {1'b0, ones[k]} > {1'b0, full_count};
             rounded[k]     = round_up[k] ? sar_code[k] + 6'd1 : sar_code[k];
         end
     end
@@ -365,6 +396,16 @@ module bringup_seq (
         end
     end
 
+    // wrong bits over the count window, as the window counts its errors
+    always_ff @(posedge clk_word or negedge rst_n) begin
+        if (!rst_n)
+            wrong_bits <= 2'd0;
+        else if (measure_start)
+            wrong_bits <= 2'd0;
+        else if (counting && bit_errors != 5'd0)
+            wrong_bits <= wrong_bits == 2'd0 && bit_errors == 5'd1 ? 2'd1 : 2'd2;
+    end
+
     // ------------------------------------------------------------------------
     // Sequencer
     // ------------------------------------------------------------------------
@@ -383,8 +424,12 @@ module bringup_seq (
             position      <= 8'sd0;
             run_start     <= 8'sd0;
             run_length    <= 8'd0;
+            run_before    <= 16'd0;
             best_start    <= 8'sd0;
             best_length   <= 8'd0;
+            best_before   <= 16'd0;
+            best_after    <= 16'd0;
+            last_errors   <= 16'd0;
             coarse_centre <= 6'd0;
             fine_base     <= 6'd0;
             code          <= 6'd0;
@@ -433,11 +478,14 @@ module bringup_seq (
                         end else if (evaluate) begin
                             measuring <= 1'b0;
                             if (sar_step != 3'd6) begin
+                                // ones at the result, or at the trial while the
+                                // result is 0, which leaves those of code 1
                                 for (int k = 0; k < 4; k++)
                                     if (more_ones_q[k]) begin
                                         sar_code[k] <= trial[k];
                                         sar_ones[k] <= ones[k];
-                                    end
+                                    end else if (sar_code[k] == 6'd0)
+                                        sar_ones[k] <= ones[k];
                                 sar_step <= sar_step + 3'd1;
                             end else if (never_trips_q != 4'd0) begin
                                 state       <= FAILED;
@@ -492,7 +540,7 @@ module bringup_seq (
                                     refine        <= 1'b0;
                                     code          <= coarse_pick;
                                     coarse_centre <= coarse_pick;
-                                    position      <= h_low;
+                                    position      <= 8'(-H1_LAST);
                                 end else if (attempt == 2'd2) begin
                                     state       <= FAILED;
                                     cause       <= CAUSE_WINDOW;
@@ -502,8 +550,8 @@ module bringup_seq (
                             end
                         end
 
-                    // Signed h1 sweep over every code-legal value, first at
-                    // the coarse phase and again at the centred one
+                    // Signed h1 sweep, first at the coarse phase and again at
+                    // the centred one. A window needs a wall on each side.
                     H1_SEARCH:
                         if (!measuring) begin
                             dac           <= shifted_dac;
@@ -513,39 +561,41 @@ module bringup_seq (
                             measuring   <= 1'b0;
                             run_start   <= run_start_next;
                             run_length  <= run_length_next;
+                            run_before  <= run_before_next;
                             best_start  <= best_start_next;
                             best_length <= best_length_next;
+                            best_before <= best_before_next;
+                            best_after  <= best_after_next;
+                            last_errors <= error_total;
                             position    <= position + 8'sd1;
-                            if (position == h_high) begin
-                                position    <= 8'sd0;
-                                run_length  <= 8'd0;
-                                best_length <= 8'd0;
-                                if (best_length_next == 8'd0) begin
-                                    state       <= FAILED;
-                                    cause       <= CAUSE_WINDOW;
-                                    cause_index <= 3'd4;
-                                end else if (best_start_next == h_low) begin
-                                    state       <= FAILED;
-                                    cause       <= CAUSE_RANGE;
-                                    cause_index <= low_index;
-                                end else if (best_end_next == h_high) begin
-                                    state       <= FAILED;
-                                    cause       <= CAUSE_RANGE;
-                                    cause_index <= high_index;
-                                end else if ({1'b0, best_length_next} < needed) begin
-                                    state       <= FAILED;
-                                    cause       <= CAUSE_WINDOW;
-                                    cause_index <= 3'd4;
-                                end else begin
-                                    if (refine)
-                                        state <= APPLY;
-                                    else
-                                        state <= FINE;
-                                    h1        <= h1_centre;
-                                    fine_base <= coarse_centre - 6'(FINE_HALF);
-                                end
-                            end
+                            if (position == 8'(H1_LAST))
+                                state <= H1_DECIDE;
                         end
+
+                    // The window is judged a cycle after the last point, on
+                    // its registers, to keep the centre off the count's paths.
+                    H1_DECIDE: begin
+                        position    <= 8'sd0;
+                        run_length  <= 8'd0;
+                        best_length <= 8'd0;
+                        if (best_length == 8'd0 || best_start == 8'(-H1_LAST) || best_end == 8'(H1_LAST)
+                            || {1'b0, best_length} < needed) begin
+                            state       <= FAILED;
+                            cause       <= CAUSE_WINDOW;
+                            cause_index <= 3'd4;
+                        end else if (!h1_fits) begin
+                            state       <= FAILED;
+                            cause       <= CAUSE_RANGE;
+                            cause_index <= h1_centre < h_low ? low_index : high_index;
+                        end else begin
+                            if (refine)
+                                state <= APPLY;
+                            else
+                                state <= FINE;
+                            h1        <= h1_centre;
+                            fine_base <= coarse_centre - 6'(FINE_HALF);
+                        end
+                    end
 
                     // Phase sweep at the trained thresholds
                     FINE:
@@ -577,7 +627,7 @@ module bringup_seq (
                         if (pi_settled) begin
                             state       <= H1_SEARCH;
                             refine      <= 1'b1;
-                            position    <= h_low;
+                            position    <= 8'(-H1_LAST);
                             run_length  <= 8'd0;
                             best_length <= 8'd0;
                         end

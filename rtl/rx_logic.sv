@@ -53,6 +53,7 @@ module rx_logic (
 
     // checker
     logic [4:0]       errors;
+    logic [4:0]       bit_errors;
     logic [15:0]      prbs_count;
 
     // sequencer
@@ -126,12 +127,13 @@ module rx_logic (
     );
 
     prbs_check prbs (
-        .clk_word (clk_word),
-        .rst_n    (rst_n),
-        .data     (data),
-        .clear    (prbs_clear),
-        .errors   (errors),
-        .count    (prbs_count)
+        .clk_word   (clk_word),
+        .rst_n      (rst_n),
+        .data       (data),
+        .clear      (prbs_clear),
+        .errors     (errors),
+        .bit_errors (bit_errors),
+        .count      (prbs_count)
     );
 
     bringup_seq sequencer (
@@ -145,6 +147,7 @@ module rx_logic (
         .pi_settled  (&pi_settled),
         .data        (data),
         .errors      (errors),
+        .bit_errors  (bit_errors),
         .code        (seq_code),
         .dac         (seq_dac),
         .trim        (trim),

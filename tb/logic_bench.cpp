@@ -162,10 +162,11 @@ std::string offset_beyond_range(const std::string& slicer, double offset_mv)
     return expect_fail(logic, 1, host::slicer_index(slicer));
 }
 
+// With no input the coarse phase scan finds no window.
 std::string no_input_signal()
 {
     host::Host logic(load_fit("tt"), 1, false);
-    return expect_fail(logic, 3, -1);
+    return expect_fail(logic, 3, 3);
 }
 
 // An offset of -84 mV trims to about code 60, so +h1 of 10 codes lands
@@ -263,14 +264,21 @@ std::string scan_after_time_out()
     return join(miss, step_misses(logic));
 }
 
-std::string h1_found(double h1_mv)
+// The h1 window of an upper slicer whose trim lies far above 32 reaches
+// past code 63, and a centre that fits must still train.
+std::string h1_found(double h1_mv, const std::string& slicer = "", double offset_mv = 0)
 {
     host::Host logic(load_fit("tt"), 1);
     logic.model().set_h1_mv(h1_mv);
+    if (!slicer.empty())
+        logic.model().set_offset_mv(host::slicer_index(slicer), offset_mv);
     const host::Outcome outcome = logic.train(training_cap);
     if (!outcome.done)
         return join("expected done, got " + describe(outcome), step_misses(logic));
     std::printf("  %s, H1 %d codes\n", describe(outcome).c_str(), host::signed_byte(logic.read(host::H1)));
+    if (!slicer.empty())
+        std::printf("  %s offset %+.1f mV, trim %d\n", slicer.c_str(), offset_mv,
+                    logic.read(host::TRIM + host::slicer_index(slicer)));
     std::printf("  h1 set at the pulse peak %+.1f mV, seen at the trained phase %+.1f mV\n", h1_mv,
                 host::h1_at_phase_mv(logic.model().fit(), logic.read(host::PI_CODE)));
     return join(h1_miss(logic), step_misses(logic));
@@ -469,6 +477,7 @@ int main(int argc, char** argv)
         {"scan_after_time_out", scan_after_time_out},
         {"h1_plus_30_mv", [] { return h1_found(30); }},
         {"h1_minus_4p5_mv", [] { return h1_found(-4.5); }},
+        {"h1_plus_30_mv_up1_offset_minus_40_mv", [] { return h1_found(30, "up1", -40); }},
         {"train_largest_count_length", train_largest_count_length},
     };
 

@@ -515,6 +515,38 @@ module test_bringup;
         train(64);
         expect_trained("h1 +10 steps", 9, 11);
 
+        // up1 trims to 46, so the h1 window's upper wall lies beyond code 63
+        // while 46 + h1 fits
+        set_lane(15.0, 10.0, 1'b1, 3.2, -2.1, -14.0, 5.3, -6.2, 1.1, -3.4, 7.0);
+        centre_code = 9;
+        train(64);
+        expect_trained("h1 +10 steps with up1 at trim 46", 9, 11);
+
+        // dn0's equal point 0.8 code above code 0
+        set_lane(15.0, -1.5, 1'b1, 3.2, 31.2, 0.4, 5.3, -6.2, 1.1, -3.4, 7.0);
+        centre_code = 21;
+        train(64);
+        expect_trained("dn0 offset +31.2 steps", -3, 0);
+
+        // Noiseless slicers count all ones below their equal point and none
+        // above, a tie between the two codes, which keeps the lower one.
+        set_lane(15.0, -1.5, 1'b1, 3.5, -2.5, 0.5, 5.5, -6.5, 1.5, -3.5, 7.5);
+        noise_steps = 0.0;
+        train(64);
+        noise_steps = 0.3;
+        begin
+            bit good;
+            good = 1'b1;
+            for (int i = 0; i < 8; i++) begin
+                read_register(6'(8 + i), value);
+                if (value != 32 - int'(offset_steps[i] + 0.5)) begin
+                    $display("     trim %0d is %0d, expected %0d", i, value, 32 - int'(offset_steps[i] + 0.5));
+                    good = 1'b0;
+                end
+            end
+            report("noiseless slicers half a code off: a tie keeps the lower code", done && good);
+        end
+
         // large negative h1
         set_lane(15.0, -8.0, 1'b1, 3.2, -2.1, 0.4, 5.3, -6.2, 1.1, -3.4, 7.0);
         centre_code = 30;
