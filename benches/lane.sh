@@ -426,8 +426,8 @@ prefix=
 [ "$mode" = lane ] && prefix=model_
 grep -E '^[a-z_0-9]+ = ' "$run/model/train.log" | sed "s/^/$prefix/"
 
-model_figures=(done fail cause train_us opening_ui eye_height_mv eye_width_ui h1_code scan_centre_code
-               scan_centre_mv scan_left_code scan_right_code)
+model_figures=(done fail cause train_us opening_ui eye_height_mv eye_width_ui h1_code h1_trained_phase_mv
+               h1_pulse_mv scan_centre_code scan_centre_mv scan_left_code scan_right_code)
 for k in 0 1 2 3; do model_figures+=("pi_code$k" "pi_en$k" "pi_qi$k" "pi_qq$k" "dac_up$k" "dac_dn$k"); done
 # A failed training prints no train_us, so its outcome is read first.
 for name in done fail cause; do figure "$name" "$run/model/train.log" > /dev/null || exit 1; done

@@ -61,7 +61,7 @@ check "training ends in done" test "$(value done done)" = 1
 names="done fail cause cause_index train_cycles train_us pi_code0 pi_code1 pi_code2 pi_code3 pi_en0 pi_en1
        pi_en2 pi_en3 pi_qi0 pi_qi1 pi_qi2 pi_qi3 pi_qq0 pi_qq1 pi_qq2 pi_qq3 dac_up0 dac_up1 dac_up2 dac_up3
        dac_dn0 dac_dn1 dac_dn2 dac_dn3 trim_up0 trim_up1 trim_up2 trim_up3 trim_dn0 trim_dn1 trim_dn2 trim_dn3
-       h1_code opening_ui opening_phase rj_ui_rms sj_ui_pp sj_hz noise_mv_rms window_ps
+       h1_code h1_trained_phase_mv h1_pulse_mv opening_ui opening_phase rj_ui_rms sj_ui_pp sj_hz noise_mv_rms window_ps
        opening_stacked_ui stacked_eye_width_isi_ui stacked_rj_ui stacked_sj_ui_pp stacked_quantisation_ui
        stacked_centring_ui stacked_inl_ps stacked_step_max_ps stacked_centre_ps stacked_centre_code
        eye_height_mv eye_width_ui scan_centre_code scan_centre_mv scan_left_code scan_right_code scan_words"
@@ -90,10 +90,17 @@ check "each phase's opening is its span less its reduction" \
         -v o="$(value done phase2_opening_ui)" 'BEGIN { exit !((s - r - o) ^ 2 < 1e-10) }'
 check "the window is the fit's integration time" \
     test "$(value done window_ps)" = "$(awk '$1 == "integration_ps" { print $2 }' "$fit")"
+check "h1 at the trained phase is printed, a few mV below zero on the tt fit" \
+    awk -v seen="$(value done h1_trained_phase_mv)" 'BEGIN { exit !(seen == seen + 0 && seen < 0 && seen > -10) }'
 check "bathtub holds 64 codes" test "$(grep -vc '^#' "$work/done/bathtub.txt")" = 64
 check "eye2d holds the trained code" \
     awk -v code="$(value done scan_centre_code)" '!/^#/ && $1 == code { found = 1 } END { exit !found }' \
         "$work/done/eye2d.txt"
+
+# The synthetic fit's h1_mv is read one UI after its largest sample.
+run synthetic --fit tests/cases/model/synthetic.fit --out "$work/synthetic"
+check "pulse h1 of the synthetic fit is -4.520 mV" \
+    awk -v pulse="$(value synthetic h1_pulse_mv)" 'BEGIN { exit !((pulse + 4.520) ^ 2 < 1e-6) }'
 
 # quiet scan: same training, the scan without the model's noise
 run quiet --fit "$fit" --out "$work/quiet" --quiet-scan
@@ -152,6 +159,7 @@ check "no input exits 0" status silent 0
 check "no input ends in fail with cause 3" test "$(value silent fail)/$(value silent cause)" = 1/3
 check "no input leaves no bathtub" test ! -e "$work/done/bathtub.txt"
 check "no input prints the scan as nan" test "$(value silent scan_centre_mv)" = nan
+check "no input prints the h1 at the trained phase as nan" test "$(value silent h1_trained_phase_mv)" = nan
 check "no input prints the opening as nan" test "$(value silent opening_ui)/$(value silent phase3_span_ui)" = nan/nan
 check "no input still prints the stacked bound" awk -v x="$(value silent opening_stacked_ui)" 'BEGIN { exit !(x == x + 0) }'
 

@@ -333,6 +333,14 @@ int run_train(const std::vector<std::string>& words)
         figure("trim_dn" + std::to_string(phase), logic.read(host::TRIM + miyori::dn_slicer(phase)));
     figure("h1_code", host::signed_byte(logic.read(host::H1)));
 
+    // h1 that the trained phase sees, which the search aims at, beside the
+    // pulse's h1 one UI after its peak
+    if (outcome.done)
+        figure("h1_trained_phase_mv", host::h1_at_phase_mv(logic.model().fit(), logic.read(host::PI_CODE)));
+    else
+        figure_missing("h1_trained_phase_mv");
+    figure("h1_pulse_mv", host::h1_after_peak_mv(logic.model().fit()));
+
     // statistical eye on the trained codes, and the stacked bound beside it
     print_statistical_eye(logic, outcome.done);
     const miyori::StackedEye stacked = miyori::stacked_eye(logic.model().fit());

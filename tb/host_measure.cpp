@@ -87,12 +87,17 @@ double opening_mv(const Opening& opening, double step_mv)
     return opening.span_steps() * step_mv;
 }
 
+static void check_pulse(const miyori::LinkFit& fit)
+{
+    if (!(fit.ui_ps > 0) || fit.pulse_mv.size() < 2)
+        throw MeasureError("fit has no pulse to read h1 from");
+}
+
 double h1_at_phase_mv(const miyori::LinkFit& fit, int code)
 {
     if (code < 0 || code > 63)
         throw MeasureError("interpolator code " + std::to_string(code) + " outside 0 to 63");
-    if (!(fit.ui_ps > 0) || fit.pulse_mv.size() < 2)
-        throw MeasureError("fit has no pulse to read h1 from");
+    check_pulse(fit);
 
     const double instant = fit.clock_to_bit_ps + fit.phase_ps[std::size_t(code)] +
                            fit.slicers[std::size_t(miyori::up_slicer(0))].aperture_ps;
@@ -104,6 +109,12 @@ double h1_at_phase_mv(const miyori::LinkFit& fit, int code)
             cursor = t;
         }
     return fit.pulse_at(cursor + fit.ui_ps);
+}
+
+double h1_after_peak_mv(const miyori::LinkFit& fit)
+{
+    check_pulse(fit);
+    return fit.pulse_at(fit.peak_ps() + fit.ui_ps);
 }
 
 void PinCheck::add(const std::array<unsigned, 4>& enables, unsigned qi, unsigned qq, bool check)

@@ -53,6 +53,9 @@ double opening_mv(const Opening& opening, double step_mv);
 // which differs from the pulse's h1 one UI after its peak.
 double h1_at_phase_mv(const miyori::LinkFit& fit, int code);
 
+// h1 of the pulse one UI after its largest sample
+double h1_after_peak_mv(const miyori::LinkFit& fit);
+
 // Decodes the four interpolators' pins each cycle and counts what breaks
 // their interface. A pattern that is not thermometer keeps the last code.
 class PinCheck {

@@ -413,6 +413,11 @@ void h1_at_phase()
     late.slicers[0].aperture_ps = 22.5;
     check(near(host::h1_at_phase_mv(late, 32), -3), "aperture delay of up0 counted");
 
+    // the pulse's own h1 does not follow the sampling phase
+    check(near(host::h1_after_peak_mv(triangle_fit(-4)), -4), "h1 of -4 mV one UI after the peak");
+    check(near(host::h1_after_peak_mv(triangle_fit(8)), 8), "h1 of +8 mV one UI after the peak");
+    check_throws([] { host::h1_after_peak_mv(miyori::LinkFit{}); }, "peak h1 of a fit without a pulse");
+
     check_throws([] { host::h1_at_phase_mv(triangle_fit(-4), 64); }, "code 64");
     check_throws([] { host::h1_at_phase_mv(triangle_fit(-4), -1); }, "code -1");
     check_throws([] { host::h1_at_phase_mv(miyori::LinkFit{}, 32); }, "fit without a pulse");
