@@ -264,7 +264,8 @@ std::string scan_after_time_out()
     return join(miss, step_misses(logic));
 }
 
-// The h1 window of an upper slicer whose trim lies far above 32 reaches
+// H1 with h1 set at the pulse's peak, and one slicer's offset where given.
+// An upper slicer whose trim lies far above 32 has an h1 window reaching
 // past code 63, and a centre that fits must still train.
 std::string h1_found(double h1_mv, const std::string& slicer = "", double offset_mv = 0)
 {
@@ -380,6 +381,7 @@ bool h1_sweep(int threads)
 {
     std::vector<miyori::LinkFit> fits;
     std::vector<SweepRun> runs;
+    std::string unrunnable;
     try {
         for (std::size_t group = 0; group < sweep_groups.size(); ++group) {
             fits.push_back(load_fit(sweep_groups[group].corner));
@@ -387,33 +389,36 @@ bool h1_sweep(int threads)
                 runs.push_back({group, seed, SweepResult::hit, ""});
         }
     } catch (const std::exception& error) {
-        runs.clear();
-        runs.push_back({0, 0, SweepResult::hit, error.what()});
+        unrunnable = error.what();
     }
 
-    std::atomic<std::size_t> next{0};
-    auto worker = [&] {
-        for (std::size_t index = next++; index < runs.size() && runs[index].error.empty(); index = next++)
-            try {
-                sweep_run(fits.at(runs[index].group), runs[index]);
-            } catch (const std::exception& error) {
-                runs[index].error = error.what();
-            }
-    };
-    std::vector<std::thread> pool;
-    for (int thread = 0; thread < threads; ++thread)
-        pool.emplace_back(worker);
-    for (auto& thread : pool)
-        thread.join();
+    if (unrunnable.empty()) {
+        std::atomic<std::size_t> next{0};
+        auto worker = [&] {
+            for (std::size_t index = next++; index < runs.size(); index = next++)
+                try {
+                    sweep_run(fits[runs[index].group], runs[index]);
+                } catch (const std::exception& error) {
+                    runs[index].error = error.what();
+                }
+        };
+        std::vector<std::thread> pool;
+        for (int thread = 0; thread < threads; ++thread)
+            pool.emplace_back(worker);
+        for (auto& thread : pool)
+            thread.join();
+        for (const SweepRun& run : runs)
+            if (unrunnable.empty() && !run.error.empty())
+                unrunnable = run.error;
+    }
+    if (!unrunnable.empty()) {
+        std::printf("h1 sweep could not run: %s\n", unrunnable.c_str());
+        for (const char* name : {"h1_sweep_runs", "h1_miss_runs", "h1_untrained_runs", "h1_miss_pct"})
+            std::printf("%s = nan\n", name);
+        return false;
+    }
 
-    for (const SweepRun& run : runs)
-        if (!run.error.empty()) {
-            std::printf("h1 sweep could not run: %s\n", run.error.c_str());
-            for (const char* name : {"h1_sweep_runs", "h1_miss_runs", "h1_untrained_runs", "h1_miss_pct"})
-                std::printf("%s = nan\n", name);
-            return false;
-        }
-
+    // seeds of the runs that miss, a u marking those that did not train
     long misses = 0, untrained = 0;
     for (std::size_t group = 0; group < sweep_groups.size(); ++group) {
         long group_misses = 0, group_untrained = 0;

@@ -153,6 +153,15 @@ bisect_inputs() {
     done
 }
 
+# DAC bits of slicer i from the control vector or expression given
+set_code() {
+    local i=$1 value=$2 b
+    for b in 0 1 2 3 4 5; do
+        echo "let level = vsupply*(floor($value/$((1 << b))) - 2*floor($value/$((2 << b))))"
+        echo "alter vc${i}_$b dc = \$&level"
+    done
+}
+
 # The calibration search of the logic: inputs shorted, six steps from the
 # MSB, a bit kept when the slicer still reads one.
 calibrate() {
@@ -165,10 +174,7 @@ calibrate() {
     for bit in 5 4 3 2 1 0; do
         for ((i = 0; i < count; i++)); do
             echo "let try = code$i + $((1 << bit))"
-            for b in 0 1 2 3 4 5; do
-                echo "let level = vsupply*(floor(try/$((1 << b))) - 2*floor(try/$((2 << b))))"
-                echo "alter vc${i}_$b dc = \$&level"
-            done
+            set_code "$i" try
         done
         sample
         for ((i = 0; i < count; i++)); do
@@ -179,10 +185,36 @@ calibrate() {
         echo "destroy all"
     done
     for ((i = 0; i < count; i++)); do
-        for b in 0 1 2 3 4 5; do
-            echo "let level = vsupply*(floor(code$i/$((1 << b))) - 2*floor(code$i/$((2 << b))))"
-            echo "alter vc${i}_$b dc = \$&level"
-        done
+        set_code "$i" "code$i"
+    done
+}
+
+# The logic then counts one code above the search's result and keeps the
+# code nearer equal ones and zeros, a tie the lower. ngspice's slicer is
+# silent, so its counts at the two codes always tie. The bench stands for a
+# slicer with noise, whose counts follow the distance of each code's trip
+# point from zero, and keeps the code whose trip point is nearer, from both
+# residuals measured here.
+neighbour_codes() {
+    local i
+    for ((i = 0; i < count; i++)); do
+        echo "let neighbour = code$i + 1"
+        echo "if neighbour > 63"
+        echo "  let neighbour = 63"
+        echo "end"
+        set_code "$i" neighbour
+    done
+}
+
+nearer_codes() {
+    local i
+    for ((i = 0; i < count; i++)); do
+        echo "if code$i < 63"
+        echo "  if abs(above$i) < abs(after$i)"
+        echo "    let code$i = code$i + 1"
+        echo "    let after$i = above$i"
+        echo "  end"
+        echo "end"
     done
 }
 
@@ -240,6 +272,7 @@ let vp = 0
 let vn = 0
 let mid = 0
 let try = 0
+let neighbour = 0
 let level = 0
 EOF
         for ((i = 0; i < count; i++)); do
@@ -248,6 +281,7 @@ EOF
             echo "let qa$i = 0"
             echo "let before$i = 0"
             echo "let after$i = 0"
+            echo "let above$i = 0"
             echo "let code$i = 0"
         done
         echo "op"
@@ -256,6 +290,9 @@ EOF
         bisect_inputs before "$span" "$span_steps"
         calibrate
         bisect_inputs after "$trim_span" "$trim_steps"
+        neighbour_codes
+        bisect_inputs above "$trim_span" "$trim_steps"
+        nearer_codes
         for ((i = 0; i < count; i++)); do
             echo "let bmv = 1e3*before$i"
             echo "let amv = 1e3*after$i"

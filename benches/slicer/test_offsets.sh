@@ -19,10 +19,12 @@ fail() {
 # Known answers
 # ----------------------------------------------------------------------------
 
-# The fixture's offset is dvtn - dvtp and its step exactly 3 mV, so the
-# calibration must land on the largest code whose threshold is below zero.
+# The fixture's offset is dvtn - dvtp and its step exactly 3 mV. The search
+# lands on the largest code whose threshold is below zero, and the
+# calibration keeps that code or the one above, whichever threshold lies
+# nearer zero. The seeds hold slicers of both kinds.
 SIGNOFF_HEADER=$here/fixture_header.sp SIGNOFF_NETLIST=$here/fixture_cells.sp \
-    SIGNOFF_DIR=$work/good OFFSET_SEEDS=4 OFFSET_JOBS=3 bash "$here/offsets.sh" > "$work/good.txt" 2>&1 \
+    SIGNOFF_DIR=$work/good OFFSET_SEEDS=6 OFFSET_JOBS=3 bash "$here/offsets.sh" > "$work/good.txt" 2>&1 \
     || { echo "FAIL offsets.sh refused the fixture"; tail -n 5 "$work/good.txt"; exit 1; }
 
 paste -d' ' - - < "$work/good/mismatch.txt" | paste -d' ' - "$work/good/slicers.txt" |
@@ -31,22 +33,29 @@ awk '{
     code = 32 + int((-expected + 96) / 3) - 32
     while (expected + (code + 1 - 32) * 3 < 0) code++
     while (expected + (code - 32) * 3 >= 0) code--
+    searched = code
+    below = expected + (code - 32) * 3
+    above = below + 3
+    if (code < 63 && (above < 0 ? -above : above) < -below) code++
     residual = expected + (code - 32) * 3
     bad = 0
     if ($8 - expected > 0.8 || expected - $8 > 0.8) bad = 1
     if ($6 != code) bad = 1
     if ($10 - residual > 0.2 || residual - $10 > 0.2) bad = 1
-    printf "%s slicer %d: offset %.2f (%.2f), code %d (%d), residual %.2f (%.2f)\n",
-        bad ? "FAIL" : "ok  ", $4, $8, expected, $6, code, $10, residual
+    printf "%s slicer %d: offset %.2f (%.2f), code %d (%d, search %d), residual %.2f (%.2f)\n",
+        bad ? "FAIL" : "ok  ", $4, $8, expected, $6, code, searched, $10, residual
 }' > "$work/compare.txt"
 cat "$work/compare.txt"
-[ "$(grep -c '^ok' "$work/compare.txt")" -eq 4 ] || fail "known offsets, codes and residuals"
+[ "$(grep -c '^ok' "$work/compare.txt")" -eq 6 ] || fail "known offsets, codes and residuals"
+moved=$(awk '$10 == "search" && $8 + 0 != $11 + 0 { n++ } END { print n + 0 }' "$work/compare.txt")
+(( moved >= 1 && moved <= 5 )) && echo "ok   $moved of 6 slicers kept the code above the search's" \
+    || fail "$moved of 6 slicers kept the code above the search's, both kinds wanted"
 
 worst=$(awk '{v = $8 < 0 ? -$8 : $8; if (v > w) w = v} END {printf "%.3f", w}' "$work/good/slicers.txt")
 got=$(awk '$1 == "residual_mv" {print $3}' "$work/good.txt")
 [ "$got" = "$worst" ] && echo "ok   residual_mv is the largest magnitude" || fail "residual_mv $got, expected $worst"
 got=$(awk '$1 == "samples" {print $3}' "$work/good.txt")
-[ "$got" = 4 ] && echo "ok   samples = 4" || fail "samples $got"
+[ "$got" = 6 ] && echo "ok   samples = 6" || fail "samples $got"
 
 # ----------------------------------------------------------------------------
 # Bad input
