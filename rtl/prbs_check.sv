@@ -39,11 +39,12 @@ module prbs_check (
         end
     end
 
-    // One wrong bit flags itself and the two bits that use it, and a one
-    // lost from the PRBS's lone one between six and five zeros also flags
-    // the runs of seven zeros that it leaves. Each wrong bit is counted
-    // once in bit_errors: a flag that a wrong bit six or seven bits earlier
-    // explains, and a run of zeros beside a mismatch, are not counted again.
+    // One wrong bit flags itself and the two bits that use it. Sent as a
+    // zero, the lone one between six and five zeros also flags the six runs
+    // of seven zeros that it leaves, eight in all. bit_errors counts each
+    // wrong bit once: a mismatch that a wrong bit six or seven bits earlier
+    // explains is not counted again, and a run of zeros only where no
+    // mismatch lies within its seven bits.
     assign mismatch_span = {mismatch_q, mismatch_history};
 
     always_comb begin
