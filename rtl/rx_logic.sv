@@ -53,6 +53,7 @@ module rx_logic (
 
     // checker
     logic [4:0]       errors;
+    logic [4:0]       bit_errors;
     logic [15:0]      prbs_count;
 
     // sequencer
@@ -126,12 +127,13 @@ module rx_logic (
     );
 
     prbs_check prbs (
-        .clk_word (clk_word),
-        .rst_n    (rst_n),
-        .data     (data),
-        .clear    (prbs_clear),
-        .errors   (errors),
-        .count    (prbs_count)
+        .clk_word   (clk_word),
+        .rst_n      (rst_n),
+        .data       (data),
+        .clear      (prbs_clear),
+        .errors     (errors),
+        .bit_errors (bit_errors),
+        .count      (prbs_count)
     );
 
     bringup_seq sequencer (
@@ -145,6 +147,7 @@ module rx_logic (
         .pi_settled  (&pi_settled),
         .data        (data),
         .errors      (errors),
+        .bit_errors  (bit_errors),
         .code        (seq_code),
         .dac         (seq_dac),
         .trim        (trim),
@@ -160,11 +163,12 @@ module rx_logic (
         .fail        (fail)
     );
 
+    // done lags a restart by a cycle, so a start also needs training idle
     margin_scan scan (
         .clk_word    (clk_word),
         .rst_n       (rst_n),
         .start       (scan_start),
-        .allowed     (done || hold),
+        .allowed     (hold || (done && !busy)),
         .abort       (restart && !hold),
         .scan_code   (scan_code),
         .scan_thresh (scan_thresh),
