@@ -114,10 +114,10 @@ Rmixb mix vss {5k*rscale}    $ as rmixt, 70 uA at tt
 * ----------------------------------------------------------------------------
 * Output buffer
 * ----------------------------------------------------------------------------
-Nob1p o1  mix vdd vdd pmos_lvt nfin=2 l=20n    $ 2 fins: small load on the slow mixing node
-Nob1n o1  mix vss vss nmos_lvt nfin=2 l=20n    $ 2 fins: as nob1p
-Nob2p o2  o1  vdd vdd pmos_lvt nfin=6 l=20n    $ 6 fins: fanout 3 from ob1, 2.5 into ob3
-Nob2n o2  o1  vss vss nmos_lvt nfin=6 l=20n    $ 6 fins: as nob2p
+Nob1p o1  mix vdd vdd pmos_lvt nfin=8 l=20n    $ 8 fins: its noise on the slow mixing node set most of the clock jitter at 2
+Nob1n o1  mix vss vss nmos_lvt nfin=8 l=20n    $ 8 fins: as nob1p
+Nob2p o2  o1  vdd vdd pmos_lvt nfin=16 l=20n   $ 16 fins: fanout 2 from ob1, about 1 into ob3
+Nob2n o2  o1  vss vss nmos_lvt nfin=16 l=20n   $ 16 fins: as nob2p
 Nob3p out o2  vdd vdd pmos_lvt nfin=15 l=20n   $ 15 fins: about 15 fF of slicer clocks, select latch and wire
 Nob3n out o2  vss vss nmos_lvt nfin=15 l=20n   $ 15 fins: as nob3p
 
