@@ -122,13 +122,22 @@ done, fail                                      out    training result
 
 After the release of rst_n, rx_logic shorts the CTLE input (cal_short) and
 binary-searches each slicer's code for equal ones and zeros, the four upper
-slicers under force_up and then the four lower under force_dn. A coarse
-phase scan follows, then a signed h1 search, a fine phase scan that centres
-the phase between the walls of its error-free window, and the h1 search
-again at the final phase. Every count waits for the interpolators to reach
-their codes and then counts PRBS-7 errors over 2^WORDS_LOG2 words. The
-checker counts an error for every run of seven zeros, so a stuck input never
-reads as open. Training ends in done only after both walls of the phase
+slicers under force_up and then the four lower under force_dn. A last count
+one code above the search's result keeps whichever code lies nearer equal
+ones and zeros, and a tie keeps the lower code. A coarse phase scan follows,
+then a signed h1 search, a fine phase scan that centres the phase between
+the walls of its error-free window, and the h1 search again at the final
+phase. Every count waits for the interpolators to reach their codes and then
+counts PRBS-7 errors over 2^WORDS_LOG2 words. The checker counts an error
+for every run of seven zeros, so a stuck input never reads as open.
+
+The h1 search runs from -31 to +31 DAC steps, and a slicer whose trim plus
+or minus h would leave codes 0 to 63 holds code 0 or 63 at that point. The
+checker flags one wrong bit three times, or eight times for PRBS-7's lone
+one, so it also counts wrong bits once each, and an h1 point with at most
+one wrong bit counts as error-free. A centre that falls half way between
+two codes goes to the side whose outer point counted fewer errors, and a
+tie goes away from zero. Training ends in done only after both walls of the phase
 window and of the h1 window have been seen, so done always means an open
 eye. Every step has its own time-out. Its unit grows with the count length
 above WORDS_LOG2 = 6, so every length that WORDS_LOG2 accepts (2^0 to 2^15
@@ -141,8 +150,10 @@ Training ends with fail and a cause in the cases listed below.
 cause meaning                                                           index
 ===== ================================================================= ===================
 1     a slicer never trips (all ones at code 63 or all zeros at 0)      slicer
-2     the h1 window runs into a code limit, so trim +- h1 leaves 0..63  slicer at the limit
-3     no error-free window of MIN_WIDTH codes                           step 3, 4 or 5
+2     trim + h1 of an upper slicer or trim - h1 of a lower slicer       the slicer furthest
+      leaves codes 0 to 63                                              outside
+3     no error-free window of MIN_WIDTH codes, or no h1 window with a   step 3, 4 or 5
+      wall on each side between -31 and +31 steps
 4     the step's time-out (TIMEOUT units, see section 5) expired        step
 ===== ================================================================= ===================
 
@@ -163,9 +174,10 @@ With CTRL bit 1 set the codes are held for the host. A scan point sets phase
 steps, counts errors over 2^WORDS_LOG2 words and reports them in SCAN_ERR.
 A point whose threshold would leave the DAC's range is reported as
 saturated (STATUS), never as open. Codes 0 and 63 are in range, and only a
-point beyond them is saturated. A start outside done or hold is refused. A
-refused point, or one that a restart cuts short, reads 65535 errors and
-saturated.
+point beyond them is saturated. A start is taken only in hold, or in done
+with training idle, so a start written in the cycle after a restart, while
+done still reads its old value, is refused. A refused point, or one that a
+restart cuts short, reads 65535 errors and saturated and moves no code.
 
 5. Registers
 ============

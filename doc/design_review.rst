@@ -452,3 +452,141 @@ finding below was checked and the plan was fixed.
        (design failures, notes 4.6 and 4.8).
      - The opening row at every corner and the pi bench's INL at every
        corner.
+
+5. Findings of the opened lane's review
+=======================================
+
+The lane opened at 1e-12 was reviewed next: its front end, slicer,
+statistical eye and training logic were read, the eye was recomputed from
+the fits of a clean CI run, the slicer's noise was split by source in
+transient, and the logic was run on seeded cases and on copies with each
+repair reverted. OL-5 to OL-8 are repaired, and each is covered by the test
+or run named. OL-1 to OL-4 and the three findings on the plan's change
+below concern the margin at the slow corner, and are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - OL-1
+     - At ss the opening at 1e-12 was 0.152 UI against 0.15 with 3.58 mV
+       of slicer noise, and 0.113 UI at that figure's upper standard
+       error.
+     - high
+     - Open. The signal is to be raised ahead of the noise and the
+       slicer's integration gain raised, with a design target of 0.30 UI
+       at ss.
+     - The opening row at every corner, and slicer-noise-budget in
+       ``signoff/pending``.
+   * - OL-2
+     - About 98 % of the front end's noise at the slicer input arises
+       after the termination's flat quarter tap, so the tap divides the
+       signal and not the noise.
+     - high
+     - Open. Less attenuation ahead of CTLE 1 within the threshold reach,
+       and a bias that tracks the resistors.
+     - The lane's h0, eye, reach and superposition figures, and
+       crossed-ss-rc-low in ``signoff/pending``.
+   * - OL-3
+     - The slicer's integration gain is 1.6 to 1.9, held down by the trim
+       pair's current and a pair sized for a 0.40 V common mode.
+     - high
+     - Open. An lvt input and trim pair sized at the lane's common mode
+       and an rvt latch nmos.
+     - The slicer's transient noise at every corner
+       (slicer-noise-budget in ``signoff/pending``).
+   * - OL-4
+     - The slicer's noise estimate leaves out the output reset and latch
+       terms, and CTLE 2's pair is in triode for 71 % of a full-swing run
+       at ss.
+     - medium
+     - Open. The transient figure is the slicer's, and CTLE 2 takes an
+       lvt pair.
+     - Both noise figures at every corner in the datasheet, section 6.2,
+       and crossed-ctle-headroom in ``signoff/pending``.
+   * - OL-5
+     - A SCAN_CTRL write in the cycle after a restart was accepted, and
+       training ended in done with two upper slicers at trim 32 and H1 at
+       +1 against -1.5 steps.
+     - medium
+     - A scan starts only in hold, or in done with training idle, and a
+       refused start reads 65535 errors and saturated (design failures,
+       note 7.14).
+     - The module test of bringup_seq that writes SCAN_CTRL in the cycle
+       after a restart (``make logic-tests``).
+   * - OL-6
+     - On the present design's fits the logic bench missed
+       h1_minus_4p5_mv, and seeded tt runs missed by more than one step
+       in 17 of 220, split by one stray bit or rounded towards zero.
+     - medium
+     - A point with at most one wrong bit is clean, a half-step centre
+       goes to the side with fewer errors, the bench judges H1 at the
+       trained phase at every corner, and the fits are renewed from the
+       model bench (design failures, notes 7.15 and 7.16).
+     - The checker's module tests, the logic bench on the fits in
+       ``tests/cases/link``, and its seeded miss count, printed as the
+       stretch row h1_search_misses.
+   * - OL-7
+     - Fail cause 2 fired when the h1 window reached a code limit, no model
+       test used a non-zero aperture, and the h1 setting moved h0 and h2
+       with h1.
+     - low
+     - Cause 2 fires exactly when trim plus or minus h1 leaves codes 0 to
+       63, the model has tests with a 7.7 ps aperture, and h1 is set flat
+       over its own UI (design failures, notes 2.10, 2.11 and 7.17).
+     - The logic bench case h1_plus_30_mv_up1_offset_minus_40_mv, the
+       bringup_seq module tests at trim 46, and the model tests
+       model_aperture_*, statistical_eye_aperture_* and
+       model_set_h1_is_flat*.
+   * - OL-8
+     - The statistical eye convolved the transmit jitter only, while the
+       receiver's clock path adds random jitter that the silent transient
+       does not show.
+     - medium
+     - Seeded device noise in transient on two clk_rx and one
+       interpolator gives the jitter at each corner, which the fit
+       carries and the eye adds in power to the transmit random jitter.
+       The interpolator's first output inverter, which set most of it,
+       grew from 2 to 8 fins (design failures, notes 2.12 and 4.9).
+     - The clock_jitter stretch row of the model bench at every corner,
+       the unit tests of ``miyori jitter`` and the receiver jitter test
+       of the statistical eye, and the opening row.
+
+The plan's change after that review was read once more with DC sweeps of
+the front end and slicer transients run on copies. Its three findings are
+open with the margin work that they concern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - OP-1
+     - 1.5 times the signal needs a reach of 101.8 mV over the slicer
+       bench's 32 seeds, against 85 mV.
+     - high
+     - Open. H/2 at most about 50 mV at the corner with the largest eye,
+       with the reach judged over the 32 seeds.
+     - The threshold_reach and threshold_spare rows.
+   * - OP-2
+     - An lvt input pair beside an slvt trim pair gives 3.83 mV a DAC
+       step at ss, over 3.3 mV.
+     - high
+     - Open. The trim pair takes the input pair's flavour.
+     - dac_step_min, dac_step_max and the code-step rows.
+   * - OP-3
+     - The plan gave the common modes swapped, and an lvt pair at 0.449 V
+       took 45.5 ps from clock to output at ss against 37.4 ps.
+     - medium
+     - Open. The pair is sized at 0.449 V and the capacitance on dp and
+       dn comes down to give the window back.
+     - ring_window at every corner and with doubled wires.

@@ -152,6 +152,44 @@ printed beside it as ``opening_stacked_ui``. With the slicer's noise set to
 trained codes sit 4.5 to 5.0 ps from each phase's centre, which costs 0.18
 to 0.20 UI (tests ``statistical_eye_*``).
 
+2.10 The h1 setting reshaped the pulse between its cursors
+----------------------------------------------------------
+
+``set_h1_mv``, which sets h1 for the logic bench's cases and
+``miyori-link train --h1-mv``, added a triangle one UI wide each side of
+the h1 cursor. Only the sample one UI after the peak moved by the change,
+and at every other sampling time h0 and h2 moved as well, so +10 mV of h1
+opened the ss fit to 0.350 UI where a flat +10 mV gave 0.131 UI. Fix: the
+change is added flat over the UI centred on the h1 cursor, held beside the
+samples and summed exactly by the pulse, the step response and the slicer's
+window, so that h1 alone moves at every sampling time within half a UI of
+the peak. A flat edit written onto the 1 ps grid would ramp its edges into
+h0 and h2 (tests ``model_set_h1_is_flat*``).
+
+2.11 No model test depended on the slicer's aperture
+----------------------------------------------------
+
+Every model test used an aperture of 0 or one the result did not depend on,
+so a doubled aperture in the trained sampling time passed all 502 tests,
+while the ss fit's apertures are 7.6 to 7.8 ps. Fix: a lane model test and
+a statistical eye test on fits with a 7.7 ps aperture, and one with 6.7 and
+8.7 ps on one phase, whose answers are worked by hand. A slicer record with
+a field too many was already refused, and every fixed-length record now has
+a test of it.
+
+2.12 The estimate left out the receiver's own clock jitter
+----------------------------------------------------------
+
+The statistical eye convolved the transmit jitter only, while clk_rx and
+the interpolator add random jitter at the slicer clock that ngspice's
+silent transient does not show. Fix: the model bench measures that jitter
+at each corner with seeded device noise in transient (note 4.9), the fit
+carries it as ``clock_jitter_ps``, and the statistical eye adds it in power
+to the transmit random jitter before the sinusoidal jitter's density is
+convolved. The stacked bound takes both random terms in power too. The
+bit-by-bit model that trains the logic leaves it out, so the trainings'
+random draws are unchanged.
+
 3. Slicer, DAC and DFE select
 =============================
 
@@ -697,6 +735,44 @@ ss     1.99  64        1     0      190.8 to 208.4 791.8 to 807.8
 ff     2.87  64        1     0      194.6 to 205.1 794.4 to 804.5
 ====== ===== ========= ===== ====== ============== ==============
 
+4.9 The first output inverter set the clock path's jitter
+---------------------------------------------------------
+
+The clock jitter bench (``benches/clock/clock_jitter.sh``: two clk_rx and
+one interpolator at code 8 with the pi bench's load, 84 seeded noise
+sources of 4kT gamma gm or 4kT gds along the edge, 60 rising edges) gave
+0.332, 0.762 and 0.180 ps rms at tt, ss and ff with standard errors of
+0.031, 0.070 and 0.017 ps (``build/jitter_2da4115``, schematic). At ss that
+is more than the transmitter's 0.5 ps, and it took the opening at 1e-12 of
+the ss fit from 0.152 to 0.136 UI. Split by source at tt, the receivers gave
+0.078 ps, the mixer cells, pass gates and leak resistors 0.086 ps, and the
+first output inverter alone 0.290 ps, because its two fins see the mixing
+node's slow edge. The first inverter now has 8 fins and the second 16,
+whose gates load the 96 fF mixing node little. The jitter at ss was
+0.475 ps with 6 and 12 fins, 0.435 ps with 8 and 16 and 0.409 ps with 10
+and 20 (``build/trial/ss_ob6``, ``ss_ob8``, ``ss_ob10``, schematic), and
+0.206 and 0.130 ps at tt and ff with 8 and 16 (``build/trial/tt_ob8``,
+``ff_ob8``). The receivers, about 0.2 ps at ss, are the next term.
+
+4.10 PWL current sources stalled the jitter bench
+------------------------------------------------
+
+An I source with a PWL of 13,300 points is searched from its first point
+at every evaluation and breaks the time step at every point, so 84 of them
+on a 13.3 ns deck took 5.5 CPU minutes over 58,819 time points. The noise
+sources are B sources with ``pwl(time*1e12, ...)``, which find their
+segment by bisection and break no step, with the time step capped at half
+the 2 ps sample spacing. The same deck took 46 s.
+
+4.11 The jitter bench's first edge is a runt
+--------------------------------------------
+
+The mixing node starts from its operating point at 0.63 V, and the first
+output pulse peaks near vdd/2. With one draw of the noise it did not cross,
+and the bench counted 65 rising edges against 66. The noisy run's edges are
+now taken only within the span of the noiseless run's counted edges, each
+bounded halfway to its neighbours, after six edges left out for settling.
+
 5. Lane
 =======
 
@@ -1054,6 +1130,115 @@ trains in 5,541,440 cycles.
 The scan clamp flagged a threshold that landed exactly on code 0 or 63,
 which the DAC holds (``test_rx_regs``, ``build/logicfix/base_tests2``).
 Fix: only a code below 0 or above 63 saturates.
+
+7.14 A scan start was taken in the cycle after a restart
+--------------------------------------------------------
+
+The scan's permission used the registered done, which still reads high in
+the cycle after a restart. A SCAN_CTRL write in that cycle was accepted and
+its point drove the DACs during offset calibration, so training ended in
+done with two upper slicers at trim 32 (expected 38.2 and 35.4) and H1 at
++1 against -1.5 steps (``test_bringup``, Icarus). Fix: a scan starts only
+in hold, or in done with training idle, and a refused start reads 65535
+errors and saturated.
+
+7.15 One wrong bit split the h1 window
+--------------------------------------
+
+The self-synchronising checker flags one wrong bit three times, and eight
+times for PRBS-7's lone one when it is received as a zero, so no threshold
+on the flag count means one bit. A point with one stray bit read as closed,
+split the error-free h1 window, and the longest-run rule dropped the piece
+by the wall. On the tt fit of the present design, case ``h1_minus_4p5_mv``
+ended at -1 code (-3.0 mV) against -6.1 mV at the trained phase. Fix: the
+checker also counts wrong bits once each (``bit_errors``), a flag explained
+by a wrong bit six or seven bits earlier is not counted again, and an h1
+point with at most one wrong bit counts as clean. The module tests cover
+one flip, the lone one, pairs 1, 6, 7 and 40 bits apart and three flips.
+
+7.16 The half-step h1 centre goes to the side with fewer errors
+---------------------------------------------------------------
+
+The rule of note 7.9 that was withdrawn is now kept, because the h1 search
+aims at the h1 at the trained phase and is judged there at every corner. A
+half-step centre goes to the side whose outer point counted fewer errors,
+and a tie goes away from zero. Over the logic bench's 880 seeded runs
+(200 each at +30, -4.5, +15 and -15 mV of h1 on the tt fit and 40 on each
+of the ss and ff fits) the old logic missed by more than one DAC step in
+67 runs on the fits of the present design and 104 on those of commit
+014e1f0 (``build/runs/nofix_now.log``, ``nofix_committed.log``, model). The
+runs with the new logic are given in the datasheet, section 6.3. On the
+present design's fits the new h1 code moved the opening at 1e-12 from
+0.401 to 0.356 UI at tt and from 0.426 to 0.381 UI at ff, and from 0.152
+to 0.202 UI at ss, the worst corner (``build/link_now_old``,
+``build/link_now``, model, without the receiver's clock jitter). At tt the
+trained code is the same, and the phase's own 1e-12 centre moves 1.3 ps
+away from it with the h1 threshold at -1 code, so twice that distance
+costs more than the nearer h1 gains.
+
+7.17 Fail cause 2 fired when the h1 window reached a code limit
+---------------------------------------------------------------
+
+Cause 2 was meant for a trim plus or minus h1 that leaves codes 0 to 63,
+but it fired when the h1 window ran into a code limit. At tt with h1 at
++30 mV an upper slicer with -40 mV of offset failed at trim 46 and H1 9,
+which fits. Fix: the h1 search runs from -31 to +31 steps, a slicer whose
+trim plus or minus h would leave the codes holds code 0 or 63 at that
+point, and cause 2 fires exactly when trim plus or minus the found h1
+leaves 0 to 63 (bench case ``h1_plus_30_mv_up1_offset_minus_40_mv``,
+module tests at trim 46 and at -25 steps of offset).
+
+7.18 A calibration result of 0 was never rounded up
+---------------------------------------------------
+
+The last count of note 7.8 is taken one code above the search's result,
+but a result of 0 skipped it, so dn0 with an offset of +31.2 steps trimmed
+to 0 (``test_bringup``). Fix: a result of 0 is also counted against code 1.
+A tie keeps the lower code.
+
+7.19 The slicer bench truncated where the logic rounds
+------------------------------------------------------
+
+The slicer bench emulates calibration in ngspice, and its search kept a
+bit while the slicer still read one, so its residual reached a whole step
+(3.19 mV, worst of 32 seeds at tt). ngspice's devices are silent in
+transient, so a noiseless slicer's counts at the two candidate codes tie
+and cannot stand for the logic's last count. Fix: the bench measures the
+residual at the search's result and at the code above and keeps the
+nearer, which is what the count of a slicer with noise selects. At tt the
+worst residual is 1.56 mV (``build/slicer_tt``, schematic).
+
+7.20 The h1 decision made a 49-level logic path
+-----------------------------------------------
+
+Taking the h1 decision in the same cycle as the last window update made
+the longest path 49 levels in Yosys's synthesis. The decision is now taken
+one cycle later, in its own state, and the longest path is 41 levels as
+before. The logic has 8,057 cells against 7,526.
+
+7.21 A trim near a code limit skipped the coarse scan's retries
+----------------------------------------------------------------
+
+The coarse phase scan retries at a nominal h1 of +8 and then -8 steps, and
+it skipped an attempt whose shift took any slicer's code outside 0 to 63.
+At tt with h1 set to +30 mV and up1's offset at -84 mV (trim 60), the
+attempt at +8 was skipped, the one at -8 found no window, and training
+ended in fail with cause 3 at the coarse phase instead of cause 2 at the h1
+search (logic bench case ``trim_plus_h1_beyond_range`` on the renewed fits,
+``build/logic_renewed/bench.log``, model). With h1 set flat (note 2.10)
+the scan at a nominal h1 of 0 no longer opened for this case. Fix: the
+coarse scan holds such a slicer at code 0 or 63, as the h1 search does, so
+the case reaches the h1 search and fails with cause 2 at up1
+(``build/logic_renewed/bench2.log``).
+
+7.22 Tool traps of this change
+------------------------------
+
+Icarus warns that a static variable's initialisation needs an explicit
+lifetime when a declaration inside an unnamed block of an initial process
+carries a value, so the value is assigned after the declaration. ``git
+apply`` run in a scratch folder inside a clone can skip a patch and exit 0,
+so a fault patch is checked outside any repository or with ``patch -p1``.
 
 8. Kickback bench
 =================

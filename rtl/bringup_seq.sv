@@ -152,10 +152,6 @@ module bringup_seq (
         return is_dn ? $signed({2'b00, base}) - shift : $signed({2'b00, base}) + shift;
     endfunction
 
-    function automatic logic fits(input logic signed [7:0] value);
-        return value >= 8'sd0 && value <= 8'sd63;
-    endfunction
-
     function automatic logic signed [7:0] nominal_h1(input logic [1:0] index);
         case (index)
             2'd1:    return 8'sd8;
@@ -169,7 +165,6 @@ module bringup_seq (
     // window's walls. A centre beyond its codes fails with cause 2.
     logic signed [7:0] shift;
     logic [7:0][5:0]   shifted_dac;
-    logic              shift_fits;
 
     always_comb begin
         case (state)
@@ -177,12 +172,10 @@ module bringup_seq (
             H1_SEARCH: shift = position;
             default:   shift = h1;
         endcase
-        shift_fits = 1'b1;
         for (int i = 0; i < 8; i++) begin
             logic signed [7:0] value;
             value          = shifted(trim[i], i % 2 == 1, shift);
             shifted_dac[i] = value < 8'sd0 ? 6'd0 : value > 8'sd63 ? 6'd63 : 6'(value);
-            shift_fits     = shift_fits && fits(value);
         end
     end
 
@@ -508,22 +501,16 @@ module bringup_seq (
                             end
                         end
 
-                    // Phase sweep at a nominal h1, retried at the next one
+                    // Phase sweep at a nominal h1, retried at the next one.
+                    // A slicer whose trim cannot take the nominal shift holds
+                    // code 0 or 63, as in the h1 search, so that a trim near
+                    // a code limit reaches the h1 search and its cause 2.
                     COARSE:
                         if (!measuring) begin
-                            if (!shift_fits) begin
-                                if (attempt == 2'd2) begin
-                                    state       <= FAILED;
-                                    cause       <= CAUSE_WINDOW;
-                                    cause_index <= 3'd3;
-                                end else
-                                    attempt <= attempt + 2'd1;
-                            end else begin
-                                code          <= {position[4:0], 1'b0};
-                                dac           <= shifted_dac;
-                                measure_start <= 1'b1;
-                                measuring     <= 1'b1;
-                            end
+                            code          <= {position[4:0], 1'b0};
+                            dac           <= shifted_dac;
+                            measure_start <= 1'b1;
+                            measuring     <= 1'b1;
                         end else if (evaluate) begin
                             measuring   <= 1'b0;
                             run_start   <= run_start_next;
