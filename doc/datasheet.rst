@@ -218,8 +218,11 @@ failed because the opening was met at every corner; commit f7aa0bf removed
 that row, and the run was stopped in its planted faults. Schematic figures
 are ngspice on the netlists with estimated wire loads. Model figures come
 from the link model on the fit that the model bench made at the same corner
-in the same run. Limits are the specification's, or the project's own where
-marked.
+in the same run. Sections 6.1 to 6.3 and 6.7 name the benches of commit
+f48fd08 and later that were run alone at each corner after the logic's
+repairs and the interpolator's larger output inverters, where their figures
+replace those of that CI run. Limits are the specification's, or the
+project's own where marked.
 
 6.1 Lane
 --------
@@ -227,39 +230,53 @@ marked.
 The transistor lane carries PRBS-7 from the transmitter through the channel
 and pads, and the demux's words are compared with the bits sent. The lane
 runs on the enables, selects and DAC codes that rx_logic drove at the end of
-its training on the model at the same corner. The results are listed below.
+its training on the model at the same corner. The results below come from
+the lane bench run alone at each corner (``signoff sim signoff/miyori.toml
+lane``, ``build/lane/tt``, ``ss`` and ``ff``, schematic) on commit 9f2a3aa
+at ss and on commit cf430e5 at tt and ff, whose circuits, benches and logic
+are the same. The superposition error is the model bench's of section 6.3.
 
 ====================================================== ========= ============ ============ ============
 figure                                                 unit      tt           ss           ff
 ====================================================== ========= ============ ============ ============
 PRBS-7 bits compared, errors                                     127, 0       127, 0       127, 0
-eye height at the slicer inputs, h1 applied per branch mV        81.0         61.9         77.6
-eye width at the slicer inputs                         UI        0.83         0.81         0.85
-energy of the analog lane                              pJ/bit    0.134        0.114        0.159
-main cursor h0, first post-cursor h1                   mV        51.4, -2.4   43.3, -2.3   42.6, -3.4
+eye height at the slicer inputs, h1 applied per branch mV        81.9         62.5         79.7
+eye width at the slicer inputs                         UI        0.82         0.80         0.85
+energy of the analog lane                              pJ/bit    0.136        0.116        0.161
+main cursor h0, first post-cursor h1                   mV        50.0, -5.3   47.0, +0.3   42.7, -3.3
 DAC step of the eight slicers                          mV        2.94 to 3.11 2.88 to 3.04 2.97 to 3.16
-largest threshold reach, least DAC spare               mV        64.1, 29.6   54.6, 37.1   63.4, 31.5
-data[15:0] launch after clk_word falls                 ps        28.5 to 31.0 38.1 to 41.1 22.5 to 24.9
+largest threshold reach, least DAC spare               mV        67.4, 26.3   52.9, 38.9   64.3, 30.6
+data[15:0] launch after clk_word falls                 ps        28.6 to 31.2 38.1 to 41.1 22.5 to 24.9
 superposition error of a full-swing run, share of h0   %         4.5          4.6          3.0
 slicer input common mode                               V         0.507        0.449        0.566
-lane simulation cost                                   CPU s/bit 4.89         4.56         5.11
+model eye height and width, error against the lane     %         4.3, 1.2     10.1, 1.3    8.9, 2.4
+margin scan against the lane's eye, worst of 3 phases  %         7.6          15.6         11.5
+lane simulation cost, bench alone on eight cores       CPU s/bit 2.25         2.33         2.63
 ====================================================== ========= ============ ============ ============
 
 6.2 Blocks
 ----------
 
-The block benches give the figures below.
+The block benches give the figures below. The slicer's residual offset and
+the interpolator's rows come from the slicer and pi benches of commit
+f48fd08 run alone at each corner (``build/slicer_tt``, ``slicer_ss``,
+``slicer_ff``, ``build/pi_tt_ob8``, ``pi_ss_ob8`` and ``pi_ff_ob8``,
+schematic), after the slicer bench came to keep the nearer of two codes as
+the logic does (design failures, note 7.19) and the interpolator's output
+inverters grew (note 4.9). The residuals of the CI run of commit 391b8ba
+were 3.19, 2.94 and 3.19 mV, and its INL 1.71, 1.99 and 2.87 ps. The other
+rows are from that CI run.
 
 =========================================================== ==== ============== ============== ==============
 figure                                                      unit tt             ss             ff
 =========================================================== ==== ============== ============== ==============
 slicer offset before trim, largest of 32                    mV   38.7           38.7           38.7
-slicer residual offset after calibration, largest of 32     mV   3.19           2.94           3.19
+slicer residual offset after calibration, largest of 32     mV   1.56           1.44           1.56
 interpolator monotonic codes, periods                            64, 1          64, 1          64, 1
-interpolator INL                                            ps   1.71           1.99           2.87
+interpolator INL                                            ps   1.55           1.23           2.74
 interpolator edge faults                                         0              0              0
-pi0 falling-edge period over code steps                     ps   194.1 to 205.6 190.8 to 208.4 194.6 to 205.1
-clk_word period over code steps                             ps   794.1 to 804.9 791.8 to 807.8 794.4 to 804.5
+pi0 falling-edge period over code steps                     ps   194.2 to 205.5 192.4 to 206.9 194.5 to 205.3
+clk_word period over code steps                             ps   793.8 to 804.9 793.1 to 806.7 794.2 to 804.6
 steady window of d[k] at its demux capture, wrong decisions ps   56.5, 0        41.3, 0        61.0, 0
 slicer kickback at the input, worst level and sign          mV   3.30           2.35           4.54
 kickback at the next sampling instant                       mV   1.46           0.74           2.16
@@ -294,45 +311,77 @@ budget (design failures, notes 3.12 and 3.13).
 6.3 Link model
 --------------
 
-The model's figures are listed below. The opening at 1e-12 is an estimate,
-which assumes the specification's transmit jitter (0.01 UI rms random and
-0.05 UI peak-to-peak sinusoidal at 100 MHz) and the noise given in the
-table, the front end's .noise at the slicer input weighted by the slicer's
-window plus the slicer's own noise. The statistical eye averages the
-voltage error rate over the transmit jitter's density at each sampling
-time, filters the pulse by the slicer's integration window, sets each
-slicer's threshold from its trained DAC code and reduces each phase's span
-by twice the distance of its trained sampling time from its own centre,
-never by less than the largest interpolator step near the code (design
-failures, note 2.9). The stacked figure, with the jitter as dual-Dirac on
-the span of ISI and noise, is printed beside it.
+The model's figures are listed below, from the model bench of commit
+f48fd08 run alone at each corner (``signoff sim signoff/miyori.toml model``,
+``build/model/tt``, ``ss`` and ``ff``), whose fits are the ones kept in
+``tests/cases/link``. The opening at 1e-12 is an estimate. It assumes the
+specification's transmit jitter (0.01 UI rms random and 0.05 UI
+peak-to-peak sinusoidal at 100 MHz), the random jitter that the receiver's
+clock path adds at the slicer clock (section 6.7), and the noise given in
+the table, the front end's .noise at the slicer input weighted by the
+slicer's window plus the slicer's own noise. The two random jitters are
+summed in power and convolved with the sinusoid's arcsine density, and the
+statistical eye averages the voltage error rate over that density at each
+sampling time. It filters the pulse by the slicer's integration window,
+sets each slicer's threshold from its trained DAC code and reduces each
+phase's span by twice the distance of its trained sampling time from its
+own centre, never by less than the largest interpolator step near the code
+(design failures, notes 2.9 and 2.12). The bit-by-bit model that trains the
+logic leaves the receiver's jitter out. The stacked figure, with both
+random jitters summed in power and taken as dual-Dirac on the span of ISI
+and noise, is printed beside it.
 
 ============================================================= ====== ========== ========== ==========
 figure                                                        unit   tt         ss         ff
 ============================================================= ====== ========== ========== ==========
-training time from the release of rst_n                       us     11.6       11.6       11.6
-horizontal opening at 1e-12 (estimate)                        UI     0.401      0.152      0.426
-stacked figure                                                UI     0.273      0.079      0.262
-worst phase                                                          0          2          0
+training time from the release of rst_n                       us     12.9       12.9       12.9
+horizontal opening at 1e-12 (estimate)                        UI     0.409      0.158      0.424
+stacked figure                                                UI     0.258      0.028      0.258
+worst phase                                                          3          2          3
 noise assumed, front end and slicer                           mV rms 1.83, 2.63 1.56, 3.58 1.86, 2.68
-model eye height, error against the transistors               mV, %  77.2, 4.7  55.0, 11.2 72.2, 7.0
-model eye width, error against the transistors                UI, %  0.81, 2.4  0.79, 2.5  0.83, 2.4
-margin scan against the transistor eye, worst of three phases %      6.6        13.9       9.1
+receiver clock jitter assumed                                 ps rms 0.206      0.435      0.130
+trained h1, DAC codes                                                -2         +1         -1
+h1 at the trained phase, pulse's h1 one UI after its peak     mV     -5.0, -5.1 +3.5, +0.5 -3.7, -3.2
+model eye height                                              mV     78.4       68.8       72.6
+model eye width                                               UI     0.81       0.79       0.87
 ============================================================= ====== ========== ========== ==========
 
-The logic bench closes rx_logic's loops around the model in 19 cases on
-the fits of tt, ss and ff that the model bench of the CI run of commit
-014e1f0 wrote, kept in ``tests/cases/link`` and refitted there with the
-integration window by ``tests/cases/link/refit.sh``. All 19 cases pass
-(``make logic-bench``, model, ``build/logic19``), among them scans of a
-lane whose training failed or timed out, training at the largest count
-length, which takes 5,541,440 cycles, and training of each corner's fit
-with the slicer's noise at 0.1 mV. On the fits of the CI run of commit
-391b8ba, with the present slicer and interpolator, the case h1_minus_4p5_mv
-misses, because the h1 search ends at -1 code (-3.0 mV) against -6.1 mV at
-the trained phase (``build/logic_391b8ba.log``), so those fits are not
-committed yet (section 12). The Icarus reset test finds no unknown output
-after reset.
+The table below gives the opening at 1e-12 on the fits of commit 8e627d9's
+circuits as the logic was before the repairs of design failures, notes 7.14
+to 7.22 (``build/model/tt``, ``ss`` and ``ff`` of that commit), with the
+repaired logic on the same fits (``build/link_now``), and with the repaired
+logic, the receiver's clock jitter and the interpolator's larger output
+inverters of note 4.9 (the runs of the table above). The first two leave
+the receiver's jitter out. Offset calibration already ended on the nearer
+code in the logic, so the trims and the residual offsets in the estimate
+are the same in the first two columns; the movement comes from the h1 code
+(design failures, note 7.16).
+
+================================================ ====== ====== ======
+opening at 1e-12 (estimate), UI                  tt     ss     ff
+================================================ ====== ====== ======
+logic before the repairs, no receiver jitter     0.401  0.152  0.426
+repaired logic, no receiver jitter               0.356  0.202  0.381
+repaired logic, receiver jitter, new inverters   0.409  0.158  0.424
+================================================ ====== ====== ======
+
+The logic bench closes rx_logic's loops around the model in 20 cases on
+the fits in ``tests/cases/link``, and all 20 pass (``make logic-signoff``,
+model, ``build/logic_renewed/bench2.log``). Among them are scans of a lane
+whose training failed or timed out, training at the largest count length,
+which takes 6,197,218 cycles, training of each corner's fit with the
+slicer's noise at 0.1 mV, and an upper slicer with -40 mV of offset at
++30 mV of h1, which trains at trim 46. Every training case judges H1
+against the h1 at the trained phase. The bench also trains 880 seeded runs
+(200 each at +30, -4.5, +15 and -15 mV of h1 on the tt fit and 40 on each
+of the ss and ff fits at their own h1) and counts those whose h1 ends more
+than one DAC step from the h1 at the trained phase. One run of 880 misses
+(0.11 %, seed 109 at -15 mV), against an aim of 2 %, printed as the
+stretch row h1_search_misses. The logic as it was before the repairs of
+design failures, notes 7.14 to 7.22, missed 16 of the same 880 runs on the
+same fits, and missed the two cases of fail cause 2
+(``build/logic_renewed/old_logic.log``).
+The Icarus reset test finds no unknown output after reset.
 
 6.4 Logic timing
 ----------------
@@ -457,22 +506,55 @@ the rows took 3,611 s, and the flow (38.6 of 75 minutes), the flow to the
 clock tree (15.7 of 30) and the ff lane (47.0 of 90) used more than half of
 their time-outs.
 
+6.7 Clock path jitter
+---------------------
+
+ngspice's devices are silent in transient, so the random jitter that the
+receiver's clock path adds at the slicer clock is measured by the model
+bench with seeded device noise (``benches/clock/clock_jitter.sh``). Two
+clk_rx take ck0 and ck90 behind 50 ohm and drive one interpolator at code 8,
+where both quadrant clocks carry equal weight and the mixed edge is
+slowest, into the pi bench's load. Every device that conducts while the
+edge forms carries a seeded PWL current of 4kT gamma gm or 4kT gds, the
+larger, from its own operating point along the edge, with gamma of 1 and a
+2 ps sample spacing (250 GHz). The two leak resistors carry 4kT/R, and the
+bench sources carry none. Sixty rising edges, after six left out for
+settling, are compared with those of the same deck without noise. The
+figures below are from the model bench of commit f48fd08 (``build/model/tt``,
+``ss`` and ``ff``, ``logs/clock_jitter.log``, schematic).
+
+=========================================== ====== ============ ============ ============
+figure                                      unit   tt           ss           ff
+=========================================== ====== ============ ============ ============
+random jitter at the slicer clock, with     ps rms 0.206, 0.019 0.435, 0.040 0.130, 0.012
+standard error
+edges compared                                     60           60           60
+CPU time of the run                         s      96.5         89.9         83.8
+=========================================== ====== ============ ============ ============
+
+With the interpolator's first output inverter at 2 fins, before note 4.9 of
+the design failures, the figures were 0.332, 0.762 and 0.180 ps, and at tt
+the receivers gave 0.078 ps, the mixer cells, pass gates and leak
+resistors 0.086 ps and the first output inverter 0.290 ps.
+
 7. Energy
 =========
 
 Energy is the mean supply current over whole word periods times vdd,
 divided by the bits received, with the 50 uA reference counted at vdd and
 the logic left out. The lane has one supply a block group, and the split
-below comes from the lane bench at each corner (schematic, same run).
+below comes from the lane bench at each corner (schematic, the runs of
+section 6.1). The interpolators' larger output inverters of design
+failures, note 4.9, added 0.003 pJ/bit at tt.
 
 =================================== ====== ====== ====== ======
 figure                              unit   tt     ss     ff
 =================================== ====== ====== ====== ======
 front end, bias and 50 uA reference pJ/bit 0.0661 0.0603 0.0721
-clock receivers and interpolators   pJ/bit 0.0438 0.0315 0.0598
-slicers, DACs, selects and latches  pJ/bit 0.0199 0.0185 0.0222
+clock receivers and interpolators   pJ/bit 0.0468 0.0342 0.0621
+slicers, DACs, selects and latches  pJ/bit 0.0196 0.0185 0.0222
 divider and demux                   pJ/bit 0.0038 0.0032 0.0045
-whole lane                          pJ/bit 0.1336 0.1136 0.1586
+whole lane                          pJ/bit 0.1363 0.1163 0.1610
 =================================== ====== ====== ====== ======
 
 The front end, with its two CML stages always on, takes about half of the
@@ -617,17 +699,12 @@ list, which CI prints in full.
 
 - The slicer's input-referred noise is 2.63, 3.58 and 2.68 mV rms at tt,
   ss and ff by the transient measurement against the plan's 2 mV (section
-  6.2). The opening at 1e-12 is met at every corner with it, at ss by
-  0.002 UI (section 6.3).
+  6.2). The opening at 1e-12 is met at every corner with it and with the
+  receiver's clock jitter, at ss by 0.008 UI (section 6.3).
 - The crossed-corner cases of section 9.
-- The h1 search ends more than one DAC step from the h1 at the trained
-  phase in 102 of 800 seeded runs on the model (design failures, note 7.9),
-  and on the fits of the CI run of commit 391b8ba in the logic bench's case
-  h1_minus_4p5_mv, so the committed fits are still those of commit 014e1f0.
-- With wire loads doubled, the interpolator's shortest falling-edge period
-  at ss is 189.09 ps against 190 ps and its shortest word period 789.993 ps
-  against 790 ps (design failures, note 4.8).
 - Aims: CI in 30 minutes, the lane at 2 CPU seconds a bit or less, the
-  interpolator's INL near 2 ps at every corner (2.87 ps at ff), and an h1
-  that the DFE removes (the CTLE equalises h1 to -3.4 to -2.3 mV on this
-  channel).
+  interpolator's INL near 2 ps at every corner (2.74 ps at ff), and an h1
+  that the DFE removes (h1 is -5.3 to +0.3 mV on this channel, and the
+  pulse near its peak carries a few mV of kickback, design failures, note
+  5.11).
+- No planted circuit fault is caught by a row that the model computes yet.

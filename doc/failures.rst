@@ -752,7 +752,13 @@ whose gates load the 96 fF mixing node little. The jitter at ss was
 0.475 ps with 6 and 12 fins, 0.435 ps with 8 and 16 and 0.409 ps with 10
 and 20 (``build/trial/ss_ob6``, ``ss_ob8``, ``ss_ob10``, schematic), and
 0.206 and 0.130 ps at tt and ff with 8 and 16 (``build/trial/tt_ob8``,
-``ff_ob8``). The receivers, about 0.2 ps at ss, are the next term.
+``ff_ob8``). The receivers, about 0.2 ps at ss, are the next term. The
+pi bench with these inverters meets every row at tt, ss and ff, with INL of
+1.55, 1.23 and 2.74 ps (``build/pi_tt_ob8``, ``pi_ss_ob8``, ``pi_ff_ob8``,
+schematic), and at ss with wire loads doubled it now meets the rows that
+note 4.8 left open, with a shortest falling-edge period of 191.8 ps, a
+shortest word period of 792.5 ps and 1.39 ps of INL
+(``build/pi_ss_ob8_double``).
 
 4.10 PWL current sources stalled the jitter bench
 ------------------------------------------------
@@ -925,6 +931,23 @@ noise, not the model. Fix: the lane bench reruns the same training with
 the scan only, and compares that scan with the transistor eye. The model
 bench's own scan and its plots keep the noise. At tt the scan error is then
 5.7 % (``build/me/lane_tt``).
+
+5.11 The pulse's peak moved with the clock edges
+------------------------------------------------
+
+The difference of the two pulse runs of note 5.9 cancels what both runs
+share, but a slicer's kickback follows its decision, which differs between
+the pulse and its negation. Near the peak the difference carries a dip of
+2 to 5 mV wherever a clock edge falls. With the interpolator's larger output
+inverters of note 4.9 the edges moved by a few ps, and the dip moved from
+10 ps before the peak to 22 ps before it at ss, so h0 read 47.0 mV against
+43.3 mV and h1 +0.3 mV against -2.3 mV, and at tt h1 read -5.3 mV against
+-2.4 mV (``build/model/ss`` and ``tt`` of commits 8e627d9 and f48fd08,
+schematic). Fix: none yet. The lane bench's agreement rows compare the model
+built on that pulse with the transistor eye at every corner. At ss with the
+new inverters the model's eye height is 10.1 % from the transistors' and its
+margin scan 15.6 % against 11.2 % and 13.9 % before (``build/lane/ss`` of
+commit 9f2a3aa, schematic and model).
 
 6. Logic bench and link host
 ============================
@@ -1231,8 +1254,8 @@ coarse scan holds such a slicer at code 0 or 63, as the h1 search does, so
 the case reaches the h1 search and fails with cause 2 at up1
 (``build/logic_renewed/bench2.log``).
 
-7.22 Tool traps of this change
-------------------------------
+7.22 Tool traps in the logic's tests
+-----------------------------------
 
 Icarus warns that a static variable's initialisation needs an explicit
 lifetime when a declaration inside an unnamed block of an initial process

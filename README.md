@@ -19,31 +19,32 @@ The termination taps each 50 Ω leg at a quarter of its length, so CTLE 1 sees �
 
 ## 2. Results
 
-The table below lists the main figures of the CI run of commit 391b8ba (`.ci/run` in a fresh clone). Its rows all ran and all but the opening's pending row passed; the opening was met at every corner, so sign-off failed the stale pending row, which commit f7aa0bf removed, and the run was stopped in its planted faults. Schematic figures come from ngspice on the hand-written netlists with estimated wire loads, and model figures from the link model on the fit that the model bench made at the same corner. No figure of the analog lane comes from an extracted layout, because the lane is not drawn. Only rx_logic is placed and routed, and its timing comes from the routed layout with extracted parasitics. The datasheet gives every figure, the energy by block, the crossed corners and the wiring sensitivity.
+The table below lists the main figures of the CI run of commit 391b8ba (`.ci/run` in a fresh clone), except the rows marked f48fd08, which come from benches run alone at each corner (`signoff sim`) on commit f48fd08 or, for the lane bench, on commits 9f2a3aa and cf430e5, whose circuits are those of f48fd08, after the logic's repairs of design failures, notes 7.14 to 7.22, the receiver's clock jitter in the estimate and the interpolator's larger output inverters of note 4.9. Schematic figures come from ngspice on the hand-written netlists with estimated wire loads, and model figures from the link model on the fit that the model bench made at the same corner. No figure of the analog lane comes from an extracted layout, because the lane is not drawn. Only rx_logic is placed and routed, and its timing comes from the routed layout with extracted parasitics. The datasheet gives every figure, the energy by block, the crossed corners and the wiring sensitivity.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| PRBS-7 bits compared, errors | 127, 0 | 127, 0 | 127, 0 | schematic, lane bench |
-| eye height at the slicer inputs, trained h1 applied per branch | 81.0 mV | 61.9 mV | 77.6 mV | schematic, lane bench |
-| eye width at the slicer inputs | 0.83 UI | 0.81 UI | 0.85 UI | schematic, lane bench |
-| energy of the analog lane, clock buffers and 50 µA reference included | 0.134 pJ/bit | 0.114 pJ/bit | 0.159 pJ/bit | schematic, lane bench |
-| main cursor h0, first post-cursor h1 | 51.4, −2.4 mV | 43.3, −2.3 mV | 42.6, −3.4 mV | schematic, pulse runs of the lane bench |
-| DAC step of the eight lane slicers | 2.94 to 3.11 mV | 2.88 to 3.04 mV | 2.97 to 3.16 mV | schematic, trip runs of the model bench |
-| largest threshold reach, least DAC spare | 64.1, 29.6 mV | 54.6, 37.1 mV | 63.4, 31.5 mV | schematic, lane bench |
-| slicer noise, estimate and transient measurement | 1.59, 2.63 mV | 1.81, 3.58 mV | 1.49, 2.68 mV | schematic, model bench, up0 |
-| horizontal opening at 1e-12, trained codes, jitter convolved | 0.401 UI | 0.152 UI | 0.426 UI | model estimate, model bench, with the noise and jitter of the datasheet, section 6.3; the stacked figure is 0.273 / 0.079 / 0.262 UI |
-| training time from the release of rst_n | 11.6 µs | 11.6 µs | 11.6 µs | model, model bench |
-| model eye height and width, error against the transistors | 4.7 %, 2.4 % | 11.2 %, 2.5 % | 7.0 %, 2.4 % | model and schematic, lane bench |
-| margin scan against the transistor eye, worst of three phases | 6.6 % | 13.9 % | 9.1 % | model and schematic, lane bench |
-| slicer residual offset after calibration, 32 seeds | 3.19 mV | 2.94 mV | 3.19 mV | schematic, slicer bench |
-| interpolator monotonic codes, INL | 64, 1.71 ps | 64, 1.99 ps | 64, 2.87 ps | schematic, pi bench |
+| PRBS-7 bits compared, errors | 127, 0 | 127, 0 | 127, 0 | schematic, lane bench, f48fd08 |
+| eye height at the slicer inputs, trained h1 applied per branch | 81.9 mV | 62.5 mV | 79.7 mV | schematic, lane bench, f48fd08 |
+| eye width at the slicer inputs | 0.82 UI | 0.80 UI | 0.85 UI | schematic, lane bench, f48fd08 |
+| energy of the analog lane, clock buffers and 50 µA reference included | 0.136 pJ/bit | 0.116 pJ/bit | 0.161 pJ/bit | schematic, lane bench, f48fd08 |
+| main cursor h0, first post-cursor h1 | 50.0, −5.3 mV | 47.0, +0.3 mV | 42.7, −3.3 mV | schematic, pulse runs of the model bench, f48fd08 |
+| DAC step of the eight lane slicers | 2.94 to 3.11 mV | 2.88 to 3.04 mV | 2.97 to 3.16 mV | schematic, trip runs of the model bench, f48fd08 |
+| largest threshold reach, least DAC spare | 67.4, 26.3 mV | 52.9, 38.9 mV | 64.3, 30.6 mV | schematic, lane bench, f48fd08 |
+| slicer noise, estimate and transient measurement | 1.59, 2.63 mV | 1.81, 3.58 mV | 1.49, 2.68 mV | schematic, model bench, up0, f48fd08 |
+| horizontal opening at 1e-12, trained codes, transmit and receiver jitter convolved | 0.409 UI | 0.158 UI | 0.424 UI | model estimate, model bench, f48fd08, with the noise and jitter of the datasheet, section 6.3; the stacked figure is 0.258 / 0.028 / 0.258 UI |
+| receiver clock jitter at the slicer clock | 0.206 ± 0.019 ps | 0.435 ± 0.040 ps | 0.130 ± 0.012 ps | schematic, seeded device noise in transient, model bench, f48fd08 |
+| training time from the release of rst_n | 12.9 µs | 12.9 µs | 12.9 µs | model, model bench, f48fd08 |
+| model eye height and width, error against the transistors | 4.3 %, 1.2 % | 10.1 %, 1.3 % | 8.9 %, 2.4 % | model and schematic, lane bench, f48fd08 |
+| margin scan against the transistor eye, worst of three phases | 7.6 % | 15.6 % | 11.5 % | model and schematic, lane bench, f48fd08 |
+| slicer residual offset after calibration, 32 seeds | 1.56 mV | 1.44 mV | 1.56 mV | schematic, slicer bench, f48fd08 |
+| interpolator monotonic codes, INL | 64, 1.55 ps | 64, 1.23 ps | 64, 2.74 ps | schematic, pi bench, f48fd08 |
 | steady window of d[k] at its demux capture, wrong decisions | 56.5 ps, 0 | 41.3 ps, 0 | 61.0 ps, 0 | schematic, phases bench |
 | slicer kickback at the input | 3.30 mV | 2.35 mV | 4.54 mV | schematic, kickback bench |
 | channel loss at 10 GHz | 14.0 dB | | | model, `miyori channel` |
 
 rx_logic goes through the stock OpenROAD flow on the asap7 platform (`make flow`, into `build/flow`). With 10 ps of clock uncertainty and a derate of 5 % early and late, the routed layout has 30 ps of setup and 27 ps of hold slack at the slow corner and 121 ps and 18 ps at the fast one, with extracted parasitics and no routing violation (`build/flowfix/full`, datasheet, section 6.4). The derate is measured on the clock networks as well as the data paths, and a second, shorter run of the flow to the built clock tree (`flow/run.sh --cts`) measures it before routing.
 
-The logic bench runs 19 cases around the model on the fits of the CI run of commit 014e1f0, kept in `tests/cases/link` with their generator `refit.sh`, and all 19 pass (`make logic-bench`, model, `build/logic19`). On the fits of the CI run of commit 391b8ba, with the present slicer and interpolator, case h1_minus_4p5_mv misses: the h1 search ends at −1 code (−3.0 mV) against −6.1 mV at the trained phase (`build/logic_391b8ba.log`), so those fits are not committed yet (`signoff/pending`, h1-search-seeds). Three of them scan a lane whose training failed or timed out and train at the largest count length, and three train each corner's fit with the slicer's noise at 0.1 mV. The Icarus reset test finds no unknown output after reset.
+The logic bench runs 20 cases around the model on the fits that the model bench of commit f48fd08 wrote at each corner, kept in `tests/cases/link` with their generator `refit.sh`, and all 20 pass (`make logic-signoff`, model, `build/logic_renewed/bench2.log`). Three of them scan a lane whose training failed or timed out and train at the largest count length, three train each corner's fit with the slicer's noise at 0.1 mV, and every training case judges H1 against the h1 at the trained phase. Over 880 seeded trainings at four settings of h1 on the tt fit and at the ss and ff fits' own h1, one run ends more than one DAC step from the h1 at the trained phase (0.11 %, aim 2 %). The Icarus reset test finds no unknown output after reset.
 
 The sign-off run also plants four faults, each a patch under `tests/faults` that it applies to a copy of the project, and each must make a row fail that passes without it. They are listed below with the figures that single-bench runs at tt printed with each patch applied (schematic or routed layout; the sign-off run reruns each row at every corner).
 
@@ -51,7 +52,7 @@ The sign-off run also plants four faults, each a patch under `tests/faults` that
 |---|---|---|---|
 | bit 4's leg of the offset DAC's ladder is R where it must be 2R | `dac_leg_value.patch` | dac_code_step_min, a row of the dac bench | -8.19 mV against 1.5 mV, from code 31 to 32 (`build/dacfix/fault_tt_2ps`) |
 | the DFE select's two select inputs swapped | `dfe_select_swap.patch` | ring_decisions | 44 wrong decisions of 131 (`build/faults_s6/dfe_select_swap_tt`) |
-| the PRBS checker without its seven-zeros rule | `prbs_no_zero_rule.patch` | logic_failures | 4 cases miss, no_input_signal, scan_above_eye, scan_all_zeros and scan_after_failed_training (`build/logicfix/faultcheck`, model) |
+| the PRBS checker without its seven-zeros rule | `prbs_no_zero_rule.patch` | logic_failures | 2 cases miss, no_input_signal and scan_all_zeros, on the fits of commit f48fd08 (a copy with the patch applied, `build/logic_renewed/fault.log`, model) |
 | the logic's SDC derates data paths only, so both clock trees are timed underated | `sdc_data_only_derate.patch` | cts_derate, a row of the short flow bench to the clock tree | 0.000 % against 5 % (`build/flowfix/cts_fault`, placed netlist with the clock tree built) |
 
 The lane bench compares 127 consecutive PRBS-7 bits after settling. ngspice's devices are silent in transient, so a run of 127 bits shows that the lane recovers the pattern, not a bit error rate. The opening at 1e-12 is an estimate of the model. Every row of the specification at every corner is printed by the whole sign-off run (`make test`), and `build/signoff/miyori/spec/table.md` holds its table. The list of rows that are not met or not built is `signoff/pending`, which CI prints.
@@ -72,7 +73,7 @@ Both commands install the Debian packages that they use (`.ci/deps.sh`). ngspice
 
 ## 4. rx_logic
 
-rx_logic trains the lane by itself after the release of rst_n, in one clock domain on clk_word. Offset calibration shorts the CTLE input (cal_short) and binary-searches each slicer's code for equal ones and zeros, the four upper slicers under force_up and then the four lower under force_dn. A coarse phase scan follows, then a signed h1 search, a fine phase scan that centres the phase between the walls of its error-free window, and the h1 search again at the final phase. Every count waits for the interpolators to reach their codes and then counts PRBS-7 errors over 2^WORDS_LOG2 words. The checker counts an error for every run of seven zeros, so a stuck input never reads as open. Training ends in done only after both walls of the phase window and of the h1 window have been seen, so done always means an open eye. The worst case of the module tests (`make logic-tests`) takes 20,330 cycles (16.3 µs), and training on the corners' fits in `tests/cases/link` takes 11.6 µs (model, `make logic-bench`, `build/h1check/withdrawn`).
+rx_logic trains the lane by itself after the release of rst_n, in one clock domain on clk_word. Offset calibration shorts the CTLE input (cal_short) and binary-searches each slicer's code for equal ones and zeros, the four upper slicers under force_up and then the four lower under force_dn. A coarse phase scan follows, then a signed h1 search, a fine phase scan that centres the phase between the walls of its error-free window, and the h1 search again at the final phase. Every count waits for the interpolators to reach their codes and then counts PRBS-7 errors over 2^WORDS_LOG2 words. The checker counts an error for every run of seven zeros, so a stuck input never reads as open. Calibration keeps the nearer of the search's result and the code above it, and the h1 search counts a point with one wrong bit as clean, because the checker flags one wrong bit three times. Training ends in done only after both walls of the phase window and of the h1 window have been seen, so done always means an open eye. The worst case of the module tests (`make logic-tests`) takes 20,332 cycles (16.3 µs), and training on the corners' fits in `tests/cases/link` takes 12.9 µs (model, `make logic-signoff`, `build/logic_renewed/bench2.log`).
 
 Training ends with done, or with fail and a cause. The causes, the ports and the register map are given in the datasheet, sections 3 to 5.
 
