@@ -761,7 +761,7 @@ shortest word period of 792.5 ps and 1.39 ps of INL
 (``build/pi_ss_ob8_double``).
 
 4.10 PWL current sources stalled the jitter bench
-------------------------------------------------
+-------------------------------------------------
 
 An I source with a PWL of 13,300 points is searched from its first point
 at every evaluation and breaks the time step at every point, so 84 of them
@@ -1255,7 +1255,7 @@ the case reaches the h1 search and fails with cause 2 at up1
 (``build/logic_renewed/bench2.log``).
 
 7.22 Tool traps in the logic's tests
------------------------------------
+------------------------------------
 
 Icarus warns that a static variable's initialisation needs an explicit
 lifetime when a declaration inside an unnamed block of an initial process
