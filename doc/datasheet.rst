@@ -218,11 +218,13 @@ failed because the opening was met at every corner; commit f7aa0bf removed
 that row, and the run was stopped in its planted faults. Schematic figures
 are ngspice on the netlists with estimated wire loads. Model figures come
 from the link model on the fit that the model bench made at the same corner
-in the same run. Sections 6.1 to 6.3 and 6.7 name the benches of commit
-f48fd08 and later that were run alone at each corner after the logic's
-repairs and the interpolator's larger output inverters, where their figures
-replace those of that CI run. Limits are the specification's, or the
-project's own where marked.
+in the same run. The figures of sections 6.1 to 6.4 and 6.7 that name
+single-bench runs of commits f48fd08 to cf430e5 were made again, equal to
+the last digit given, by the CI run of commit 738bbce (``.ci/run`` in a
+fresh clone, SIGNOFF PASS), whose circuits, benches and logic are those of
+cf430e5 and whose model bench wrote the fits kept in ``tests/cases/link``
+byte for byte. Limits are the specification's, or the project's own where
+marked.
 
 6.1 Lane
 --------
@@ -407,18 +409,19 @@ other inputs, outputs            200 ps of the period outside, 40 ps and 0 ps of
                                  hold
 ================================ ===================================================
 
-The figures of the run into ``build/flowfix/full`` (three cores on a shared
-machine, 48 minutes, routed layout with extracted parasitics) are listed
-below. Synthesis gives 8,179 cells. The CI run of commit 0d64a7d gave the
-same six figures.
+The figures of the CI run of commit 738bbce (``.ci/run`` in a fresh clone,
+routed layout with extracted parasitics) are listed below. Synthesis gives
+8,390 cells. The repairs of design failures, notes 7.14 to 7.22, added
+logic to the sequencer and the checker, and the slow corner's setup slack
+fell from 30 to 20 ps.
 
 =============================================== ====== ==========
 figure                                          unit   value
 =============================================== ====== ==========
-worst setup slack, slow corner                  ns     0.030
-worst hold slack, slow corner                   ns     0.027
-worst setup slack, fast corner                  ns     0.121
-worst hold slack, fast corner                   ns     0.018
+worst setup slack, slow corner                  ns     0.020
+worst hold slack, slow corner                   ns     0.036
+worst setup slack, fast corner                  ns     0.123
+worst hold slack, fast corner                   ns     0.021
 detailed-routing violations                            0
 derate measured on the worst paths              %      5.000
 =============================================== ====== ==========
@@ -456,55 +459,55 @@ largest step, codes 26 to 27 (up2)     mV     3.23         3.26         3.14    
 6.6 Sign-off run time
 ---------------------
 
-The CI run of commit f7aa0bf (``.ci/run`` in a fresh clone on eight cores),
-whose circuits and benches are those of commit 391b8ba, took 3,899 s. The
-build, unit tests and lock check took 144 s, the specification's rows
-3,154 s and the planted faults 601 s. Sign-off starts one bench at a
-corner on each core, in the order of the rows, and the model, lane, dac and
-pi benches run their own block runs or decks on every core. The lane's
-transient, the trainings, the flows and the logic bench run at nice 0, and
-every block run and block bench at nice 8. The time of each bench run is
-listed below, with its start and end in minutes from the start of the rows,
-read from the times of its command files, its time-out and the share of the
-time-out that it used. Every bench used less than half of its time-out, and
-the run missed both the 30-minute aim and 60 minutes (design failures, note
-11.15).
+The CI run of commit 738bbce (``.ci/run`` in a fresh clone on eight cores)
+took 2,223 s. The specification's rows took 1,826 s and the planted faults
+305 s, and the build, unit tests and lock check the rest. Sign-off starts
+one bench at a corner on each core, in the order of the rows, and the
+model, lane, dac and pi benches run their own block runs or decks on every
+core. The lane's transient, the trainings, the flows and the logic bench
+run at nice 0, and every block run and block bench at nice 8. The time of
+each bench run is listed below, with its start and end in minutes from the
+start of the rows, read from the times of its command files, its time-out
+and the share of the time-out that it used. Every bench used less than half
+of its time-out, and the run met 60 minutes but not the 30-minute aim.
 
 ========= ====== ====== ====== ========== ========== ========
 bench     corner start  end    minutes    time-out   share
 ========= ====== ====== ====== ========== ========== ========
-dac       ff     38.8   47.1   8.2        40         20 %
-dac       ss     37.4   46.4   8.9        40         22 %
-dac       tt     35.6   44.5   8.9        40         22 %
-flow      tt     19.5   51.9   32.4       75         43 %
-flow_cts  tt     19.6   32.2   12.6       30         42 %
-kickback  ff     31.2   35.6   4.4        30         15 %
-kickback  ss     29.0   34.7   5.7        30         19 %
-kickback  tt     21.5   31.2   9.8        30         33 %
-lane      ff     0.0    40.3   40.3       90         45 %
-lane      ss     0.0    37.4   37.4       90         42 %
-lane      tt     0.0    38.8   38.8       90         43 %
-logic     tt     19.3   21.5   2.1        20         10 %
-model     ff     18.6   33.9   15.2       45         34 %
-model     ss     12.0   29.0   17.0       45         38 %
-model     tt     0.0    18.6   18.6       45         41 %
-phases    ff     34.7   51.1   16.4       100        16 %
-phases    ss     33.9   50.5   16.6       100        17 %
-phases    tt     32.2   49.9   17.6       100        18 %
-pi        ff     44.5   50.3   5.8        100        6 %
-pi        ss     0.0    12.0   12.0       100        12 %
-pi        tt     40.3   50.0   9.8        100        10 %
-slicer    ff     0.0    19.6   19.6       100        20 %
-slicer    ss     0.0    19.3   19.3       100        19 %
-slicer    tt     0.0    19.5   19.5       100        20 %
+dac       ff     22.6   25.2   2.6        40         7 %
+dac       ss     21.7   23.7   2.0        40         5 %
+dac       tt     21.6   23.6   2.0        40         5 %
+flow      tt     14.4   30.4   16.0       75         21 %
+flow_cts  tt     14.6   21.7   7.1        30         24 %
+kickback  ff     20.7   23.6   3.0        30         10 %
+kickback  ss     16.3   20.7   4.4        30         15 %
+kickback  tt     16.0   20.7   4.7        30         16 %
+lane      ff     0.0    22.6   22.6       90         25 %
+lane      ss     0.0    20.7   20.7       90         23 %
+lane      tt     0.0    21.6   21.6       90         24 %
+logic     tt     14.3   16.3   2.0        20         10 %
+model     ff     10.8   20.7   10.0       45         22 %
+model     ss     6.0    16.0   10.0       45         22 %
+model     tt     0.0    10.8   10.8       45         24 %
+phases    ff     20.7   29.1   8.4        100        8 %
+phases    ss     20.7   28.8   8.0        100        8 %
+phases    tt     20.7   28.8   8.1        100        8 %
+pi        ff     23.6   28.7   5.1        100        5 %
+pi        ss     0.0    6.0    6.0        100        6 %
+pi        tt     23.6   28.6   5.0        100        5 %
+slicer    ff     0.0    14.6   14.6       100        15 %
+slicer    ss     0.0    14.4   14.4       100        14 %
+slicer    tt     0.0    14.3   14.3       100        14 %
 ========= ====== ====== ====== ========== ========== ========
 
-The schematic lanes' transients ran at 4.25, 4.10 and 4.37 CPU seconds a bit at tt, ss and
-ff in this run, against 2.62 at tt in the step-cap comparison of design
-failures, note 5.8. In the CI run of commit 391b8ba, with the same benches,
-the rows took 3,611 s, and the flow (38.6 of 75 minutes), the flow to the
-clock tree (15.7 of 30) and the ff lane (47.0 of 90) used more than half of
-their time-outs.
+The schematic lanes' transients ran at 2.45, 2.32 and 2.50 CPU seconds a
+bit at tt, ss and ff in this run, against 4.25, 4.10 and 4.37 in the CI run
+of commit f7aa0bf, which took 3,899 s with the same lane deck but for the
+interpolator's output inverters. The lane deck's cost a bit fell by the
+same factor as the whole run, so most of the difference is the machine's
+speed and load, not a change of the benches. The clock jitter runs added
+about 1.5 CPU minutes to each model and lane bench, and the logic bench's
+h1 sweep about 2.5 CPU minutes.
 
 6.7 Clock path jitter
 ---------------------

@@ -19,32 +19,32 @@ The termination taps each 50 Ω leg at a quarter of its length, so CTLE 1 sees �
 
 ## 2. Results
 
-The table below lists the main figures of the CI run of commit 391b8ba (`.ci/run` in a fresh clone), except the rows marked f48fd08, which come from benches run alone at each corner (`signoff sim`) on commit f48fd08 or, for the lane bench, on commits 9f2a3aa and cf430e5, whose circuits are those of f48fd08, after the logic's repairs of design failures, notes 7.14 to 7.22, the receiver's clock jitter in the estimate and the interpolator's larger output inverters of note 4.9. Schematic figures come from ngspice on the hand-written netlists with estimated wire loads, and model figures from the link model on the fit that the model bench made at the same corner. No figure of the analog lane comes from an extracted layout, because the lane is not drawn. Only rx_logic is placed and routed, and its timing comes from the routed layout with extracted parasitics. The datasheet gives every figure, the energy by block, the crossed corners and the wiring sensitivity.
+The table below lists the main figures of the CI run of commit 738bbce (`.ci/run` in a fresh clone, SIGNOFF PASS). Schematic figures come from ngspice on the hand-written netlists with estimated wire loads, and model figures from the link model on the fit that the model bench made at the same corner. No figure of the analog lane comes from an extracted layout, because the lane is not drawn. Only rx_logic is placed and routed, and its timing comes from the routed layout with extracted parasitics. The datasheet gives every figure, the energy by block, the crossed corners and the wiring sensitivity.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| PRBS-7 bits compared, errors | 127, 0 | 127, 0 | 127, 0 | schematic, lane bench, f48fd08 |
-| eye height at the slicer inputs, trained h1 applied per branch | 81.9 mV | 62.5 mV | 79.7 mV | schematic, lane bench, f48fd08 |
-| eye width at the slicer inputs | 0.82 UI | 0.80 UI | 0.85 UI | schematic, lane bench, f48fd08 |
-| energy of the analog lane, clock buffers and 50 µA reference included | 0.136 pJ/bit | 0.116 pJ/bit | 0.161 pJ/bit | schematic, lane bench, f48fd08 |
-| main cursor h0, first post-cursor h1 | 50.0, −5.3 mV | 47.0, +0.3 mV | 42.7, −3.3 mV | schematic, pulse runs of the model bench, f48fd08 |
-| DAC step of the eight lane slicers | 2.94 to 3.11 mV | 2.88 to 3.04 mV | 2.97 to 3.16 mV | schematic, trip runs of the model bench, f48fd08 |
-| largest threshold reach, least DAC spare | 67.4, 26.3 mV | 52.9, 38.9 mV | 64.3, 30.6 mV | schematic, lane bench, f48fd08 |
-| slicer noise, estimate and transient measurement | 1.59, 2.63 mV | 1.81, 3.58 mV | 1.49, 2.68 mV | schematic, model bench, up0, f48fd08 |
-| horizontal opening at 1e-12, trained codes, transmit and receiver jitter convolved | 0.409 UI | 0.158 UI | 0.424 UI | model estimate, model bench, f48fd08, with the noise and jitter of the datasheet, section 6.3; the stacked figure is 0.258 / 0.028 / 0.258 UI |
-| receiver clock jitter at the slicer clock | 0.206 ± 0.019 ps | 0.435 ± 0.040 ps | 0.130 ± 0.012 ps | schematic, seeded device noise in transient, model bench, f48fd08 |
-| training time from the release of rst_n | 12.9 µs | 12.9 µs | 12.9 µs | model, model bench, f48fd08 |
-| model eye height and width, error against the transistors | 4.3 %, 1.2 % | 10.1 %, 1.3 % | 8.9 %, 2.4 % | model and schematic, lane bench, f48fd08 |
-| margin scan against the transistor eye, worst of three phases | 7.6 % | 15.6 % | 11.5 % | model and schematic, lane bench, f48fd08 |
-| slicer residual offset after calibration, 32 seeds | 1.56 mV | 1.44 mV | 1.56 mV | schematic, slicer bench, f48fd08 |
-| interpolator monotonic codes, INL | 64, 1.55 ps | 64, 1.23 ps | 64, 2.74 ps | schematic, pi bench, f48fd08 |
+| PRBS-7 bits compared, errors | 127, 0 | 127, 0 | 127, 0 | schematic, lane bench |
+| eye height at the slicer inputs, trained h1 applied per branch | 81.9 mV | 62.5 mV | 79.7 mV | schematic, lane bench |
+| eye width at the slicer inputs | 0.82 UI | 0.80 UI | 0.85 UI | schematic, lane bench |
+| energy of the analog lane, clock buffers and 50 µA reference included | 0.136 pJ/bit | 0.116 pJ/bit | 0.161 pJ/bit | schematic, lane bench |
+| main cursor h0, first post-cursor h1 | 50.0, −5.3 mV | 47.0, +0.3 mV | 42.7, −3.3 mV | schematic, pulse runs of the model bench |
+| DAC step of the eight lane slicers | 2.94 to 3.11 mV | 2.88 to 3.04 mV | 2.97 to 3.16 mV | schematic, trip runs of the model bench |
+| largest threshold reach, least DAC spare | 67.4, 26.3 mV | 52.9, 38.9 mV | 64.3, 30.6 mV | schematic, lane bench |
+| slicer noise, estimate and transient measurement | 1.59, 2.63 mV | 1.81, 3.58 mV | 1.49, 2.68 mV | schematic, model bench, up0 |
+| horizontal opening at 1e-12, trained codes, transmit and receiver jitter convolved | 0.409 UI | 0.158 UI | 0.424 UI | model estimate, model bench, with the noise and jitter of the datasheet, section 6.3; the stacked figure is 0.258 / 0.028 / 0.258 UI |
+| receiver clock jitter at the slicer clock | 0.206 ± 0.019 ps | 0.435 ± 0.040 ps | 0.130 ± 0.012 ps | schematic, seeded device noise in transient, model bench |
+| training time from the release of rst_n | 12.9 µs | 12.9 µs | 12.9 µs | model, model bench |
+| model eye height and width, error against the transistors | 4.3 %, 1.2 % | 10.1 %, 1.3 % | 8.9 %, 2.4 % | model and schematic, lane bench |
+| margin scan against the transistor eye, worst of three phases | 7.6 % | 15.6 % | 11.5 % | model and schematic, lane bench |
+| slicer residual offset after calibration, 32 seeds | 1.56 mV | 1.44 mV | 1.56 mV | schematic, slicer bench |
+| interpolator monotonic codes, INL | 64, 1.55 ps | 64, 1.23 ps | 64, 2.74 ps | schematic, pi bench |
 | steady window of d[k] at its demux capture, wrong decisions | 56.5 ps, 0 | 41.3 ps, 0 | 61.0 ps, 0 | schematic, phases bench |
 | slicer kickback at the input | 3.30 mV | 2.35 mV | 4.54 mV | schematic, kickback bench |
 | channel loss at 10 GHz | 14.0 dB | | | model, `miyori channel` |
 
-rx_logic goes through the stock OpenROAD flow on the asap7 platform (`make flow`, into `build/flow`). With 10 ps of clock uncertainty and a derate of 5 % early and late, the routed layout has 30 ps of setup and 27 ps of hold slack at the slow corner and 121 ps and 18 ps at the fast one, with extracted parasitics and no routing violation (`build/flowfix/full`, datasheet, section 6.4). The derate is measured on the clock networks as well as the data paths, and a second, shorter run of the flow to the built clock tree (`flow/run.sh --cts`) measures it before routing.
+rx_logic goes through the stock OpenROAD flow on the asap7 platform (`make flow`, into `build/flow`). With 10 ps of clock uncertainty and a derate of 5 % early and late, the routed layout has 20 ps of setup and 36 ps of hold slack at the slow corner and 123 ps and 21 ps at the fast one, with extracted parasitics and no routing violation (CI run of commit 738bbce, datasheet, section 6.4). The derate is measured on the clock networks as well as the data paths, and a second, shorter run of the flow to the built clock tree (`flow/run.sh --cts`) measures it before routing.
 
-The logic bench runs 20 cases around the model on the fits that the model bench of commit f48fd08 wrote at each corner, kept in `tests/cases/link` with their generator `refit.sh`, and all 20 pass (`make logic-signoff`, model, `build/logic_renewed/bench2.log`). Three of them scan a lane whose training failed or timed out and train at the largest count length, three train each corner's fit with the slicer's noise at 0.1 mV, and every training case judges H1 against the h1 at the trained phase. Over 880 seeded trainings at four settings of h1 on the tt fit and at the ss and ff fits' own h1, one run ends more than one DAC step from the h1 at the trained phase (0.11 %, aim 2 %). The Icarus reset test finds no unknown output after reset.
+The logic bench runs 20 cases around the model on the fits that the model bench of commit f48fd08 wrote at each corner, kept in `tests/cases/link` with their generator `refit.sh`, and all 20 pass (`make logic-signoff`, model, `build/logic_renewed/bench2.log`, and the CI run of commit 738bbce, whose model bench wrote the same fits byte for byte). Three of them scan a lane whose training failed or timed out and train at the largest count length, three train each corner's fit with the slicer's noise at 0.1 mV, and every training case judges H1 against the h1 at the trained phase. Over 880 seeded trainings at four settings of h1 on the tt fit and at the ss and ff fits' own h1, one run ends more than one DAC step from the h1 at the trained phase (0.11 %, aim 2 %). The Icarus reset test finds no unknown output after reset.
 
 The sign-off run also plants four faults, each a patch under `tests/faults` that it applies to a copy of the project, and each must make a row fail that passes without it. They are listed below with the figures that single-bench runs at tt printed with each patch applied (schematic or routed layout; the sign-off run reruns each row at every corner).
 
@@ -83,7 +83,7 @@ The lane bench (`benches/lane.sh`) measures every block at its corner, writes th
 
 ## 6. Simulation cost
 
-The lane bench simulates 228 bits (a 12-bit lead-in and 216 PRBS-7 bits) of the whole transistor lane in one ngspice run with KLU and a 1 ps maximum step, and prints `lane_cpu_s_per_bit`. The lane benches of the run in section 2 took 3.37, 3.24 and 3.63 CPU s a bit at tt, ss and ff, while the other benches shared the eight cores, and those of the CI run of commit fe45665 took 4.70, 4.54 and 4.90 (datasheet, section 6.6). A 2 ps step was tried and kept out, because it moved the ss eye height by 1.17 % against the 1 % allowed (design failures, note 5.8), and a 1.5 ps step moved the pulse's h1 by 0.5 mV (note 11.12). `.ci/run` prints its wall time as `ci_wall_s`, and the aims of 30 minutes for CI and one CPU second a bit for the lane stand in `signoff/pending` while unmet.
+The lane bench simulates 228 bits (a 12-bit lead-in and 216 PRBS-7 bits) of the whole transistor lane in one ngspice run with KLU and a 1 ps maximum step, and prints `lane_cpu_s_per_bit`. The lane benches of the run in section 2 took 2.45, 2.32 and 2.50 CPU s a bit at tt, ss and ff, while the other benches shared the eight cores, and that run took 2,223 s in all with every bench inside half its time-out (datasheet, section 6.6). Those of the CI run of commit f7aa0bf took 4.25, 4.10 and 4.37 CPU s a bit with the same deck, and the whole run 3,899 s. A 2 ps step was tried and kept out, because it moved the ss eye height by 1.17 % against the 1 % allowed (design failures, note 5.8), and a 1.5 ps step moved the pulse's h1 by 0.5 mV (note 11.12). `.ci/run` prints its wall time as `ci_wall_s`, and the aims of 30 minutes for CI and one CPU second a bit for the lane stand in `signoff/pending` while unmet.
 
 ## 7. Layout of the project
 
