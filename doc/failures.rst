@@ -1188,9 +1188,12 @@ half-step centre goes to the side whose outer point counted fewer errors,
 and a tie goes away from zero. Over the logic bench's 880 seeded runs
 (200 each at +30, -4.5, +15 and -15 mV of h1 on the tt fit and 40 on each
 of the ss and ff fits) the old logic missed by more than one DAC step in
-67 runs on the fits of the present design and 104 on those of commit
-014e1f0 (``build/runs/nofix_now.log``, ``nofix_committed.log``, model). The
-runs with the new logic are given in the datasheet, section 6.3. On the
+67 runs on the fits of commit 8e627d9's circuits and 104 on those of commit
+014e1f0, with h1 still set by the triangle of note 2.10
+(``build/runs/nofix_now.log``, ``nofix_committed.log``, model). With h1 set
+flat, on the fits kept in ``tests/cases/link``, the old logic missed 16 and
+the new logic 1 (``build/logic_renewed/old_logic.log`` and ``bench2.log``,
+datasheet, section 6.3). On the
 present design's fits the new h1 code moved the opening at 1e-12 from
 0.401 to 0.356 UI at tt and from 0.426 to 0.381 UI at ff, and from 0.152
 to 0.202 UI at ss, the worst corner (``build/link_now_old``,
