@@ -710,4 +710,3 @@ list, which CI prints in full.
   that the DFE removes (h1 is -5.3 to +0.3 mV on this channel, and the
   pulse near its peak carries a few mV of kickback, design failures, note
   5.11).
-- No planted circuit fault is caught by a row that the model computes yet.

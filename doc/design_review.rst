@@ -289,8 +289,7 @@ faults landed. Its netlists were read, the link model's statistical eye was
 recomputed from the committed fits, and the logic's sequencer and scan were
 driven through cases that the logic bench did not hold. Each finding below
 was shown with a failing case and numbers. No requirement was eased. The
-slicer's noise budget of TL-2 and the fault of TL-8 are open and stand in
-``signoff/pending``.
+slicer's noise budget of TL-2 is open and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -391,10 +390,16 @@ slicer's noise budget of TL-2 and the fault of TL-8 are open and stand in
        measures on transistor trip runs, and no row that the model computes
        moves with it.
      - medium
-     - Open. A circuit fault caught by a row of the model once the opening
-       is met.
-     - Not built yet (tl8-model-fault in ``signoff/pending``). The DAC leg
-       fault is now caught by the dac bench's rows.
+     - Closed. The planted fault ``slicer_cint_unit.patch`` writes the
+       slicer's integrating capacitors in attofarads. The lane still trains
+       on the model at every corner, and the slicer's noise by the
+       transient measurement rises from 2.63 to 5.67 mV at tt and from
+       3.58 to 5.59 mV at ss, so opening_1e12 falls to -0.106 UI at tt and
+       -0.069 UI at ss (model bench on a copy with the patch applied,
+       ``build/faults/slicer_cint_unit``). The sign-off run reruns the model
+       bench at every corner under it.
+     - The fault entry in ``signoff/miyori.toml``. The DAC leg fault is
+       caught by the dac bench's rows.
 
 The plan's changes after that review, the noise budget and the statistical
 eye, were read once more with the fits and the model run on copies. Each
