@@ -220,7 +220,7 @@ are ngspice on the netlists with estimated wire loads. Model figures come
 from the link model on the fit that the model bench made at the same corner
 in the same run. The figures of sections 6.1 to 6.4 and 6.7 that name
 single-bench runs of commits f48fd08 to cf430e5 were made again, equal to
-the last digit given, by the CI run of commit 738bbce (``.ci/run`` in a
+the last digit given, by the CI run of commit 23eb4e8 (``.ci/run`` in a
 fresh clone, SIGNOFF PASS), whose circuits, benches and logic are those of
 cf430e5 and whose model bench wrote the fits kept in ``tests/cases/link``
 byte for byte. Limits are the specification's, or the project's own where
@@ -409,7 +409,7 @@ other inputs, outputs            200 ps of the period outside, 40 ps and 0 ps of
                                  hold
 ================================ ===================================================
 
-The figures of the CI run of commit 738bbce (``.ci/run`` in a fresh clone,
+The figures of the CI run of commit 23eb4e8 (``.ci/run`` in a fresh clone,
 routed layout with extracted parasitics) are listed below. Synthesis gives
 8,390 cells. The repairs of design failures, notes 7.14 to 7.22, added
 logic to the sequencer and the checker, and the slow corner's setup slack
@@ -459,9 +459,9 @@ largest step, codes 26 to 27 (up2)     mV     3.23         3.26         3.14    
 6.6 Sign-off run time
 ---------------------
 
-The CI run of commit 738bbce (``.ci/run`` in a fresh clone on eight cores)
-took 2,223 s. The specification's rows took 1,826 s and the planted faults
-305 s, and the build, unit tests and lock check the rest. Sign-off starts
+The CI run of commit 23eb4e8 (``.ci/run`` in a fresh clone on eight cores)
+took 2,611 s. The specification's rows took 1,952 s and the planted faults
+581 s, and the build, unit tests and lock check the rest. Sign-off starts
 one bench at a corner on each core, in the order of the rows, and the
 model, lane, dac and pi benches run their own block runs or decks on every
 core. The lane's transient, the trainings, the flows and the logic bench
@@ -474,33 +474,42 @@ of its time-out, and the run met 60 minutes but not the 30-minute aim.
 ========= ====== ====== ====== ========== ========== ========
 bench     corner start  end    minutes    time-out   share
 ========= ====== ====== ====== ========== ========== ========
-dac       ff     22.6   25.2   2.6        40         7 %
-dac       ss     21.7   23.7   2.0        40         5 %
-dac       tt     21.6   23.6   2.0        40         5 %
-flow      tt     14.4   30.4   16.0       75         21 %
-flow_cts  tt     14.6   21.7   7.1        30         24 %
-kickback  ff     20.7   23.6   3.0        30         10 %
-kickback  ss     16.3   20.7   4.4        30         15 %
-kickback  tt     16.0   20.7   4.7        30         16 %
-lane      ff     0.0    22.6   22.6       90         25 %
-lane      ss     0.0    20.7   20.7       90         23 %
-lane      tt     0.0    21.6   21.6       90         24 %
-logic     tt     14.3   16.3   2.0        20         10 %
-model     ff     10.8   20.7   10.0       45         22 %
-model     ss     6.0    16.0   10.0       45         22 %
-model     tt     0.0    10.8   10.8       45         24 %
-phases    ff     20.7   29.1   8.4        100        8 %
-phases    ss     20.7   28.8   8.0        100        8 %
-phases    tt     20.7   28.8   8.1        100        8 %
-pi        ff     23.6   28.7   5.1        100        5 %
+dac       ff     23.3   27.3   4.0        40         10 %
+dac       ss     22.1   24.8   2.6        40         7 %
+dac       tt     21.9   24.1   2.2        40         5 %
+flow      tt     13.9   32.5   18.6       75         25 %
+flow_cts  tt     14.0   21.9   7.9        30         26 %
+kickback  ff     20.7   24.1   3.4        30         11 %
+kickback  ss     15.9   20.8   4.9        30         16 %
+kickback  tt     15.2   20.7   5.5        30         18 %
+lane      ff     0.0    23.3   23.3       90         26 %
+lane      ss     0.0    21.6   21.6       90         24 %
+lane      tt     0.0    22.1   22.1       90         25 %
+logic     tt     13.8   15.9   2.1        20         11 %
+model     ff     11.0   20.9   10.0       45         22 %
+model     ss     6.0    15.2   9.3        45         21 %
+model     tt     0.0    11.0   11.0       45         24 %
+phases    ff     21.6   31.4   9.8        100        10 %
+phases    ss     20.9   30.7   9.8        100        10 %
+phases    tt     20.8   30.8   10.0       100        10 %
+pi        ff     24.1   30.4   6.3        100        6 %
 pi        ss     0.0    6.0    6.0        100        6 %
-pi        tt     23.6   28.6   5.0        100        5 %
-slicer    ff     0.0    14.6   14.6       100        15 %
-slicer    ss     0.0    14.4   14.4       100        14 %
-slicer    tt     0.0    14.3   14.3       100        14 %
+pi        tt     24.1   30.4   6.4        100        6 %
+slicer    ff     0.0    14.0   14.0       100        14 %
+slicer    ss     0.0    13.9   13.9       100        14 %
+slicer    tt     0.0    13.8   13.8       100        14 %
 ========= ====== ====== ====== ========== ========== ========
 
-The schematic lanes' transients ran at 2.45, 2.32 and 2.50 CPU seconds a
+The five planted faults ran side by side after the rows. Each reran the
+bench of its row in a copy of the project, at every corner where the bench
+has corners, and the two longest set the phase: the model bench under
+``slicer_cint_unit.patch``, 9.7 minutes for its three corners, the longest
+corner 7.1 minutes (16 % of its time-out), and the phases bench under
+``dfe_select_swap.patch``, 9.6 minutes. The phase took 305 s in the CI run
+of commit 738bbce, before the model row's fault, whose reruns now share the
+cores with the others and took the phase to 581 s.
+
+The schematic lanes' transients ran at 2.46, 2.38 and 2.55 CPU seconds a
 bit at tt, ss and ff in this run, against 4.25, 4.10 and 4.37 in the CI run
 of commit f7aa0bf, which took 3,899 s with the same lane deck but for the
 interpolator's output inverters. The lane deck's cost a bit fell by the

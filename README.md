@@ -19,7 +19,7 @@ The termination taps each 50 Î© leg at a quarter of its length, so CTLE 1 sees â
 
 ## 2. Results
 
-The table below lists the main figures of the CI run of commit 738bbce (`.ci/run` in a fresh clone, SIGNOFF PASS). Schematic figures come from ngspice on the hand-written netlists with estimated wire loads, and model figures from the link model on the fit that the model bench made at the same corner. No figure of the analog lane comes from an extracted layout, because the lane is not drawn. Only rx_logic is placed and routed, and its timing comes from the routed layout with extracted parasitics. The datasheet gives every figure, the energy by block, the crossed corners and the wiring sensitivity.
+The table below lists the main figures of the CI run of commit 23eb4e8 (`.ci/run` in a fresh clone, SIGNOFF PASS). Schematic figures come from ngspice on the hand-written netlists with estimated wire loads, and model figures from the link model on the fit that the model bench made at the same corner. No figure of the analog lane comes from an extracted layout, because the lane is not drawn. Only rx_logic is placed and routed, and its timing comes from the routed layout with extracted parasitics. The datasheet gives every figure, the energy by block, the crossed corners and the wiring sensitivity.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
@@ -42,9 +42,9 @@ The table below lists the main figures of the CI run of commit 738bbce (`.ci/run
 | slicer kickback at the input | 3.30 mV | 2.35 mV | 4.54 mV | schematic, kickback bench |
 | channel loss at 10 GHz | 14.0 dB | | | model, `miyori channel` |
 
-rx_logic goes through the stock OpenROAD flow on the asap7 platform (`make flow`, into `build/flow`). With 10 ps of clock uncertainty and a derate of 5 % early and late, the routed layout has 20 ps of setup and 36 ps of hold slack at the slow corner and 123 ps and 21 ps at the fast one, with extracted parasitics and no routing violation (CI run of commit 738bbce, datasheet, section 6.4). The derate is measured on the clock networks as well as the data paths, and a second, shorter run of the flow to the built clock tree (`flow/run.sh --cts`) measures it before routing.
+rx_logic goes through the stock OpenROAD flow on the asap7 platform (`make flow`, into `build/flow`). With 10 ps of clock uncertainty and a derate of 5 % early and late, the routed layout has 20 ps of setup and 36 ps of hold slack at the slow corner and 123 ps and 21 ps at the fast one, with extracted parasitics and no routing violation (CI run of commit 23eb4e8, datasheet, section 6.4). The derate is measured on the clock networks as well as the data paths, and a second, shorter run of the flow to the built clock tree (`flow/run.sh --cts`) measures it before routing.
 
-The logic bench runs 20 cases around the model on the fits that the model bench of commit f48fd08 wrote at each corner, kept in `tests/cases/link` with their generator `refit.sh`, and all 20 pass (`make logic-signoff`, model, `build/logic_renewed/bench2.log`, and the CI run of commit 738bbce, whose model bench wrote the same fits byte for byte). Three of them scan a lane whose training failed or timed out and train at the largest count length, three train each corner's fit with the slicer's noise at 0.1 mV, and every training case judges H1 against the h1 at the trained phase. Over 880 seeded trainings at four settings of h1 on the tt fit and at the ss and ff fits' own h1, one run ends more than one DAC step from the h1 at the trained phase (0.11 %, aim 2 %). The Icarus reset test finds no unknown output after reset.
+The logic bench runs 20 cases around the model on the fits that the model bench of commit f48fd08 wrote at each corner, kept in `tests/cases/link` with their generator `refit.sh`, and all 20 pass (`make logic-signoff`, model, `build/logic_renewed/bench2.log`, and the CI run of commit 23eb4e8, whose model bench wrote the same fits byte for byte). Three of them scan a lane whose training failed or timed out and train at the largest count length, three train each corner's fit with the slicer's noise at 0.1 mV, and every training case judges H1 against the h1 at the trained phase. Over 880 seeded trainings at four settings of h1 on the tt fit and at the ss and ff fits' own h1, one run ends more than one DAC step from the h1 at the trained phase (0.11 %, aim 2 %). The Icarus reset test finds no unknown output after reset.
 
 The sign-off run also plants five faults, each a patch under `tests/faults` that it applies to a copy of the project, and each must make a row fail that passes without it. They are listed below with the figures that single-bench runs at tt printed with each patch applied (schematic or routed layout; the sign-off run reruns each row at every corner).
 
@@ -84,7 +84,7 @@ The lane bench (`benches/lane.sh`) measures every block at its corner, writes th
 
 ## 6. Simulation cost
 
-The lane bench simulates 228 bits (a 12-bit lead-in and 216 PRBS-7 bits) of the whole transistor lane in one ngspice run with KLU and a 1 ps maximum step, and prints `lane_cpu_s_per_bit`. The lane benches of the run in section 2 took 2.45, 2.32 and 2.50 CPU s a bit at tt, ss and ff, while the other benches shared the eight cores, and that run took 2,223 s in all with every bench inside half its time-out (datasheet, section 6.6). Those of the CI run of commit f7aa0bf took 4.25, 4.10 and 4.37 CPU s a bit with the same deck, and the whole run 3,899 s. A 2 ps step was tried and kept out, because it moved the ss eye height by 1.17 % against the 1 % allowed (design failures, note 5.8), and a 1.5 ps step moved the pulse's h1 by 0.5 mV (note 11.12). `.ci/run` prints its wall time as `ci_wall_s`, and the aims of 30 minutes for CI and one CPU second a bit for the lane stand in `signoff/pending` while unmet.
+The lane bench simulates 228 bits (a 12-bit lead-in and 216 PRBS-7 bits) of the whole transistor lane in one ngspice run with KLU and a 1 ps maximum step, and prints `lane_cpu_s_per_bit`. The lane benches of the run in section 2 took 2.46, 2.38 and 2.55 CPU s a bit at tt, ss and ff, while the other benches shared the eight cores, and that run took 2,611 s in all with every bench inside half its time-out (datasheet, section 6.6). Those of the CI run of commit f7aa0bf took 4.25, 4.10 and 4.37 CPU s a bit with the same deck, and the whole run 3,899 s. A 2 ps step was tried and kept out, because it moved the ss eye height by 1.17 % against the 1 % allowed (design failures, note 5.8), and a 1.5 ps step moved the pulse's h1 by 0.5 mV (note 11.12). `.ci/run` prints its wall time as `ci_wall_s`, and the aims of 30 minutes for CI and one CPU second a bit for the lane stand in `signoff/pending` while unmet.
 
 ## 7. Layout of the project
 
