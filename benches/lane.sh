@@ -330,6 +330,15 @@ if [ "$mode" = model ]; then
     start 1 front_end_pulse front_end_run pulse "$run/linear/pulse" pulse 60
 fi
 start 1 noise front_end_run noise "$run/noise"
+
+# The threshold reach must hold for every slicer that calibration can meet,
+# so the lane bench also runs the slicer bench's 32 seeded slicers at this
+# corner and takes their offsets before trim (design review OP-1).
+if [ "$mode" = lane ]; then
+    seed_jobs=$(( jobs < 2 ? jobs : 2 ))
+    start "$seed_jobs" seed_offsets env SIGNOFF_DIR="$run/seed_offsets" OFFSET_JOBS="$seed_jobs" \
+        bash "$root/benches/slicer/offsets.sh"
+fi
 while (( running > 0 )); do reap; done
 if [ "${#failed[@]}" -gt 0 ]; then
     for name in "${failed[@]}"; do echo "== $name"; tail -n 5 "$run/logs/$name.log"; done
@@ -383,20 +392,19 @@ if [ "$mode" = model ]; then
         --h0-mv "$(figure h0_mv "$run/linear/pulse/figures.log")"
 fi
 
-# noise: an estimate of the slicer's own, and the front end's through the
-# slicer's integration window
+# noise: the slicer's own by the seeded transient, and the front end's through
+# the slicer's integration window
 grep -E '^[a-z_0-9]+ = ' "$run/logs/slicer_noise.log"
-slicer_estimate=$(figure slicer_noise_mv_rms "$run/logs/slicer_noise.log")
 slicer_transient=$(figure slicer_noise_transient_mv_rms "$run/logs/slicer_noise.log")
+slicer_error=$(figure slicer_noise_transient_error_mv "$run/logs/slicer_noise.log")
 integration=$(figure integration_ps "$run/logs/slicer_noise.log")
 
-# The estimate feeds the fit unless the larger of the two exceeds the smaller
-# by more than 30 %, in which case the larger one does. Only a transient
-# figure above the estimate can therefore take its place.
-read -r slicer_noise from_transient < <(awk -v e="$slicer_estimate" -v t="$slicer_transient" 'BEGIN {
-    if (t > 1.3 * e) print t, 1; else print e, 0 }')
+# The fit takes the transient figure at its upper standard error, because the
+# opening at ss moved by 0.04 UI over one standard error of it.
+slicer_noise=$(awk -v t="$slicer_transient" -v e="$slicer_error" 'BEGIN {
+    if (!(t > 0) || !(e >= 0)) exit 1; printf "%.4f", t + e }') \
+    || { echo "lane.sh: no usable transient slicer noise figure" >&2; exit 1; }
 echo "slicer_noise_fit_mv_rms = $slicer_noise"
-echo "slicer_noise_fit_from_transient = $from_transient"
 "$bin/miyori" noise --wave "$run/noise/out.dat" --from-hz "$noise_from" --to-hz "$noise_to" \
     --window-ps "$integration" | sed 's/^/front_end_/' \
     | tee "$run/noise/figures.log"
@@ -535,6 +543,7 @@ for name in scan_centre_mv scan_left_code scan_right_code; do
 done
 "$bin/miyori" agree --model "$run/model_quiet/train.log" --eye "$run/lane/eye.log" --dump "$run/lane/eye_dump.txt" \
     --fit "$run/fit.txt"
+grep -E '^(offset_mv|residual_mv|samples) = ' "$run/logs/seed_offsets.log" | sed 's/^/seed_/'
 "$bin/miyori" reach --trips "$run/trip/trips.txt" --h1-mv "$h1" \
-    --height-mv "$(figure eye_height_mv "$run/lane/eye.log")" | grep ' = '
+    --height-mv "$(figure eye_height_mv "$run/lane/eye.log")" --offsets "$run/seed_offsets/slicers.txt" | grep ' = '
 echo "bench_wall_s = $(( $(date +%s) - started ))"

@@ -414,6 +414,31 @@ Reach reach_of(const std::vector<SlicerFit>& slicers, double h1_mv, double heigh
     return result;
 }
 
+std::vector<SlicerFit> read_seed_offsets(const std::string& path, double step_mv)
+{
+    if (!(step_mv > 0))
+        throw Failure("the seeded slicers need a positive DAC step");
+    std::istringstream in(read_text(path));
+    std::vector<SlicerFit> slicers;
+    std::string line;
+    while (std::getline(in, line)) {
+        const auto words = words_of(line);
+        if (words.empty() || words[0][0] == '#')
+            continue;
+        if (words.size() != 8 || words[0] != "slicer" || words[2] != "code" || words[4] != "before_mv" ||
+            words[6] != "after_mv")
+            throw Failure("garbled line in " + path + ": " + line);
+        const long index = parse_integer(words[1], path + " slicer");
+        parse_integer(words[3], path + " code");
+        parse_number(words[7], path + " offset after trim");
+        slicers.push_back({"seed" + std::to_string(index), parse_number(words[5], path + " offset before trim"),
+                           step_mv, 0});
+    }
+    if (slicers.empty())
+        throw Failure(path + " lists no seeded slicer");
+    return slicers;
+}
+
 OpeningCurve read_opening(const std::string& path)
 {
     std::istringstream in(read_text(path));
@@ -772,9 +797,21 @@ int run_slicer_noise(const std::vector<std::string>& words)
 
 int run_reach(const std::vector<std::string>& words)
 {
-    const Arguments arguments(words, {"trips", "h1-mv", "height-mv"});
-    const Reach reach =
-        reach_of(read_trips(arguments.text("trips")), arguments.number("h1-mv"), arguments.number("height-mv"));
+    const Arguments arguments(words, {"trips", "h1-mv", "height-mv", "offsets"});
+    std::vector<SlicerFit> slicers = read_trips(arguments.text("trips"));
+    const double h1_mv = arguments.number("h1-mv");
+    const double height_mv = arguments.number("height-mv");
+    if (arguments.has("offsets")) {
+        // the seeded slicers take the lane's smallest step, the least range
+        const Reach lane = reach_of(slicers, h1_mv, height_mv);
+        const auto seeds = read_seed_offsets(arguments.text("offsets"), lane.step_min_mv);
+        const Reach seeded = reach_of(seeds, h1_mv, height_mv);
+        print("reach_lane_max_mv", lane.max_mv);
+        print("reach_seeds_max_mv", seeded.max_mv);
+        std::cout << "reach_seeds = " << seeds.size() << "\n";
+        slicers.insert(slicers.end(), seeds.begin(), seeds.end());
+    }
+    const Reach reach = reach_of(slicers, h1_mv, height_mv);
     print("reach_max_mv", reach.max_mv);
     print("reach_spare_mv", reach.spare_mv);
     print("dac_step_min_mv", reach.step_min_mv);

@@ -442,6 +442,32 @@ TEST_CASE(threshold_reach_of_the_eight_slicers)
     check::count_refusal([&] { reach_of(first, 4, 0); }, "a closed eye fails the reach");
 }
 
+TEST_CASE(threshold_reach_over_the_seeded_slicers)
+{
+    // the lane's worst is 21 mV of offset; a seed with -38.7 mV must set the
+    // reach, 38.7 + 4 + 25 = 67.7 mV, and its spare 93 - 67.7, wherever it sits
+    const auto lane = read_trips(write_file("reach_lane.txt", trips_text(21.0, -5.0)));
+    const std::string late = "slicer 0 code 30 before_mv 5.1 after_mv 0.4\nslicer 1 code 19 before_mv -38.7 after_mv -1.2\n";
+    const std::string early = "slicer 0 code 19 before_mv -38.7 after_mv -1.2\nslicer 1 code 30 before_mv 5.1 after_mv 0.4\n";
+    for (const auto& text : {late, early}) {
+        auto slicers = lane;
+        const auto seeds = read_seed_offsets(write_file("seeds.txt", text), 3.0);
+        check::count(seeds.size() == 2 && near(seeds[0].step_mv, 3.0, 1e-12), "two seeded slicers at 3 mV a step");
+        slicers.insert(slicers.end(), seeds.begin(), seeds.end());
+        const Reach reach = reach_of(slicers, -4, 50);
+        const std::string where = text == late ? "seed1" : "seed0";
+        check::count(near(reach.max_mv, 67.7, 1e-9) && reach.worst == where, "the seeded slicer sets the reach");
+        check::count(near(reach.spare_mv, 93 - 67.7, 1e-9) && reach.tightest == where, "and the least spare");
+    }
+    check::count_refusal([&] { read_seed_offsets(write_file("seeds_short.txt", "slicer 0 code 30 before_mv 5.1\n"), 3); },
+                         "a short line fails");
+    check::count_refusal([&] { read_seed_offsets(write_file("seeds_text.txt", "slicer 0 code 30 before_mv x after_mv 0.4\n"), 3); },
+                         "a word for a number fails");
+    check::count_refusal([&] { read_seed_offsets(write_file("seeds_empty.txt", "# none\n"), 3); }, "an empty list fails");
+    check::count_refusal([&] { read_seed_offsets(write_file("seeds_step.txt", late), 0); }, "a zero step fails");
+    check::count_refusal([&] { read_seed_offsets("no_such_seeds.txt", 3); }, "a missing file fails");
+}
+
 TEST_CASE(dac_step_extremes_of_the_eight_slicers)
 {
     // unequal steps in both orders, the smallest and largest found wherever they sit

@@ -57,8 +57,9 @@ probit` fits a normal CDF to the fraction of ones. The levels carry the
 most information on sigma where they sit 1 to 2 sigma from the trip point,
 and with 120 decisions there the standard error of sigma is about 15 %.
 
-The estimate feeds the fit unless the larger of the two figures exceeds the
-smaller by more than 30 %, in which case the larger one does.
+The transient figure is the slicer's. The fit takes it at its upper standard
+error, the figure plus one standard error, and the estimate only places the
+transient run's input levels.
 
 The receiver's own clock jitter is measured in the same way. Two receivers
 take ck0 and ck90 behind 50 ohm, with 25 ps ramps, and drive one
@@ -114,7 +115,7 @@ and the transistor figures of the second table.
 | slicer_noise_transient_mv_rms, _error_mv | slicer noise fitted from the decisions with injected device noise, and its standard error |
 | slicer_noise_transient_trip_mv, _noiseless_trip_mv | fitted and noiseless trip point of up0 |
 | slicer_noise_transient_decisions, _spacing_ps, _window_ps, _decided_ps, _gamma, _cpu_s | decisions counted, sample spacing, noise window, latch split after the clock edge, channel noise factor, CPU time of the run |
-| slicer_noise_fit_mv_rms, slicer_noise_fit_from_transient | slicer noise that the fit takes, 1 when it is the transient figure |
+| slicer_noise_fit_mv_rms | slicer noise that the fit takes, the transient figure plus its standard error |
 | clock_jitter_ps_rms, _stderr_ps, _edges | random jitter of the slicer clock, its standard error and the edges counted |
 | clock_jitter_mean_ps, _max_ps, _lag1 | mean and largest edge difference and the lag-1 correlation of the differences |
 | clock_jitter_code, _skipped_edges, _sources, _spacing_ps, _gamma, _cpu_s | interpolator code, settling edges left out, noise sources, sample spacing, channel noise factor, CPU time of the run |
@@ -122,6 +123,8 @@ and the transistor figures of the second table.
 | done, fail, train_us, opening_ui, eye_height_mv, eye_width_ui, scan_*, pi_code0..3, dac_up0..3, dac_dn0..3 and the rest | `miyori-link train` |
 | clamped_codes | threshold codes at 0 or 63 |
 | reach_max_mv, reach_spare_mv | largest offset + \|h1\| + H/2 of the eight slicers, least of 31 steps less that reach |
+| reach_lane_max_mv, reach_seeds_max_mv, reach_seeds | lane bench: the reach of the eight lane slicers and of the slicer bench's seeded slicers apart, and the count of seeds; reach_max_mv and reach_spare_mv then cover both, the seeds at the lane's smallest step |
+| seed_offset_mv, seed_residual_mv, seed_samples | lane bench: `offsets.sh` on the slicer bench's seeds at the lane's corner |
 | dac_step_min_mv, dac_step_max_mv | smallest and largest DAC step of the eight slicers at the lane's common mode |
 
 The transistor figures of the lane bench are listed below.
