@@ -8,7 +8,7 @@ CORNER     ?= tt
 # cores for the compiles below, counted without sign-off's OMP_NUM_THREADS
 NPROC      := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
-.PHONY: deps all model unit lane phases signoff wires-double wires-table test pending plots sweeps clean
+.PHONY: deps all model unit lane phases model-seeds signoff wires-double wires-table test pending plots sweeps clean
 
 all: model
 
@@ -87,6 +87,13 @@ lane: deps model
 
 phases:
 	signoff sim $(CONFIG) phases --corner $(CORNER) --out build/phases/$(CORNER)
+
+# opening at 1e-12 over eight seeded trainings of one fit, by default the
+# last model bench at the corner
+SEED_FIT ?= build/model/$(CORNER)/spec/model/$(CORNER)/fit.txt
+
+model-seeds: model
+	bash benches/lane/model_seeds.sh $(SEED_FIT) build/model_seeds/$(CORNER)
 
 # ----------------------------------------------------------------------------
 # Sign-off

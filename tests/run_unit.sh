@@ -91,6 +91,7 @@ start_early dac      bash benches/slicer/test_dac.sh
 start_early offsets  bash benches/slicer/test_offsets.sh
 start_early kickback bash benches/slicer/test_kickback.sh
 start_early noise    bash benches/lane/test_slicer_noise_transient.sh
+start_early seeds    bash benches/lane/test_model_seeds.sh
 start_early jitter   bash benches/clock/test_clock_jitter.sh
 start_early link-cli bash tb/host_cli_test.sh
 start_early lint     bash -c 'make -s logic-lint && echo "ok verilator icarus yosys"'
@@ -104,6 +105,7 @@ run_checks dac       bash benches/slicer/test_dac.sh
 run_checks offsets   bash benches/slicer/test_offsets.sh
 run_checks kickback  bash benches/slicer/test_kickback.sh
 run_checks noise     bash benches/lane/test_slicer_noise_transient.sh
+run_checks seeds     bash benches/lane/test_model_seeds.sh
 run_checks jitter    bash benches/clock/test_clock_jitter.sh
 run_suite link       make -s link-test
 run_checks link-cli  bash tb/host_cli_test.sh

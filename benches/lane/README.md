@@ -148,3 +148,13 @@ The transistor figures of the lane bench are listed below.
 step in `RUNDIR/lane_stepSTEP` and compares the bits after lock, the eye, the
 edges of ph0 to ph3 and clk_word with clk_word's periods, the data launch and
 the energy.
+
+## 5. Seeded trainings
+
+The model's noise and jitter are drawn from a seed, so the codes that
+training ends on, and with them the opening at 1e-12, move from seed to
+seed. `model_seeds.sh FIT RUNDIR [SEEDS]` trains the fit of one model bench
+run with seeds 1 to SEEDS (8 unless given), and prints each seed's opening
+with their mean, sample standard deviation and extremes (`make model-seeds
+CORNER=ss` on the last model bench at ss). Every training must end in done.
+The bench itself trains with seed 1.
