@@ -332,12 +332,12 @@ fi
 start 1 noise front_end_run noise "$run/noise"
 
 # The threshold reach must hold for every slicer that calibration can meet,
-# so the lane bench also runs the slicer bench's 32 seeded slicers at this
-# corner and takes their offsets before trim (design review OP-1).
+# so the lane bench also takes the offsets before trim of the slicer bench's
+# 32 seeded slicers at this corner (design review OP-1).
 if [ "$mode" = lane ]; then
     seed_jobs=$(( jobs < 2 ? jobs : 2 ))
     start "$seed_jobs" seed_offsets env SIGNOFF_DIR="$run/seed_offsets" OFFSET_JOBS="$seed_jobs" \
-        bash "$root/benches/slicer/offsets.sh"
+        OFFSET_STAGE=before bash "$root/benches/slicer/offsets.sh"
 fi
 while (( running > 0 )); do reap; done
 if [ "${#failed[@]}" -gt 0 ]; then
@@ -543,7 +543,7 @@ for name in scan_centre_mv scan_left_code scan_right_code; do
 done
 "$bin/miyori" agree --model "$run/model_quiet/train.log" --eye "$run/lane/eye.log" --dump "$run/lane/eye_dump.txt" \
     --fit "$run/fit.txt"
-grep -E '^(offset_mv|residual_mv|samples) = ' "$run/logs/seed_offsets.log" | sed 's/^/seed_/'
+grep -E '^(offset_mv|samples) = ' "$run/logs/seed_offsets.log" | sed 's/^/seed_/'
 "$bin/miyori" reach --trips "$run/trip/trips.txt" --h1-mv "$h1" \
     --height-mv "$(figure eye_height_mv "$run/lane/eye.log")" --offsets "$run/seed_offsets/slicers.txt" | grep ' = '
 echo "bench_wall_s = $(( $(date +%s) - started ))"

@@ -21,6 +21,7 @@ run=$(run_folder "$run")
 
 seeds=${OFFSET_SEEDS:-32}
 jobs=${OFFSET_JOBS:-4}   # decks run at once, each with its share of the slicers
+stage=${OFFSET_STAGE:-trim}   # before: the offsets before trim alone
 sigma=7.07e-3            # per device, 10 mV per pair
 seed=11
 source_ohms=300
@@ -32,6 +33,7 @@ trim_steps=7
 
 [[ "$seeds" =~ ^[0-9]+$ ]] && (( seeds >= 1 )) || { echo "offsets.sh: bad seed count '$seeds'" >&2; exit 2; }
 [[ "$jobs" =~ ^[0-9]+$ ]] && (( jobs >= 1 )) || { echo "offsets.sh: bad job count '$jobs'" >&2; exit 2; }
+[[ "$stage" =~ ^(trim|before)$ ]] || { echo "offsets.sh: OFFSET_STAGE must be trim or before" >&2; exit 2; }
 
 # ----------------------------------------------------------------------------
 # Input common mode of the lane at this corner
@@ -288,16 +290,23 @@ EOF
         echo "let vsupply = v(vdd)"
         echo "destroy all"
         bisect_inputs before "$span" "$span_steps"
-        calibrate
-        bisect_inputs after "$trim_span" "$trim_steps"
-        neighbour_codes
-        bisect_inputs above "$trim_span" "$trim_steps"
-        nearer_codes
-        for ((i = 0; i < count; i++)); do
-            echo "let bmv = 1e3*before$i"
-            echo "let amv = 1e3*after$i"
-            echo "echo \"slicer $((first + i)) code \$&code$i before_mv \$&bmv after_mv \$&amv\""
-        done
+        if [ "$stage" = before ]; then
+            for ((i = 0; i < count; i++)); do
+                echo "let bmv = 1e3*before$i"
+                echo "echo \"slicer $((first + i)) before_mv \$&bmv\""
+            done
+        else
+            calibrate
+            bisect_inputs after "$trim_span" "$trim_steps"
+            neighbour_codes
+            bisect_inputs above "$trim_span" "$trim_steps"
+            nearer_codes
+            for ((i = 0; i < count; i++)); do
+                echo "let bmv = 1e3*before$i"
+                echo "let amv = 1e3*after$i"
+                echo "echo \"slicer $((first + i)) code \$&code$i before_mv \$&bmv after_mv \$&amv\""
+            done
+        fi
         echo "quit 0"
         echo ".endc"
         echo ".end"
@@ -330,6 +339,17 @@ for pid in "${pids[@]}"; do wait "$pid" || status=1; done
 # Figures
 # ----------------------------------------------------------------------------
 
+if [ "$stage" = before ]; then
+    cat "$run"/group*/offsets.log | grep '^slicer [0-9]* before_mv ' | sort -k2,2n > "$run/slicers.txt" || true
+    awk -v n="$seeds" '
+        NF == 4 && $3 == "before_mv" { count++; b = $4 < 0 ? -$4 : $4; if (b > worst) worst = b }
+        END {
+            if (count != n) { print "offsets.sh: " count " of " n " slicers reported" > "/dev/stderr"; exit 1 }
+            printf "offset_mv = %.3f\nsamples = %d\n", worst, count
+        }' "$run/slicers.txt"
+    echo "bench_wall_s = $SECONDS"
+    exit 0
+fi
 cat "$run"/group*/offsets.log | grep '^slicer [0-9]* code ' | sort -k2,2n > "$run/slicers.txt" || true
 awk -v n="$seeds" '
     NF == 8 && $5 == "before_mv" && $7 == "after_mv" {

@@ -57,9 +57,32 @@ got=$(awk '$1 == "residual_mv" {print $3}' "$work/good.txt")
 got=$(awk '$1 == "samples" {print $3}' "$work/good.txt")
 [ "$got" = 6 ] && echo "ok   samples = 6" || fail "samples $got"
 
+# The offsets alone, as the lane bench takes them for the threshold reach:
+# the same seeds give the same offsets before trim, and no code.
+SIGNOFF_HEADER=$here/fixture_header.sp SIGNOFF_NETLIST=$here/fixture_cells.sp \
+    SIGNOFF_DIR=$work/before OFFSET_SEEDS=6 OFFSET_JOBS=2 OFFSET_STAGE=before bash "$here/offsets.sh" \
+    > "$work/before.txt" 2>&1 || fail "the offsets alone were refused"
+paste -d' ' - - < "$work/before/mismatch.txt" | paste -d' ' - "$work/before/slicers.txt" |
+awk 'NF == 6 { e = 1e3 * ($2 - $1); d = $6 - e; if (d > 0.8 || d < -0.8) bad++; n++ }
+     END { exit !(n == 6 && bad == 0) }' \
+    && echo "ok   offsets alone within 0.8 mV of the fixture's six" || fail "offsets alone: $(cat "$work/before/slicers.txt")"
+worst=$(awk '{v = $4 < 0 ? -$4 : $4; if (v > w) w = v} END {printf "%.3f", w}' "$work/before/slicers.txt")
+got=$(awk '$1 == "offset_mv" {print $3}' "$work/before.txt")
+[ "$got" = "$worst" ] && [ -n "$got" ] && echo "ok   offset_mv alone is the largest magnitude" \
+    || fail "offset_mv alone $got, expected $worst"
+grep -q '^residual_mv' "$work/before.txt" && fail "the offsets alone printed a residual" \
+    || echo "ok   the offsets alone print no residual"
+
 # ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
+
+if SIGNOFF_HEADER=$here/fixture_header.sp SIGNOFF_NETLIST=$here/fixture_cells.sp SIGNOFF_DIR=$work/stage \
+    OFFSET_SEEDS=2 OFFSET_STAGE=after bash "$here/offsets.sh" > /dev/null 2>&1; then
+    fail "an unknown stage was accepted"
+else
+    echo "ok   an unknown stage is refused"
+fi
 
 if SIGNOFF_HEADER=$here/fixture_header.sp SIGNOFF_NETLIST=$work/stuck.sp SIGNOFF_DIR=$work/stuck \
     OFFSET_SEEDS=2 bash "$here/offsets.sh" > /dev/null 2>&1; then

@@ -425,14 +425,18 @@ std::vector<SlicerFit> read_seed_offsets(const std::string& path, double step_mv
         const auto words = words_of(line);
         if (words.empty() || words[0][0] == '#')
             continue;
-        if (words.size() != 8 || words[0] != "slicer" || words[2] != "code" || words[4] != "before_mv" ||
-            words[6] != "after_mv")
+        const bool alone = words.size() == 4 && words[0] == "slicer" && words[2] == "before_mv";
+        const bool trimmed = words.size() == 8 && words[0] == "slicer" && words[2] == "code" &&
+                             words[4] == "before_mv" && words[6] == "after_mv";
+        if (!alone && !trimmed)
             throw Failure("garbled line in " + path + ": " + line);
         const long index = parse_integer(words[1], path + " slicer");
-        parse_integer(words[3], path + " code");
-        parse_number(words[7], path + " offset after trim");
-        slicers.push_back({"seed" + std::to_string(index), parse_number(words[5], path + " offset before trim"),
-                           step_mv, 0});
+        if (trimmed) {
+            parse_integer(words[3], path + " code");
+            parse_number(words[7], path + " offset after trim");
+        }
+        slicers.push_back({"seed" + std::to_string(index),
+                           parse_number(words[alone ? 3 : 5], path + " offset before trim"), step_mv, 0});
     }
     if (slicers.empty())
         throw Failure(path + " lists no seeded slicer");

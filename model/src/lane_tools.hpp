@@ -126,7 +126,8 @@ struct Reach {
 Reach reach_of(const std::vector<SlicerFit>& slicers, double h1_mv, double height_mv);
 
 // Offsets before trim of the slicer bench's seeded slicers, from the lines
-// 'slicer N code C before_mv B after_mv A' of offsets.sh. Each becomes a
+// 'slicer N code C before_mv B after_mv A' of offsets.sh, or 'slicer N
+// before_mv B' where it ran with OFFSET_STAGE=before. Each becomes a
 // slicer named seedN with the given DAC step, so that the reach holds for
 // every slicer that calibration can meet and not only for the lane's eight.
 std::vector<SlicerFit> read_seed_offsets(const std::string& path, double step_mv);

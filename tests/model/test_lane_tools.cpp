@@ -459,8 +459,13 @@ TEST_CASE(threshold_reach_over_the_seeded_slicers)
         check::count(near(reach.max_mv, 67.7, 1e-9) && reach.worst == where, "the seeded slicer sets the reach");
         check::count(near(reach.spare_mv, 93 - 67.7, 1e-9) && reach.tightest == where, "and the least spare");
     }
+    const auto alone = read_seed_offsets(write_file("seeds_alone.txt", "slicer 0 before_mv 5.1\nslicer 1 before_mv -38.7\n"), 3);
+    check::count(alone.size() == 2 && near(alone[1].offset_mv, -38.7, 1e-12) && alone[1].name == "seed1",
+                 "offsets before trim alone are read");
     check::count_refusal([&] { read_seed_offsets(write_file("seeds_short.txt", "slicer 0 code 30 before_mv 5.1\n"), 3); },
                          "a short line fails");
+    check::count_refusal([&] { read_seed_offsets(write_file("seeds_after.txt", "slicer 0 after_mv 5.1\n"), 3); },
+                         "an offset after trim alone fails");
     check::count_refusal([&] { read_seed_offsets(write_file("seeds_text.txt", "slicer 0 code 30 before_mv x after_mv 0.4\n"), 3); },
                          "a word for a number fails");
     check::count_refusal([&] { read_seed_offsets(write_file("seeds_empty.txt", "# none\n"), 3); }, "an empty list fails");

@@ -124,7 +124,7 @@ and the transistor figures of the second table.
 | clamped_codes | threshold codes at 0 or 63 |
 | reach_max_mv, reach_spare_mv | largest offset + \|h1\| + H/2 of the eight slicers, least of 31 steps less that reach |
 | reach_lane_max_mv, reach_seeds_max_mv, reach_seeds | lane bench: the reach of the eight lane slicers and of the slicer bench's seeded slicers apart, and the count of seeds; reach_max_mv and reach_spare_mv then cover both, the seeds at the lane's smallest step |
-| seed_offset_mv, seed_residual_mv, seed_samples | lane bench: `offsets.sh` on the slicer bench's seeds at the lane's corner |
+| seed_offset_mv, seed_samples | lane bench: largest offset before trim of the slicer bench's seeds at the lane's corner (`offsets.sh` with OFFSET_STAGE=before), and their count |
 | dac_step_min_mv, dac_step_max_mv | smallest and largest DAC step of the eight slicers at the lane's common mode |
 
 The transistor figures of the lane bench are listed below.

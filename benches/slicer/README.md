@@ -48,7 +48,10 @@ slicer's offset at code 32 is found by a bisection over +-100 mV (8 steps,
 and six binary steps from the MSB, a bit kept while the slicer reads one. The
 remaining trip point at that code is found over +-8 mV (7 steps, 0.13 mV).
 `$OFFSET_SEEDS` sets another count of slicers, and the slicers are split
-over `$OFFSET_JOBS` decks (4 unless set) that run at the same time.
+over `$OFFSET_JOBS` decks (4 unless set) that run at the same time. With
+`OFFSET_STAGE=before` the bench stops after the offsets at code 32 and
+prints offset_mv and samples alone, with lines `slicer N before_mv B` in
+`slicers.txt`. The lane bench runs it so for the threshold reach.
 
 | figure | meaning |
 |---|---|
