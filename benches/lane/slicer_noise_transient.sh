@@ -27,8 +27,8 @@ run=$(run_folder "$9")
 # ----------------------------------------------------------------------------
 
 source_ohms=300          # CTLE 2 output resistance per side
-levels="-3 -1.5 1.5 3"   # input levels in placement sigmas about the noiseless trip
-cycles=30                # counted decisions a level
+levels="-2 -1.25 1.25 2" # input levels in placement sigmas about the noiseless trip
+cycles=75                # counted decisions a level
 warmup=1                 # decisions left out at the start of each level
 gamma=1                  # channel noise factor of the gm-driven devices
 lead_ps=15               # noise starts this long before the clock's 50 % crossing
@@ -38,6 +38,12 @@ seed_base=4100           # level k draws from seed seed_base + k
 span=0.20                # noiseless trip search from -span/2 to +span/2
 trip_steps=11            # 0.1 mV resolution
 
+# The standard error of the fitted sigma is 1 / sqrt(N I) of it, with N the
+# decisions and I the mean information of a decision, 0.55 at 1.25 and 2
+# sigmas and above 0.4 while the placement is within 30 % of the figure.
+# 300 decisions therefore hold the error near 8 %, within the 10 % that the
+# fit needs.
+#
 # gamma is 1 rather than the long-channel 2/3, because 20 nm fins carry
 # excess channel noise, and because the estimate uses 1, so that the two
 # methods differ in the integration alone.
@@ -348,6 +354,8 @@ children_cpu slicer_noise_transient.sh "$run/times.txt"
 
 echo "slicer_noise_transient_mv_rms = $(figure sigma_mv "$run/fit.log")"
 echo "slicer_noise_transient_error_mv = $(figure sigma_error_mv "$run/fit.log")"
+awk -v s="$(figure sigma_mv "$run/fit.log")" -v e="$(figure sigma_error_mv "$run/fit.log")" \
+    'BEGIN {printf "slicer_noise_transient_error_pct = %.1f\n", 100 * e / s}'
 echo "slicer_noise_transient_trip_mv = $(figure trip_mv "$run/fit.log")"
 echo "slicer_noise_transient_noiseless_trip_mv = $trip"
 echo "slicer_noise_transient_decisions = $(figure decisions "$run/fit.log")"
