@@ -8,26 +8,26 @@
 * StrongARM core
 * ----------------------------------------------------------------------------
 
-Ntail    tail  clk   vss   vss   nmos_lvt  nfin=21 l=20n                  $ equal to the pair, lower overdrive raises the gain to 2.6 at ss
-Ninp     dp    inp   tail  vss   nmos_lvt  nfin=21 l=20n delvtrand={dvtp} $ lvt at the 0.45 V ss common mode, width sets the noise at the window
-Ninn     dn    inn   tail  vss   nmos_lvt  nfin=21 l=20n delvtrand={dvtn} $ matches Ninp
-Ntrimp   dn    trimp tail  vss   nmos_lvt  nfin=10 l=20n                  $ pair's flavour, 10 of 21 fins for a 2.9 mV DAC step
-Ntrimn   dp    trimn tail  vss   nmos_lvt  nfin=10 l=20n                  $ matches Ntrimp
+Ntail    tail  clk   vss   vss   nmos_lvt  nfin=17 l=20n                  $ equal to the pair, lower overdrive raises the gain to 2.6 at ss
+Ninp     dp    inp   tail  vss   nmos_lvt  nfin=17 l=20n delvtrand={dvtp} $ lvt at the 0.45 V ss common mode, 17 fins as kickback at ff allows
+Ninn     dn    inn   tail  vss   nmos_lvt  nfin=17 l=20n delvtrand={dvtn} $ matches Ninp
+Ntrimp   dn    trimp tail  vss   nmos_lvt  nfin=8  l=20n                  $ pair's flavour, 8 of 17 fins for a 2.8 to 2.9 mV DAC step
+Ntrimn   dp    trimn tail  vss   nmos_lvt  nfin=8  l=20n                  $ matches Ntrimp
 
-Nlatn    outn  outp  dp    vss   nmos_rvt  nfin=15 l=20n                  $ rvt lets dp fall further before regeneration
-Nlatp    outp  outn  dn    vss   nmos_rvt  nfin=15 l=20n                  $ matches Nlatn
-Nplatn   outn  outp  vdd   vdd   pmos_lvt  nfin=10 l=20n                  $ restores the high side, 0.7 of the latch nmos
-Nplatp   outp  outn  vdd   vdd   pmos_lvt  nfin=10 l=20n                  $ matches Nplatn
+Nlatn    outn  outp  dp    vss   nmos_rvt  nfin=12 l=20n                  $ rvt lets dp fall further before regeneration
+Nlatp    outp  outn  dn    vss   nmos_rvt  nfin=12 l=20n                  $ matches Nlatn
+Nplatn   outn  outp  vdd   vdd   pmos_lvt  nfin=8  l=20n                  $ restores the high side, 0.7 of the latch nmos
+Nplatp   outp  outn  vdd   vdd   pmos_lvt  nfin=8  l=20n                  $ matches Nplatn
 
-Npprn    outn  clk   vdd   vdd   pmos_lvt  nfin=10 l=20n                  $ precharges the output within half a 5 GHz cycle
-Npprp    outp  clk   vdd   vdd   pmos_lvt  nfin=10 l=20n                  $ matches Npprn
-Npprdp   dp    clk   vdd   vdd   pmos_lvt  nfin=9  l=20n                  $ resets dp and Cint within half a cycle at ss
-Npprdn   dn    clk   vdd   vdd   pmos_lvt  nfin=9  l=20n                  $ matches Npprdp
+Npprn    outn  clk   vdd   vdd   pmos_lvt  nfin=8  l=20n                  $ precharges the output within half a 5 GHz cycle
+Npprp    outp  clk   vdd   vdd   pmos_lvt  nfin=8  l=20n                  $ matches Npprn
+Npprdp   dp    clk   vdd   vdd   pmos_lvt  nfin=8  l=20n                  $ resets dp and Cint within half a cycle at ss
+Npprdn   dn    clk   vdd   vdd   pmos_lvt  nfin=8  l=20n                  $ matches Npprdp
 
 * Integrating capacitors, ideal because the kit has no capacitor device.
 * They return to vdd, where dp and dn are precharged, so they hold no charge
 * in reset and the noise bench's ground charge counts them.
-Cint_dp  dp    vdd   {2f*cscale}                                          $ 13 ps of integration at ss, what the doubled-wire DFE window allows
+Cint_dp  dp    vdd   {2f*cscale}                                          $ 14 ps of integration at ss, what the doubled-wire DFE window allows
 Cint_dn  dn    vdd   {2f*cscale}                                          $ matches Cint_dp
 
 * ----------------------------------------------------------------------------

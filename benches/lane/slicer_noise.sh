@@ -29,6 +29,12 @@ input_mv=2               # differential input, run at + and -
 # Deck
 # ----------------------------------------------------------------------------
 
+# The estimate counts only the kT/C of dp and dn and the pair's channel
+# noise, and it reads 0.6 to 0.8 of the transient figure, because the output
+# nodes' reset and the latch are left out. It places the transient run's
+# input levels and sets its sample spacing, and the transient figure is the
+# slicer's noise.
+#
 # The integration phase is read from two decisions at +-2 mV, so the
 # slicer's own offset cancels in the gain. The slicer has a ground source of
 # its own, whose charge up to the end of integration is the charge taken

@@ -26,23 +26,23 @@ run=$(run_folder "$9")
 # Bench constants
 # ----------------------------------------------------------------------------
 
-source_ohms=300          # CTLE 2 output resistance per side
-levels="-2 -1.25 1.25 2" # input levels in placement sigmas about the noiseless trip
-cycles=75                # counted decisions a level
-warmup=1                 # decisions left out at the start of each level
-gamma=1                  # channel noise factor of the gm-driven devices
-lead_ps=15               # noise starts this long before the clock's 50 % crossing
-tail_ps=2                # and stops this long after the latch outputs split by vdd/2
+source_ohms=300             # CTLE 2 output resistance per side
+levels="-2.5 -1.5 1.5 2.5"  # input levels in placement sigmas about the noiseless trip
+cycles=75                   # counted decisions a level
+warmup=1                    # decisions left out at the start of each level
+gamma=1                     # channel noise factor of the gm-driven devices
+lead_ps=15                  # noise starts this long before the clock's 50 % crossing
+tail_ps=2                   # and stops this long after the latch outputs split by vdd/2
 period_ps=200
-seed_base=4100           # level k draws from seed seed_base + k
-span=0.20                # noiseless trip search from -span/2 to +span/2
-trip_steps=11            # 0.1 mV resolution
+seed_base=4100              # level k draws from seed seed_base + k
+span=0.20                   # noiseless trip search from -span/2 to +span/2
+trip_steps=11               # 0.1 mV resolution
 
 # The standard error of the fitted sigma is 1 / sqrt(N I) of it, with N the
-# decisions and I the mean information of a decision, 0.55 at 1.25 and 2
-# sigmas and above 0.4 while the placement is within 30 % of the figure.
-# 300 decisions therefore hold the error near 8 %, within the 10 % that the
-# fit needs.
+# decisions and I the mean Fisher information of a decision on sigma. The
+# levels sit wide because the estimate places them at 0.6 to 0.8 of the
+# figure, where I is about 0.5. It stays above 0.4 for a placement of 0.5
+# to 1.1 times the figure, so 300 decisions hold the error below 9 %.
 #
 # gamma is 1 rather than the long-channel 2/3, because 20 nm fins carry
 # excess channel noise, and because the estimate uses 1, so that the two
