@@ -8,10 +8,10 @@
 * StrongARM core
 * ----------------------------------------------------------------------------
 
-Ntail    tail  clk   vss   vss   nmos_lvt  nfin=17 l=20n                  $ equal to the pair, lower overdrive raises the gain to 2.6 at ss
-Ninp     dp    inp   tail  vss   nmos_lvt  nfin=17 l=20n delvtrand={dvtp} $ lvt at the 0.45 V ss common mode, 17 fins as kickback at ff allows
-Ninn     dn    inn   tail  vss   nmos_lvt  nfin=17 l=20n delvtrand={dvtn} $ matches Ninp
-Ntrimp   dn    trimp tail  vss   nmos_lvt  nfin=8  l=20n                  $ pair's flavour, 8 of 17 fins for a 2.8 to 2.9 mV DAC step
+Ntail    tail  clk   vss   vss   nmos_lvt  nfin=16 l=20n                  $ equal to the pair, lower overdrive raises the gain to 2.5 at ss
+Ninp     dp    inp   tail  vss   nmos_lvt  nfin=16 l=20n delvtrand={dvtp} $ lvt at the 0.45 V ss common mode, 16 fins as kickback at ff allows
+Ninn     dn    inn   tail  vss   nmos_lvt  nfin=16 l=20n delvtrand={dvtn} $ matches Ninp
+Ntrimp   dn    trimp tail  vss   nmos_lvt  nfin=8  l=20n                  $ pair's flavour, half the pair for a 2.8 to 3.2 mV DAC step
 Ntrimn   dp    trimn tail  vss   nmos_lvt  nfin=8  l=20n                  $ matches Ntrimp
 
 Nlatn    outn  outp  dp    vss   nmos_rvt  nfin=12 l=20n                  $ rvt lets dp fall further before regeneration
@@ -27,8 +27,8 @@ Npprdn   dn    clk   vdd   vdd   pmos_lvt  nfin=8  l=20n                  $ matc
 * Integrating capacitors, ideal because the kit has no capacitor device.
 * They return to vdd, where dp and dn are precharged, so they hold no charge
 * in reset and the noise bench's ground charge counts them.
-Cint_dp  dp    vdd   {2f*cscale}                                          $ 14 ps of integration at ss, what the doubled-wire DFE window allows
-Cint_dn  dn    vdd   {2f*cscale}                                          $ matches Cint_dp
+Cint_dp  dp    vdd   {1.8f*cscale}                                        $ 14 ps of integration at ss, what the doubled-wire DFE window allows
+Cint_dn  dn    vdd   {1.8f*cscale}                                        $ matches Cint_dp
 
 * ----------------------------------------------------------------------------
 * Set and reset buffers
