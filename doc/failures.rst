@@ -512,6 +512,183 @@ capacitors return to vdd. The wire load of dp and dn and the junctions of
 the pair and the latch nmos still return to vss, so the estimate reads high
 by their share, as it did for every slicer before.
 
+3.15 Slicer noise, fifth trial: lvt pairs and an rvt latch at the old widths
+----------------------------------------------------------------------------
+
+The input and trim pairs of note 3.13 were made lvt and the latch nmos rvt,
+with the widths, tail and precharge unchanged, and the capacitance on dp and
+dn was stepped down. Each trial ran the lane's estimate for the gain and the
+integration time, the transient measurement for the noise with up0's
+mismatch, and the clock-to-output deck of note 3.13 at ss and the lane's
+0.449 V common mode. The transient runs of this note counted 120 decisions
+at 1.5 and 3 placement sigmas. The table below gives the schematic figures
+in ``build/sl/t/TRIAL_ss``, with the slicer of note 3.13 as ``base``.
+
+===== ====== ====== =========== ============== ============ ==============
+trial Cint   gain   integration noise          clock to q   clock to q,
+      (fF)          (ps)        (mV rms)       at 2 mV (ps) 5 mV, doubled
+                                                            wires (ps)
+===== ====== ====== =========== ============== ============ ==============
+base  4.0    1.61   13.86       3.58 +- 0.49   41.8         42.6
+a     4.0    2.09   18.26       2.69 +- 0.35   52.0         51.4
+c2    2.0    2.21   11.66       2.74 +- 0.36   43.2         43.1
+c1    1.0    2.34   8.16        4.29 +- 0.58   39.1         39.2
+===== ====== ====== =========== ============== ============ ==============
+
+The gain stayed below 2.5 at every capacitance, and the noise rose as the
+capacitance fell. The tail of twice the pair holds the pair's overdrive
+high, so its gm/ID stays low. The base slicer's doubled-wire window is
+29.72 ps in the phases bench (``build/sl/ph0_ss_dw``), which trial a, 8.8 ps
+slower, cannot give. Fix: a weaker tail (note 3.16).
+
+3.16 Slicer noise, sixth trial: the tail equal to the pair
+----------------------------------------------------------
+
+With the tail at 14 fins, equal to the pair, the pair works at a lower
+overdrive. From here the transient runs counted 300 decisions, at 1.25 and 2
+placement sigmas. The figures below are schematic runs at ss in
+``build/sl/t/TRIAL_ss``, and t16c1 has a 16-fin tail.
+
+====== ====== ====== =========== ============== ============ ==============
+trial  Cint   gain   integration noise          clock to q   clock to q,
+       (fF)          (ps)        (mV rms)       at 2 mV (ps) 5 mV, doubled
+                                                             wires (ps)
+====== ====== ====== =========== ============== ============ ==============
+t14c2  2.0    2.46   15.92       2.43 +- 0.20   50.6         50.3
+t14c1  1.0    2.59   11.32       2.91 +- 0.24   44.5         44.5
+t16c1  1.0    2.54   10.62       3.14 +- 0.26   43.2         43.3
+t14c05 0.5    2.70   8.93        3.63 +- 0.30   41.6         41.9
+====== ====== ====== =========== ============== ============ ==============
+
+The gain reached 2.5, but the noise followed the capacitance on dp and dn
+and not the gain. The noise of trial c2 was split by source in transient
+(``build/sl/t/c2_ss/sp_out``, ``sp_latch`` and ``sp_pair``, 120 decisions).
+The output precharge devices alone, which give the output nodes' reset,
+gave 2.67 +- 0.36 mV, and the tail and latch devices alone 2.46 +- 0.34 mV.
+With the input pair, the trim pair and the dp and dn precharge alone, every
+decision at the four levels (+-2.9 and +-5.7 mV about the trip point) went
+one way, so their share is well below 1.5 mV. The latch's and the output
+nodes' noise is referred to the input at the moment the latch takes over,
+and a faster integration leaves dp and dn less charge to hold against it.
+Fix: a wider core at a fixed integration time (note 3.17).
+
+3.17 Slicer noise, seventh trial: a wider core breaks the kickback
+------------------------------------------------------------------
+
+A wider core raises the charge on dp and dn at a fixed integration time.
+The cores of the table below have the tail equal to the pair and the latch
+and precharge scaled with it (w21c2: pair 21, trim 9, latch nmos 15, latch
+pmos and output precharge 10, dp precharge 9). The figures are schematic
+runs at ss in ``build/sl/t/TRIAL_ss``, with 300 decisions at 1.25 and 2
+placement sigmas.
+
+======== ====== ====== ====== ====== =========== ============== ==============
+trial    pair   trim   Cint   gain   integration noise          clock to q,
+         (fins) (fins) (fF)          (ps)        (mV rms)       5 mV, doubled
+                                                                wires (ps)
+======== ====== ====== ====== ====== =========== ============== ==============
+w18c15   18     8      1.5    2.65   12.09       2.55 +- 0.21   44.0
+w21      21     9      1.0    2.79   9.57        2.78 +- 0.23   40.3
+w21c2    21     9      2.0    2.66   12.87       2.25 +- 0.18   44.1
+w21c2r10 21     10     2.0    2.60   12.87       2.27 +- 0.18   44.2
+======== ====== ====== ====== ====== =========== ============== ==============
+
+The trim pair at 9 of 21 fins gave a DAC step of 2.64, 2.65 and 2.58 mV at
+tt, ss and ff, below 2.7 mV, and 10 fins gave 2.94, 2.95 and 2.86 mV (trip
+runs without mismatch at the lane's common mode, ``build/sl/t/w21c2_CORNER``
+and ``w21c2r10_CORNER``). Trial w21c2r10 held the doubled-wire window at ss
+at 29.97 ps (``build/sl/ph_ss_dw``) and gave 1.81 +- 0.15 and 2.29 +- 0.21 mV
+at tt and ff, but its kickback at ff was 5.75 mV against the 5 mV limit
+(``build/sl/kb_ff``, 2.87 mV at ss). A 19-fin core with 9 trim fins and
+2 fF gave 5.17 mV at ff (``build/sl/t/w19c2_ff``). The kickback follows the
+pair's width, so the width is set by the kickback at ff, and the noise
+misses 2 mV at ss by about 0.5 mV with a core that the window and the
+kickback allow. Fix: the 17-fin core of note 3.18.
+
+3.18 Slicer noise, eighth trial: the core between the kickback and the DAC step
+-------------------------------------------------------------------------------
+
+The cores of the table below keep the tail equal to the pair and the latch
+nmos rvt. Each was checked at ss for its gain, noise and clock to output,
+at ff for its kickback (kickback bench on the same cells) and for its DAC
+step (trip run without mismatch). The noise runs counted 300 decisions at
+1.5 and 2.5 placement sigmas. The figures are schematic runs in
+``build/sl/t/TRIAL_CORNER``.
+
+====== ====== ====== ====== ====== ============== ============== ========== ==========
+trial  pair   trim   Cint   gain   noise          clock to q,    kickback   DAC step
+       (fins) (fins) (fF)   at ss  at ss          5 mV, doubled  at ff      at ff
+                                   (mV rms)       wires (ps)     (mV)       (mV)
+====== ====== ====== ====== ====== ============== ============== ========== ==========
+w17c2  17     8      2.0    2.57   2.50 +- 0.20   47.1           4.39       2.79
+w18r9  18     9      2.0    2.52   2.47 +- 0.20   46.4           4.82       2.97
+w16b   16     8      2.0    2.51   2.79 +- 0.22   48.2           --         --
+w16c18 16     8      1.8    2.52   2.58 +- 0.21   47.1           4.18       2.95
+====== ====== ====== ====== ====== ============== ============== ========== ==========
+
+The w17c2 core held the window at ss with doubled wires at 27.13 ps and the
+kickback, but its eight lane slicers gave DAC steps of 2.62 to 2.92 mV at ff
+(dac bench, ``build/sl/t/w17c2_ff/dac``), below 2.7 mV for up1, and 2.73 to
+3.02 mV at ss. The step follows the trim pair's share of the fins, and a
+trim pair of half the input pair centres the lane's steps in 2.7 to 3.3 mV.
+The w18r9 core leaves 0.18 mV of the kickback limit at ff, and it gives the
+w16c18 core's noise within one standard error. Fix: the w16c18 core, for its
+margin on the kickback (the w16c18 kickback is that of the sign-off run
+below). The slicer misses the 2 mV noise
+budget at ss after four recorded trials of the gain levers, with 2.58 +-
+0.21 mV against 3.58 +- 0.49 mV before. Its figures are given below.
+
+The table below gives the figures of the slicer of this change at the
+lane's common mode, 0.507, 0.449 and 0.566 V at tt, ss and ff. The gain,
+the integration time, both noise figures and clock to output come from
+``build/sl/t/w16c18_CORNER``, and the other rows from sign-off's block
+benches in ``build/sl/g/BENCH_CORNER``, with doubled wires in
+``phases_CORNER_dw``. All are schematic runs. The DAC step from codes 16 to
+48 is taken from the trip runs of the dac bench. The figures in parentheses
+are those of the slicer of note 3.13.
+
+=========================================== ======== ============== ============== ==============
+figure                                      unit     tt             ss             ff
+=========================================== ======== ============== ============== ==============
+integration gain                                     2.89 (1.77)    2.52 (1.61)    3.04 (1.86)
+integration time                            ps       9.58 (9.13)    14.10 (13.86)  6.54 (5.92)
+slicer noise, transient, with standard      mV rms   2.37 +- 0.19   2.58 +- 0.21   2.26 +- 0.18
+error                                                (2.63)         (3.58)         (2.68)
+slicer noise estimate                       mV rms   1.60 (1.59)    1.87 (1.81)    1.46 (1.49)
+clock to q at 2 mV                          ps       34.1           47.6 (41.8)    25.7
+clock to q at 5 mV, doubled wires           ps       33.8           47.1 (42.6)    25.6
+aperture delay (kickback bench)             ps       6.09 (5.15)    9.03 (7.78)    3.85 (2.99)
+DFE window                                  ps       55.23 (56.45)  39.33 (41.34)  60.96 (60.97)
+DFE window with doubled wires               ps       49.07 (50.52)  27.23 (29.72)  60.17 (61.31)
+kickback at the input                       mV       2.59 (3.30)    2.70 (2.35)    4.18 (4.54)
+kickback at the next sampling instant       mV       0.91 (1.46)    2.49 (0.45)    1.71 (2.16)
+kickback, common mode                       mV       12.71 (7.38)   8.67 (6.12)    16.85 (6.69)
+residual offset after calibration, of 32    mV       1.56 (3.19)    1.56 (2.94)    1.44 (3.19)
+largest offset before trim, of 32           mV       38.67          37.89          38.67
+DAC step of the eight slicers, 16 to 48     mV       2.87 to 3.19   2.90 to 3.22   2.77 to 3.10
+single-code DAC step of the eight slicers   mV       1.90 to 3.28   1.69 to 3.33   1.92 to 3.18
+=========================================== ======== ============== ============== ==============
+
+Every row of these benches is met at the three corners, with no wrong
+decision in the phases bench. The noise misses the 2 mV budget at every
+corner. The transient runs took 93, 160 and 75 CPU seconds at tt, ss and ff.
+The estimate reads 0.65 to 0.73 of the transient figure, because it leaves
+out the output nodes' reset and the latch, and it now only places the
+transient run's input levels. Each slicer clock now drives 48 fins of gate
+(tail and four precharge devices) against 54, and each slicer input 16 fins
+against 14.
+
+Over the common-mode range that the front end may give, 0.44 to 0.57 V, the
+gain at ss is 2.48 at 0.44 V and 2.59 at 0.47 V, and at ff 3.00 at 0.54 V
+and 3.15 at 0.57 V. Clock to output at ss and 0.44 V is 48.4 ps at 2 mV
+and 47.6 ps at 5 mV with doubled wires (``build/sl/t/w16c18_ss_cm440``,
+``_cm470``, ``w16c18_ff_cm540`` and ``_cm570``). The DAC step moves with
+the input common mode against the trim common mode that the DAC sets. With
+the input alone moved, a slicer without mismatch gave 2.68 mV at ss and
+0.47 V and 3.52 mV at ff and 0.54 V (``build/sl/t/w16c18_ss_cm470/trip`` and
+``w16c18_ff_cm540/trip``), so a front end that moves the slicer's common
+mode must move the trim common mode with it.
+
 4. Clock path
 =============
 

@@ -21,7 +21,7 @@ Nplatp   outp  outn  vdd   vdd   pmos_lvt  nfin=8  l=20n                  $ matc
 
 Npprn    outn  clk   vdd   vdd   pmos_lvt  nfin=8  l=20n                  $ precharges the output within half a 5 GHz cycle
 Npprp    outp  clk   vdd   vdd   pmos_lvt  nfin=8  l=20n                  $ matches Npprn
-Npprdp   dp    clk   vdd   vdd   pmos_lvt  nfin=8  l=20n                  $ resets dp and Cint within half a cycle at ss
+Npprdp   dp    clk   vdd   vdd   pmos_lvt  nfin=8  l=20n                  $ dp within 1.3 mV of vdd 25 ps into reset at ss
 Npprdn   dn    clk   vdd   vdd   pmos_lvt  nfin=8  l=20n                  $ matches Npprdp
 
 * Integrating capacitors, ideal because the kit has no capacitor device.
