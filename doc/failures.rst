@@ -638,21 +638,21 @@ below). The slicer misses the 2 mV noise
 budget at ss after four recorded trials of the gain levers, with 2.58 +-
 0.21 mV against 3.58 +- 0.49 mV before. Its figures are given below.
 
-The table below gives the figures of the slicer of this change at the
-lane's common mode, 0.507, 0.449 and 0.566 V at tt, ss and ff. The gain,
-the integration time, both noise figures and clock to output come from
-``build/sl/t/w16c18_CORNER``, and the other rows from sign-off's block
-benches in ``build/sl/g/BENCH_CORNER``, with doubled wires in
-``phases_CORNER_dw``. All are schematic runs. The DAC step from codes 16 to
-48 is taken from the trip runs of the dac bench. The figures in parentheses
-are those of the slicer of note 3.13.
+The table below gives the figures of the slicer of this change at the lane's
+common mode, 0.507, 0.449 and 0.566 V at tt, ss and ff. The gain, the
+integration time, both noise figures, the reach and the opening come from
+the model bench, clock to output from ``build/sl/t/w16c18_CORNER``, and the
+other rows from sign-off's block benches, all in ``build/sl/g/BENCH_CORNER``
+with doubled wires in ``phases_CORNER_dw``. All are schematic runs. The DAC
+step from codes 16 to 48 is taken from the trip runs of the dac bench. The
+figures in parentheses are those of the slicer of note 3.13.
 
 =========================================== ======== ============== ============== ==============
 figure                                      unit     tt             ss             ff
 =========================================== ======== ============== ============== ==============
-integration gain                                     2.89 (1.77)    2.52 (1.61)    3.04 (1.86)
-integration time                            ps       9.58 (9.13)    14.10 (13.86)  6.54 (5.92)
-slicer noise, transient, with standard      mV rms   2.37 +- 0.19   2.58 +- 0.21   2.26 +- 0.18
+integration gain                                     2.90 (1.77)    2.52 (1.61)    3.02 (1.86)
+integration time                            ps       9.68 (9.13)    14.10 (13.86)  6.44 (5.92)
+slicer noise, transient, with standard      mV rms   2.06 +- 0.16   2.62 +- 0.21   2.30 +- 0.19
 error                                                (2.63)         (3.58)         (2.68)
 slicer noise estimate                       mV rms   1.60 (1.59)    1.87 (1.81)    1.46 (1.49)
 clock to q at 2 mV                          ps       34.1           47.6 (41.8)    25.7
@@ -667,25 +667,33 @@ residual offset after calibration, of 32    mV       1.56 (3.19)    1.56 (2.94) 
 largest offset before trim, of 32           mV       38.67          37.89          38.67
 DAC step of the eight slicers, 16 to 48     mV       2.87 to 3.19   2.90 to 3.22   2.77 to 3.10
 single-code DAC step of the eight slicers   mV       1.90 to 3.28   1.69 to 3.33   1.92 to 3.18
+threshold reach, least DAC spare            mV       64.5, 29.2     59.0, 35.6     62.2, 28.5
+model opening at 1e-12                      UI       0.483          0.298          0.449
 =========================================== ======== ============== ============== ==============
 
 Every row of these benches is met at the three corners, with no wrong
 decision in the phases bench. The noise misses the 2 mV budget at every
-corner. The transient runs took 93, 160 and 75 CPU seconds at tt, ss and ff.
-The estimate reads 0.65 to 0.73 of the transient figure, because it leaves
-out the output nodes' reset and the latch, and it now only places the
+corner. The transient runs took 105, 116 and 88 CPU seconds at tt, ss and
+ff, with standard errors of 7.9 to 8.1 %. The same runs on the cells of
+``build/sl/t/w16c18_CORNER`` gave 2.37 +- 0.19, 2.58 +- 0.21 and 2.26 +-
+0.18 mV, a second draw of the decisions. The slicer bench's largest offset
+before trim, with the model's h1 and eye, reaches 82.0, 75.6 and 79.7 mV at
+tt, ss and ff, with 7.0, 14.3 and 6.1 mV left of 31 of the lane's smallest
+step. The estimate reads 0.63 to 0.78 of the transient figure, because it
+leaves out the output nodes' reset and the latch, and it now only places the
 transient run's input levels. Each slicer clock now drives 48 fins of gate
 (tail and four precharge devices) against 54, and each slicer input 16 fins
 against 14.
 
 Over the common-mode range that the front end may give, 0.44 to 0.57 V, the
 gain at ss is 2.48 at 0.44 V and 2.59 at 0.47 V, and at ff 3.00 at 0.54 V
-and 3.15 at 0.57 V. Clock to output at ss and 0.44 V is 48.4 ps at 2 mV
-and 47.6 ps at 5 mV with doubled wires (``build/sl/t/w16c18_ss_cm440``,
-``_cm470``, ``w16c18_ff_cm540`` and ``_cm570``). The DAC step moves with
-the input common mode against the trim common mode that the DAC sets. With
-the input alone moved, a slicer without mismatch gave 2.68 mV at ss and
-0.47 V and 3.52 mV at ff and 0.54 V (``build/sl/t/w16c18_ss_cm470/trip`` and
+and 3.15 at 0.57 V. Clock to output at ss and 0.44 V is 48.4 ps at 2 mV and
+47.6 ps at 5 mV with doubled wires (``build/sl/t/w16c18_ss_cm440``,
+``_cm470``, ``w16c18_ff_cm540`` and ``_cm570``). The DAC step moves with the
+input common mode against the trim common mode that the DAC sets. With the
+input alone moved, a slicer without mismatch gave 2.68 mV at ss and 0.47 V
+against 3.07 mV at 0.449 V, and 3.52 mV at ff and 0.54 V against 2.95 mV at
+0.566 V (``build/sl/t/w16c18_CORNER/trip`` and ``w16c18_ss_cm470/trip`` and
 ``w16c18_ff_cm540/trip``), so a front end that moves the slicer's common
 mode must move the trim common mode with it.
 
