@@ -567,10 +567,10 @@ The output precharge devices alone, which give the output nodes' reset,
 gave 2.67 +- 0.36 mV, and the tail and latch devices alone 2.46 +- 0.34 mV.
 With the input pair, the trim pair and the dp and dn precharge alone, every
 decision at the four levels (+-2.9 and +-5.7 mV about the trip point) went
-one way, so their share is well below 1.5 mV. The latch's and the output
-nodes' noise is referred to the input at the moment the latch takes over,
-and a faster integration leaves dp and dn less charge to hold against it.
-Fix: a wider core at a fixed integration time (note 3.17).
+one way, so their share is well below 1.5 mV. The output nodes and the
+latch therefore set the noise, and their share fell with more charge on dp
+and dn even where the gain fell with it. Fix: a wider core at a fixed
+integration time (note 3.17).
 
 3.17 Slicer noise, seventh trial: a wider core breaks the kickback
 ------------------------------------------------------------------
