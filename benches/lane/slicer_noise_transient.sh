@@ -26,18 +26,24 @@ run=$(run_folder "$9")
 # Bench constants
 # ----------------------------------------------------------------------------
 
-source_ohms=300          # CTLE 2 output resistance per side
-levels="-3 -1.5 1.5 3"   # input levels in placement sigmas about the noiseless trip
-cycles=30                # counted decisions a level
-warmup=1                 # decisions left out at the start of each level
-gamma=1                  # channel noise factor of the gm-driven devices
-lead_ps=15               # noise starts this long before the clock's 50 % crossing
-tail_ps=2                # and stops this long after the latch outputs split by vdd/2
+source_ohms=300             # CTLE 2 output resistance per side
+levels="-2.5 -1.5 1.5 2.5"  # input levels in placement sigmas about the noiseless trip
+cycles=75                   # counted decisions a level
+warmup=1                    # decisions left out at the start of each level
+gamma=1                     # channel noise factor of the gm-driven devices
+lead_ps=15                  # noise starts this long before the clock's 50 % crossing
+tail_ps=2                   # and stops this long after the latch outputs split by vdd/2
 period_ps=200
-seed_base=4100           # level k draws from seed seed_base + k
-span=0.20                # noiseless trip search from -span/2 to +span/2
-trip_steps=11            # 0.1 mV resolution
+seed_base=4100              # level k draws from seed seed_base + k
+span=0.20                   # noiseless trip search from -span/2 to +span/2
+trip_steps=11               # 0.1 mV resolution
 
+# The standard error of the fitted sigma is 1 / sqrt(N I) of it, with N the
+# decisions and I the mean Fisher information of a decision on sigma. The
+# levels sit wide because the estimate places them at 0.6 to 0.8 of the
+# figure, where I is about 0.5. It stays above 0.4 for a placement of 0.5
+# to 1.1 times the figure, so 300 decisions hold the error below 9 %.
+#
 # gamma is 1 rather than the long-channel 2/3, because 20 nm fins carry
 # excess channel noise, and because the estimate uses 1, so that the two
 # methods differ in the integration alone.
@@ -348,6 +354,8 @@ children_cpu slicer_noise_transient.sh "$run/times.txt"
 
 echo "slicer_noise_transient_mv_rms = $(figure sigma_mv "$run/fit.log")"
 echo "slicer_noise_transient_error_mv = $(figure sigma_error_mv "$run/fit.log")"
+awk -v s="$(figure sigma_mv "$run/fit.log")" -v e="$(figure sigma_error_mv "$run/fit.log")" \
+    'BEGIN {printf "slicer_noise_transient_error_pct = %.1f\n", 100 * e / s}'
 echo "slicer_noise_transient_trip_mv = $(figure trip_mv "$run/fit.log")"
 echo "slicer_noise_transient_noiseless_trip_mv = $trip"
 echo "slicer_noise_transient_decisions = $(figure decisions "$run/fit.log")"
