@@ -312,7 +312,7 @@ start() {
 
 # The phase curve is the longest block run, so its three decks start first.
 # Its down curve and glitch sweeps are the pi bench's. The two slicer noise
-# runs follow each other in one job of about two CPU minutes, the next
+# runs follow each other in one job of about four CPU minutes, the next
 # longest, so it starts second, and the clock path's jitter, about a minute
 # and a half, third.
 phase_jobs=$(( jobs < 3 ? jobs : 3 ))
