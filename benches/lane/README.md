@@ -25,7 +25,7 @@ belong to the model bench alone.
 | trip, eight runs | `benches/slicer/trip.sh` with each lane slicer's own mismatch at the lane's common mode | offset, DAC step, aperture delay |
 | superposition | front end alone, a pulse and 127 PRBS-7 bits at full swing, no jitter | error of the superposed pulse against the PRBS run |
 | noise | `.noise` of the front end, 10 MHz to 500 GHz | front-end noise at the slicer input |
-| slicer noise | `slicer_noise.sh`, two decisions at +-2 mV, then `slicer_noise_transient.sh` with up0's mismatch | integration gain, time and node capacitance; input-referred noise from the spread of 120 decisions |
+| slicer noise | `slicer_noise.sh`, two decisions at +-2 mV, then `slicer_noise_transient.sh` with up0's mismatch | integration gain, time and node capacitance; input-referred noise from the spread of 300 decisions |
 | clock jitter | `benches/clock/clock_jitter.sh`, two receivers and one interpolator at code 8, with and without seeded device noise | random jitter of the slicer clock's rising edge over 60 edges |
 
 The phase curve is shifted by the mean difference between the lane's ph0 to
@@ -51,11 +51,13 @@ gives the reset noise. A window starts 15 ps before the clock's 50 %
 crossing and ends 2 ps after the latch outputs split by vdd/2, and the
 sources are zero outside it. The offset DAC and bias are replaced by their
 code-32 operating point and the slicer's outputs carry wire load alone.
-The slicer makes 30 counted decisions at each of four DC inputs, +-1.5
-and +-3 times the estimate about the noiseless trip point, and `miyori
+The slicer makes 75 counted decisions at each of four DC inputs, +-1.5
+and +-2.5 times the estimate about the noiseless trip point, and `miyori
 probit` fits a normal CDF to the fraction of ones. The levels carry the
-most information on sigma where they sit 1 to 2 sigma from the trip point,
-and with 120 decisions there the standard error of sigma is about 15 %.
+most information on sigma where they sit 1 to 2 sigma from the trip point.
+The estimate reads 0.6 to 0.8 of the transient figure, so the levels sit
+near there, and with 300 decisions the standard error of sigma is about
+8 %, printed as slicer_noise_transient_error_pct.
 
 The transient figure is the slicer's. The fit takes it at its upper standard
 error, the figure plus one standard error, and the estimate only places the
@@ -111,8 +113,8 @@ and the transistor figures of the second table.
 | clock_path_shift_ps, clock_path_shift_spread_ps | lane edges against the phase curve, mean and spread over the four phases |
 | superposition_error_mv, superposition_error_pct, superposition_rms_mv | largest and rms difference of the PRBS run from the superposed pulse, share of h0 |
 | front_end_noise_mv_rms | front-end noise through the slicer's window |
-| slicer_noise_mv_rms | estimate of the slicer's own input-referred noise |
-| slicer_noise_transient_mv_rms, _error_mv | slicer noise fitted from the decisions with injected device noise, and its standard error |
+| slicer_noise_mv_rms | estimate of the slicer's own input-referred noise, which places the transient run's levels |
+| slicer_noise_transient_mv_rms, _error_mv, _error_pct | slicer noise fitted from the decisions with injected device noise, and its standard error in mV and as a share of the figure |
 | slicer_noise_transient_trip_mv, _noiseless_trip_mv | fitted and noiseless trip point of up0 |
 | slicer_noise_transient_decisions, _spacing_ps, _window_ps, _decided_ps, _gamma, _cpu_s | decisions counted, sample spacing, noise window, latch split after the clock edge, channel noise factor, CPU time of the run |
 | slicer_noise_fit_mv_rms | slicer noise that the fit takes, the transient figure plus its standard error |
