@@ -381,7 +381,28 @@ if [ "$mode" = model ]; then
         --pulse-launch-s "$(awk -v t="$fe_pulse_bit" -v u="$ui" 'BEGIN{printf "%.6e", t - u / 2}')" \
         --from "$(awk -v t="$fe_first_bit" -v u="$ui" 'BEGIN{printf "%.6e", t - u / 2}')" \
         --h0-mv "$(figure h0_mv "$run/linear/pulse/figures.log")"
+
+    # CTLE 2 pair's drain-source voltage over the same full-swing run
+    for name in ctle2_vds_min_v ctle2_vdsat_v ctle2_triode_pct; do
+        value=$(figure "$name" "$run/linear/prbs/prbs.log")
+        echo "$name = $value"
+    done
 fi
+
+# front-end noise split by source, each group through the slicer's window
+window=$(figure integration_ps "$run/logs/slicer_noise.log")
+awk -v out="$run/noise" -f "$root/benches/frontend/noise_split.awk" "$run/noise/noise_devices.raw"
+noise_groups=(termination switches ctle1_load ctle1_pair ctle1_tail ctle2_load ctle2_pair ctle2_tail bias slicer_load)
+: > "$run/noise/split.txt"
+for group in "${noise_groups[@]}"; do
+    "$bin/miyori" noise --wave "$run/noise/noise_$group.dat" --from-hz "$noise_from" --to-hz "$noise_to" \
+        --window-ps "$window" > "$run/noise/split_$group.log"
+    value=$(figure noise_mv_rms "$run/noise/split_$group.log")
+    echo "$group $value" >> "$run/noise/split.txt"
+done
+awk '{rms[NR] = $2; name[NR] = $1; sum += $2 ^ 2}
+     END {for (i = 1; i <= NR; i++) printf "front_end_noise_%s_mv_rms = %.4f\nfront_end_noise_%s_pct = %.1f\n",
+          name[i], rms[i], name[i], 100 * rms[i] ^ 2 / sum}' "$run/noise/split.txt"
 
 # noise: an estimate of the slicer's own, and the front end's through the
 # slicer's integration window

@@ -11,14 +11,16 @@ Cpadp     inp   vss  {150f*cscale}                       $ pad, ESD diodes and b
 Cpadn     inn   vss  {150f*cscale}                       $ pad, ESD diodes and bump, per leg
 
 * ----------------------------------------------------------------------------
-* Termination with a quarter tap
+* Termination with a 0.3 tap
 * ----------------------------------------------------------------------------
-* The 50 ohm leg is split 37.5 + 12.5 ohm so that CTLE 1 sees a quarter of
-* the pad swing (-12 dB at every frequency). The ratio holds over rscale.
-Rtopp     inp   tapp  {37.5*rscale}                      $ upper part of the 50 ohm leg
-Rbotp     tapp  vcm   {12.5*rscale}                      $ lower part, sets the 1/4 tap
-Rtopn     inn   tapn  {37.5*rscale}                      $ upper part of the 50 ohm leg
-Rbotn     tapn  vcm   {12.5*rscale}                      $ lower part, sets the 1/4 tap
+* The 50 ohm leg is split 35 + 15 ohm so that CTLE 1 sees 0.3 of the pad
+* swing (-10.5 dB at every frequency). The ratio holds over rscale. Most of
+* the front end's noise arises after the tap, so the tap is set as high as
+* the threshold reach allows at the corner with the largest eye.
+Rtopp     inp   tapp  {35*rscale}                        $ upper part of the 50 ohm leg
+Rbotp     tapp  vcm   {15*rscale}                        $ lower part, 0.3 tap, eye ~100 mV at tt (build/fe/t_rs300_cs140f)
+Rtopn     inn   tapn  {35*rscale}                        $ upper part of the 50 ohm leg
+Rbotn     tapn  vcm   {15*rscale}                        $ lower part, 0.3 tap, eye ~100 mV at tt (build/fe/t_rs300_cs140f)
 
 * ----------------------------------------------------------------------------
 * Series isolation switches

@@ -10,7 +10,7 @@
 Xbias   ibias vbn vcm vdd 0                      bias_gen
 Xterm   inp inn tp tn vcm cal vdd 0              rx_term
 Xctle1  tp tn c1p c1n vbn vdd 0                  ctle_stage nin=72 ntail=36 rl=280 rs=600 cs=120f
-Xctle2  c1p c1n slp sln vbn vdd 0                ctle_stage nin=144 ntail=72 rl=325 rs=300 cs=240f
+Xctle2  c1p c1n slp sln vbn vdd 0                ctle_stage nin=144 ntail=72 rl=325 rs=300 cs=140f
 
 * ----------------------------------------------------------------------------
 * Slicer load

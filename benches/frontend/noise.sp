@@ -29,11 +29,14 @@ vcal    cal  0   0
 .control
 set wr_singlescale
 set wr_vecnames
-noise v(slp,sln) vtxp dec 20 10meg 500g
+noise v(slp,sln) vtxp dec 20 10meg 500g 1
 setplot noise2
 let noise_uv = onoise_total*1e6
 echo "noise_rms_uv = $&noise_uv"
 setplot noise1
 wrdata out.dat onoise_spectrum
+* every source's own density, for the split by source
+set filetype=ascii
+write noise_devices.raw
 .endc
 .end

@@ -26,6 +26,7 @@ vcal    cal  0   0
 .control
 set wr_singlescale
 set wr_vecnames
+save all @n.xctle2.ninp[vdssat] @n.xctle2.ninn[vdssat]
 run
 let out = v(slp)-v(sln)
 let mid = v(c1p)-v(c1n)
@@ -44,5 +45,18 @@ meas tran mid_max_v max mid from=1n to=16n
 meas tran mid_min_v min mid from=1n to=16n
 meas tran tap_max_v max tap from=1n to=16n
 meas tran tap_min_v min tap from=1n to=16n
+
+* CTLE 2 pair against its saturation voltage, ninp drains sln and ninn slp
+let vds_p = v(sln) - v(xctle2.srcp)
+let vds_n = v(slp) - v(xctle2.srcn)
+let vdsat_p = @n.xctle2.ninp[vdssat]
+let vdsat_n = @n.xctle2.ninn[vdssat]
+let vds_low = (vds_p lt vds_n) * vds_p + (vds_p ge vds_n) * vds_n
+let triode = (vds_p lt vdsat_p) or (vds_n lt vdsat_n)
+meas tran ctle2_vds_min_v min vds_low from=1n to=16n
+meas tran ctle2_vdsat_v avg vdsat_p from=0.2n to=0.9n
+meas tran ctle2_triode_frac avg triode from=1n to=16n
+let ctle2_triode_pct = 100 * ctle2_triode_frac
+echo "ctle2_triode_pct = $&ctle2_triode_pct"
 .endc
 .end
