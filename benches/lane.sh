@@ -330,6 +330,7 @@ if [ "$mode" = model ]; then
     start 1 front_end_pulse front_end_run pulse "$run/linear/pulse" pulse 60
 fi
 start 1 noise front_end_run noise "$run/noise"
+start 1 startup front_end_run startup "$run/startup"
 while (( running > 0 )); do reap; done
 if [ "${#failed[@]}" -gt 0 ]; then
     for name in "${failed[@]}"; do echo "== $name"; tail -n 5 "$run/logs/$name.log"; done
@@ -403,6 +404,13 @@ done
 awk '{rms[NR] = $2; name[NR] = $1; sum += $2 ^ 2}
      END {for (i = 1; i <= NR; i++) printf "front_end_noise_%s_mv_rms = %.4f\nfront_end_noise_%s_pct = %.1f\n",
           name[i], rms[i], name[i], 100 * rms[i] ^ 2 / sum}' "$run/noise/split.txt"
+
+# The bias must reach the operating point's state from a supply ramp,
+# because the constant-gm loop also holds at zero current.
+startup_cm=$(figure cm_out_v "$run/startup/startup.log")
+echo "startup_slicer_cm_v = $startup_cm"
+awk -v a="$startup_cm" -v b="$slicer_cm" 'BEGIN {exit (a - b > 0.01 || b - a > 0.01)}' \
+    || { echo "lane.sh: the front end settles at $startup_cm V after a supply ramp, not at $slicer_cm V" >&2; exit 1; }
 
 # noise: an estimate of the slicer's own, and the front end's through the
 # slicer's integration window

@@ -57,6 +57,48 @@ slicer input is -4.1 to -4.7 mV at tt (lane bench pulse run,
 h1 search of the logic must accept a small negative h1. Fix: none yet. Less
 peaking gave smaller eyes at ff in the first trials.
 
+1.6 The quarter tap divided the signal and not the noise
+--------------------------------------------------------
+
+About 98 % of the front end's noise at the slicer input arises after the
+termination's tap, and the tail current came from the fixed 50 uA reference
+while the loads follow rscale, so the lane's eye was 62.5 mV at ss against
+81.9 mV at tt. The first trial took the tap to 0.3 (35 + 15 ohm), set the
+tails from a constant-gm loop against a resistor of the load's kind, gave
+CTLE 2 an lvt pair and cut its peaking (300 ohm with 140 fF in place of
+240 fF, chosen on the front end's PRBS eye at tt, ss and ff in
+``build/fe/t_*``). CTLE 1 takes the lvt pair too, because the sign-off
+netlist carries only the listed ctle_stage and the subcircuits under it, so
+both stages share one pair flavour. vcm moved from 0.7 to 0.8 vdd to give
+CTLE 1's tails back the 60 mV (0.207 V of vds at ss). The model bench gave
+the figures below, ss first (``build/fe/model_ss_t1``, ``model_tt_t1`` and
+``model_ff_t1``, schematic).
+
+============================================== ============ ============ ============
+figure (model bench, schematic)                ss           tt           ff
+============================================== ============ ============ ============
+h0, h1 at the slicer input (mV)                60.7, -2.4   58.9, -4.6   50.6, -1.6
+model eye height (mV), width (UI)              99.8, 0.84   98.5, 0.83   83.7, 0.83
+opening at 1e-12 (UI)                          0.342        0.505        0.412
+superposition error (%)                        3.67         2.99         2.30
+largest threshold reach, least spare (mV)      73.6, 16.3   75.0, 17.1   64.7, 31.9
+DAC step of the eight slicers (mV)             2.82 to 2.99 2.89 to 3.06 3.03 to 3.21
+front-end noise, weighted (mV rms)             1.80         1.92         1.96
+CTLE 2 pair vds min, vdsat (V)                 0.166, 0.131 0.172, 0.109 0.171, 0.101
+CTLE 2 pair time in triode (%)                 0            0            0
+slicer input common mode (V)                   0.452        0.512        0.550
+DC gain, source to slicer input                0.082        0.083        0.079
+============================================== ============ ============ ============
+
+The DC gain comes from the ac deck at 100 MHz (``build/fe/ac``) and was
+0.058, 0.064 and 0.060 before. The noise split puts 37 % in CTLE 1's load,
+28 to 32 % in its pair, 26 to 28 % in CTLE 2 and about 5 % in the
+termination, channel and switches at every corner, so the 1.2 to 1.35 times
+larger h0 came with the noise almost unchanged (1.56 to 1.86 mV before).
+The eyes at ss and tt sit at the threshold reach's limit of about 100 mV,
+H/2 of 50 mV with the slicer bench's worst offset of 38.7 mV, so the tap
+cannot rise further. Only the ss trial was needed.
+
 2. Channel and link tools
 =========================
 
@@ -1359,6 +1401,41 @@ h0 rose to 77.9 mV, the superposition error of a full-swing run to 17.1 %
 85 mV row, with CTLE 2's input pair at 0.125 V of Vds. This is the headroom
 of design review LR-8 at its worst corner so far. Fix: none yet
 (``build/crossed/model_ff_rc_high``).
+
+9.4 The tracking bias at the crossings
+--------------------------------------
+
+The constant-gm tail bias of note 1.6 holds gm times the load over the
+resistor corner, so the front end's DC gain from the source to the slicer
+input spreads 0.061 to 0.102 over the crossings against 0.040 to 0.083
+before (ac deck at 100 MHz, ``build/fe/ac``). The model bench ran at three
+crossings with the signoff header of the ss or ff run and rscale, cscale,
+vdd or temperature changed (``build/fe/crossed/model_*``, schematic).
+
+============================================== ============ ============ ============
+figure (model bench, schematic)                ss_rc_low    ff_hot_low   ff_rc_high
+============================================== ============ ============ ============
+DC gain, source to slicer input                0.061        0.069        0.102
+h0, h1 at the slicer input (mV)                33.7, +3.3   40.7, +0.7   88.0, -12.3
+training on the model                          done         done         done
+model eye height (mV)                          47.1         65.4         142.0
+opening at 1e-12 (UI)                          -0.073       0.310        0.512
+superposition error (%)                        1.80         2.70         5.99
+largest threshold reach, least spare (mV)      48.4, 38.0   54.6, 39.3   104.3, -9.3
+DAC step of the eight slicers (mV)             2.71 to 2.88 2.93 to 3.14 2.99 to 3.15
+CTLE 2 pair vds min (V)                        0.202        0.151        0.137
+slicer input common mode (V)                   0.456        0.447        0.566
+============================================== ============ ============ ============
+
+ss_rc_low now trains, and the DAC step stays within 3 mV +- 10 % at all
+three crossings (note 9.2), because the trim sinks and the CTLE 2 load now
+drop nearly the same voltage at every resistor corner. ff_rc_high is worse
+than before (reach 86.6 mV, eye 107 mV). The gain at 10 GHz goes with gm
+over the degeneration capacitor's admittance, which the constant-gm bias
+makes proportional to 1/(R C), so fast devices with R and C at 1.15 peak by
+13.2 dB against 10.1 dB at ff. Fix: none yet. A degeneration capacitor that
+does not follow cscale, or a bias that follows the capacitors as well as
+the resistors, would hold the peaking at the crossings.
 
 10. Logic flow
 ==============

@@ -28,8 +28,8 @@ Cdeg      srcp  srcn  {cs*cscale}                         $ zero near 2.2 GHz, p
 * ----------------------------------------------------------------------------
 * Tails
 * ----------------------------------------------------------------------------
-Ntailp    srcp  vbn   vss   vss  nmos_lvt nfin={ntail} l=20n  $ ntail/6 x 50 uA, 7.8 uA/fin at vov ~85 mV, gm/ID ~10
-Ntailn    srcn  vbn   vss   vss  nmos_lvt nfin={ntail} l=20n  $ ntail/6 x 50 uA, 7.8 uA/fin at vov ~85 mV, gm/ID ~10
+Ntailp    srcp  vbn   vss   vss  nmos_lvt nfin={ntail} l=20n  $ ntail/6 x bias_gen's 48 uA at tt, 8 uA/fin, gm/ID ~10
+Ntailn    srcn  vbn   vss   vss  nmos_lvt nfin={ntail} l=20n  $ ntail/6 x bias_gen's 48 uA at tt, 8 uA/fin, gm/ID ~10
 
 * ----------------------------------------------------------------------------
 * Local wires

@@ -35,8 +35,12 @@ let ctle2 = db(v(slp)-v(sln)) - db(v(c1p)-v(c1n))
 let front = db(v(slp)-v(sln)) - db(v(inp)-v(inn))
 let pair = db(v(slp)-v(sln)) - tap
 let tappad = tap - db(v(inp)-v(inn))
+let source = db(v(slp)-v(sln))
 wrdata out.dat front pair ctle1 ctle2
 meas ac tap_db find tappad at=100meg
+meas ac source_dc_db find source at=100meg
+let source_dc_gain = 10^(source_dc_db/20)
+echo "source_dc_gain = $&source_dc_gain"
 meas ac ctle1_dc_db find ctle1 at=100meg
 meas ac ctle1_10g_db find ctle1 at=10g
 meas ac ctle2_dc_db find ctle2 at=100meg
