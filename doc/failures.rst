@@ -71,19 +71,22 @@ CTLE 2 an lvt pair and cut its peaking (300 ohm with 140 fF in place of
 netlist carries only the listed ctle_stage and the subcircuits under it, so
 both stages share one pair flavour. vcm moved from 0.7 to 0.8 vdd to give
 CTLE 1's tails back the 60 mV (0.207 V of vds at ss). The model bench gave
-the figures below, ss first (``build/fe/model_ss_t1``, ``model_tt_t1`` and
-``model_ff_t1``, schematic).
+the figures below, ss first (``build/fe/model_ss_t1``, and with the
+start-up device of note 1.7 ``model_ss_t2``, ``model_tt_t2`` and
+``model_ff_t2``, whose figures are listed, schematic).
 
 ============================================== ============ ============ ============
 figure (model bench, schematic)                ss           tt           ff
 ============================================== ============ ============ ============
 h0, h1 at the slicer input (mV)                60.7, -2.4   58.9, -4.6   50.6, -1.6
 model eye height (mV), width (UI)              99.8, 0.84   98.5, 0.83   83.7, 0.83
-opening at 1e-12 (UI)                          0.342        0.505        0.412
+opening at 1e-12 (UI)                          0.336        0.505        0.418
 superposition error (%)                        3.67         2.99         2.30
 largest threshold reach, least spare (mV)      73.6, 16.3   75.0, 17.1   64.7, 31.9
 DAC step of the eight slicers (mV)             2.82 to 2.99 2.89 to 3.06 3.03 to 3.21
-front-end noise, weighted (mV rms)             1.80         1.92         1.96
+adjacent-code DAC steps, dac bench (mV)        1.64 to 3.09 1.92 to 3.15 2.09 to 3.29
+front-end noise, weighted (mV rms)             1.80         1.92         1.95
+slicer noise taken by the fit (mV rms)         3.49         2.34         2.18
 CTLE 2 pair vds min, vdsat (V)                 0.166, 0.131 0.172, 0.109 0.171, 0.101
 CTLE 2 pair time in triode (%)                 0            0            0
 slicer input common mode (V)                   0.452        0.512        0.550
@@ -91,13 +94,64 @@ DC gain, source to slicer input                0.082        0.083        0.079
 ============================================== ============ ============ ============
 
 The DC gain comes from the ac deck at 100 MHz (``build/fe/ac``) and was
-0.058, 0.064 and 0.060 before. The noise split puts 37 % in CTLE 1's load,
-28 to 32 % in its pair, 26 to 28 % in CTLE 2 and about 5 % in the
-termination, channel and switches at every corner, so the 1.2 to 1.35 times
-larger h0 came with the noise almost unchanged (1.56 to 1.86 mV before).
-The eyes at ss and tt sit at the threshold reach's limit of about 100 mV,
-H/2 of 50 mV with the slicer bench's worst offset of 38.7 mV, so the tap
-cannot rise further. Only the ss trial was needed.
+0.058, 0.064 and 0.060 before. The same PRBS deck on the former slvt pair at
+ss gives 0.117 V of vds at least against 0.131 V of vdsat, and 78 % of the
+run in triode (``build/fe/ac/old_prbs_ss``). The noise split puts 37 % in
+CTLE 1's load, 28 to 32 % in its pair, 26 to 29 % in CTLE 2 and about 5 % in
+the termination, channel and switches at every corner, so the 1.2 to 1.35
+times larger h0 came with the noise almost unchanged (1.56 to 1.86 mV
+before). The eyes of about 100 mV at ss and tt break the threshold reach
+over the slicer bench's 32 seeds, whose worst offset before trim is
+38.7 mV: with |h1| near 2.4 mV and a step of 2.82 mV, a reach of at most
+85 mV and 3 mV of spare hold only for H up to about 86 mV (note 1.8).
+
+1.7 The constant-gm bias stayed off after a supply ramp
+-------------------------------------------------------
+
+The constant-gm loop also holds at a few nA. Its first start-up device, one
+rvt fin from the reference diode's gate into nref, let the loop settle there
+after a 10 ns supply ramp at tt, ff and ff with R and C at 1.15 (vbn 0.078,
+0.074 and 0.062 V, CTLE 2 outputs at vdd), while the operating point found
+the running state at every corner, so the model bench did not show it
+(startup deck, ``build/fe/startup``). Fix: two lvt fins, which start the
+loop at tt, ss, ff and the three crossings of note 9.4 and leave vbn at the
+operating point unchanged to 0.1 mV. The model bench runs the start-up deck
+and fails when the slicer common mode after the ramp is more than 10 mV from
+the operating point's.
+
+1.8 The first tracking front end broke the reach over the 32 seeds
+------------------------------------------------------------------
+
+The eyes of note 1.6 (99.8 mV at ss, 98.5 mV at tt) leave a reach of
+38.7 + 2.4 + 49.9 = 91 mV for the slicer bench's worst seed against the
+85 mV row, and no spare. The tap was kept at 0.3, because the noise arises
+after it, and the gain was cut at the end of the chain instead: CTLE 2's
+pair went from 144 to 84 lvt fins, which lowers its gm at the same tail
+current and leaves CTLE 1's noise and signal in the same ratio. On the
+front end's PRBS eye 96 fins gave 88.5 and 85.9 mV at tt and ss and 84 fins
+83.9 and 81.6 mV (``build/fe/t2_nin*``). The model bench at ss gave
+(``build/fe/model_ss_t3``, schematic):
+
+============================================== ============ ============
+figure (model bench, ss, schematic)            trial 1      trial 2
+============================================== ============ ============
+CTLE 2 pair fins                               144          84
+h0, h1 at the slicer input (mV)                60.7, -2.4   50.1, -0.1
+model eye height (mV), width (UI)              99.8, 0.84   83.1, 0.85
+opening at 1e-12 (UI)                          0.336        0.318
+superposition error (%)                        3.67         2.59
+largest threshold reach, least spare (mV)      73.6, 16.3   63.0, 24.1
+DAC step of the eight slicers (mV)             2.82 to 2.99 2.73 to 2.89
+front-end noise, weighted (mV rms)             1.80         1.59
+CTLE 2 pair vds min, vdsat (V)                 0.166, 0.131 0.225, 0.154
+CTLE 2 pair time in triode (%)                 0            0
+slicer input common mode (V)                   0.452        0.461
+============================================== ============ ============
+
+The smaller pair needs more gate voltage, so its sources sit lower and
+its tails lose 4 % of their current at ss. The slicer common mode rose by
+9 mV and the DAC step fell by 3 %, still within its row. With the worst seed the reach is
+38.7 + |h1| + 41.6 mV, within 85 mV at ss.
 
 2. Channel and link tools
 =========================
@@ -1423,13 +1477,18 @@ opening at 1e-12 (UI)                          -0.073       0.310        0.512
 superposition error (%)                        1.80         2.70         5.99
 largest threshold reach, least spare (mV)      48.4, 38.0   54.6, 39.3   104.3, -9.3
 DAC step of the eight slicers (mV)             2.71 to 2.88 2.93 to 3.14 2.99 to 3.15
+adjacent-code DAC steps, dac bench (mV)        1.17 to 3.02 1.81 to 3.24 2.31 to 3.21
 CTLE 2 pair vds min (V)                        0.202        0.151        0.137
 slicer input common mode (V)                   0.456        0.447        0.566
 ============================================== ============ ============ ============
 
 ss_rc_low now trains, and the DAC step stays within 3 mV +- 10 % at all
 three crossings (note 9.2), because the trim sinks and the CTLE 2 load now
-drop nearly the same voltage at every resistor corner. ff_rc_high is worse
+drop nearly the same voltage at every resistor corner. The smallest
+adjacent-code step, from code 31 to 32 where every bit changes, is 1.17 mV
+at ss_rc_low against the project's 1.5 mV. It was 1.17 mV with the former
+bias as well (``build/fe/crossed/dac_*``), so it lies in the ladder and its
+drivers and not in the trim common mode. Fix: none yet. ff_rc_high is worse
 than before (reach 86.6 mV, eye 107 mV). The gain at 10 GHz goes with gm
 over the degeneration capacitor's admittance, which the constant-gm bias
 makes proportional to 1/(R C), so fast devices with R and C at 1.15 peak by

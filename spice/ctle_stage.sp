@@ -16,8 +16,8 @@ Rln       vdd   outn  {rl*rscale}                         $ 280 (CTLE 1) drops 8
 * ----------------------------------------------------------------------------
 * inp pulls outn down, so the drains are swapped to keep the stage
 * non-inverting from inp/inn to outp/outn.
-Ninp      outn  inp   srcp  vss  nmos_lvt  nfin={nin} l=20n   $ lvt, sources ~60 mV under slvt, CTLE 2 vds 0.21 V at ss
-Ninn      outp  inn   srcn  vss  nmos_lvt  nfin={nin} l=20n   $ lvt, sources ~60 mV under slvt, CTLE 2 vds 0.21 V at ss
+Ninp      outn  inp   srcp  vss  nmos_lvt  nfin={nin} l=20n   $ lvt, sources ~60 mV under slvt, CTLE 2 vds >= 0.22 V at ss
+Ninn      outp  inn   srcn  vss  nmos_lvt  nfin={nin} l=20n   $ lvt, sources ~60 mV under slvt, CTLE 2 vds >= 0.22 V at ss
 
 * ----------------------------------------------------------------------------
 * Degeneration
