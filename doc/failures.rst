@@ -148,10 +148,28 @@ CTLE 2 pair time in triode (%)                 0            0
 slicer input common mode (V)                   0.452        0.461
 ============================================== ============ ============
 
-The smaller pair needs more gate voltage, so its sources sit lower and
-its tails lose 4 % of their current at ss. The slicer common mode rose by
-9 mV and the DAC step fell by 3 %, still within its row. With the worst seed the reach is
-38.7 + |h1| + 41.6 mV, within 85 mV at ss.
+The smaller pair needs more gate voltage, so its sources sit lower and its
+tails lose 4 % of their current at ss. The slicer common mode rose by 9 mV
+and the DAC step fell by 3 %, still within its row. With the worst seed the
+reach is 38.7 + |h1| + 41.6 mV, within 85 mV at ss. tt and ff followed
+(``build/fe/model_tt_t3`` and ``model_ff_t3``):
+
+============================================== ============ ============ ============
+figure (model bench, trial 2, schematic)       ss           tt           ff
+============================================== ============ ============ ============
+h0, h1 at the slicer input (mV)                50.1, -0.1   48.7, -2.2   42.6, -0.1
+model eye height (mV), width (UI)              83.1, 0.85   81.1, 0.83   66.2, 0.80
+opening at 1e-12 (UI)                          0.318        0.482        0.361
+superposition error (%)                        2.59         2.55         2.11
+largest threshold reach, least spare (mV)      63.0, 24.1   64.0, 27.1   54.3, 41.3
+DAC step of the eight slicers (mV)             2.73 to 2.89 2.86 to 3.02 3.00 to 3.18
+front-end noise, weighted (mV rms)             1.59         1.70         1.78
+CTLE 2 pair vds min, vdsat (V)                 0.225, 0.154 0.219, 0.129 0.214, 0.121
+slicer input common mode (V)                   0.461        0.516        0.553
+============================================== ============ ============ ============
+
+The eye at ss now exceeds tt's, and the opening at ff fell from 0.424 to
+0.361 UI with its eye (73.2 mV before).
 
 2. Channel and link tools
 =========================
@@ -1460,41 +1478,52 @@ of design review LR-8 at its worst corner so far. Fix: none yet
 --------------------------------------
 
 The constant-gm tail bias of note 1.6 holds gm times the load over the
-resistor corner, so the front end's DC gain from the source to the slicer
-input spreads 0.061 to 0.102 over the crossings against 0.040 to 0.083
-before (ac deck at 100 MHz, ``build/fe/ac``). The model bench ran at three
+resistor corner. With the front end of note 1.8 the DC gain from the source
+to the slicer input is 0.072, 0.072 and 0.069 at tt, ss and ff, and 0.052
+to 0.091 over the crossings against 0.040 to 0.083 before (ac deck at
+100 MHz, ``build/fe/ac/t3_*`` and ``old_*``). The model bench ran at three
 crossings with the signoff header of the ss or ff run and rscale, cscale,
-vdd or temperature changed (``build/fe/crossed/model_*``, schematic).
+vdd or temperature changed (``build/fe/crossed/model3_*``, schematic, and
+``model_*`` for the front end of note 1.6).
 
 ============================================== ============ ============ ============
 figure (model bench, schematic)                ss_rc_low    ff_hot_low   ff_rc_high
 ============================================== ============ ============ ============
-DC gain, source to slicer input                0.061        0.069        0.102
-h0, h1 at the slicer input (mV)                33.7, +3.3   40.7, +0.7   88.0, -12.3
+DC gain, source to slicer input                0.052        0.062        0.091
+h0, h1 at the slicer input (mV)                27.7, +4.1   35.0, +1.6   75.3, -7.6
 training on the model                          done         done         done
-model eye height (mV)                          47.1         65.4         142.0
-opening at 1e-12 (UI)                          -0.073       0.310        0.512
-superposition error (%)                        1.80         2.70         5.99
-largest threshold reach, least spare (mV)      48.4, 38.0   54.6, 39.3   104.3, -9.3
-DAC step of the eight slicers (mV)             2.71 to 2.88 2.93 to 3.14 2.99 to 3.15
-adjacent-code DAC steps, dac bench (mV)        1.17 to 3.02 1.81 to 3.24 2.31 to 3.21
-CTLE 2 pair vds min (V)                        0.202        0.151        0.137
-slicer input common mode (V)                   0.456        0.447        0.566
+model eye height (mV)                          39.6         53.8         118.7
+opening at 1e-12 (UI)                          -0.074       0.232        0.488
+superposition error (%)                        1.64         2.07         5.10
+largest threshold reach, least spare (mV)      45.4, 36.2   49.8, 41.4   88.0, 6.5
+DAC step of the eight slicers (mV)             2.55 to 2.71 2.84 to 3.04 2.96 to 3.13
+CTLE 2 pair vds min (V)                        0.270        0.205        0.177
+slicer input common mode (V)                   0.472        0.455        0.568
 ============================================== ============ ============ ============
 
-ss_rc_low now trains, and the DAC step stays within 3 mV +- 10 % at all
-three crossings (note 9.2), because the trim sinks and the CTLE 2 load now
-drop nearly the same voltage at every resistor corner. The smallest
-adjacent-code step, from code 31 to 32 where every bit changes, is 1.17 mV
-at ss_rc_low against the project's 1.5 mV. It was 1.17 mV with the former
-bias as well (``build/fe/crossed/dac_*``), so it lies in the ladder and its
-drivers and not in the trim common mode. Fix: none yet. ff_rc_high is worse
-than before (reach 86.6 mV, eye 107 mV). The gain at 10 GHz goes with gm
-over the degeneration capacitor's admittance, which the constant-gm bias
-makes proportional to 1/(R C), so fast devices with R and C at 1.15 peak by
-13.2 dB against 10.1 dB at ff. Fix: none yet. A degeneration capacitor that
-does not follow cscale, or a bias that follows the capacitors as well as
-the resistors, would hold the peaking at the crossings.
+ss_rc_low now trains, where it failed before at the h1 search, and
+ff_hot_low and ff_rc_high keep the DAC step within 3 mV +- 10 % (note 9.2).
+With the 144-fin pair of note 1.6 all three crossings held the step (2.71 to
+2.88, 2.93 to 3.14 and 2.99 to 3.15 mV), because the trim sinks and the CTLE
+2 load dropped nearly the same voltage at every resistor corner. The 84-fin
+pair's sources sit lower on CTLE 2's tails, which at ss_rc_low carry 1.5
+times ss's current and lose part of it in triode, so the slicer common mode
+rose from 0.456 to 0.472 V and the step fell to 2.55 mV. Fix: none yet. More
+headroom under CTLE 2's pair, or a trim pull-up that follows the slicer
+common mode rather than a replica of the load, would remove it.
+
+The smallest adjacent-code step of the dac bench at ss_rc_low, from code 31
+to 32 where every bit changes, was 1.17 mV against the project's 1.5 mV
+with the front end of note 1.6 and with the former bias alike
+(``build/fe/crossed/dac_*``), so it lies in the ladder and its drivers.
+
+ff_rc_high keeps a reach just over the row, 88.0 mV against 86.6 mV before
+(107 mV of eye before). The gain at 10 GHz goes with gm over the
+degeneration capacitor's admittance, which the constant-gm bias makes
+proportional to 1/(R C), so fast devices with R and C at 1.15 peak by
+12.5 dB against 9.5 dB at ff. Fix: none yet. A degeneration capacitor that
+does not follow cscale, or a bias that follows the capacitors as well as the
+resistors, would hold the peaking at the crossings.
 
 10. Logic flow
 ==============
