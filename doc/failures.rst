@@ -57,6 +57,120 @@ slicer input is -4.1 to -4.7 mV at tt (lane bench pulse run,
 h1 search of the logic must accept a small negative h1. Fix: none yet. Less
 peaking gave smaller eyes at ff in the first trials.
 
+1.6 The quarter tap divided the signal and not the noise
+--------------------------------------------------------
+
+About 98 % of the front end's noise at the slicer input arises after the
+termination's tap, and the tail current came from the fixed 50 uA reference
+while the loads follow rscale, so the lane's eye was 62.5 mV at ss against
+81.9 mV at tt. The first trial took the tap to 0.3 (35 + 15 ohm), set the
+tails from a constant-gm loop against a resistor of the load's kind, gave
+CTLE 2 an lvt pair and cut its peaking (300 ohm with 140 fF in place of
+240 fF, chosen on the front end's PRBS eye at tt, ss and ff in
+``build/fe/t_*``). CTLE 1 takes the lvt pair too, because the sign-off
+netlist carries only the listed ctle_stage and the subcircuits under it, so
+both stages share one pair flavour. vcm moved from 0.7 to 0.8 vdd to give
+CTLE 1's tails back the 60 mV (0.207 V of vds at ss). The model bench gave
+the figures below, ss first (``build/fe/model_ss_t1``, and with the
+start-up device of note 1.7 ``model_ss_t2``, ``model_tt_t2`` and
+``model_ff_t2``, whose figures are listed, schematic).
+
+============================================== ============ ============ ============
+figure (model bench, schematic)                ss           tt           ff
+============================================== ============ ============ ============
+h0, h1 at the slicer input (mV)                60.7, -2.4   58.9, -4.6   50.6, -1.6
+model eye height (mV), width (UI)              99.8, 0.84   98.5, 0.83   83.7, 0.83
+opening at 1e-12 (UI)                          0.336        0.505        0.418
+superposition error (%)                        3.67         2.99         2.30
+largest threshold reach, least spare (mV)      73.6, 16.3   75.0, 17.1   64.7, 31.9
+DAC step of the eight slicers (mV)             2.82 to 2.99 2.89 to 3.06 3.03 to 3.21
+adjacent-code DAC steps, dac bench (mV)        1.64 to 3.09 1.92 to 3.15 2.09 to 3.29
+front-end noise, weighted (mV rms)             1.80         1.92         1.95
+slicer noise taken by the fit (mV rms)         3.49         2.34         2.18
+CTLE 2 pair vds min, vdsat (V)                 0.166, 0.131 0.172, 0.109 0.171, 0.101
+CTLE 2 pair time in triode (%)                 0            0            0
+slicer input common mode (V)                   0.452        0.512        0.550
+DC gain, source to slicer input                0.082        0.083        0.079
+============================================== ============ ============ ============
+
+The DC gain comes from the ac deck at 100 MHz (``build/fe/ac``) and was
+0.058, 0.064 and 0.060 before. The same PRBS deck on the former slvt pair at
+ss gives 0.117 V of vds at least against 0.131 V of vdsat, and 78 % of the
+run in triode (``build/fe/ac/old_prbs_ss``). The noise split puts 37 % in
+CTLE 1's load, 28 to 32 % in its pair, 26 to 29 % in CTLE 2 and about 5 % in
+the termination, channel and switches at every corner, so the 1.2 to 1.35
+times larger h0 came with the noise almost unchanged (1.56 to 1.86 mV
+before). The eyes of about 100 mV at ss and tt break the threshold reach
+over the slicer bench's 32 seeds, whose worst offset before trim is
+38.7 mV: with |h1| near 2.4 mV and a step of 2.82 mV, a reach of at most
+85 mV and 3 mV of spare hold only for H up to about 86 mV (note 1.8).
+
+1.7 The constant-gm bias stayed off after a supply ramp
+-------------------------------------------------------
+
+The constant-gm loop also holds at a few nA. Its first start-up device, one
+rvt fin from the reference diode's gate into nref, let the loop settle there
+after a 10 ns supply ramp at tt, ff and ff with R and C at 1.15 (vbn 0.078,
+0.074 and 0.062 V, CTLE 2 outputs at vdd), while the operating point found
+the running state at every corner, so the model bench did not show it
+(startup deck, ``build/fe/startup``). Fix: two lvt fins, which start the
+loop at tt, ss, ff and the three crossings of note 9.4 and leave vbn at the
+operating point unchanged to 0.1 mV. The model bench runs the start-up deck
+and fails when the slicer common mode after the ramp is more than 10 mV from
+the operating point's.
+
+1.8 The first tracking front end broke the reach over the 32 seeds
+------------------------------------------------------------------
+
+The eyes of note 1.6 (99.8 mV at ss, 98.5 mV at tt) leave a reach of
+38.7 + 2.4 + 49.9 = 91 mV for the slicer bench's worst seed against the
+85 mV row, and no spare. The tap was kept at 0.3, because the noise arises
+after it, and the gain was cut at the end of the chain instead: CTLE 2's
+pair went from 144 to 84 lvt fins, which lowers its gm at the same tail
+current and leaves CTLE 1's noise and signal in the same ratio. On the
+front end's PRBS eye 96 fins gave 88.5 and 85.9 mV at tt and ss and 84 fins
+83.9 and 81.6 mV (``build/fe/t2_nin*``). The model bench at ss gave
+(``build/fe/model_ss_t3``, schematic):
+
+============================================== ============ ============
+figure (model bench, ss, schematic)            trial 1      trial 2
+============================================== ============ ============
+CTLE 2 pair fins                               144          84
+h0, h1 at the slicer input (mV)                60.7, -2.4   50.1, -0.1
+model eye height (mV), width (UI)              99.8, 0.84   83.1, 0.85
+opening at 1e-12 (UI)                          0.336        0.318
+superposition error (%)                        3.67         2.59
+largest threshold reach, least spare (mV)      73.6, 16.3   63.0, 24.1
+DAC step of the eight slicers (mV)             2.82 to 2.99 2.73 to 2.89
+front-end noise, weighted (mV rms)             1.80         1.59
+CTLE 2 pair vds min, vdsat (V)                 0.166, 0.131 0.225, 0.154
+CTLE 2 pair time in triode (%)                 0            0
+slicer input common mode (V)                   0.452        0.461
+============================================== ============ ============
+
+The smaller pair needs more gate voltage, so its sources sit lower and its
+tails lose 4 % of their current at ss. The slicer common mode rose by 9 mV
+and the DAC step fell by 3 %, still within its row. With the worst seed the
+reach is 38.7 + |h1| + 41.6 mV, within 85 mV at ss. tt and ff followed
+(``build/fe/model_tt_t3`` and ``model_ff_t3``):
+
+============================================== ============ ============ ============
+figure (model bench, trial 2, schematic)       ss           tt           ff
+============================================== ============ ============ ============
+h0, h1 at the slicer input (mV)                50.1, -0.1   48.7, -2.2   42.6, -0.1
+model eye height (mV), width (UI)              83.1, 0.85   81.1, 0.83   66.2, 0.80
+opening at 1e-12 (UI)                          0.318        0.482        0.361
+superposition error (%)                        2.59         2.55         2.11
+largest threshold reach, least spare (mV)      63.0, 24.1   64.0, 27.1   54.3, 41.3
+DAC step of the eight slicers (mV)             2.73 to 2.89 2.86 to 3.02 3.00 to 3.18
+front-end noise, weighted (mV rms)             1.59         1.70         1.78
+CTLE 2 pair vds min, vdsat (V)                 0.225, 0.154 0.219, 0.129 0.214, 0.121
+slicer input common mode (V)                   0.461        0.516        0.553
+============================================== ============ ============ ============
+
+The eye at ss now exceeds tt's, and the opening at ff fell from 0.424 to
+0.361 UI with its eye (73.2 mV before).
+
 2. Channel and link tools
 =========================
 
@@ -1544,6 +1658,57 @@ h0 rose to 77.9 mV, the superposition error of a full-swing run to 17.1 %
 85 mV row, with CTLE 2's input pair at 0.125 V of Vds. This is the headroom
 of design review LR-8 at its worst corner so far. Fix: none yet
 (``build/crossed/model_ff_rc_high``).
+
+9.4 The tracking bias at the crossings
+--------------------------------------
+
+The constant-gm tail bias of note 1.6 holds gm times the load over the
+resistor corner. With the front end of note 1.8 the DC gain from the source
+to the slicer input is 0.072, 0.072 and 0.069 at tt, ss and ff, and 0.052
+to 0.091 over the crossings against 0.040 to 0.083 before (ac deck at
+100 MHz, ``build/fe/ac/t3_*`` and ``old_*``). The model bench ran at three
+crossings with the signoff header of the ss or ff run and rscale, cscale,
+vdd or temperature changed (``build/fe/crossed/model3_*``, schematic, and
+``model_*`` for the front end of note 1.6).
+
+============================================== ============ ============ ============
+figure (model bench, schematic)                ss_rc_low    ff_hot_low   ff_rc_high
+============================================== ============ ============ ============
+DC gain, source to slicer input                0.052        0.062        0.091
+h0, h1 at the slicer input (mV)                27.7, +4.1   35.0, +1.6   75.3, -7.6
+training on the model                          done         done         done
+model eye height (mV)                          39.6         53.8         118.7
+opening at 1e-12 (UI)                          -0.074       0.232        0.488
+superposition error (%)                        1.64         2.07         5.10
+largest threshold reach, least spare (mV)      45.4, 36.2   49.8, 41.4   88.0, 6.5
+DAC step of the eight slicers (mV)             2.55 to 2.71 2.84 to 3.04 2.96 to 3.13
+CTLE 2 pair vds min (V)                        0.270        0.205        0.177
+slicer input common mode (V)                   0.472        0.455        0.568
+============================================== ============ ============ ============
+
+ss_rc_low now trains, where it failed before at the h1 search, and
+ff_hot_low and ff_rc_high keep the DAC step within 3 mV +- 10 % (note 9.2).
+With the 144-fin pair of note 1.6 all three crossings held the step (2.71 to
+2.88, 2.93 to 3.14 and 2.99 to 3.15 mV), because the trim sinks and the CTLE
+2 load dropped nearly the same voltage at every resistor corner. The 84-fin
+pair's sources sit lower on CTLE 2's tails, which at ss_rc_low carry 1.5
+times ss's current and lose part of it in triode, so the slicer common mode
+rose from 0.456 to 0.472 V and the step fell to 2.55 mV. Fix: none yet. More
+headroom under CTLE 2's pair, or a trim pull-up that follows the slicer
+common mode rather than a replica of the load, would remove it.
+
+The smallest adjacent-code step of the dac bench at ss_rc_low, from code 31
+to 32 where every bit changes, was 1.17 mV against the project's 1.5 mV
+with the front end of note 1.6 and with the former bias alike
+(``build/fe/crossed/dac_*``), so it lies in the ladder and its drivers.
+
+ff_rc_high keeps a reach just over the row, 88.0 mV against 86.6 mV before
+(107 mV of eye before). The gain at 10 GHz goes with gm over the
+degeneration capacitor's admittance, which the constant-gm bias makes
+proportional to 1/(R C), so fast devices with R and C at 1.15 peak by
+12.5 dB against 9.5 dB at ff. Fix: none yet. A degeneration capacitor that
+does not follow cscale, or a bias that follows the capacitors as well as the
+resistors, would hold the peaking at the crossings.
 
 10. Logic flow
 ==============

@@ -16,8 +16,8 @@ Rln       vdd   outn  {rl*rscale}                         $ 280 (CTLE 1) drops 8
 * ----------------------------------------------------------------------------
 * inp pulls outn down, so the drains are swapped to keep the stage
 * non-inverting from inp/inn to outp/outn.
-Ninp      outn  inp   srcp  vss  nmos_slvt nfin={nin} l=20n   $ gm/ID 16 at 3.9 uA/fin, vov ~30 mV, low vgs for headroom
-Ninn      outp  inn   srcn  vss  nmos_slvt nfin={nin} l=20n   $ gm/ID 16 at 3.9 uA/fin, vov ~30 mV, low vgs for headroom
+Ninp      outn  inp   srcp  vss  nmos_lvt  nfin={nin} l=20n   $ lvt, sources ~60 mV under slvt, CTLE 2 vds >= 0.22 V at ss
+Ninn      outp  inn   srcn  vss  nmos_lvt  nfin={nin} l=20n   $ lvt, sources ~60 mV under slvt, CTLE 2 vds >= 0.22 V at ss
 
 * ----------------------------------------------------------------------------
 * Degeneration
@@ -28,8 +28,8 @@ Cdeg      srcp  srcn  {cs*cscale}                         $ zero near 2.2 GHz, p
 * ----------------------------------------------------------------------------
 * Tails
 * ----------------------------------------------------------------------------
-Ntailp    srcp  vbn   vss   vss  nmos_lvt nfin={ntail} l=20n  $ ntail/6 x 50 uA, 7.8 uA/fin at vov ~85 mV, gm/ID ~10
-Ntailn    srcn  vbn   vss   vss  nmos_lvt nfin={ntail} l=20n  $ ntail/6 x 50 uA, 7.8 uA/fin at vov ~85 mV, gm/ID ~10
+Ntailp    srcp  vbn   vss   vss  nmos_lvt nfin={ntail} l=20n  $ ntail/6 x bias_gen's 48 uA at tt, 8 uA/fin, gm/ID ~10
+Ntailn    srcn  vbn   vss   vss  nmos_lvt nfin={ntail} l=20n  $ ntail/6 x bias_gen's 48 uA at tt, 8 uA/fin, gm/ID ~10
 
 * ----------------------------------------------------------------------------
 * Local wires

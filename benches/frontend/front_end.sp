@@ -6,37 +6,39 @@
 * Blocks
 * ----------------------------------------------------------------------------
 * CTLE 2 runs twice the current of CTLE 1, so its loads can be 325 ohm,
-* which keeps the slicers' kickback small.
+* which keeps the slicers' kickback small. Its pair has only 84 fins, which
+* cuts the gain after the noise of CTLE 1 and holds the eye near 85 mV for
+* the threshold reach (design failures, note 1.8).
 Xbias   ibias vbn vcm vdd 0                      bias_gen
 Xterm   inp inn tp tn vcm cal vdd 0              rx_term
 Xctle1  tp tn c1p c1n vbn vdd 0                  ctle_stage nin=72 ntail=36 rl=280 rs=600 cs=120f
-Xctle2  c1p c1n slp sln vbn vdd 0                ctle_stage nin=144 ntail=72 rl=325 rs=300 cs=240f
+Xctle2  c1p c1n slp sln vbn vdd 0                ctle_stage nin=84 ntail=72 rl=325 rs=300 cs=140f
 
 * ----------------------------------------------------------------------------
 * Slicer load
 * ----------------------------------------------------------------------------
-* Eight slicer inputs per side, each an nmos_lvt gate of 21 fins (1.5 times
+* Eight slicer inputs per side, each an nmos_lvt gate of 24 fins (1.5 times
 * the input pair) whose source sits near the StrongARM tail node. Their
 * drains have their own source so that the front end's supply current
 * excludes them.
 vslsrc  slsrc 0 0.25
 vsldrn  sldrn 0 {vdd}
-Nlp0 sldrn slp slsrc 0 nmos_lvt nfin=21 l=20n
-Nlp1 sldrn slp slsrc 0 nmos_lvt nfin=21 l=20n
-Nlp2 sldrn slp slsrc 0 nmos_lvt nfin=21 l=20n
-Nlp3 sldrn slp slsrc 0 nmos_lvt nfin=21 l=20n
-Nlp4 sldrn slp slsrc 0 nmos_lvt nfin=21 l=20n
-Nlp5 sldrn slp slsrc 0 nmos_lvt nfin=21 l=20n
-Nlp6 sldrn slp slsrc 0 nmos_lvt nfin=21 l=20n
-Nlp7 sldrn slp slsrc 0 nmos_lvt nfin=21 l=20n
-Nln0 sldrn sln slsrc 0 nmos_lvt nfin=21 l=20n
-Nln1 sldrn sln slsrc 0 nmos_lvt nfin=21 l=20n
-Nln2 sldrn sln slsrc 0 nmos_lvt nfin=21 l=20n
-Nln3 sldrn sln slsrc 0 nmos_lvt nfin=21 l=20n
-Nln4 sldrn sln slsrc 0 nmos_lvt nfin=21 l=20n
-Nln5 sldrn sln slsrc 0 nmos_lvt nfin=21 l=20n
-Nln6 sldrn sln slsrc 0 nmos_lvt nfin=21 l=20n
-Nln7 sldrn sln slsrc 0 nmos_lvt nfin=21 l=20n
+Nlp0 sldrn slp slsrc 0 nmos_lvt nfin=24 l=20n
+Nlp1 sldrn slp slsrc 0 nmos_lvt nfin=24 l=20n
+Nlp2 sldrn slp slsrc 0 nmos_lvt nfin=24 l=20n
+Nlp3 sldrn slp slsrc 0 nmos_lvt nfin=24 l=20n
+Nlp4 sldrn slp slsrc 0 nmos_lvt nfin=24 l=20n
+Nlp5 sldrn slp slsrc 0 nmos_lvt nfin=24 l=20n
+Nlp6 sldrn slp slsrc 0 nmos_lvt nfin=24 l=20n
+Nlp7 sldrn slp slsrc 0 nmos_lvt nfin=24 l=20n
+Nln0 sldrn sln slsrc 0 nmos_lvt nfin=24 l=20n
+Nln1 sldrn sln slsrc 0 nmos_lvt nfin=24 l=20n
+Nln2 sldrn sln slsrc 0 nmos_lvt nfin=24 l=20n
+Nln3 sldrn sln slsrc 0 nmos_lvt nfin=24 l=20n
+Nln4 sldrn sln slsrc 0 nmos_lvt nfin=24 l=20n
+Nln5 sldrn sln slsrc 0 nmos_lvt nfin=24 l=20n
+Nln6 sldrn sln slsrc 0 nmos_lvt nfin=24 l=20n
+Nln7 sldrn sln slsrc 0 nmos_lvt nfin=24 l=20n
 
 * ----------------------------------------------------------------------------
 * Wires
