@@ -79,14 +79,16 @@ Rnb5     trimn xb5   {160k*rscale}                                $ 2R leg of bi
 * Each trim node sinks a copy of the CTLE tail current per fin through the
 * pull-up, a replica of the CTLE 2 load, so its common mode follows the
 * slicer input across process, temperature and resistor corners. The ladder
-* (80k Thevenin) against the pull-up cuts a code to 0.28 of vdd/32.
-Rpu      trimp vdd   {31.6k*rscale}                               $ load replica, with the sink puts cm at the slicer input
-Rnu      trimn vdd   {31.6k*rscale}                               $ matches Rpu
+* (80k Thevenin) against the pull-up cuts a code to 0.25 of vdd/32. The trim
+* common mode sits about 10 mV above the slicer input's, because the lvt trim
+* pair's gm then brings the step into 3 mV +- 10 % at every corner.
+Rpu      trimp vdd   {27k*rscale}                                 $ with the sink, trim cm 10 mV over the slicer input, step 2.73 to 3.24 mV
+Rnu      trimn vdd   {27k*rscale}                                 $ matches Rpu
 Nspu     trimp vbn   spm   vss   nmos_lvt  nfin=1  l=20n          $ two stacked fins carry half a tail fin's current, 4.2 uA
 Nspl     spm   vbn   vss   vss   nmos_lvt  nfin=1  l=20n          $ lower half of the stack
 Nsnu     trimn vbn   snm   vss   nmos_lvt  nfin=1  l=20n          $ matches Nspu
 Nsnl     snm   vbn   vss   vss   nmos_lvt  nfin=1  l=20n          $ matches Nspl
-Cpf      trimp vss   {50f*cscale}                                 $ holds the trim gate against kickback, 1.2 ns with 23k
+Cpf      trimp vss   {50f*cscale}                                 $ holds the trim gate against kickback, 1 ns with 20k
 Cnf      trimn vss   {50f*cscale}                                 $ matches Cpf
 
 * ----------------------------------------------------------------------------
