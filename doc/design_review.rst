@@ -465,9 +465,9 @@ The lane opened at 1e-12 was reviewed next: its front end, slicer,
 statistical eye and training logic were read, the eye was recomputed from
 the fits of a clean CI run, the slicer's noise was split by source in
 transient, and the logic was run on seeded cases and on copies with each
-repair reverted. OL-5 to OL-8 are repaired, and each is covered by the test
-or run named. OL-1 to OL-4 and the three findings on the plan's change
-below concern the margin at the slow corner, and are open.
+repair reverted. Each finding is repaired and covered by the test or run
+named, except the two figures of OL-1 and OL-3 that stay in
+``signoff/pending`` with their trials.
 
 .. list-table::
    :header-rows: 1
@@ -483,37 +483,53 @@ below concern the margin at the slow corner, and are open.
        of slicer noise, and 0.113 UI at that figure's upper standard
        error.
      - high
-     - Open. The signal is to be raised ahead of the noise and the
-       slicer's integration gain raised, with a design target of 0.30 UI
-       at ss.
-     - The opening row at every corner, and slicer-noise-budget in
-       ``signoff/pending``.
+     - The signal was raised ahead of the noise (OL-2) and the slicer's
+       gain raised (OL-3). The fit takes the slicer's transient figure
+       plus one standard error. At ss the opening on that figure is
+       0.277 UI (0.096 UI before), under the 0.30 UI design target, which
+       stands in ``signoff/pending`` as opening-target with its trials
+       (design failures, notes 1.6 to 1.8 and 3.15 to 3.18).
+     - The opening_1e12 row and the opening_target stretch row at every
+       corner, and the seeded trainings at ss of ``make model-seeds``
+       (datasheet, section 6.3).
    * - OL-2
      - About 98 % of the front end's noise at the slicer input arises
        after the termination's flat quarter tap, so the tap divides the
        signal and not the noise.
      - high
-     - Open. Less attenuation ahead of CTLE 1 within the threshold reach,
-       and a bias that tracks the resistors.
-     - The lane's h0, eye, reach and superposition figures, and
-       crossed-ss-rc-low in ``signoff/pending``.
+     - A 0.3 tap (35 + 15 ohm) and a constant-gm tail bias set against
+       a resistor of the load's kind, with CTLE 2 narrowed so that the
+       eye stays within the reach over the 32 seeds. The ss eye rose from
+       about 63 to 81 mV, and ss with R and C at 0.85 trains (design
+       failures, notes 1.6 to 1.8 and 9.4).
+     - The lane's h0, eye, reach and superposition figures at every
+       corner, the front end's noise split by source in the model bench,
+       and the crossed corners of the datasheet, section 9.
    * - OL-3
      - The slicer's integration gain is 1.6 to 1.9, held down by the trim
        pair's current and a pair sized for a 0.40 V common mode.
      - high
-     - Open. An lvt input and trim pair sized at the lane's common mode
-       and an rvt latch nmos.
-     - The slicer's transient noise at every corner
-       (slicer-noise-budget in ``signoff/pending``).
+     - An lvt input pair of 16 fins with an lvt trim pair of 8, a tail
+       equal to the pair, an rvt latch nmos and 1.8 fF on dp and dn. The
+       gain is 2.92, 2.58 and 3.08 at tt, ss and ff (1.6 to 1.9 before)
+       and the noise 2.11, 2.64 and 2.17 mV rms, over the 2 mV budget
+       after four trials, which stands in ``signoff/pending`` (design
+       failures, notes 3.15 to 3.18).
+     - integration_gain and the transient noise with its standard error
+       in the model bench at every corner, and the slicer, phases,
+       kickback and dac rows.
    * - OL-4
      - The slicer's noise estimate leaves out the output reset and latch
        terms, and CTLE 2's pair is in triode for 71 % of a full-swing run
        at ss.
      - medium
-     - Open. The transient figure is the slicer's, and CTLE 2 takes an
-       lvt pair.
-     - Both noise figures at every corner in the datasheet, section 6.2,
-       and crossed-ctle-headroom in ``signoff/pending``.
+     - The transient figure is the slicer's, with 300 decisions for a
+       standard error of about 8 %, and the estimate only places its
+       levels. Both CTLE stages take lvt pairs, and CTLE 2's pair keeps
+       at least 0.22 V of Vds at ss over the full-swing run, never in
+       triode (design failures, notes 1.6 and 3.18).
+     - ctle2_vds_min_v and ctle2_triode_pct of the model bench at every
+       corner, and both noise figures in the datasheet, section 6.2.
    * - OL-5
      - A SCAN_CTRL write in the cycle after a restart was accepted, and
        training ended in done with two upper slicers at trim 32 and H1 at
@@ -564,7 +580,7 @@ below concern the margin at the slow corner, and are open.
 
 The plan's change after that review was read once more with DC sweeps of
 the front end and slicer transients run on copies. Its three findings are
-open with the margin work that they concern.
+repaired with the margin work that they concern.
 
 .. list-table::
    :header-rows: 1
@@ -579,19 +595,24 @@ open with the margin work that they concern.
      - 1.5 times the signal needs a reach of 101.8 mV over the slicer
        bench's 32 seeds, against 85 mV.
      - high
-     - Open. H/2 at most about 50 mV at the corner with the largest eye,
-       with the reach judged over the 32 seeds.
-     - The threshold_reach and threshold_spare rows.
+     - The eye is held near 81 mV at tt and ss, and the lane bench takes
+       the offsets before trim of the slicer bench's 32 seeds and judges
+       the reach and spare over them with the lane's eight slicers.
+     - The threshold_reach and threshold_spare rows, and the unit test
+       threshold_reach_over_the_seeded_slicers.
    * - OP-2
      - An lvt input pair beside an slvt trim pair gives 3.83 mV a DAC
        step at ss, over 3.3 mV.
      - high
-     - Open. The trim pair takes the input pair's flavour.
+     - The trim pair is lvt like the input pair, at half its width, and
+       the DAC's pull-ups (27k) set the trim common mode about 10 mV over
+       the slicer input's (design failures, notes 3.18 and 3.19).
      - dac_step_min, dac_step_max and the code-step rows.
    * - OP-3
      - The plan gave the common modes swapped, and an lvt pair at 0.449 V
        took 45.5 ps from clock to output at ss against 37.4 ps.
      - medium
-     - Open. The pair is sized at 0.449 V and the capacitance on dp and
-       dn comes down to give the window back.
+     - The common modes were corrected. The pair was sized at 0.449 V,
+       and dp and dn carry 1.8 fF, which leaves 27.2 ps of window at ss
+       with doubled wires (design failures, note 3.18).
      - ring_window at every corner and with doubled wires.

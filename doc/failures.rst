@@ -811,6 +811,24 @@ against 3.07 mV at 0.449 V, and 3.52 mV at ff and 0.54 V against 2.95 mV at
 ``w16c18_ff_cm540/trip``), so a front end that moves the slicer's common
 mode must move the trim common mode with it.
 
+3.19 The DAC step fell below its band with the tracking front end
+-----------------------------------------------------------------
+
+With the front end of notes 1.6 to 1.8 the slicer input sits at 0.516,
+0.461 and 0.553 V at tt, ss and ff, and the trim common mode 4 to 13 mV
+below it. The model bench's eight slicers then gave DAC steps of 2.64 to
+2.93 mV at ss, under 2.7 mV for up1, and 2.82 to 3.15 mV at ff
+(``build/model/ss`` and ``ff`` of commit 00e93ca). The step goes with the
+lvt trim pair's gm, which falls about 0.6 % a millivolt as its common mode
+drops against the pair's, so the pull-ups' share of the trim node's
+voltage matters more than their attenuation. Trip runs of up1 at ss and up2
+at ff with the pull-ups at 29k, 28k and 27k gave 2.70, 2.72 and 2.73 mV and
+3.21, 3.23 and 3.24 mV, against 2.64 and 3.15 mV at 31.6k and 2.57 and 3.08
+mV at 34k (``build/dacx``). Fix: 27k pull-ups, which put the trim common
+mode about 10 mV over the slicer input's and cut a code to 0.25 of vdd/32.
+The step's spread over the corners follows vdd, 5 % each way, and the 27k
+pull-ups leave about 1 % of the band at ss and 2 % at ff.
+
 4. Clock path
 =============
 
