@@ -289,9 +289,11 @@ The slicer's input-referred noise is measured in two ways, both on up0 with
 its lane mismatch at the lane's common mode. The estimate takes the
 integration gain, time and node capacitance from one noiseless decision.
 The transient measurement injects seeded channel noise into the core and
-precharge devices, counts 120 decisions at four input levels and fits
-their spread. The larger figure feeds the model's fit where the two differ
-by more than 30 %. The figures below are from the schematic
+precharge devices, counts 300 decisions at four input levels and fits
+their spread, with a standard error of about 8 %. It is the slicer's
+figure, and the model's fit takes it plus one standard error. The estimate
+leaves out the output nodes' reset and the latch, reads 0.6 to 0.8 of the
+transient figure, and only places the transient run's levels. The figures below are from the schematic
 (same run), against the plan's budget of 2 mV rms. The slicer before the
 redesign of design failures, note 3.13, gave 4.29, 5.32 and 3.15 mV by the
 estimate and 6.58, 9.12 and 6.06 mV by the transient measurement

@@ -1728,6 +1728,24 @@ proportional to 1/(R C), so fast devices with R and C at 1.15 peak by
 does not follow cscale, or a bias that follows the capacitors as well as the
 resistors, would hold the peaking at the crossings.
 
+9.5 The constant-gm bias did not start at ss and 0 C
+---------------------------------------------------
+
+The crossings were rerun on the front end of notes 1.6 to 1.8, the slicer
+of note 3.18 and the DAC of note 3.19 (``build/crossed/model_*``, commit
+6f028b2). At ss and 0 C the model bench's start-up deck found the slicer
+input at 0.665 V after the supply ramp, against 0.507 V at the operating
+point: the bias loop stayed in its zero-current state. The start-up device
+Nsu, two lvt fins whose gate sits on the reference diode, is weakest where
+the threshold is highest, at slow devices and low temperature. The other
+three crossings and every locked corner started. At ss with R and C at
+0.85 the lane trains (h0 27.8 mV, eye 38.1 mV) with an opening of -0.07 UI,
+at ff with 0.665 V and 100 C it opens 0.166 UI, and at ff with R and C at
+1.15 the reach is 88.8 mV and the superposition error 5.09 %. Fix: none
+yet. A start-up that injects a current until the tail mirror conducts, and
+is switched off by it, would not depend on the threshold, and the case
+stands in the pending list.
+
 10. Logic flow
 ==============
 
