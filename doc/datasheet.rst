@@ -15,9 +15,12 @@ the host across a board trace and an edge connector, and hands 32-bit words
 at 625 MHz to the module's retimer core. It is a pre-layout design on the
 ASAP7 predictive FinFET models at 0.7 V.
 
-The pads are terminated by 50 ohm a leg, tapped at a quarter so that the
-first stage sees -12 dB at every frequency. Two source-degenerated CML CTLE
-stages equalise the channel. Four sampling phases at 5 GHz each hold two
+The pads are terminated by 50 ohm a leg, tapped at 0.3 (35 + 15 ohm) so that
+the first stage sees -10.5 dB at every frequency. Two source-degenerated CML
+CTLE stages equalise the channel. Their tails are biased by a constant-gm
+loop set against a resistor of the loads' kind, so the front end's gain
+holds over the resistor corners, and the loop starts from the 50 uA
+reference. Four sampling phases at 5 GHz each hold two
 StrongARM slicers, whose thresholds of +h1 and -h1 come from their own 6-bit
 offset DACs, and a 2:1 select driven by the previous phase's decision (a
 loop-unrolled one-tap DFE). Four phase interpolators take the quarter-rate
@@ -56,7 +59,7 @@ ss     slow    0.665 V 100 C  1.15   slow (hot is slower on ASAP7)
 ff     fast    0.735 V 0 C    0.85   fast
 ====== ======= ======= ====== ====== ============================
 
-The crossed corners of section 8 are run outside sign-off.
+The crossed corners of section 9 are run outside sign-off.
 
 The far end is a bench transmitter of 800 mVppd behind 50 ohm a leg with
 12 ps edges and 150 fF of pad, 0.01 UI rms random and 0.05 UI peak-to-peak
@@ -609,55 +612,47 @@ polarity, leaves it out.
 9. Crossed corners
 ==================
 
-Each block's shortest bench ran once, outside CI, at four crossings of the
+The model bench ran once, outside CI, at four crossings of the
 specification's ranges that the locked corners leave out: ss at 0 C
 (ss_cold), ff at 0.665 V and 100 C (ff_hot_low), ss with R and C at 0.85
-(ss_rc_low) and ff with R and C at 1.15 (ff_rc_high). The benches were the
-slicer, phases, pi and kickback benches and the model bench, which holds the
-front end's runs and the training on the model. The runs are in
-``build/crossed/BENCH_CROSSING`` (schematic, and model where marked). The
-table below gives them beside the locked ss and ff corners of section 6.
+(ss_rc_low) and ff with R and C at 1.15 (ff_rc_high). It holds the front
+end's runs, the slicer's noise, the eight lane slicers' trip runs and the
+training on the model. The runs are in ``build/crossed/model_CROSSING``
+(schematic, and model where marked), made on commit 6f028b2 with the
+corner's header changed in its temperature, supply or scale. The table
+below gives them beside the locked ss and ff corners of the model bench of
+the same commit (``build/model/ss`` and ``ff``). The slicer, phases, pi and
+kickback benches were not rerun at the crossings on this design, and their
+figures at the crossings of the earlier design are in design failures,
+section 9.
 
-================================== =========== =========== ============= =========== =========== ===========
-figure                             ss          ss_cold     ss_rc_low     ff          ff_hot_low  ff_rc_high
-================================== =========== =========== ============= =========== =========== ===========
-slicer input common mode (V)       0.449       0.450       0.503         0.566       0.498       0.509
-h0, h1 at the slicer input (mV)    45.1, -1.7  67.8, -7.4  24.4, 1.0     42.8, -3.5  28.6, -0.1  77.9, -12.0
-superposition error (%)            4.7         7.0         1.8           3.1         2.9         17.1
-DAC step of 8 slicers (mV)         2.89-3.14   2.90-3.17   2.52-2.74     2.77-3.06   2.62-2.87   3.30-3.61
-training on the model              done        done        fail, cause 3 done        done        done
-model eye height (mV)              67.0        94.2        39.7          73.2        48.7        107.0
-opening at 1e-12, model (UI)       -0.328      0.099       -0.295        0.156       -0.299      0.236
-threshold reach, model eye (mV)    56.6        75.7        --            61.3        45.6        86.6
-slicer residual offset (mV)        3.19        3.06        2.81          3.31        2.81        3.69
-DFE window (ps), wrong decisions   46.1, 0     48.6, 0     46.1, 0       61.0, 0     59.8, 0     61.0, 0
-interpolator INL (ps), edge faults 3.81, 0     2.51, 0     2.48, 0       3.70, 0     2.64, 0     2.60, 0
-pi0 fall period (ps)               192.6-207.3 193.0-206.9 193.9-206.0   194.7-205.5 194.9-205.0 194.9-205.0
-clk_word period (ps)               793.8-805.7 794.0-805.6 794.6-804.9   794.7-805.3 795.2-804.7 795.2-804.6
-slicer kickback (mV)               1.35        1.41        1.04          1.61        1.57        2.17
-================================== =========== =========== ============= =========== =========== ===========
+================================== =========== ============= =========== =========== ===========
+figure                             ss          ss_rc_low     ff          ff_hot_low  ff_rc_high
+================================== =========== ============= =========== =========== ===========
+slicer input common mode (V)       0.461       0.472         0.553       0.455       0.568
+h0, h1 at the slicer input (mV)    50.7, -0.3  27.8, 4.2     43.4, -0.7  34.8, 1.9   75.2, -7.4
+superposition error (%)            2.59        1.64          2.10        2.06        5.09
+DAC step of 8 slicers (mV)         2.76-3.06   2.46-2.74     2.92-3.26   2.94-3.31   2.83-3.14
+slicer noise, transient (mV rms)   2.64        2.39          2.17        2.79        2.05
+training on the model              done        done          done        done        done
+model eye height (mV)              80.8        38.1          70.5        51.4        120.9
+opening at 1e-12, model (UI)       0.392       -0.070        0.439       0.166       0.503
+threshold reach, model eye (mV)    62.0        44.8          57.1        48.9        88.8
+================================== =========== ============= =========== =========== ===========
 
-The slicer, DFE select, interpolator, divider and kickback hold their rows at
-every crossing. The locked corners pair slow devices with high resistance and
-fast devices with low resistance, so the CML stages' gm and loads partly
-cancel. The crossings undo that pairing, and the front end's gain, which goes
-roughly with the square of the load, spreads about 2:1. Three cases fail and
-stand in the pending list (design failures, section 9):
+At ss_cold the front end did not start: after the supply ramp of the start-up
+deck the bias loop stayed off and the slicer input settled at 0.665 V against
+0.507 V at the operating point, so the bench stopped there. The constant-gm
+bias holds the gain at the resistor crossings, where the fixed reference let
+it spread about 2:1, so the lane now trains at ss_rc_low. Four cases fail and
+stand in the pending list (design failures, notes 9.4 and 9.5):
 
-- At ss_rc_low the front end's DC gain falls to 0.046, h0 to 24.4 mV and the
-  model eye to 39.7 mV, and training on the model ends in fail at the h1
-  search, so the lane does not train there.
-- The DAC step leaves 3 mV +- 10 % at ss_rc_low, ff_hot_low and ff_rc_high,
-  because the trim common mode follows only about half of the CTLE 2 load's
-  drop.
-- At ff_rc_high h0 reaches 77.9 mV, the superposition error 17.1 % and the
-  threshold reach on the model eye 86.6 mV against 85 mV.
-
-The opening at 1e-12 misses 0.15 UI at ss_cold and ff_hot_low as it does at
-the locked corners. The kickback runs at ss_cold, ss_rc_low and ff_hot_low
-were repeated with the 2 mV small level (``build/crossed/kickback_*_2mv``),
-because the first run at ss_rc_low failed on a slicer whose threshold sat on
-the 4 mV input (design failures, note 8.5).
+- At ss_cold the bias does not start from a supply ramp.
+- At ss_rc_low the model eye is 38.1 mV and the opening at 1e-12 -0.07 UI.
+- The DAC step leaves 3 mV +- 10 % at ss_rc_low and ff_hot_low.
+- At ff_rc_high the reach on the model eye is 88.8 mV against 85 mV and the
+  superposition error 5.09 %, because the constant-gm bias keeps gm times R
+  while the peaking follows 1/(R C).
 
 10. Wiring sensitivity
 ======================

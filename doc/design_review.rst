@@ -466,8 +466,8 @@ statistical eye and training logic were read, the eye was recomputed from
 the fits of a clean CI run, the slicer's noise was split by source in
 transient, and the logic was run on seeded cases and on copies with each
 repair reverted. Each finding is repaired and covered by the test or run
-named, except the two figures of OL-1 and OL-3 that stay in
-``signoff/pending`` with their trials.
+named, except the slicer's noise budget of OL-3, which stays in
+``signoff/pending`` with its trials.
 
 .. list-table::
    :header-rows: 1
@@ -485,10 +485,11 @@ named, except the two figures of OL-1 and OL-3 that stay in
      - high
      - The signal was raised ahead of the noise (OL-2) and the slicer's
        gain raised (OL-3). The fit takes the slicer's transient figure
-       plus one standard error. At ss the opening on that figure is
-       0.277 UI (0.096 UI before), under the 0.30 UI design target, which
-       stands in ``signoff/pending`` as opening-target with its trials
-       (design failures, notes 1.6 to 1.8 and 3.15 to 3.18).
+       plus one standard error. On that figure the opening is 0.439,
+       0.392 and 0.439 UI at tt, ss and ff (0.096 UI at ss before), over
+       the 0.30 UI design target. Eight seeds of the model at ss give
+       0.358 UI on average, 0.041 UI of deviation and 0.285 UI at the
+       least (design failures, notes 1.6 to 1.8 and 3.15 to 3.19).
      - The opening_1e12 row and the opening_target stretch row at every
        corner, and the seeded trainings at ss of ``make model-seeds``
        (datasheet, section 6.3).
@@ -511,8 +512,8 @@ named, except the two figures of OL-1 and OL-3 that stay in
      - high
      - An lvt input pair of 16 fins with an lvt trim pair of 8, a tail
        equal to the pair, an rvt latch nmos and 1.8 fF on dp and dn. The
-       gain is 2.92, 2.58 and 3.08 at tt, ss and ff (1.6 to 1.9 before)
-       and the noise 2.11, 2.64 and 2.17 mV rms, over the 2 mV budget
+       gain is 2.92, 2.57 and 3.06 at tt, ss and ff (1.6 to 1.9 before)
+       and the noise 2.34, 2.64 and 2.17 mV rms, over the 2 mV budget
        after four trials, which stands in ``signoff/pending`` (design
        failures, notes 3.15 to 3.18).
      - integration_gain and the transient noise with its standard error

@@ -824,10 +824,19 @@ drops against the pair's, so the pull-ups' share of the trim node's
 voltage matters more than their attenuation. Trip runs of up1 at ss and up2
 at ff with the pull-ups at 29k, 28k and 27k gave 2.70, 2.72 and 2.73 mV and
 3.21, 3.23 and 3.24 mV, against 2.64 and 3.15 mV at 31.6k and 2.57 and 3.08
-mV at 34k (``build/dacx``). Fix: 27k pull-ups, which put the trim common
-mode about 10 mV over the slicer input's and cut a code to 0.25 of vdd/32.
-The step's spread over the corners follows vdd, 5 % each way, and the 27k
-pull-ups leave about 1 % of the band at ss and 2 % at ff.
+mV at 34k (``build/dacx``). The 27k pull-ups put the trim common mode about
+10 mV over the slicer input's, and in the model bench the trim pair then
+took the input pair's current: the integration gain at ss fell from 2.58
+to 2.41 and the slicer's noise rose from 2.64 to 2.94 mV (model bench of
+commit 67d0865). Fix: the ladder's legs at 148k
+and 74k (74k Thevenin) with 30.8k pull-ups, which cut a code to 0.29 of
+vdd/32 with the trim common mode where it was, about 10 mV under the slicer
+input's. Trip runs gave 2.76 mV for up1 at ss and 3.26 mV for up2 at ff,
+and the model bench of commit 6f028b2 gave 2.82 to 3.13, 2.76 to 3.06 and
+2.92 to 3.26 mV at tt, ss and ff, with gains of 2.92, 2.57 and 3.06 and
+openings at 1e-12 of 0.439, 0.392 and 0.439 UI (``build/model/tt``, ``ss``
+and ``ff``). The step's spread over the corners follows vdd, 5 % each way,
+and leaves about 2 % of the band at ss and 1 % at ff.
 
 4. Clock path
 =============
