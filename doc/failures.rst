@@ -171,6 +171,24 @@ slicer input common mode (V)                   0.461        0.516        0.553
 The eye at ss now exceeds tt's, and the opening at ff fell from 0.424 to
 0.361 UI with its eye (73.2 mV before).
 
+1.9 The start-up device's singular matrix stopped the slicer bench at tt and ff
+----------------------------------------------------------------------------
+
+The fresh-clone CI run of commit eb36456 failed the slicer bench at tt and
+ff (offset_residual and offset_samples not measured): ngspice reported a
+singular matrix at the thermal node of the start-up device Nsu
+(``n.xbias.nsu#t``) at the operating point of a later search transient,
+and then resolved it by gmin stepping. offsets.sh accepts a singular matrix
+only inside a gmin stepping that completes, and here the warning is printed
+before the stepping's start note, so the deck was refused. At ss the same
+warning came inside the stepping and passed. Every other row of that run
+was met, the lane benches recovered PRBS-7 at every corner, and the fits
+were written byte for byte as committed. Fix: none yet. The start-up device
+is also the one that leaves ss at 0 C without bias (note 9.5), so a start-up
+that carries no current once the loop runs, and no longer floats, is the
+candidate for both, with the bench's log check read again for the order of
+the two messages.
+
 2. Channel and link tools
 =========================
 
