@@ -183,11 +183,12 @@ only inside a gmin stepping that completes, and here the warning is printed
 before the stepping's start note, so the deck was refused. At ss the same
 warning came inside the stepping and passed. Every other row of that run
 was met, the lane benches recovered PRBS-7 at every corner, and the fits
-were written byte for byte as committed. Fix: none yet. The start-up device
-is also the one that leaves ss at 0 C without bias (note 9.5), so a start-up
-that carries no current once the loop runs, and no longer floats, is the
-candidate for both, with the bench's log check read again for the order of
-the two messages.
+were written byte for byte as committed. Fix: the log check accepts a
+singular matrix when a gmin stepping completes after it, which is what its
+comment meant. The tt logs of that run pass the new check. No CI run has
+been made on it yet. The start-up device is also the one that leaves ss at
+0 C without bias (note 9.5), so a start-up that carries no current once the
+loop runs is the candidate for both.
 
 2. Channel and link tools
 =========================

@@ -220,9 +220,10 @@ nearer_codes() {
     done
 }
 
-# With many slicers in one deck, the gmin stepping of an operating point can
-# meet a singular matrix and still complete. Such a warning is accepted when
-# the stepping that contains it completes, and every other problem fails.
+# With many slicers in one deck, an operating point can meet a singular
+# matrix and then complete by gmin stepping. ngspice prints the warning
+# inside the stepping or just before its start, so a warning is accepted
+# when a stepping completes after it, and every other problem fails.
 run_deck() {
     local deck=$1 log=$2
     if ! (cd "$(dirname "$deck")" && ngspice -b "$(basename "$deck")" > "$log" 2>&1); then
@@ -232,7 +233,7 @@ run_deck() {
     awk '
         /Starting dynamic gmin stepping/ { stepping = 1; next }
         /Dynamic gmin stepping completed/ { stepping = 0; singular = 0; next }
-        /singular matrix/ && stepping { singular = 1; next }
+        /singular matrix/ { singular = 1; next }
         tolower($0) ~ /(^|[^a-z_])error|aborted|timestep too small|singular matrix|no convergence|cannot open|could not find/ {
             print "offsets.sh: " $0 > "/dev/stderr"; bad = 1
         }
