@@ -21,11 +21,18 @@ Cflt      vbn    vss    {1p*cscale}                         $ 8 MHz corner with 
 * ----------------------------------------------------------------------------
 * Start-up from the 50 uA reference
 * ----------------------------------------------------------------------------
-* The loop also holds at zero current. Nsu feeds the pmos diode into nref
-* while nref sits below the reference diode, and is cut off by 56 mV or more
-* once the loop runs, because Nst is four times Nref's width.
-Nst       ibias  ibias  vss   vss  nmos_lvt  nfin=24 l=20n    $ 2 uA/fin, 56 to 161 mV under nref over corners and crossings
-Nsu       pgm    ibias  nref  vss  nmos_lvt  nfin=2  l=20n    $ an rvt fin left tt and ff off after a supply ramp (build/fe/startup)
+* The loop also holds at zero current. Nsn senses the pmos mirror's current
+* against Nsx's share of the reference: with no loop current xsu falls, the
+* inverter lifts xsb to vdd and Nsi feeds nref from the supply. Once the
+* mirror runs, Nsn holds xsu within 45 mV of vdd, xsb sits at ground and Nsi's
+* gate is the full nref below its source, so the start-up takes no part in
+* the operating point and does not depend on a threshold margin.
+Nst       ibias  ibias  vss   vss  nmos_lvt  nfin=24 l=20n    $ 2 uA/fin reference diode for Nsx
+Nsx       xsu    ibias  vss   vss  nmos_lvt  nfin=1  l=20n    $ 2 uA sink, a 24th of the reference
+Nsn       xsu    pgm    vdd   vdd  pmos_lvt  nfin=2  l=20n    $ 6 uA, 2/16 of the running mirror: xsu 30 to 44 mV under vdd
+Nvp       xsb    xsu    vdd   vdd  pmos_rvt  nfin=1  l=20n    $ rvt, off with xsu 44 mV under vdd
+Nvn       xsb    xsu    vss   vss  nmos_rvt  nfin=1  l=20n    $ rvt, pulls xsb to ground once the mirror runs
+Nsi       vdd    xsb    nref  vss  nmos_lvt  nfin=2  l=20n    $ 8.5 to 27 uA into nref at start over corners and crossings (build/su)
 
 * ----------------------------------------------------------------------------
 * Termination common mode
@@ -42,5 +49,7 @@ Ccm       vcm    vss    {2p*cscale}                         $ holds vcm against 
 Cw_nref   nref   vss  {cwire*wirefactor}
 Cw_pgm    pgm    vss  {cwire*wirefactor}
 Cw_ngm    ngm    vss  {cwire*wirefactor}
+Cw_xsu    xsu    vss  {cwire*wirefactor}
+Cw_xsb    xsb    vss  {cwire*wirefactor}
 
 .ends bias_gen
