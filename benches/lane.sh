@@ -187,27 +187,9 @@ write_deck() {
 # become the lane's initial conditions. The coupling capacitors and the bias
 # filters thus start at their final charge, and the clock path and logic
 # power up from 0 V.
-mkdir -p "$run/op"
-{
-    echo "* miyori-rx front end operating point, corner $corner"
-    echo ".include $header"
-    echo ".include $netlist"
-    echo ".include $run/channel/channel.sp"
-    echo ".include $run/lane/tx.sp"
-    echo "Xtx  txp txn tx_source"
-    echo "Xch  txp txn inp inn channel"
-    echo "Vdd  vdd_lane 0 {vdd}"
-    echo "Vbch vddb 0 {vdd}"
-    echo "Iref vddb ibias $iref"
-    echo "Vcal cal_short 0 0"
-    front_end_instances "$root/spice/rx_lane.sp"
-    echo ".control"
-    echo "op"
-    echo "print all > $run/op/nodes.txt"
-    echo ".endc"
-    echo ".end"
-} > "$run/op/op.sp"
-run_ngspice "$run/op/op.sp" "$run/op/op.log"
+front_end_op "$run/op" "$header" "$netlist" "$root/spice/rx_lane.sp" \
+    ".include $run/channel/channel.sp" ".include $run/lane/tx.sp" \
+    "Xtx  txp txn tx_source" "Xch  txp txn inp inn channel"
 [ "$(grep -c ' = ' "$run/op/nodes.txt")" -gt 100 ] || { echo "lane.sh: no operating point in $run/op/nodes.txt" >&2; exit 1; }
 awk -v lane="ibias vbn vcm tp tn c1p c1n slp sln" '
     BEGIN { n = split(lane, names, " "); for (i = 1; i <= n; i++) own[names[i]] = 1 }

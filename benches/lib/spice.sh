@@ -129,6 +129,40 @@ front_end_instances() {
         "$lane"
 }
 
+# Front end on its own supplies: title, includes, any lines the caller adds
+# (a source and channel), the 50 uA reference and the rx_lane instances
+front_end_deck() {
+    local title=$1 header=$2 netlist=$3 lane=$4
+    shift 4
+    echo "* $title"
+    echo ".include $header"
+    echo ".include $netlist"
+    [ $# -eq 0 ] || printf '%s\n' "$@"
+    echo "Vdd  vdd_lane 0 {vdd}"
+    echo "Vbch vddb 0 {vdd}"
+    echo "Iref vddb ibias 50e-6"
+    echo "Vcal cal_short 0 0"
+    front_end_instances "$lane"
+}
+
+# Operating point of that deck, its nodes in DIR/nodes.txt
+front_end_op() {
+    local dir=$1
+    shift
+    mkdir -p "$dir" || return 1
+    {
+        front_end_deck "front end operating point" "$@" || return 1
+        echo ".control"
+        echo "op"
+        echo "print all > $dir/nodes.txt"
+        echo ".endc"
+        echo ".end"
+    } > "$dir/op.sp" || return 1
+    run_ngspice "$dir/op.sp" "$dir/op.log" || return 1
+    grep -Eq '^(v\()?vbn\)? += ' "$dir/nodes.txt" 2> /dev/null \
+        || { echo "spice.sh: no operating point in $dir/nodes.txt" >&2; return 1; }
+}
+
 # Slicer input common mode from 'print all' of an operating point
 slicer_common_mode() {
     local nodes=$1 cm

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ============================================================================
-# test_spice.sh   tests of the finer rerun and CPU count in spice.sh
+# test_spice.sh   tests of the deck helpers and runs in spice.sh
 # ============================================================================
 set -uo pipefail
 
@@ -24,6 +24,10 @@ fi
 if grep -q ' 0 2\.5p uic$' "$deck" || grep -q STUCK "$deck"; then
     echo "doAnalyses: TRAN:  Timestep too small; time = 1.7075e-08, timestep = 2.5e-24"
     exit 0
+fi
+nodes=$(sed -n 's/^print all > //p' "$deck")
+if [ -n "$nodes" ] && grep -q '^Xbias ' "$deck"; then
+    printf 'vbn = 3.77e-01\nslp = 5.10e-01\nsln = 5.20e-01\n' > "$nodes"
 fi
 echo "ran $(grep '^tran' "$deck")"
 FAKE
@@ -104,6 +108,35 @@ result "a busy child's CPU time is counted" "$(awk -v a="$before" -v b="$cpu_sec
 cpu_seconds=none
 ( children_cpu test "$work/none/times.txt" ) 2> /dev/null
 result "an unwritable times file fails" "$([ $? -ne 0 ] && echo 1)"
+
+# ----------------------------------------------------------------------------
+# Front end operating point
+# ----------------------------------------------------------------------------
+
+cat > "$work/lane.sp" << 'LANE'
+Xbias   ibias vbn vcm vdd vss                bias_gen
+Xterm   inp inn tp tn vcm cal_short vdd vss  rx_term
+Xctle1  tp tn c1p c1n vbn vdd vss            ctle_stage
+Xctle2  c1p c1n slp sln vbn vdd vss          ctle_stage
+Xup0    slp sln clk0 vdd vss                 slicer
+LANE
+front_end_deck "title" h.spice n.spice "$work/lane.sp" "Xtx txp txn tx_source" "Xch txp txn inp inn channel" \
+    > "$work/fe.sp"
+result "the deck holds the four front-end instances on the bench supply" \
+    "$([ "$(grep -c '^X\(bias\|term\|ctle1\|ctle2\) .* vdd_lane 0 ' "$work/fe.sp")" -eq 4 ] && echo 1)"
+result "the deck leaves the slicers out" "$(! grep -q '^Xup0' "$work/fe.sp" && echo 1)"
+result "the caller's lines follow the includes in order" \
+    "$(sed -n 4,5p "$work/fe.sp" | tr '\n' '|' | grep -qx 'Xtx txp txn tx_source|Xch txp txn inp inn channel|' && echo 1)"
+result "the reference is 50 uA into ibias" "$(grep -qx 'Iref vddb ibias 50e-6' "$work/fe.sp" && echo 1)"
+
+front_end_op "$work/op" h.spice n.spice "$work/lane.sp"
+result "an operating point with the bias ends well" "$([ $? -eq 0 ] && echo 1)"
+result "its slicer common mode is read" "$([ "$(slicer_common_mode "$work/op/nodes.txt")" = 0.5150 ] && echo 1)"
+grep -v '^Xbias' "$work/lane.sp" > "$work/nobias.sp"
+front_end_op "$work/op_nobias" h.spice n.spice "$work/nobias.sp" 2> /dev/null
+result "an operating point without vbn fails" "$([ $? -ne 0 ] && echo 1)"
+front_end_op "$work/op_nolane" h.spice n.spice "$work/missing.sp" 2> /dev/null
+result "a missing lane netlist fails" "$([ $? -ne 0 ] && echo 1)"
 
 echo "test_spice: $failures failures"
 [ "$failures" -eq 0 ]

@@ -52,23 +52,7 @@ iref=50e-6
 # of a slicer without mismatch at that common mode measures both thresholds.
 # They are read at their own codes, because 3 mV of overdrive leaves no room
 # for the DAC's departure from a straight line.
-mkdir -p "$run/op"
-{
-    echo "* front end operating point"
-    echo ".include $header"
-    echo ".include $netlist"
-    echo "Vdd  vdd_lane 0 {vdd}"
-    echo "Vbch vddb 0 {vdd}"
-    echo "Iref vddb ibias $iref"
-    echo "Vcal cal_short 0 0"
-    front_end_instances "$root/spice/rx_lane.sp"
-    echo ".control"
-    echo "op"
-    echo "print all > $run/op/nodes.txt"
-    echo ".endc"
-    echo ".end"
-} > "$run/op/op.sp"
-run_ngspice "$run/op/op.sp" "$run/op/op.log"
+front_end_op "$run/op" "$header" "$netlist" "$root/spice/rx_lane.sp"
 common_mode=$(slicer_common_mode "$run/op/nodes.txt")
 
 TRIP_CM=$common_mode bash "$root/benches/slicer/trip.sh" "$header" "$netlist" 0 0 "$run/trip" > "$run/trip.log"

@@ -45,22 +45,7 @@ mkdir -p "$run/op" "$run/levels" "$run/trip" "$run/logs"
 # Input common mode of the lane at this corner
 # ----------------------------------------------------------------------------
 
-{
-    echo "* front end operating point"
-    echo ".include $header"
-    echo ".include $netlist"
-    echo "Vdd  vdd_lane 0 {vdd}"
-    echo "Vbch vddb 0 {vdd}"
-    echo "Iref vddb ibias $iref"
-    echo "Vcal cal_short 0 0"
-    front_end_instances "$root/spice/rx_lane.sp"
-    echo ".control"
-    echo "op"
-    echo "print all > $run/op/nodes.txt"
-    echo ".endc"
-    echo ".end"
-} > "$run/op/op.sp"
-run_ngspice "$run/op/op.sp" "$run/op/op.log"
+front_end_op "$run/op" "$header" "$netlist" "$root/spice/rx_lane.sp"
 common_mode=$(slicer_common_mode "$run/op/nodes.txt")
 echo "common_mode_v = $common_mode"
 

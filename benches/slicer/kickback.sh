@@ -116,35 +116,14 @@ mapfile -t dvt < <("$miyori" gauss --seed 7 --sigma 7.07e-3 --count 16)
 
 # Pads open, as behind the coupling capacitors, for the pads' and the slicers'
 # common mode. Then the transmitter drives a probe differential for the gain.
-front_end_deck() {
-    local title=$1
-    echo "* $title"
-    echo ".include $header"
-    echo ".include $netlist"
-    echo "Vdd  vdd_lane 0 {vdd}"
-    echo "Vbch vddb 0 {vdd}"
-    echo "Iref vddb ibias $iref"
-    echo "Vcal cal_short 0 0"
-    echo "$front"
-}
-
-mkdir -p "$run/op"
-{
-    front_end_deck "front end operating point"
-    echo ".control"
-    echo "op"
-    echo "print all > $run/op/nodes.txt"
-    echo ".endc"
-    echo ".end"
-} > "$run/op/op.sp"
-run_ngspice "$run/op/op.sp" "$run/op/op.log"
+front_end_op "$run/op" "$header" "$netlist" "$lane"
 common_mode=$(slicer_common_mode "$run/op/nodes.txt")
 pad_cm=$(awk '$1 == "inp" || $1 == "v(inp)" {print $3}' "$run/op/nodes.txt")
 [[ "$pad_cm" =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]] \
     || { echo "kickback.sh: no pad common mode in $run/op/nodes.txt" >&2; exit 1; }
 
 {
-    front_end_deck "front end gain at DC"
+    front_end_deck "front end gain at DC" "$header" "$netlist" "$lane"
     echo "Vsp  sp 0 $(awk -v c="$pad_cm" -v d="$probe" 'BEGIN {printf "%.6e", c + d/2}')"
     echo "Vsn  sn 0 $(awk -v c="$pad_cm" -v d="$probe" 'BEGIN {printf "%.6e", c - d/2}')"
     echo "Rsp  sp inp $source_ohms"

@@ -41,23 +41,7 @@ trim_steps=7
 
 # The front end's operating point sets the slicers' input common mode, which
 # the DAC's trim common mode follows.
-mkdir -p "$run/op"
-{
-    echo "* front end operating point"
-    echo ".include $header"
-    echo ".include $netlist"
-    echo "Vdd  vdd_lane 0 {vdd}"
-    echo "Vbch vddb 0 {vdd}"
-    echo "Iref vddb ibias $iref"
-    echo "Vcal cal_short 0 0"
-    front_end_instances "$here/../../spice/rx_lane.sp"
-    echo ".control"
-    echo "op"
-    echo "print all > $run/op/nodes.txt"
-    echo ".endc"
-    echo ".end"
-} > "$run/op/op.sp"
-run_ngspice "$run/op/op.sp" "$run/op/op.log"
+front_end_op "$run/op" "$header" "$netlist" "$here/../../spice/rx_lane.sp"
 common_mode=$(slicer_common_mode "$run/op/nodes.txt")
 echo "common_mode_v = $common_mode"
 
