@@ -292,12 +292,23 @@ start() {
     running=$((running + weight))
 }
 
-# The phase curve is the longest block run, so its three decks start first.
-# Its down curve and glitch sweeps are the pi bench's. The two slicer noise
-# runs follow each other in one job of about four CPU minutes, the next
-# longest, so it starts second, and the clock path's jitter, about a minute
-# and a half, third.
+# The threshold reach must hold for every slicer that calibration can meet,
+# so the lane bench also takes the offsets before trim of the slicer bench's
+# 32 seeded slicers at this corner (design review OP-1). That job was the
+# last to end, 11 minutes after it started in the CI run of commit 141af25,
+# so it starts first, and the phase curve then takes two decks at a time.
 phase_jobs=$(( jobs < 3 ? jobs : 3 ))
+if [ "$mode" = lane ]; then
+    seed_jobs=$(( jobs < 2 ? jobs : 2 ))
+    start "$seed_jobs" seed_offsets env SIGNOFF_DIR="$run/seed_offsets" OFFSET_JOBS="$seed_jobs" \
+        OFFSET_STAGE=before bash "$root/benches/slicer/offsets.sh"
+    phase_jobs=$(( jobs < 2 ? jobs : 2 ))
+fi
+
+# The phase curve's three decks start next. Its down curve and glitch sweeps
+# are the pi bench's. The two slicer noise runs follow each other in one job
+# of about four CPU minutes, and the clock path's jitter takes about a minute
+# and a half.
 start "$phase_jobs" phase env PHASE_JOBS="$phase_jobs" \
     bash "$root/benches/clock/phase.sh" --curve-only "$header" "$netlist" "$run/phase"
 start 1 slicer_noise slicer_noise_runs
@@ -314,14 +325,6 @@ fi
 start 1 noise front_end_run noise "$run/noise"
 start 1 startup front_end_run startup "$run/startup"
 
-# The threshold reach must hold for every slicer that calibration can meet,
-# so the lane bench also takes the offsets before trim of the slicer bench's
-# 32 seeded slicers at this corner (design review OP-1).
-if [ "$mode" = lane ]; then
-    seed_jobs=$(( jobs < 2 ? jobs : 2 ))
-    start "$seed_jobs" seed_offsets env SIGNOFF_DIR="$run/seed_offsets" OFFSET_JOBS="$seed_jobs" \
-        OFFSET_STAGE=before bash "$root/benches/slicer/offsets.sh"
-fi
 while (( running > 0 )); do reap; done
 if [ "${#failed[@]}" -gt 0 ]; then
     for name in "${failed[@]}"; do echo "== $name"; tail -n 5 "$run/logs/$name.log"; done
