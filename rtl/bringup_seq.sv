@@ -52,6 +52,7 @@ module bringup_seq (
         COARSE,
         H1_SEARCH,
         H1_DECIDE,
+        H1_RANGE,
         FINE,
         CENTRE,
         APPLY,
@@ -75,12 +76,17 @@ module bringup_seq (
     logic signed [7:0] position;
     logic signed [7:0] run_start;
     logic [7:0]        run_length;
-    logic [15:0]       run_before;      // errors of the point below the run
     logic signed [7:0] best_start;
     logic [7:0]        best_length;
-    logic [15:0]       best_before;
-    logic [15:0]       best_after;      // errors of the point above the best run
+    logic signed [7:0] span_start;
+    logic [7:0]        span_length;
+    logic [15:0]       span_before;     // errors of the point below the span
+    logic signed [7:0] best_span_start;
+    logic [7:0]        best_span_length;
+    logic [15:0]       best_span_before;
+    logic [15:0]       best_span_after; // errors of the point above the best span
     logic [15:0]       last_errors;
+    logic signed [7:0] h1_pick;
     logic [5:0]        coarse_centre;
     logic [5:0]        fine_base;
     logic [2:0]        last_step;
@@ -120,6 +126,7 @@ module bringup_seq (
             COARSE:        step = 3'd3;
             H1_SEARCH,
             H1_DECIDE,
+            H1_RANGE,
             APPLY:         step = 3'd4;
             FINE, CENTRE:  step = 3'd5;
             TRAINED:       step = 3'd6;
@@ -250,11 +257,8 @@ module bringup_seq (
     logic              clean;
     logic signed [7:0] run_start_next;
     logic [7:0]        run_length_next;
-    logic [15:0]       run_before_next;
     logic signed [7:0] best_start_next;
     logic [7:0]        best_length_next;
-    logic [15:0]       best_before_next;
-    logic [15:0]       best_after_next;
     logic [8:0]        needed;
 
     assign clean  = state == H1_SEARCH ? wrong_bits < 2'd2 : error_total == 16'd0;
@@ -263,22 +267,54 @@ module bringup_seq (
     always_comb begin
         run_start_next   = run_start;
         run_length_next  = 8'd0;
-        run_before_next  = run_before;
         best_start_next  = best_start;
         best_length_next = best_length;
-        best_before_next = best_before;
-        best_after_next  = best_after;
         if (clean) begin
             run_start_next  = run_length == 8'd0 ? position : run_start;
-            run_before_next = run_length == 8'd0 ? last_errors : run_before;
             run_length_next = run_length + 8'd1;
             if (run_length_next > best_length) begin
                 best_start_next  = run_start_next;
                 best_length_next = run_length_next;
-                best_before_next = run_before_next;
             end
-        end else if (run_length != 8'd0 && run_length == best_length && run_start == best_start)
-            best_after_next = error_total;
+        end
+    end
+
+    // Span of the h1 search with fewer error counts than words. Its walls
+    // sit where the bulk of the patterns fail, so a rare pattern or the
+    // slicer with the largest DAC step does not pull one wall of the
+    // error-free window in alone and move the centre by a code.
+    logic [15:0]       word_mask;
+    logic              few_errors;
+    logic signed [7:0] span_start_next;
+    logic [7:0]        span_length_next;
+    logic [15:0]       span_before_next;
+    logic signed [7:0] best_span_start_next;
+    logic [7:0]        best_span_length_next;
+    logic [15:0]       best_span_before_next;
+    logic [15:0]       best_span_after_next;
+
+    assign word_mask  = 16'((17'd1 << words_log2) - 17'd1);
+    assign few_errors = (error_total & ~word_mask) == 16'd0;
+
+    always_comb begin
+        span_start_next       = span_start;
+        span_length_next      = 8'd0;
+        span_before_next      = span_before;
+        best_span_start_next  = best_span_start;
+        best_span_length_next = best_span_length;
+        best_span_before_next = best_span_before;
+        best_span_after_next  = best_span_after;
+        if (few_errors) begin
+            span_start_next  = span_length == 8'd0 ? position : span_start;
+            span_before_next = span_length == 8'd0 ? last_errors : span_before;
+            span_length_next = span_length + 8'd1;
+            if (span_length_next > best_span_length) begin
+                best_span_start_next  = span_start_next;
+                best_span_length_next = span_length_next;
+                best_span_before_next = span_before_next;
+            end
+        end else if (span_length != 8'd0 && span_length == best_span_length && span_start == best_span_start)
+            best_span_after_next = error_total;
     end
 
     // Centres of the phase windows, coarse points two codes apart
@@ -288,20 +324,26 @@ module bringup_seq (
     assign coarse_pick = 6'(best_start_next) + 6'(best_start_next) + 6'(best_length_next) - 6'd1;
     assign fine_pick   = fine_base + 6'(best_start_next) + 6'((best_length_next - 8'd1) >> 1);
 
-    // Centre of the h1 window. A half step goes to the side whose point
-    // outside the window counted fewer errors, where the eye reaches
-    // further, and a tie goes away from zero.
+    // Centre of the h1 span. A half step goes to the side whose point
+    // outside the span counted fewer errors, where the eye reaches further,
+    // and a tie goes away from zero. The centre is then held inside the
+    // error-free window, so done still means an open eye.
     logic signed [7:0] best_end;
+    logic signed [7:0] best_span_end;
     logic signed [8:0] h1_sum;
     logic              h1_up;
     logic signed [7:0] h1_centre;
+    logic signed [7:0] h1_held;
     logic              h1_fits;
 
-    assign best_end  = best_start + $signed(best_length) - 8'sd1;
-    assign h1_sum    = 9'(best_start) + 9'(best_end);
-    assign h1_up     = best_after < best_before || (best_after == best_before && h1_sum > 9'sd0);
-    assign h1_centre = 8'((h1_sum + (h1_sum[0] && h1_up ? 9'sd1 : 9'sd0)) >>> 1);
-    assign h1_fits   = h1_centre >= h_low && h1_centre <= h_high;
+    assign best_end      = best_start + $signed(best_length) - 8'sd1;
+    assign best_span_end = best_span_start + $signed(best_span_length) - 8'sd1;
+    assign h1_sum        = 9'(best_span_start) + 9'(best_span_end);
+    assign h1_up         = best_span_after < best_span_before
+                        || (best_span_after == best_span_before && h1_sum > 9'sd0);
+    assign h1_centre     = 8'((h1_sum + (h1_sum[0] && h1_up ? 9'sd1 : 9'sd0)) >>> 1);
+    assign h1_held       = h1_centre < best_start ? best_start : h1_centre > best_end ? best_end : h1_centre;
+    assign h1_fits       = h1_pick >= h_low && h1_pick <= h_high;
 
     // ------------------------------------------------------------------------
     // Offset calibration decisions
@@ -405,32 +447,37 @@ module bringup_seq (
 
     always_ff @(posedge clk_word or negedge rst_n) begin
         if (!rst_n) begin
-            state         <= START;
-            branch        <= 1'b0;
-            refine        <= 1'b0;
-            measuring     <= 1'b0;
-            measure_start <= 1'b0;
-            sar_step      <= 3'd0;
-            sar_code      <= '0;
-            sar_ones      <= '0;
-            attempt       <= 2'd0;
-            position      <= 8'sd0;
-            run_start     <= 8'sd0;
-            run_length    <= 8'd0;
-            run_before    <= 16'd0;
-            best_start    <= 8'sd0;
-            best_length   <= 8'd0;
-            best_before   <= 16'd0;
-            best_after    <= 16'd0;
-            last_errors   <= 16'd0;
-            coarse_centre <= 6'd0;
-            fine_base     <= 6'd0;
-            code          <= 6'd0;
-            dac           <= {8{6'd32}};
-            trim          <= {8{6'd32}};
-            h1            <= 8'sd0;
-            cause         <= CAUSE_NONE;
-            cause_index   <= 3'd0;
+            state            <= START;
+            branch           <= 1'b0;
+            refine           <= 1'b0;
+            measuring        <= 1'b0;
+            measure_start    <= 1'b0;
+            sar_step         <= 3'd0;
+            sar_code         <= '0;
+            sar_ones         <= '0;
+            attempt          <= 2'd0;
+            position         <= 8'sd0;
+            run_start        <= 8'sd0;
+            run_length       <= 8'd0;
+            best_start       <= 8'sd0;
+            best_length      <= 8'd0;
+            span_start       <= 8'sd0;
+            span_length      <= 8'd0;
+            span_before      <= 16'd0;
+            best_span_start  <= 8'sd0;
+            best_span_length <= 8'd0;
+            best_span_before <= 16'd0;
+            best_span_after  <= 16'd0;
+            last_errors      <= 16'd0;
+            h1_pick          <= 8'sd0;
+            coarse_centre    <= 6'd0;
+            fine_base        <= 6'd0;
+            code             <= 6'd0;
+            dac              <= {8{6'd32}};
+            trim             <= {8{6'd32}};
+            h1               <= 8'sd0;
+            cause            <= CAUSE_NONE;
+            cause_index      <= 3'd0;
         end else begin
             measure_start <= 1'b0;
 
@@ -519,9 +566,13 @@ module bringup_seq (
                             best_length <= best_length_next;
                             position    <= position + 8'sd1;
                             if (position == 8'(COARSE_LAST)) begin
-                                position    <= 8'sd0;
-                                run_length  <= 8'd0;
-                                best_length <= 8'd0;
+                                position         <= 8'sd0;
+                                run_length       <= 8'd0;
+                                best_length      <= 8'd0;
+                                span_length      <= 8'd0;
+                                best_span_length <= 8'd0;
+                                best_span_after  <= 16'hFFFF;
+                                last_errors      <= 16'hFFFF;
                                 if ({best_length_next, 1'b0} >= needed) begin
                                     state         <= H1_SEARCH;
                                     refine        <= 1'b0;
@@ -545,44 +596,54 @@ module bringup_seq (
                             measure_start <= 1'b1;
                             measuring     <= 1'b1;
                         end else if (evaluate) begin
-                            measuring   <= 1'b0;
-                            run_start   <= run_start_next;
-                            run_length  <= run_length_next;
-                            run_before  <= run_before_next;
-                            best_start  <= best_start_next;
-                            best_length <= best_length_next;
-                            best_before <= best_before_next;
-                            best_after  <= best_after_next;
-                            last_errors <= error_total;
-                            position    <= position + 8'sd1;
+                            measuring        <= 1'b0;
+                            run_start        <= run_start_next;
+                            run_length       <= run_length_next;
+                            best_start       <= best_start_next;
+                            best_length      <= best_length_next;
+                            span_start       <= span_start_next;
+                            span_length      <= span_length_next;
+                            span_before      <= span_before_next;
+                            best_span_start  <= best_span_start_next;
+                            best_span_length <= best_span_length_next;
+                            best_span_before <= best_span_before_next;
+                            best_span_after  <= best_span_after_next;
+                            last_errors      <= error_total;
+                            position         <= position + 8'sd1;
                             if (position == 8'(H1_LAST))
                                 state <= H1_DECIDE;
                         end
 
                     // The window is judged a cycle after the last point, on
-                    // its registers, to keep the centre off the count's paths.
+                    // its registers, and its centre checked against the code
+                    // range a cycle later, to keep both off the count's paths.
                     H1_DECIDE: begin
                         position    <= 8'sd0;
                         run_length  <= 8'd0;
                         best_length <= 8'd0;
+                        h1_pick     <= h1_held;
                         if (best_length == 8'd0 || best_start == 8'(-H1_LAST) || best_end == 8'(H1_LAST)
                             || {1'b0, best_length} < needed) begin
                             state       <= FAILED;
                             cause       <= CAUSE_WINDOW;
                             cause_index <= 3'd4;
-                        end else if (!h1_fits) begin
+                        end else
+                            state <= H1_RANGE;
+                    end
+
+                    H1_RANGE:
+                        if (!h1_fits) begin
                             state       <= FAILED;
                             cause       <= CAUSE_RANGE;
-                            cause_index <= h1_centre < h_low ? low_index : high_index;
+                            cause_index <= h1_pick < h_low ? low_index : high_index;
                         end else begin
                             if (refine)
                                 state <= APPLY;
                             else
                                 state <= FINE;
-                            h1        <= h1_centre;
+                            h1        <= h1_pick;
                             fine_base <= coarse_centre - 6'(FINE_HALF);
                         end
-                    end
 
                     // Phase sweep at the trained thresholds
                     FINE:
@@ -612,11 +673,15 @@ module bringup_seq (
 
                     CENTRE:
                         if (pi_settled) begin
-                            state       <= H1_SEARCH;
-                            refine      <= 1'b1;
-                            position    <= 8'(-H1_LAST);
-                            run_length  <= 8'd0;
-                            best_length <= 8'd0;
+                            state            <= H1_SEARCH;
+                            refine           <= 1'b1;
+                            position         <= 8'(-H1_LAST);
+                            run_length       <= 8'd0;
+                            best_length      <= 8'd0;
+                            span_length      <= 8'd0;
+                            best_span_length <= 8'd0;
+                            best_span_after  <= 16'hFFFF;
+                            last_errors      <= 16'hFFFF;
                         end
 
                     // Thresholds at the final h1. Done waits for the settle
