@@ -1611,6 +1611,74 @@ carries a value, so the value is assigned after the declaration. ``git
 apply`` run in a scratch folder inside a clone can skip a patch and exit 0,
 so a fault patch is checked outside any repository or with ``patch -p1``.
 
+7.23 The h1 window's walls were set by a few error counts
+---------------------------------------------------------
+
+On the fits renewed from the model bench of commit 6f028b2, the logic
+bench's seeded sweep ended more than one DAC step from the h1 at the
+trained phase in 43 of 880 runs (4.89 %), where the fits before gave 1 of
+880. The misses of each group are listed below, before and after the fix
+(``build/h1/bench_before.log`` and ``bench_after1.log``, logic bench on the
+fits in ``tests/cases/link``, model).
+
+=============================== ============ ============
+group of the sweep              before       after
+=============================== ============ ============
+tt fit, h1 +30 mV, 200 runs     27           0
+tt fit, h1 -4.5 mV, 200 runs    0            0
+tt fit, h1 +15 mV, 200 runs     15           0
+tt fit, h1 -15 mV, 200 runs     1            0
+ss fit, own h1, 40 runs         0            0
+ff fit, own h1, 40 runs         0            0
+all runs                        43 (4.89 %)  0 (0.00 %)
+=============================== ============ ============
+
+Each threshold moves by the search's code times its own slicer's DAC step,
+and on the tt fit the steps now run from 2.82 mV (up1) to 3.13 mV (up2),
+11 % apart against 6 % before. Far from zero the slicer with the largest
+step reaches the eye's edge first, and the rare patterns that close the
+eye there leave only a few error counts on the first points past the
+wall. At +30 mV the second search's error-free window ran on average from
+-1.1 to +20.6 codes, so its centre lay 0.4 code below the 10.1 codes of
+the trained phase, and each wall moved by 0.6 to 0.7 code (one standard
+deviation) from run to run. The runs that missed at +30 mV ended at 9
+codes (+26.8 mV against +30.0 mV at the trained phase), and those at
++15 mV at 4 codes against 5.1.
+
+Fix: the h1 search also keeps the longest span of points that count fewer
+errors than words (fewer than 64 at WORDS_LOG2 6), whose walls lie where
+most patterns already fail, and h1 is the centre of that span with the
+half-step rule of note 7.16. The centre is held inside the error-free
+window, which still decides fail cause 3 at step 4, so done still means an
+open eye. The code range of cause 2 is checked a cycle later on the
+registered centre, to keep that compare off the window's paths. At
++30 mV the final code now lies 0.13 code below the trained phase's h1 on
+average, with a standard deviation of 0.08 code, where it lay 0.26 code
+below with 0.34 before. Training takes 2 cycles more (16,165 cycles on the
+tt fit).
+
+Seeds outside the sweep agree. On the tt fit, seeds 201 to 400 at +30 and
++15 mV and seeds 1 to 100 at +25, +20, +8, -10 and -25 mV, 1,100 runs in
+all, missed 46 times with the old logic and once with the new (seed 290 at
++15 mV, 4 codes against 5.03), from a harness around the logic bench's host
+that also printed each point's count (``build/h1/heldout_old.log`` and
+``heldout_new.log``, model).
+
+Eight seeded trainings of each fit by miyori-link keep every code at ss. At
+tt seeds 2 and 8 move h1 from 0 to -1 code and the opening at 1e-12 from
+0.4615 to 0.4613 UI. At ff seed 2 moves from 0 to 1 code (0.318 to
+0.371 UI) and seed 8 from 1 to 0 code (0.450 to 0.439 UI). The least
+opening over the eight seeds stays at 0.439 UI at tt and 0.285 UI at ss,
+and rises from 0.318 to 0.371 UI at ff (``build/h1/link``, model).
+
+The logic flow on the new RTL closes at both corners with the 5 % derate.
+Setup and hold slack are 30.7 and 39.4 ps at the slow corner and 119.9 and
+19.8 ps at the fast corner, with no routing violation. Synthesis gives
+9,029 cells (1,209 um2) against 8,390 cells (1,140 um2) for the old RTL,
+and the design area is 1,373 um2 at 57 % utilisation (``build/h1flow``,
+routed layout with extracted parasitics, and ``build/h1/oldsynth`` for the
+old RTL's synthesis).
+
 8. Kickback bench
 =================
 

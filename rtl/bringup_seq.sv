@@ -279,10 +279,10 @@ module bringup_seq (
         end
     end
 
-    // Span of the h1 search with fewer error counts than words. Its walls
-    // sit where the bulk of the patterns fail, so a rare pattern or the
-    // slicer with the largest DAC step does not pull one wall of the
-    // error-free window in alone and move the centre by a code.
+    // The h1 centre comes from the longest span of points with fewer error
+    // counts than words. Its walls lie where most patterns fail, so the few
+    // counts of a rare pattern, or of the slicer with the largest DAC step,
+    // cannot move the centre by a code.
     logic [15:0]       word_mask;
     logic              few_errors;
     logic signed [7:0] span_start_next;
