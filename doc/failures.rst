@@ -102,7 +102,7 @@ the termination, channel and switches at every corner, so the 1.2 to 1.35
 times larger h0 came with the noise almost unchanged (1.56 to 1.86 mV
 before). The eyes of about 100 mV at ss and tt break the threshold reach
 over the slicer bench's 32 seeds, whose worst offset before trim is
-38.7 mV: with |h1| near 2.4 mV and a step of 2.82 mV, a reach of at most
+38.7 mV: with h1 near 2.4 mV in magnitude and a step of 2.82 mV, a reach of at most
 85 mV and 3 mV of spare hold only for H up to about 86 mV (note 1.8).
 
 1.7 The constant-gm bias stayed off after a supply ramp
@@ -151,7 +151,7 @@ slicer input common mode (V)                   0.452        0.461
 The smaller pair needs more gate voltage, so its sources sit lower and its
 tails lose 4 % of their current at ss. The slicer common mode rose by 9 mV
 and the DAC step fell by 3 %, still within its row. With the worst seed the
-reach is 38.7 + |h1| + 41.6 mV, within 85 mV at ss. tt and ff followed
+reach is 38.7 mV, plus the magnitude of h1, plus 41.6 mV, within 85 mV at ss. tt and ff followed
 (``build/fe/model_tt_t3`` and ``model_ff_t3``):
 
 ============================================== ============ ============ ============
@@ -172,7 +172,7 @@ The eye at ss now exceeds tt's, and the opening at ff fell from 0.424 to
 0.361 UI with its eye (73.2 mV before).
 
 1.9 The start-up device's singular matrix stopped the slicer bench at tt and ff
-----------------------------------------------------------------------------
+-------------------------------------------------------------------------------
 
 The fresh-clone CI run of commit eb36456 failed the slicer bench at tt and
 ff (offset_residual and offset_samples not measured): ngspice reported a
@@ -1138,7 +1138,7 @@ powered the lane (``build/me/speed``, tt). The cause inside ngspice was not
 found, so every lane deck keeps the bench supply node under another name.
 
 5.2 The lane's operating point did not converge
-------------------------------------------------
+-----------------------------------------------
 
 The dynamic nodes of the true single-phase flip-flops float while the clocks
 are static. At tt, 1 Gohm of ``rshunt`` on every node let source stepping
@@ -1161,7 +1161,7 @@ capacitors) and a deck of 212 bits bring it to about 30 minutes at tt.
 The four interpolators, with 672 devices each, are most of the cost.
 
 5.4 The phase bench's curve sat 20 ps late for the lane
---------------------------------------------------------
+-------------------------------------------------------
 
 The interpolator bench loads its output with 10 fF, more than a lane phase
 drives, so its curve read 91.2 ps at code 0 at tt while ph0 of the lane
@@ -1588,7 +1588,7 @@ one cycle later, in its own state, and the longest path is 41 levels as
 before. The logic has 8,057 cells against 7,526.
 
 7.21 A trim near a code limit skipped the coarse scan's retries
-----------------------------------------------------------------
+---------------------------------------------------------------
 
 The coarse phase scan retries at a nominal h1 of +8 and then -8 steps, and
 it skipped an attempt whose shift took any slicer's code outside 0 to 63.
@@ -1825,7 +1825,7 @@ does not follow cscale, or a bias that follows the capacitors as well as the
 resistors, would hold the peaking at the crossings.
 
 9.5 The constant-gm bias did not start at ss and 0 C
----------------------------------------------------
+----------------------------------------------------
 
 The crossings were rerun on the front end of notes 1.6 to 1.8, the slicer
 of note 3.18 and the DAC of note 3.19 (``build/crossed/model_*``, commit
@@ -2014,7 +2014,7 @@ time-out, so the run was stopped. Fix: sign-off keeps its own slot a core,
 so a bench's time runs from a start at which it gets a share of the cores.
 
 11.6 The whole run took 105 minutes, and five benches used over half their time-outs
-----------------------------------------------------------------------------------------
+------------------------------------------------------------------------------------
 
 In the CI run of commit 0d64a7d the specification's rows took 4,972 s on
 eight cores, the faults 907 s and the whole run 6,278 s, against the
