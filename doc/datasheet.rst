@@ -138,9 +138,13 @@ The h1 search runs from -31 to +31 DAC steps, and a slicer whose trim plus
 or minus h would leave codes 0 to 63 holds code 0 or 63 at that point. The
 checker flags one wrong bit three times, or eight times for PRBS-7's lone
 one, so it also counts wrong bits once each, and an h1 point with at most
-one wrong bit counts as error-free. A centre that falls half way between
-two codes goes to the side whose outer point counted fewer errors, and a
-tie goes away from zero. Training ends in done only after both walls of the phase
+one wrong bit counts as error-free. The search also keeps the longest span
+of points that count fewer errors than words, whose walls lie where most
+patterns already fail, and h1 is that span's centre, held inside the
+error-free window. A centre that falls half way between two codes goes to
+the side whose outer point counted fewer errors, and a tie goes away from
+zero. The code range of fail cause 2 is checked a cycle later, on the
+registered centre. Training ends in done only after both walls of the phase
 window and of the h1 window have been seen, so done always means an open
 eye. Every step has its own time-out. Its unit grows with the count length
 above WORDS_LOG2 = 6, so every length that WORDS_LOG2 accepts (2^0 to 2^15
@@ -376,18 +380,18 @@ The logic bench closes rx_logic's loops around the model in 20 cases on
 the fits in ``tests/cases/link``, and all 20 pass (``make logic-signoff``,
 model, ``build/logic_renewed/bench2.log``). Among them are scans of a lane
 whose training failed or timed out, training at the largest count length,
-which takes 6,197,218 cycles, training of each corner's fit with the
+which takes 6,197,222 cycles, training of each corner's fit with the
 slicer's noise at 0.1 mV, and an upper slicer with -40 mV of offset at
 +30 mV of h1, which trains at trim 46. Every training case judges H1
 against the h1 at the trained phase. The bench also trains 880 seeded runs
 (200 each at +30, -4.5, +15 and -15 mV of h1 on the tt fit and 40 on each
 of the ss and ff fits at their own h1) and counts those whose h1 ends more
-than one DAC step from the h1 at the trained phase. One run of 880 misses
-(0.11 %, seed 109 at -15 mV), against an aim of 2 %, printed as the
-stretch row h1_search_misses. The logic as it was before the repairs of
-design failures, notes 7.14 to 7.22, missed 16 of the same 880 runs on the
-same fits, and missed the two cases of fail cause 2
-(``build/logic_renewed/old_logic.log``).
+than one DAC step from the h1 at the trained phase. No run of 880 misses,
+against an aim of 2 %, printed as the stretch row h1_search_misses
+(``build/h1/bench_after1.log``, model). The search that centred on the
+error-free window alone missed 43 of the same 880 runs on the same fits,
+27 of them at +30 mV, because a few error counts set that window's walls
+(design failures, note 7.23).
 The Icarus reset test finds no unknown output after reset.
 
 6.4 Logic timing
