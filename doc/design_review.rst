@@ -390,14 +390,16 @@ slicer's noise budget of TL-2 is open and stands in ``signoff/pending``.
        measures on transistor trip runs, and no row that the model computes
        moves with it.
      - medium
-     - Closed. The planted fault ``slicer_cint_unit.patch`` writes the
-       slicer's integrating capacitors in attofarads. The lane still trains
-       on the model at every corner, and the slicer's noise by the
-       transient measurement rises from 2.63 to 5.67 mV at tt and from
-       3.58 to 5.59 mV at ss, so opening_1e12 falls to -0.106 UI at tt and
-       -0.069 UI at ss (model bench on a copy with the patch applied,
-       ``build/faults/slicer_cint_unit``). The sign-off run reruns the model
-       bench at every corner under it.
+     - Closed. The planted fault ``bias_gm_ratio.patch`` sizes the
+       constant-gm bias's Ngm at twice Nref where four times is meant. The
+       lane still trains on the model, and at ss h0 falls from 50.7 to
+       34.9 mV and opening_1e12 to 0.136 UI against 0.15 (model bench on a
+       copy with the patch applied, ``build/fault_bias_gm_ratio_ss``,
+       commit 30b269a). The earlier fault ``slicer_cint_unit.patch``, the
+       slicer's integrating capacitors in attofarads, took the opening to
+       0.18 UI at ss once the lane opened and is no longer caught, and it
+       stays in the run as a listed miss. The sign-off run reruns the model
+       bench at every corner under both.
      - The fault entry in ``signoff/miyori.toml``. The DAC leg fault is
        caught by the dac bench's rows.
 
