@@ -8,22 +8,22 @@
 * Bit drivers
 * ----------------------------------------------------------------------------
 
-Nxp0     xb0   b0    vdd   vdd   pmos_lvt  nfin=4  l=20n              $ about 1 % of the 85.6k leg
+Nxp0     xb0   b0    vdd   vdd   pmos_lvt  nfin=4  l=20n              $ about 1 % of the 85.2k leg
 Nxn0     xb0   b0    vss   vss   nmos_lvt  nfin=4  l=20n              $ matches Nxp0
 Nbpp0    bp0   xb0   vdd   vdd   pmos_lvt  nfin=4  l=20n              $ second stage for the true side
 Nbpn0    bp0   xb0   vss   vss   nmos_lvt  nfin=4  l=20n              $ matches Nbpp0
 
-Nxp1     xb1   b1    vdd   vdd   pmos_lvt  nfin=4  l=20n              $ about 1 % of the 85.6k leg
+Nxp1     xb1   b1    vdd   vdd   pmos_lvt  nfin=4  l=20n              $ about 1 % of the 85.2k leg
 Nxn1     xb1   b1    vss   vss   nmos_lvt  nfin=4  l=20n              $ matches Nxp1
 Nbpp1    bp1   xb1   vdd   vdd   pmos_lvt  nfin=4  l=20n              $ second stage for the true side
 Nbpn1    bp1   xb1   vss   vss   nmos_lvt  nfin=4  l=20n              $ matches Nbpp1
 
-Nxp2     xb2   b2    vdd   vdd   pmos_lvt  nfin=4  l=20n              $ about 1 % of the 85.6k leg
+Nxp2     xb2   b2    vdd   vdd   pmos_lvt  nfin=4  l=20n              $ about 1 % of the 85.2k leg
 Nxn2     xb2   b2    vss   vss   nmos_lvt  nfin=4  l=20n              $ matches Nxp2
 Nbpp2    bp2   xb2   vdd   vdd   pmos_lvt  nfin=4  l=20n              $ second stage for the true side
 Nbpn2    bp2   xb2   vss   vss   nmos_lvt  nfin=4  l=20n              $ matches Nbpp2
 
-Nxp3     xb3   b3    vdd   vdd   pmos_lvt  nfin=4  l=20n              $ about 1 % of the 85.6k leg
+Nxp3     xb3   b3    vdd   vdd   pmos_lvt  nfin=4  l=20n              $ about 1 % of the 85.2k leg
 Nxn3     xb3   b3    vss   vss   nmos_lvt  nfin=4  l=20n              $ matches Nxp3
 Nbpp3    bp3   xb3   vdd   vdd   pmos_lvt  nfin=4  l=20n              $ second stage for the true side
 Nbpn3    bp3   xb3   vss   vss   nmos_lvt  nfin=4  l=20n              $ matches Nbpp3
@@ -42,35 +42,35 @@ Nbpn5    bp5   xb5   vss   vss   nmos_lvt  nfin=12 l=20n              $ matches 
 * True ladder, code/64 of vdd at its top node
 * ----------------------------------------------------------------------------
 
-Rpt      pl0   vss   {85.6k*rscale}                               $ 2R termination, 42.8k Thevenin sets the drop with the sink
-Rpb0     pl0   bp0   {85.6k*rscale}                               $ 2R leg of bit 0
-Rps0     pl0   pl1   {42.8k*rscale}                               $ R of the R-2R ladder
-Rpb1     pl1   bp1   {85.6k*rscale}                               $ 2R leg of bit 1
-Rps1     pl1   pl2   {42.8k*rscale}                               $ R of the R-2R ladder
-Rpb2     pl2   bp2   {85.6k*rscale}                               $ 2R leg of bit 2
-Rps2     pl2   pl3   {42.8k*rscale}                               $ R of the R-2R ladder
-Rpb3     pl3   bp3   {85.6k*rscale}                               $ 2R leg of bit 3
-Rps3     pl3   pl4   {42.8k*rscale}                               $ R of the R-2R ladder
-Rpb4     pl4   bp4   {85.6k*rscale}                               $ 2R leg of bit 4
-Rps4     pl4   trimp {42.8k*rscale}                               $ R of the R-2R ladder
-Rpb5     trimp bp5   {85.6k*rscale}                               $ 2R leg of bit 5
+Rpt      pl0   vss   {85.2k*rscale}                               $ 2R termination, 42.6k Thevenin sets the drop with the sink
+Rpb0     pl0   bp0   {85.2k*rscale}                               $ 2R leg of bit 0
+Rps0     pl0   pl1   {42.6k*rscale}                               $ R of the R-2R ladder
+Rpb1     pl1   bp1   {85.2k*rscale}                               $ 2R leg of bit 1
+Rps1     pl1   pl2   {42.6k*rscale}                               $ R of the R-2R ladder
+Rpb2     pl2   bp2   {85.2k*rscale}                               $ 2R leg of bit 2
+Rps2     pl2   pl3   {42.6k*rscale}                               $ R of the R-2R ladder
+Rpb3     pl3   bp3   {85.2k*rscale}                               $ 2R leg of bit 3
+Rps3     pl3   pl4   {42.6k*rscale}                               $ R of the R-2R ladder
+Rpb4     pl4   bp4   {85.2k*rscale}                               $ 2R leg of bit 4
+Rps4     pl4   trimp {42.6k*rscale}                               $ R of the R-2R ladder
+Rpb5     trimp bp5   {85.2k*rscale}                               $ 2R leg of bit 5
 
 * ----------------------------------------------------------------------------
 * Complement ladder, (64 - code)/64 of vdd
 * ----------------------------------------------------------------------------
 
-Rnt      nl0   vdd   {85.6k*rscale}                               $ 2R termination to vdd, the extra unit that centres code 32
-Rnb0     nl0   xb0   {85.6k*rscale}                               $ 2R leg of bit 0
-Rns0     nl0   nl1   {42.8k*rscale}                               $ R of the R-2R ladder
-Rnb1     nl1   xb1   {85.6k*rscale}                               $ 2R leg of bit 1
-Rns1     nl1   nl2   {42.8k*rscale}                               $ R of the R-2R ladder
-Rnb2     nl2   xb2   {85.6k*rscale}                               $ 2R leg of bit 2
-Rns2     nl2   nl3   {42.8k*rscale}                               $ R of the R-2R ladder
-Rnb3     nl3   xb3   {85.6k*rscale}                               $ 2R leg of bit 3
-Rns3     nl3   nl4   {42.8k*rscale}                               $ R of the R-2R ladder
-Rnb4     nl4   xb4   {85.6k*rscale}                               $ 2R leg of bit 4
-Rns4     nl4   trimn {42.8k*rscale}                               $ R of the R-2R ladder
-Rnb5     trimn xb5   {85.6k*rscale}                               $ 2R leg of bit 5
+Rnt      nl0   vdd   {85.2k*rscale}                               $ 2R termination to vdd, the extra unit that centres code 32
+Rnb0     nl0   xb0   {85.2k*rscale}                               $ 2R leg of bit 0
+Rns0     nl0   nl1   {42.6k*rscale}                               $ R of the R-2R ladder
+Rnb1     nl1   xb1   {85.2k*rscale}                               $ 2R leg of bit 1
+Rns1     nl1   nl2   {42.6k*rscale}                               $ R of the R-2R ladder
+Rnb2     nl2   xb2   {85.2k*rscale}                               $ 2R leg of bit 2
+Rns2     nl2   nl3   {42.6k*rscale}                               $ R of the R-2R ladder
+Rnb3     nl3   xb3   {85.2k*rscale}                               $ 2R leg of bit 3
+Rns3     nl3   nl4   {42.6k*rscale}                               $ R of the R-2R ladder
+Rnb4     nl4   xb4   {85.2k*rscale}                               $ 2R leg of bit 4
+Rns4     nl4   trimn {42.6k*rscale}                               $ R of the R-2R ladder
+Rnb5     trimn xb5   {85.2k*rscale}                               $ 2R leg of bit 5
 
 * ----------------------------------------------------------------------------
 * Trim common mode and attenuation
@@ -82,15 +82,15 @@ Rnb5     trimn xb5   {85.6k*rscale}                               $ 2R leg of bi
 * bias current, while CTLE 2's tail runs at 0.17 to 0.30 V and gives up part
 * of that current at low R. The copy loses the same part, so the trim common
 * mode follows the slicer input's over the resistor corners.
-Rpu      trimp vdd   {18.4k*rscale}                               $ cuts a code to 0.30 of vdd/32 against the 42.8k ladder
-Rnu      trimn vdd   {18.4k*rscale}                               $ matches Rpu
+Rpu      trimp vdd   {18.2k*rscale}                               $ cuts a code to 0.30 of vdd/32 against the 42.6k ladder
+Rnu      trimn vdd   {18.2k*rscale}                               $ matches Rpu
 Nrip     trimp rgate rsrcp vss   nmos_lvt  nfin=1  l=20n          $ one of CTLE 2's 84 input fins
 Nrtp     rsrcp vbn   vss   vss   nmos_lvt  nfin=1  l=20n          $ one of CTLE 2's 72 tail fins, 8 to 12 uA
 Nrin     trimn rgate rsrcn vss   nmos_lvt  nfin=1  l=20n          $ matches Nrip
 Nrtn     rsrcn vbn   vss   vss   nmos_lvt  nfin=1  l=20n          $ matches Nrtp
 Rgt      vdd   rgate {52k*rscale}                                 $ gate at 0.87 vdd, within 20 mV of CTLE 1's output
 Rgb      rgate vss   {348k*rscale}                                $ 1.7 uA divider
-Cpf      trimp vss   {50f*cscale}                                 $ holds the trim gate against kickback, 0.6 ns with 12.9k
+Cpf      trimp vss   {50f*cscale}                                 $ holds the trim gate against kickback, 0.6 ns with 12.8k
 Cnf      trimn vss   {50f*cscale}                                 $ matches Cpf
 
 * ----------------------------------------------------------------------------
