@@ -857,6 +857,131 @@ openings at 1e-12 of 0.439, 0.392 and 0.439 UI (``build/model/tt``, ``ss``
 and ``ff``). The step's spread over the corners follows vdd, 5 % each way,
 and leaves about 2 % of the band at ss and 1 % at ff.
 
+3.20 The DAC step left its band at the crossed corners
+------------------------------------------------------
+
+The model bench of commit 6f028b2 gave DAC steps of 2.46 to 2.74 mV at
+ss_rc_low (SS, 0.665 V, 100 C, R and C at 0.85) and 2.94 to 3.31 mV at
+ff_hot_low (FF, 0.665 V, 100 C, R and C at 0.85) over the eight slicers
+(``build/crossed/model_*``). The step at the slicer input is the ladder's
+voltage per code, times the attenuation by the pull-ups, times the trim
+pair's gm over the input pair's. That ratio follows the trim common mode
+against the slicer input's (called the trim offset below), by 0.66 to
+0.72 % a millivolt in trip runs at tt, ss and ff with the input common mode
+moved by 10 mV. Each crossing was compared with the locked corner of its
+process, by operating points of the DAC at codes 16 and 48 and by trip runs
+of a slicer without mismatch at the corner's input common mode. A second
+trip run at each crossing moved the input common mode until the trim offset
+equalled the locked corner's, which leaves the gm ratio alone. The table
+below gives each term as a ratio of the crossing to the locked corner, from
+schematic runs in ``build/xdac/split/CORNER``.
+
+=========================================== ================ ================
+term                                        ss_rc_low / ss   ff_hot_low / ff
+=========================================== ================ ================
+ladder voltage per code (vdd)               1.000            0.905
+attenuation by the pull-ups                 0.992            0.993
+trim offset (mV)                            0.899            1.137
+                                            (-17.9 / -2.6)   (+4.8 / -12.7)
+gm ratio at equal trim offset               1.004            0.991
+step, codes 16 to 48 (mV)                   0.896            1.012
+                                            (2.615 / 2.920)  (3.143 / 3.107)
+=========================================== ================ ================
+
+The trim offset is the largest term at both crossings. At ss_rc_low the
+slicer input sits 10.8 mV higher than at ss, because CTLE 2's tail, at
+0.175 V of drain, carries 9.7 uA a fin where the bias sets 12.3 uA, and the
+trim common mode sits 4.6 mV lower, because the DAC's sink, a stacked
+mirror of vbn at 0.45 V of drain, follows the bias current (6.17 against
+4.38 uA). At ff_hot_low the ladder and pull-ups hold the trim common mode
+at 0.853 vdd before the sink, so the 70 mV lower supply moves it 10.3 mV
+less than the slicer input, and the slicer input's drop grows by 28.3 mV at
+100 C against 21.0 mV for the sink's. That rise covers the ladder's 9.5 %
+loss, and ff_hot_low misses only by its slicers' spread. The slicer's
+integration gain was 2.917, 2.573, 3.090, 2.706 and 2.573 at tt, ss, ff,
+ss_rc_low and ff_hot_low (``build/xdac/split/CORNER/gain``). Fix: note 3.21.
+
+3.21 DAC step at the crossed corners, first trial: a CTLE 2 copy as the trim sink
+----------------------------------------------------------------------------------
+
+Each trim node is now pulled down by a one-fin copy of a CTLE 2 half
+circuit, an lvt input device with its gate at 0.87 vdd, near CTLE 1's
+output, on an lvt tail fin biased from vbn. The copy's tail sits at CTLE
+2's drain voltage and gives up current at low R as CTLE 2's tail does. It
+carries a whole tail fin's current, so the ladder went to 85.6k/42.8k and
+the pull-ups to 18.4k, for an attenuation of 0.30 with 12.9k at the trim
+node. The gate fraction and resistors were chosen from DAC operating points
+at the five corners with the trip runs' law for the trim offset, which
+predicted the trip runs' steps within 1 %. Gate fractions of 0.80 to 0.95,
+a CTLE 1 copy as the gate, rvt and slvt input devices and stacked fins all
+gave a wider spread over the corners, 1.074 to 1.16 against 1.07
+(``build/xdac/var``). The bit drivers now follow the bit's weight, 4 fins
+for bits 0 to 3, 6 for bit 4 and 12 for bit 5. With the old 2-fin drivers
+the step from code 31 to 32 was 0.55 of the mean at ss and held the
+code-step row at 1.507 mV. A 16-fin bit 5 driver gave a false operating
+point at code 6 in the dac bench's levels deck at ss (xb5 at 0.05 V with b5
+low), and 12 fins do not.
+
+The table below gives the figures before and after, schematic runs. The
+step of the eight slicers and the code-step minimum come from the dac bench
+(``build/xdac/base_dac_ss``, ``build/xdac/a1_dac_CORNER`` and
+``build/xdac/a1_crossed/dac_CORNER``), and the step of a slicer without
+mismatch, the trim offset and the integration gain from trip runs and the
+slicer_noise deck (``build/xdac/split`` and ``build/xdac/var/a1``). The
+steps before at tt, ff and the crossings are the model bench's of commit
+6f028b2.
+
+================================= ======== ============== ============== ============== ============== ==============
+figure                            unit     tt             ss             ff             ss_rc_low      ff_hot_low
+================================= ======== ============== ============== ============== ============== ==============
+trim offset, before               mV       -9.2           -2.6           -12.7          -17.9          +4.8
+trim offset                       mV       -20.7          -6.0           -27.0          -8.6           -3.9
+step without mismatch, before     mV       2.991          2.920          3.107          2.615          3.143
+step without mismatch             mV       2.890          2.991          2.933          2.936          3.091
+step of the eight slicers, before mV       2.82 to 3.13   2.753 to 3.058 2.92 to 3.26   2.46 to 2.74   2.94 to 3.31
+step of the eight slicers         mV       2.710 to 3.027 2.814 to 3.128 2.740 to 3.082 2.762 to 3.073 2.890 to 3.250
+single-code step, least           mV       2.440          2.518 (1.507)  2.511          2.411          2.679
+integration gain, before                   2.917          2.573          3.090          2.706          2.573
+integration gain                           3.000          2.598          3.205          2.642          2.635
+================================= ======== ============== ============== ============== ============== ==============
+
+Every step lies in 2.7 to 3.3 mV at the three corners and both crossings,
+with 0.4 % to spare at tt (up1) and 1.5 % at ff_hot_low (up2). The gain
+rises at every locked corner, because the trim offset falls there, and it
+falls from 2.706 to 2.642 at ss_rc_low, where the trim offset rises by
+9.3 mV towards the other corners'. The slicer bench at ss gave a residual
+offset of 1.438 mV over its 32 seeds, with 38.67 mV before trim
+(``build/xdac/a1_slicer_ss``). Each DAC draws about 14 uA more at tt, about
+0.08 mW for the lane's eight. The margin at tt is small, so the trim offset
+was raised slightly in note 3.22.
+
+3.22 DAC step at the crossed corners, second trial: the step centred in its band
+--------------------------------------------------------------------------------
+
+The ladder of note 3.21 went to 85.2k/42.6k and the pull-ups to 18.2k. The
+attenuation stays at 0.30, and the trim node's resistance falls from 12.9k
+to 12.8k, so the trim offset rises by about 1.4 mV at every corner and the
+step by about 0.6 %. The table below gives the schematic figures of the dac
+bench (``build/xdac/a2_dac_CORNER`` and ``build/xdac/a2_crossed/dac_CORNER``)
+and the trim offset and integration gain from DAC operating points and the
+slicer_noise deck (``build/xdac/var/a2``).
+
+=========================== ======== ============== ============== ============== ============== ==============
+figure                      unit     tt             ss             ff             ss_rc_low      ff_hot_low
+=========================== ======== ============== ============== ============== ============== ==============
+trim offset                 mV       -19.4          -4.6           -25.6          -7.3           -2.4
+step of the eight slicers   mV       2.728 to 3.046 2.829 to 3.143 2.759 to 3.101 2.777 to 3.088 2.908 to 3.275
+single-code step, least     mV       2.452          2.535          2.529          2.421          2.702
+single-code step, largest   mV       3.090          3.201          3.141          3.164          3.356
+integration gain                     2.991          2.587          3.112          2.632          2.631
+=========================== ======== ============== ============== ============== ============== ==============
+
+Every step lies in 2.7 to 3.3 mV at the three corners and both crossings,
+with 1.0 % to spare at tt (up1) and 0.8 % at ff_hot_low (up2). The gain
+stays above that of note 3.20 at every locked corner. The slicer bench at
+ss gave a residual offset of 1.562 mV over its 32 seeds, with 38.67 mV
+before trim (``build/xdac/a2_slicer_ss``). Fix: this ladder.
+
 4. Clock path
 =============
 
