@@ -980,7 +980,10 @@ Every step lies in 2.7 to 3.3 mV at the three corners and both crossings,
 with 1.0 % to spare at tt (up1) and 0.8 % at ff_hot_low (up2). The gain
 stays above that of note 3.20 at every locked corner. The slicer bench at
 ss gave a residual offset of 1.562 mV over its 32 seeds, with 38.67 mV
-before trim (``build/xdac/a2_slicer_ss``). Fix: this ladder.
+before trim (``build/xdac/a2_slicer_ss``), and the kickback bench at ff
+gave 4.107 mV against 4.18 mV before (``build/xdac/a2_kick_ff``). The copy's
+tail carries 7.5 to 10.5 uA over the five corners, within 3 % of a CTLE 2
+tail fin's current (``build/xdac/var/a2c``). Fix: this ladder.
 
 4. Clock path
 =============

@@ -76,16 +76,14 @@ Rnb5     trimn xb5   {85.2k*rscale}                               $ 2R leg of bi
 * Trim common mode and attenuation
 * ----------------------------------------------------------------------------
 
-* Each trim node is pulled down by a one-fin copy of a CTLE 2 half circuit,
-* an input device on a tail device, with its gate near CTLE 1's output
-* common mode. A plain mirror of vbn sat at 0.45 V of drain and followed the
-* bias current, while CTLE 2's tail runs at 0.17 to 0.30 V and gives up part
-* of that current at low R. The copy loses the same part, so the trim common
-* mode follows the slicer input's over the resistor corners.
+* Each trim node sinks through a one-fin copy of a CTLE 2 half circuit, not a
+* mirror of vbn, because CTLE 2's tail gives up part of the bias current at
+* low R and a mirror at 0.45 V of drain does not. The trim common mode then
+* follows the slicer input's over the resistor corners.
 Rpu      trimp vdd   {18.2k*rscale}                               $ cuts a code to 0.30 of vdd/32 against the 42.6k ladder
 Rnu      trimn vdd   {18.2k*rscale}                               $ matches Rpu
 Nrip     trimp rgate rsrcp vss   nmos_lvt  nfin=1  l=20n          $ one of CTLE 2's 84 input fins
-Nrtp     rsrcp vbn   vss   vss   nmos_lvt  nfin=1  l=20n          $ one of CTLE 2's 72 tail fins, 8 to 12 uA
+Nrtp     rsrcp vbn   vss   vss   nmos_lvt  nfin=1  l=20n          $ one of CTLE 2's 72 tail fins, 7.5 to 10.5 uA
 Nrin     trimn rgate rsrcn vss   nmos_lvt  nfin=1  l=20n          $ matches Nrip
 Nrtn     rsrcn vbn   vss   vss   nmos_lvt  nfin=1  l=20n          $ matches Nrtp
 Rgt      vdd   rgate {52k*rscale}                                 $ gate at 0.87 vdd, within 20 mV of CTLE 1's output
