@@ -945,7 +945,7 @@ integration gain, before                   2.917          2.573          3.090  
 integration gain                           3.000          2.598          3.205          2.642          2.635
 ================================= ======== ============== ============== ============== ============== ==============
 
-Every step lies in 2.7 to 3.3 mV at the three corners and both crossings,
+Every step lies in 2.7 to 3.3 mV at tt, ss, ff, ss_rc_low and ff_hot_low,
 with 0.4 % to spare at tt (up1) and 1.5 % at ff_hot_low (up2). The gain
 rises at every locked corner, because the trim offset falls there, and it
 falls from 2.706 to 2.642 at ss_rc_low, where the trim offset rises by
@@ -976,7 +976,7 @@ single-code step, largest   mV       3.090          3.201          3.141        
 integration gain                     2.991          2.587          3.112          2.632          2.631
 =========================== ======== ============== ============== ============== ============== ==============
 
-Every step lies in 2.7 to 3.3 mV at the three corners and both crossings,
+Every step lies in 2.7 to 3.3 mV at tt, ss, ff, ss_rc_low and ff_hot_low,
 with 1.0 % to spare at tt (up1) and 0.8 % at ff_hot_low (up2). The gain
 stays above that of note 3.20 at every locked corner. The slicer bench at
 ss gave a residual offset of 1.562 mV over its 32 seeds, with 38.67 mV
@@ -984,6 +984,45 @@ before trim (``build/xdac/a2_slicer_ss``), and the kickback bench at ff
 gave 4.107 mV against 4.18 mV before (``build/xdac/a2_kick_ff``). The copy's
 tail carries 7.5 to 10.5 uA over the five corners, within 3 % of a CTLE 2
 tail fin's current (``build/xdac/var/a2c``). Fix: this ladder.
+
+3.23 The DAC step at the cold crossed corners
+---------------------------------------------
+
+The dac bench was also run at ss_cold (SS, 0.665 V, 0 C, R and C at 1.15)
+and ff_rc_high (FF, 0.735 V, 0 C, R and C at 1.15), with the DAC of commit
+2cfbc20 and with that of note 3.22 (``build/xdac/base_crossed/dac_CORNER``
+and ``build/xdac/a2_crossed/dac_CORNER``). The table below gives the
+schematic figures.
+
+================================= ======== ================ ================
+figure                            unit     ss_cold          ff_rc_high
+================================= ======== ================ ================
+trim offset, before               mV       -17.6            -18.0
+trim offset                       mV       -25.5            -32.5
+step of the eight slicers, before mV       2.505 to 2.786   2.832 to 3.143
+step of the eight slicers         mV       2.454 to 2.740   2.646 to 2.957
+                                           (dn1 1.892)
+single-code step, least, before   mV       1.555            2.135
+single-code step, least           mV       1.766            2.427
+================================= ======== ================ ================
+
+Both crossings run cold with R at 1.15, where the trim offset is lowest.
+ss_cold missed 2.7 mV before and misses it after, and ff_rc_high, which met
+the band before, misses it by 2 % after. DAC operating points over gate
+fractions of 0.84 to 0.93, CTLE 1 copies and a diode as the gate, a partial
+vbn mirror and other ladder scales gave a spread of 1.15 to 1.22 over the
+three corners and four crossings, against about 1.09 that the band leaves
+beside the slicers' own spread, with ss_cold always the lowest
+(``build/xdac/var``).
+
+Slicer dn1's trip point at code 16 at ss_cold is -24.95 mV against -50.15
+and -45.26 mV at codes 15 and 17, in the dac bench and in a repeated trip
+run (``build/xdac/chk/dn1_ss_cold_b``). An operating point of the same deck
+at code 16 gives the right trim level, so the trip search starts some of
+its transients from a wrong state of the bit drivers. A 16-fin bit 5
+driver showed the same fault in the levels deck at ss (note 3.21). The
+1.892 mV of dn1 is therefore an artefact of the search and not a step, but
+the dac bench reports it. Fix: none yet.
 
 4. Clock path
 =============
