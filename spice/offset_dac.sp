@@ -33,7 +33,7 @@ Nxn4     xb4   b4    vss   vss   nmos_lvt  nfin=6  l=20n              $ matches 
 Nbpp4    bp4   xb4   vdd   vdd   pmos_lvt  nfin=6  l=20n              $ second stage for the true side
 Nbpn4    bp4   xb4   vss   vss   nmos_lvt  nfin=6  l=20n              $ matches Nbpp4
 
-Nxp5     xb5   b5    vdd   vdd   pmos_lvt  nfin=12 l=20n              $ 16 fins gave a false operating point at code 6
+Nxp5     xb5   b5    vdd   vdd   pmos_lvt  nfin=12 l=20n              $ 31-32 step at 0.98 of the mean, 16 fins hit a false operating point
 Nxn5     xb5   b5    vss   vss   nmos_lvt  nfin=12 l=20n              $ matches Nxp5
 Nbpp5    bp5   xb5   vdd   vdd   pmos_lvt  nfin=12 l=20n              $ second stage for the true side
 Nbpn5    bp5   xb5   vss   vss   nmos_lvt  nfin=12 l=20n              $ matches Nbpp5
