@@ -190,6 +190,130 @@ been made on it yet. The start-up device is also the one that leaves ss at
 0 C without bias (note 9.5), so a start-up that carries no current once the
 loop runs is the candidate for both.
 
+1.10 A larger CTLE pair did not make the gm follow the resistors
+----------------------------------------------------------------
+
+At 10 GHz the largest single term of the front end's gain change at the
+crossings is the CTLE pairs' gm against the resistors (note 9.6). At ss with
+R and C at 0.85 the pairs' gm times their load fell by 1.57 dB (CTLE 1) and
+1.86 dB (CTLE 2) from ss, and at ff with R and C at 1.15 it rose by 0.74
+and 1.19 dB from ff. The first attempt ran the pairs at a lower current
+density, nearer the 2.1 uA a fin of the bias's Ngm against their 3.9 and
+6.8 uA, with CTLE 2 at 144 fins or CTLE 1 at 120. The front end's pulse
+deck gave the h0 below (``build/xfe/trials/n2_144`` and ``n1_120``, and
+``base`` for the design of note 1.8, schematic).
+
+=========================== ====== ====== ====== ========= ========== ==================
+h0 at the slicer input (mV) tt     ss     ff     ss_rc_low ff_rc_high ratio to ss, to ff
+=========================== ====== ====== ====== ========= ========== ==================
+design of note 1.8          48.9   48.9   42.1   26.3      74.2       0.538, 1.76
+CTLE 2 pair at 144 fins     58.8   59.3   49.8   32.3      86.5       0.545, 1.74
+CTLE 1 pair at 120 fins     56.4   58.0   47.8   31.5      83.4       0.543, 1.74
+=========================== ====== ====== ====== ========= ========== ==================
+
+The ratios of the crossings to their locked corners hardly moved, while the
+gain rose by 14 to 21 % at every corner, beyond the threshold reach at tt.
+The shortfall lies in the bias and the tails' mirror rather than in the
+pairs (note 9.6). Fix: none in the CTLE, and both trials were dropped.
+
+1.11 Degeneration capacitance from the kit's devices
+----------------------------------------------------
+
+The second attempt took the degeneration capacitance from devices, which do
+not follow cscale. Gate capacitance in inversion follows the device corner:
+a pmos_slvt gives 54, 63 and 80 aF a fin at ss, tt and ff, so at the
+crossings it moves with cscale and at the locked corners against it, and it
+was not used. An rvt nmos held off, with its gate on one source and its
+channel on the other, gives only its gate overlap, 21.1, 22.6 and 24.0 aF a
+fin at ss, tt and ff, within 0.3 % from -0.2 to +0.1 V between gate and
+channel (``build/xfe/mcap``). Each cs became two such devices of
+cs / 45.1 aF fins (2660 in CTLE 1, 3103 in CTLE 2), so the zero follows
+rscale and the device corner only. The pulse deck gave the h0 below, beside
+an ideal capacitor that follows no corner (``build/xfe/trials/fringe`` and
+``fixc``, schematic).
+
+=========================== ====== ====== ====== ========= ========== ==================
+h0 at the slicer input (mV) tt     ss     ff     ss_rc_low ff_rc_high ratio to ss, to ff
+=========================== ====== ====== ====== ========= ========== ==================
+design of note 1.8          48.9   48.9   42.1   26.3      74.2       0.538, 1.76
+overlap capacitance         48.9   45.2   47.0   27.2      71.6       0.602, 1.52
+ideal fixed capacitor       48.9   46.4   45.6   27.8      69.5       0.599, 1.52
+=========================== ====== ====== ====== ========= ========== ==================
+
+The overlap narrows the ratios as far as an ideal capacitor does, but the
+crossings themselves moved little. h0 fell by 3.5 % at ff with R and C at
+1.15 and rose by 3.4 % at ss with R and C at 0.85, while ss lost 7.6 % and
+ff gained 11.6 %. At the locked corners cscale had set the zero lower at
+ss and higher at ff, which made up for the device corner, and the overlap
+gives that up. tt is unchanged to 0.1 mV.
+
+1.12 Overlap capacitance with CTLE 2 at 78 fins
+-----------------------------------------------
+
+The reach on the model eye at ff with R and C at 1.15 needs h0 and h1 about
+6 % smaller (note 9.5), and the overlap capacitance alone gave 3.5 %. The
+third attempt kept the overlap capacitance of note 1.11 and cut CTLE 2's
+pair from 84 to 78 fins, as in note 1.8. The front end's decks gave the
+figures below (``build/xfe/fe/a3``, schematic).
+
+=========================== ====== ====== ====== ========= ==========
+figure (front-end decks)    tt     ss     ff     ss_rc_low ff_rc_high
+=========================== ====== ====== ====== ========= ==========
+gain to the slicer, DC (dB) -15.79 -16.50 -15.31 -17.89    -14.39
+gain at 10 GHz (dB)         -5.55  -7.34  -4.91  -11.07    -2.31
+peaking of the pair (dB)    10.24  9.17   10.39  6.81      12.09
+h0 (mV)                     47.4   43.8   45.6   26.2      69.8
+h1 (mV)                     -0.7   1.8    -1.4   3.5       -5.7
+slicer common mode (V)      0.516  0.462  0.553  0.475     0.568
+=========================== ====== ====== ====== ========= ==========
+
+The model bench gave the figures below, against those of commit 6f028b2
+(``build/model``), in ``build/xfe/model_ss``, ``model_tt`` and
+``model_ff`` (schematic).
+
+=================================== ============ ============ ============ ============ ============ ============
+figure (model bench, schematic)     tt before    tt           ss before    ss           ff before    ff
+=================================== ============ ============ ============ ============ ============ ============
+h0, h1 at the slicer input (mV)     48.4, -2.4   46.9, -1.9   50.7, -0.3   45.4, 0.4    43.4, -0.7   47.6, -3.4
+model eye height (mV), width (UI)   81.3, 0.84   78.5, 0.84   80.8, 0.85   73.0, 0.85   70.5, 0.79   77.3, 0.79
+opening at 1e-12 (UI)               0.439        0.473        0.392        0.359        0.439        0.440
+opening, jitter stacked (UI)        0.316        0.346        0.218        0.188        0.284        0.274
+superposition error (%)             2.54         2.49         2.59         2.41         2.10         2.21
+reach on the model eye, spare (mV)  64.3, 27.7   62.4, 29.3   62.0, 27.9   58.2, 30.7   57.1, 38.4   63.2, 32.1
+DAC step of the eight slicers (mV)  2.82 to 3.13 2.81 to 3.12 2.76 to 3.06 2.72 to 3.02 2.92 to 3.26 2.91 to 3.25
+front-end noise, weighted (mV rms)  1.64         1.61         1.57         1.52         1.69         1.67
+CTLE 2 pair vds min, vdsat (V)      0.219, 0.129 0.226, 0.133 0.225, 0.154 0.234, 0.158 0.214, 0.121 0.221, 0.124
+slicer input common mode (V)        0.5158       0.5164       0.4607       0.4625       0.5528       0.5533
+=================================== ============ ============ ============ ============ ============ ============
+
+Every row of the model bench holds at the three corners, and the opening
+at ss keeps 0.06 UI above its 0.30 UI design target. The eye moved from
+ss to ff, as in note 1.11, and ff's h1 grew to -3.4 mV. The smallest DAC
+step at ss fell from 2.76 to 2.72 mV against 2.7 mV, with the slicer
+common mode 1.8 mV higher.
+
+The lane bench at ss and ff then gave the figures below
+(``build/xfe/lane_ss`` and ``lane_ff``, schematic), against the CI run of
+commit 141af25.
+
+================================== ============ ============ ============ ============
+figure (lane bench, schematic)     ss before    ss           ff before    ff
+================================== ============ ============ ============ ============
+eye height (mV), width (UI)        78.8, 0.87   71.9, 0.88   73.7, 0.87   80.9, 0.86
+threshold reach, spare (mV)        77.6, 7.8    74.2, 10.2   76.2, 14.2   82.5, 7.6
+PRBS-7 errors in 127 bits          0            0            0            0
+margin scan against the eye (%)    7.8          5.6          19.8         21.6
+scan edges, left and right (ps)    -20.9, 22.4  -23.8, 19.5  -23.0, 13.3  -24.3, 12.0
+================================== ============ ============ ============ ============
+
+The margin scan missed its 20 % row at ff. Its right edge moved from 13.3
+to 12.0 ps while the transistor eye grew by 7 mV with h1 at -3.4 mV, and
+the scan was within 0.2 % of its row before. Fix: none yet. The design was
+not kept, and the CTLE stays as in note 1.8, because no limit may be traded
+for the crossings.
+
+The crossings are in note 9.7.
+
 2. Channel and link tools
 =========================
 
@@ -1773,6 +1897,112 @@ at ff with 0.665 V and 100 C it opens 0.166 UI, and at ff with R and C at
 yet. A start-up that injects a current until the tail mirror conducts, and
 is switched off by it, would not depend on the threshold, and the case
 stands in the pending list.
+
+9.6 The gain change at the crossings, split by term
+---------------------------------------------------
+
+With the front end of notes 1.6 to 1.8 the gain from the termination's tap
+to the slicer input at 10 GHz was 4.54 dB lower at ss with R and C at 0.85
+than at ss, and 3.84 dB higher at ff with R and C at 1.15 than at ff, while
+at DC it moved by only -1.35 and +0.88 dB (ac deck, ``build/xfe/trials/base``,
+schematic). The change was split on copies of the ac deck in which each
+group of elements takes its own scale (``build/xfe/split``). Starting from
+the locked corner, the groups were moved to the crossing one after another.
+
+1. CTLE 1's degeneration capacitor, by the ratio of the R C products, so
+   that its zero and pole move as at the crossing while gm times rs holds.
+2. The same for CTLE 2.
+3. The loads of both stages.
+4. Rgm of the bias together with both degeneration resistors and
+   capacitors, which moves gm while rs times cs holds.
+5. The rest of the crossing's header (termination, pads, vcm divider).
+
+The load term is the change of step 3 at the frequency less its change at
+DC, so it holds only the load poles. The gm term is the rest of steps 3 and
+4, that is, the error of gm times the load against the resistors. The table
+below gives the terms in dB, in the direction of each crossing.
+
+========================================= ========= ========= ========== ==========
+term of the gain from the tap (dB)        ss_rc_low ss_rc_low ff_rc_high ff_rc_high
+                                          5 GHz     10 GHz    5 GHz      10 GHz
+========================================= ========= ========= ========== ==========
+CTLE 1 zero and pole                      -1.68     -0.88     +1.94      +1.03
+CTLE 2 zero and pole                      -1.35     -1.04     +1.65      +1.26
+load poles, RL against device and wires   +0.13     +0.27     -0.19      -0.36
+gm against the resistors                  -2.25     -2.89     +1.57      +1.91
+termination, pads and the rest            0.00      0.00      0.00       0.00
+total                                     -5.15     -4.54     +4.97      +3.84
+========================================= ========= ========= ========== ==========
+
+At 10 GHz the largest term is gm. It alone moves the gain at DC (-1.34 and
++0.87 dB), and at 10 GHz, where the stages near their undegenerated gain
+gm RL, it moves it about twice as far. The two zero and pole terms together
+are as large, and at 5 GHz, where h0 gains most, they lead (-3.03 and
++3.59 dB). The load poles lie above 20 GHz and move the other way. The
+termination's tap is a ratio of resistors and adds nothing.
+
+The gm term comes from the bias rather than from the stages. The operating
+points below are from the ac deck (``build/xfe/split/runs/op_*``), with the
+pairs' gm times their load in dB against the locked corner and the tails'
+current as a share of the mirror ratio times Ngm's current.
+
+========================================= ========= ========= ========= ==========
+figure (operating point, schematic)       ss        ss_rc_low ff        ff_rc_high
+========================================= ========= ========= ========= ==========
+Ngm gm times Rgm (dB)                     0         -1.03     0         -0.01
+CTLE 1 pair gm times load (dB)            0         -1.57     0         +0.74
+CTLE 2 pair gm times load (dB)            0         -1.86     0         +1.19
+CTLE 1 tail current, share of the mirror  0.86      0.74      0.99      1.05
+CTLE 2 tail current, share of the mirror  0.85      0.72      1.00      1.07
+CTLE 2 tail vds (V)                       0.198     0.175     0.302     0.335
+vbn, the reference diode's vds (V)        0.403     0.447     0.367     0.336
+========================================= ========= ========= ========= ==========
+
+The constant-gm loop holds Ngm's gm times Rgm only to 1.03 dB at slow
+devices and 100 C, and the tails, whose vds is 0.2 to 0.27 V below the
+reference diode's at slow devices, lose a further 14 to 15 % of their
+mirror ratio at ss with R and C at 0.85. At fast devices the tails' vds
+nears the diode's and they gain 6 to 7 %. Neither lies in the CTLE (note 1.10). A tail
+mirror whose diode sits at the tails' vds, or a bias loop that also follows
+the capacitors, would act on this term.
+
+9.7 The crossings with the overlap capacitance
+----------------------------------------------
+
+The model bench ran at the two crossings on the front end of note 1.12,
+with the netlist of its ss run (``build/xfe/crossed/model_*``, schematic).
+That front end was not kept, because it broke the margin scan's row at
+ff. The table below gives the crossings beside the runs of commit 6f028b2
+(note 9.5).
+
+================================== ============ ============ ============ ============
+figure (model bench, schematic)    ss_rc_low    ss_rc_low    ff_rc_high   ff_rc_high
+                                   before       note 1.12    before       note 1.12
+================================== ============ ============ ============ ============
+h0, h1 at the slicer input (mV)    27.8, 4.2    27.7, 4.2    75.2, -7.4   70.7, -6.7
+training on the model              done         done         done         done
+model eye height (mV), width (UI)  38.1, 0.85   40.3, 0.87   120.9, 0.66  111.5, 0.76
+opening at 1e-12 (UI)              -0.070       -0.074       0.503        0.510
+superposition error (%)            1.64         1.60         5.09         4.69
+reach on the model eye, spare (mV) 44.8, 35.6   45.8, 32.9   88.8, 3.7    83.5, 8.9
+DAC step of the eight slicers (mV) 2.46 to 2.74 2.41 to 2.68 2.83 to 3.14 2.83 to 3.14
+front-end noise, weighted (mV rms) 1.27         1.26         1.97         1.92
+CTLE 2 pair vds min (V)            0.270        0.281        0.177        0.185
+slicer input common mode (V)       0.4715       0.4746       0.5679       0.5682
+================================== ============ ============ ============ ============
+
+The overlap capacitance narrowed the gain change at 10 GHz from the locked
+corner to -3.74 dB at ss with R and C at 0.85 and +2.60 dB at ff with R and
+C at 1.15 (``build/xfe/fe/a3``). With it, ff with R and C at 1.15 met the
+reach on the model eye and the superposition error (83.5 mV and 4.69 %,
+the best figures of the three attempts). At ss with R and C at 0.85 the lane
+trains but does not open at 1e-12. Its best figures after notes 1.10 to
+1.12 are an opening of -0.070 UI (before, on the model) and an h0 of
+32.3 mV on the front end's pulse deck with CTLE 2 at 144 fins, which broke
+the reach at tt. The DAC step there fell from 2.46 to 2.41 mV, because the
+78-fin pair lifts the slicer common mode by 3 mV (note 9.4). Fix: none yet.
+The gm term of note 9.6 lies in the bias, and both crossings stay in the
+pending list with the design of note 1.8.
 
 10. Logic flow
 ==============

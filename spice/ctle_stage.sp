@@ -22,15 +22,8 @@ Ninn      outp  inn   srcn  vss  nmos_lvt  nfin={nin} l=20n   $ lvt, sources ~60
 * ----------------------------------------------------------------------------
 * Degeneration
 * ----------------------------------------------------------------------------
-* cs is made of the gate overlap of two rvt devices that are held off, gate
-* and channel at the same source voltage. It is 22.6 aF a fin at tt, does not
-* depend on bias and follows the device corner (-6 % at SS, +6 % at FF)
-* instead of cscale, which narrows the spread of the zero where R and C move
-* together (build/xfe/mcap). The names start with Nin so that the front
-* end's noise split counts them with the pair and Rdeg.
 Rdeg      srcp  srcn  {rs*rscale}                         $ 1 + gm rs/2 = 2.35 (4.5 mS, 600 ohm), about 7 dB of peaking
-Nindegp   srcn  srcp  srcn  vss  nmos_rvt nfin={int(cs/45.12e-18+0.5)} l=20n  $ half of cs, zero near 2.2 GHz, pole near 5 GHz
-Nindegn   srcp  srcn  srcp  vss  nmos_rvt nfin={int(cs/45.12e-18+0.5)} l=20n  $ half of cs, mirrors Nindegp so both sources see the same load
+Cdeg      srcp  srcn  {cs*cscale}                         $ zero near 2.2 GHz, pole near 5 GHz
 
 * ----------------------------------------------------------------------------
 * Tails

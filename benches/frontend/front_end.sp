@@ -6,14 +6,13 @@
 * Blocks
 * ----------------------------------------------------------------------------
 * CTLE 2 runs twice the current of CTLE 1, so its loads can be 325 ohm,
-* which keeps the slicers' kickback small. Its pair has only 78 fins, which
-* cuts the gain after the noise of CTLE 1 and keeps the threshold reach
-* within its limit at ff with R and C at 1.15 (design failures, notes 1.8
-* and 1.12).
+* which keeps the slicers' kickback small. Its pair has only 84 fins, which
+* cuts the gain after the noise of CTLE 1 and holds the eye near 85 mV for
+* the threshold reach (design failures, note 1.8).
 Xbias   ibias vbn vcm vdd 0                      bias_gen
 Xterm   inp inn tp tn vcm cal vdd 0              rx_term
 Xctle1  tp tn c1p c1n vbn vdd 0                  ctle_stage nin=72 ntail=36 rl=280 rs=600 cs=120f
-Xctle2  c1p c1n slp sln vbn vdd 0                ctle_stage nin=78 ntail=72 rl=325 rs=300 cs=140f
+Xctle2  c1p c1n slp sln vbn vdd 0                ctle_stage nin=84 ntail=72 rl=325 rs=300 cs=140f
 
 * ----------------------------------------------------------------------------
 * Slicer load
