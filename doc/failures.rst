@@ -212,7 +212,8 @@ CTLE 1 pair at 120 fins     56.4   58.0   47.8   31.5      83.4       0.543, 1.7
 =========================== ====== ====== ====== ========= ========== ==================
 
 The ratios of the crossings to their locked corners hardly moved, while the
-gain rose by 14 to 21 % at every corner, beyond the threshold reach at tt.
+gain rose by 14 to 21 % at every corner, which would take the threshold
+reach at tt (82.7 mV on the lane bench) past 85 mV.
 The shortfall lies in the bias and the tails' mirror rather than in the
 pairs (note 9.6). Fix: none in the CTLE, and both trials were dropped.
 
