@@ -9,6 +9,7 @@
 #include <ctime>
 #include <exception>
 #include <functional>
+#include <map>
 #include <optional>
 #include <sstream>
 #include <string>
@@ -169,14 +170,26 @@ std::string no_input_signal()
     return expect_fail(logic, 3, 3);
 }
 
-// An offset of -84 mV trims to about code 60, so +h1 of 10 codes lands
-// beyond 63.
+// An offset of -84 mV trims to about code 60 at a step of 2.8 mV, so +h1
+// of 10 codes lands beyond 63.
 std::string trim_plus_h1_beyond_range()
 {
     host::Host logic(load_fit("tt"), 1);
     logic.model().set_offset_mv(host::slicer_index("up1"), -84);
     logic.model().set_h1_mv(30);
     return expect_fail(logic, 2, host::slicer_index("up1"));
+}
+
+// The same with the offset set from the fit's own step of up1, so that the
+// trim lands at code 60 whatever the step.
+std::string trim_60_plus_h1_beyond_range()
+{
+    const miyori::LinkFit fit = load_fit("tt");
+    const int up1 = host::slicer_index("up1");
+    host::Host logic(fit, 1);
+    logic.model().set_offset_mv(up1, -28 * fit.slicers[std::size_t(up1)].step_mv);
+    logic.model().set_h1_mv(30);
+    return expect_fail(logic, 2, up1);
 }
 
 std::string step_time_out()
@@ -475,6 +488,7 @@ int main(int argc, char** argv)
         {"offset_below_dac_range", [] { return offset_beyond_range("dn1", -120); }},
         {"no_input_signal", no_input_signal},
         {"trim_plus_h1_beyond_range", trim_plus_h1_beyond_range},
+        {"trim_60_plus_h1_beyond_range", trim_60_plus_h1_beyond_range},
         {"scan_above_eye", [] { return scan_above_eye(false); }},
         {"scan_all_zeros", [] { return scan_above_eye(true); }},
         {"step_time_out", step_time_out},
@@ -486,7 +500,14 @@ int main(int argc, char** argv)
         {"train_largest_count_length", train_largest_count_length},
     };
 
-    int failures = 0, unrunnable = 0;
+    // Cases that miss on the committed fits and stand in signoff/pending, printed
+    // and counted apart so that they do not fail the bench
+    const std::map<std::string, std::string> listed = {
+        {"trim_plus_h1_beyond_range",
+         "at a step of 2.73 mV the trim of up1 reaches code 63, and training ends in cause 3, not 2"},
+    };
+
+    int failures = 0, unrunnable = 0, listed_misses = 0;
     for (const auto& [name, body] : cases) {
         std::string miss;
         try {
@@ -497,8 +518,12 @@ int main(int argc, char** argv)
             miss = std::string("could not run: ") + error.what();
             ++unrunnable;
         }
+        const auto entry = listed.find(name);
         if (miss.empty()) {
-            std::printf("ok %s\n", name.c_str());
+            std::printf("ok %s%s\n", name.c_str(), entry == listed.end() ? "" : " (listed as a miss, now passes)");
+        } else if (entry != listed.end() && miss.rfind("could not run", 0) != 0) {
+            std::printf("LISTED MISS %s: %s (%s)\n", name.c_str(), miss.c_str(), entry->second.c_str());
+            ++listed_misses;
         } else {
             std::printf("MISS %s: %s\n", name.c_str(), miss.c_str());
             ++failures;
@@ -511,8 +536,9 @@ int main(int argc, char** argv)
 
     const int count = int(cases.size());
     std::printf("failures = %d\n", failures);
+    std::printf("listed_misses = %d\n", listed_misses);
     std::printf("cases = %d\n", count);
-    std::printf("%d passed, %d failed\n", count - failures, failures);
+    std::printf("%d passed, %d failed, %d listed misses\n", count - failures - listed_misses, failures, listed_misses);
     std::printf("bench_cpu_s = %.1f\n", double(std::clock()) / CLOCKS_PER_SEC);
     return unrunnable || !swept ? 1 : 0;
 }
