@@ -315,6 +315,28 @@ for the crossings.
 
 The crossings are in note 9.7.
 
+1.13 The bias start-up depended on a threshold margin
+-----------------------------------------------------
+
+The start-up device of note 1.6, two lvt fins from the reference diode into
+nref, had to conduct at zero loop current and be cut off by the 56 to
+161 mV that the reference diode sits under nref once the loop runs. At ss
+and 0 C that margin left it too weak to start the loop (note 9.5), at ff
+with R and C at 1.15 the loop started only about 150 ns after the supply
+ramp and had not settled when the model bench's start-up deck read it at
+300 ns (5.8 mV off the operating point), and its thermal node was the one
+at which ngspice met a singular matrix in the slicer bench (note 1.9).
+Fix: the start-up senses the pmos mirror's current against a 2 uA share of
+the reference. With no loop current the sense node falls, an rvt inverter
+lifts the gate of a 2-fin nmos that feeds nref from the supply, and once
+the mirror runs the sense node sits 30 to 44 mV under vdd and the feed's
+gate is at ground, the full nref under its source. Start-up decks at tt,
+ss, ff and the four crossings (``build/su``, schematic) start every case,
+ss at 0 C included, with 8.5 to 27 uA of feed at its peak. The feed is
+off within 50 ns of the ramp's end, and vbn settles within 300 ns. Run to 1 us, the operating point at tt and at ff with R and
+C at 1.15 matches the old design's to six digits, so the start-up takes no
+part in it, and the supply rises by the 2 uA of the sense branch.
+
 2. Channel and link tools
 =========================
 
@@ -1970,6 +1992,23 @@ Setup and hold slack are 30.7 and 39.4 ps at the slow corner and 119.9 and
 and the design area is 1,373 um2 at 57 % utilisation (``build/h1flow``,
 routed layout with extracted parasitics, and ``build/h1/oldsynth`` for the
 old RTL's synthesis).
+
+7.24 A trim at code 63 ended in cause 3 where cause 2 was expected
+------------------------------------------------------------------
+
+On the fits renewed from the model bench of commit 5e91258 the logic
+bench's case trim_plus_h1_beyond_range, which sets up1's offset to -84 mV
+and h1 to +30 mV, ended in fail with cause 3 (index 3) instead of cause 2
+at up1 (``build/logic16b.log``, model). The new DAC of notes 3.21 and 3.22
+gives up1 a step of 2.73 mV against 2.82 mV, so calibration takes its trim
+to code 63, the rail, where it stopped near code 62 before. The coarse
+phase scan then finds no open eye at any nominal h1, so the h1 search and
+its range check are never reached. The RTL before the h1 search change of
+note 7.23 does the same on these fits. Fix: none yet in the logic. The case
+stays in and the bench prints it as a listed miss, which stands in the
+pending list, and the case trim_60_plus_h1_beyond_range sets the offset
+from the fit's own step of up1, so that the trim lands at code 60 whatever
+the step, and ends in cause 2 at up1 as the design intends.
 
 8. Kickback bench
 =================
