@@ -185,10 +185,9 @@ warning came inside the stepping and passed. Every other row of that run
 was met, the lane benches recovered PRBS-7 at every corner, and the fits
 were written byte for byte as committed. Fix: the log check accepts a
 singular matrix when a gmin stepping completes after it, which is what its
-comment meant. The tt logs of that run pass the new check. No CI run has
-been made on it yet. The start-up device is also the one that leaves ss at
-0 C without bias (note 9.5), so a start-up that carries no current once the
-loop runs is the candidate for both.
+comment meant. The tt logs of that run pass the new check, and the CI run
+of commit 141af25 passed the slicer bench at every corner with it. The start-up device is also the one that left ss at 0 C
+without bias (note 9.5), and the start-up of note 1.13 has no such device.
 
 1.10 A larger CTLE pair did not make the gm follow the resistors
 ----------------------------------------------------------------
@@ -2168,10 +2167,9 @@ the threshold is highest, at slow devices and low temperature. The other
 three crossings and every locked corner started. At ss with R and C at
 0.85 the lane trains (h0 27.8 mV, eye 38.1 mV) with an opening of -0.07 UI,
 at ff with 0.665 V and 100 C it opens 0.166 UI, and at ff with R and C at
-1.15 the reach is 88.8 mV and the superposition error 5.09 %. Fix: none
-yet. A start-up that injects a current until the tail mirror conducts, and
-is switched off by it, would not depend on the threshold, and the case
-stands in the pending list.
+1.15 the reach is 88.8 mV and the superposition error 5.09 %. Fix: a start-up that senses the mirror's current and is switched off by
+it, so it does not depend on a threshold (note 1.13), with which ss at
+0 C starts and trains (note 9.8).
 
 9.6 The gain change at the crossings, split by term
 ---------------------------------------------------
@@ -2278,6 +2276,24 @@ the reach at tt. The DAC step there fell from 2.46 to 2.41 mV, because the
 78-fin pair lifts the slicer common mode by 3 mV (note 9.4). Fix: none yet.
 The gm term of note 9.6 lies in the bias, and both crossings stay in the
 pending list with the design of note 1.8.
+
+9.8 The crossings with the new start-up and trim sink
+-----------------------------------------------------
+
+The model bench was rerun at the four crossings on commit 5e91258, with the
+start-up of note 1.13 and the DAC of notes 3.21 and 3.22
+(``build/crossed16/model_*``, schematic and model). ss at 0 C now starts
+from the supply ramp and trains, with an opening at 1e-12 of 0.469 UI, and
+at ff with R and C at 1.15 the start-up deck now reads the operating point
+(0.5680 against 0.5679 V) where the old start-up had left it 5.8 mV off.
+ff at 0.665 V and 100 C opens 0.263 UI against 0.166 UI before, with the
+DAC step of its eight slicers at 2.91 to 3.27 mV. ss with R and C at 0.85
+still opens -0.070 UI (h0 27.5 mV, eye 37.2 mV), with its DAC step now at
+2.78 to 3.09 mV. The DAC step falls under its band at the two cold
+crossings, 2.46 to 2.74 mV at ss at 0 C and 2.65 to 2.95 mV at ff with R
+and C at 1.15, and the latter keeps its reach of 88.4 mV and superposition
+error of 5.09 %. Fix: none yet for these three, which stand in the pending
+list with these figures.
 
 10. Logic flow
 ==============
