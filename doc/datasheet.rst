@@ -19,8 +19,9 @@ The pads are terminated by 50 ohm a leg, tapped at 0.3 (35 + 15 ohm) so that
 the first stage sees -10.5 dB at every frequency. Two source-degenerated CML
 CTLE stages equalise the channel. Their tails are biased by a constant-gm
 loop set against a resistor of the loads' kind, so the front end's gain
-holds over the resistor corners, and the loop starts from the 50 uA
-reference. Four sampling phases at 5 GHz each hold two
+holds over the resistor corners. A start-up feeds the loop from the supply
+until its mirror conducts, sensed against a share of the 50 uA reference,
+and is then switched off. Four sampling phases at 5 GHz each hold two
 StrongARM slicers, whose thresholds of +h1 and -h1 come from their own 6-bit
 offset DACs, and a 2:1 select driven by the previous phase's decision (a
 loop-unrolled one-tap DFE). Four phase interpolators take the quarter-rate

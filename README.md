@@ -15,7 +15,7 @@ miyori-rx is a 20 Gb/s NRZ receiver slice for the host side of an optical module
  d[0..3] ─► demux (retime, 1:4) ─► data[15:0] @ 1.25 GHz ─► rx_logic ─► word[31:0] @ 625 MHz
 ```
 
-The termination taps each 50 Ω leg at 0.3 of its length (35 + 15 Ω), so CTLE 1 sees −10.5 dB at every frequency and no CML node carries more than 0.3 Vppd. The CTLE tails are biased by a constant-gm loop set against a resistor of the loads' kind, so the front end's gain holds over the resistor corners, and the loop starts from the 50 µA reference. Each interpolator mixes two quadrant clocks in 16 unit cells and holds no register. rx_logic drives its 16 thermometer enables and two quadrant selects from flip-flops and moves one of them a clk_word cycle, and a select changes only while its input carries no weight. The demux launches data[15:0] on the falling edge of clk_word.
+The termination taps each 50 Ω leg at 0.3 of its length (35 + 15 Ω), so CTLE 1 sees −10.5 dB at every frequency and no CML node carries more than 0.3 Vppd. The CTLE tails are biased by a constant-gm loop set against a resistor of the loads' kind, so the front end's gain holds over the resistor corners. A start-up feeds the loop from the supply until its mirror conducts, sensed against a share of the 50 µA reference, and is then switched off. Each offset DAC is a differential R-2R ladder whose trim nodes sink the current of a one-fin copy of a CTLE 2 half circuit through their pull-ups, so the trim common mode follows the slicer input's over the resistor corners. Each interpolator mixes two quadrant clocks in 16 unit cells and holds no register. rx_logic drives its 16 thermometer enables and two quadrant selects from flip-flops and moves one of them a clk_word cycle, and a select changes only while its input carries no weight. The demux launches data[15:0] on the falling edge of clk_word.
 
 ## 2. Results
 
