@@ -46,15 +46,16 @@ rx_logic goes through the stock OpenROAD flow on the asap7 platform (`make flow`
 
 The logic bench runs 20 cases around the model on the fits that the model bench of commit f48fd08 wrote at each corner, kept in `tests/cases/link` with their generator `refit.sh`, and all 20 pass (`make logic-signoff`, model, `build/logic_renewed/bench2.log`, and the CI run of commit 23eb4e8, whose model bench wrote the same fits byte for byte). Three of them scan a lane whose training failed or timed out and train at the largest count length, three train each corner's fit with the slicer's noise at 0.1 mV, and every training case judges H1 against the h1 at the trained phase. Over 880 seeded trainings at four settings of h1 on the tt fit and at the ss and ff fits' own h1, one run ends more than one DAC step from the h1 at the trained phase (0.11 %, aim 2 %). The Icarus reset test finds no unknown output after reset.
 
-The sign-off run also plants five faults, each a patch under `tests/faults` that it applies to a copy of the project, and each must make a row fail that passes without it. They are listed below with the figures that single-bench runs at tt printed with each patch applied (schematic or routed layout; the sign-off run reruns each row at every corner).
+The sign-off run also plants six faults, each a patch under `tests/faults` that it applies to a copy of the project, and each must make a row fail that passes without it. Five are caught, and the sixth stands in `signoff/pending` as a listed miss. They are listed below with the figures that single-bench runs printed with each patch applied (schematic or routed layout; the sign-off run reruns each row at every corner).
 
 | fault | patch | row that must fail | figure with the fault |
 |---|---|---|---|
-| bit 4's leg of the offset DAC's ladder is R where it must be 2R | `dac_leg_value.patch` | dac_code_step_min, a row of the dac bench | -8.19 mV against 1.5 mV, from code 31 to 32 (`build/dacfix/fault_tt_2ps`) |
+| bit 4's leg of the offset DAC's ladder is R where it must be 2R | `dac_leg_value.patch` | dac_code_step_min, a row of the dac bench | -7.04 mV against 1.5 mV (`build/xdac/fault_copy/build/fault_dac_tt`, a copy of commit 4940af3 with the patch) |
 | the DFE select's two select inputs swapped | `dfe_select_swap.patch` | ring_decisions | 44 wrong decisions of 131 (`build/faults_s6/dfe_select_swap_tt`) |
 | the PRBS checker without its seven-zeros rule | `prbs_no_zero_rule.patch` | logic_failures | 2 cases miss, no_input_signal and scan_all_zeros, on the fits of commit f48fd08 (a copy with the patch applied, `build/logic_renewed/fault.log`, model) |
 | the logic's SDC derates data paths only, so both clock trees are timed underated | `sdc_data_only_derate.patch` | cts_derate, a row of the short flow bench to the clock tree | 0.000 % against 5 % (`build/flowfix/cts_fault`, placed netlist with the clock tree built) |
-| the slicer's integrating capacitors written in attofarads, 4a for 4f | `slicer_cint_unit.patch` | opening_1e12, a row that the model computes from the model bench's fit | -0.106 UI against 0.15 UI, with the slicer's noise at 5.67 mV by the transient measurement against 2.63 mV without it (`build/faults/slicer_cint_unit/tt`, model on the schematic's fit); at ss -0.069 UI, at ff 0.241 UI |
+| the constant-gm bias's Ngm at twice Nref where four times is meant | `bias_gm_ratio.patch` | opening_1e12, a row that the model computes from the model bench's fit | 0.136 UI against 0.15 UI at ss, with h0 at 34.9 mV against 50.7 mV (`build/fault_bias_gm_ratio_ss`, commit 30b269a, model on the schematic's fit) |
+| the slicer's integrating capacitors written in attofarads, 1.8a for 1.8f | `slicer_cint_unit.patch` | opening_1e12 | not caught: 0.18 UI at ss against 0.15 UI, with the slicer's noise at 4.14 mV against 2.64 mV (model bench on a copy with the patch, commit 6f028b2); listed in `signoff/pending` |
 
 The lane bench compares 127 consecutive PRBS-7 bits after settling. ngspice's devices are silent in transient, so a run of 127 bits shows that the lane recovers the pattern, not a bit error rate. The opening at 1e-12 is an estimate of the model. Every row of the specification at every corner is printed by the whole sign-off run (`make test`), and `build/signoff/miyori/spec/table.md` holds its table. The list of rows that are not met or not built is `signoff/pending`, which CI prints.
 
