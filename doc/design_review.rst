@@ -222,11 +222,9 @@ the fix given. No requirement was eased.
      - The trim common mode follows the slicer input common mode through a
        replica of the CTLE 2 load, with rows on the step at every corner.
      - The rows dac_step_min and dac_step_max on the eight lane slicers at
-       every corner, and threshold_reach and threshold_spare. Each trim
-       node sinks through a pull-up to vdd the current of a one-fin copy of
-       a CTLE 2 half circuit, so it follows CTLE 2's own tail over the
-       resistor corners, and the design failures, notes 3.3 and 3.20 to
-       3.23, give the steps.
+       every corner, and threshold_reach and threshold_spare. The trim node
+       sinks a mirrored tail current through a pull-up to vdd, and the
+       design failures, notes 3.3 and 3.19, give the steps.
    * - LR-5
      - A 120 mV slicer offset clamped a code to 0 and the bench still exited
        0. The reach and h1 were printed and bound nothing.

@@ -1170,6 +1170,22 @@ driver showed the same fault in the levels deck at ss (note 3.21). The
 1.892 mV of dn1 is therefore an artefact of the search and not a step, but
 the dac bench reports it. Fix: none yet.
 
+3.24 The CTLE 2 copy as trim sink took the threshold spare at tt
+----------------------------------------------------------------
+
+The DAC of notes 3.21 and 3.22 went into the CI run of commit a47faec,
+whose rows ended with one miss: threshold_spare at tt was 1.922 mV against
+at least 3 mV (lane bench at tt of that run, schematic). The lane's reach
+over the slicer bench's 32 seeds stays near 82.7 mV at tt, and the smallest
+step at tt, 2.73 mV against 2.82 mV before, leaves 31 steps of 84.6 mV. The
+step had been centred in its band across the corners and two crossings
+without the reach in view, and no lane bench at tt ran on it before CI.
+Fix: the DAC goes back to the design of note 3.19 (148k/74k ladder, 30.8k
+pull-ups, a vbn mirror as trim sink), whose spare at tt was 4.6 mV in the
+CI run of commit 141af25. A trim sink that follows CTLE 2 must also keep
+the smallest step at tt over (reach + 3 mV)/31, about 2.77 mV, and the
+crossings of note 3.23 stay in the pending list.
+
 4. Clock path
 =============
 
@@ -2003,11 +2019,12 @@ gives up1 a step of 2.73 mV against 2.82 mV, so calibration takes its trim
 to code 63, the rail, where it stopped near code 62 before. The coarse
 phase scan then finds no open eye at any nominal h1, so the h1 search and
 its range check are never reached. The RTL before the h1 search change of
-note 7.23 does the same on these fits. Fix: none yet in the logic. The case
-stays in and the bench prints it as a listed miss, which stands in the
-pending list, and the case trim_60_plus_h1_beyond_range sets the offset
-from the fit's own step of up1, so that the trim lands at code 60 whatever
-the step, and ends in cause 2 at up1 as the design intends.
+note 7.23 does the same on these fits. The DAC was withdrawn (note 3.24),
+and on the committed fits of the CI run of commit 141af25 the case passes
+again. Fix: none yet in the logic for a trim at the rail. The bench keeps
+the case and adds trim_60_plus_h1_beyond_range, which sets the offset from
+the fit's own step of up1, so that the trim lands at code 60 whatever the
+step, and ends in cause 2 at up1 as the design intends.
 
 8. Kickback bench
 =================
@@ -2292,8 +2309,11 @@ still opens -0.070 UI (h0 27.5 mV, eye 37.2 mV), with its DAC step now at
 2.78 to 3.09 mV. The DAC step falls under its band at the two cold
 crossings, 2.46 to 2.74 mV at ss at 0 C and 2.65 to 2.95 mV at ff with R
 and C at 1.15, and the latter keeps its reach of 88.4 mV and superposition
-error of 5.09 %. Fix: none yet for these three, which stand in the pending
-list with these figures.
+error of 5.09 %. That DAC was then withdrawn for the threshold spare at tt
+(note 3.24), so the pending list gives the crossings with the DAC of note
+3.19: ss at 0 C starts and trains with it too, with an opening of 0.463 UI
+and a DAC step of 2.50 to 2.78 mV (``build/crossed16/model_ss_cold_startup``,
+commit ee41eb2), and the other three crossings keep the figures of note 9.5.
 
 10. Logic flow
 ==============

@@ -9,7 +9,6 @@
 #include <ctime>
 #include <exception>
 #include <functional>
-#include <map>
 #include <optional>
 #include <sstream>
 #include <string>
@@ -500,14 +499,7 @@ int main(int argc, char** argv)
         {"train_largest_count_length", train_largest_count_length},
     };
 
-    // Cases that miss on the committed fits and stand in signoff/pending, printed
-    // and counted apart so that they do not fail the bench
-    const std::map<std::string, std::string> listed = {
-        {"trim_plus_h1_beyond_range",
-         "at a step of 2.73 mV the trim of up1 reaches code 63, and training ends in cause 3, not 2"},
-    };
-
-    int failures = 0, unrunnable = 0, listed_misses = 0;
+    int failures = 0, unrunnable = 0;
     for (const auto& [name, body] : cases) {
         std::string miss;
         try {
@@ -518,12 +510,8 @@ int main(int argc, char** argv)
             miss = std::string("could not run: ") + error.what();
             ++unrunnable;
         }
-        const auto entry = listed.find(name);
         if (miss.empty()) {
-            std::printf("ok %s%s\n", name.c_str(), entry == listed.end() ? "" : " (listed as a miss, now passes)");
-        } else if (entry != listed.end() && miss.rfind("could not run", 0) != 0) {
-            std::printf("LISTED MISS %s: %s (%s)\n", name.c_str(), miss.c_str(), entry->second.c_str());
-            ++listed_misses;
+            std::printf("ok %s\n", name.c_str());
         } else {
             std::printf("MISS %s: %s\n", name.c_str(), miss.c_str());
             ++failures;
@@ -536,9 +524,8 @@ int main(int argc, char** argv)
 
     const int count = int(cases.size());
     std::printf("failures = %d\n", failures);
-    std::printf("listed_misses = %d\n", listed_misses);
     std::printf("cases = %d\n", count);
-    std::printf("%d passed, %d failed, %d listed misses\n", count - failures - listed_misses, failures, listed_misses);
+    std::printf("%d passed, %d failed\n", count - failures, failures);
     std::printf("bench_cpu_s = %.1f\n", double(std::clock()) / CLOCKS_PER_SEC);
     return unrunnable || !swept ? 1 : 0;
 }

@@ -15,7 +15,7 @@ miyori-rx is a 20 Gb/s NRZ receiver slice for the host side of an optical module
  d[0..3] ─► demux (retime, 1:4) ─► data[15:0] @ 1.25 GHz ─► rx_logic ─► word[31:0] @ 625 MHz
 ```
 
-The termination taps each 50 Ω leg at 0.3 of its length (35 + 15 Ω), so CTLE 1 sees −10.5 dB at every frequency and no CML node carries more than 0.3 Vppd. The CTLE tails are biased by a constant-gm loop set against a resistor of the loads' kind, so the front end's gain holds over the resistor corners. A start-up feeds the loop from the supply until its mirror conducts, sensed against a share of the 50 µA reference, and is then switched off. Each offset DAC is a differential R-2R ladder whose trim nodes sink the current of a one-fin copy of a CTLE 2 half circuit through their pull-ups, so the trim common mode follows the slicer input's over the resistor corners. Each interpolator mixes two quadrant clocks in 16 unit cells and holds no register. rx_logic drives its 16 thermometer enables and two quadrant selects from flip-flops and moves one of them a clk_word cycle, and a select changes only while its input carries no weight. The demux launches data[15:0] on the falling edge of clk_word.
+The termination taps each 50 Ω leg at 0.3 of its length (35 + 15 Ω), so CTLE 1 sees −10.5 dB at every frequency and no CML node carries more than 0.3 Vppd. The CTLE tails are biased by a constant-gm loop set against a resistor of the loads' kind, so the front end's gain holds over the resistor corners. A start-up feeds the loop from the supply until its mirror conducts, sensed against a share of the 50 µA reference, and is then switched off. Each interpolator mixes two quadrant clocks in 16 unit cells and holds no register. rx_logic drives its 16 thermometer enables and two quadrant selects from flip-flops and moves one of them a clk_word cycle, and a select changes only while its input carries no weight. The demux launches data[15:0] on the falling edge of clk_word.
 
 ## 2. Results
 
@@ -50,7 +50,7 @@ The sign-off run also plants six faults, each a patch under `tests/faults` that 
 
 | fault | patch | row that must fail | figure with the fault |
 |---|---|---|---|
-| bit 4's leg of the offset DAC's ladder is R where it must be 2R | `dac_leg_value.patch` | dac_code_step_min, a row of the dac bench | -7.04 mV against 1.5 mV (`build/xdac/fault_copy/build/fault_dac_tt`, a copy of commit 4940af3 with the patch) |
+| bit 4's leg of the offset DAC's ladder is R where it must be 2R | `dac_leg_value.patch` | dac_code_step_min, a row of the dac bench | -8.19 mV against 1.5 mV, from code 31 to 32 (`build/dacfix/fault_tt_2ps`) |
 | the DFE select's two select inputs swapped | `dfe_select_swap.patch` | ring_decisions | 44 wrong decisions of 131 (`build/faults_s6/dfe_select_swap_tt`) |
 | the PRBS checker without its seven-zeros rule | `prbs_no_zero_rule.patch` | logic_failures | 2 cases miss, no_input_signal and scan_all_zeros, on the fits of commit f48fd08 (a copy with the patch applied, `build/logic_renewed/fault.log`, model) |
 | the logic's SDC derates data paths only, so both clock trees are timed underated | `sdc_data_only_derate.patch` | cts_derate, a row of the short flow bench to the clock tree | 0.000 % against 5 % (`build/flowfix/cts_fault`, placed netlist with the clock tree built) |
