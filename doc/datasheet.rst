@@ -621,44 +621,45 @@ The model bench ran once, outside CI, at four crossings of the
 specification's ranges that the locked corners leave out: ss at 0 C
 (ss_cold), ff at 0.665 V and 100 C (ff_hot_low), ss with R and C at 0.85
 (ss_rc_low) and ff with R and C at 1.15 (ff_rc_high). It holds the front
-end's runs, the start-up from a supply ramp, the slicer's noise, the eight
-lane slicers' trip runs and the training on the model. The runs are in
-``build/crossed16/model_CROSSING`` (schematic, and model where marked),
-made on commit 5e91258 with the corner's header changed in its
-temperature, supply or scale. The table below gives them beside the locked
-ss and ff corners of the model bench of the same commit (``build/m16/ss``
-and ``ff``). The slicer, phases, pi and kickback benches were not rerun at
-the crossings on this design. The dac bench's figures at the crossings are
-in design failures, notes 3.20 to 3.23.
+end's runs, the slicer's noise, the eight lane slicers' trip runs and the
+training on the model. The runs are in ``build/crossed/model_CROSSING``
+(schematic, and model where marked), made on commit 6f028b2 with the
+corner's header changed in its temperature, supply or scale. ss_cold was
+rerun on commit ee41eb2 with the start-up of design failures, note 1.13
+(``build/crossed16/model_ss_cold_startup``), which leaves the other
+crossings' figures as they were. The table below gives them beside the locked
+ss and ff corners of the model bench of
+the same commit (``build/model/ss`` and ``ff``). The slicer, phases, pi and
+kickback benches were not rerun at the crossings on this design, and their
+figures at the crossings of the earlier design are in design failures,
+section 9.
 
-================================== =========== ============ =========== =========== =========== ===========
-figure                             ss          ss_rc_low    ss_cold     ff          ff_hot_low  ff_rc_high
-================================== =========== ============ =========== =========== =========== ===========
-slicer input common mode (V)       0.461       0.472        0.507       0.553       0.455       0.568
-h0, h1 at the slicer input (mV)    51.0, -0.3  27.5, 4.5    58.4, -2.2  43.3, -0.7  34.8, 1.6   75.2, -7.3
-superposition error (%)            2.59        1.64         3.39        2.10        2.06        5.09
-DAC step of 8 slicers (mV)         2.83-3.14   2.78-3.09    2.46-2.74   2.76-3.10   2.91-3.27   2.65-2.95
-slicer noise, transient (mV rms)   2.60        2.75         1.98        2.55        2.39        2.00
-training on the model              done        done         done        done        done        done
-model eye height (mV)              80.0        37.2         86.4        70.4        53.1        120.8
-opening at 1e-12, model (UI)       0.401       -0.070       0.469       0.399       0.263       0.417
-threshold reach, model eye (mV)    60.9        43.8         66.0        56.6        48.8        88.4
-================================== =========== ============ =========== =========== =========== ===========
+================================== =========== ============= =========== =========== =========== ===========
+figure                             ss          ss_rc_low     ss_cold     ff          ff_hot_low  ff_rc_high
+================================== =========== ============= =========== =========== =========== ===========
+slicer input common mode (V)       0.461       0.472         0.507       0.553       0.455       0.568
+h0, h1 at the slicer input (mV)    50.7, -0.3  27.8, 4.2     58.3, -2.2  43.4, -0.7  34.8, 1.9   75.2, -7.4
+superposition error (%)            2.59        1.64          3.39        2.10        2.06        5.09
+DAC step of 8 slicers (mV)         2.76-3.06   2.46-2.74     2.50-2.78   2.92-3.26   2.94-3.31   2.83-3.14
+slicer noise, transient (mV rms)   2.64        2.39          1.99        2.17        2.79        2.05
+training on the model              done        done          done        done        done        done
+model eye height (mV)              80.8        38.1          86.5        70.5        51.4        120.9
+opening at 1e-12, model (UI)       0.392       -0.070        0.463       0.439       0.166       0.503
+threshold reach, model eye (mV)    62.0        44.8          66.6        57.1        48.9        88.8
+================================== =========== ============= =========== =========== =========== ===========
 
-The bias now starts at every crossing, ss_cold included, and its operating
-point is reached within 300 ns of the supply ramp (design failures, note
-1.13). The constant-gm bias holds the DC gain at the resistor crossings,
-and the DAC's trim sink, a copy of a CTLE 2 half circuit, brings the step
-into its band at ss_rc_low and ff_hot_low. Three cases fail and stand in
-the pending list (design failures, notes 3.23, 9.6 and 9.7):
+At ss_cold the front end now starts and trains with the start-up that
+senses the mirror's current, where the old start-up device left the bias
+loop off. The constant-gm
+bias holds the gain at the resistor crossings, where the fixed reference let
+it spread about 2:1, so the lane now trains at ss_rc_low. Three cases fail and
+stand in the pending list (design failures, notes 9.4 to 9.8):
 
-- At ss_rc_low the model eye is 37.2 mV and the opening at 1e-12 -0.07 UI,
-  because the gain at 10 GHz falls 4.5 dB there, mostly from gm against R
-  in the bias and from the two CTLE zeros, which follow R times C.
-- The DAC step leaves 3 mV +- 10 % at the two cold crossings, ss_cold and
-  ff_rc_high.
-- At ff_rc_high the reach on the model eye is 88.4 mV against 85 mV and
-  the superposition error 5.09 %.
+- At ss_rc_low the model eye is 38.1 mV and the opening at 1e-12 -0.07 UI.
+- The DAC step leaves 3 mV +- 10 % at ss_rc_low, ss_cold and ff_hot_low.
+- At ff_rc_high the reach on the model eye is 88.8 mV against 85 mV and the
+  superposition error 5.09 %, because the constant-gm bias keeps gm times R
+  while the peaking follows 1/(R C).
 
 10. Wiring sensitivity
 ======================
