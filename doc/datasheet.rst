@@ -469,55 +469,56 @@ largest step, codes 26 to 27 (up2)     mV     3.23         3.26         3.14    
 6.6 Sign-off run time
 ---------------------
 
-The CI run of commit 23eb4e8 (``.ci/run`` in a fresh clone on eight cores)
-took 2,611 s. The specification's rows took 1,952 s and the planted faults
-581 s, and the build, unit tests and lock check the rest. Sign-off starts
-one bench at a corner on each core, in the order of the rows, and the
-model, lane, dac and pi benches run their own block runs or decks on every
-core. The lane's transient, the trainings, the flows and the logic bench
-run at nice 0, and every block run and block bench at nice 8. The time of
-each bench run is listed below, with its start and end in minutes from the
-start of the rows, read from the times of its command files, its time-out
-and the share of the time-out that it used. Every bench used less than half
-of its time-out, and the run met 60 minutes but not the 30-minute aim.
+The CI run of commit 6b21c0d (``.ci/run`` in a fresh clone on eight cores,
+with the machine to itself) took 2,797 s from start to end, and printed no
+ci_wall_s because it stopped at its faults check. The specification's rows
+took 1,832 s and the planted faults 886 s, and the build, unit tests and
+lock check the rest. Sign-off starts one bench at a corner on each core, in
+the order of the rows, and the model, lane, dac and pi benches run their own
+block runs or decks on every core. The lane's transient, the trainings, the
+flows and the logic bench run at nice 0, and every block run and block bench
+at nice 8. The time of each bench run is listed below, with its start and
+end in minutes from the start of the rows, read from the times of its
+command files, its time-out and the share of the time-out that it used.
+Every bench used less than half of its time-out, and the run met 60 minutes
+but not the 30-minute aim. The lanes' block runs took 838 to 856 s against
+1,278 to 1,296 s in the CI run of commit 141af25, because the 32 seeded
+slicers' offsets, the last of them to end, now start first.
 
 ========= ====== ====== ====== ========== ========== ========
 bench     corner start  end    minutes    time-out   share
 ========= ====== ====== ====== ========== ========== ========
-dac       ff     23.3   27.3   4.0        40         10 %
-dac       ss     22.1   24.8   2.6        40         7 %
-dac       tt     21.9   24.1   2.2        40         5 %
-flow      tt     13.9   32.5   18.6       75         25 %
-flow_cts  tt     14.0   21.9   7.9        30         26 %
-kickback  ff     20.7   24.1   3.4        30         11 %
-kickback  ss     15.9   20.8   4.9        30         16 %
-kickback  tt     15.2   20.7   5.5        30         18 %
-lane      ff     0.0    23.3   23.3       90         26 %
-lane      ss     0.0    21.6   21.6       90         24 %
-lane      tt     0.0    22.1   22.1       90         25 %
-logic     tt     13.8   15.9   2.1        20         11 %
-model     ff     11.0   20.9   10.0       45         22 %
-model     ss     6.0    15.2   9.3        45         21 %
-model     tt     0.0    11.0   11.0       45         24 %
-phases    ff     21.6   31.4   9.8        100        10 %
-phases    ss     20.9   30.7   9.8        100        10 %
-phases    tt     20.8   30.8   10.0       100        10 %
-pi        ff     24.1   30.4   6.3        100        6 %
-pi        ss     0.0    6.0    6.0        100        6 %
-pi        tt     24.1   30.4   6.4        100        6 %
-slicer    ff     0.0    14.0   14.0       100        14 %
-slicer    ss     0.0    13.9   13.9       100        14 %
-slicer    tt     0.0    13.8   13.8       100        14 %
+dac       ff     24.4   29.0   4.7        40         12 %
+dac       ss     23.9   29.0   5.1        40         13 %
+dac       tt     22.9   26.5   3.6        40         9 %
+flow      tt     14.4   30.5   16.1       75         21 %
+flow_cts  tt     15.0   22.2   7.2        30         24 %
+kickback  ff     21.0   22.9   1.9        30         6 %
+kickback  ss     18.0   21.6   3.6        30         12 %
+kickback  tt     15.6   21.0   5.3        30         18 %
+lane      ff     0.0    24.9   24.9       90         28 %
+lane      ss     0.0    23.9   23.9       90         27 %
+lane      tt     0.0    24.4   24.4       90         27 %
+logic     tt     13.6   15.6   2.1        20         10 %
+model     ff     11.6   21.2   9.6        45         21 %
+model     ss     5.3    18.0   12.7       45         28 %
+model     tt     0.0    11.6   11.6       45         26 %
+phases    ff     22.2   29.9   7.7        100        8 %
+phases    ss     21.6   29.7   8.2        100        8 %
+phases    tt     21.2   29.6   8.4        100        8 %
+pi        ff     26.5   29.9   3.4        100        3 %
+pi        ss     0.0    5.3    5.3        100        5 %
+pi        tt     24.9   29.7   4.8        100        5 %
+slicer    ff     0.0    13.6   13.6       100        14 %
+slicer    ss     0.0    15.0   15.0       100        15 %
+slicer    tt     0.0    14.4   14.4       100        14 %
 ========= ====== ====== ====== ========== ========== ========
 
-The five planted faults ran side by side after the rows. Each reran the
-bench of its row in a copy of the project, at every corner where the bench
-has corners, and the two longest set the phase: the model bench under
-``slicer_cint_unit.patch``, 9.7 minutes for its three corners, the longest
-corner 7.1 minutes (16 % of its time-out), and the phases bench under
-``dfe_select_swap.patch``, 9.6 minutes. The phase took 305 s in the CI run
-of commit 738bbce, before the model row's fault, whose reruns now share the
-cores with the others and took the phase to 581 s.
+The six planted faults ran side by side after the rows, each rerunning the
+bench of its row in a copy of the project at every corner where the bench
+has corners. The two model bench reruns (``slicer_cint_unit.patch`` and
+``bias_gm_ratio.patch``) and the phases bench rerun under
+``dfe_select_swap.patch`` set the phase's length.
 
 The schematic lanes' transients ran at 2.46, 2.38 and 2.55 CPU seconds a
 bit at tt, ss and ff in this run, against 4.25, 4.10 and 4.37 in the CI run
@@ -691,7 +692,8 @@ The table below is generated, so its rows follow the run's order.
 =========
 
 The plots below are kept in ``doc/plots`` and written by ``make plots``
-(``doc/plots/run.sh``) from the lane runs of section 6 and the model.
+(``doc/plots/run.sh``) from the lane runs and the fit of the tt lane run of
+the CI run of commit 6b21c0d, and the routed layout of that run's flow.
 
 =========================== =============================================================== ================================================
 plot                        content                                                         source

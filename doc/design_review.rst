@@ -397,9 +397,9 @@ slicer's noise budget of TL-2 is open and stands in ``signoff/pending``.
        copy with the patch applied, ``build/fault_bias_gm_ratio_ss``,
        commit 30b269a). The earlier fault ``slicer_cint_unit.patch``, the
        slicer's integrating capacitors in attofarads, took the opening to
-       0.18 UI at ss once the lane opened and is no longer caught, and it
-       stays in the run as a listed miss. The sign-off run reruns the model
-       bench at every corner under both.
+       0.18 UI at ss at commit 6f028b2 and to 0.146 UI in the CI run of
+       commit 6b21c0d, which caught both faults. The sign-off run reruns the
+       model bench at every corner under both.
      - The fault entry in ``signoff/miyori.toml``. The DAC leg fault is
        caught by the dac bench's rows.
 

@@ -19,34 +19,38 @@ The termination taps each 50 Ω leg at 0.3 of its length (35 + 15 Ω), so CTLE 1
 
 ## 2. Results
 
-The table below lists the main figures of the CI run of commit 23eb4e8 (`.ci/run` in a fresh clone, SIGNOFF PASS). Schematic figures come from ngspice on the hand-written netlists with estimated wire loads, and model figures from the link model on the fit that the model bench made at the same corner. No figure of the analog lane comes from an extracted layout, because the lane is not drawn. Only rx_logic is placed and routed, and its timing comes from the routed layout with extracted parasitics. The datasheet gives every figure, the energy by block, the crossed corners and the wiring sensitivity.
+The table below lists the main figures of the CI run of commit 6b21c0d (`.ci/run` in a fresh clone). Its 44 rows passed and its six planted faults were all caught, and it ended in SIGNOFF FAIL only because the pending row of the fault slicer_cint_unit had no miss under it any more; commit 5ccb2af removed that row. Schematic figures come from ngspice on the hand-written netlists with estimated wire loads, and model figures from the link model on the fit that the model bench made at the same corner. No figure of the analog lane comes from an extracted layout, because the lane is not drawn. Only rx_logic is placed and routed, and its timing comes from the routed layout with extracted parasitics. The datasheet gives the energy by block, the crossed corners and the wiring sensitivity, some of them from earlier runs that it names.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
 | PRBS-7 bits compared, errors | 127, 0 | 127, 0 | 127, 0 | schematic, lane bench |
-| eye height at the slicer inputs, trained h1 applied per branch | 81.9 mV | 62.5 mV | 79.7 mV | schematic, lane bench |
-| eye width at the slicer inputs | 0.82 UI | 0.80 UI | 0.85 UI | schematic, lane bench |
-| energy of the analog lane, clock buffers and 50 µA reference included | 0.136 pJ/bit | 0.116 pJ/bit | 0.161 pJ/bit | schematic, lane bench |
-| main cursor h0, first post-cursor h1 | 50.0, −5.3 mV | 47.0, +0.3 mV | 42.7, −3.3 mV | schematic, pulse runs of the model bench |
-| DAC step of the eight lane slicers | 2.94 to 3.11 mV | 2.88 to 3.04 mV | 2.97 to 3.16 mV | schematic, trip runs of the model bench |
-| largest threshold reach, least DAC spare | 67.4, 26.3 mV | 52.9, 38.9 mV | 64.3, 30.6 mV | schematic, lane bench |
-| slicer noise, estimate and transient measurement | 1.59, 2.63 mV | 1.81, 3.58 mV | 1.49, 2.68 mV | schematic, model bench, up0 |
-| horizontal opening at 1e-12, trained codes, transmit and receiver jitter convolved | 0.409 UI | 0.158 UI | 0.424 UI | model estimate, model bench, with the noise and jitter of the datasheet, section 6.3; the stacked figure is 0.258 / 0.028 / 0.258 UI |
+| eye height at the slicer inputs, trained h1 applied per branch | 83.2 mV | 78.8 mV | 73.7 mV | schematic, lane bench |
+| eye width at the slicer inputs | 0.86 UI | 0.87 UI | 0.87 UI | schematic, lane bench |
+| energy of the analog lane, clock buffers and 50 µA reference included | 0.134 pJ/bit | 0.114 pJ/bit | 0.168 pJ/bit | schematic, lane bench |
+| main cursor h0, first post-cursor h1 | 48.4, −2.4 mV | 50.7, −0.3 mV | 43.4, −0.7 mV | schematic, pulse runs of the model bench |
+| DAC step of the eight lane slicers | 2.82 to 3.13 mV | 2.76 to 3.06 mV | 2.92 to 3.26 mV | schematic, trip runs of the model bench |
+| largest threshold reach over the 32 seeded slicers, least DAC spare | 82.7, 4.6 mV | 77.6, 7.8 mV | 76.2, 14.2 mV | schematic, lane bench |
+| slicer integration gain | 2.92 | 2.57 | 3.09 | schematic, model bench, up0 |
+| slicer noise, estimate and transient measurement | 1.59, 2.33 ± 0.19 mV | 1.85, 2.64 ± 0.21 mV | 1.50, 2.10 ± 0.17 mV | schematic, model bench, up0, 300 decisions |
+| front-end noise at the slicer input | 1.64 mV | 1.56 mV | 1.69 mV | schematic, model bench |
+| horizontal opening at 1e-12, trained codes, transmit and receiver jitter convolved | 0.439 UI | 0.392 UI | 0.445 UI | model estimate, model bench, with the noise and jitter of the datasheet, section 6.3; the stacked figure is 0.316 / 0.218 / 0.284 UI |
 | receiver clock jitter at the slicer clock | 0.206 ± 0.019 ps | 0.435 ± 0.040 ps | 0.130 ± 0.012 ps | schematic, seeded device noise in transient, model bench |
 | training time from the release of rst_n | 12.9 µs | 12.9 µs | 12.9 µs | model, model bench |
-| model eye height and width, error against the transistors | 4.3 %, 1.2 % | 10.1 %, 1.3 % | 8.9 %, 2.4 % | model and schematic, lane bench |
-| margin scan against the transistor eye, worst of three phases | 7.6 % | 15.6 % | 11.5 % | model and schematic, lane bench |
-| slicer residual offset after calibration, 32 seeds | 1.56 mV | 1.44 mV | 1.56 mV | schematic, slicer bench |
+| superposition error, share of h0 | 2.54 % | 2.59 % | 2.10 % | schematic, model bench |
+| CTLE 2 least Vds over a full-swing run | 219 mV | 225 mV | 214 mV | schematic, model bench |
+| model eye height and width, error against the transistors | 2.3 %, 2.3 % | 2.5 %, 2.3 % | 4.3 %, 9.2 % | model and schematic, lane bench |
+| margin scan against the transistor eye, worst of three phases | 17.7 % | 7.8 % | 19.8 % | model and schematic, lane bench |
+| slicer residual offset after calibration, 32 seeds | 1.56 mV | 1.44 mV | 1.69 mV | schematic, slicer bench |
 | interpolator monotonic codes, INL | 64, 1.55 ps | 64, 1.23 ps | 64, 2.74 ps | schematic, pi bench |
-| steady window of d[k] at its demux capture, wrong decisions | 56.5 ps, 0 | 41.3 ps, 0 | 61.0 ps, 0 | schematic, phases bench |
-| slicer kickback at the input | 3.30 mV | 2.35 mV | 4.54 mV | schematic, kickback bench |
+| steady window of d[k] at its demux capture, wrong decisions | 55.3 ps, 0 | 39.7 ps, 0 | 61.0 ps, 0 | schematic, phases bench |
+| slicer kickback at the input | 3.19 mV | 2.38 mV | 3.99 mV | schematic, kickback bench |
 | channel loss at 10 GHz | 14.0 dB | | | model, `miyori channel` |
 
-rx_logic goes through the stock OpenROAD flow on the asap7 platform (`make flow`, into `build/flow`). With 10 ps of clock uncertainty and a derate of 5 % early and late, the routed layout has 20 ps of setup and 36 ps of hold slack at the slow corner and 123 ps and 21 ps at the fast one, with extracted parasitics and no routing violation (CI run of commit 23eb4e8, datasheet, section 6.4). The derate is measured on the clock networks as well as the data paths, and a second, shorter run of the flow to the built clock tree (`flow/run.sh --cts`) measures it before routing.
+rx_logic goes through the stock OpenROAD flow on the asap7 platform (`make flow`, into `build/flow`). With 10 ps of clock uncertainty and a derate of 5 % early and late, the routed layout has 31 ps of setup and 39 ps of hold slack at the slow corner and 120 ps and 20 ps at the fast one, with extracted parasitics and no routing violation (CI run of commit 6b21c0d). The derate is measured on the clock networks as well as the data paths, and a second, shorter run of the flow to the built clock tree (`flow/run.sh --cts`) measures it before routing.
 
-The logic bench runs 20 cases around the model on the fits that the model bench of commit f48fd08 wrote at each corner, kept in `tests/cases/link` with their generator `refit.sh`, and all 20 pass (`make logic-signoff`, model, `build/logic_renewed/bench2.log`, and the CI run of commit 23eb4e8, whose model bench wrote the same fits byte for byte). Three of them scan a lane whose training failed or timed out and train at the largest count length, three train each corner's fit with the slicer's noise at 0.1 mV, and every training case judges H1 against the h1 at the trained phase. Over 880 seeded trainings at four settings of h1 on the tt fit and at the ss and ff fits' own h1, one run ends more than one DAC step from the h1 at the trained phase (0.11 %, aim 2 %). The Icarus reset test finds no unknown output after reset.
+The logic bench runs 21 cases around the model on the fits that the model bench of the CI run of commit 6b21c0d wrote at each corner, kept in `tests/cases/link` with their generator `refit.sh`, and all 21 pass (`make logic-signoff`, model, in that run and on the committed fits). Three of them scan a lane whose training failed or timed out and train at the largest count length, three train each corner's fit with the slicer's noise at 0.1 mV, two set a slicer's trim near code 63 so that trim plus h1 leaves the DAC's range, and every training case judges H1 against the h1 at the trained phase. Over 880 seeded trainings at four settings of h1 on the tt fit and at the ss and ff fits' own h1, no run ends more than one DAC step from the h1 at the trained phase (aim 2 %). The Icarus reset test finds no unknown output after reset.
 
-The sign-off run also plants six faults, each a patch under `tests/faults` that it applies to a copy of the project, and each must make a row fail that passes without it. Five are caught, and the sixth stands in `signoff/pending` as a listed miss. They are listed below with the figures that single-bench runs printed with each patch applied (schematic or routed layout; the sign-off run reruns each row at every corner).
+The sign-off run also plants six faults, each a patch under `tests/faults` that it applies to a copy of the project, and each must make a row fail that passes without it. All six were caught in the CI run of commit 6b21c0d. They are listed below with the figures that single-bench runs printed with each patch applied (schematic or routed layout; the sign-off run reruns each row at every corner).
 
 | fault | patch | row that must fail | figure with the fault |
 |---|---|---|---|
@@ -55,7 +59,7 @@ The sign-off run also plants six faults, each a patch under `tests/faults` that 
 | the PRBS checker without its seven-zeros rule | `prbs_no_zero_rule.patch` | logic_failures | 2 cases miss, no_input_signal and scan_all_zeros, on the fits of commit f48fd08 (a copy with the patch applied, `build/logic_renewed/fault.log`, model) |
 | the logic's SDC derates data paths only, so both clock trees are timed underated | `sdc_data_only_derate.patch` | cts_derate, a row of the short flow bench to the clock tree | 0.000 % against 5 % (`build/flowfix/cts_fault`, placed netlist with the clock tree built) |
 | the constant-gm bias's Ngm at twice Nref where four times is meant | `bias_gm_ratio.patch` | opening_1e12, a row that the model computes from the model bench's fit | 0.136 UI against 0.15 UI at ss, with h0 at 34.9 mV against 50.7 mV (`build/fault_bias_gm_ratio_ss`, commit 30b269a, model on the schematic's fit) |
-| the slicer's integrating capacitors written in attofarads, 1.8a for 1.8f | `slicer_cint_unit.patch` | opening_1e12 | not caught: 0.18 UI at ss against 0.15 UI, with the slicer's noise at 4.14 mV against 2.64 mV (model bench on a copy with the patch, commit 6f028b2); listed in `signoff/pending` |
+| the slicer's integrating capacitors written in attofarads, 1.8a for 1.8f | `slicer_cint_unit.patch` | opening_1e12 | 0.146 UI against 0.15 UI at ss, with the slicer's noise at 4.14 mV against 2.64 mV (CI run of commit 6b21c0d); at commit 6f028b2 the same fault gave 0.18 UI and was not caught |
 
 The lane bench compares 127 consecutive PRBS-7 bits after settling. ngspice's devices are silent in transient, so a run of 127 bits shows that the lane recovers the pattern, not a bit error rate. The opening at 1e-12 is an estimate of the model. Every row of the specification at every corner is printed by the whole sign-off run (`make test`), and `build/signoff/miyori/spec/table.md` holds its table. The list of rows that are not met or not built is `signoff/pending`, which CI prints.
 
