@@ -74,6 +74,9 @@ slicers=(up0 dn0 up1 dn1 up2 dn2 up3 dn3)
 # Deck of the whole lane
 # ----------------------------------------------------------------------------
 
+# gain code of the decks below, the middle tap until training sets it
+deck_gain=3
+
 # code_level BIT: a static control level
 code_level() { if [ "$1" = 1 ]; then echo '{vdd}'; else echo 0; fi; }
 
@@ -106,6 +109,7 @@ write_deck() {
         echo "Vcal  cal_short 0 0"
         echo "Vfup  force_up  0 0"
         echo "Vfdn  force_dn  0 0"
+        gain_sources "$deck_gain"
         echo
         echo "* bench clocks behind 50 ohm, 20 ps edges 10 to 90 %"
         name=(ck0 ck90 ck180 ck270)
@@ -128,6 +132,7 @@ write_deck() {
         echo
         echo "* lane"
         local ports="inp inn ck0 ck90 ck180 ck270 ibias cal_short force_up force_dn"
+        for b in 0 1 2 3 4 5 6 7; do ports+=" gsel$b"; done
         for k in 0 1 2 3; do
             for b in $(seq 0 15); do ports+=" pi${k}_en$b"; done
             ports+=" pi${k}_qi pi${k}_qq"

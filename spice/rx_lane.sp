@@ -2,7 +2,8 @@
 * rx_lane.sp   miyori-rx receiver lane, pads to demux
 * ============================================================================
 
-.subckt rx_lane inp inn ck0 ck90 ck180 ck270 ibias cal_short force_up force_dn pi0_en0
+.subckt rx_lane inp inn ck0 ck90 ck180 ck270 ibias cal_short force_up force_dn gsel0
++ gsel1 gsel2 gsel3 gsel4 gsel5 gsel6 gsel7 pi0_en0
 + pi0_en1 pi0_en2 pi0_en3 pi0_en4 pi0_en5 pi0_en6 pi0_en7 pi0_en8 pi0_en9 pi0_en10
 + pi0_en11 pi0_en12 pi0_en13 pi0_en14 pi0_en15 pi0_qi pi0_qq pi1_en0 pi1_en1 pi1_en2
 + pi1_en3 pi1_en4 pi1_en5 pi1_en6 pi1_en7 pi1_en8 pi1_en9 pi1_en10 pi1_en11 pi1_en12
@@ -26,7 +27,7 @@
 
 * front end
 Xbias   ibias vbn vcm vdd vss                       bias_gen
-Xterm   inp inn tp tn vcm cal_short vdd vss         rx_term
+Xterm   inp inn tp tn vcm cal_short gsel0 gsel1 gsel2 gsel3 gsel4 gsel5 gsel6 gsel7 vdd vss rx_term
 Xctle1  tp tn c1p c1n vbn vdd vss    ctle_stage nin=72  ntail=36 rl=280 rs=600 cs=120f
 Xctle2  c1p c1n slp sln vbn vdd vss  ctle_stage nin=84 ntail=72 rl=325 rs=300 cs=140f
 

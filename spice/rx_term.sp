@@ -1,8 +1,9 @@
 * ============================================================================
-* rx_term.sp   pad termination, isolation switches and calibration short
+* rx_term.sp   pad termination, gain taps, isolation and calibration short
 * ============================================================================
 
-.subckt rx_term inp inn outp outn vcm cal_short vdd vss
+.subckt rx_term inp inn outp outn vcm cal_short gsel0 gsel1 gsel2 gsel3 gsel4
++ gsel5 gsel6 gsel7 vdd vss
 
 * ----------------------------------------------------------------------------
 * Pads
@@ -11,16 +12,71 @@ Cpadp     inp   vss  {150f*cscale}                       $ pad, ESD diodes and b
 Cpadn     inn   vss  {150f*cscale}                       $ pad, ESD diodes and bump, per leg
 
 * ----------------------------------------------------------------------------
-* Termination with a 0.3 tap
+* Termination string with eight gain taps
 * ----------------------------------------------------------------------------
-* The 50 ohm leg is split 35 + 15 ohm so that CTLE 1 sees 0.3 of the pad
-* swing (-10.5 dB at every frequency). The ratio holds over rscale. Most of
-* the front end's noise arises after the tap, so the tap is set as high as
-* the threshold reach allows at the corner with the largest eye.
-Rtopp     inp   tapp  {35*rscale}                        $ upper part of the 50 ohm leg
-Rbotp     tapp  vcm   {15*rscale}                        $ lower part, 0.3 tap, eye ~100 mV at tt (build/fe/t_rs300_cs140f)
-Rtopn     inn   tapn  {35*rscale}                        $ upper part of the 50 ohm leg
-Rbotn     tapn  vcm   {15*rscale}                        $ lower part, 0.3 tap, eye ~100 mV at tt (build/fe/t_rs300_cs140f)
+* Each 50 ohm leg is a string whose taps sit at 0.3 x 10^((k - 3) 1.5 / 20)
+* of the pad swing, 1.5 dB apart from 0.179 (code 0) to 0.599 (code 7), so
+* code 3 is the former fixed 0.3 tap. The ratios hold over rscale, and the
+* pads see 50 ohm at every code. Most of the front end's noise arises after
+* the tap, so the code raises the signal and hardly the noise.
+Rp8       inp   p7    {20.071*rscale}                    $ pad to tap 7
+Rp7       p7    p6    {4.747*rscale}                     $ 0.599 to 0.504
+Rp6       p6    p5    {3.994*rscale}                     $ 0.504 to 0.424
+Rp5       p5    p4    {3.361*rscale}                     $ 0.424 to 0.357
+Rp4       p4    p3    {2.828*rscale}                     $ 0.357 to 0.300
+Rp3       p3    p2    {2.379*rscale}                     $ 0.300 to 0.252
+Rp2       p2    p1    {2.002*rscale}                     $ 0.252 to 0.212
+Rp1       p1    p0    {1.684*rscale}                     $ 0.212 to 0.179
+Rp0       p0    vcm   {8.935*rscale}                     $ tap 0 to vcm
+Rn8       inn   n7    {20.071*rscale}                    $ pad to tap 7
+Rn7       n7    n6    {4.747*rscale}                     $ 0.599 to 0.504
+Rn6       n6    n5    {3.994*rscale}                     $ 0.504 to 0.424
+Rn5       n5    n4    {3.361*rscale}                     $ 0.424 to 0.357
+Rn4       n4    n3    {2.828*rscale}                     $ 0.357 to 0.300
+Rn3       n3    n2    {2.379*rscale}                     $ 0.300 to 0.252
+Rn2       n2    n1    {2.002*rscale}                     $ 0.252 to 0.212
+Rn1       n1    n0    {1.684*rscale}                     $ 0.212 to 0.179
+Rn0       n0    vcm   {8.935*rscale}                     $ tap 0 to vcm
+
+* ----------------------------------------------------------------------------
+* Tap selection, one-hot from the logic
+* ----------------------------------------------------------------------------
+* The taps sit at vcm (0.8 vdd), where an nmos has too little vgs to add
+* conductance, so each select is a pmos alone, on when its gsel is high.
+Nsel0p    p0    gb0   tapp  vdd  pmos_slvt nfin=96 l=20n     $ ~100 ohm at ss vcm, in series with a capacitive gate
+Nsel1p    p1    gb1   tapp  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
+Nsel2p    p2    gb2   tapp  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
+Nsel3p    p3    gb3   tapp  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
+Nsel4p    p4    gb4   tapp  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
+Nsel5p    p5    gb5   tapp  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
+Nsel6p    p6    gb6   tapp  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
+Nsel7p    p7    gb7   tapp  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
+Nsel0n    n0    gb0   tapn  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
+Nsel1n    n1    gb1   tapn  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
+Nsel2n    n2    gb2   tapn  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
+Nsel3n    n3    gb3   tapn  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
+Nsel4n    n4    gb4   tapn  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
+Nsel5n    n5    gb5   tapn  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
+Nsel6n    n6    gb6   tapn  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
+Nsel7n    n7    gb7   tapn  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
+
+* select inverters, static levels
+Ngi0p     gb0   gsel0 vdd   vdd  pmos_lvt nfin=2 l=20n
+Ngi0n     gb0   gsel0 vss   vss  nmos_lvt nfin=1 l=20n
+Ngi1p     gb1   gsel1 vdd   vdd  pmos_lvt nfin=2 l=20n
+Ngi1n     gb1   gsel1 vss   vss  nmos_lvt nfin=1 l=20n
+Ngi2p     gb2   gsel2 vdd   vdd  pmos_lvt nfin=2 l=20n
+Ngi2n     gb2   gsel2 vss   vss  nmos_lvt nfin=1 l=20n
+Ngi3p     gb3   gsel3 vdd   vdd  pmos_lvt nfin=2 l=20n
+Ngi3n     gb3   gsel3 vss   vss  nmos_lvt nfin=1 l=20n
+Ngi4p     gb4   gsel4 vdd   vdd  pmos_lvt nfin=2 l=20n
+Ngi4n     gb4   gsel4 vss   vss  nmos_lvt nfin=1 l=20n
+Ngi5p     gb5   gsel5 vdd   vdd  pmos_lvt nfin=2 l=20n
+Ngi5n     gb5   gsel5 vss   vss  nmos_lvt nfin=1 l=20n
+Ngi6p     gb6   gsel6 vdd   vdd  pmos_lvt nfin=2 l=20n
+Ngi6n     gb6   gsel6 vss   vss  nmos_lvt nfin=1 l=20n
+Ngi7p     gb7   gsel7 vdd   vdd  pmos_lvt nfin=2 l=20n
+Ngi7n     gb7   gsel7 vss   vss  nmos_lvt nfin=1 l=20n
 
 * ----------------------------------------------------------------------------
 * Series isolation switches
@@ -51,5 +107,29 @@ Nin       calb  cal_short  vss   vss  nmos_lvt nfin=2 l=20n      $ static level,
 Cw_tapp   tapp  vss  {cwire*wirefactor}
 Cw_tapn   tapn  vss  {cwire*wirefactor}
 Cw_calb   calb  vss  {cwire*wirefactor}
+Cw_p0     p0    vss  {cwire*wirefactor}
+Cw_p1     p1    vss  {cwire*wirefactor}
+Cw_p2     p2    vss  {cwire*wirefactor}
+Cw_p3     p3    vss  {cwire*wirefactor}
+Cw_p4     p4    vss  {cwire*wirefactor}
+Cw_p5     p5    vss  {cwire*wirefactor}
+Cw_p6     p6    vss  {cwire*wirefactor}
+Cw_p7     p7    vss  {cwire*wirefactor}
+Cw_n0     n0    vss  {cwire*wirefactor}
+Cw_n1     n1    vss  {cwire*wirefactor}
+Cw_n2     n2    vss  {cwire*wirefactor}
+Cw_n3     n3    vss  {cwire*wirefactor}
+Cw_n4     n4    vss  {cwire*wirefactor}
+Cw_n5     n5    vss  {cwire*wirefactor}
+Cw_n6     n6    vss  {cwire*wirefactor}
+Cw_n7     n7    vss  {cwire*wirefactor}
+Cw_gb0    gb0   vss  {cwire*wirefactor}
+Cw_gb1    gb1   vss  {cwire*wirefactor}
+Cw_gb2    gb2   vss  {cwire*wirefactor}
+Cw_gb3    gb3   vss  {cwire*wirefactor}
+Cw_gb4    gb4   vss  {cwire*wirefactor}
+Cw_gb5    gb5   vss  {cwire*wirefactor}
+Cw_gb6    gb6   vss  {cwire*wirefactor}
+Cw_gb7    gb7   vss  {cwire*wirefactor}
 
 .ends rx_term

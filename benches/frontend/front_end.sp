@@ -10,9 +10,24 @@
 * cuts the gain after the noise of CTLE 1 and holds the eye near 85 mV for
 * the threshold reach (design failures, note 1.8).
 Xbias   ibias vbn vcm vdd 0                      bias_gen
-Xterm   inp inn tp tn vcm cal vdd 0              rx_term
+Xterm   inp inn tp tn vcm cal gsel0 gsel1 gsel2 gsel3 gsel4 gsel5 gsel6 gsel7 vdd 0 rx_term
 Xctle1  tp tn c1p c1n vbn vdd 0                  ctle_stage nin=72 ntail=36 rl=280 rs=600 cs=120f
 Xctle2  c1p c1n slp sln vbn vdd 0                ctle_stage nin=84 ntail=72 rl=325 rs=300 cs=140f
+
+* ----------------------------------------------------------------------------
+* Gain code
+* ----------------------------------------------------------------------------
+* One-hot tap selects of rx_term. A deck, or the script that copies it,
+* sets gain_code; code 3 is the middle of the eight taps.
+.param gain_code=3
+Vgsel0  gsel0 0 {gain_code == 0 ? vdd : 0}
+Vgsel1  gsel1 0 {gain_code == 1 ? vdd : 0}
+Vgsel2  gsel2 0 {gain_code == 2 ? vdd : 0}
+Vgsel3  gsel3 0 {gain_code == 3 ? vdd : 0}
+Vgsel4  gsel4 0 {gain_code == 4 ? vdd : 0}
+Vgsel5  gsel5 0 {gain_code == 5 ? vdd : 0}
+Vgsel6  gsel6 0 {gain_code == 6 ? vdd : 0}
+Vgsel7  gsel7 0 {gain_code == 7 ? vdd : 0}
 
 * ----------------------------------------------------------------------------
 * Slicer load

@@ -3,6 +3,7 @@
 # run.sh   run one front-end deck at one corner header
 # ============================================================================
 # Usage: run.sh DECK HEADER WORK   (DECK is pulse, prbs, ac, noise or term)
+# GAIN_CODE (0 to 7, default 3) sets rx_term's tap.
 set -eu
 
 here=$(cd "$(dirname "$0")" && pwd)
@@ -35,7 +36,11 @@ skip_bits=20
 # ----------------------------------------------------------------------------
 # Work folder
 # ----------------------------------------------------------------------------
-cp "$here/$deck.sp" "$here/front_end.sp" "$work/"
+cp "$here/$deck.sp" "$work/"
+gain_code=${GAIN_CODE:-3}
+[[ "$gain_code" =~ ^[0-7]$ ]] || { echo "run.sh: GAIN_CODE must be 0 to 7" >&2; exit 2; }
+sed "s/^\.param gain_code=3\$/.param gain_code=$gain_code/" "$here/front_end.sp" > "$work/front_end.sp"
+grep -qx ".param gain_code=$gain_code" "$work/front_end.sp" || { echo "run.sh: no gain code line in front_end.sp" >&2; exit 1; }
 cp "$header" "$work/header.spice"
 if [ -n "${SIGNOFF_NETLIST:-}" ]; then
     cp "$SIGNOFF_NETLIST" "$work/netlist.spice"

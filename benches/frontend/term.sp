@@ -11,25 +11,27 @@ vsup    vdd  0   {vdd}
 iref    vdd  ibias 50u
 vcalon  calon 0  {vdd}
 vcaloff caloff 0 0
+vgh     gh   0   {vdd}
+vgl     gl   0   0
 
 * ----------------------------------------------------------------------------
 * Normal mode, pads driven by 1 mA differential
 * ----------------------------------------------------------------------------
-Xnorm   ap an atp atn vcm caloff vdd 0           rx_term
+Xnorm   ap an atp atn vcm caloff gl gl gl gh gl gl gl gl vdd 0 rx_term
 iap     0    ap   0.5m
 ian     an   0    0.5m
 
 * ----------------------------------------------------------------------------
 * Normal mode, 100 uA through the switches
 * ----------------------------------------------------------------------------
-Xswitch bp bn btp btn vcm caloff vdd 0           rx_term
+Xswitch bp bn btp btn vcm caloff gl gl gl gh gl gl gl gl vdd 0 rx_term
 ibt     0    btp  100u
 ibn     btn  0    100u
 
 * ----------------------------------------------------------------------------
 * Calibration mode, pads driven by 1 mA differential
 * ----------------------------------------------------------------------------
-Xcal    cp cn ctp ctn vcm calon vdd 0            rx_term
+Xcal    cp cn ctp ctn vcm calon gl gl gl gh gl gl gl gl vdd 0 rx_term
 icp     0    cp   0.5m
 icn     cn   0    0.5m
 

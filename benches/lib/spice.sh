@@ -142,7 +142,17 @@ front_end_deck() {
     echo "Vbch vddb 0 {vdd}"
     echo "Iref vddb ibias 50e-6"
     echo "Vcal cal_short 0 0"
+    gain_sources "${FRONT_END_GAIN:-3}" || return 1
     front_end_instances "$lane"
+}
+
+# Static one-hot tap selects of rx_term for gain code CODE (0 to 7)
+gain_sources() {
+    local code=$1 k
+    [[ "$code" =~ ^[0-7]$ ]] || { echo "spice.sh: gain code '$code' is not 0 to 7" >&2; return 1; }
+    for k in 0 1 2 3 4 5 6 7; do
+        if [ "$k" = "$code" ]; then echo "Vgsel$k gsel$k 0 {vdd}"; else echo "Vgsel$k gsel$k 0 0"; fi
+    done
 }
 
 # Operating point of that deck, its nodes in DIR/nodes.txt

@@ -115,7 +115,7 @@ result "an unwritable times file fails" "$([ $? -ne 0 ] && echo 1)"
 
 cat > "$work/lane.sp" << 'LANE'
 Xbias   ibias vbn vcm vdd vss                bias_gen
-Xterm   inp inn tp tn vcm cal_short vdd vss  rx_term
+Xterm   inp inn tp tn vcm cal_short gsel0 gsel1 gsel2 gsel3 gsel4 gsel5 gsel6 gsel7 vdd vss  rx_term
 Xctle1  tp tn c1p c1n vbn vdd vss            ctle_stage
 Xctle2  c1p c1n slp sln vbn vdd vss          ctle_stage
 Xup0    slp sln clk0 vdd vss                 slicer

@@ -4,7 +4,8 @@
 .model track sw vt=0.28 vh=0 ron=10 roff=1e12
 .model pass sw vt=0.49 vh=0 ron=10 roff=1e12
 
-.subckt rx_term inp inn outp outn vcm cal_short vdd vss
+.subckt rx_term inp inn outp outn vcm cal_short gsel0 gsel1 gsel2 gsel3 gsel4
++ gsel5 gsel6 gsel7 vdd vss
 Rp    inp vcm 50
 Rn    inn vcm 50
 Rop   inp outp 1

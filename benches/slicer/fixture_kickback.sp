@@ -14,7 +14,8 @@ Bvbn  vbn vss V = 0.38
 Bvcm  vcm vss V = 0.49
 .ends bias_gen
 
-.subckt rx_term inp inn outp outn vcm cal_short vdd vss
+.subckt rx_term inp inn outp outn vcm cal_short gsel0 gsel1 gsel2 gsel3 gsel4
++ gsel5 gsel6 gsel7 vdd vss
 Rp    inp vcm 50
 Rn    inn vcm 50
 Bp    outp vss V = v(inp)

@@ -177,6 +177,7 @@ write_deck() {
     echo "Vbch vddb 0 {vdd}"
     echo "Iref vddb ibias $iref"
     echo "Vcal cal_short 0 0"
+    gain_sources 3
     echo "Vsp  sp 0 $(awk -v c="$pad_cm" -v d="$source_diff" 'BEGIN {printf "%.6e", c + d/2}')"
     echo "Vsn  sn 0 $(awk -v c="$pad_cm" -v d="$source_diff" 'BEGIN {printf "%.6e", c - d/2}')"
     echo "Rsp  sp inp $source_ohms"
