@@ -211,7 +211,23 @@ void write_fit(std::ostream& out, const LinkFit& fit)
     for (std::size_t i = 0; i < fit.slicers.size(); ++i)
         if (fit.slicers[i].name != slicer_names[i])
             throw Failure("the fit needs the eight slicers up0 to dn3 in order");
+    if (fit.has_gain_codes()) {
+        if (fit.gain_reference >= gain_codes)
+            throw Failure("gain_reference outside 0 to 7");
+        for (const auto& pulse : fit.gain_pulse_mv)
+            if (pulse.size() != fit.pulse_mv.size())
+                throw Failure("every gain code's pulse needs the pulse's length");
+        if (fit.gain_pulse_mv[std::size_t(fit.gain_reference)] != fit.pulse_mv)
+            throw Failure("the pulse must be that of the reference gain code");
+    }
     char line[160];
+    auto write_samples = [&](const std::vector<double>& samples) {
+        for (double value : samples) {
+            std::snprintf(line, sizeof line, " %.4f", value);
+            out << line;
+        }
+        out << "\n";
+    };
     out << "# miyori-rx lane fit\n";
     out << "corner " << fit.corner << "\n";
     std::snprintf(line, sizeof line, "ui_ps %g\nperiod_ps %g\n", fit.ui_ps, fit.period_ps);
@@ -222,11 +238,14 @@ void write_fit(std::ostream& out, const LinkFit& fit)
                   fit.pulse_step_ps);
     out << line;
     out << "pulse";
-    for (double value : fit.pulse_mv) {
-        std::snprintf(line, sizeof line, " %.4f", value);
-        out << line;
+    write_samples(fit.pulse_mv);
+    if (fit.has_gain_codes()) {
+        out << "gain_reference " << fit.gain_reference << "\n";
+        for (int code = 0; code < gain_codes; ++code) {
+            out << "pulse_code " << code;
+            write_samples(fit.gain_pulse_mv[std::size_t(code)]);
+        }
     }
-    out << "\n";
     for (int c = 0; c < codes; ++c) {
         std::snprintf(line, sizeof line, "phase %d %.3f\n", c, fit.phase_ps[c]);
         out << line;

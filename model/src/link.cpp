@@ -48,7 +48,8 @@ LinkFit LinkFit::parse(const std::string& text, const std::string& origin)
     std::map<std::string, double> scalars;
     std::set<int> phases;
     std::set<std::string> slicers;
-    bool has_corner = false, has_pulse = false;
+    bool has_corner = false, has_pulse = false, has_reference = false;
+    std::set<int> gain_lines;
 
     std::istringstream in(text);
     std::string line;
@@ -83,6 +84,24 @@ LinkFit LinkFit::parse(const std::string& text, const std::string& origin)
             for (std::size_t i = 1; i < fields.size(); ++i)
                 fit.pulse_mv.push_back(parse_number(fields[i], where));
             has_pulse = true;
+        } else if (key == "gain_reference") {
+            if (values != 1 || has_reference)
+                throw Failure(where + ": gain_reference needs one code, once");
+            const long code = parse_integer(fields[1], where);
+            if (code < 0 || code >= gain_codes)
+                throw Failure(where + ": gain_reference outside 0 to 7");
+            fit.gain_reference = int(code);
+            has_reference = true;
+        } else if (key == "pulse_code") {
+            if (values < 3)
+                throw Failure(where + ": pulse_code needs a code and two or more values");
+            const long code = parse_integer(fields[1], where);
+            if (code < 0 || code >= gain_codes || gain_lines.count(int(code)))
+                throw Failure(where + ": pulse_code out of range or repeated");
+            auto& pulse = fit.gain_pulse_mv[std::size_t(code)];
+            for (std::size_t i = 2; i < fields.size(); ++i)
+                pulse.push_back(parse_number(fields[i], where));
+            gain_lines.insert(int(code));
         } else if (key == "phase") {
             if (values != 2)
                 throw Failure(where + ": phase needs a code and a delay");
@@ -123,6 +142,21 @@ LinkFit LinkFit::parse(const std::string& text, const std::string& origin)
         missing += " slicer (" + std::to_string(slicers.size()) + " of 8)";
     if (!missing.empty())
         throw Failure(origin + ": incomplete fit, missing" + missing);
+
+    // gain codes: all or none
+    if (has_reference || !gain_lines.empty()) {
+        if (!has_reference || int(gain_lines.size()) != gain_codes)
+            throw Failure(origin + ": gain codes need gain_reference and pulse_code 0 to 7 (" +
+                          std::to_string(gain_lines.size()) + " of 8)");
+        for (int code = 0; code < gain_codes; ++code)
+            if (fit.gain_pulse_mv[std::size_t(code)].size() != fit.pulse_mv.size())
+                throw Failure(origin + ": pulse_code " + std::to_string(code) + " holds " +
+                              std::to_string(fit.gain_pulse_mv[std::size_t(code)].size()) + " samples, the pulse " +
+                              std::to_string(fit.pulse_mv.size()));
+        if (fit.gain_pulse_mv[std::size_t(fit.gain_reference)] != fit.pulse_mv)
+            throw Failure(origin + ": the pulse is not that of gain_reference " +
+                          std::to_string(fit.gain_reference));
+    }
 
     fit.ui_ps = scalars["ui_ps"];
     fit.period_ps = scalars["period_ps"];
@@ -179,6 +213,22 @@ double LinkFit::peak_ps() const
 {
     const auto peak = std::max_element(pulse_mv.begin(), pulse_mv.end());
     return pulse_start_ps + double(peak - pulse_mv.begin()) * pulse_step_ps;
+}
+
+LinkFit LinkFit::at_gain_code(int code) const
+{
+    if (code < 0 || code >= gain_codes)
+        throw Failure("gain code " + std::to_string(code) + " outside 0 to 7");
+    if (!has_gain_codes())
+        return *this;
+    LinkFit fit = *this;
+    fit.pulse_mv = gain_pulse_mv[std::size_t(code)];
+    if (fit.pulse_mv.size() < 2)
+        throw Failure("gain code " + std::to_string(code) + " has no pulse");
+    const double peak = fit.peak_ps();
+    fit.h0_mv = fit.pulse_at(peak);
+    fit.h1_mv = fit.pulse_at(peak + fit.ui_ps);
+    return fit;
 }
 
 double LinkFit::total_noise_mv_rms() const { return std::hypot(noise_mv_rms, slicer_noise_mv_rms); }
@@ -272,12 +322,14 @@ double StepResponse::at(double t_ps) const
 // ----------------------------------------------------------------------------
 
 LinkModel::LinkModel(const LinkFit& fit, std::uint64_t seed, bool input_signal)
-    : fit_(fit),
+    : fit_(fit.at_gain_code(fit.has_gain_codes() ? fit.gain_reference : 3)),
+      every_code_(fit),
+      gain_code_(fit.has_gain_codes() ? fit.gain_reference : 3),
       input_signal_(input_signal),
       jitter_source_(seed),
       noise_source_(seed ^ 0x9E3779B97F4A7C15ull),
       prbs_(prbs7_state_from_seed(long(seed % prbs7_period))),
-      step_(fit)
+      step_(fit_)
 {
     // start once the pulse record has passed, so the first words carry no start-up
     cycle_ = long(std::ceil((fit_.pulse_end_ps() - fit_.clock_to_bit_ps) / fit_.period_ps)) + 1;
@@ -412,7 +464,21 @@ void LinkModel::set_h1_mv(double mv)
     fit_.h1_change = {};  // the change is taken against the samples alone
     fit_.h1_change = {cursor - 0.5 * ui, cursor + 0.5 * ui, mv - fit_.pulse_at(cursor)};
     fit_.h1_mv = mv;
+    h1_set_ = true;
+    h1_set_mv_ = mv;
     step_ = StepResponse(fit_);
+}
+
+void LinkModel::set_gain_code(int code)
+{
+    LinkFit next = every_code_.at_gain_code(code);
+    next.slicers = fit_.slicers;
+    gain_code_ = code;
+    fit_ = next;
+    if (h1_set_)
+        set_h1_mv(h1_set_mv_);
+    else
+        step_ = StepResponse(fit_);
 }
 
 }  // namespace miyori

@@ -44,6 +44,10 @@ struct LinkFit {
     double clock_jitter_ps;  // receiver clock path, rms
     FlatChange h1_change;    // set by LinkModel::set_h1_mv, no record of the file
 
+    // front-end gain codes, each pulse on the grid of pulse_mv
+    int gain_reference = -1;  // code whose pulse is pulse_mv, -1 without gain codes
+    std::array<std::vector<double>, 8> gain_pulse_mv;
+
     static LinkFit read(const std::string& path);
     static LinkFit parse(const std::string& text, const std::string& origin);
     double pulse_at(double t_ps) const;  // samples and h1_change
@@ -52,7 +56,14 @@ struct LinkFit {
     double peak_ps() const;                   // time of the largest pulse sample
     double total_noise_mv_rms() const;
     std::array<double, 64> unwrapped_phase_ps() const;
+
+    // A copy on that code's pulse, with h0 at its largest sample and h1 one UI
+    // later. A fit without gain codes is the same at every code.
+    bool has_gain_codes() const { return gain_reference >= 0; }
+    LinkFit at_gain_code(int code) const;
 };
+
+constexpr int gain_codes = 8;
 
 // slicer index in the fit's order
 constexpr int up_slicer(int phase) { return 2 * phase; }
@@ -124,6 +135,11 @@ public:
     void set_offset_mv(int slicer, double mv);
     void set_h1_mv(double mv);  // h1 one UI after the peak becomes mv, h0 and h2 stay
 
+    // The fit moves to that code's pulse for every sample taken after the call.
+    // Offsets and an h1 set before it are kept.
+    void set_gain_code(int code);
+    int gain_code() const { return gain_code_; }
+
     // test and bench controls, effective for bits not yet generated
     void set_jitter(bool enabled) { jitter_.enabled = enabled; }
     void set_jitter(const TransmitJitter& jitter) { jitter_ = jitter; }
@@ -138,6 +154,10 @@ private:
     double signal_at(double t_ps);
 
     LinkFit fit_;
+    LinkFit every_code_;  // as given
+    int gain_code_;
+    bool h1_set_ = false;
+    double h1_set_mv_ = 0;
     bool input_signal_;
     bool noise_enabled_ = true;
     TransmitJitter jitter_;

@@ -210,6 +210,34 @@ TEST_CASE(fit_file_written_and_read_back)
     check::count(check::read_file(path).find("integration_ps 3.600\nclock_jitter_ps 0.250\n") != std::string::npos,
                  "the clock jitter follows the integration window, to three places");
 
+    // gain codes written after the pulse and read back
+    LinkFit coded = fit;
+    coded.gain_reference = 3;
+    for (int code = 0; code < 8; ++code)
+        for (double sample : samples)
+            coded.gain_pulse_mv[std::size_t(code)].push_back(sample * (0.5 + 0.25 * code) / 1.25);
+    coded.pulse_mv = coded.gain_pulse_mv[3];
+    const std::string coded_path = check::scratch("lane_tools") + "/fit_codes.txt";
+    {
+        std::ofstream out(coded_path);
+        write_fit(out, coded);
+    }
+    const LinkFit coded_back = LinkFit::read(coded_path);
+    check::count(coded_back.gain_reference == 3 && coded_back.has_gain_codes(), "fit keeps gain_reference 3");
+    check::count(near(coded_back.at_gain_code(7).h0_mv, 40 * 2.25 / 1.25, 1e-3) &&
+                     near(coded_back.at_gain_code(0).h0_mv, 40 * 0.5 / 1.25, 1e-3),
+                 "codes 7 and 0 read back at 72 and 16 mV");
+    check::count(check::read_file(coded_path).find("\ngain_reference 3\npulse_code 0 ") != std::string::npos,
+                 "gain lines follow the pulse");
+    check::count(check::read_file(path).find("pulse_code") == std::string::npos, "no gain lines without codes");
+    LinkFit unequal = coded;
+    unequal.gain_pulse_mv[6].pop_back();
+    check::count_refusal([&] { std::ostringstream out; write_fit(out, unequal); }, "a short code's pulse is not written");
+    LinkFit other = coded;
+    other.pulse_mv = coded.gain_pulse_mv[4];
+    check::count_refusal([&] { std::ostringstream out; write_fit(out, other); },
+                         "a pulse other than the reference code's is not written");
+
     // the file cut before a record, which drops it and what follows
     auto cut_before = [&](const std::string& record) {
         std::string text = check::read_file(path);

@@ -1,7 +1,9 @@
 // ============================================================================
 // test_link.cpp   fit reader, lane model and eyes
 // ============================================================================
+#include <array>
 #include <cmath>
+#include <cstdio>
 #include <fstream>
 #include <sstream>
 
@@ -274,6 +276,163 @@ TEST_CASE(fit_reader_refuses_missing_garbled_and_short_files)
     const std::string folder = check::scratch("link_fit");
     check::write_file(folder + "/short.fit", replace_line(good, "slicer dn3", ""));
     check::expect(fails([&] { LinkFit::read(folder + "/short.fit"); }), "short file accepted");
+}
+
+// ----------------------------------------------------------------------------
+// gain codes
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// the synthetic fit with gain lines, code k's pulse scaled by scales[k], code 3 the reference
+std::string with_gain_lines(const std::string& text, const std::array<double, 8>& scales)
+{
+    const LinkFit fit = LinkFit::parse(text, "synthetic");
+    std::ostringstream lines;
+    lines << "gain_reference 3\n";
+    char value[32];
+    for (int code = 0; code < 8; ++code) {
+        lines << "pulse_code " << code;
+        for (double sample : fit.pulse_mv) {
+            std::snprintf(value, sizeof value, " %.4f", code == 3 ? sample : scales[std::size_t(code)] * sample);
+            lines << value;
+        }
+        lines << "\n";
+    }
+    return text + lines.str();
+}
+
+const std::array<double, 8> gain_scales = {0.5, 0.6, 0.8, 1.0, 1.2, 2.0, 2.4, 3.0};
+
+}  // namespace
+
+TEST_CASE(fit_reader_with_and_without_gain_codes)
+{
+    const std::string plain = check::read_file(synthetic_path());
+    const LinkFit old = LinkFit::parse(plain, "no gain lines");
+    check::expect(!old.has_gain_codes() && old.gain_reference == -1, "a fit without gain lines has no gain codes");
+    for (int code = 0; code < 8; ++code) {
+        const LinkFit same = old.at_gain_code(code);
+        check::expect(same.pulse_mv == old.pulse_mv, "code " + std::to_string(code) + " keeps the pulse");
+        check::near(same.h0_mv, old.h0_mv, 0, "code " + std::to_string(code) + " keeps h0");
+    }
+
+    const std::string text = with_gain_lines(plain, gain_scales);
+    const LinkFit fit = LinkFit::parse(text, "gain lines");
+    check::expect(fit.has_gain_codes() && fit.gain_reference == 3, "gain_reference 3");
+    for (const auto& pulse : fit.gain_pulse_mv)
+        check::expect(pulse.size() == fit.pulse_mv.size(), "every code holds the pulse's length");
+    check::expect(fit.gain_pulse_mv[3] == fit.pulse_mv, "code 3 is the pulse");
+    check::near(fit.gain_pulse_mv[5][700], std::stod(([&] {
+                    char v[32];
+                    std::snprintf(v, sizeof v, "%.4f", 2.0 * fit.pulse_mv[700]);
+                    return std::string(v);
+                })()),
+                0, "code 5's sample at 700 ps as written");
+
+    // incomplete or inconsistent gain lines
+    const std::vector<std::pair<std::string, std::string>> bad = {
+        {replace_line(text, "pulse_code 6", ""), "pulse_code 6 missing"},
+        {replace_line(text, "pulse_code 0", "pulse_code 0 1.0 2.0 3.0"), "pulse_code 0 short"},
+        {replace_line(text, "gain_reference", ""), "gain_reference missing"},
+        {replace_line(text, "gain_reference", "gain_reference 8"), "gain_reference 8"},
+        {replace_line(text, "gain_reference", "gain_reference 2"), "reference pulse not the pulse"},
+        {replace_line(text, "gain_reference", "gain_reference 3\ngain_reference 3"), "gain_reference twice"},
+        {replace_line(text, "pulse_code 1", "pulse_code 2 1.0 2.0"), "pulse_code 2 twice"},
+        {replace_line(text, "pulse_code 7", "pulse_code 8 1.0 2.0"), "pulse_code 8"},
+        {replace_line(text, "pulse_code 4", "pulse_code 4"), "pulse_code without values"},
+        {add_field(text, "pulse_code 2", "1.0x"), "garbled pulse_code sample"},
+        {add_field(text, "pulse_code 2", "1.0"), "pulse_code 2 one sample long"},
+        {plain + "gain_reference 3\n", "gain_reference alone"},
+        {plain + "pulse_code 3" + text.substr(text.find("pulse ") + 5, text.find('\n', text.find("pulse ")) -
+                                                                           text.find("pulse ") - 4),
+         "one pulse_code alone"},
+    };
+    for (const auto& [garbled, what] : bad)
+        check::expect(fails([&] { LinkFit::parse(garbled, what); }), what + " accepted");
+}
+
+TEST_CASE(fit_at_gain_code_known_answer)
+{
+    const LinkFit fit = LinkFit::parse(with_gain_lines(check::read_file(synthetic_path()), gain_scales), "gain");
+    const LinkFit reference = fit.at_gain_code(3);
+    check::near(reference.h0_mv, 50, 0.01, "reference h0 at the largest sample");
+    check::near(reference.h1_mv, fit.h1_mv, 0.01, "reference h1 one UI later");
+    for (int code = 0; code < 8; ++code) {
+        const LinkFit scaled = fit.at_gain_code(code);
+        const double scale = gain_scales[std::size_t(code)];
+        const std::string name = "code " + std::to_string(code);
+        check::near(scaled.h0_mv, scale * reference.h0_mv, 0.0005 + 1e-4 * scale * 50, name + " h0 scaled");
+        check::near(scaled.h1_mv, scale * reference.h1_mv, 0.0005 + 1e-4 * scale * 5, name + " h1 scaled");
+        check::near(scaled.peak_ps(), reference.peak_ps(), 0, name + " peak at the same sample");
+        check::expect(scaled.gain_pulse_mv == fit.gain_pulse_mv && scaled.gain_reference == 3,
+                      name + " keeps every code");
+        check::expect(scaled.slicers[2].offset_mv == fit.slicers[2].offset_mv, name + " keeps the slicers");
+    }
+    check::near(fit.at_gain_code(5).at_gain_code(3).h0_mv, reference.h0_mv, 0, "back from code 5 to code 3");
+    check::near(fit.at_gain_code(0).h0_mv, 25, 0.01, "code 0 half of 50 mV");
+
+    for (int code : {-1, 8, 100}) {
+        check::expect(fails([&] { fit.at_gain_code(code); }), "code " + std::to_string(code));
+        check::expect(fails([&] { LinkFit::read(synthetic_path()).at_gain_code(code); }),
+                      "code " + std::to_string(code) + " without gain codes");
+    }
+}
+
+TEST_CASE(model_decisions_follow_the_gain_code)
+{
+    // 40 mV at code 3 and 10 mV at code 0 against a threshold of 21 mV (code 39)
+    LinkFit fit = make_fit(rectangle(40, 100, 150, 0.1, 400), 0.1, 2.125);
+    fit.gain_reference = 3;
+    for (int code = 0; code < 8; ++code)
+        fit.gain_pulse_mv[std::size_t(code)] = rectangle(code == 3 ? 40 : 10 * (code + 1), 100, 150, 0.1, 400);
+    fit.gain_pulse_mv[3] = fit.pulse_mv;
+
+    LinkModel model(fit, 5);
+    model.set_jitter(false);
+    check::expect(model.gain_code() == 3, "the model starts at the reference code");
+    check::near(model.fit().h0_mv, 40, 1e-9, "h0 at code 3");
+    const LaneInputs in = inputs_at(8, 39, 39);
+    check::expect(rectangle_errors(run_words(model, in, 100), 5) == 0, "code 3 passes the sent bits");
+
+    model.set_gain_code(0);
+    check::expect(model.gain_code() == 0, "code 0 set");
+    check::near(model.fit().h0_mv, 10, 1e-9, "h0 at code 0");
+    check::near(ones_fraction(run_words(model, in, 100)), 0.0, 0, "10 mV stays below 21 mV");
+
+    model.set_gain_code(1);
+    check::near(ones_fraction(run_words(model, in, 100)), 0.0, 0, "20 mV stays below 21 mV");
+    model.set_gain_code(2);
+    check::near(model.fit().h0_mv, 30, 1e-9, "h0 at code 2");
+    Run run = run_words(model, in, 100);
+    check::expect(rectangle_errors(run, 5) == 0, "30 mV passes 21 mV");
+
+    // the threshold at -21 mV on the dn side: code 1 gives ones only
+    model.set_gain_code(1);
+    check::near(ones_fraction(run_words(model, inputs_at(8, 25, 25), 100)), 1.0, 0, "20 mV stays above -21 mV");
+
+    // an offset set before a change stays
+    model.set_offset_mv(up_slicer(0), 5.0);
+    model.set_gain_code(4);
+    check::near(model.threshold_mv(up_slicer(0), 32), 5.0, 0, "offset kept through the change");
+    check::expect(fails([&] { model.set_gain_code(8); }) && fails([&] { model.set_gain_code(-1); }),
+                  "codes 8 and -1");
+    check::expect(model.gain_code() == 4, "a refused code leaves the code");
+
+    // an h1 set before a change stays at its value
+    const LinkFit scaled = LinkFit::parse(with_gain_lines(check::read_file(synthetic_path()), gain_scales), "gain");
+    LinkModel held(scaled, 1);
+    held.set_h1_mv(12);
+    held.set_gain_code(5);
+    const double peak = held.fit().peak_ps();
+    check::near(held.fit().pulse_at(peak + 50), 12, 1e-9, "h1 kept at code 5");
+    check::near(held.fit().pulse_at(peak), 2 * scaled.at_gain_code(3).h0_mv, 0.001, "h0 at code 5 twice code 3's");
+
+    // a fit without gain codes starts at code 3 and keeps its pulse at every code
+    LinkModel plain(make_fit(rectangle(40, 100, 150, 0.1, 400), 0.1, 2.125), 5);
+    check::expect(plain.gain_code() == 3, "code 3 without gain codes");
+    plain.set_gain_code(6);
+    check::near(plain.fit().h0_mv, 40, 1e-9, "the same pulse at code 6");
 }
 
 TEST_CASE(pulse_at_interpolates_and_is_zero_outside)
