@@ -212,11 +212,15 @@ echo "slicer_cm_v = $slicer_cm"
 # Block runs
 # ----------------------------------------------------------------------------
 
-# Front-end decks of benches/frontend in a folder of their own
+# Front-end decks of benches/frontend in a folder of their own, at gain code
+# GAIN (3 unless given)
 front_end_run() {
-    local deck=$1 dir=$2 pattern=${3:-} bits=${4:-}
+    local deck=$1 dir=$2 pattern=${3:-} bits=${4:-} gain=${5:-3}
     mkdir -p "$dir/channel"
-    cp "$root/benches/frontend/$deck.sp" "$root/benches/frontend/front_end.sp" "$dir/"
+    cp "$root/benches/frontend/$deck.sp" "$dir/"
+    sed "s/^\.param gain_code=3\$/.param gain_code=$gain/" "$root/benches/frontend/front_end.sp" > "$dir/front_end.sp"
+    grep -qx ".param gain_code=$gain" "$dir/front_end.sp" \
+        || { echo "lane.sh: no gain code line in $dir/front_end.sp" >&2; return 1; }
     cp "$header" "$dir/header.spice"
     cp "$netlist" "$dir/netlist.spice"
     cp "$run/channel/channel.sp" "$dir/channel/"
@@ -324,9 +328,13 @@ if [ "$mode" = model ]; then
     start 1 front_end_prbs front_end_run prbs "$run/linear/prbs" prbs7 "$linear_bits"
 fi
 for index in "${!slicers[@]}"; do start 1 "trip_${slicers[$index]}" trip "$index"; done
-if [ "$mode" = model ]; then
-    start 1 front_end_pulse front_end_run pulse "$run/linear/pulse" pulse 60
-fi
+# Front-end pulse at each gain code. The lane's pulse pair above is taken
+# at the reference code alone, because a whole-lane pulse costs about 100
+# CPU s, and the other codes add the front end's change to it. Code 3's run
+# also serves the superposition check.
+for code in $(seq 0 7); do
+    start 1 "gain_pulse_$code" front_end_run pulse "$run/gain/code$code" pulse 60 "$code"
+done
 start 1 noise front_end_run noise "$run/noise"
 start 1 startup front_end_run startup "$run/startup"
 
@@ -371,21 +379,32 @@ shift_ps=$(figure clock_path_shift_ps "$run/pulse/shift.log")
 
 # superposition of the front end's own pulse on a full-swing PRBS run, a
 # figure of the model bench alone
+fe_pulse_bit=$(figure first_bit_s "$run/gain/code3/tx.log")
+for code in $(seq 0 7); do
+    cmp -s "$run/gain/code$code/tx.sp" "$run/gain/code3/tx.sp" \
+        || { echo "lane.sh: the front-end pulse of gain code $code had another transmitter" >&2; exit 1; }
+done
 if [ "$mode" = model ]; then
-    fe_pulse_bit=$(figure first_bit_s "$run/linear/pulse/tx.log")
     fe_first_bit=$(figure first_bit_s "$run/linear/prbs/tx.log")
-    "$bin/miyori" pulse --wave "$run/linear/pulse/out.dat" --column out --t0 "$fe_pulse_bit" \
-        > "$run/linear/pulse/figures.log"
-    "$bin/miyori" superpose --pulse-wave "$run/linear/pulse/out.dat" --prbs-wave "$run/linear/prbs/out.dat" \
+    "$bin/miyori" pulse --wave "$run/gain/code3/out.dat" --column out --t0 "$fe_pulse_bit" \
+        > "$run/gain/code3/figures.log"
+    "$bin/miyori" superpose --pulse-wave "$run/gain/code3/out.dat" --prbs-wave "$run/linear/prbs/out.dat" \
         --column out --bits "$run/linear/prbs/tx.bits" \
         --pulse-launch-s "$(awk -v t="$fe_pulse_bit" -v u="$ui" 'BEGIN{printf "%.6e", t - u / 2}')" \
         --from "$(awk -v t="$fe_first_bit" -v u="$ui" 'BEGIN{printf "%.6e", t - u / 2}')" \
-        --h0-mv "$(figure h0_mv "$run/linear/pulse/figures.log")"
+        --h0-mv "$(figure h0_mv "$run/gain/code3/figures.log")"
 
-    # CTLE 2 pair's drain-source voltage over the same full-swing run
-    for name in ctle2_vds_min_v ctle2_vdsat_v ctle2_triode_pct; do
+    # CTLE drain-source voltages over the same full-swing run. The front end
+    # prints the headroom figures of the last list in a later change, so until
+    # then they are printed where present.
+    prbs_figures=(ctle2_vds_min_v ctle2_vdsat_v ctle2_triode_pct)
+    headroom_figures=(ctle1_tail_headroom_mv ctle1_pair_headroom_mv ctle2_tail_headroom_mv ctle2_pair_headroom_mv)
+    for name in "${prbs_figures[@]}"; do
         value=$(figure "$name" "$run/linear/prbs/prbs.log")
         echo "$name = $value"
+    done
+    for name in "${headroom_figures[@]}"; do
+        value=$(figure "$name" "$run/linear/prbs/prbs.log" 2> /dev/null) && echo "$name = $value"
     done
 fi
 
@@ -437,6 +456,8 @@ jitter=$(figure clock_jitter_ps_rms "$run/logs/clock_jitter.log")
 # Fit and training on the model
 # ----------------------------------------------------------------------------
 
+gain_waves=$(for code in $(seq 0 7); do echo "$run/gain/code$code/out.dat"; done | paste -sd,)
+
 # ck0's source crosses vdd/2 at clock_edge + 200 j ps. Bit m of the lane's
 # PRBS is launched half a UI before its centre, first_bit + m UI.
 clock_to_bit=$(awk -v c="$clock_edge" -v f="$first_bit" -v u="$ui" 'BEGIN {
@@ -446,8 +467,11 @@ clock_to_bit=$(awk -v c="$clock_edge" -v f="$first_bit" -v u="$ui" 'BEGIN {
     --baseline-mv "$baseline" --phase "$run/phase/phase.txt" --shift-ps "$shift_ps" \
     --trips "$run/trip/trips.txt" --clock-to-bit-ps "$clock_to_bit" --noise-mv "$noise" \
     --slicer-noise-mv "$slicer_noise" --h0-mv "$h0" --h1-mv "$h1" --integration-ps "$integration" \
-    --clock-jitter-ps "$jitter" --out "$run/fit.txt" > "$run/model/fit.log"
+    --clock-jitter-ps "$jitter" --gain-waves "$gain_waves" --gain-column out \
+    --gain-launch-s "$(awk -v t="$fe_pulse_bit" -v u="$ui" 'BEGIN{printf "%.6e", t - u / 2}')" \
+    --gain-reference "$deck_gain" --out "$run/fit.txt" > "$run/model/fit.log"
 echo "clock_to_bit_ps = $clock_to_bit"
+grep -E '^gain_code[0-7]_h[01]_mv = ' "$run/model/fit.log"
 
 "$bin/miyori-link" train --fit "$run/fit.txt" --out "$run/model" --bits "$run/lane/tx.bits" \
     > "$run/model/train.log" 2> "$run/model/train.err" \
@@ -467,6 +491,16 @@ for name in done fail cause; do figure "$name" "$run/model/train.log" > /dev/nul
 [ "$(figure done "$run/model/train.log")" = 1 ] && [ "$(figure fail "$run/model/train.log")" = 0 ] \
     || { echo "lane.sh: training on the model ended without done, cause $(figure cause "$run/model/train.log")" >&2; exit 1; }
 for name in "${model_figures[@]}"; do figure "$name" "$run/model/train.log" > /dev/null || exit 1; done
+
+# gain code that the logic chose, and the cursors of its pulse
+trained_gain=$(bash "$root/benches/lane/gain_code.sh" "$mode" "$run/model/train.log" "$run/fit.txt") || exit 1
+if [ "$mode" = lane ] || ! grep -qE '^gain_code = ' "$run/model/train.log"; then
+    echo "gain_code = $trained_gain"
+fi
+trained_h0=$(figure "gain_code${trained_gain}_h0_mv" "$run/model/fit.log")
+trained_h1=$(figure "gain_code${trained_gain}_h1_mv" "$run/model/fit.log")
+echo "trained_h0_mv = $trained_h0"
+echo "trained_h1_mv = $trained_h1"
 
 # codes that the logic drives
 pi=() up=() dn=() pins=()
@@ -493,7 +527,7 @@ echo "clamped_codes = $clamped"
 [ "$clamped" -eq 0 ] || { echo "lane.sh: $clamped threshold codes at 0 or 63" >&2; exit 1; }
 
 if [ "$mode" = model ]; then
-    "$bin/miyori" reach --trips "$run/trip/trips.txt" --h1-mv "$h1" \
+    "$bin/miyori" reach --trips "$run/trip/trips.txt" --h1-mv "$trained_h1" \
         --height-mv "$(figure eye_height_mv "$run/model/train.log")" | grep ' = '
     echo "bench_wall_s = $(( $(date +%s) - started ))"
     exit 0
@@ -503,6 +537,7 @@ fi
 # Whole transistor lane with PRBS-7 on the trained codes
 # ----------------------------------------------------------------------------
 
+deck_gain=$trained_gain
 lane_stop=$(awk -v t="$first_bit" -v n="$prbs_bits" -v u="$ui" 'BEGIN{printf "%.4e", t + n * u}')
 write_deck "$run/lane/lane.sp" "$run/lane/tx.sp" "$lane_stop" "${pins[@]}" "${up[@]}" "${dn[@]}" \
     "wrdata $run/lane/data.txt v(clk_word) $(for b in $(seq 0 15); do printf 'v(data%d) ' "$b"; done)" \
@@ -557,12 +592,14 @@ for name in pi_code0 dac_up0 dac_dn0; do
     [ "$(figure "$name" "$run/model_quiet/train.log")" = "$(figure "$name" "$run/model/train.log")" ] \
         || { echo "lane.sh: the quiet run trained to other codes" >&2; exit 1; }
 done
+[ "$(bash "$root/benches/lane/gain_code.sh" lane "$run/model_quiet/train.log" "$run/fit.txt")" = "$trained_gain" ] \
+    || { echo "lane.sh: the quiet run trained to another gain code" >&2; exit 1; }
 for name in scan_centre_mv scan_left_code scan_right_code; do
     echo "quiet_$name = $(figure "$name" "$run/model_quiet/train.log")"
 done
 "$bin/miyori" agree --model "$run/model_quiet/train.log" --eye "$run/lane/eye.log" --dump "$run/lane/eye_dump.txt" \
     --fit "$run/fit.txt"
 grep -E '^(offset_mv|samples) = ' "$run/logs/seed_offsets.log" | sed 's/^/seed_/'
-"$bin/miyori" reach --trips "$run/trip/trips.txt" --h1-mv "$h1" \
+"$bin/miyori" reach --trips "$run/trip/trips.txt" --h1-mv "$trained_h1" \
     --height-mv "$(figure eye_height_mv "$run/lane/eye.log")" --offsets "$run/seed_offsets/slicers.txt" | grep ' = '
 echo "bench_wall_s = $(( $(date +%s) - started ))"

@@ -14,6 +14,7 @@
 
 #include "cli.hpp"
 #include "commands.hpp"
+#include "measure.hpp"
 
 namespace miyori {
 
@@ -200,6 +201,44 @@ std::vector<double> pulse_samples(const WaveTable& table, const std::string& col
     for (int i = 0; launch + i * 1e-12 <= time.back(); ++i)
         samples.push_back(1e3 * value_at(time, value, launch + i * 1e-12) - baseline_mv);
     return samples;
+}
+
+std::array<std::vector<double>, 8> gain_code_pulses(const std::vector<double>& lane_mv,
+                                                    const std::vector<WaveTable>& runs, const std::string& column,
+                                                    double launch, int reference)
+{
+    if (runs.size() != std::size_t(gain_codes))
+        throw Failure("the gain codes need eight front-end runs, " + std::to_string(runs.size()) + " given");
+    if (reference < 0 || reference >= gain_codes)
+        throw Failure("the reference gain code must be 0 to 7");
+    if (lane_mv.size() < 2)
+        throw Failure("the lane pulse is empty");
+    const double start = runs.front().time().front(), stop = runs.front().time().back();
+    std::array<std::vector<double>, 8> front_end;
+    for (int code = 0; code < gain_codes; ++code) {
+        const auto& time = runs[std::size_t(code)].time();
+        if (std::fabs(time.front() - start) > 0.1e-12 || std::fabs(time.back() - stop) > 0.1e-12)
+            throw Failure("the front-end run of gain code " + std::to_string(code) +
+                          " spans another time than that of code 0");
+        if (launch - 10 * unit_interval < time.front() || launch + 1e-12 * double(lane_mv.size() - 1) > time.back())
+            throw Failure("the front-end run of gain code " + std::to_string(code) +
+                          " does not hold ten UI before the launch and the lane pulse's length after it");
+        const auto& value = runs[std::size_t(code)].column(column);
+        const double baseline = 1e3 * trapezoid_mean(time, value, launch - 10 * unit_interval, launch);
+        auto& samples = front_end[std::size_t(code)];
+        for (std::size_t i = 0; i < lane_mv.size(); ++i)
+            samples.push_back(1e3 * value_at(time, value, launch + double(i) * 1e-12) - baseline);
+    }
+    std::array<std::vector<double>, 8> pulses;
+    for (int code = 0; code < gain_codes; ++code) {
+        auto& pulse = pulses[std::size_t(code)];
+        pulse = lane_mv;
+        if (code == reference)
+            continue;
+        for (std::size_t i = 0; i < pulse.size(); ++i)
+            pulse[i] += front_end[std::size_t(code)][i] - front_end[std::size_t(reference)][i];
+    }
+    return pulses;
 }
 
 void write_fit(std::ostream& out, const LinkFit& fit)
@@ -730,7 +769,8 @@ int run_fit(const std::vector<std::string>& words)
 {
     const Arguments arguments(words, {"corner", "pulse-wave", "pulse-launch-s", "column", "baseline-mv", "shift-ps",
                                       "phase", "trips", "clock-to-bit-ps", "noise-mv", "slicer-noise-mv", "h0-mv",
-                                      "h1-mv", "integration-ps", "clock-jitter-ps", "out"});
+                                      "h1-mv", "integration-ps", "clock-jitter-ps", "gain-waves", "gain-column",
+                                      "gain-launch-s", "gain-reference", "out"});
     LinkFit fit{};
     fit.corner = arguments.text("corner");
     fit.ui_ps = 1e12 * unit_interval;
@@ -761,9 +801,39 @@ int run_fit(const std::vector<std::string>& words)
     if (fit.clock_jitter_ps < 0)
         throw Failure("--clock-jitter-ps must not be negative");
 
+    // gain codes, the four options together or none
+    const std::vector<std::string> gain_options = {"gain-waves", "gain-column", "gain-launch-s", "gain-reference"};
+    const auto given = std::count_if(gain_options.begin(), gain_options.end(),
+                                     [&](const std::string& name) { return arguments.has(name); });
+    if (given != 0 && given != long(gain_options.size()))
+        throw Failure("--gain-waves, --gain-column, --gain-launch-s and --gain-reference go together");
+    if (given != 0) {
+        const long reference = arguments.integer("gain-reference");
+        if (reference < 0 || reference >= gain_codes)
+            throw Failure("--gain-reference must be 0 to 7");
+        std::vector<WaveTable> runs;
+        for (const auto& path : split_list(arguments.text("gain-waves")))
+            runs.push_back(WaveTable::read(path));
+        fit.gain_pulse_mv = gain_code_pulses(fit.pulse_mv, runs, arguments.text("gain-column"),
+                                             arguments.number("gain-launch-s"), int(reference));
+        fit.gain_reference = int(reference);
+    }
+
     std::ofstream out = open_output(arguments.text("out"));
     write_fit(out, fit);
+    if (!out)
+        throw Failure("cannot write " + arguments.text("out"));
     print("fit_pulse_samples", double(fit.pulse_mv.size()));
+    if (fit.has_gain_codes()) {
+        std::cout << "gain_reference = " << fit.gain_reference << "\n";
+        for (int code = 0; code < gain_codes; ++code) {
+            const LinkFit coded = fit.at_gain_code(code);
+            char line[96];
+            std::snprintf(line, sizeof line, "gain_code%d_h0_mv = %.3f\ngain_code%d_h1_mv = %.3f\n", code,
+                          coded.h0_mv, code, coded.h1_mv);
+            std::cout << line;
+        }
+    }
     return 0;
 }
 

@@ -3,6 +3,7 @@
 // ============================================================================
 #pragma once
 
+#include <array>
 #include <iosfwd>
 #include <map>
 #include <string>
@@ -54,6 +55,14 @@ ClockShift clock_shift(const WaveTable& table, const std::vector<double>& curve_
 // pulse on a 1 ps grid from the launch of the bit to the end of the run, baseline removed
 std::vector<double> pulse_samples(const WaveTable& table, const std::string& column, double launch,
                                   double baseline_mv);
+
+// Pulse of each gain code on the lane pulse's grid: the lane's own pulse at
+// the reference code plus the change of the front end's pulse from that code.
+// Each front-end run is read from the launch, less its mean over the ten UI
+// before it, and all must share one time base.
+std::array<std::vector<double>, 8> gain_code_pulses(const std::vector<double>& lane_mv,
+                                                    const std::vector<WaveTable>& runs, const std::string& column,
+                                                    double launch, int reference);
 
 void write_fit(std::ostream& out, const LinkFit& fit);
 

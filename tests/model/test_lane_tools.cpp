@@ -303,6 +303,124 @@ TEST_CASE(fit_command_takes_the_receiver_clock_jitter)
 
 // ----------------------------------------------------------------------------
 
+TEST_CASE(gain_code_pulses_from_the_front_end_runs)
+{
+    // lane pulse: a 40 mV triangle 600 ps after its launch; front-end runs
+    // launched at 1230 ps with a 5 mV baseline and 10 (k + 1) mV triangles
+    // 600 ps later, and a code-independent 7 mV bump 300 ps after the launch
+    const std::vector<double> lane = [] {
+        std::vector<double> pulse;
+        for (int i = 0; i <= 1500; ++i)
+            pulse.push_back(40 * std::max(0.0, 1 - std::fabs(i - 600) / 50.0));
+        return pulse;
+    }();
+    const double launch = 1230e-12;
+    auto front_end = [&](int code, double stop, double start = 0) {
+        const std::string name = "gain_" + std::to_string(code) + "_" + std::to_string(int(stop * 1e12)) + "_" +
+                                 std::to_string(int(start * 1e12)) + ".txt";
+        std::string text = wave_text({"out"}, stop, [&](double t) {
+            const double age = t - launch;
+            return std::vector<double>{0.005 + 0.010 * (code + 1) * std::max(0.0, 1 - std::fabs(age - 600e-12) / 50e-12) +
+                                       0.007 * std::max(0.0, 1 - std::fabs(age - 300e-12) / 80e-12)};
+        });
+        if (start > 0) {
+            std::istringstream in(text);
+            std::ostringstream kept;
+            for (std::string line; std::getline(in, line);)
+                if (line.rfind("time", 0) == 0 || std::stod(line.substr(0, line.find(' '))) >= start - 1e-18)
+                    kept << line << "\n";
+            text = kept.str();
+        }
+        return write_file(name, text);
+    };
+    std::vector<WaveTable> runs;
+    std::vector<std::string> paths;
+    for (int code = 0; code < 8; ++code) {
+        paths.push_back(front_end(code, 3000e-12));
+        runs.push_back(WaveTable::read(paths.back()));
+    }
+
+    const auto pulses = gain_code_pulses(lane, runs, "out", launch, 3);
+    for (int code = 0; code < 8; ++code) {
+        const auto& pulse = pulses[std::size_t(code)];
+        const std::string name = "code " + std::to_string(code);
+        check::count(pulse.size() == lane.size(), name + " on the lane pulse's grid");
+        check::count(near(pulse[600], 40 + 10 * (code - 3), 1e-6), name + " peak 40 + 10 (k - 3) mV at 600 ps");
+        check::count(near(pulse[300], 0, 1e-6) && near(pulse[0], 0, 1e-6) && near(pulse[1500], 0, 1e-6),
+                     name + " what every code shares cancels");
+        check::count(std::max_element(pulse.begin(), pulse.end()) - pulse.begin() == 600 || code == 0,
+                     name + " peak at the lane's 600 ps");
+    }
+    check::count(pulses[3] == lane, "the reference code is the lane pulse");
+
+    // a launch one UI late on the front end moves the change by one UI
+    const auto late = gain_code_pulses(lane, runs, "out", launch + 50e-12, 3);
+    check::count(near(late[7][550], 40 * 0 + 40, 1e-6) && near(late[7][600], 40, 1e-6),
+                 "a late launch puts the change one UI early");
+
+    // reference 5: code 5's run is the lane's, so code 3 is 20 mV lower
+    check::count(near(gain_code_pulses(lane, runs, "out", launch, 5)[3][600], 20, 1e-6), "reference 5");
+
+    // refusals
+    std::vector<WaveTable> seven(runs.begin(), runs.begin() + 7);
+    check::count_refusal([&] { gain_code_pulses(lane, seven, "out", launch, 3); }, "seven runs fail");
+    std::vector<WaveTable> shorter = runs;
+    shorter[6] = WaveTable::read(front_end(6, 2900e-12));
+    check::count_refusal([&] { gain_code_pulses(lane, shorter, "out", launch, 3); }, "a run that stops early fails");
+    std::vector<WaveTable> later = runs;
+    later[2] = WaveTable::read(front_end(2, 3000e-12, 100e-12));
+    check::count_refusal([&] { gain_code_pulses(lane, later, "out", launch, 3); }, "a run that starts late fails");
+    check::count_refusal([&] { gain_code_pulses(lane, runs, "out", 1600e-12, 3); },
+                         "a launch without the lane pulse's length after it fails");
+    check::count_refusal([&] { gain_code_pulses(lane, runs, "out", 400e-12, 3); },
+                         "a launch without ten UI before it fails");
+    check::count_refusal([&] { gain_code_pulses(lane, runs, "vsl", launch, 3); }, "a missing column fails");
+    check::count_refusal([&] { gain_code_pulses(lane, runs, "out", launch, 8); }, "reference 8 fails");
+
+    // through miyori fit
+    const std::string wave = write_file("gain_lane.txt", wave_text({"vsl"}, 2500e-12, [](double t) {
+        return std::vector<double>{0.040 * std::max(0.0, 1 - std::fabs(t - 1600e-12) / 50e-12)};
+    }));
+    std::string curve;
+    for (int c = 0; c < 64; ++c)
+        curve += std::to_string(c) + " " + std::to_string(40 + 3.125 * c) + "\n";
+    const std::string folder = check::scratch("lane_tools");
+    auto list = [](const std::vector<std::string>& items) {
+        std::string joined;
+        for (const auto& item : items)
+            joined += (joined.empty() ? "" : ",") + item;
+        return joined;
+    };
+    const std::string common = check::binary() + " fit --corner tt --pulse-wave " + wave +
+                               " --column vsl --pulse-launch-s 1e-9 --baseline-mv 0 --phase " +
+                               write_file("gain_curve.txt", curve) + " --shift-ps 0 --trips " +
+                               write_file("gain_trips.txt", trips_text(2.0, -4.0)) +
+                               " --clock-to-bit-ps 62.5 --noise-mv 0.8 --slicer-noise-mv 1.1 --h0-mv 40 --h1-mv 0"
+                               " --integration-ps 3.6 --clock-jitter-ps 0.3 --out " + folder + "/gain.fit";
+    const std::string options = " --gain-waves " + list(paths) + " --gain-column out --gain-launch-s 1.23e-9";
+    std::string output;
+    check::count(check::run(common + options + " --gain-reference 3", &output) == 0, "fit with gain codes: " + output);
+    const LinkFit fit = LinkFit::read(folder + "/gain.fit");
+    check::count(fit.gain_reference == 3 && near(fit.at_gain_code(6).h0_mv, 70, 1e-3), "code 6 of the fit at 70 mV");
+    check::count(output.find("gain_code6_h0_mv = 70.000\n") != std::string::npos &&
+                     output.find("gain_code0_h0_mv = 10.000\n") != std::string::npos,
+                 "the fit prints h0 at each code");
+
+    std::vector<std::string> missing = paths, garbled = paths;
+    missing[4] = folder + "/no_such_wave.txt";
+    garbled[4] = write_file("gain_garbled.txt", "time out\n0 0.005\n1e-12 x\n");
+    for (const std::string& bad :
+         {options, options + " --gain-reference 9",
+          " --gain-waves " + list(missing) + " --gain-column out --gain-launch-s 1.23e-9 --gain-reference 3",
+          " --gain-waves " + list(garbled) + " --gain-column out --gain-launch-s 1.23e-9 --gain-reference 3",
+          " --gain-waves " + list({paths.begin(), paths.begin() + 7}) +
+              " --gain-column out --gain-launch-s 1.23e-9 --gain-reference 3"}) {
+        std::remove((folder + "/gain.fit").c_str());
+        check::count(check::run(common + bad, &output) != 0, "refused: fit" + bad.substr(0, 60));
+        check::count(!std::ifstream(folder + "/gain.fit"), "no fit written: fit" + bad.substr(0, 60));
+    }
+}
+
 TEST_CASE(half_difference_cancels_what_both_runs_share)
 {
     // pulse s(t) under a clock ripple k(t); the opposite run flips s only, on another grid
