@@ -8,7 +8,7 @@ CORNER     ?= tt
 # cores for the compiles below, counted without sign-off's OMP_NUM_THREADS
 NPROC      := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
-.PHONY: deps all model unit lane phases model-seeds signoff wires-double wires-table test pending plots sweeps clean
+.PHONY: deps all model unit lane phases model-seeds crossings signoff wires-double wires-table test pending plots sweeps clean
 
 all: model
 
@@ -94,6 +94,14 @@ SEED_FIT ?= build/model/$(CORNER)/spec/model/$(CORNER)/fit.txt
 
 model-seeds: model
 	bash benches/lane/model_seeds.sh $(SEED_FIT) build/model_seeds/$(CORNER)
+
+# model bench at the four crossed corners into build/crossings/NAME, all of
+# them or those in CROSSINGS, on CROSSING_JOBS cores; CROSSING_LANE=NAME runs
+# the lane bench at that one
+CROSSINGS ?=
+
+crossings: model
+	bash benches/lane/crossings.sh $(CROSSINGS)
 
 # ----------------------------------------------------------------------------
 # Sign-off

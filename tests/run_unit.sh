@@ -92,6 +92,8 @@ start_early offsets  bash benches/slicer/test_offsets.sh
 start_early kickback bash benches/slicer/test_kickback.sh
 start_early noise    bash benches/lane/test_slicer_noise_transient.sh
 start_early seeds    bash benches/lane/test_model_seeds.sh
+start_early gain     bash benches/lane/test_gain_code.sh
+start_early crossings bash benches/lane/test_crossings.sh
 start_early split    bash benches/frontend/test_noise_split.sh
 start_early jitter   bash benches/clock/test_clock_jitter.sh
 start_early link-cli bash tb/host_cli_test.sh
@@ -107,6 +109,8 @@ run_checks offsets   bash benches/slicer/test_offsets.sh
 run_checks kickback  bash benches/slicer/test_kickback.sh
 run_checks noise     bash benches/lane/test_slicer_noise_transient.sh
 run_checks seeds     bash benches/lane/test_model_seeds.sh
+run_checks gain     bash benches/lane/test_gain_code.sh
+run_checks crossings bash benches/lane/test_crossings.sh
 run_checks split     bash benches/frontend/test_noise_split.sh
 run_checks jitter    bash benches/clock/test_clock_jitter.sh
 run_suite link       make -s link-test
