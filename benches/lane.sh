@@ -394,17 +394,19 @@ if [ "$mode" = model ]; then
         --from "$(awk -v t="$fe_first_bit" -v u="$ui" 'BEGIN{printf "%.6e", t - u / 2}')" \
         --h0-mv "$(figure h0_mv "$run/gain/code3/figures.log")"
 
-    # CTLE drain-source voltages over the same full-swing run. The front end
-    # prints the headroom figures of the last list in a later change, so until
-    # then they are printed where present.
-    prbs_figures=(ctle2_vds_min_v ctle2_vdsat_v ctle2_triode_pct)
+    # CTLE drain-source voltages over the same full-swing run, each figure of
+    # prbs_figures required. The headroom figures (Vds less vdsat of each
+    # tail and pair) are printed where the front-end run has them, until they
+    # join prbs_figures.
     headroom_figures=(ctle1_tail_headroom_mv ctle1_pair_headroom_mv ctle2_tail_headroom_mv ctle2_pair_headroom_mv)
+    prbs_figures=(ctle2_vds_min_v ctle2_vdsat_v ctle2_triode_pct)
     for name in "${prbs_figures[@]}"; do
         value=$(figure "$name" "$run/linear/prbs/prbs.log")
         echo "$name = $value"
     done
     for name in "${headroom_figures[@]}"; do
-        value=$(figure "$name" "$run/linear/prbs/prbs.log" 2> /dev/null) && echo "$name = $value"
+        [[ " ${prbs_figures[*]} " == *" $name "* ]] && continue
+        if value=$(figure "$name" "$run/linear/prbs/prbs.log" 2> /dev/null); then echo "$name = $value"; fi
     done
 fi
 

@@ -221,13 +221,23 @@ LinkFit LinkFit::at_gain_code(int code) const
         throw Failure("gain code " + std::to_string(code) + " outside 0 to 7");
     if (!has_gain_codes())
         return *this;
+    if (gain_pulse_mv[std::size_t(code)].size() != pulse_mv.size())
+        throw Failure("gain code " + std::to_string(code) + " has no pulse of the fit's length");
+
+    // h0 at the largest sample and h1 one UI later, without a flat h1 change
+    auto cursors = [this](const std::vector<double>& pulse) {
+        LinkFit samples = *this;
+        samples.pulse_mv = pulse;
+        samples.h1_change = {};
+        const double peak = samples.peak_ps();
+        return std::array<double, 2>{samples.pulse_at(peak), samples.pulse_at(peak + ui_ps)};
+    };
+    const auto from = cursors(pulse_mv);
+    const auto to = cursors(gain_pulse_mv[std::size_t(code)]);
     LinkFit fit = *this;
     fit.pulse_mv = gain_pulse_mv[std::size_t(code)];
-    if (fit.pulse_mv.size() < 2)
-        throw Failure("gain code " + std::to_string(code) + " has no pulse");
-    const double peak = fit.peak_ps();
-    fit.h0_mv = fit.pulse_at(peak);
-    fit.h1_mv = fit.pulse_at(peak + fit.ui_ps);
+    fit.h0_mv = h0_mv + to[0] - from[0];
+    fit.h1_mv = h1_mv + to[1] - from[1];
     return fit;
 }
 

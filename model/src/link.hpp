@@ -57,8 +57,11 @@ struct LinkFit {
     double total_noise_mv_rms() const;
     std::array<double, 64> unwrapped_phase_ps() const;
 
-    // A copy on that code's pulse, with h0 at its largest sample and h1 one UI
-    // later. A fit without gain codes is the same at every code.
+    // A copy on that code's pulse. Its h0 and h1 are this fit's own moved by
+    // the change of the largest sample, and of the sample one UI after it,
+    // from this fit's pulse to the code's, so the reference code keeps the
+    // figures that the bench measured on the finer wave. A fit without gain
+    // codes is the same at every code.
     bool has_gain_codes() const { return gain_reference >= 0; }
     LinkFit at_gain_code(int code) const;
 };

@@ -357,7 +357,7 @@ TEST_CASE(fit_at_gain_code_known_answer)
     const LinkFit fit = LinkFit::parse(with_gain_lines(check::read_file(synthetic_path()), gain_scales), "gain");
     const LinkFit reference = fit.at_gain_code(3);
     check::near(reference.h0_mv, 50, 0.01, "reference h0 at the largest sample");
-    check::near(reference.h1_mv, fit.h1_mv, 0.01, "reference h1 one UI later");
+    check::near(reference.h1_mv, fit.h1_mv, 0, "reference h1 that of the file");
     for (int code = 0; code < 8; ++code) {
         const LinkFit scaled = fit.at_gain_code(code);
         const double scale = gain_scales[std::size_t(code)];
@@ -369,7 +369,16 @@ TEST_CASE(fit_at_gain_code_known_answer)
                       name + " keeps every code");
         check::expect(scaled.slicers[2].offset_mv == fit.slicers[2].offset_mv, name + " keeps the slicers");
     }
-    check::near(fit.at_gain_code(5).at_gain_code(3).h0_mv, reference.h0_mv, 0, "back from code 5 to code 3");
+    check::near(fit.at_gain_code(5).at_gain_code(3).h0_mv, reference.h0_mv, 1e-9, "back from code 5 to code 3");
+    check::near(fit.at_gain_code(5).at_gain_code(3).h1_mv, fit.h1_mv, 1e-9, "h1 back from code 5 to code 3");
+    check::expect(fit.at_gain_code(5).at_gain_code(3).pulse_mv == fit.pulse_mv, "pulse back from code 5 to code 3");
+
+    // the reference keeps the figures of the file, measured on the finer wave
+    const LinkFit measured = LinkFit::parse(
+        replace_line(with_gain_lines(check::read_file(synthetic_path()), gain_scales), "h1_mv", "h1_mv -4.60"),
+        "h1 read on a finer wave");
+    check::near(measured.at_gain_code(3).h1_mv, -4.6, 1e-12, "the reference's h1 as the file gives it");
+    check::near(measured.at_gain_code(5).h1_mv, -4.6 + reference.h1_mv, 1e-3, "code 5 moved by the sampled change");
     check::near(fit.at_gain_code(0).h0_mv, 25, 0.01, "code 0 half of 50 mV");
 
     for (int code : {-1, 8, 100}) {

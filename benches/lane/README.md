@@ -14,19 +14,31 @@ The block runs are listed in the table below. They run in parallel on
 block benches, so that the lane's own transient, which runs alone after
 them, keeps its core and the model benches share the rest evenly. By
 default that is every core of the machine, counted without the OpenMP
-variables that sign-off sets to one for each bench. The superposition runs
-belong to the model bench alone.
+variables that sign-off sets to one for each bench. The superposition's
+PRBS run belongs to the model bench alone.
 
 | run | deck | gives |
 |---|---|---|
 | operating point | transmitter, channel, termination, bias, both CTLE stages | initial conditions of the lane, slicer common mode |
-| pulse | whole lane deck, one bit after a 12-bit lead-in, phases on codes 0, 16, 32, 48 | pulse response at the slicer input, ph0 to ph3 edges |
+| pulse | whole lane deck at gain code 3, one bit after a 12-bit lead-in, phases on codes 0, 16, 32, 48 | pulse response at the slicer input, ph0 to ph3 edges |
+| gain pulses, eight runs | `benches/frontend/pulse.sp` at gain codes 0 to 7, one bit after a 20-bit lead-in | each code's change of the pulse from code 3 |
 | phase curve | `benches/clock/phase.sh --curve-only`, codes stepped up only at a 2.5 ps maximum step, no glitch sweeps | interpolator delay of each code |
 | trip, eight runs | `benches/slicer/trip.sh` with each lane slicer's own mismatch at the lane's common mode | offset, DAC step, aperture delay |
-| superposition | front end alone, a pulse and 127 PRBS-7 bits at full swing, no jitter | error of the superposed pulse against the PRBS run |
+| superposition | front end alone, 127 PRBS-7 bits at full swing, no jitter, against the gain pulse of code 3 | error of the superposed pulse against the PRBS run |
 | noise | `.noise` of the front end, 10 MHz to 500 GHz | front-end noise at the slicer input |
 | slicer noise | `slicer_noise.sh`, two decisions at +-2 mV, then `slicer_noise_transient.sh` with up0's mismatch | integration gain, time and node capacitance; input-referred noise from the spread of 300 decisions |
 | clock jitter | `benches/clock/clock_jitter.sh`, two receivers and one interpolator at code 8, with and without seeded device noise | random jitter of the slicer clock's rising edge over 60 edges |
+
+The whole-lane pulse costs about 100 CPU s a polarity, so it is taken at
+code 3 alone, the fit's reference code. The pulse of code K is the lane's
+pulse plus the difference of the front end's pulses at codes K and 3, each
+read from its own launch with its mean over the ten UI before the launch
+removed (`miyori fit --gain-waves`). The eight front-end runs share one
+transmitter and one time base, or the fit fails. The fit holds all eight
+pulses (`gain_reference` and `pulse_code K` lines), and prints h0 and h1 of
+each code as gain_codeK_h0_mv and gain_codeK_h1_mv, h0 at the largest
+sample of the code's pulse and h1 one UI later. The model starts at the
+reference code and follows the code that the logic drives.
 
 The phase curve is shifted by the mean difference between the lane's ph0 to
 ph3 edges and the curve at codes 0, 16, 32 and 48, because the phase bench
@@ -87,9 +99,14 @@ goes to the fit as `--clock-jitter-ps`.
 ## 2. Training and the lane
 
 The model bench fails when training ends without done, when a threshold code
-is 0 or 63, or when a figure is missing. The lane bench drives the enables and
-selects that the logic reports for each interpolator (checked against the
-decode of its code) and the eight DAC codes as static levels, and simulates
+is 0 or 63, or when a figure is missing. `gain_code.sh` reads the gain code
+that training chose from the train log. A code outside 0 to 7 fails. A log
+without a gain code leaves code 3 on a fit without gain codes. On a fit with
+gain codes the lane bench then fails, and the model bench reports the fit's
+reference code, at which the model stayed. The lane bench drives the
+trained gain code's tap select, the enables and selects that the logic
+reports for each interpolator (checked against the decode of its code) and
+the eight DAC codes as static levels, and simulates
 228 bits (12 lead-in and 216 PRBS-7) with KLU. `LANE_STEP_PS` sets the
 maximum time step (1 or 2 ps).
 
@@ -108,10 +125,14 @@ and the transistor figures of the second table.
 |---|---|
 | slicer_cm_v | slicer input common mode |
 | slicer_NAME_offset_mv, _step_mv, _aperture_ps | trip run of each lane slicer |
-| h0_mv, h1_mv, h1_abs_mv, h2_mv, hm1_mv | cursors of the lane's pulse response |
+| h0_mv, h1_mv, h1_abs_mv, h2_mv, hm1_mv | cursors of the lane's pulse response at gain code 3 |
+| gain_codeK_h0_mv, gain_codeK_h1_mv | cursors of the fit's pulse at gain code K |
+| gain_code, trained_h0_mv, trained_h1_mv | gain code that training chose and the cursors of its pulse |
 | pi_* | phase curve figures of `phase.sh` |
 | clock_path_shift_ps, clock_path_shift_spread_ps | lane edges against the phase curve, mean and spread over the four phases |
 | superposition_error_mv, superposition_error_pct, superposition_rms_mv | largest and rms difference of the PRBS run from the superposed pulse, share of h0 |
+| ctle2_vds_min_v, ctle2_vdsat_v, ctle2_triode_pct | CTLE 2 pair's least drain-source voltage over the full-swing run, its saturation voltage and the share of the run below it |
+| ctle1_tail_headroom_mv, ctle1_pair_headroom_mv, ctle2_tail_headroom_mv, ctle2_pair_headroom_mv | each CTLE tail's and pair's least Vds less vdsat over the full-swing run, where the front-end run prints them |
 | front_end_noise_mv_rms | front-end noise through the slicer's window |
 | slicer_noise_mv_rms | estimate of the slicer's own input-referred noise, which places the transient run's levels |
 | slicer_noise_transient_mv_rms, _error_mv, _error_pct | slicer noise fitted from the decisions with injected device noise, and its standard error in mV and as a share of the figure |
@@ -124,7 +145,7 @@ and the transistor figures of the second table.
 | clock_to_bit_ps | ck0's source crossing against the bit grid |
 | done, fail, train_us, opening_ui, eye_height_mv, eye_width_ui, scan_*, pi_code0..3, dac_up0..3, dac_dn0..3 and the rest | `miyori-link train` |
 | clamped_codes | threshold codes at 0 or 63 |
-| reach_max_mv, reach_spare_mv | largest offset + \|h1\| + H/2 of the eight slicers, least of 31 steps less that reach |
+| reach_max_mv, reach_spare_mv | largest offset + \|h1\| + H/2 of the eight slicers, least of 31 steps less that reach, h1 and H at the trained gain code |
 | reach_lane_max_mv, reach_seeds_max_mv, reach_seeds | lane bench: the reach of the eight lane slicers and of the slicer bench's seeded slicers apart, and the count of seeds; reach_max_mv and reach_spare_mv then cover both, the seeds at the lane's smallest step |
 | seed_offset_mv, seed_samples | lane bench: largest offset before trim of the slicer bench's seeds at the lane's corner (`offsets.sh` with OFFSET_STAGE=before), and their count |
 | dac_step_min_mv, dac_step_max_mv | smallest and largest DAC step of the eight slicers at the lane's common mode |
@@ -160,3 +181,35 @@ run with seeds 1 to SEEDS (8 unless given), and prints each seed's opening
 with their mean, sample standard deviation and extremes (`make model-seeds
 CORNER=ss` on the last model bench at ss). Every training must end in done.
 The bench itself trains with seed 1.
+
+## 6. Crossed corners
+
+`make crossings` (`crossings.sh`) runs the model bench at the four crossings
+of the specification's ranges that the locked corners leave out, each into
+`build/crossings/NAME`. The header is sign-off's for the locked corner with
+one setting changed, as listed below, and the netlist holds the cells of the
+model bench. The sign-off variables that `lane.sh` reads are set to match.
+
+| crossing | corner | changed |
+|---|---|---|
+| ss_cold | ss | 0 C |
+| ff_hot_low | ff | 0.665 V and 100 C |
+| ss_rc_low | ss | rscale and cscale 0.85 |
+| ff_rc_high | ff | rscale and cscale 1.15 |
+
+After the bench, `benches/slicer/offsets.sh` with OFFSET_STAGE=before gives
+the slicer bench's 32 seeded offsets at the crossing, and `miyori reach
+--offsets` gives the threshold reach of the lane's and the seeds' slicers on
+the model eye, with h1 at the trained gain code. Each crossing writes
+`summary.log` (h0 and h1 at the trained code, the gain code, training's
+outcome, the model eye height, the opening at 1e-12, the reach and its
+spare, the DAC step range of the eight lane slicers and the slicer's noise),
+and the script writes `build/crossings/crossings.rst`, a table for the
+datasheet.
+
+`CROSSINGS` picks crossings (`make crossings CROSSINGS="ss_cold ss_rc_low"`).
+`CROSSING_JOBS` sets the cores in all, every core by default. The crossings
+run side by side while each gets at least one core, and each bench's block
+runs take an equal share. `CROSSING_LANE=NAME` runs the lane bench, with the
+whole transistor lane, at that crossing instead of the model bench, and
+`CROSSING_OUT` moves the output folder.
