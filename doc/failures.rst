@@ -469,6 +469,29 @@ convolved. The stacked bound takes both random terms in power too. The
 bit-by-bit model that trains the logic leaves it out, so the trainings'
 random draws are unchanged.
 
+2.13 A gain code's h1 read 0.14 mV from the bench's own at the reference code
+-----------------------------------------------------------------------------
+
+The first rule for the cursors of a gain code took h0 at the largest sample
+of that code's pulse and h1 one UI later. At the reference code it gave h1
+of -1.572 mV where the bench's pulse figures read -1.429 mV, with h0 equal
+to the µV (model bench at tt, ``build/model_tt``, commit 1a7bc8a,
+schematic). The fit samples the pulse every 1 ps, while ``miyori pulse``
+finds the peak on the finer wave, and h1 sits on a slope of about 0.3 mV a
+ps. Fix: the cursors of a code are the fit's own moved by the change of the
+largest sample, and of the sample one UI after it, from the fit's pulse to
+the code's, so the reference code keeps the bench's figures and the other
+codes carry the same grid.
+
+2.14 A figure read where present ended its loop with a failure
+--------------------------------------------------------------
+
+The loop that prints the CTLE headroom figures where the front-end run has
+them first ended each pass with ``value=$(figure ...) && echo``. The last
+pass, with its figure absent, left the loop with status 1, which stopped a
+test copy of the block under ``set -e`` (a scratch check, no bench run).
+Fix: the pass is an ``if`` without an ``else``, whose status is 0.
+
 3. Slicer, DAC and DFE select
 =============================
 
