@@ -377,13 +377,15 @@ settled=$(awk -v t="$pulse_bit" -v u="$ui" 'BEGIN{printf "%.4e", t + 6 * u}')
     --vdd "$vdd" --clock-edge-s "$clock_edge" --from "$settled" | tee "$run/pulse/shift.log"
 shift_ps=$(figure clock_path_shift_ps "$run/pulse/shift.log")
 
-# superposition of the front end's own pulse on a full-swing PRBS run, a
-# figure of the model bench alone
+# front-end pulses of the gain codes, all from one transmitter
 fe_pulse_bit=$(figure first_bit_s "$run/gain/code3/tx.log")
 for code in $(seq 0 7); do
     cmp -s "$run/gain/code$code/tx.sp" "$run/gain/code3/tx.sp" \
         || { echo "lane.sh: the front-end pulse of gain code $code had another transmitter" >&2; exit 1; }
 done
+
+# superposition of the front end's own pulse at code 3 on a full-swing PRBS
+# run, a figure of the model bench alone
 if [ "$mode" = model ]; then
     fe_first_bit=$(figure first_bit_s "$run/linear/prbs/tx.log")
     "$bin/miyori" pulse --wave "$run/gain/code3/out.dat" --column out --t0 "$fe_pulse_bit" \
