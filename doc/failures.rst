@@ -2742,3 +2742,15 @@ flow 32.4 of 75 and the tt model bench 18.6 of 45), and the faults 601 s.
 The two runs differ only in how the benches fell beside each other on the
 cores. Fix: none yet. The rows are still bound by the cores, and the aim
 stands in ``signoff/pending`` (ci-wall-time).
+
+11.16 The clock-path jitter bench lost the mixer cells' devices
+----------------------------------------------------------------
+
+On this machine's ngspice 45, a device two instance levels down takes the
+type letter at each level below the first (``n.xpi.n.xcell0.nqp1``, not
+``n.xpi.xcell0.nqp1``). The bench's saves of the mixer cells' gm and gds
+came back empty, ngspice reported no such device, and the model bench
+stopped at every corner. Fix: the probe names carry the letter at each
+nested level. The tt run on the interpolator and receivers alone gave
+0.206 ps rms with a standard error of 0.019 ps, the figure of the model
+bench of commit f48fd08 (``build/x4cj``, schematic).

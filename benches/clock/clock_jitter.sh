@@ -157,7 +157,18 @@ awk -v wanted="${wanted[*]}" -v group="$group" '
 device_count=$(wc -l < "$noise_devices")
 active_count=$(awk '$4 == 1' "$noise_devices" | wc -l)
 
-# ngspice names a device by its type letter and its instance path
+# ngspice names a device by its type letter and its instance path, but
+# gives an instance of a subcircuit defined inside another the letter again
+# (n.xpi.n.xcell0.nqp1). The decks therefore take the netlist with such
+# definitions moved to the top level, as sign-off writes it.
+awk '
+    tolower($1) == ".subckt" { depth++ }
+    depth > 1 { inner = inner $0 "\n" }
+    depth <= 1 { print }
+    tolower($1) == ".ends" { depth-- }
+    END { printf "%s", inner }
+' "$netlist" > "$run/cells.sp"
+
 probes=""
 resistors=""
 while read -r path drain source active; do
@@ -178,7 +189,7 @@ done < "$noise_devices"
 # the pi bench's load of two slicer clocks and a select latch.
 write_bench() {
     echo ".include $header"
-    echo ".include $netlist"
+    echo ".include $run/cells.sp"
     echo
     echo "Vdd    vdd    0 {vdd}"
     echo "Vck0   ck0s   0 pulse(0 {vdd} ${clock_start_ps}p 25p 25p 75p ${period_ps}p)"

@@ -77,6 +77,14 @@ grep -q '^xpi\.xcell0\.nip\|^xpi\.xcell8\.nqp\|^xpi\.ntg180\|^xpi\.nqip\|^xpi\.n
     || pass "disabled cell halves, off pass gates and static inverters are left out"
 cmp -s "$list" "$work/run_flat/noise_devices.txt" && pass "the sign-off form of the netlist gives the same devices" \
     || fail "the sign-off form differs: $(diff "$list" "$work/run_flat/noise_devices.txt" 2>&1 | head -n 4)"
+deck_cells=$work/run_schematic/cells.sp
+if [ -r "$deck_cells" ] && awk 'tolower($1) == ".subckt" {depth++; if (depth > 1) nested = 1} tolower($1) == ".ends" {depth--}
+        END {exit nested || depth != 0}' "$deck_cells" \
+    && [ "$(grep -ci '^\.subckt' "$deck_cells")" = 3 ] && grep -q '^Nqp1 ' "$deck_cells"; then
+    pass "the decks take the netlist with the mixer cell moved to the top level"
+else
+    fail "the decks' netlist keeps a nested definition or lost a cell"
+fi
 [ "$(awk '$4 == 1' "$work/run_group/noise_devices.txt" | grep -c '^xrx')" = 8 ] \
     && [ "$(awk '$4 == 1' "$work/run_group/noise_devices.txt" | wc -l)" = 8 ] \
     && pass "the receivers' group drives their eight devices alone" \
