@@ -2338,6 +2338,47 @@ error of 5.09 %. That DAC was then withdrawn for the threshold spare at tt
 and a DAC step of 2.50 to 2.78 mV (``build/crossed16/model_ss_cold_startup``,
 commit ee41eb2), and the other three crossings keep the figures of note 9.5.
 
+9.9 The gain code's first switches put two devices in series at each tap
+------------------------------------------------------------------------
+
+The first gain code (commit 9f4b3ea) selected one of eight taps on each
+leg's 50 ohm string with a 96-fin slvt pmos into a tap node, which then
+passed through the former isolation switch (480 pmos and 96 nmos fins) to
+CTLE 1. The taps sit at vcm, so both switches are pmos that conduct with
+little overdrive, and the two in series gave 96.5 ohm from a tap to CTLE 1
+at tt and 143.5 ohm at ss, which adds noise ahead of the first gain and a
+pole with CTLE 1's input capacitance (``build/o/term_*``, termination bench
+on that commit, schematic). Fix: the select is the isolation
+switch. One 256-fin slvt pmos a tap and leg conducts when its gsel is high
+and cal_short is low, driven by a NAND of the two, so there is one device
+in series. The termination bench at the seven conditions gives 30.4, 45.3
+and 22.6 ohm through the switch at tt, ss and ff and 45.4 ohm at ss with R
+and C at 0.85, the pad resistance of 50 ohm a leg times the resistor corner
+at every code, and tap steps of 1.498 to 1.500 dB from 0.1787 to 0.5986
+(10.49 dB) at all seven (``build/term``, schematic). In the model bench at
+ss with R and C at 0.85 the switches give 0.25 mV rms of the front end's
+1.30 mV at the slicer (3.7 %), and h0 rises from 17.4 mV at code 0 to 53.3
+mV at code 7 in steps of 1.36 to 1.41 dB (``build/x1/ss_rc_low``,
+schematic).
+
+9.10 Both CTLE tails in triode at ss with R and C at 0.85
+---------------------------------------------------------
+
+The constant-gm loop lifts vbn where the resistors are low, and its tails
+ran at 8 uA a fin. At ss with R and C at 0.85 the least Vds less vdsat over
+a PRBS run was -29.1 mV for CTLE 1's tail and -27.9 mV for CTLE 2's, on
+the front end of commit 9f4b3ea (``build/o/prbs_ss_rc_low``, schematic).
+Fix: the tails run at 4 uA a fin (70 and 140 fins), mirrored from a diode
+of their own density (Nbo, 6 fins) that takes half of the loop's current
+through Npo. The loop itself runs at 12 uA a fin (Nref 4 fins, Ngm 16) with
+Rgm at 2.21k, which sets the tails' current within a few percent of the
+former loop's and adds less current hot. The offset DAC's trim sinks take
+two 2-fin devices in series, so that they keep a tail fin's current at the
+new density. At ss with R and C at 0.85 the tails keep 16.1 and 12.0 mV and
+the pairs 198.7 and 89.9 mV (``build/x1/ss_rc_low``, schematic). The model
+bench prints the four figures at every corner, and ``make crossings``
+prints them at the four crossings.
+
 10. Logic flow
 ==============
 
@@ -2746,11 +2787,15 @@ stands in ``signoff/pending`` (ci-wall-time).
 11.16 The clock-path jitter bench lost the mixer cells' devices
 ----------------------------------------------------------------
 
-On this machine's ngspice 45, a device two instance levels down takes the
-type letter at each level below the first (``n.xpi.n.xcell0.nqp1``, not
-``n.xpi.xcell0.nqp1``). The bench's saves of the mixer cells' gm and gds
-came back empty, ngspice reported no such device, and the model bench
-stopped at every corner. Fix: the probe names carry the letter at each
-nested level. The tt run on the interpolator and receivers alone gave
-0.206 ps rms with a standard error of 0.019 ps, the figure of the model
-bench of commit f48fd08 (``build/x4cj``, schematic).
+ngspice gives an instance of a subcircuit defined inside another the type
+letter again, so in ``spice/pi.sp`` as written, where mixer_cell is defined
+inside pi, the device xpi.xcell0.nqp1 is ``n.xpi.n.xcell0.nqp1``. Sign-off's
+netlist moves the inner definition to the top level, where the name is
+``n.xpi.xcell0.nqp1``. The crossings' runs take the cells as written, so
+the bench's saves of the mixer cells' gm and gds came back empty there and
+the model bench stopped at every crossing. Fix: the bench moves nested
+definitions to the top level before its decks include the netlist, so both
+forms give the same names. At tt the cells as written and sign-off's
+netlist both give 0.206 ps rms with a standard error of 0.019 ps, the
+figure of the model bench of commit f48fd08 (``build/x4cj`` and
+``build/x6cj``, schematic).

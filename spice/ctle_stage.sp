@@ -3,7 +3,7 @@
 * ============================================================================
 
 .subckt ctle_stage inp inn outp outn vbn vdd vss
-+ nin=72 ntail=36 rl=280 rs=600 cs=120f
++ nin=72 ntail=70 rl=280 rs=600 cs=120f
 
 * ----------------------------------------------------------------------------
 * Loads
@@ -28,8 +28,8 @@ Cdeg      srcp  srcn  {cs*cscale}                         $ zero near 2.2 GHz, p
 * ----------------------------------------------------------------------------
 * Tails
 * ----------------------------------------------------------------------------
-Ntailp    srcp  vbn   vss   vss  nmos_lvt nfin={ntail} l=20n  $ ntail/6 x bias_gen's 48 uA at tt, 8 uA/fin, gm/ID ~10
-Ntailn    srcn  vbn   vss   vss  nmos_lvt nfin={ntail} l=20n  $ ntail/6 x bias_gen's 48 uA at tt, 8 uA/fin, gm/ID ~10
+Ntailp    srcp  vbn   vss   vss  nmos_lvt nfin={ntail} l=20n  $ 4 uA/fin as bias_gen's Nbo, 12 to 16 mV over vdsat at ss with R and C at 0.85 (build/x1)
+Ntailn    srcn  vbn   vss   vss  nmos_lvt nfin={ntail} l=20n  $ matches Ntailp
 
 * ----------------------------------------------------------------------------
 * Local wires

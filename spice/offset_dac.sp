@@ -85,10 +85,10 @@ Rnb5     trimn xb5   {148k*rscale}                                $ 2R leg of bi
 * input pair's current and the slicer's gain.
 Rpu      trimp vdd   {30.8k*rscale}                               $ with the sink, trim cm about 10 mV under the slicer input
 Rnu      trimn vdd   {30.8k*rscale}                               $ matches Rpu
-Nspu     trimp vbn   spm   vss   nmos_lvt  nfin=1  l=20n          $ two stacked fins carry half a tail fin's current, 4.2 uA
-Nspl     spm   vbn   vss   vss   nmos_lvt  nfin=1  l=20n          $ lower half of the stack
-Nsnu     trimn vbn   snm   vss   nmos_lvt  nfin=1  l=20n          $ matches Nspu
-Nsnl     snm   vbn   vss   vss   nmos_lvt  nfin=1  l=20n          $ matches Nspl
+Nspu     trimp vbn   spm   vss   nmos_lvt  nfin=2  l=20n          $ two stacked 2-fin devices carry a tail fin's current, 4.1 uA
+Nspl     spm   vbn   vss   vss   nmos_lvt  nfin=2  l=20n          $ lower half of the stack
+Nsnu     trimn vbn   snm   vss   nmos_lvt  nfin=2  l=20n          $ matches Nspu
+Nsnl     snm   vbn   vss   vss   nmos_lvt  nfin=2  l=20n          $ matches Nspl
 Cpf      trimp vss   {50f*cscale}                                 $ holds the trim gate against kickback, 1.1 ns with 22k
 Cnf      trimn vss   {50f*cscale}                                 $ matches Cpf
 

@@ -28,8 +28,8 @@
 * front end
 Xbias   ibias vbn vcm vdd vss                       bias_gen
 Xterm   inp inn tp tn vcm cal_short gsel0 gsel1 gsel2 gsel3 gsel4 gsel5 gsel6 gsel7 vdd vss rx_term
-Xctle1  tp tn c1p c1n vbn vdd vss    ctle_stage nin=72  ntail=36 rl=280 rs=600 cs=120f
-Xctle2  c1p c1n slp sln vbn vdd vss  ctle_stage nin=84 ntail=72 rl=325 rs=300 cs=140f
+Xctle1  tp tn c1p c1n vbn vdd vss    ctle_stage nin=72  ntail=70 rl=280 rs=600 cs=120f
+Xctle2  c1p c1n slp sln vbn vdd vss  ctle_stage nin=84 ntail=140 rl=325 rs=300 cs=140f
 
 * clock receivers and interpolators
 Xckrx0  ck0    ckr0 vdd_clock vss                 clk_rx

@@ -1,5 +1,5 @@
 * ============================================================================
-* rx_term.sp   pad termination, gain taps, isolation and calibration short
+* rx_term.sp   pad termination, gain taps and calibration short
 * ============================================================================
 
 .subckt rx_term inp inn outp outn vcm cal_short gsel0 gsel1 gsel2 gsel3 gsel4
@@ -39,53 +39,61 @@ Rn1       n1    n0    {1.684*rscale}                     $ 0.212 to 0.179
 Rn0       n0    vcm   {8.935*rscale}                     $ tap 0 to vcm
 
 * ----------------------------------------------------------------------------
-* Tap selection, one-hot from the logic
+* Tap selection and isolation, one-hot from the logic
 * ----------------------------------------------------------------------------
 * The taps sit at vcm (0.8 vdd), where an nmos has too little vgs to add
-* conductance, so each select is a pmos alone, on when its gsel is high.
-Nsel0p    p0    gb0   tapp  vdd  pmos_slvt nfin=96 l=20n     $ ~100 ohm at ss vcm, in series with a capacitive gate
-Nsel1p    p1    gb1   tapp  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
-Nsel2p    p2    gb2   tapp  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
-Nsel3p    p3    gb3   tapp  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
-Nsel4p    p4    gb4   tapp  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
-Nsel5p    p5    gb5   tapp  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
-Nsel6p    p6    gb6   tapp  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
-Nsel7p    p7    gb7   tapp  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
-Nsel0n    n0    gb0   tapn  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
-Nsel1n    n1    gb1   tapn  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
-Nsel2n    n2    gb2   tapn  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
-Nsel3n    n3    gb3   tapn  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
-Nsel4n    n4    gb4   tapn  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
-Nsel5n    n5    gb5   tapn  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
-Nsel6n    n6    gb6   tapn  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
-Nsel7n    n7    gb7   tapn  vdd  pmos_slvt nfin=96 l=20n     $ as Nsel0p
+* conductance, so each select is a pmos alone. It conducts when its gsel is
+* high and cal_short is low, so the selects are also the isolation switches.
+Nsel0p    p0    gb0   outp  vdd  pmos_slvt nfin=256 l=20n   $ 30, 45, 23 ohm at tt, ss, ff (build/term, termination bench)
+Nsel1p    p1    gb1   outp  vdd  pmos_slvt nfin=256 l=20n   $ as Nsel0p
+Nsel2p    p2    gb2   outp  vdd  pmos_slvt nfin=256 l=20n   $ as Nsel0p
+Nsel3p    p3    gb3   outp  vdd  pmos_slvt nfin=256 l=20n   $ as Nsel0p
+Nsel4p    p4    gb4   outp  vdd  pmos_slvt nfin=256 l=20n   $ as Nsel0p
+Nsel5p    p5    gb5   outp  vdd  pmos_slvt nfin=256 l=20n   $ as Nsel0p
+Nsel6p    p6    gb6   outp  vdd  pmos_slvt nfin=256 l=20n   $ as Nsel0p
+Nsel7p    p7    gb7   outp  vdd  pmos_slvt nfin=256 l=20n   $ as Nsel0p
+Nsel0n    n0    gb0   outn  vdd  pmos_slvt nfin=256 l=20n   $ as Nsel0p
+Nsel1n    n1    gb1   outn  vdd  pmos_slvt nfin=256 l=20n   $ as Nsel0p
+Nsel2n    n2    gb2   outn  vdd  pmos_slvt nfin=256 l=20n   $ as Nsel0p
+Nsel3n    n3    gb3   outn  vdd  pmos_slvt nfin=256 l=20n   $ as Nsel0p
+Nsel4n    n4    gb4   outn  vdd  pmos_slvt nfin=256 l=20n   $ as Nsel0p
+Nsel5n    n5    gb5   outn  vdd  pmos_slvt nfin=256 l=20n   $ as Nsel0p
+Nsel6n    n6    gb6   outn  vdd  pmos_slvt nfin=256 l=20n   $ as Nsel0p
+Nsel7n    n7    gb7   outn  vdd  pmos_slvt nfin=256 l=20n   $ as Nsel0p
 
-* select inverters, static levels
-Ngi0p     gb0   gsel0 vdd   vdd  pmos_lvt nfin=2 l=20n
-Ngi0n     gb0   gsel0 vss   vss  nmos_lvt nfin=1 l=20n
-Ngi1p     gb1   gsel1 vdd   vdd  pmos_lvt nfin=2 l=20n
-Ngi1n     gb1   gsel1 vss   vss  nmos_lvt nfin=1 l=20n
-Ngi2p     gb2   gsel2 vdd   vdd  pmos_lvt nfin=2 l=20n
-Ngi2n     gb2   gsel2 vss   vss  nmos_lvt nfin=1 l=20n
-Ngi3p     gb3   gsel3 vdd   vdd  pmos_lvt nfin=2 l=20n
-Ngi3n     gb3   gsel3 vss   vss  nmos_lvt nfin=1 l=20n
-Ngi4p     gb4   gsel4 vdd   vdd  pmos_lvt nfin=2 l=20n
-Ngi4n     gb4   gsel4 vss   vss  nmos_lvt nfin=1 l=20n
-Ngi5p     gb5   gsel5 vdd   vdd  pmos_lvt nfin=2 l=20n
-Ngi5n     gb5   gsel5 vss   vss  nmos_lvt nfin=1 l=20n
-Ngi6p     gb6   gsel6 vdd   vdd  pmos_lvt nfin=2 l=20n
-Ngi6n     gb6   gsel6 vss   vss  nmos_lvt nfin=1 l=20n
-Ngi7p     gb7   gsel7 vdd   vdd  pmos_lvt nfin=2 l=20n
-Ngi7n     gb7   gsel7 vss   vss  nmos_lvt nfin=1 l=20n
-
-* ----------------------------------------------------------------------------
-* Series isolation switches
-* ----------------------------------------------------------------------------
-* Near vcm the pmos carries most of the conductance, so it is the wide half.
-Nsp_p     tapp  cal_short  outp  vdd  pmos_slvt nfin=480 l=20n   $ ~10 k/fin at ss vcm, 26 ohm at ss with the nmos
-Nsn_p     tapp  calb       outp  vss  nmos_slvt nfin=96  l=20n   $ vgs only ~0.2 V at vcm, adds ~10 % conductance
-Nsp_n     tapn  cal_short  outn  vdd  pmos_slvt nfin=480 l=20n   $ ~10 k/fin at ss vcm, 26 ohm at ss with the nmos
-Nsn_n     tapn  calb       outn  vss  nmos_slvt nfin=96  l=20n   $ vgs only ~0.2 V at vcm, adds ~10 % conductance
+* select gates, NANDs that pull gb low when gsel is high and cal_short low
+Ngp0a     gb0   gsel0 vdd   vdd  pmos_lvt nfin=2 l=20n
+Ngp0b     gb0   calb  vdd   vdd  pmos_lvt nfin=2 l=20n
+Ngn0a     gb0   gsel0 gm0   vss  nmos_lvt nfin=2 l=20n
+Ngn0b     gm0   calb  vss   vss  nmos_lvt nfin=2 l=20n
+Ngp1a     gb1   gsel1 vdd   vdd  pmos_lvt nfin=2 l=20n
+Ngp1b     gb1   calb  vdd   vdd  pmos_lvt nfin=2 l=20n
+Ngn1a     gb1   gsel1 gm1   vss  nmos_lvt nfin=2 l=20n
+Ngn1b     gm1   calb  vss   vss  nmos_lvt nfin=2 l=20n
+Ngp2a     gb2   gsel2 vdd   vdd  pmos_lvt nfin=2 l=20n
+Ngp2b     gb2   calb  vdd   vdd  pmos_lvt nfin=2 l=20n
+Ngn2a     gb2   gsel2 gm2   vss  nmos_lvt nfin=2 l=20n
+Ngn2b     gm2   calb  vss   vss  nmos_lvt nfin=2 l=20n
+Ngp3a     gb3   gsel3 vdd   vdd  pmos_lvt nfin=2 l=20n
+Ngp3b     gb3   calb  vdd   vdd  pmos_lvt nfin=2 l=20n
+Ngn3a     gb3   gsel3 gm3   vss  nmos_lvt nfin=2 l=20n
+Ngn3b     gm3   calb  vss   vss  nmos_lvt nfin=2 l=20n
+Ngp4a     gb4   gsel4 vdd   vdd  pmos_lvt nfin=2 l=20n
+Ngp4b     gb4   calb  vdd   vdd  pmos_lvt nfin=2 l=20n
+Ngn4a     gb4   gsel4 gm4   vss  nmos_lvt nfin=2 l=20n
+Ngn4b     gm4   calb  vss   vss  nmos_lvt nfin=2 l=20n
+Ngp5a     gb5   gsel5 vdd   vdd  pmos_lvt nfin=2 l=20n
+Ngp5b     gb5   calb  vdd   vdd  pmos_lvt nfin=2 l=20n
+Ngn5a     gb5   gsel5 gm5   vss  nmos_lvt nfin=2 l=20n
+Ngn5b     gm5   calb  vss   vss  nmos_lvt nfin=2 l=20n
+Ngp6a     gb6   gsel6 vdd   vdd  pmos_lvt nfin=2 l=20n
+Ngp6b     gb6   calb  vdd   vdd  pmos_lvt nfin=2 l=20n
+Ngn6a     gb6   gsel6 gm6   vss  nmos_lvt nfin=2 l=20n
+Ngn6b     gm6   calb  vss   vss  nmos_lvt nfin=2 l=20n
+Ngp7a     gb7   gsel7 vdd   vdd  pmos_lvt nfin=2 l=20n
+Ngp7b     gb7   calb  vdd   vdd  pmos_lvt nfin=2 l=20n
+Ngn7a     gb7   gsel7 gm7   vss  nmos_lvt nfin=2 l=20n
+Ngn7b     gm7   calb  vss   vss  nmos_lvt nfin=2 l=20n
 
 * ----------------------------------------------------------------------------
 * Calibration short to vcm
@@ -98,14 +106,12 @@ Ncn_n     outn  cal_short  vcm   vss  nmos_slvt nfin=32 l=20n    $ pairs the pmo
 * ----------------------------------------------------------------------------
 * Control inverter
 * ----------------------------------------------------------------------------
-Nip       calb  cal_short  vdd   vdd  pmos_lvt nfin=4 l=20n      $ static level, drives 96+32 fins of gate
+Nip       calb  cal_short  vdd   vdd  pmos_lvt nfin=4 l=20n      $ static level, drives 64 fins of gate
 Nin       calb  cal_short  vss   vss  nmos_lvt nfin=2 l=20n      $ static level, half the pmos
 
 * ----------------------------------------------------------------------------
 * Local wires
 * ----------------------------------------------------------------------------
-Cw_tapp   tapp  vss  {cwire*wirefactor}
-Cw_tapn   tapn  vss  {cwire*wirefactor}
 Cw_calb   calb  vss  {cwire*wirefactor}
 Cw_p0     p0    vss  {cwire*wirefactor}
 Cw_p1     p1    vss  {cwire*wirefactor}

@@ -27,7 +27,7 @@ Npprdn   dn    clk   vdd   vdd   pmos_lvt  nfin=8  l=20n                  $ matc
 * Integrating capacitors, ideal because the kit has no capacitor device.
 * They return to vdd, where dp and dn are precharged, so they hold no charge
 * in reset and the noise bench's ground charge counts them.
-Cint_dp  dp    vdd   {1.8f*cscale}                                        $ 14 ps of integration at ss, what the doubled-wire DFE window allows
+Cint_dp  dp    vdd   {1.8f*cscale}                                        $ 1.8 fF leaves 27.2 ps of DFE window at ss with doubled wires (design failures, note 3.18)
 Cint_dn  dn    vdd   {1.8f*cscale}                                        $ matches Cint_dp
 
 * ----------------------------------------------------------------------------

@@ -11,8 +11,8 @@
 * the threshold reach (design failures, note 1.8).
 Xbias   ibias vbn vcm vdd 0                      bias_gen
 Xterm   inp inn tp tn vcm cal gsel0 gsel1 gsel2 gsel3 gsel4 gsel5 gsel6 gsel7 vdd 0 rx_term
-Xctle1  tp tn c1p c1n vbn vdd 0                  ctle_stage nin=72 ntail=36 rl=280 rs=600 cs=120f
-Xctle2  c1p c1n slp sln vbn vdd 0                ctle_stage nin=84 ntail=72 rl=325 rs=300 cs=140f
+Xctle1  tp tn c1p c1n vbn vdd 0                  ctle_stage nin=72 ntail=70 rl=280 rs=600 cs=120f
+Xctle2  c1p c1n slp sln vbn vdd 0                ctle_stage nin=84 ntail=140 rl=325 rs=300 cs=140f
 
 * ----------------------------------------------------------------------------
 * Gain code

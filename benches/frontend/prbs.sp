@@ -27,6 +27,8 @@ vcal    cal  0   0
 set wr_singlescale
 set wr_vecnames
 save all @n.xctle2.ninp[vdssat] @n.xctle2.ninn[vdssat]
++ @n.xctle1.ninp[vdssat] @n.xctle1.ninn[vdssat] @n.xctle1.ntailp[vdssat] @n.xctle1.ntailn[vdssat]
++ @n.xctle2.ntailp[vdssat] @n.xctle2.ntailn[vdssat]
 run
 let out = v(slp)-v(sln)
 let mid = v(c1p)-v(c1n)
@@ -58,5 +60,27 @@ meas tran ctle2_vdsat_v avg vdsat_p from=0.2n to=0.9n
 meas tran ctle2_triode_frac avg triode from=1n to=16n
 let ctle2_triode_pct = 100 * ctle2_triode_frac
 echo "ctle2_triode_pct = $&ctle2_triode_pct"
+
+* least vds less vdsat of each tail and pair over the run, either half
+let pair1_p = 1000 * (v(c1n) - v(xctle1.srcp) - @n.xctle1.ninp[vdssat])
+let pair1_n = 1000 * (v(c1p) - v(xctle1.srcn) - @n.xctle1.ninn[vdssat])
+let tail1_p = 1000 * (v(xctle1.srcp) - @n.xctle1.ntailp[vdssat])
+let tail1_n = 1000 * (v(xctle1.srcn) - @n.xctle1.ntailn[vdssat])
+let pair2_p = 1000 * (vds_p - vdsat_p)
+let pair2_n = 1000 * (vds_n - vdsat_n)
+let tail2_p = 1000 * (v(xctle2.srcp) - @n.xctle2.ntailp[vdssat])
+let tail2_n = 1000 * (v(xctle2.srcn) - @n.xctle2.ntailn[vdssat])
+let pair1 = (pair1_p lt pair1_n) * pair1_p + (pair1_p ge pair1_n) * pair1_n
+let tail1 = (tail1_p lt tail1_n) * tail1_p + (tail1_p ge tail1_n) * tail1_n
+let pair2 = (pair2_p lt pair2_n) * pair2_p + (pair2_p ge pair2_n) * pair2_n
+let tail2 = (tail2_p lt tail2_n) * tail2_p + (tail2_p ge tail2_n) * tail2_n
+meas tran tail1_least min tail1 from=1n to=16n
+meas tran pair1_least min pair1 from=1n to=16n
+meas tran tail2_least min tail2 from=1n to=16n
+meas tran pair2_least min pair2 from=1n to=16n
+echo "ctle1_tail_headroom_mv = $&tail1_least"
+echo "ctle1_pair_headroom_mv = $&pair1_least"
+echo "ctle2_tail_headroom_mv = $&tail2_least"
+echo "ctle2_pair_headroom_mv = $&pair2_least"
 .endc
 .end

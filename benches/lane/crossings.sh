@@ -126,7 +126,8 @@ run_crossing() {
         for figure in reach_max_mv reach_spare_mv reach_seeds dac_step_min_mv dac_step_max_mv; do
             put "$figure" "$folder/reach.log" || return 1
         done
-        for figure in slicer_noise_transient_mv_rms slicer_noise_fit_mv_rms slicer_cm_v; do
+        for figure in slicer_noise_transient_mv_rms slicer_noise_fit_mv_rms slicer_cm_v \
+            ctle1_tail_headroom_mv ctle1_pair_headroom_mv ctle2_tail_headroom_mv ctle2_pair_headroom_mv; do
             put "$figure" "$log" || return 1
         done
         if [ "$mode" = model ]; then
@@ -170,6 +171,8 @@ table() {
             if (row == 7) return sprintf("%.1f", get(name, "reach_spare_mv"))
             if (row == 8) return sprintf("%.2f-%.2f", get(name, "dac_step_min_mv"), get(name, "dac_step_max_mv"))
             if (row == 9) return sprintf("%.2f", get(name, "slicer_noise_transient_mv_rms"))
+            if (row == 10) return sprintf("%.0f, %.0f", get(name, "ctle1_tail_headroom_mv"), get(name, "ctle2_tail_headroom_mv"))
+            if (row == 11) return sprintf("%.0f, %.0f", get(name, "ctle1_pair_headroom_mv"), get(name, "ctle2_pair_headroom_mv"))
         }
         BEGIN {
             count = split(names, list, " ")
@@ -182,6 +185,8 @@ table() {
             label[7] = "reach spare in the DAC (mV)"
             label[8] = "DAC step of 8 slicers (mV)"
             label[9] = "slicer noise, transient (mV rms)"
+            label[10] = "tail vds less vdsat, CTLE 1, 2 (mV)"
+            label[11] = "pair vds less vdsat, CTLE 1, 2 (mV)"
             rule = sprintf("%-38s", "======================================")
             for (i = 1; i <= count; i++) rule = rule " ============="
             print rule
@@ -189,7 +194,7 @@ table() {
             for (i = 1; i <= count; i++) line = line sprintf(" %-13s", list[i])
             print line
             print rule
-            for (row = 1; row <= 9; row++) {
+            for (row = 1; row <= 11; row++) {
                 line = sprintf("%-38s", label[row])
                 for (i = 1; i <= count; i++) line = line sprintf(" %-13s", cell(list[i], row))
                 print line

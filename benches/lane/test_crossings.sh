@@ -68,7 +68,7 @@ must_fail "settings of an unknown crossing" --settings rc_low /some/folder
 # Table
 # ----------------------------------------------------------------------------
 
-# summary NAME H0 CODE HEIGHT
+# summary NAME H0 CODE HEIGHT TAIL1
 summary() {
     mkdir -p "$work/runs/$1"
     cat > "$work/runs/$1/summary.log" <<SUMMARY
@@ -85,10 +85,14 @@ reach_seeds = 32
 dac_step_min_mv = 2.754
 dac_step_max_mv = 3.061
 slicer_noise_transient_mv_rms = 2.1
+ctle1_tail_headroom_mv = $5
+ctle1_pair_headroom_mv = 198.7
+ctle2_tail_headroom_mv = 12.0
+ctle2_pair_headroom_mv = 89.9
 SUMMARY
 }
-summary ss_cold 58.34 2 80.5
-summary ss_rc_low 27.81 7 38.1
+summary ss_cold 58.34 2 80.5 41.2
+summary ss_rc_low 27.81 7 38.1 -3.4
 if bash "$script" --table "$work/runs" ss_cold ss_rc_low > "$work/table" 2> "$work/err"; then
     row() { grep -F "$1" "$work/table" | sed 's/  */ /g'; }
     [ "$(row 'h0, h1')" = "h0, h1 at the trained code (mV) 58.3, -1.2 27.8, -1.2" ] \
@@ -99,8 +103,10 @@ if bash "$script" --table "$work/runs" ss_cold ss_rc_low > "$work/table" 2> "$wo
         || fail "table eye row: $(row 'eye height')"
     [ "$(row 'DAC step')" = "DAC step of 8 slicers (mV) 2.75-3.06 2.75-3.06" ] && pass "table: DAC steps" \
         || fail "table DAC row: $(row 'DAC step')"
-    [ "$(grep -c '^=' "$work/table")" = 3 ] && [ "$(wc -l < "$work/table")" = 13 ] \
-        && pass "table: three rules and nine rows" || fail "table layout: $(cat "$work/table")"
+    [ "$(row 'tail vds')" = "tail vds less vdsat, CTLE 1, 2 (mV) 41, 12 -3, 12" ] && pass "table: tail headroom, a negative one kept" \
+        || fail "table tail row: $(row 'tail vds')"
+    [ "$(grep -c '^=' "$work/table")" = 3 ] && [ "$(wc -l < "$work/table")" = 15 ] \
+        && pass "table: three rules and eleven rows" || fail "table layout: $(cat "$work/table")"
 else
     fail "table refused: $(cat "$work/err")"
 fi

@@ -12,7 +12,7 @@ Rop   inp outp 1
 Ron   inn outn 1
 .ends rx_term
 
-.subckt ctle_stage inp inn outp outn vbn vdd vss nin=72 ntail=36 rl=280 rs=600 cs=120f
+.subckt ctle_stage inp inn outp outn vbn vdd vss nin=72 ntail=70 rl=280 rs=600 cs=120f
 Bp    outp vss V = 0.5
 Bn    outn vss V = 0.5
 .ends ctle_stage

@@ -23,7 +23,7 @@ Bn    outn vss V = v(inn)
 .ends rx_term
 
 * A stage has a gain of 0.5 and 50 ohm a side at 0.5 V. The second stage,
-* told apart by its ntail of 72, adds the kick to its output as a shape in
+* told apart by its ntail of 140, adds the kick to its output as a shape in
 * time. It rises to a tenth of the kick from 100 to 110 ps and stays there,
 * apart from a spike to 1.5 times the kick from 300 to 320 ps, in a period
 * that the bench leaves out, and a trapezoid from 720 to 730 ps, flat at the
@@ -34,8 +34,8 @@ Bn    outn vss V = v(inn)
 * trip decks hold no stage.
 .param kick_plus_mv=-3.0 kick_minus_mv=1.2 cm_plus_mv=2.0 cm_minus_mv=-0.7 large_factor=0.5
 
-.subckt ctle_stage inp inn outp outn vbn vdd vss nin=72 ntail=36 rl=280 rs=600 cs=120f
-.param kick_on = {ntail > 50 ? 1 : 0}
+.subckt ctle_stage inp inn outp outn vbn vdd vss nin=72 ntail=70 rl=280 rs=600 cs=120f
+.param kick_on = {ntail > 100 ? 1 : 0}
 Bshape shape vss V = kick_on*pwl(time, 0, 0, 100e-12, 0, 110e-12, 0.1, 300e-12, 0.1,
 + 310e-12, 1.5, 320e-12, 0.1, 720e-12, 0.1, 730e-12, 1, 745e-12, 1, 789e-12, 0.1, 1, 0.1)
 Bsz   size vss V = abs(v(inp) - v(inn)) > 0.04 ? large_factor : 1
