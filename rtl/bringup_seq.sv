@@ -14,10 +14,18 @@ module bringup_seq (
     input  logic [15:0]       data,
     input  logic [4:0]        errors,
     input  logic [4:0]        bit_errors,
+    input  logic              gain_hold,
+    input  logic [2:0]        gain_held_code,
+    input  logic [7:0]        gain_limit,
     output logic [5:0]        code,
     output logic [7:0][5:0]   dac,
     output logic [7:0][5:0]   trim,
     output logic [7:0]        h1,
+    output logic [2:0]        gain_code,
+    output logic [7:0]        gain_sel,
+    output logic [3:0]        gain_steps,
+    output logic [3:0]        gain_tried,
+    output logic [7:0][5:0]   gain_heights,
     output logic              cal_short,
     output logic              force_up,
     output logic              force_dn,
@@ -44,6 +52,10 @@ module bringup_seq (
     localparam logic [2:0] CAUSE_RANGE   = 3'd2;
     localparam logic [2:0] CAUSE_WINDOW  = 3'd3;
     localparam logic [2:0] CAUSE_TIMEOUT = 3'd4;
+    localparam logic [2:0] CAUSE_GAIN    = 3'd5;
+
+    localparam logic [2:0] GAIN_MIDDLE   = 3'd3;
+    localparam logic [5:0] HEIGHT_FULL   = 6'd63;
 
     typedef enum logic [3:0] {
         IDLE,
@@ -52,6 +64,7 @@ module bringup_seq (
         COARSE,
         H1_SEARCH,
         H1_DECIDE,
+        GAIN_DECIDE,
         H1_RANGE,
         FINE,
         CENTRE,
@@ -67,11 +80,18 @@ module bringup_seq (
     state_t            state;
     logic              branch;          // 0 up slicers, 1 dn slicers
     logic              refine;          // second h1 search, at the centred phase
+    logic              gauging;         // h1 sweep that measures a gain code's height
+    logic [5:0]        gain_height;
+    logic              gain_open;
+    logic [7:0]        gain_opened;     // codes whose sweep found an open window
+    logic              gain_restart;    // new gain code, fresh time-out
     logic              measuring;
     logic              measure_start;
     logic [2:0]        sar_step;
     logic [3:0][5:0]   sar_code;
     logic [3:0][17:0]  sar_ones;        // ones counted at sar_code
+    logic [3:0]        seen_above;      // a count above half ones
+    logic [3:0]        seen_below;      // a count at or below half ones
     logic [1:0]        attempt;
     logic signed [7:0] position;
     logic signed [7:0] run_start;
@@ -126,6 +146,7 @@ module bringup_seq (
             COARSE:        step = 3'd3;
             H1_SEARCH,
             H1_DECIDE,
+            GAIN_DECIDE,
             H1_RANGE,
             APPLY:         step = 3'd4;
             FINE, CENTRE:  step = 3'd5;
@@ -312,6 +333,7 @@ module bringup_seq (
                 best_span_start_next  = span_start_next;
                 best_span_length_next = span_length_next;
                 best_span_before_next = span_before_next;
+                best_span_after_next  = 16'hFFFF;
             end
         end else if (span_length != 8'd0 && span_length == best_span_length && span_start == best_span_start)
             best_span_after_next = error_total;
@@ -352,9 +374,10 @@ module bringup_seq (
     // The last count is taken one code above the search's result, and the
     // result moves up when the equal point lies nearer that code: ones at
     // the two codes add to more than one full count. A tie keeps the lower
-    // code. A result of 0 or 63 is counted again as it is, for the
-    // never-trips check, and 0 is rounded against the count at code 1 of
-    // the search's last step.
+    // code. A result of 0 or 63 is counted again as it is, and 0 is rounded
+    // against the count at code 1 of the search's last step. A slicer trips
+    // only when its counts fell on both sides of half inside the code range,
+    // so one just beyond code 0 or 63 never passes on its noise.
     logic [3:0][5:0] trial;
     logic [3:0]      more_ones;
     logic [3:0]      never_trips;
@@ -375,8 +398,7 @@ module bringup_seq (
             else
                 trial[k] = edge_code[k] ? sar_code[k] : sar_code[k] + 6'd1;
             more_ones[k]   = ones[k] > half_count;
-            never_trips[k] = (sar_code[k] == 6'd63 && ones[k] == full_count)
-                          || (sar_code[k] == 6'd0 && ones[k] == 18'd0);
+            never_trips[k] = !(seen_above[k] || more_ones[k]) || !(seen_below[k] || !more_ones[k]);
             round_up[k]    = sar_code[k] != 6'd63 && {1'b0, sar_ones[k]} + {1'b0, ones[k]} > {1'b0, full_count};
             rounded[k]     = round_up[k] ? sar_code[k] + 6'd1 : sar_code[k];
         end
@@ -450,11 +472,22 @@ module bringup_seq (
             state            <= START;
             branch           <= 1'b0;
             refine           <= 1'b0;
+            gauging          <= 1'b0;
+            gain_height      <= 6'd0;
+            gain_open        <= 1'b0;
+            gain_opened      <= 8'd0;
+            gain_restart     <= 1'b0;
+            gain_code        <= GAIN_MIDDLE;
+            gain_steps       <= 4'd0;
+            gain_tried       <= 4'd0;
+            gain_heights     <= '0;
             measuring        <= 1'b0;
             measure_start    <= 1'b0;
             sar_step         <= 3'd0;
             sar_code         <= '0;
             sar_ones         <= '0;
+            seen_above       <= 4'd0;
+            seen_below       <= 4'd0;
             attempt          <= 2'd0;
             position         <= 8'sd0;
             run_start        <= 8'sd0;
@@ -480,6 +513,7 @@ module bringup_seq (
             cause_index      <= 3'd0;
         end else begin
             measure_start <= 1'b0;
+            gain_restart  <= 1'b0;
 
             if (restart && !hold) begin
                 state     <= START;
@@ -501,11 +535,19 @@ module bringup_seq (
                         branch      <= 1'b0;
                         sar_step    <= 3'd0;
                         sar_code    <= '0;
+                        seen_above  <= 4'd0;
+                        seen_below  <= 4'd0;
                         dac         <= {8{6'd32}};
                         trim        <= {8{6'd32}};
                         h1          <= 8'sd0;
                         cause       <= CAUSE_NONE;
                         cause_index <= 3'd0;
+                        gauging      <= 1'b0;
+                        gain_code    <= GAIN_MIDDLE;
+                        gain_steps   <= 4'd0;
+                        gain_tried   <= 4'd0;
+                        gain_heights <= '0;
+                        gain_opened  <= 8'd0;
                     end
 
                     // Six halving steps, then one count beside the result
@@ -526,7 +568,9 @@ module bringup_seq (
                                         sar_ones[k] <= ones[k];
                                     end else if (sar_code[k] == 6'd0)
                                         sar_ones[k] <= ones[k];
-                                sar_step <= sar_step + 3'd1;
+                                seen_above <= seen_above | more_ones_q;
+                                seen_below <= seen_below | ~more_ones_q;
+                                sar_step   <= sar_step + 3'd1;
                             end else if (never_trips_q != 4'd0) begin
                                 state       <= FAILED;
                                 cause       <= CAUSE_TRIP;
@@ -534,8 +578,10 @@ module bringup_seq (
                             end else begin
                                 for (int k = 0; k < 4; k++)
                                     trim[2 * k + int'(branch)] <= rounded_q[k];
-                                sar_step <= 3'd0;
-                                sar_code <= '0;
+                                sar_step   <= 3'd0;
+                                sar_code   <= '0;
+                                seen_above <= 4'd0;
+                                seen_below <= 4'd0;
                                 if (!branch)
                                     branch <= 1'b1;
                                 else begin
@@ -576,6 +622,9 @@ module bringup_seq (
                                 if ({best_length_next, 1'b0} >= needed) begin
                                     state         <= H1_SEARCH;
                                     refine        <= 1'b0;
+                                    gauging       <= !gain_hold;
+                                    gain_code     <= gain_hold ? gain_held_code : 3'd0;
+                                    gain_restart  <= 1'b1;
                                     code          <= coarse_pick;
                                     coarse_centre <= coarse_pick;
                                     position      <= 8'(-H1_LAST);
@@ -622,13 +671,57 @@ module bringup_seq (
                         run_length  <= 8'd0;
                         best_length <= 8'd0;
                         h1_pick     <= h1_held;
-                        if (best_length == 8'd0 || best_start == 8'(-H1_LAST) || best_end == 8'(H1_LAST)
+                        if (gauging) begin
+                            state       <= GAIN_DECIDE;
+                            gain_height <= best_length == 8'd0 ? 6'd0
+                                         : best_start == 8'(-H1_LAST) || best_end == 8'(H1_LAST)
+                                         ? HEIGHT_FULL : best_length[5:0];
+                            gain_open   <= best_length != 8'd0 && {1'b0, best_length} >= needed;
+                        end else if (best_length == 8'd0 || best_start == 8'(-H1_LAST) || best_end == 8'(H1_LAST)
                             || {1'b0, best_length} < needed) begin
                             state       <= FAILED;
                             cause       <= CAUSE_WINDOW;
                             cause_index <= 3'd4;
                         end else
                             state <= H1_RANGE;
+                    end
+
+                    // One code up while the height stays within the limit, and
+                    // back one once it passes. Code 0 past the limit and code 7
+                    // within it both stay, so the code never leaves 0 to 7.
+                    GAIN_DECIDE: begin
+                        gain_heights[gain_code] <= gain_height;
+                        gain_tried              <= gain_tried + 4'd1;
+                        gain_opened[gain_code]  <= gain_open;
+                        position                <= 8'(-H1_LAST);
+                        span_length             <= 8'd0;
+                        best_span_length        <= 8'd0;
+                        best_span_after         <= 16'hFFFF;
+                        last_errors             <= 16'hFFFF;
+                        gain_restart            <= 1'b1;
+                        state                   <= H1_SEARCH;
+                        if (gain_height == HEIGHT_FULL || {2'b00, gain_height} > gain_limit) begin
+                            gauging <= 1'b0;
+                            if (gain_code != 3'd0) begin
+                                gain_code  <= gain_code - 3'd1;
+                                gain_steps <= gain_steps + 4'd1;
+                                if (!gain_opened[gain_code - 3'd1]) begin
+                                    state       <= FAILED;
+                                    cause       <= CAUSE_GAIN;
+                                    cause_index <= gain_code - 3'd1;
+                                end
+                            end
+                        end else if (gain_code == 3'd7) begin
+                            gauging <= 1'b0;
+                            if (!gain_open) begin
+                                state       <= FAILED;
+                                cause       <= CAUSE_GAIN;
+                                cause_index <= 3'd7;
+                            end
+                        end else begin
+                            gain_code  <= gain_code + 3'd1;
+                            gain_steps <= gain_steps + 4'd1;
+                        end
                     end
 
                     H1_RANGE:
@@ -706,6 +799,7 @@ module bringup_seq (
     always_ff @(posedge clk_word or negedge rst_n) begin
         if (!rst_n) begin
             last_step <= 3'd0;
+            gain_sel  <= 8'd1 << GAIN_MIDDLE;
             prescale  <= 9'd0;
             timer     <= 18'd0;
             cal_short <= 1'b0;
@@ -715,8 +809,8 @@ module bringup_seq (
             fail      <= 1'b0;
         end else begin
             last_step <= step;
-            prescale  <= step != last_step ? 9'd0 : prescale + 9'd1;
-            if (step != last_step)
+            prescale  <= step != last_step || gain_restart ? 9'd0 : prescale + 9'd1;
+            if (step != last_step || gain_restart)
                 timer <= 18'd0;
             else if (tick)
                 timer <= timer + 18'd1;
@@ -725,6 +819,7 @@ module bringup_seq (
             force_dn  <= state == CALIBRATE && branch;
             done      <= state == TRAINED;
             fail      <= state == FAILED;
+            gain_sel  <= 8'd1 << gain_code;
         end
     end
 

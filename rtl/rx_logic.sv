@@ -27,6 +27,7 @@ module rx_logic (
     output logic [5:0]  dac_dn1,
     output logic [5:0]  dac_dn2,
     output logic [5:0]  dac_dn3,
+    output logic [7:0]  gain_sel,
     output logic [31:0] word,
     output logic        word_clk,
     output logic        done,
@@ -50,6 +51,9 @@ module rx_logic (
     logic [3:0][5:0]  manual_pi;
     logic [7:0][5:0]  manual_dac;
     logic [3:0]       words_log2_used;
+    logic             gain_hold;
+    logic [2:0]       gain_held_code;
+    logic [7:0]       gain_limit;
 
     // checker
     logic [4:0]       errors;
@@ -61,6 +65,10 @@ module rx_logic (
     logic [7:0][5:0]  seq_dac;
     logic [7:0][5:0]  trim;
     logic [7:0]       h1;
+    logic [2:0]       gain_code;
+    logic [3:0]       gain_steps;
+    logic [3:0]       gain_tried;
+    logic [7:0][5:0]  gain_heights;
     logic [2:0]       step;
     logic [2:0]       cause;
     logic [2:0]       cause_index;
@@ -113,6 +121,10 @@ module rx_logic (
         .prbs_errors    (prbs_count),
         .base_pi        (base_pi),
         .base_dac       (base_dac),
+        .gain_code      (gain_code),
+        .gain_steps     (gain_steps),
+        .gain_tried     (gain_tried),
+        .gain_heights   (gain_heights),
         .hold           (hold),
         .restart        (restart),
         .scan_start     (scan_start),
@@ -123,7 +135,10 @@ module rx_logic (
         .scan_code      (scan_code),
         .scan_thresh    (scan_thresh),
         .manual_pi      (manual_pi),
-        .manual_dac     (manual_dac)
+        .manual_dac     (manual_dac),
+        .gain_hold      (gain_hold),
+        .gain_held_code (gain_held_code),
+        .gain_limit     (gain_limit)
     );
 
     prbs_check prbs (
@@ -137,30 +152,38 @@ module rx_logic (
     );
 
     bringup_seq sequencer (
-        .clk_word    (clk_word),
-        .rst_n       (rst_n),
-        .restart     (restart),
-        .hold        (hold),
-        .min_width   (min_width),
-        .words_log2  (words_log2_used),
-        .timeout     (timeout),
-        .pi_settled  (&pi_settled),
-        .data        (data),
-        .errors      (errors),
-        .bit_errors  (bit_errors),
-        .code        (seq_code),
-        .dac         (seq_dac),
-        .trim        (trim),
-        .h1          (h1),
-        .cal_short   (cal_short),
-        .force_up    (force_up),
-        .force_dn    (force_dn),
-        .step        (step),
-        .cause       (cause),
-        .cause_index (cause_index),
-        .busy        (busy),
-        .done        (done),
-        .fail        (fail)
+        .clk_word      (clk_word),
+        .rst_n         (rst_n),
+        .restart       (restart),
+        .hold          (hold),
+        .min_width     (min_width),
+        .words_log2    (words_log2_used),
+        .timeout       (timeout),
+        .pi_settled    (&pi_settled),
+        .data          (data),
+        .errors        (errors),
+        .bit_errors    (bit_errors),
+        .gain_hold     (gain_hold),
+        .gain_held_code(gain_held_code),
+        .gain_limit    (gain_limit),
+        .code          (seq_code),
+        .dac           (seq_dac),
+        .trim          (trim),
+        .h1            (h1),
+        .gain_code     (gain_code),
+        .gain_sel      (gain_sel),
+        .gain_steps    (gain_steps),
+        .gain_tried    (gain_tried),
+        .gain_heights  (gain_heights),
+        .cal_short     (cal_short),
+        .force_up      (force_up),
+        .force_dn      (force_dn),
+        .step          (step),
+        .cause         (cause),
+        .cause_index   (cause_index),
+        .busy          (busy),
+        .done          (done),
+        .fail          (fail)
     );
 
     // done lags a restart by a cycle, so a start also needs training idle

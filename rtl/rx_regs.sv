@@ -26,6 +26,10 @@ module rx_regs (
     input  logic [15:0]       prbs_errors,
     input  logic [3:0][5:0]   base_pi,
     input  logic [7:0][5:0]   base_dac,
+    input  logic [2:0]        gain_code,
+    input  logic [3:0]        gain_steps,
+    input  logic [3:0]        gain_tried,
+    input  logic [7:0][5:0]   gain_heights,
 
     output logic              hold,
     output logic              restart,
@@ -37,7 +41,10 @@ module rx_regs (
     output logic [5:0]        scan_code,
     output logic [7:0]        scan_thresh,
     output logic [3:0][5:0]   manual_pi,
-    output logic [7:0][5:0]   manual_dac
+    output logic [7:0][5:0]   manual_dac,
+    output logic              gain_hold,
+    output logic [2:0]        gain_held_code,
+    output logic [7:0]        gain_limit
 );
 
     // ------------------------------------------------------------------------
@@ -52,6 +59,10 @@ module rx_regs (
     localparam logic [5:0] MIN_WIDTH   = 6'h19;
     localparam logic [5:0] WORDS_LOG2  = 6'h1A;
     localparam logic [5:0] TIMEOUT     = 6'h1B;
+    localparam logic [5:0] GAIN_CTRL   = 6'h1C;
+    localparam logic [5:0] GAIN_LIMIT  = 6'h1D;
+    localparam logic [5:0] GAIN_CODE   = 6'h1E;
+    localparam logic [5:0] GAIN_STEPS  = 6'h1F;
     localparam logic [5:0] SCAN_CODE   = 6'h20;
     localparam logic [5:0] SCAN_THRESH = 6'h21;
     localparam logic [5:0] SCAN_CTRL   = 6'h22;
@@ -60,6 +71,9 @@ module rx_regs (
     localparam logic [5:0] PRBS_ERR_LO = 6'h25;
     localparam logic [5:0] PRBS_ERR_HI = 6'h26;
     localparam logic [5:0] PRBS_CTRL   = 6'h27;
+
+    // GAIN_LIMIT_RESET_VALUE
+    localparam logic [7:0] LIMIT_RESET = 8'd24;
 
     // code registers by group
     logic [3:0] quad_address;
@@ -91,6 +105,9 @@ module rx_regs (
             scan_thresh <= 8'd0;
             manual_pi   <= '0;
             manual_dac  <= {8{6'd32}};
+            gain_hold      <= 1'b0;
+            gain_held_code <= 3'd3;
+            gain_limit     <= LIMIT_RESET;
         end else begin
             restart    <= reg_we && reg_addr == CTRL && reg_wdata[0];
             scan_start <= reg_we && reg_addr == SCAN_CTRL && reg_wdata[0];
@@ -109,6 +126,11 @@ module rx_regs (
                     TIMEOUT:     timeout     <= reg_wdata;
                     SCAN_CODE:   scan_code   <= reg_wdata[5:0];
                     SCAN_THRESH: scan_thresh <= reg_wdata;
+                    GAIN_CTRL: begin
+                        gain_held_code <= reg_wdata[2:0];
+                        gain_hold      <= reg_wdata[3];
+                    end
+                    GAIN_LIMIT:  gain_limit  <= reg_wdata;
                     default:
                         if (hold) begin
                             if (quad_address == 4'b0001)
@@ -135,6 +157,10 @@ module rx_regs (
             MIN_WIDTH:   reg_rdata = min_width;
             WORDS_LOG2:  reg_rdata = words_log2;
             TIMEOUT:     reg_rdata = timeout;
+            GAIN_CTRL:   reg_rdata = {4'd0, gain_hold, gain_held_code};
+            GAIN_LIMIT:  reg_rdata = gain_limit;
+            GAIN_CODE:   reg_rdata = {5'd0, gain_code};
+            GAIN_STEPS:  reg_rdata = {gain_tried, gain_steps};
             SCAN_CODE:   reg_rdata = {2'd0, scan_code};
             SCAN_THRESH: reg_rdata = scan_thresh;
             SCAN_ERR_LO: reg_rdata = 8'(scan_errors);
@@ -148,6 +174,8 @@ module rx_regs (
                     reg_rdata = {2'd0, trim[slicer]};
                 else if (octet_address == 3'b010)
                     reg_rdata = {2'd0, dac[slicer]};
+                else if (octet_address == 3'b101)
+                    reg_rdata = {2'd0, gain_heights[slicer]};
         endcase
     end
 
