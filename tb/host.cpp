@@ -37,6 +37,7 @@ Host::Host(const miyori::LinkFit& fit, std::uint64_t seed, bool input_signal)
     top_->reg_wdata = 0;
     top_->data = 0;
     top_->eval();
+    gain_code_ = model_->gain_code();
 }
 
 Host::~Host()
@@ -87,6 +88,26 @@ void Host::tick()
     top_->eval();
     top_->clk_word = 1;
     top_->eval();
+    follow_gain();
+}
+
+// The lane takes gain_sel from the edge's flip-flop, so the model takes the
+// code before the next word. A pattern that is not one-hot keeps the last code.
+void Host::follow_gain()
+{
+    const unsigned select = top_->gain_sel & 0xFFu;
+    if (select == 0 || (select & (select - 1)) != 0) {
+        if (checking_)
+            ++gain_select_errors_;
+        return;
+    }
+    int code = 0;
+    while (!((select >> code) & 1u))
+        ++code;
+    if (code != gain_code_) {
+        gain_code_ = code;
+        model_->set_gain_code(code);
+    }
 }
 
 void Host::run(long cycles)

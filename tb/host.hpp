@@ -35,6 +35,10 @@ enum Register : int {
     MIN_WIDTH   = 0x19,
     WORDS_LOG2  = 0x1A,
     TIMEOUT     = 0x1B,
+    GAIN_CTRL   = 0x1C,
+    GAIN_LIMIT  = 0x1D,
+    GAIN_CODE   = 0x1E,
+    GAIN_STEPS  = 0x1F,
     SCAN_CODE   = 0x20,
     SCAN_THRESH = 0x21,
     SCAN_CTRL   = 0x22,
@@ -43,7 +47,15 @@ enum Register : int {
     PRBS_ERR_LO = 0x25,
     PRBS_ERR_HI = 0x26,
     PRBS_CTRL   = 0x27,
+    GAIN_HEIGHT = 0x28,
 };
+
+// GAIN_CTRL bit that holds the code in bits 2:0 for training
+constexpr int gain_hold_bit = 1 << 3;
+constexpr int gain_codes = 8;
+
+// GAIN_HEIGHT of a window that reached an end of the sweep
+constexpr int gain_height_full = 63;
 
 enum Status : int {
     STATUS_DONE      = 1 << 0,
@@ -126,21 +138,29 @@ public:
     bool select_i(int phase) const;
     bool select_q(int phase) const;
 
+    // gain code that gain_sel applies to the model
+    int gain_code() const { return gain_code_; }
+
     // interface checks since construction
     long non_thermometer() const { return pins_.non_thermometer(); }
     long multi_bit_steps() const { return pins_.multi_bit_steps(); }
     long phase_offset_errors() const { return pins_.phase_offset_errors(); }
+    long gain_select_errors() const { return gain_select_errors_; }
 
     // own PRBS-7 count of the decisions, as the logic's checker counts
     long prbs_errors() const { return prbs_.errors(); }
     void clear_prbs_errors() { prbs_.clear(); }
 
 private:
+    void follow_gain();
+
     std::unique_ptr<Vrx_logic> top_;
     std::unique_ptr<miyori::LinkModel> model_;
     std::optional<std::uint16_t> forced_;
     bool checking_ = false;
     PinCheck pins_;
+    int gain_code_ = 3;
+    long gain_select_errors_ = 0;    // cycles out of reset with gain_sel not one-hot
     PrbsCount prbs_;
 };
 

@@ -334,6 +334,15 @@ int run_train(const std::vector<std::string>& words)
         figure("trim_dn" + std::to_string(phase), logic.read(host::TRIM + miyori::dn_slicer(phase)));
     figure("h1_code", host::signed_byte(logic.read(host::H1)));
 
+    // gain search, the heights of the codes tried in DAC steps
+    const int gain_steps = logic.read(host::GAIN_STEPS);
+    figure("gain_code", logic.read(host::GAIN_CODE));
+    figure("gain_steps", gain_steps & 15);
+    figure("gain_codes_tried", gain_steps >> 4);
+    figure("gain_held", (logic.read(host::GAIN_CTRL) & host::gain_hold_bit) != 0);
+    for (int code = 0; code < std::min(gain_steps >> 4, host::gain_codes); ++code)
+        figure("gain_height_steps_" + std::to_string(code), logic.read(host::GAIN_HEIGHT + code));
+
     // h1 that the trained phase sees, which the search aims at, beside the
     // pulse's h1 one UI after its peak
     if (outcome.done)
@@ -395,6 +404,7 @@ int run_train(const std::vector<std::string>& words)
     figure("pi_pattern_errors", logic.non_thermometer());
     figure("pi_step_errors", logic.multi_bit_steps());
     figure("pi_offset_errors", logic.phase_offset_errors());
+    figure("gain_select_errors", logic.gain_select_errors());
     return 0;
 }
 
