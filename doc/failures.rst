@@ -2049,6 +2049,27 @@ the case and adds trim_60_plus_h1_beyond_range, which sets the offset from
 the fit's own step of up1, so that the trim lands at code 60 whatever the
 step, and ends in cause 2 at up1 as the design intends.
 
+7.25 The h1 span kept the outer count of an older span
+-------------------------------------------------------
+
+The count of the point above the longest span was written only when a span
+that was already the longest ended. A new longest span that ran to +31
+never ended inside the sweep, so it kept the count of the shorter span
+before it, and the half-step centre could go to the wrong side. Fix: a new
+longest span starts with its outer count at full scale. test_bringup
+scripts the counts of a span from -20 to -15 that ends in errors and a
+longest span from +4 to +31, and h1 reads 17, where the RTL without the fix
+gives 18 (``build/mr3check/part4.log``, Icarus).
+
+7.26 Tool traps in the gain search's tests
+------------------------------------------
+
+A testbench that wrote GAIN_CTRL and TIMEOUT before its restart let a
+TIMEOUT of 0 end the training that the restart replaced, and the stale fail
+was read as the new one, so TIMEOUT is now written after the restart. The
+short vertical eye case of test_bringup, which must end in cause 3 at step
+4, trained to done once the gain search raised the eye, so it holds code 3.
+
 8. Kickback bench
 =================
 

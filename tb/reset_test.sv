@@ -29,6 +29,7 @@ module reset_test;
     logic [5:0]  dac_dn1;
     logic [5:0]  dac_dn2;
     logic [5:0]  dac_dn3;
+    logic [7:0]  gain_sel;
     logic [31:0] word;
     logic        word_clk;
     logic        done;
@@ -41,12 +42,13 @@ module reset_test;
     localparam int ZERO_CYCLES = 2000;
     localparam int PRBS_CYCLES = 20000;
 
-    logic [165:0] outputs;
+    logic [173:0] outputs;
     assign outputs = {reg_rdata, cal_short, force_up, force_dn, pi_en0, pi_en1, pi_en2, pi_en3,
                       pi_qi, pi_qq, dac_up0, dac_up1, dac_up2, dac_up3, dac_dn0, dac_dn1,
-                      dac_dn2, dac_dn3, word, word_clk, done, fail};
+                      dac_dn2, dac_dn3, gain_sel, word, word_clk, done, fail};
 
     longint unknown_outputs = 0;
+    longint gain_select_errors = 0;
     longint checked_cycles = 0;
     bit     counting = 1'b0;
     logic [6:0] history = 7'h7F;
@@ -56,9 +58,11 @@ module reset_test;
     always @(negedge clk_word) begin
         #0.3;
         if (counting) begin
-            for (int i = 0; i < 166; i++)
+            for (int i = 0; i < 174; i++)
                 if (outputs[i] === 1'bx || outputs[i] === 1'bz)
                     unknown_outputs++;
+            if (!$onehot(gain_sel))
+                gain_select_errors++;
             checked_cycles++;
         end
     end
@@ -103,8 +107,11 @@ module reset_test;
         $display("checked_cycles = %0d", checked_cycles);
         $display("final_step = %0d", dut.step);
         $display("unknown_outputs = %0d", unknown_outputs);
+        $display("gain_select_errors = %0d", gain_select_errors);
         if (unknown_outputs != 0)
             $fatal(1, "reset_test: unknown outputs");
+        if (gain_select_errors != 0)
+            $fatal(1, "reset_test: gain_sel not one-hot");
         $finish;
     end
 

@@ -33,6 +33,7 @@ module test_bringup;
     logic [5:0]  dac_dn1;
     logic [5:0]  dac_dn2;
     logic [5:0]  dac_dn3;
+    logic [7:0]  gain_sel;
     logic [31:0] word;
     logic        word_clk;
     logic        done;
@@ -49,11 +50,15 @@ module test_bringup;
     // Units are DAC steps and interpolator codes (16 codes a UI). Bit n is
     // sampled best at 16 n + centre_code. A sample keeps its own bit's
     // level within 0.1 UI of that point, blends linearly towards its
-    // neighbour's, and is their mean from 0.3 UI to the bit edge.
+    // neighbour's, and is their mean from 0.3 UI to the bit edge. h0 and h1
+    // are those of gain code 3, and gain_sel scales both by the code's gain.
     real    h0_steps = 15.0;
     real    h1_steps = -1.5;
     real    noise_steps = 0.3;
     real    offset_steps[8];
+    real    gain[8];
+    real    applied_gain = 1.0;
+    int     gain_select_errors = 0;
     int     centre_code = 21;
     bit     signal_on = 1'b1;
     integer noise_seed = 11;
@@ -78,7 +83,7 @@ module test_bringup;
         longint earlier = ((n - 1) % 127 + 127) % 127;
         real a = prbs_bits[index] ? 1.0 : -1.0;
         real b = prbs_bits[earlier] ? 1.0 : -1.0;
-        return h0_steps * a + h1_steps * b;
+        return applied_gain * (h0_steps * a + h1_steps * b);
     endfunction
 
     function automatic real sample(input longint slot);
@@ -120,6 +125,15 @@ module test_bringup;
             step -= 64;
         unwrapped += step;
         last_code = codes[0];
+
+        // gain code of the last edge's flip-flop, the last one kept when not one-hot
+        if (!$onehot(gain_sel)) begin
+            if (rst_n)
+                gain_select_errors++;
+        end else
+            for (int k = 0; k < 8; k++)
+                if (gain_sel[k])
+                    applied_gain = gain[k];
 
         up_code = '{dac_up0, dac_up1, dac_up2, dac_up3};
         dn_code = '{dac_dn0, dac_dn1, dac_dn2, dac_dn3};
@@ -183,6 +197,7 @@ module test_bringup;
     int     train_cycles;
     int     step_cycles[8];
     int     worst_cycles = 0;
+    int     held_gain = -1;    // GAIN_CTRL code written before training, -1 for the search
 
     task automatic set_lane(input real h0, input real h1, input bit signal,
                             input real off0, input real off1, input real off2, input real off3,
@@ -199,11 +214,22 @@ module test_bringup;
         rst_n = 1'b0;
         repeat (3) @(posedge clk_word);
         #0.1 rst_n = 1'b1;
-        if (timeout_units != 64)
-            write_register(6'h1B, 8'(timeout_units));
-        if (timeout_units != 64)
+        train_cycles = 0;
+
+        // TIMEOUT after the restart, because a short one would end the
+        // training that the restart replaces
+        if (held_gain >= 0) begin
+            write_register(6'h1C, 8'h08 | 8'(held_gain));
+            train_cycles++;
+        end
+        if (timeout_units != 64 || held_gain >= 0) begin
             write_register(6'h00, 8'h01);
-        train_cycles = timeout_units != 64 ? 2 : 0;
+            train_cycles++;
+        end
+        if (timeout_units != 64) begin
+            write_register(6'h1B, 8'(timeout_units));
+            train_cycles++;
+        end
         for (int i = 0; i < 8; i++) step_cycles[i] = 0;
         last_step = 0;
         while (!(done || fail) && train_cycles < 400000) begin
@@ -298,6 +324,34 @@ module test_bringup;
         end
     endtask
 
+    // Code, steps and codes tried against the heights read back: the highest
+    // code whose height is at most GAIN_LIMIT, stepping up from code 0
+    task automatic gain_follows_rule(output bit good, output int code);
+        int limit;
+        int steps;
+        int height;
+        int passed;
+        int expected;
+        int tried;
+        int moves;
+        read_register(6'h1D, limit);
+        read_register(6'h1E, code);
+        read_register(6'h1F, steps);
+        passed = -1;
+        for (int k = 0; k < 8; k++) begin
+            read_register(6'(8'h28 + k), height);
+            if (passed < 0 && (height == 63 || height > limit))
+                passed = k;
+        end
+        expected = passed < 0 ? 7 : (passed > 0 ? passed - 1 : 0);
+        tried = passed < 0 ? 8 : passed + 1;
+        moves = passed < 0 ? 7 : passed + (passed > 0 ? 1 : 0);
+        good = code == expected && (steps >> 4) == tried && (steps & 15) == moves
+            && gain_sel == 8'(1 << code);
+        $display("     gain code %0d, %0d steps, %0d codes tried, the rule gives %0d", code, steps & 15,
+                 steps >> 4, expected);
+    endtask
+
     // trained case: done, trims, h1 in a range, centred code, time
     task automatic expect_trained(input string name, input int h1_low, input int h1_high);
         int h1;
@@ -320,6 +374,12 @@ module test_bringup;
         report({name, ": DACs at trim +/- h1"}, good);
         report({name, ": code within 2 of the eye centre"}, alias_distance(code, centre_code) <= 2);
         report({name, ": training within 250000 cycles"}, train_cycles <= 250000);
+        if (held_gain < 0) begin
+            int gain_code;
+            gain_follows_rule(good, gain_code);
+            report({name, ": gain code follows the rule on the heights"}, good);
+        end
+        report({name, ": gain_sel one-hot at every cycle"}, gain_select_errors == 0);
 
         // the running count, cleared as done is seen, stays 0
         write_register(6'h27, 8'h01);
@@ -373,6 +433,37 @@ module test_bringup;
     endtask
 
     // ------------------------------------------------------------------------
+    // Scripted h1 counts
+    // ------------------------------------------------------------------------
+
+    // Per word of a count: 31 closes a point, one error on each of the first
+    // two words leaves fewer errors than words but two wrong bits. A span of
+    // such points from -20 to -15 ends at -14 with 64 errors, the best span
+    // runs from +4 to +31 with 192 errors at +3, and +10 to +25 are
+    // error-free, so the span's centre is 17.5 and the lower outer count is
+    // the smaller only when the old span's count is kept.
+    logic [4:0] scripted_errors;
+
+    always_comb begin
+        int position;
+        int word_index;
+        position = int'(dut.sequencer.position);
+        word_index = int'(dut.sequencer.window.words);
+        scripted_errors = 5'd0;
+        if (dut.sequencer.window.counting) begin
+            if ((position >= -20 && position <= -15) || (position >= 4 && position <= 9)
+                || (position >= 26 && position <= 31))
+                scripted_errors = word_index < 2 ? 5'd1 : 5'd0;
+            else if (position == -14)
+                scripted_errors = 5'd1;
+            else if (position == 3)
+                scripted_errors = 5'd3;
+            else if (position < 10 || position > 25)
+                scripted_errors = 5'd31;
+        end
+    end
+
+    // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
 
@@ -382,17 +473,21 @@ module test_bringup;
     bit         restored;
     int         value;
 
-    // The cases run in three parts, each from its own reset, so that
+    // The cases run in five parts, each from its own reset, so that
     // test_logic.sh can run them side by side: +part=1 the typical lane,
     // its scans and restarts, +part=2 the other h1 values, +part=3 the
-    // failures. With no +part every case runs.
+    // failures, +part=4 the gain search and the h1 span, +part=5 the
+    // longest training. With no +part every case runs. Parts 2 and 3 hold
+    // gain code 3, so their h1 values are those of the lane as set.
     int         part = 0;
 
     initial begin
         if (!$value$plusargs("part=%d", part))
             part = 0;
-        if (part < 0 || part > 3)
-            $fatal(1, "test_bringup: +part must be 1, 2 or 3");
+        if (part < 0 || part > 5)
+            $fatal(1, "test_bringup: +part must be 1 to 5");
+        for (int k = 0; k < 8; k++)
+            gain[k] = 10.0 ** (real'(k - 3) * 1.5 / 20.0);
         for (int i = 0; i < 127; i++)
             prbs_bits[i] = 1'b0;
         begin
@@ -502,6 +597,7 @@ module test_bringup;
         end
 
         if (part == 0 || part == 2) begin
+        held_gain = 3;
 
         // slow corner: h1 of +0.3 mV
         set_lane(13.0, 0.1, 1'b1, -1.2, 4.4, -7.7, 2.2, 0.0, -0.6, 9.1, -4.8);
@@ -564,6 +660,8 @@ module test_bringup;
         end
 
         if (part == 0 || part == 3) begin
+        held_gain = 3;
+
         // the centre that the cases above leave behind
         centre_code = 40;
 
@@ -576,13 +674,15 @@ module test_bringup;
                scan_errors == 65535 && scan_saturated);
 
         // eye of about 7 steps in height and 9 codes in width, with
-        // MIN_WIDTH 8: the phase scan passes and the h1 window is too short
+        // MIN_WIDTH 8 and gain code 3 held: the phase scan passes and the h1
+        // window is too short
         set_lane(4.0, -1.0, 1'b1, 3.2, -2.1, 0.4, 5.3, -6.2, 1.1, -3.4, 7.0);
         centre_code = 21;
         rst_n = 1'b0;
         repeat (3) @(posedge clk_word);
         #0.1 rst_n = 1'b1;
         write_register(6'h19, 8'd8);
+        write_register(6'h1C, 8'h0B);
         write_register(6'h00, 8'h01);
         wait_training();
         expect_fail("short vertical eye ends in fail, no window at h1, step 4", 3, 4);
@@ -608,6 +708,153 @@ module test_bringup;
         expect_fail("TIMEOUT 0 ends in fail, time-out, step 1", 4, 1);
         train(1);
         expect_fail("TIMEOUT 1 ends in fail, time-out, step 3", 4, 3);
+        end
+
+        if (part == 0 || part == 4) begin
+        held_gain = -1;
+        centre_code = 21;
+
+        // Code 0 already past the limit stays, and nothing wraps to code 7.
+        set_lane(30.0, -1.5, 1'b1, 3.2, -2.1, 0.4, 5.3, -6.2, 1.1, -3.4, 7.0);
+        train(64);
+        expect_trained("gain: code 0 past the limit", -2, 0);
+        read_register(6'h1E, value);
+        report("gain: code 0 past the limit stays at code 0", value == 0 && gain_sel == 8'b0000_0001);
+
+        // Code 7 within the limit stays, and nothing wraps to code 0.
+        set_lane(5.0, -0.5, 1'b1, 3.2, -2.1, 0.4, 5.3, -6.2, 1.1, -3.4, 7.0);
+        train(64);
+        expect_trained("gain: code 7 within the limit", -2, 0);
+        read_register(6'h1E, value);
+        report("gain: code 7 within the limit stays at code 7", value == 7 && gain_sel == 8'b1000_0000);
+
+        // A code written by the host skips the search.
+        held_gain = 5;
+        set_lane(15.0, -1.5, 1'b1, 3.2, -2.1, 0.4, 5.3, -6.2, 1.1, -3.4, 7.0);
+        train(64);
+        expect_trained("gain: held code 5", -3, 0);
+        begin
+            int steps;
+            bit clear;
+            clear = 1'b1;
+            for (int k = 0; k < 8; k++) begin
+                read_register(6'(8'h28 + k), value);
+                if (value != 0) clear = 1'b0;
+            end
+            read_register(6'h1E, value);
+            read_register(6'h1F, steps);
+            report("gain: held code 5 applied with no search", value == 5 && steps == 0 && clear
+                   && gain_sel == 8'b0010_0000);
+        end
+        held_gain = -1;
+
+        // A restart while the search measures code 1 clears its results and
+        // selects code 3 again before calibration.
+        set_lane(15.0, -1.5, 1'b1, 3.2, -2.1, 0.4, 5.3, -6.2, 1.1, -3.4, 7.0);
+        rst_n = 1'b0;
+        repeat (3) @(posedge clk_word);
+        #0.1 rst_n = 1'b1;
+        code = 0;
+        while (!(dut.sequencer.gauging && dut.sequencer.gain_code == 3'd1 && dut.sequencer.window.counting)
+               && code < 100000) begin
+            @(posedge clk_word);
+            #0.1 code++;
+        end
+        repeat (20) @(posedge clk_word);
+        #0.1 write_register(6'h00, 8'h01);
+        repeat (3) @(posedge clk_word);
+        #0.1;
+        begin
+            int steps;
+            bit clear;
+            clear = 1'b1;
+            for (int k = 0; k < 8; k++) begin
+                read_register(6'(8'h28 + k), value);
+                if (value != 0) clear = 1'b0;
+            end
+            read_register(6'h1E, value);
+            read_register(6'h1F, steps);
+            report("gain: restart during the search clears it and selects code 3",
+                   code < 100000 && value == 3 && steps == 0 && clear && gain_sel == 8'b0000_1000
+                   && dut.step <= 3'd1);
+        end
+        wait_training();
+        expect_trained("gain: restart during the search", -3, 0);
+
+        // A gain code that moves nothing on an eye too short for an h1 window
+        // of MIN_WIDTH 8: every code is tried and training ends in cause 5.
+        // Less noise keeps the coarse scan's four points open.
+        for (int k = 0; k < 8; k++)
+            gain[k] = 1.0;
+        noise_steps = 0.1;
+        centre_code = 21;
+        set_lane(4.0, -1.0, 1'b1, 3.2, -2.1, 0.4, 5.3, -6.2, 1.1, -3.4, 7.0);
+        rst_n = 1'b0;
+        repeat (3) @(posedge clk_word);
+        #0.1 rst_n = 1'b1;
+        write_register(6'h19, 8'd8);
+        write_register(6'h00, 8'h01);
+        wait_training();
+        expect_fail("gain: no code opens, cause 5 at code 7", 5, 7);
+        read_register(6'h1F, value);
+        report("gain: no code opens after all eight codes tried", value == 8'h87);
+        noise_steps = 0.3;
+        for (int k = 0; k < 8; k++)
+            gain[k] = 10.0 ** (real'(k - 3) * 1.5 / 20.0);
+
+        // h1 span tracking on scripted counts: a shorter span that ends in
+        // errors, then the best span running to +31 (see scripted_errors).
+        held_gain = 3;
+        set_lane(15.0, -1.5, 1'b1, 3.2, -2.1, 0.4, 5.3, -6.2, 1.1, -3.4, 7.0);
+        rst_n = 1'b0;
+        repeat (3) @(posedge clk_word);
+        #0.1 rst_n = 1'b1;
+        write_register(6'h1C, 8'h0B);
+        write_register(6'h00, 8'h01);
+        wait_step(4);
+        force dut.sequencer.errors = scripted_errors;
+        force dut.sequencer.bit_errors = scripted_errors;
+        code = 0;
+        while (dut.step == 3'd4 && code < 100000) begin
+            @(posedge clk_word);
+            #0.1 code++;
+        end
+        release dut.sequencer.errors;
+        release dut.sequencer.bit_errors;
+        read_signed(6'h18, value);
+        $display("     best span %0d + %0d points, outer counts %0d below and %0d above, h1 %0d",
+                 dut.sequencer.best_span_start, dut.sequencer.best_span_length,
+                 dut.sequencer.best_span_before, dut.sequencer.best_span_after, value);
+        report("h1 span ending at +31 after a shorter span: outer count cleared",
+               dut.sequencer.best_span_start == 8'sd4 && dut.sequencer.best_span_length == 8'd28
+               && dut.sequencer.best_span_after == 16'hFFFF);
+        report("h1 span ending at +31 after a shorter span: half step goes down to 17", value == 17);
+        held_gain = -1;
+        end
+
+        if (part == 0 || part == 5) begin
+        // The longest training at the reset count length: all three coarse
+        // attempts, both h1 searches over 63 points, and eight gain codes
+        // tried under a limit that no code passes.
+        held_gain = -1;
+        for (int k = 0; k < 8; k++)
+            gain[k] = 1.0;
+        set_lane(15.0, -15.0, 1'b1, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0);
+        centre_code = 40;
+        rst_n = 1'b0;
+        repeat (3) @(posedge clk_word);
+        #0.1 rst_n = 1'b1;
+        write_register(6'h1D, 8'd62);
+        write_register(6'h00, 8'h01);
+        wait_training();
+        train_cycles += 2;
+        if (train_cycles > worst_cycles)
+            worst_cycles = train_cycles;
+        expect_trained("third coarse attempt, eight gain codes", -16, -14);
+        read_register(6'h1F, code);
+        report("longest training: eight codes tried", (code >> 4) == 8);
+        for (int k = 0; k < 8; k++)
+            gain[k] = 10.0 ** (real'(k - 3) * 1.5 / 20.0);
         end
 
         $display("     longest training %0d cycles", worst_cycles);

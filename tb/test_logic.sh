@@ -12,14 +12,18 @@ for tool in iverilog vvp; do
     command -v "$tool" > /dev/null || { echo "FAIL $tool is not on PATH"; echo "0 passed, 1 failed"; exit 1; }
 done
 
+# runs at a time, every run at once unless LOGIC_JOBS is set
+jobs=${LOGIC_JOBS:-0}
+[[ "$jobs" =~ ^[0-9]+$ ]] || { echo "FAIL LOGIC_JOBS must be a count, got '$jobs'"; echo "0 passed, 1 failed"; exit 1; }
+
 # test name, its runs (plusargs, one word a run, '-' for none) and the RTL
-# it needs. The bring-up cases run in three parts side by side.
+# it needs. The bring-up cases run in five parts side by side.
 suites=(
     "test_pi_drive   -              rtl/pi_drive.sv"
     "test_prbs_check -              rtl/prbs_check.sv"
     "test_rx_word    -              rtl/rx_word.sv"
     "test_rx_regs    -              rtl/*.sv"
-    "test_bringup    part=1,part=2,part=3 rtl/*.sv"
+    "test_bringup    part=1,part=2,part=3,part=4,part=5 rtl/*.sv"
 )
 
 passed=0
@@ -39,7 +43,9 @@ for entry in "${suites[@]}"; do
     for plusarg in "${parts[@]}"; do
         if [ "$plusarg" = - ]; then run=$name; args=(); else run=$name.${plusarg#*=}; args=("+$plusarg"); fi
         cat "$work/$name.compile.log" > "$work/$run.log"
-        vvp -n "$work/$name.vvp" "${args[@]}" >> "$work/$run.log" 2>&1 &
+        rm -f "$work/$run.status"
+        while (( jobs > 0 && $(jobs -rp | wc -l) >= jobs )); do sleep 0.2; done
+        ( vvp -n "$work/$name.vvp" "${args[@]}" >> "$work/$run.log" 2>&1; echo $? > "$work/$run.status" ) &
         runs+=("$run:$!")
     done
 done
@@ -48,7 +54,7 @@ done
 for entry in "${runs[@]}"; do
     run=${entry%%:*}
     wait "${entry##*:}"
-    status=$?
+    status=$(cat "$work/$run.status" 2> /dev/null || echo 1)
     log=$work/$run.log
     echo "== $run"
     grep -E '^(ok|FAIL) |^     ' "$log"

@@ -29,6 +29,7 @@ module test_rx_regs;
     logic [5:0]  dac_dn1;
     logic [5:0]  dac_dn2;
     logic [5:0]  dac_dn3;
+    logic [7:0]  gain_sel;
     logic [31:0] word;
     logic        word_clk;
     logic        done;
@@ -116,7 +117,7 @@ module test_rx_regs;
     initial begin
         for (int address = 0; address < 64; address++) begin
             reset_values[address] = 0;
-            defined[address] = address <= 8'h1B || (address >= 8'h20 && address <= 8'h27);
+            defined[address] = address <= 8'h2F;
             read_write[address] = 0;
         end
         for (int k = 0; k < 4; k++) reset_values[8'h04 + k] = 16 * k;
@@ -128,9 +129,14 @@ module test_rx_regs;
         reset_values[8'h19] = 6;
         reset_values[8'h1A] = 6;
         reset_values[8'h1B] = 64;
+        reset_values[8'h1C] = 3;
+        reset_values[8'h1D] = 24;
+        reset_values[8'h1E] = 3;
         read_write[8'h19] = 8'hFF;
         read_write[8'h1A] = 8'hFF;
         read_write[8'h1B] = 8'hFF;
+        read_write[8'h1C] = 8'h0F;
+        read_write[8'h1D] = 8'hFF;
         read_write[8'h20] = 8'h3F;
         read_write[8'h21] = 8'hFF;
 
@@ -145,6 +151,7 @@ module test_rx_regs;
             end
         end
         report("every address reads its reset value", good);
+        report("gain_sel selects code 3 in reset", gain_sel == 8'b0000_1000);
         rst_n = 1'b1;
 
         // read-write registers
@@ -157,10 +164,12 @@ module test_rx_regs;
             read_register(address, value);
             if (value != (8'h5A & read_write[address])) good = 1'b0;
         end
-        report("MIN_WIDTH, WORDS_LOG2, TIMEOUT, SCAN_CODE, SCAN_THRESH read back", good);
+        report("MIN_WIDTH, WORDS_LOG2, TIMEOUT, GAIN_CTRL, GAIN_LIMIT, SCAN_CODE, SCAN_THRESH read back", good);
         write_register(8'h19, 6);
         write_register(8'h1A, 6);
         write_register(8'h1B, 64);
+        write_register(8'h1C, 3);
+        write_register(8'h1D, 24);
         write_register(8'h20, 0);
         write_register(8'h21, 0);
 
@@ -184,6 +193,16 @@ module test_rx_regs;
                 if (value != other && address != 8'h01 && address != 8'h03) good = 1'b0;
             end
         report("STATUS to H1 ignore writes outside hold", good);
+        good = 1'b1;
+        for (int address = 8'h1E; address <= 8'h2F; address++)
+            if (address == 8'h1E || address == 8'h1F || address >= 8'h28) begin
+                read_register(address, other);
+                write_register(address, other ^ 8'h15);
+                read_register(address, value);
+                if (value != other) good = 1'b0;
+            end
+        report("GAIN_CODE, GAIN_STEPS and GAIN_HEIGHT ignore writes", good);
+        report("gain_sel still selects code 3 while training calibrates", gain_sel == 8'b0000_1000);
 
         // training is under way on zero data, then hold stops it
         read_register(8'h01, value);
