@@ -34,7 +34,7 @@ VERILATOR_INCLUDE = $(shell verilator --getenv VERILATOR_ROOT)/include
 HOST_FLAGS  = -Imodel/src -I$(VERILATED) -isystem $(VERILATOR_INCLUDE) -isystem $(VERILATOR_INCLUDE)/vltstd
 HOST_LIBS   := $(VERILATED)/Vrx_logic__ALL.a $(VERILATED)/libverilated.a build/model/libmiyori.a
 
-.PHONY: logic-bench link-test FORCE
+.PHONY: logic-bench link-test logic-gain-sweep FORCE
 
 # The generated makefile defaults to -Os, so the levels are set here.
 $(VERILATED)/Vrx_logic__ALL.a: $(RTL_SOURCES)
@@ -66,10 +66,19 @@ $(HOST_BUILD)/host_test: tb/host_test.cpp tb/host_measure.cpp tb/host_measure.hp
 	$(HOST_CXX) -Imodel/src -o $@ tb/host_test.cpp tb/host_measure.cpp build/model/libmiyori.a
 
 logic-bench: $(HOST_BUILD)/logic_bench
-	$(HOST_BUILD)/logic_bench --fits tests/cases/link
+	$(HOST_BUILD)/logic_bench --fits tests/cases/link --gain-fits tests/cases/link_gain
 
 link-test: $(HOST_BUILD)/host_test
 	$(HOST_BUILD)/host_test
+
+# h1 windows of the gain search against the noise-free eye at every gain
+# code, over GAIN_SWEEP_SEEDS seeds, which set GAIN_LIMIT's reset value
+GAIN_SWEEP_SEEDS ?= 60
+
+logic-gain-sweep: $(HOST_BUILD)/logic_bench
+	@mkdir -p build/logic/gain_sweep
+	$(HOST_BUILD)/logic_bench --gain-fits tests/cases/link_gain --gain-sweep $(GAIN_SWEEP_SEEDS) \
+	    > build/logic/gain_sweep/sweep.log; status=$$?; cat build/logic/gain_sweep/sweep.log; exit $$status
 
 # ----------------------------------------------------------------------------
 # Unit tests of the tools and measurements
@@ -189,7 +198,7 @@ logic-tests:
 logic-signoff: $(HOST_BUILD)/logic_bench
 	@start=$$(date +%s); \
 	bash tb/reset_test.sh build/logic/reset && \
-	$(HOST_BUILD)/logic_bench --fits tests/cases/link && \
+	$(HOST_BUILD)/logic_bench --fits tests/cases/link --gain-fits tests/cases/link_gain && \
 	echo "bench_wall_s = $$(( $$(date +%s) - start ))"
 
 # ----------------------------------------------------------------------------

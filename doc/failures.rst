@@ -2070,6 +2070,36 @@ was read as the new one, so TIMEOUT is now written after the restart. The
 short vertical eye case of test_bringup, which must end in cause 3 at step
 4, trained to done once the gain search raised the eye, so it holds code 3.
 
+7.27 A slicer just beyond the DAC's end could calibrate as trained
+------------------------------------------------------------------
+
+Calibration ended in cause 1 only on all ones at code 63 or all zeros at
+code 0. With about 3 mV rms of noise at the slicer, one 8.5 mV beyond the
+range passed as trained about 45 % of the time, with a residual above the
+8 mV row. Fix: a slicer is accepted only when its counts
+fell on both sides of half inside codes 0 to 63. The logic bench's cases
+trip_1_step_above_range to trip_3_steps_below_range put up2's or dn1's
+equal point one, two and three steps beyond either end, and all six end in
+cause 1 at that slicer (``build/logic/signoff/signoff.log``, model).
+
+7.28 The gain search's height reads short of the noise-free eye
+---------------------------------------------------------------
+
+The gain search takes the error-free window of an h1 sweep at 2^6 words as
+the eye's height. Over 60 seeds on the fits of ``tests/cases/link_gain`` it
+read 7 to 34 mV short of the noise-free eye at the trained codes, and a
+code's window spread over up to five steps between seeds (``make
+logic-gain-sweep``, ``build/logic/gain_sweep/sweep.log``, model). With
+GAIN_LIMIT at 24 steps the ff fit can keep code 4, with 86.2 mV of
+noise-free eye, and the straddle fit code 6, with 92.5 mV and a reach of
+87.9 mV with the slicer bench's 38.7 mV seed, whose window read 23 on some
+seeds. A limit of 19 steps kept every noise-free eye within 82 mV, and one
+of 22 every reach within 85 mV, but they leave the ss fit at code 1 and at
+code 2 on some seeds, whose least openings at 1e-12 over four seeds are
+0.144 and 0.225 UI against 0.285 UI at code 3. Fix: none yet. GAIN_LIMIT
+stays at 24 steps, the logic bench judges the reach at the code kept on
+seed 1, and the sweep prints both limits.
+
 8. Kickback bench
 =================
 

@@ -2,12 +2,15 @@
 // logic_bench.cpp   closed-loop rx_logic cases on the link model
 // ============================================================================
 #include <algorithm>
+#include <array>
 #include <atomic>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <ctime>
 #include <exception>
+#include <filesystem>
+#include <fstream>
 #include <functional>
 #include <optional>
 #include <sstream>
@@ -15,29 +18,42 @@
 #include <thread>
 #include <vector>
 
+#include <unistd.h>
+
 #include "host.hpp"
 #include "link.hpp"
+#include "transmitter.hpp"
 
 namespace {
 
 constexpr long training_cap = 400000;
 constexpr long check_words = 10000;    // 32-bit words after training
+constexpr long spec_cycles = 250000;   // 200 us from reset to done
 
-// WORDS_LOG2 15 trains in about 5.5 million cycles
+// The training of WORDS_LOG2 15 that tries every gain code counts about
+// 25 million cycles.
 constexpr int largest_words_log2 = 15;
-constexpr long largest_training_cap = 12000000;
+constexpr long largest_training_cap = 30000000;
 constexpr long full_scale = 0xFFFF;
 
+// Threshold reach at the chosen gain code, the slicer bench's largest
+// offset before trim + |h1| + half the noise-free eye, against the
+// threshold_reach row. The plan's 82 mV of eye is printed beside it.
+constexpr double seed_offset_mv = 38.7;
+constexpr double reach_limit_mv = 85.0;
+constexpr double gain_eye_target_mv = 82.0;
+
 std::string fit_folder = "tests/cases/link";
+std::string gain_fit_folder = "tests/cases/link_gain";
 
 // a case that could not be run, as against one that ran and missed
 struct Unrunnable : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
-miyori::LinkFit load_fit(const std::string& corner)
+miyori::LinkFit load_fit(const std::string& corner, const std::string& folder = fit_folder)
 {
-    const std::string path = fit_folder + "/fit_" + corner + ".fit";
+    const std::string path = folder + "/fit_" + corner + ".fit";
     try {
         return miyori::LinkFit::read(path);
     } catch (const std::exception& error) {
@@ -70,6 +86,8 @@ std::string step_misses(const host::Host& logic)
         miss = std::to_string(logic.non_thermometer()) + " interpolator patterns not thermometer";
     if (logic.multi_bit_steps())
         miss = join(miss, std::to_string(logic.multi_bit_steps()) + " interpolator steps of more than one bit");
+    if (logic.gain_select_errors())
+        miss = join(miss, std::to_string(logic.gain_select_errors()) + " cycles with gain_sel not one-hot");
     return miss;
 }
 
@@ -107,12 +125,14 @@ std::string expect_fail(host::Host& logic, int cause, int index)
     return join(miss, step_misses(logic));
 }
 
-std::string train_fit(const std::string& corner, const miyori::LinkFit& fit)
+std::string train_fit(const std::string& corner, const miyori::LinkFit& fit,
+                      const std::function<std::string(host::Host&)>& after = nullptr)
 {
     host::Host logic(fit, 1);
     const host::Outcome outcome = logic.train(training_cap);
     if (!outcome.done)
         return join("expected done, got " + describe(outcome), step_misses(logic));
+    std::string gain_miss = after ? after(logic) : "";
 
     logic.write(host::PRBS_CTRL, 1);
     logic.clear_prbs_errors();
@@ -127,11 +147,19 @@ std::string train_fit(const std::string& corner, const miyori::LinkFit& fit)
                 corner.c_str(), outcome.cycles, outcome.cycles * host::word_period_ns * 1e-3,
                 logic.read(host::PI_CODE), host::signed_byte(logic.read(host::H1)),
                 host::h1_at_phase_mv(logic.model().fit(), logic.read(host::PI_CODE)));
+    if (outcome.cycles > spec_cycles)
+        miss = join(miss, "training took " + std::to_string(outcome.cycles) + " cycles, more than " +
+                              std::to_string(spec_cycles));
     miss = join(miss, h1_miss(logic));
+    miss = join(miss, gain_miss);
     return join(miss, step_misses(logic));
 }
 
-std::string train_corner(const std::string& corner) { return train_fit(corner, load_fit(corner)); }
+std::string gain_search_miss(host::Host& logic);
+
+// A fit without gain codes has one pulse at every code, so only the rule and
+// the code that the model runs at are judged.
+std::string train_corner(const std::string& corner) { return train_fit(corner, load_fit(corner), gain_search_miss); }
 
 // A quieter slicer must never make training fail.
 std::string train_quiet_slicer(const std::string& corner)
@@ -213,8 +241,9 @@ std::string train_largest_count_length()
     logic.write(host::WORDS_LOG2, largest_words_log2);
     logic.write(host::CTRL, 1);
     const host::Outcome outcome = logic.wait_training(largest_training_cap);
-    std::printf("  WORDS_LOG2 %d: %s (%.0f us)\n", largest_words_log2, describe(outcome).c_str(),
-                outcome.cycles * host::word_period_ns * 1e-3);
+    std::printf("  WORDS_LOG2 %d: %s (%.0f us), %d gain codes tried\n", largest_words_log2,
+                describe(outcome).c_str(), outcome.cycles * host::word_period_ns * 1e-3,
+                logic.read(host::GAIN_STEPS) >> 4);
     std::string miss;
     if (!outcome.done)
         miss = "expected done at WORDS_LOG2 " + std::to_string(largest_words_log2) + ", got " + describe(outcome);
@@ -332,6 +361,222 @@ std::string scan_above_eye(bool all_zeros)
             miss = join(miss, "running PRBS count stayed 0 on all-zeros data");
     }
     return join(miss, step_misses(logic));
+}
+
+// ----------------------------------------------------------------------------
+// Gain code
+// ----------------------------------------------------------------------------
+
+struct GainSearch {
+    int code = 0;
+    int steps = 0;
+    int tried = 0;
+    int limit = 0;
+    bool held = false;
+    std::array<int, host::gain_codes> heights{};
+};
+
+GainSearch read_gain(host::Host& logic)
+{
+    GainSearch search;
+    search.code = logic.read(host::GAIN_CODE);
+    const int steps = logic.read(host::GAIN_STEPS);
+    search.steps = steps & 15;
+    search.tried = steps >> 4;
+    search.limit = logic.read(host::GAIN_LIMIT);
+    search.held = logic.read(host::GAIN_CTRL) & host::gain_hold_bit;
+    for (int code = 0; code < host::gain_codes; ++code)
+        search.heights[std::size_t(code)] = logic.read(host::GAIN_HEIGHT + code);
+    return search;
+}
+
+std::string describe(const GainSearch& search)
+{
+    std::string text = "code " + std::to_string(search.code) + ", " + std::to_string(search.steps) + " steps, " +
+                       std::to_string(search.tried) + " codes tried, heights";
+    for (int height : search.heights)
+        text += " " + std::to_string(height);
+    return text;
+}
+
+// The code the rule gives on the heights read back: the highest whose
+// height is at most the limit, found stepping up from code 0, with code 0
+// kept when it already passes the limit.
+std::string gain_rule_miss(const GainSearch& search)
+{
+    int passed = -1;
+    for (int code = 0; code < host::gain_codes && passed < 0; ++code) {
+        const int height = search.heights[std::size_t(code)];
+        if (height == host::gain_height_full || height > search.limit)
+            passed = code;
+    }
+    const int code = passed < 0 ? host::gain_codes - 1 : std::max(passed - 1, 0);
+    const int tried = passed < 0 ? host::gain_codes : passed + 1;
+    const int steps = passed < 0 ? host::gain_codes - 1 : passed + (passed > 0 ? 1 : 0);
+    if (search.code == code && search.tried == tried && search.steps == steps)
+        return "";
+    return "gain search read " + describe(search) + ", the rule gives code " + std::to_string(code) + " after " +
+           std::to_string(steps) + " steps and " + std::to_string(tried) + " codes";
+}
+
+std::string gain_search_miss(host::Host& logic)
+{
+    const GainSearch search = read_gain(logic);
+    std::printf("  gain %s, limit %d\n", describe(search).c_str(), search.limit);
+    std::string miss = gain_rule_miss(search);
+    if (logic.gain_code() != search.code)
+        miss = join(miss, "the model runs at code " + std::to_string(logic.gain_code()) + ", GAIN_CODE reads " +
+                              std::to_string(search.code));
+    return miss;
+}
+
+// the bench transmitter's own PRBS, regenerated once for every eye
+const miyori::ModelEyeInput& transmitter_input()
+{
+    static const miyori::ModelEyeInput input = [] {
+        miyori::TransmitterSettings settings;
+        const std::filesystem::path bits =
+            std::filesystem::temp_directory_path() / ("logic_bench_" + std::to_string(::getpid()) + "_tx.bits");
+        {
+            std::ofstream out(bits);
+            miyori::write_bits(out, settings, miyori::make_stimulus(settings));
+            if (!out)
+                throw Unrunnable("cannot write " + bits.string());
+        }
+        miyori::ModelEyeInput regenerated = miyori::regenerate_transmitter(bits.string());
+        std::filesystem::remove(bits);
+        return regenerated;
+    }();
+    return input;
+}
+
+// noise-free model eye at the trained codes of the applied gain code
+double trained_eye_mv(host::Host& logic)
+{
+    miyori::LinkFit fit = logic.model().fit();
+    fit.h1_mv = host::signed_byte(logic.read(host::H1)) * host::mean_step_mv(fit);
+    return miyori::model_eye(fit, transmitter_input()).height_mv;
+}
+
+// After done: the rule on the heights, the model at the applied code, the
+// eye within the reach, and the code itself where one is expected.
+double seed_reach_mv(host::Host& logic, double eye_mv)
+{
+    const double h1_mv = host::signed_byte(logic.read(host::H1)) * host::mean_step_mv(logic.model().fit());
+    return seed_offset_mv + std::fabs(h1_mv) + eye_mv / 2;
+}
+
+std::string gain_checks(host::Host& logic, bool straddle)
+{
+    const GainSearch search = read_gain(logic);
+    std::string miss = gain_search_miss(logic);
+    const double eye_mv = trained_eye_mv(logic);
+    const double reach_mv = seed_reach_mv(logic, eye_mv);
+    std::printf("  code %d: noise-free eye %.1f mV (plan's target %.0f mV), reach %.1f mV with the %.1f mV seed\n",
+                search.code, eye_mv, gain_eye_target_mv, reach_mv, seed_offset_mv);
+    if (reach_mv > reach_limit_mv)
+        miss = join(miss, "threshold reach at the chosen code is " + std::to_string(reach_mv) + " mV, more than " +
+                              std::to_string(reach_limit_mv));
+
+    // the chosen code within the limit and the next one past it
+    if (straddle) {
+        const std::size_t code = std::size_t(search.code);
+        if (code + 1 >= search.heights.size() || search.heights[code] > search.limit ||
+            search.heights[code + 1] <= search.limit || search.tried != search.code + 2)
+            miss = join(miss, "heights do not straddle the limit at the chosen code, " + describe(search));
+    }
+    return miss;
+}
+
+std::string train_gain_fit(const std::string& name, bool straddle = false)
+{
+    return train_fit(name, load_fit(name, gain_fit_folder),
+                     [straddle](host::Host& logic) { return gain_checks(logic, straddle); });
+}
+
+// Every code below the limit and none open: cause 5 at the top code.
+std::string gain_no_code_opens()
+{
+    host::Host logic(load_fit("closed", gain_fit_folder), 1);
+    std::string miss = expect_fail(logic, 5, host::gain_codes - 1);
+    const GainSearch search = read_gain(logic);
+    std::printf("  gain %s\n", describe(search).c_str());
+    if (search.tried != host::gain_codes || search.code != host::gain_codes - 1)
+        miss = join(miss, "expected all eight codes tried and code 7 applied, read " + describe(search));
+    return miss;
+}
+
+// A held code skips the search and reaches the model.
+std::string gain_host_held(int code)
+{
+    host::Host logic(load_fit("tt", gain_fit_folder), 1);
+    logic.reset();
+    logic.write(host::GAIN_CTRL, host::gain_hold_bit | code);
+    logic.write(host::CTRL, 1);
+    const host::Outcome outcome = logic.wait_training(training_cap);
+    std::printf("  %s\n", describe(outcome).c_str());
+    const GainSearch search = read_gain(logic);
+    std::printf("  gain %s\n", describe(search).c_str());
+    std::string miss;
+    if (!outcome.done)
+        miss = "expected done, got " + describe(outcome);
+    bool heights_clear = true;
+    for (int height : search.heights)
+        heights_clear = heights_clear && height == 0;
+    if (search.code != code || search.steps != 0 || search.tried != 0 || !heights_clear || !search.held)
+        miss = join(miss, "expected held code " + std::to_string(code) + " with no search, read " + describe(search));
+    if (logic.gain_code() != code)
+        miss = join(miss, "the model runs at code " + std::to_string(logic.gain_code()));
+    return join(miss, step_misses(logic));
+}
+
+// A restart while the search measures code 1 clears its results and sets
+// the middle code again, and the next training searches from code 0.
+std::string gain_restart_during_search()
+{
+    host::Host logic(load_fit("tt", gain_fit_folder), 1);
+    logic.reset();
+    long cycles = 0;
+    while (!(logic.read(host::STEP) == 4 && logic.read(host::GAIN_CODE) == 1 && (logic.read(host::GAIN_STEPS) >> 4) == 1)) {
+        if (++cycles > training_cap || logic.read(host::STEP) >= 6)
+            return "the search never measured code 1, " + describe(read_gain(logic));
+        logic.tick();
+    }
+    logic.run(2000);
+    const GainSearch before = read_gain(logic);
+    logic.write(host::CTRL, 1);
+    logic.run(4);
+    const GainSearch after = read_gain(logic);
+    std::printf("  restart at cycle %ld: before %s; after %s, step %d, model at code %d\n", cycles + 2000,
+                describe(before).c_str(), describe(after).c_str(), logic.read(host::STEP), logic.gain_code());
+    std::string miss;
+    bool heights_clear = true;
+    for (int height : after.heights)
+        heights_clear = heights_clear && height == 0;
+    if (after.code != 3 || after.steps != 0 || after.tried != 0 || !heights_clear || logic.read(host::STEP) > 2)
+        miss = "after the restart read " + describe(after) + ", step " + std::to_string(logic.read(host::STEP));
+    if (logic.gain_code() != 3)
+        miss = join(miss, "the model runs at code " + std::to_string(logic.gain_code()) + " after the restart");
+    const host::Outcome outcome = logic.wait_training(training_cap);
+    std::printf("  after the restart: %s\n", describe(outcome).c_str());
+    if (!outcome.done)
+        miss = join(miss, "expected done after the restart, got " + describe(outcome));
+    else
+        miss = join(miss, gain_checks(logic, false));
+    return join(miss, step_misses(logic));
+}
+
+// An equal point STEPS codes beyond code 63 (positive) or below code 0
+// (negative), from the fit's own step of the slicer.
+std::string trip_beyond_range(const std::string& slicer, int steps)
+{
+    const miyori::LinkFit fit = load_fit("tt");
+    const int index = host::slicer_index(slicer);
+    const double step_mv = fit.slicers[std::size_t(index)].step_mv;
+    const double equal_code = steps > 0 ? 63 + steps : steps;
+    host::Host logic(fit, 1);
+    logic.model().set_offset_mv(index, (32 - equal_code) * step_mv);
+    return expect_fail(logic, 1, index);
 }
 
 // ----------------------------------------------------------------------------
@@ -454,6 +699,141 @@ bool h1_sweep(int threads)
     return true;
 }
 
+// ----------------------------------------------------------------------------
+// Gain limit sweep
+// ----------------------------------------------------------------------------
+
+// Per gain fit and code: the h1 windows that the search reads over many
+// seeds, and the largest noise-free eye and reach and least opening at
+// 1e-12 of trainings that hold the code, over the first held_seeds seeds.
+// Each limit printed is the largest window that no code past that figure's
+// own limit was read at.
+struct GainPoint {
+    int window_low = 1000;
+    int window_high = -1;
+    double eye_mv = 0;
+    double reach_mv = 0;
+    double opening_ui = 1e9;
+    bool done = true;
+};
+
+constexpr int held_seeds = 4;
+
+const std::vector<std::string> gain_sweep_fits = {"tt", "ss", "ff", "straddle"};
+
+bool gain_sweep(int seeds, int threads)
+{
+    std::vector<miyori::LinkFit> fits;
+    try {
+        for (const std::string& name : gain_sweep_fits)
+            fits.push_back(load_fit(name, gain_fit_folder));
+    } catch (const std::exception& error) {
+        std::printf("gain sweep could not run: %s\n", error.what());
+        return false;
+    }
+
+    // windows of every code, a search that no limit stops
+    const std::size_t searches = fits.size() * std::size_t(seeds);
+    const std::size_t holds = std::size_t(std::min(seeds, held_seeds));
+    std::vector<std::array<int, host::gain_codes>> windows(searches);
+    std::vector<GainPoint> held(fits.size() * host::gain_codes * holds);
+    std::atomic<std::size_t> next{0};
+    std::atomic<bool> failed{false};
+    auto worker = [&] {
+        for (std::size_t index = next++; index < searches + held.size(); index = next++)
+            try {
+                if (index < searches) {
+                    host::Host logic(fits[index / std::size_t(seeds)], std::uint64_t(index % std::size_t(seeds) + 1));
+                    logic.reset();
+                    logic.write(host::GAIN_LIMIT, host::gain_height_full - 1);
+                    logic.write(host::CTRL, 1);
+                    logic.wait_training(training_cap);
+                    for (int code = 0; code < host::gain_codes; ++code)
+                        windows[index][std::size_t(code)] = logic.read(host::GAIN_HEIGHT + code);
+                    continue;
+                }
+                const std::size_t run = index - searches;
+                const std::size_t fit = run / (host::gain_codes * holds);
+                const int code = int(run / holds % host::gain_codes);
+                host::Host logic(fits[fit], std::uint64_t(run % holds + 1));
+                logic.reset();
+                logic.write(host::GAIN_CTRL, host::gain_hold_bit | code);
+                logic.write(host::CTRL, 1);
+                GainPoint& point = held[run];
+                point.done = logic.wait_training(training_cap).done;
+                if (!point.done)
+                    continue;
+                miyori::TrainedCodes codes;
+                for (int phase = 0; phase < 4; ++phase) {
+                    codes.pi_code[std::size_t(phase)] = logic.read(host::PI_CODE + phase);
+                    codes.dac_up[std::size_t(phase)] = logic.read(host::DAC + miyori::up_slicer(phase));
+                    codes.dac_dn[std::size_t(phase)] = logic.read(host::DAC + miyori::dn_slicer(phase));
+                }
+                point.opening_ui = miyori::statistical_eye(logic.model().fit(), codes).opening_ui;
+                point.eye_mv = trained_eye_mv(logic);
+                point.reach_mv = seed_reach_mv(logic, point.eye_mv);
+            } catch (const std::exception& error) {
+                std::printf("gain sweep could not run: %s\n", error.what());
+                failed = true;
+            }
+    };
+    std::vector<std::thread> pool;
+    for (int thread = 0; thread < threads; ++thread)
+        pool.emplace_back(worker);
+    for (auto& thread : pool)
+        thread.join();
+    if (failed)
+        return false;
+
+    // table and limit
+    int eye_limit = host::gain_height_full;
+    int reach_limit = host::gain_height_full;
+    double shortfall_low = 1e9, shortfall_high = -1e9;
+    std::printf("fit       code  window   eye_mv  reach_mv  opening_ui  shortfall_mv\n");
+    for (std::size_t fit = 0; fit < fits.size(); ++fit) {
+        const double step_mv = host::mean_step_mv(fits[fit]);
+        for (int code = 0; code < host::gain_codes; ++code) {
+            GainPoint point;
+            for (std::size_t seed = 0; seed < holds; ++seed) {
+                const GainPoint& run = held[(fit * host::gain_codes + std::size_t(code)) * holds + seed];
+                point.done = point.done && run.done;
+                point.eye_mv = std::max(point.eye_mv, run.eye_mv);
+                point.reach_mv = std::max(point.reach_mv, run.reach_mv);
+                point.opening_ui = std::min(point.opening_ui, run.opening_ui);
+            }
+            for (int seed = 0; seed < seeds; ++seed) {
+                const int window = windows[fit * std::size_t(seeds) + std::size_t(seed)][std::size_t(code)];
+                point.window_low = std::min(point.window_low, window);
+                point.window_high = std::max(point.window_high, window);
+            }
+            if (!point.done) {
+                std::printf("%-9s %4d  %2d-%-2d    untrained\n", gain_sweep_fits[fit].c_str(), code, point.window_low,
+                            point.window_high);
+                continue;
+            }
+            const double shortfall_min = point.eye_mv - point.window_high * step_mv;
+            const double shortfall_max = point.eye_mv - point.window_low * step_mv;
+            std::printf("%-9s %4d  %2d-%-2d  %7.1f  %8.1f  %10.3f  %5.1f-%.1f\n", gain_sweep_fits[fit].c_str(),
+                        code, point.window_low, point.window_high, point.eye_mv, point.reach_mv, point.opening_ui,
+                        shortfall_min, shortfall_max);
+            if (point.window_high < host::gain_height_full) {
+                shortfall_low = std::min(shortfall_low, shortfall_min);
+                shortfall_high = std::max(shortfall_high, shortfall_max);
+            }
+            if (point.eye_mv > gain_eye_target_mv)
+                eye_limit = std::min(eye_limit, point.window_low - 1);
+            if (point.reach_mv > reach_limit_mv)
+                reach_limit = std::min(reach_limit, point.window_low - 1);
+        }
+    }
+    std::printf("gain_sweep_seeds = %d\n", seeds);
+    std::printf("gain_sweep_shortfall_min_mv = %.1f\n", shortfall_low);
+    std::printf("gain_sweep_shortfall_max_mv = %.1f\n", shortfall_high);
+    std::printf("gain_sweep_eye_limit_steps = %d\n", eye_limit);
+    std::printf("gain_sweep_reach_limit_steps = %d\n", reach_limit);
+    return true;
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -463,17 +843,25 @@ bool h1_sweep(int threads)
 int main(int argc, char** argv)
 {
     int threads = int(std::clamp(std::thread::hardware_concurrency(), 1u, 4u));
+    int gain_sweep_seeds = 0;
     for (int i = 1; i < argc; ++i) {
         const std::string word = argv[i];
         if (word == "--fits" && i + 1 < argc) {
             fit_folder = argv[++i];
+        } else if (word == "--gain-fits" && i + 1 < argc) {
+            gain_fit_folder = argv[++i];
         } else if (word == "--threads" && i + 1 < argc && std::atoi(argv[i + 1]) >= 1) {
             threads = std::atoi(argv[++i]);
+        } else if (word == "--gain-sweep" && i + 1 < argc && std::atoi(argv[i + 1]) >= 1) {
+            gain_sweep_seeds = std::atoi(argv[++i]);
         } else {
-            std::fprintf(stderr, "usage: logic_bench [--fits FOLDER] [--threads N]\n");
+            std::fprintf(stderr,
+                         "usage: logic_bench [--fits FOLDER] [--gain-fits FOLDER] [--threads N] [--gain-sweep SEEDS]\n");
             return 2;
         }
     }
+    if (gain_sweep_seeds > 0)
+        return gain_sweep(gain_sweep_seeds, threads) ? 0 : 1;
 
     const std::vector<std::pair<std::string, std::function<std::string()>>> cases = {
         {"train_tt", [] { return train_corner("tt"); }},
@@ -497,6 +885,19 @@ int main(int argc, char** argv)
         {"h1_minus_4p5_mv", [] { return h1_found(-4.5); }},
         {"h1_plus_30_mv_up1_offset_minus_40_mv", [] { return h1_found(30, "up1", -40); }},
         {"train_largest_count_length", train_largest_count_length},
+        {"trip_1_step_above_range", [] { return trip_beyond_range("up2", 1); }},
+        {"trip_2_steps_above_range", [] { return trip_beyond_range("up2", 2); }},
+        {"trip_3_steps_above_range", [] { return trip_beyond_range("up2", 3); }},
+        {"trip_1_step_below_range", [] { return trip_beyond_range("dn1", -1); }},
+        {"trip_2_steps_below_range", [] { return trip_beyond_range("dn1", -2); }},
+        {"trip_3_steps_below_range", [] { return trip_beyond_range("dn1", -3); }},
+        {"gain_tt", [] { return train_gain_fit("tt"); }},
+        {"gain_ss", [] { return train_gain_fit("ss"); }},
+        {"gain_ff", [] { return train_gain_fit("ff"); }},
+        {"gain_straddle", [] { return train_gain_fit("straddle", true); }},
+        {"gain_no_code_opens", gain_no_code_opens},
+        {"gain_host_held", [] { return gain_host_held(5); }},
+        {"gain_restart_during_search", gain_restart_during_search},
     };
 
     int failures = 0, unrunnable = 0;
