@@ -30,10 +30,10 @@ period. A divide-by-four from the first phase and a demux retime the four
 decisions into 16 bits at 1.25 GHz, and rx_logic completes the 32-bit word.
 
 rx_logic trains the lane by itself after reset. It calibrates every slicer's
-offset with the inputs shorted, finds h1, centres the sampling phase from its
-own margin scan and holds the results in a small register block. The same
-PRBS-7 checker and code steps give a bathtub and a two-dimensional eye on
-request.
+offset with the inputs shorted, sets the front end's gain code from the
+eye's height, finds h1, centres the sampling phase from its own margin scan
+and holds the results in a small register block. The same PRBS-7 checker and
+code steps give a bathtub and a two-dimensional eye on request.
 
 Every figure of the analog lane in this datasheet comes from the schematic
 (ngspice on the hand-written netlists with estimated wire loads of 0.15 fF a
@@ -114,6 +114,7 @@ reg_rdata[7:0]                                  out    register read data
 cal_short, force_up, force_dn                   out    calibration controls of the lane
 pi_en0[15:0] .. pi_en3[15:0], pi_qi, pi_qq      out    interpolator enables and quadrant selects
 dac_up0[5:0] .. dac_up3, dac_dn0 .. dac_dn3     out    threshold DAC codes
+gain_sel[7:0]                                   out    front end's gain code, one-hot from a flip-flop, code 3 in reset
 word[31:0], word_clk                            out    received word at 625 MHz
 done, fail                                      out    training result
 =============================================== ====== ===============================================
@@ -131,9 +132,13 @@ one code above the search's result keeps whichever code lies nearer equal
 ones and zeros, and a tie keeps the lower code. A coarse phase scan follows,
 then a signed h1 search, a fine phase scan that centres the phase between
 the walls of its error-free window, and the h1 search again at the final
-phase. Every count waits for the interpolators to reach their codes and then
-counts PRBS-7 errors over 2^WORDS_LOG2 words. The checker counts an error
-for every run of seven zeros, so a stuck input never reads as open.
+phase. The gain code is set between the coarse phase scan and the h1 search
+(section 4.2). Every count waits for the interpolators to reach their codes
+and then counts PRBS-7 errors over 2^WORDS_LOG2 words. The checker counts an
+error for every run of seven zeros, so a stuck input never reads as open. A
+slicer's calibration is accepted only when its counts fell on both sides of
+half inside codes 0 to 63, so a slicer just beyond either end of the DAC
+ends in cause 1 rather than passing on its noise.
 
 The h1 search runs from -31 to +31 DAC steps, and a slicer whose trim plus
 or minus h would leave codes 0 to 63 holds code 0 or 63 at that point. The
@@ -144,10 +149,12 @@ of points that count fewer errors than words, whose walls lie where most
 patterns already fail, and h1 is that span's centre, held inside the
 error-free window. A centre that falls half way between two codes goes to
 the side whose outer point counted fewer errors, and a tie goes away from
-zero. The code range of fail cause 2 is checked a cycle later, on the
-registered centre. Training ends in done only after both walls of the phase
-window and of the h1 window have been seen, so done always means an open
-eye. Every step has its own time-out. Its unit grows with the count length
+zero. A new longest span starts with no outer count above it, so an older
+span's count never decides the half step. The code range of fail cause 2 is
+checked a cycle later, on the registered centre. Training ends in done only
+after both walls of the phase window and of the h1 window have been seen, so
+done always means an open eye. Every step has its own time-out, and the gain
+search starts it afresh at every code. Its unit grows with the count length
 above WORDS_LOG2 = 6, so every length that WORDS_LOG2 accepts (2^0 to 2^15
 words) trains within the reset time-out. A restart or a hold aborts a count
 window in progress, so the next count starts afresh.
@@ -157,15 +164,46 @@ Training ends with fail and a cause in the cases listed below.
 ===== ================================================================= ===================
 cause meaning                                                           index
 ===== ================================================================= ===================
-1     a slicer never trips (all ones at code 63 or all zeros at 0)      slicer
+1     a slicer never trips, its counts not seen on both sides of half   slicer
+      inside codes 0 to 63
 2     trim + h1 of an upper slicer or trim - h1 of a lower slicer       the slicer furthest
       leaves codes 0 to 63                                              outside
 3     no error-free window of MIN_WIDTH codes, or no h1 window with a   step 3, 4 or 5
       wall on each side between -31 and +31 steps
 4     the step's time-out (TIMEOUT units, see section 5) expired        step
+5     the gain code that the search ends on has no h1 window of         gain code
+      MIN_WIDTH steps
 ===== ================================================================= ===================
 
-4.2 Interpolator codes
+4.2 Gain code
+-------------
+
+The termination's tap sets the front end's gain in eight codes 1.5 dB
+apart, and rx_logic drives it one-hot on gain_sel from a flip-flop. Reset
+and every restart select the middle code 3, at which calibration and the
+coarse phase scan run. The tap lies ahead of cal_short's switch, so a code
+leaves the calibrated offsets as they were and no recalibration follows.
+
+At the coarse phase, the search sweeps h1 from -31 to +31 steps and takes
+the length of the error-free window as the eye's height, in DAC steps,
+first at code 0. The code steps up by one while the height is at most
+GAIN_LIMIT, and once a height passes it the code goes back one and the
+search ends, so it always ends and never leaves codes 0 to 7 or wraps.
+Code 0 is kept when its height already passes the limit, and code 7 when
+its height is still within it. A window that reaches an end of the sweep
+reads 63 and passes every limit. The h1 search then runs at the chosen
+code. With GAIN_CTRL bit 3 set, the code in bits 2:0 is applied after the
+coarse scan and no search runs, for bring-up and for repeatable margin
+scans. GAIN_CODE, GAIN_STEPS and GAIN_HEIGHT0-7 hold the results, and a
+restart clears them.
+
+GAIN_LIMIT's reset value of 24 steps is 82 mV at the largest DAC step of
+3.3 mV. Noise shortens the window, which read the eye 7 to 34 mV short of
+its noise-free height over 60 seeds on the fits of ``tests/cases/link_gain``
+(``make logic-gain-sweep``, model), so the noise-free eye at the code kept
+can pass 82 mV.
+
+4.3 Interpolator codes
 ----------------------
 
 Each interpolator mixes two quadrant clocks in 16 unit cells and holds no
@@ -174,7 +212,7 @@ selects from flip-flops and moves one of them a clk_word cycle, and a select
 changes only while its input carries no weight, so a code step moves an
 edge by at most one step and div4 never sees a runt.
 
-4.3 Margin scan
+4.4 Margin scan
 ---------------
 
 With CTRL bit 1 set the codes are held for the host. A scan point sets phase
@@ -208,12 +246,17 @@ address     name        access       reset      content
 0x19        MIN_WIDTH   rw           6          least error-free window of a phase scan, in codes
 0x1A        WORDS_LOG2  rw           6          words counted a point, as a power of two (above 15 acts as 15)
 0x1B        TIMEOUT     rw           64         time-out of each step, in units of 1024 cycles, or of 16 x 2^WORDS_LOG2 cycles above WORDS_LOG2 = 6
+0x1C        GAIN_CTRL   rw           0x03       bits 2:0 code held for training, bit 3 holds it and skips the gain search
+0x1D        GAIN_LIMIT  rw           24         largest eye height kept by the gain search, in DAC steps
+0x1E        GAIN_CODE   r            3          applied gain code
+0x1F        GAIN_STEPS  r            0x00       bits 3:0 code steps of the search, bits 7:4 codes measured
 0x20        SCAN_CODE   rw           0          phase 0's code of a scan point, the others 16k on
 0x21        SCAN_THRESH rw           0          threshold offset of a scan point in DAC steps, two's complement
 0x22        SCAN_CTRL   w            0          bit 0 starts one scan point
 0x23, 0x24  SCAN_ERR    r            0          errors at the last scan point, saturating 16 bits, 65535 for a refused point
 0x25, 0x26  PRBS_ERR    r            0          running PRBS errors, saturating 16 bits
 0x27        PRBS_CTRL   w            0          bit 0 clears PRBS_ERR
+0x28-0x2F   GAIN_HEIGHT r            0          eye height measured at gain codes 0 to 7 in DAC steps, 63 for a window at an end of the sweep
 =========== =========== ============ ========== ==================================================================
 
 6. Characteristics
@@ -377,22 +420,53 @@ repaired logic, no receiver jitter               0.356  0.202  0.381
 repaired logic, receiver jitter, new inverters   0.409  0.158  0.424
 ================================================ ====== ====== ======
 
-The logic bench closes rx_logic's loops around the model in 20 cases on
-the fits in ``tests/cases/link``, and all 20 pass (``make logic-signoff``,
-model, ``build/logic_renewed/bench2.log``). Among them are scans of a lane
-whose training failed or timed out, training at the largest count length,
-which takes 6,197,222 cycles, training of each corner's fit with the
-slicer's noise at 0.1 mV, and an upper slicer with -40 mV of offset at
-+30 mV of h1, which trains at trim 46. Every training case judges H1
-against the h1 at the trained phase. The bench also trains 880 seeded runs
-(200 each at +30, -4.5, +15 and -15 mV of h1 on the tt fit and 40 on each
-of the ss and ff fits at their own h1) and counts those whose h1 ends more
-than one DAC step from the h1 at the trained phase. No run of 880 misses,
-against an aim of 2 %, printed as the stretch row h1_search_misses
-(``build/h1/bench_after1.log``, model). The search that centred on the
-error-free window alone missed 43 of the same 880 runs on the same fits,
-27 of them at +30 mV, because a few error counts set that window's walls
-(design failures, note 7.23).
+The logic bench closes rx_logic's loops around the model in 34 cases on
+the fits in ``tests/cases/link`` and ``tests/cases/link_gain``, and all 34
+pass (``make logic-signoff`` on commit 8885cba, model,
+``build/logic/signoff/signoff.log``). Among them are scans of a lane whose
+training failed or timed out, training at the largest count length, which
+takes 22,722,894 cycles with all eight gain codes measured, training of
+each corner's fit with the slicer's noise at 0.1 mV, an upper slicer with
+-40 mV of offset at +30 mV of h1, which trains at trim 46, and six slicers
+whose equal point lies one, two or three steps beyond either end of the
+DAC, which end in cause 1. Every training case judges H1 against the h1 at
+the trained phase. The bench also trains 880 seeded runs (200 each at +30,
+-4.5, +15 and -15 mV of h1 on the tt fit and 40 on each of the ss and ff
+fits at their own h1) and counts those whose h1 ends more than one DAC step
+from the h1 at the trained phase. One run of 880 misses (0.11 %), against
+an aim of 2 %, printed as the stretch row h1_search_misses. The search that
+centred on the error-free window alone missed 43 of 880 runs on the fits
+of commit 6f028b2, 27 of them at +30 mV, because a few error counts set
+that window's walls (design failures, note 7.23).
+
+The fits in ``tests/cases/link_gain`` are those of ``tests/cases/link``
+with the pulse of code k scaled by 1.5 dB for every code from code 3, the
+straddle fit at 0.668 of the tt pulse and the closed fit at 0.3 of it at
+every code. The gain cases of the same run are given below, with the
+threshold reach at the code kept taken as the slicer bench's 38.7 mV
+offset before trim, the magnitude of h1 and half the noise-free model eye.
+
+=================== ========================== ========= ============= ===========
+case                heights read, codes 0 up   code kept noise-free    reach (mV)
+                    (DAC steps)                          eye (mV)
+=================== ========================== ========= ============= ===========
+tt                  12 14 18 22 26             3         82.5          82.9
+ss                  12 15 20 24 29             3         78.6          83.8
+ff                  11 13 16 20 23 29          4         86.2          81.8
+straddle            6 8 11 14 17 20 26         5         77.6          80.5
+closed              4 4 3 4 4 2 4 4            cause 5   none          none
+code 5 held         none                       5         not judged    not judged
+restart at code 1   11 15 18 20 27             3         82.5          82.9
+=================== ========================== ========= ============= ===========
+
+The tt and ss fits train in 34.4 us and the ff fit in 38.6 us, and the
+worst training of the module tests, with
+three coarse attempts and all eight codes measured, takes 63,193 cycles
+(50.6 us, ``make logic-tests``, Icarus). Over 60 seeds the h1 window of a
+code spreads over up to five steps (``make logic-gain-sweep``,
+``build/logic/gain_sweep/sweep.log``, model), so the straddle fit can keep
+code 6, whose noise-free eye of 92.5 mV gives a reach of 87.9 mV (design
+failures, note 7.28).
 The Icarus reset test finds no unknown output after reset.
 
 6.4 Logic timing
