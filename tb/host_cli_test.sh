@@ -65,7 +65,8 @@ names="done fail cause cause_index train_cycles train_us pi_code0 pi_code1 pi_co
        noise_mv_rms window_ps opening_stacked_ui stacked_eye_width_isi_ui stacked_rj_ui stacked_sj_ui_pp
        stacked_quantisation_ui
        stacked_centring_ui stacked_inl_ps stacked_step_max_ps stacked_centre_ps stacked_centre_code
-       eye_height_mv eye_width_ui scan_centre_code scan_centre_mv scan_left_code scan_right_code scan_words"
+       eye_height_mv eye_width_ui scan_centre_code scan_centre_mv scan_left_code scan_right_code scan_words
+       gain_code gain_steps gain_codes_tried gain_held gain_limit gain_select_errors"
 for k in 0 1 2 3; do
     for term in up_threshold_mv dn_threshold_mv span_ui centre_ps sampling_ps distance_ps step_ps reduction_ui \
                 opening_ui; do
@@ -77,6 +78,9 @@ for name in $names; do
     [ "$(awk -v name="$name" '$1 == name && $2 == "="' "$work/done.out" | wc -l)" = 1 ] || missing=$((missing + 1))
 done
 check "every figure printed once" test "$missing" = 0
+check "a gain height is printed for each code tried" \
+    test "$(grep -c '^gain_height_steps_[0-7] = ' "$work/done.out")" = "$(value done gain_codes_tried)"
+check "gain_sel stayed one-hot" test "$(value done gain_select_errors)" = 0
 check "train_us is train_cycles times 0.8 ns" \
     awk -v cycles="$(value done train_cycles)" -v us="$(value done train_us)" \
         'BEGIN { exit !(cycles > 0 && (us - cycles * 0.0008) ^ 2 < 1e-8) }'
@@ -105,6 +109,20 @@ check "eye2d holds the trained code" \
 run synthetic --fit tests/cases/model/synthetic.fit --out "$work/synthetic"
 check "pulse h1 of the synthetic fit is -4.520 mV" \
     awk -v pulse="$(value synthetic h1_pulse_mv)" 'BEGIN { exit !((pulse + 4.520) ^ 2 < 1e-6) }'
+
+# Gain codes: the code kept is the one below the first height past the
+# limit, and the heights grow with the code on this fit.
+run gain --fit tests/cases/link_gain/fit_tt.fit --out "$work/gain"
+check "gain fit trains to done" test "$(value gain done)" = 1
+check "gain fit keeps the code below the first height past the limit" \
+    awk -v limit="$(value gain gain_limit)" -v code="$(value gain gain_code)" \
+        -v tried="$(value gain gain_codes_tried)" -v steps="$(value gain gain_steps)" '
+        $1 ~ /^gain_height_steps_[0-7]$/ { k = substr($1, 19) + 0; if (first == "" && $3 > limit) first = k }
+        END { exit !(limit > 0 && first != "" && first > 0 && code == first - 1 && tried == first + 1 &&
+                     steps == first + 1) }' "$work/gain.out"
+check "gain fit heights grow with the code" \
+    awk '$1 ~ /^gain_height_steps_[0-7]$/ { if (n++ && $3 <= last) bad = 1; last = $3 } END { exit bad || n < 2 }' \
+        "$work/gain.out"
 
 # quiet scan: same training, the scan without the model's noise
 run quiet --fit "$fit" --out "$work/quiet" --quiet-scan

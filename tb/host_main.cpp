@@ -340,6 +340,7 @@ int run_train(const std::vector<std::string>& words)
     figure("gain_steps", gain_steps & 15);
     figure("gain_codes_tried", gain_steps >> 4);
     figure("gain_held", (logic.read(host::GAIN_CTRL) & host::gain_hold_bit) != 0);
+    figure("gain_limit", logic.read(host::GAIN_LIMIT));
     for (int code = 0; code < std::min(gain_steps >> 4, host::gain_codes); ++code)
         figure("gain_height_steps_" + std::to_string(code), logic.read(host::GAIN_HEIGHT + code));
 
