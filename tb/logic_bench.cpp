@@ -537,7 +537,11 @@ std::string gain_restart_during_search()
     host::Host logic(load_fit("tt", gain_fit_folder), 1);
     logic.reset();
     long cycles = 0;
-    while (!(logic.read(host::STEP) == 4 && logic.read(host::GAIN_CODE) == 1 && (logic.read(host::GAIN_STEPS) >> 4) == 1)) {
+    auto measuring_code_1 = [&logic] {
+        return logic.read(host::STEP) == 4 && logic.read(host::GAIN_CODE) == 1 &&
+               (logic.read(host::GAIN_STEPS) >> 4) == 1;
+    };
+    while (!measuring_code_1()) {
         if (++cycles > training_cap || logic.read(host::STEP) >= 6)
             return "the search never measured code 1, " + describe(read_gain(logic));
         logic.tick();
@@ -855,8 +859,8 @@ int main(int argc, char** argv)
         } else if (word == "--gain-sweep" && i + 1 < argc && std::atoi(argv[i + 1]) >= 1) {
             gain_sweep_seeds = std::atoi(argv[++i]);
         } else {
-            std::fprintf(stderr,
-                         "usage: logic_bench [--fits FOLDER] [--gain-fits FOLDER] [--threads N] [--gain-sweep SEEDS]\n");
+            std::fprintf(stderr, "usage: logic_bench [--fits FOLDER] [--gain-fits FOLDER] [--threads N]"
+                                 " [--gain-sweep SEEDS]\n");
             return 2;
         }
     }
