@@ -2430,6 +2430,41 @@ the pairs 198.7 and 89.9 mV (``build/x1/ss_rc_low``, schematic). The model
 bench prints the four figures at every corner, and ``make crossings``
 prints them at the four crossings.
 
+9.11 Both ends of the gain code's range left too little reach spare
+------------------------------------------------------------------
+
+With the taps from 0.179 to 0.599 and the logic's gain search, ``make
+crossings`` trained every crossing, with openings of 0.269 to 0.418 UI at
+1e-12, but two of them at an end of the range: code 7 at ss with R and C at
+0.85 (eye 76.9 mV, h1 7.5 mV) and code 0 at ff with R and C at 1.15 (eye
+72.3 mV, h1 -8.6 mV). Their threshold reach over the 32 seeds was 83.8 and
+83.4 mV, which leaves -1.4 and 1.8 mV of the DAC's 31 steps to spare
+(``build/x2``, commit dd43bb0, schematic and model). The search cannot
+lower an eye at an end of the range, so both ends set the reach there, and
+both need less gain. Fix: every tap 1 dB lower, 0.159 to 0.534, which
+keeps the 10.5 dB range in 1.5 dB steps. The codes between the ends are
+chosen by the eye's height, so the shift moves the locked corners to the
+next code up and leaves their eyes in the same band. At ss with R and C at
+0.85 code 7 then gave an eye of 70.6 mV, an opening of 0.320 UI and a reach
+of 79.8 mV (2.6 mV to spare at its smallest DAC step of 2.66 mV), and at tt
+the search kept code 3 with an opening of 0.448 UI (``build/x3`` and
+``build/m2/tt``, schematic and model). At ff with R and C at 1.15 the
+search now kept code 1, whose window of at most 24 steps held an eye of
+76.1 mV beside an h1 of -8.7 mV, so the reach was 85.4 mV (note 9.12).
+
+9.12 The gain search bounded the eye's height but not its far edge
+------------------------------------------------------------------
+
+The threshold reach is the seed's offset plus |h1| plus half the eye, but
+the search compared only the error-free window's length, the eye's height,
+with GAIN_LIMIT. At ff with R and C at 1.15 the CTLE leaves an h1 of 17 %
+of h0, so a window within the limit still put the far threshold 2.9 DAC
+steps further out than at the locked corners (note 9.11). Fix: the search
+compares the window's length plus twice the distance of its centre from
+zero, which is twice the far edge's distance from zero, with GAIN_LIMIT.
+With h1 near zero, as at the locked corners, the comparison is the one
+before.
+
 10. Logic flow
 ==============
 

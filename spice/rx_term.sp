@@ -14,29 +14,32 @@ Cpadn     inn   vss  {150f*cscale}                       $ pad, ESD diodes and b
 * ----------------------------------------------------------------------------
 * Termination string with eight gain taps
 * ----------------------------------------------------------------------------
-* Each 50 ohm leg is a string whose taps sit at 0.3 x 10^((k - 3) 1.5 / 20)
-* of the pad swing, 1.5 dB apart from 0.179 (code 0) to 0.599 (code 7), so
-* code 3 is the former fixed 0.3 tap. The ratios hold over rscale, and the
-* pads see 50 ohm at every code. Most of the front end's noise arises after
-* the tap, so the code raises the signal and hardly the noise.
-Rp8       inp   p7    {20.071*rscale}                    $ pad to tap 7
-Rp7       p7    p6    {4.747*rscale}                     $ 0.599 to 0.504
-Rp6       p6    p5    {3.994*rscale}                     $ 0.504 to 0.424
-Rp5       p5    p4    {3.361*rscale}                     $ 0.424 to 0.357
-Rp4       p4    p3    {2.828*rscale}                     $ 0.357 to 0.300
-Rp3       p3    p2    {2.379*rscale}                     $ 0.300 to 0.252
-Rp2       p2    p1    {2.002*rscale}                     $ 0.252 to 0.212
-Rp1       p1    p0    {1.684*rscale}                     $ 0.212 to 0.179
-Rp0       p0    vcm   {8.935*rscale}                     $ tap 0 to vcm
-Rn8       inn   n7    {20.071*rscale}                    $ pad to tap 7
-Rn7       n7    n6    {4.747*rscale}                     $ 0.599 to 0.504
-Rn6       n6    n5    {3.994*rscale}                     $ 0.504 to 0.424
-Rn5       n5    n4    {3.361*rscale}                     $ 0.424 to 0.357
-Rn4       n4    n3    {2.828*rscale}                     $ 0.357 to 0.300
-Rn3       n3    n2    {2.379*rscale}                     $ 0.300 to 0.252
-Rn2       n2    n1    {2.002*rscale}                     $ 0.252 to 0.212
-Rn1       n1    n0    {1.684*rscale}                     $ 0.212 to 0.179
-Rn0       n0    vcm   {8.935*rscale}                     $ tap 0 to vcm
+* Each 50 ohm leg is a string whose taps sit at 0.267 x 10^((k - 3) 1.5 / 20)
+* of the pad swing, 1.5 dB apart from 0.159 (code 0) to 0.534 (code 7). The
+* range sits 1 dB under the former fixed 0.3 tap, because both of its ends
+* are trained at the resistor crossings and each end's eye must leave the
+* threshold reach 3 mV of DAC to spare (design failures, note 9.11). The
+* ratios hold over rscale, and the pads see 50 ohm at every code. Most of
+* the front end's noise arises after the tap, so the code raises the signal
+* and hardly the noise.
+Rp8       inp   p7    {23.326*rscale}          $ pad to tap 7
+Rp7       p7    p6    {4.231*rscale}           $ 0.534 to 0.449
+Rp6       p6    p5    {3.560*rscale}           $ 0.449 to 0.378
+Rp5       p5    p4    {2.995*rscale}           $ 0.378 to 0.318
+Rp4       p4    p3    {2.520*rscale}           $ 0.318 to 0.267
+Rp3       p3    p2    {2.120*rscale}           $ 0.267 to 0.225
+Rp2       p2    p1    {1.784*rscale}           $ 0.225 to 0.189
+Rp1       p1    p0    {1.501*rscale}           $ 0.189 to 0.159
+Rp0       p0    vcm   {7.963*rscale}           $ tap 0 to vcm
+Rn8       inn   n7    {23.326*rscale}          $ pad to tap 7
+Rn7       n7    n6    {4.231*rscale}           $ 0.534 to 0.449
+Rn6       n6    n5    {3.560*rscale}           $ 0.449 to 0.378
+Rn5       n5    n4    {2.995*rscale}           $ 0.378 to 0.318
+Rn4       n4    n3    {2.520*rscale}           $ 0.318 to 0.267
+Rn3       n3    n2    {2.120*rscale}           $ 0.267 to 0.225
+Rn2       n2    n1    {1.784*rscale}           $ 0.225 to 0.189
+Rn1       n1    n0    {1.501*rscale}           $ 0.189 to 0.159
+Rn0       n0    vcm   {7.963*rscale}           $ tap 0 to vcm
 
 * ----------------------------------------------------------------------------
 * Tap selection and isolation, one-hot from the logic
