@@ -15,13 +15,19 @@ the host across a board trace and an edge connector, and hands 32-bit words
 at 625 MHz to the module's retimer core. It is a pre-layout design on the
 ASAP7 predictive FinFET models at 0.7 V.
 
-The pads are terminated by 50 ohm a leg, tapped at 0.3 (35 + 15 ohm) so that
-the first stage sees -10.5 dB at every frequency. Two source-degenerated CML
-CTLE stages equalise the channel. Their tails are biased by a constant-gm
-loop set against a resistor of the loads' kind, so the front end's gain
-holds over the resistor corners. A start-up feeds the loop from the supply
-until its mirror conducts, sensed against a share of the 50 uA reference,
-and is then switched off. Four sampling phases at 5 GHz each hold two
+The pads are terminated by 50 ohm a leg. Each leg is a resistor string with
+eight taps 1.5 dB apart, from 0.159 to 0.534 of the pad swing, and the
+gain code that training sets selects one tap for CTLE 1 (section 4.2). Two
+source-degenerated CML CTLE stages equalise the channel. Their tails are
+biased by a constant-gm loop set against a resistor of the loads' kind. The
+loop does not hold the gain over the specification's ranges, because gm
+rises as about the 0.3 power of the current at these densities. In the
+design of commit 81623c8 Nref's gm times Rgm ran from 0.68 to 1.14 and the
+gain from the pads to the slicer at 10 GHz spread by 9.5 dB over the
+corners and their crossings (design review, finding MR-1, schematic), and
+the gain code takes up that spread. A start-up feeds the loop from the supply until
+its mirror conducts, sensed against a share of the 50 uA reference, and is
+then switched off. Four sampling phases at 5 GHz each hold two
 StrongARM slicers, whose thresholds of +h1 and -h1 come from their own 6-bit
 offset DACs, and a 2:1 select driven by the previous phase's decision (a
 loop-unrolled one-tap DFE). Four phase interpolators take the quarter-rate
@@ -85,6 +91,7 @@ inp, inn                        in     lane pads, AC-coupled at the far end
 ck0, ck90, ck180, ck270         in     quarter-rate clocks, 5 GHz, 90 degrees apart
 ibias                           in     50 uA bias reference, into the pin
 cal_short                       in     shorts the CTLE input to its common mode
+gsel0 .. gsel7                  in     gain code, one-hot, selects the termination's tap
 force_up, force_dn              in     force every select to its upper or lower slicer
 pi0_en0 .. pi3_en15             in     thermometer enables of the four interpolators
 pi0_qi .. pi3_qq                in     quadrant selects of the four interpolators

@@ -619,3 +619,94 @@ repaired with the margin work that they concern.
        and dp and dn carry 1.8 fF, which leaves 27.2 ps of window at ss
        with doubled wires (design failures, note 3.18).
      - ring_window at every corner and with doubled wires.
+
+6. Findings of the margin change's review
+=========================================
+
+The design of commit 81623c8 was reviewed after its margin change. The
+reviewer read the changed netlists, operating points and logic, and ran
+operating-point, AC and start-up decks at the three corners and the four
+crossings. The front end's gain spread over the seven conditions is closed
+by a gain code that training sets (MR-1), so the review of the plan change
+for that code (CP-1) is listed with it. Rows that stay open are in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - MR-1
+     - The constant-gm bias holds Nref's gm times Rgm only from 0.68 to
+       1.14, because gm rises as about I^0.3 at these densities, so the
+       gain from the pads to the slicer at 10 GHz spreads 9.5 dB over the
+       seven conditions, and at ss with R and C at 0.85 the model's
+       opening is -0.07 UI. The datasheet said the bias holds the gain.
+     - high
+     - A three-bit gain code on the termination's tap, eight taps 1.5 dB
+       apart from 0.159 to 0.534 of the pad voltage, each selected by one
+       pmos that is also the isolation switch, and set by training from
+       the eye (design failures, notes 9.9 and 9.11). The datasheet's
+       description was corrected.
+     - ``make crossings`` (datasheet, section 9) with the trained code,
+       opening and reach at each crossing; the termination bench's tap
+       steps at every code; the locked corners' rows.
+   * - MR-2
+     - At ss with R and C at 0.85 both CTLE tails are in triode, with
+       vdsat 0.195 V against a Vds of 0.186 and 0.175 V.
+     - medium
+     - Tails at 4 uA a fin (70 and 140 fins), mirrored from a diode of
+       their own density, with the loop at 12 uA a fin (design failures,
+       note 9.10).
+     - The model bench prints each tail's and pair's Vds less vdsat at
+       every corner, and ``make crossings`` tabulates them.
+   * - MR-3
+     - The h1 search kept the outer count of an older span when a new
+       best span ran to +31, so the half-step rounding could take the
+       wrong side.
+     - low
+     - The count is cleared when a new best span starts.
+     - The module test "h1 span ending at +31 after a shorter span"
+       (``tb/test_bringup.sv``, part 4).
+   * - MR-4
+     - A slicer 8.5 mV beyond the DAC's range passed calibration as
+       trained about 45 % of the time with 3 mV rms of noise.
+     - low
+     - Calibration ends in cause 1 unless the trip is seen inside the
+       code range with counts on both sides of half.
+     - Logic bench cases trip_1_step_above_range to
+       trip_3_steps_below_range, six cases one to three steps beyond
+       either end.
+   * - MR-5
+     - Comments in bias_gen, ctle_stage and the slicer's Cint line, and
+       the datasheet's slicer common mode, carried figures of the earlier
+       design.
+     - low
+     - Each figure was replaced by one from the run that measured it,
+       named beside it.
+     - Reading at the next review.
+   * - MR-6
+     - In the CI run of commit 81623c8 three locked rows held by less than
+       1 % (the smallest single-code DAC step at ss, the margin scan's
+       agreement at ff and the smallest DAC step at ss).
+     - medium
+     - See section 6.1 and ``signoff/pending``.
+     - The rows themselves, with 3 % of each limit to spare at every
+       corner or a pending row with the figure.
+   * - CP-1
+     - With 2.5 dB steps two neighbouring codes gave 69.3 and 92.4 mV of
+       eye, and stepping towards a target between them never ended.
+     - high
+     - Three bits of 1.5 dB over 10.5 dB. The search starts at code 0 and
+       steps up until the eye passes GAIN_LIMIT, then goes back one, so it
+       always ends, and it never wraps. The eye is compared by its height
+       plus twice its centre's distance from zero, so a large h1 counts
+       against the reach as well (design failures, note 9.12).
+     - Logic bench cases gain_straddle, gain_no_code_opens (cause 5),
+       gain_host_held and gain_restart_during_search, the corners' own
+       codes (gain_tt, gain_ss, gain_ff), and threshold_reach at every
+       corner and crossing on the trained code.

@@ -15,7 +15,7 @@ miyori-rx is a 20 Gb/s NRZ receiver slice for the host side of an optical module
  d[0..3] ─► demux (retime, 1:4) ─► data[15:0] @ 1.25 GHz ─► rx_logic ─► word[31:0] @ 625 MHz
 ```
 
-The termination taps each 50 Ω leg at 0.3 of its length (35 + 15 Ω), so CTLE 1 sees −10.5 dB at every frequency and no CML node carries more than 0.3 Vppd. The CTLE tails are biased by a constant-gm loop set against a resistor of the loads' kind, so the front end's gain holds over the resistor corners. A start-up feeds the loop from the supply until its mirror conducts, sensed against a share of the 50 µA reference, and is then switched off. Each interpolator mixes two quadrant clocks in 16 unit cells and holds no register. rx_logic drives its 16 thermometer enables and two quadrant selects from flip-flops and moves one of them a clk_word cycle, and a select changes only while its input carries no weight. The demux launches data[15:0] on the falling edge of clk_word.
+The termination string of each 50 Ω leg has eight taps 1.5 dB apart, from 0.159 to 0.534 of the pad swing, and the gain code that training sets on gsel0 to gsel7 picks the tap that CTLE 1 sees. The CTLE tails are biased by a constant-gm loop set against a resistor of the loads' kind, which does not hold the gain over the specification's ranges (9.5 dB of spread at 10 GHz in the design of commit 81623c8, design review finding MR-1, schematic), so the gain code takes up that spread. A start-up feeds the loop from the supply until its mirror conducts, sensed against a share of the 50 µA reference, and is then switched off. Each interpolator mixes two quadrant clocks in 16 unit cells and holds no register. rx_logic drives its 16 thermometer enables and two quadrant selects from flip-flops and moves one of them a clk_word cycle, and a select changes only while its input carries no weight. The demux launches data[15:0] on the falling edge of clk_word.
 
 ## 2. Results
 
