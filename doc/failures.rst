@@ -1209,6 +1209,154 @@ CI run of commit 141af25. A trim sink that follows CTLE 2 must also keep
 the smallest step at tt over (reach + 3 mV)/31, about 2.77 mV, and the
 crossings of note 3.23 stay in the pending list.
 
+3.25 The DAC step split again with the present front end
+--------------------------------------------------------
+
+The front end of notes 9.9 and 9.10 (CTLE tails at 4 uA a fin from Nbo,
+trim sinks of two stacked 2-fin devices on vbn) was split as in note 3.20,
+ss_cold against ss and ff_hot_low against ff. Each condition had DAC
+operating points at codes 16, 32 and 48 and a trip run of a slicer without
+mismatch at its own input common mode, and each crossing had a second trip
+run with the input moved until its trim offset equalled the locked
+corner's. The table below gives each term as the ratio of the crossing to
+the locked corner (schematic runs in ``build/split/base``).
+
+=========================================== ================ ================
+term                                        ss_cold / ss     ff_hot_low / ff
+=========================================== ================ ================
+ladder voltage per code (vdd)               1.000            0.905
+attenuation by the pull-ups                 1.007            0.993
+trim offset (mV)                            0.878            1.165
+                                            (-17.2 / +2.5)   (+7.1 / -13.6)
+gm ratio at equal trim offset               0.999            0.990
+step, codes 16 to 48 (mV)                   0.884            1.037
+                                            (2.664 / 3.015)  (3.192 / 3.079)
+=========================================== ================ ================
+
+The trim offset is still the largest term at both crossings. A 10 mV move
+of the input common mode changed the step by 0.67, 0.70 and 0.67 % a
+millivolt at ss, ff and ss_cold. The table below gives the operating point
+behind it at all seven conditions, from the same runs. The CTLE 2 drop is
+vdd less the slicer input common mode.
+
+================================ ======== ====== ====== ====== ======= ========== ========= ==========
+figure                           unit     tt     ss     ff     ss_cold ff_hot_low ss_rc_low ff_rc_high
+================================ ======== ====== ====== ====== ======= ========== ========= ==========
+slicer input common mode         V        0.5165 0.4582 0.5550 0.5074  0.4544     0.4635    0.5757
+trim common mode, code 32        V        0.5078 0.4607 0.5414 0.4902  0.4615     0.4567    0.5533
+trim offset                      mV       -8.7   +2.5   -13.6  -17.2   +7.1       -6.8      -22.4
+CTLE 2 drop                      mV       183.5  206.8  180.0  157.6   210.6      201.5     159.3
+trim cm under 0.853 vdd          mV       89.3   106.6  85.6   77.1    105.8      110.6     73.7
+step without mismatch            mV       2.997  3.015  3.079  2.664   3.192      2.829     2.918
+================================ ======== ====== ====== ====== ======= ========== ========= ==========
+
+The pull-ups and the ladder hold each trim node at 0.853 vdd at code 32,
+and the sink pulls it down through 21.75k times the resistor corner. The
+sink copies the tail current, so its drop follows CTLE 2's drop in
+proportion, and at about half its size it moves about half as many
+millivolts. The other half becomes trim offset. From ss to ss_cold the
+loop sets less tail current, CTLE 2's drop falls by 49.2 mV and the sink's
+by 29.5 mV, and the trim offset falls by 19.7 mV. At 0.67 to 0.70 % a
+millivolt, a step of 3.0 mV without mismatch at every condition needs a
+sink drop of CTLE 2's drop less 90 to 100 mV at each of the seven
+conditions, not a drop in proportion to it. The ladder sets the share
+that the sink can take. It holds the node about 100 mV (half of 32 codes'
+swing) under the pull-ups' level, so a larger sink needs more attenuation
+and a lower trim common mode to keep the step (note 3.26).
+
+3.26 DAC step at the crossed corners, third trial: the sink's share of the drop
+-------------------------------------------------------------------------------
+
+The trim offset was worked on through the sink and the pull-ups, and in
+three runs with a 12-fin trim pair, by trip runs of a slicer without
+mismatch at the seven conditions. The table
+below gives the steps in mV, with the largest over the smallest (schematic
+runs in ``build/split``, one folder a variant).
+A larger sink with larger pull-ups takes a larger share of CTLE 2's drop
+and narrows the spread, but the step falls with the trim common mode, and
+a sink sized back to 3.0 mV at tt gives the spread back. The 12-fin trim
+pair (``t12a`` to ``t12c``) gains no spread at the same sink. Part of the
+sink in rvt devices, whose current rises faster with temperature than the
+tails', lifts ss_cold and lowers ff_hot_low but takes ss_rc_low down,
+where vbn is 29 mV higher than at ss.
+
+======================= ===== ===== ===== ======= ========== ========= ========== ======
+pull-ups, sink          tt    ss    ff    ss_cold ff_hot_low ss_rc_low ff_rc_high spread
+======================= ===== ===== ===== ======= ========== ========= ========== ======
+30.8k, lvt 2+2 (base)   2.997 3.015 3.079 2.664   3.192      2.829     2.918      1.198
+45k, lvt 2+2            2.460 2.454 2.469 2.216   2.521      2.197     2.445      1.147
+45k, lvt 1+3            3.058 3.189 3.049 2.713   3.299      2.969     2.893      1.216
+60k, lvt 1+3            2.487 2.622 2.426 2.216   2.661      2.371     2.365      1.201
+45k, lvt 2+2, t12a      3.561 3.580 3.561 3.201   3.680      3.198     3.513      1.151
+45k, lvt 2+3, t12b      2.716 2.640 2.713 2.487   2.683      2.286     2.792      1.222
+30.8k, lvt 3+3, t12c    3.070 2.924 3.149 2.811   3.012      2.594     3.162      1.219
+30.8k, lvt 1+3, rvt 1+1 3.168 3.146 3.278 2.829   3.345      2.911     3.098      1.182
+36k, lvt 1+2, rvt 1+1   3.275 3.250 3.369 2.927   3.436      2.972     3.198      1.174
+42k, lvt 1+2, rvt 1+1   3.107 3.064 3.165 2.792   3.198      2.744     3.055      1.166
+45k, lvt 1+2, rvt 1+1   3.003 2.951 3.049 2.707   3.067      2.615     2.963      1.173
+50k, lvt 1+2, rvt 1+1   2.811 2.750 2.841 2.548   2.838      2.389     2.795      1.189
+======================= ===== ===== ===== ======= ========== ========= ========== ======
+
+The sink is written as the fins of its upper and lower stacked devices,
+both on vbn. The band leaves 1.09 for the spread over the conditions
+beside the eight slicers' own spread of about 1.12. The 45k pull-ups with
+an lvt stack of 1 and 2 fins and an rvt stack of 1 and 1 fin (same step as
+the base at tt) went through the dac bench at all seven conditions. The
+table below gives its figures against the present DAC, from the dac bench
+(``build/dacb/base_CORNER`` and ``build/dacb/t3_CORNER``), schematic. The
+step is that of the eight lane slicers from codes 16 to 48.
+
+============================== ======== ============== ============== ==============
+figure                         unit     present DAC    third trial    band
+============================== ======== ============== ============== ==============
+step, tt                       mV       2.823 to 3.134 2.802 to 3.162 2.7 to 3.3
+step, ss                       mV       2.844 to 3.156 2.765 to 3.101 2.7 to 3.3
+step, ff                       mV       2.890 to 3.232 2.829 to 3.220 2.7 to 3.3
+step, ss_cold                  mV       2.509 to 2.789 2.527 to 2.853 2.7 to 3.3
+step, ff_hot_low               mV       2.988 to 3.357 2.853 to 3.241 2.7 to 3.3
+step, ss_rc_low                mV       2.661 to 2.963 2.438 to 2.759 2.7 to 3.3
+step, ff_rc_high               mV       2.750 to 3.052 2.768 to 3.119 2.7 to 3.3
+single-code step, tt           mV       1.797 to 3.233 1.767 to 3.262 1.5 to 4.5
+single-code step, ss           mV       1.559 to 3.280 1.484 to 3.225 1.5 to 4.5
+single-code step, ff           mV       1.925 to 3.324 1.873 to 3.403 1.5 to 4.5
+single-code step, ss_cold      mV       (note 3.27)    1.553 to 2.949 1.5 to 4.5
+single-code step, ff_hot_low   mV       1.756 to 3.502 1.656 to 3.486 1.5 to 4.5
+single-code step, ss_rc_low    mV       1.027 to 3.122 0.899 to 2.976 1.5 to 4.5
+single-code step, ff_rc_high   mV       2.074 to 3.116 2.080 to 3.185 1.5 to 4.5
+============================== ======== ============== ============== ==============
+
+The present DAC's step at ss_cold is that of the model bench
+(``build/x1/ss_cold``), because the dac bench's levels there hold a wrong
+operating point (note 3.27). The trial brings ff_hot_low into the band and
+lifts ss_cold by 0.7 to 2.3 %, but it lowers the smallest step at tt from
+2.823 to 2.802 mV, which takes from the threshold spare, at ss it gives
+2.765 mV and a single-code step of 1.484 mV, under the 1.5 mV limit, and
+ss_rc_low falls to 2.438 mV. Fix: none. The DAC stays as in note 3.19, and
+the crossings stay in the pending list. The trim offset can follow CTLE
+2's drop in full only if the trim common mode is set from a replica of
+CTLE 2's output and not from a share of the tail current, because the
+ladder holds the trim node about 100 mV under the pull-ups' level.
+
+3.27 The dac bench's levels hold a wrong bit-driver state at ss_cold
+--------------------------------------------------------------------
+
+With the present DAC at ss_cold the levels deck gave 34.7 mV at code 36
+against 17.0 and 29.0 mV at codes 35 and 37, so the dac bench reported
+single-code steps of -2.939 and 9.199 mV. An operating point of code 36
+alone gives the same level with xb1 at 0.050 V and bp1 at 0.657 V while
+b1 is low, a wrong state of bit 1's driver (``build/dacb/chk36``). Note
+3.21 met the same state in bit 5's driver at ss, and note 3.23 in the trip
+search at ss_cold. In the same run dn1's trip point at code 48 is 50.05 mV,
+so its step reads 3.088 mV where the model bench gives 2.655 mV
+(``build/dacb/base_ss_cold``, ``build/x1/ss_cold``). Fix: none yet. The
+dac bench's figures at ss_cold are read only with the levels checked for
+a monotonic ladder.
+
+The same bench gives a single-code step of 1.027 mV at ss_rc_low, from
+code 31 to 32, where the trim levels step by 2.26 mV against about 6.1 mV
+elsewhere (``build/dacb/base_ss_rc_low``). This is the step that note 3.21
+traced to the 2-fin bit drivers, and it is 1.559 mV at ss.
+
 4. Clock path
 =============
 
