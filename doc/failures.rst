@@ -1269,10 +1269,9 @@ and a lower trim common mode to keep the step (note 3.26).
 
 The trim offset was worked on through the sink and the pull-ups, and in
 three runs with a 12-fin trim pair, by trip runs of a slicer without
-mismatch at the seven conditions. The table
-below gives the steps in mV, with the largest over the smallest (schematic
-runs in ``build/split``, one folder a variant).
-A larger sink with larger pull-ups takes a larger share of CTLE 2's drop
+mismatch at the seven conditions. The table below gives the steps in mV,
+with the largest over the smallest (schematic runs in ``build/split``, one
+folder a variant). A larger sink with larger pull-ups takes a larger share of CTLE 2's drop
 and narrows the spread, but the step falls with the trim common mode, and
 a sink sized back to 3.0 mV at tt gives the spread back. The 12-fin trim
 pair (``t12a`` to ``t12c``) gains no spread at the same sink. Part of the
@@ -1332,10 +1331,16 @@ lifts ss_cold by 0.7 to 2.3 %, but it lowers the smallest step at tt from
 2.823 to 2.802 mV, which takes from the threshold spare, at ss it gives
 2.765 mV and a single-code step of 1.484 mV, under the 1.5 mV limit, and
 ss_rc_low falls to 2.438 mV. Fix: none. The DAC stays as in note 3.19, and
-the crossings stay in the pending list. The trim offset can follow CTLE
-2's drop in full only if the trim common mode is set from a replica of
-CTLE 2's output and not from a share of the tail current, because the
-ladder holds the trim node about 100 mV under the pull-ups' level.
+the crossings stay in the pending list.
+
+The law that a sink must follow was checked with ideal current sinks in
+place of the vbn stack, set at each condition from the front end's
+operating point, in the same trip runs. A sink drop of CTLE 2's drop less
+95 mV gave steps of 2.969 to 3.162 mV over the seven conditions (spread
+1.065), highest at 0.735 V. With the drop also raised by 0.1 of the
+supply's rise above 0.7 V, the steps were 3.040 to 3.113 mV (spread 1.024,
+``build/split/ideal`` and ``ideal2``). A sink that copies the tail current
+cannot give the 95 mV less, because it follows the drop in proportion.
 
 3.27 The dac bench's levels hold a wrong bit-driver state at ss_cold
 --------------------------------------------------------------------
