@@ -2100,6 +2100,21 @@ code 2 on some seeds, whose least openings at 1e-12 over four seeds are
 stays at 24 steps, the logic bench judges the reach at the code kept on
 seed 1, and the sweep prints both limits.
 
+7.29 A window of even length reads one step past its length
+-----------------------------------------------------------
+
+The gain search's reach, 2 max(hi, -lo) + 1, is odd, so a window of even
+length reads one step more than its length even with its centre as near
+zero as it can lie, half a step off. On the ss gain fit, with h1 at -0.28
+mV, code 3's window was 24 steps long and read a reach of 25, so the
+search kept code 2 where it had kept code 3, with a noise-free eye of 70.4
+mV against 78.6 mV and a reach of 76.8 mV against 83.8 mV (``make
+logic-signoff``, ``build/logic/signoff/signoff.log``, model). Over four
+seeds code 2's least opening at 1e-12 on that fit was 0.225 UI against
+0.285 UI at code 3 (note 7.28). A limit of 24 steps acts as one of 23.
+Fix: none yet. An odd limit of 25, or the length plus |lo + hi| less one,
+would keep code 3 there.
+
 8. Kickback bench
 =================
 

@@ -82,6 +82,7 @@ module bringup_seq (
     logic              refine;          // second h1 search, at the centred phase
     logic              gauging;         // h1 sweep that measures a gain code's height
     logic [5:0]        gain_height;
+    logic [5:0]        gain_reach;      // height plus twice the centre's distance from zero
     logic              gain_open;
     logic [7:0]        gain_opened;     // codes whose sweep found an open window
     logic              gain_restart;    // new gain code, fresh time-out
@@ -351,6 +352,7 @@ module bringup_seq (
     // and a tie goes away from zero. The centre is then held inside the
     // error-free window, so done still means an open eye.
     logic signed [7:0] best_end;
+    logic signed [7:0] best_far;
     logic signed [7:0] best_span_end;
     logic signed [8:0] h1_sum;
     logic              h1_up;
@@ -359,6 +361,7 @@ module bringup_seq (
     logic              h1_fits;
 
     assign best_end      = best_start + $signed(best_length) - 8'sd1;
+    assign best_far      = best_end > -best_start ? best_end : -best_start;
     assign best_span_end = best_span_start + $signed(best_span_length) - 8'sd1;
     assign h1_sum        = 9'(best_span_start) + 9'(best_span_end);
     assign h1_up         = best_span_after < best_span_before
@@ -474,6 +477,7 @@ module bringup_seq (
             refine           <= 1'b0;
             gauging          <= 1'b0;
             gain_height      <= 6'd0;
+            gain_reach       <= 6'd0;
             gain_open        <= 1'b0;
             gain_opened      <= 8'd0;
             gain_restart     <= 1'b0;
@@ -676,6 +680,7 @@ module bringup_seq (
                             gain_height <= best_length == 8'd0 ? 6'd0
                                          : best_start == 8'(-H1_LAST) || best_end == 8'(H1_LAST)
                                          ? HEIGHT_FULL : best_length[5:0];
+                            gain_reach  <= best_length == 8'd0 ? 6'd0 : 6'({best_far, 1'b1});
                             gain_open   <= best_length != 8'd0 && {1'b0, best_length} >= needed;
                         end else if (best_length == 8'd0 || best_start == 8'(-H1_LAST) || best_end == 8'(H1_LAST)
                             || {1'b0, best_length} < needed) begin
@@ -686,9 +691,13 @@ module bringup_seq (
                             state <= H1_RANGE;
                     end
 
-                    // One code up while the height stays within the limit, and
+                    // One code up while the reach stays within the limit, and
                     // back one once it passes. Code 0 past the limit and code 7
                     // within it both stay, so the code never leaves 0 to 7.
+                    // The reach is the window's length plus twice its centre's
+                    // distance from zero, 2 max(end, -start) + 1, because the
+                    // DAC must cover |h1| and half the eye. A window at an end
+                    // of the sweep reads 63 for both.
                     GAIN_DECIDE: begin
                         gain_heights[gain_code] <= gain_height;
                         gain_tried              <= gain_tried + 4'd1;
@@ -700,7 +709,7 @@ module bringup_seq (
                         last_errors             <= 16'hFFFF;
                         gain_restart            <= 1'b1;
                         state                   <= H1_SEARCH;
-                        if (gain_height == HEIGHT_FULL || {2'b00, gain_height} > gain_limit) begin
+                        if (gain_reach == HEIGHT_FULL || {2'b00, gain_reach} > gain_limit) begin
                             gauging <= 1'b0;
                             if (gain_code != 3'd0) begin
                                 gain_code  <= gain_code - 3'd1;

@@ -110,16 +110,19 @@ run synthetic --fit tests/cases/model/synthetic.fit --out "$work/synthetic"
 check "pulse h1 of the synthetic fit is -4.520 mV" \
     awk -v pulse="$(value synthetic h1_pulse_mv)" 'BEGIN { exit !((pulse + 4.520) ^ 2 < 1e-6) }'
 
-# Gain codes: the code kept is the one below the first height past the
-# limit, and the heights grow with the code on this fit.
+# Gain codes: the search goes back one from the last code it measured, whose
+# reach passed the limit. No register holds the reach, which is never below
+# the height, so every code below the last has a height within the limit.
 run gain --fit tests/cases/link_gain/fit_tt.fit --out "$work/gain"
 check "gain fit trains to done" test "$(value gain done)" = 1
-check "gain fit keeps the code below the first height past the limit" \
+check "gain fit keeps the code below the last measured, all heights below it within the limit" \
     awk -v limit="$(value gain gain_limit)" -v code="$(value gain gain_code)" \
         -v tried="$(value gain gain_codes_tried)" -v steps="$(value gain gain_steps)" '
-        $1 ~ /^gain_height_steps_[0-7]$/ { k = substr($1, 19) + 0; if (first == "" && $3 > limit) first = k }
-        END { exit !(limit > 0 && first != "" && first > 0 && code == first - 1 && tried == first + 1 &&
-                     steps == first + 1) }' "$work/gain.out"
+        $1 ~ /^gain_height_steps_[0-7]$/ { height[substr($1, 19) + 0] = $3 }
+        END {
+            last = tried - 1
+            for (k = 0; k < last; k++) if (!(k in height) || height[k] > limit) bad = 1
+            exit !(limit > 0 && last > 0 && !bad && code == last - 1 && steps == last + 1) }' "$work/gain.out"
 check "gain fit heights grow with the code" \
     awk '$1 ~ /^gain_height_steps_[0-7]$/ { if (n++ && $3 <= last) bad = 1; last = $3 } END { exit bad || n < 2 }' \
         "$work/gain.out"

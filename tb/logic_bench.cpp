@@ -399,24 +399,35 @@ std::string describe(const GainSearch& search)
     return text;
 }
 
-// The code the rule gives on the heights read back: the highest whose
-// height is at most the limit, found stepping up from code 0, with code 0
-// kept when it already passes the limit.
+// The search compares each window's length plus twice its centre's distance
+// from zero with the limit, and no register holds that reach, so the rule is
+// judged as far as the heights allow. The reach is never below the height, so
+// every code below the last one measured has a height within the limit. The
+// last code measured either passed, where the search went back one (code 0
+// stays), or is code 7 within the limit. A height past the limit or at 63
+// means the code passed.
 std::string gain_rule_miss(const GainSearch& search)
 {
-    int passed = -1;
-    for (int code = 0; code < host::gain_codes && passed < 0; ++code) {
+    const int last = search.tried - 1;
+    std::string miss;
+    if (last < 0 || last >= host::gain_codes)
+        return "gain search read " + describe(search) + ", no code measured";
+    for (int code = 0; code < host::gain_codes; ++code) {
         const int height = search.heights[std::size_t(code)];
-        if (height == host::gain_height_full || height > search.limit)
-            passed = code;
+        const bool within = height != host::gain_height_full && height <= search.limit;
+        if (code < last && !within)
+            miss = join(miss, "code " + std::to_string(code) + " passed the limit but the search went on");
+        if (code > last && height != 0)
+            miss = join(miss, "code " + std::to_string(code) + " has a height but was not measured");
     }
-    const int code = passed < 0 ? host::gain_codes - 1 : std::max(passed - 1, 0);
-    const int tried = passed < 0 ? host::gain_codes : passed + 1;
-    const int steps = passed < 0 ? host::gain_codes - 1 : passed + (passed > 0 ? 1 : 0);
-    if (search.code == code && search.tried == tried && search.steps == steps)
-        return "";
-    return "gain search read " + describe(search) + ", the rule gives code " + std::to_string(code) + " after " +
-           std::to_string(steps) + " steps and " + std::to_string(tried) + " codes";
+    const int height = search.heights[std::size_t(last)];
+    const bool last_within = height != host::gain_height_full && height <= search.limit;
+    const bool kept_top = last == host::gain_codes - 1 && search.code == last && search.steps == last;
+    const bool went_back = search.code == std::max(last - 1, 0) && search.steps == last + (last > 0 ? 1 : 0);
+    if (!(went_back || (kept_top && last_within)))
+        miss = join(miss, "code " + std::to_string(search.code) + " after " + std::to_string(search.steps) +
+                              " steps does not follow from the last code measured, " + std::to_string(last));
+    return miss.empty() ? "" : "gain search read " + describe(search) + ": " + miss;
 }
 
 std::string gain_search_miss(host::Host& logic)
@@ -492,6 +503,21 @@ std::string train_gain_fit(const std::string& name, bool straddle = false)
 {
     return train_fit(name, load_fit(name, gain_fit_folder),
                      [straddle](host::Host& logic) { return gain_checks(logic, straddle); });
+}
+
+// On a fit with a large h1 the far edge passes the limit a code below the
+// height, so the search keeps the code under one whose height is within it.
+std::string gain_large_h1()
+{
+    return train_fit("large_h1", load_fit("large_h1", gain_fit_folder), [](host::Host& logic) {
+        const GainSearch search = read_gain(logic);
+        std::string miss = gain_checks(logic, false);
+        const std::size_t above = std::size_t(search.code) + 1;
+        if (above >= search.heights.size() || search.tried != search.code + 2 ||
+            search.heights[above] == host::gain_height_full || search.heights[above] > search.limit)
+            miss = join(miss, "the code above the one kept has no height within the limit, " + describe(search));
+        return miss;
+    });
 }
 
 // Every code below the limit and none open: cause 5 at the top code.
@@ -899,6 +925,7 @@ int main(int argc, char** argv)
         {"gain_ss", [] { return train_gain_fit("ss"); }},
         {"gain_ff", [] { return train_gain_fit("ff"); }},
         {"gain_straddle", [] { return train_gain_fit("straddle", true); }},
+        {"gain_large_h1", gain_large_h1},
         {"gain_no_code_opens", gain_no_code_opens},
         {"gain_host_held", [] { return gain_host_held(5); }},
         {"gain_restart_during_search", gain_restart_during_search},

@@ -324,8 +324,39 @@ module test_bringup;
         end
     endtask
 
-    // Code, steps and codes tried against the heights read back: the highest
-    // code whose height is at most GAIN_LIMIT, stepping up from code 0
+    // Error-free window of each gain code's sweep, taken from the sequencer
+    // as it judges the sweep. A restart clears them.
+    int window_low[8];
+    int window_length[8];
+
+    always @(posedge clk_word)
+        if (!rst_n || dut.sequencer.state.name() == "START")
+            for (int k = 0; k < 8; k++) begin
+                window_low[k]    = 0;
+                window_length[k] = -1;
+            end
+        else if (dut.sequencer.state.name() == "H1_DECIDE" && dut.sequencer.gauging) begin
+            window_low[dut.sequencer.gain_code]    = int'(dut.sequencer.best_start);
+            window_length[dut.sequencer.gain_code] = int'(dut.sequencer.best_length);
+        end
+
+    // Window length plus twice the distance of its centre from zero, 63 for
+    // a window at an end of the sweep
+    function automatic int gain_reach(input int code);
+        int low;
+        int high;
+        low  = window_low[code];
+        high = low + window_length[code] - 1;
+        if (window_length[code] <= 0)
+            return 0;
+        if (low == -31 || high == 31)
+            return 63;
+        return window_length[code] + (low + high < 0 ? -(low + high) : low + high);
+    endfunction
+
+    // Code, steps and codes tried against the windows of the sweeps: the
+    // highest code whose reach is at most GAIN_LIMIT, stepping up from code
+    // 0. GAIN_HEIGHT must hold each window's length.
     task automatic gain_follows_rule(output bit good, output int code);
         int limit;
         int steps;
@@ -334,22 +365,46 @@ module test_bringup;
         int expected;
         int tried;
         int moves;
+        bit heights_good;
         read_register(6'h1D, limit);
         read_register(6'h1E, code);
         read_register(6'h1F, steps);
         passed = -1;
+        heights_good = 1'b1;
         for (int k = 0; k < 8; k++) begin
             read_register(6'(8'h28 + k), height);
-            if (passed < 0 && (height == 63 || height > limit))
+            if (window_length[k] >= 0) begin
+                $display("     gain code %0d: window %0d to %0d, height %0d, reach %0d", k, window_low[k],
+                         window_low[k] + window_length[k] - 1, height, gain_reach(k));
+                if (height != (gain_reach(k) == 63 ? 63 : window_length[k]))
+                    heights_good = 1'b0;
+            end else if (height != 0)
+                heights_good = 1'b0;
+            if (passed < 0 && window_length[k] >= 0 && gain_reach(k) > limit)
                 passed = k;
         end
         expected = passed < 0 ? 7 : (passed > 0 ? passed - 1 : 0);
         tried = passed < 0 ? 8 : passed + 1;
         moves = passed < 0 ? 7 : passed + (passed > 0 ? 1 : 0);
         good = code == expected && (steps >> 4) == tried && (steps & 15) == moves
-            && gain_sel == 8'(1 << code);
+            && gain_sel == 8'(1 << code) && heights_good;
         $display("     gain code %0d, %0d steps, %0d codes tried, the rule gives %0d", code, steps & 15,
                  steps >> 4, expected);
+    endtask
+
+    // The search kept `wanted`, although the next code's height was within
+    // GAIN_LIMIT and so its reach alone sent the search back.
+    task automatic gain_kept_below_height(input string name, input int wanted);
+        int limit;
+        int kept;
+        int steps;
+        int height;
+        read_register(6'h1D, limit);
+        read_register(6'h1E, kept);
+        read_register(6'h1F, steps);
+        read_register(6'(8'h28 + wanted + 1), height);
+        report({name, ": code kept below a height within the limit"},
+               kept == wanted && (steps >> 4) == wanted + 2 && height <= limit && gain_reach(wanted + 1) > limit);
     endtask
 
     // trained case: done, trims, h1 in a range, centred code, time
@@ -727,6 +782,19 @@ module test_bringup;
         expect_trained("gain: code 7 within the limit", -2, 0);
         read_register(6'h1E, value);
         report("gain: code 7 within the limit stays at code 7", value == 7 && gain_sel == 8'b1000_0000);
+
+        // The reach decides where the height alone would not: at code 2 the
+        // window is within GAIN_LIMIT but its far edge passes it, so the
+        // search goes back to code 1. Once above zero, once below.
+        set_lane(15.0, 3.0, 1'b1, 3.2, -2.1, 0.4, 5.3, -6.2, 1.1, -3.4, 7.0);
+        train(64);
+        expect_trained("gain: h1 +3 steps", 1, 3);
+        gain_kept_below_height("gain: h1 +3 steps", 1);
+
+        set_lane(15.0, -2.5, 1'b1, 3.2, -2.1, 0.4, 5.3, -6.2, 1.1, -3.4, 7.0);
+        train(64);
+        expect_trained("gain: h1 -2.5 steps", -3, -1);
+        gain_kept_below_height("gain: h1 -2.5 steps", 1);
 
         // A code written by the host skips the search.
         held_gain = 5;

@@ -10,11 +10,15 @@ out=tests/cases/link_gain
 
 # Writes SOURCE with pulse_code 0 to 7, code k's pulse the source pulse times
 # SCALE x 10^((k - 3) x DB / 20), or SCALE alone where DB is 0. The pulse line
-# becomes code 3's, and h0_mv and h1_mv are scaled as it is.
+# becomes code 3's, and h0_mv and h1_mv are scaled as it is. With SHARE given,
+# the samples within half a UI of the h1 cursor, one UI after the largest
+# sample, first move by one amount that sets the cursor to SHARE times the
+# largest sample, as LinkModel::set_h1_mv does, and h1_mv moves with them.
 write_fit() {
-    local source=$1 target=$2 scale=$3 db=$4 purpose=$5
+    local source=$1 target=$2 scale=$3 db=$4 purpose=$5 share=${6:-}
     [ -r "$source" ] || { echo "make_fits.sh: cannot read $source" >&2; exit 1; }
-    awk -v scale="$scale" -v db="$db" -v source="$source" -v target="$target" -v purpose="$purpose" '
+    awk -v scale="$scale" -v db="$db" -v source="$source" -v target="$target" -v purpose="$purpose" \
+        -v share="$share" '
         function factor(code) { return scale * exp(log(10) * (code - 3) * db / 20) }
         function scaled(code,    i, line) {
             line = ""
@@ -35,9 +39,28 @@ write_fit() {
         !body && /^# fit_[a-z]+\.fit / { next }
         !body && /^#/ { print; next }
         { body = 1 }
-        $1 == "h0_mv" || $1 == "h1_mv" { printf "%s %.3f\n", $1, $2 * factor(3); next }
+        $1 == "ui_ps" { ui = $2 }
+        $1 == "pulse_step_ps" { step = $2 }
+        $1 == "h0_mv" { printf "%s %.3f\n", $1, $2 * factor(3); next }
+        $1 == "h1_mv" { printf "%s %.3f\n", $1, ($2 + shift) * factor(3); next }
         $1 == "pulse" {
             if (NF < 3) { print "make_fits.sh: " source " holds no pulse" > "/dev/stderr"; exit 1 }
+            if (share != "") {
+                if (!(ui > 0 && step > 0)) {
+                    print "make_fits.sh: " source " gives ui_ps and pulse_step_ps after the pulse" > "/dev/stderr"
+                    exit 1
+                }
+                peak = 2
+                for (i = 3; i <= NF; i++) if ($i > $peak) peak = i
+                cursor = peak + ui / step
+                if (cursor + ui / (2 * step) > NF) {
+                    print "make_fits.sh: " source " ends before its h1 cursor" > "/dev/stderr"
+                    exit 1
+                }
+                shift = share * $peak - $cursor
+                for (i = 2; i <= NF; i++)
+                    if (i - cursor >= -ui / (2 * step) && i - cursor < ui / (2 * step)) $i += shift
+            }
             print "pulse" scaled(3)
             print "gain_reference 3"
             for (code = 0; code < 8; code++) print "pulse_code " code scaled(code)
@@ -65,6 +88,12 @@ done
 # GAIN_LIMIT's reset value.
 write_fit "$source_folder/fit_tt.fit" "$out/fit_straddle.fit" 0.668 1.5 \
     "codes 1.5 dB apart at 0.668 of the source pulse, codes 5 and 6 either side of GAIN_LIMIT."
+
+# The ff pulse with h1 at -17 % of the largest sample at every code, as the
+# CTLE leaves it at ff with R and C at 1.15. Its windows lie off zero, so the
+# reach passes GAIN_LIMIT a code below the height.
+write_fit "$source_folder/fit_ff.fit" "$out/fit_large_h1.fit" 1 1.5 \
+    "codes 1.5 dB apart around the source pulse at code 3, h1 at -0.17 of the largest sample." -0.17
 
 # A gain code that moves nothing, on an eye that the coarse scan opens and
 # no h1 window of MIN_WIDTH steps does.
