@@ -126,12 +126,14 @@ run_crossing() {
         for figure in reach_max_mv reach_spare_mv reach_seeds dac_step_min_mv dac_step_max_mv; do
             put "$figure" "$folder/reach.log" || return 1
         done
-        for figure in slicer_noise_transient_mv_rms slicer_noise_fit_mv_rms slicer_cm_v \
-            ctle1_tail_headroom_mv ctle1_pair_headroom_mv ctle2_tail_headroom_mv ctle2_pair_headroom_mv; do
+        for figure in slicer_noise_transient_mv_rms slicer_noise_fit_mv_rms slicer_cm_v; do
             put "$figure" "$log" || return 1
         done
         if [ "$mode" = model ]; then
-            put superposition_error_pct "$log" || return 1
+            for figure in superposition_error_pct ctle1_tail_headroom_mv ctle1_pair_headroom_mv \
+                ctle2_tail_headroom_mv ctle2_pair_headroom_mv; do
+                put "$figure" "$log" || return 1
+            done
         else
             for figure in prbs_errors eye_height_mv eye_width_ui; do put "$figure" "$log" "lane_$figure" || return 1; done
         fi
@@ -151,14 +153,14 @@ table() {
         [ -r "$folder/$name/summary.log" ] || { echo "crossings.sh: no summary of $name in $folder" >&2; return 1; }
     done
     awk -v names="$*" -v folder="$folder" '
-        function get(name, key,   line, fields, v) {
+        function get(name, key, optional,   line, fields, v) {
             v = ""
             while ((getline line < (folder "/" name "/summary.log")) > 0) {
                 split(line, fields, " ")
                 if (fields[1] == key && fields[2] == "=") v = fields[3]
             }
             close(folder "/" name "/summary.log")
-            if (v == "") { printf "crossings.sh: %s lacks %s\n", name, key > "/dev/stderr"; failed = 1 }
+            if (v == "" && !optional) { printf "crossings.sh: %s lacks %s\n", name, key > "/dev/stderr"; failed = 1 }
             return v
         }
         function cell(name, row) {
@@ -171,6 +173,8 @@ table() {
             if (row == 7) return sprintf("%.1f", get(name, "reach_spare_mv"))
             if (row == 8) return sprintf("%.2f-%.2f", get(name, "dac_step_min_mv"), get(name, "dac_step_max_mv"))
             if (row == 9) return sprintf("%.2f", get(name, "slicer_noise_transient_mv_rms"))
+            # the lane bench runs no front-end PRBS deck
+            if ((row == 10 || row == 11) && get(name, "lane_prbs_errors", 1) != "") return "not run"
             if (row == 10) return sprintf("%.0f, %.0f", get(name, "ctle1_tail_headroom_mv"), get(name, "ctle2_tail_headroom_mv"))
             if (row == 11) return sprintf("%.0f, %.0f", get(name, "ctle1_pair_headroom_mv"), get(name, "ctle2_pair_headroom_mv"))
         }
