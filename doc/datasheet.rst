@@ -174,12 +174,13 @@ cause meaning                                                           index
 1     a slicer never trips, its counts not seen on both sides of half   slicer
       inside codes 0 to 63
 2     trim + h1 of an upper slicer or trim - h1 of a lower slicer       the slicer furthest
-      leaves codes 0 to 63                                              outside
+      leaves codes 0 to 63, at the h1 search or at the gain search's    outside
+      last measured code when no code below it opened
 3     no error-free window of MIN_WIDTH codes, or no h1 window with a   step 3, 4 or 5
       wall on each side between -31 and +31 steps
 4     the step's time-out (TIMEOUT units, see section 5) expired        step
 5     the gain code that the search ends on has no h1 window of         gain code
-      MIN_WIDTH steps
+      MIN_WIDTH steps, and no window's centre lies beyond the codes
 ===== ================================================================= ===================
 
 4.2 Gain code
@@ -191,24 +192,38 @@ and every restart select the middle code 3, at which calibration and the
 coarse phase scan run. The tap lies ahead of cal_short's switch, so a code
 leaves the calibrated offsets as they were and no recalibration follows.
 
-At the coarse phase, the search sweeps h1 from -31 to +31 steps and takes
-the length of the error-free window as the eye's height, in DAC steps,
-first at code 0. The code steps up by one while the height is at most
-GAIN_LIMIT, and once a height passes it the code goes back one and the
-search ends, so it always ends and never leaves codes 0 to 7 or wraps.
-Code 0 is kept when its height already passes the limit, and code 7 when
-its height is still within it. A window that reaches an end of the sweep
-reads 63 and passes every limit. The h1 search then runs at the chosen
-code. With GAIN_CTRL bit 3 set, the code in bits 2:0 is applied after the
-coarse scan and no search runs, for bring-up and for repeatable margin
-scans. GAIN_CODE, GAIN_STEPS and GAIN_HEIGHT0-7 hold the results, and a
-restart clears them.
+At the coarse phase, the search sweeps h1 from -31 to +31 steps, first at
+code 0, and takes the error-free window's length as the eye's height
+(GAIN_HEIGHT0-7) and its reach, 2 max(hi, -lo) + 1 for a window from lo to
+hi, as the figure that it compares with GAIN_LIMIT. The reach is the
+window's length plus twice its centre's distance from zero, so it bounds
+the far threshold, |h1| plus half the eye, and not the height alone
+(design failures, note 9.12). The code steps up by one while the reach is
+at most GAIN_LIMIT, and once a reach passes it the code goes back one and
+the search ends, so it always ends and never leaves codes 0 to 7 or wraps.
+Code 0 is kept when its reach already passes the limit, and code 7 when its
+reach is still within it. A window that reaches an end of the sweep reads
+63 and passes every limit. The reach is odd, so an even limit acts as the
+odd one below it, and the reset value of 24 keeps every window whose far
+edge lies within 11 steps of zero (design failures, note 7.29). The h1
+search then runs at the chosen code. When the search would end on a code
+that found no open window, training ends in fail: with cause 2 when the
+window of the code measured last has its centre beyond a slicer's codes,
+because the DAC's range then cut the windows below it, and with cause 5
+otherwise (design failures, note 7.30). With GAIN_CTRL bit 3 set,
+the code in bits 2:0 is applied after the coarse scan and no search runs,
+for bring-up and for repeatable margin scans. GAIN_CODE, GAIN_STEPS and
+GAIN_HEIGHT0-7 hold the results, and a restart clears them.
 
-GAIN_LIMIT's reset value of 24 steps is 82 mV at the largest DAC step of
-3.3 mV. Noise shortens the window, which read the eye 7 to 34 mV short of
-its noise-free height over 60 seeds on the fits of ``tests/cases/link_gain``
-(``make logic-gain-sweep``, model), so the noise-free eye at the code kept
-can pass 82 mV.
+At the reset value the window's far edge lies within 11 steps of zero,
+36.3 mV at the largest DAC step of 3.3 mV, beside the 46.3 mV that the
+threshold_reach row's 85 mV leaves after the slicer bench's 38.7 mV offset
+before trim. Noise shortens the window, which read the eye 7 to 34 mV short
+of its noise-free height over 60 seeds on the fits of
+``tests/cases/link_gain`` (``make logic-gain-sweep``, model), so the
+noise-free eye at the code kept can lie further out than its window, and
+the threshold reach is judged on the model at every corner and crossing
+(sections 6 and 9).
 
 4.3 Interpolator codes
 ----------------------
@@ -254,7 +269,7 @@ address     name        access       reset      content
 0x1A        WORDS_LOG2  rw           6          words counted a point, as a power of two (above 15 acts as 15)
 0x1B        TIMEOUT     rw           64         time-out of each step, in units of 1024 cycles, or of 16 x 2^WORDS_LOG2 cycles above WORDS_LOG2 = 6
 0x1C        GAIN_CTRL   rw           0x03       bits 2:0 code held for training, bit 3 holds it and skips the gain search
-0x1D        GAIN_LIMIT  rw           24         largest eye height kept by the gain search, in DAC steps
+0x1D        GAIN_LIMIT  rw           24         largest reach, 2 max(hi, -lo) + 1, kept by the gain search, in DAC steps
 0x1E        GAIN_CODE   r            3          applied gain code
 0x1F        GAIN_STEPS  r            0x00       bits 3:0 code steps of the search, bits 7:4 codes measured
 0x20        SCAN_CODE   rw           0          phase 0's code of a scan point, the others 16k on

@@ -2265,8 +2265,35 @@ mV against 78.6 mV and a reach of 76.8 mV against 83.8 mV (``make
 logic-signoff``, ``build/logic/signoff/signoff.log``, model). Over four
 seeds code 2's least opening at 1e-12 on that fit was 0.225 UI against
 0.285 UI at code 3 (note 7.28). A limit of 24 steps acts as one of 23.
-Fix: none yet. An odd limit of 25, or the length plus |lo + hi| less one,
-would keep code 3 there.
+An odd limit of 25, or the length plus |lo + hi| less one, would keep code
+3 there. Fix: the rule is kept and described as it acts. The reach counts
+the thresholds symmetric about zero that the window needs, so it bounds
+the far edge, which the DAC must cover, at 11 steps with the reset value of
+24, and a limit one step higher would let every corner and crossing keep a
+code 1.5 dB higher, where ff with 0.665 V and 100 C already reaches 80.6 mV
+of the threshold_reach row's 85 mV (make crossings on commit d3e878c,
+model). In the model bench of that commit tt, ss and ff train to codes 3,
+3 and 4. The datasheet's section 4.2 and register table give the rule and
+the odd reach.
+
+7.30 Two range cases ended in cause 5 where cause 2 was expected
+----------------------------------------------------------------
+
+On the fits of the model bench of commit d3e878c, which hold eight gain
+codes' pulses, the logic bench's cases trim_plus_h1_beyond_range and
+trim_60_plus_h1_beyond_range, which trim up1 near code 60 and set h1 to
++30 mV, ended in fail with cause 5 at codes 2 and 0 instead of cause 2 at
+up1 (``make logic-signoff`` in a clone of that commit, model). With up1
+held at code 63 from an h1 of 3 steps on, the gain search's sweep finds no
+window at a code whose half eye is under 7 steps, and a full window, with
+its far edge past the limit, at the first code whose half eye is wider, so
+the search goes back to a code that never opened and ends in cause 5. The
+eye is open at every code; what closes the low codes is up1's range. Fix:
+when the search would end on a code that found no open window, it fails
+with cause 2 at the slicer that sets the range's end if the window of the
+code measured last has its centre beyond the range, and with cause 5
+otherwise. Both cases then end in cause 2 at up1, and all 35 cases pass
+(``build/logic/bench2.log``, model, on the committed fits).
 
 8. Kickback bench
 =================

@@ -370,6 +370,14 @@ module bringup_seq (
     assign h1_held       = h1_centre < best_start ? best_start : h1_centre > best_end ? best_end : h1_centre;
     assign h1_fits       = h1_pick >= h_low && h1_pick <= h_high;
 
+    // A gauged window whose centre lies beyond a slicer's codes, and the
+    // slicer that sets that end of the range.
+    logic              range_cut;
+    logic [2:0]        range_index;
+
+    assign range_cut   = gain_reach != 6'd0 && !h1_fits;
+    assign range_index = h1_pick < h_low ? low_index : high_index;
+
     // ------------------------------------------------------------------------
     // Offset calibration decisions
     // ------------------------------------------------------------------------
@@ -697,7 +705,11 @@ module bringup_seq (
                     // The reach is the window's length plus twice its centre's
                     // distance from zero, 2 max(end, -start) + 1, because the
                     // DAC must cover |h1| and half the eye. A window at an end
-                    // of the sweep reads 63 for both.
+                    // of the sweep reads 63 for both. The reach is odd, so an
+                    // even limit acts as the odd one below it. When the search
+                    // would end with no open code but this code's window has
+                    // its centre beyond a slicer's codes, the DAC's range is
+                    // what closed the codes below, and cause 2 names it.
                     GAIN_DECIDE: begin
                         gain_heights[gain_code] <= gain_height;
                         gain_tried              <= gain_tried + 4'd1;
@@ -716,16 +728,16 @@ module bringup_seq (
                                 gain_steps <= gain_steps + 4'd1;
                                 if (!gain_opened[gain_code - 3'd1]) begin
                                     state       <= FAILED;
-                                    cause       <= CAUSE_GAIN;
-                                    cause_index <= gain_code - 3'd1;
+                                    cause       <= range_cut ? CAUSE_RANGE : CAUSE_GAIN;
+                                    cause_index <= range_cut ? range_index : gain_code - 3'd1;
                                 end
                             end
                         end else if (gain_code == 3'd7) begin
                             gauging <= 1'b0;
                             if (!gain_open) begin
                                 state       <= FAILED;
-                                cause       <= CAUSE_GAIN;
-                                cause_index <= 3'd7;
+                                cause       <= range_cut ? CAUSE_RANGE : CAUSE_GAIN;
+                                cause_index <= range_cut ? range_index : 3'd7;
                             end
                         end else begin
                             gain_code  <= gain_code + 3'd1;
@@ -737,7 +749,7 @@ module bringup_seq (
                         if (!h1_fits) begin
                             state       <= FAILED;
                             cause       <= CAUSE_RANGE;
-                            cause_index <= h1_pick < h_low ? low_index : high_index;
+                            cause_index <= range_index;
                         end else begin
                             if (refine)
                                 state <= APPLY;

@@ -72,10 +72,11 @@ module rx_regs (
     localparam logic [5:0] PRBS_ERR_HI = 6'h26;
     localparam logic [5:0] PRBS_CTRL   = 6'h27;
 
-    // 24 steps are at most 82 mV at the largest DAC step of 3.3 mV. The h1
-    // window reads the eye 7 to 34 mV short of its noise-free height, so a
-    // code can be kept whose noise-free eye passes 82 mV (make
-    // logic-gain-sweep, model).
+    // The gain search compares the odd reach 2 max(hi, -lo) + 1 with the
+    // limit, so 24 keeps a window's far edge within 11 steps of zero, 36.3 mV
+    // at the largest DAC step of 3.3 mV. The h1 window reads the eye 7 to 34
+    // mV short of its noise-free height, so the noise-free eye can lie
+    // further out (make logic-gain-sweep, model).
     localparam logic [7:0] LIMIT_RESET = 8'd24;
 
     // code registers by group

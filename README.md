@@ -79,7 +79,7 @@ Both commands install the Debian packages that they use (`.ci/deps.sh`). ngspice
 
 ## 4. rx_logic
 
-rx_logic trains the lane by itself after the release of rst_n, in one clock domain on clk_word. Offset calibration shorts the CTLE input (cal_short) and binary-searches each slicer's code for equal ones and zeros, the four upper slicers under force_up and then the four lower under force_dn. A coarse phase scan at the middle gain code follows. The gain code (gain_sel[7:0], one-hot) then steps up from code 0 while the eye's height, the error-free window of an h1 sweep at the coarse phase, stays within GAIN_LIMIT, and goes back one once a height passes it. A code written to GAIN_CTRL can be held instead. A signed h1 search follows at that code, then a fine phase scan that centres the phase between the walls of its error-free window, and the h1 search again at the final phase. Every count waits for the interpolators to reach their codes and then counts PRBS-7 errors over 2^WORDS_LOG2 words. The checker counts an error for every run of seven zeros, so a stuck input never reads as open. Calibration keeps the nearer of the search's result and the code above it, and the h1 search counts a point with one wrong bit as clean, because the checker flags one wrong bit three times. h1 is set at the centre of the longest span of points that count fewer errors than words, held inside the error-free window. Training ends in done only after both walls of the phase window and of the h1 window have been seen, so done always means an open eye. The worst case of the module tests (`make logic-tests`) takes 63,193 cycles (50.6 µs) with three coarse attempts and all eight gain codes measured, and training on the gain fits of `tests/cases/link_gain` takes 34.4 to 38.6 µs (model, `make logic-signoff` on commit 8885cba, `build/logic/signoff/signoff.log`).
+rx_logic trains the lane by itself after the release of rst_n, in one clock domain on clk_word. Offset calibration shorts the CTLE input (cal_short) and binary-searches each slicer's code for equal ones and zeros, the four upper slicers under force_up and then the four lower under force_dn. A coarse phase scan at the middle gain code follows. The gain code (gain_sel[7:0], one-hot) then steps up from code 0 while the reach of the error-free window of an h1 sweep at the coarse phase, its length plus twice its centre's distance from zero, stays within GAIN_LIMIT, and goes back one once a reach passes it; a search that would end on a code with no open window fails with cause 2 when the DAC's range cut the windows, and with cause 5 otherwise. A code written to GAIN_CTRL can be held instead. A signed h1 search follows at that code, then a fine phase scan that centres the phase between the walls of its error-free window, and the h1 search again at the final phase. Every count waits for the interpolators to reach their codes and then counts PRBS-7 errors over 2^WORDS_LOG2 words. The checker counts an error for every run of seven zeros, so a stuck input never reads as open. Calibration keeps the nearer of the search's result and the code above it, and the h1 search counts a point with one wrong bit as clean, because the checker flags one wrong bit three times. h1 is set at the centre of the longest span of points that count fewer errors than words, held inside the error-free window. Training ends in done only after both walls of the phase window and of the h1 window have been seen, so done always means an open eye. The worst case of the module tests (`make logic-tests`) takes 63,193 cycles (50.6 µs) with three coarse attempts and all eight gain codes measured, and training on the gain fits of `tests/cases/link_gain` takes 34.4 to 38.6 µs (model, `make logic-signoff` on commit 8885cba, `build/logic/signoff/signoff.log`).
 
 Training ends with done, or with fail and a cause. The causes, the ports and the register map are given in the datasheet, sections 3 to 5.
 
