@@ -442,21 +442,22 @@ repaired logic, no receiver jitter               0.356  0.202  0.381
 repaired logic, receiver jitter, new inverters   0.409  0.158  0.424
 ================================================ ====== ====== ======
 
-The logic bench closes rx_logic's loops around the model in 34 cases on
-the fits in ``tests/cases/link`` and ``tests/cases/link_gain``, and all 34
-pass (``make logic-signoff`` on commit 8885cba, model,
-``build/logic/signoff/signoff.log``). Among them are scans of a lane whose
-training failed or timed out, training at the largest count length, which
-takes 22,722,894 cycles with all eight gain codes measured, training of
-each corner's fit with the slicer's noise at 0.1 mV, an upper slicer with
--40 mV of offset at +30 mV of h1, which trains at trim 46, and six slicers
-whose equal point lies one, two or three steps beyond either end of the
-DAC, which end in cause 1. Every training case judges H1 against the h1 at
-the trained phase. The bench also trains 880 seeded runs (200 each at +30,
--4.5, +15 and -15 mV of h1 on the tt fit and 40 on each of the ss and ff
-fits at their own h1) and counts those whose h1 ends more than one DAC step
-from the h1 at the trained phase. One run of 880 misses (0.11 %), against
-an aim of 2 %, printed as the stretch row h1_search_misses. The search that
+The logic bench closes rx_logic's loops around the model in 35 cases on
+the fits in ``tests/cases/link`` and ``tests/cases/link_gain``, and all 35
+pass (model, logic bench of the CI run of commit 66a20de). Among them are
+scans of a lane whose training failed or timed out, training at the
+largest count length, which takes 18,591,476 cycles with six gain codes
+measured, training of each corner's fit with the slicer's noise at 0.1 mV,
+an upper slicer with -40 mV of offset at +30 mV of h1, which trains at trim
+46, two upper slicers trimmed near code 60 at +30 mV of h1, which end in
+cause 2, and six slicers whose equal point lies one, two or three steps
+beyond either end of the DAC, which end in cause 1. Every training case
+judges H1 against the h1 at the trained phase. The bench also trains 880
+seeded runs (200 each at +30, -4.5, +15 and -15 mV of h1 on the tt fit and
+40 on each of the ss and ff fits at their own h1) and counts those whose h1
+ends more than one DAC step from the h1 at the trained phase. None of the
+880 misses, against an aim of 2 %, printed as the stretch row
+h1_search_misses. The search that
 centred on the error-free window alone missed 43 of 880 runs on the fits
 of commit 6f028b2, 27 of them at +30 mV, because a few error counts set
 that window's walls (design failures, note 7.23).
@@ -473,16 +474,19 @@ case                heights read, codes 0 up   code kept noise-free    reach (mV
                     (DAC steps)                          eye (mV)
 =================== ========================== ========= ============= ===========
 tt                  12 14 18 22 26             3         82.5          82.9
-ss                  12 15 20 24 29             3         78.6          83.8
+ss                  12 15 20 24                2         70.4          76.8
 ff                  11 13 16 20 23 29          4         86.2          81.8
 straddle            6 8 11 14 17 20 26         5         77.6          80.5
+large h1            10 12 16 19 23             3         71.8          80.8
 closed              4 4 3 4 4 2 4 4            cause 5   none          none
 code 5 held         none                       5         not judged    not judged
 restart at code 1   11 15 18 20 27             3         82.5          82.9
 =================== ========================== ========= ============= ===========
 
-The tt and ss fits train in 34.4 us and the ff fit in 38.6 us, and the
-worst training of the module tests, with
+The ss gain fit keeps code 2, because code 3's window of 24 steps reads a
+reach of 25 (design failures, note 7.29). The tt fit trains in 34.4 us, the
+ss fit in 30.1 us, the ff fit in 38.6 us and the straddle fit in 42.9 us,
+and the worst training of the module tests, with
 three coarse attempts and all eight codes measured, takes 63,193 cycles
 (50.6 us, ``make logic-tests``, Icarus). Over 60 seeds the h1 window of a
 code spreads over up to five steps (``make logic-gain-sweep``,
@@ -802,15 +806,22 @@ flow_routed.png             routed rx_logic, metals 2 to 7                      
 =================
 
 The items below are not met or not built, and each stands in the pending
-list, which CI prints in full.
+list, which CI prints in full. The figures are those of the CI run of
+commit 66a20de unless another run is named.
 
-- The slicer's input-referred noise is 2.63, 3.58 and 2.68 mV rms at tt,
-  ss and ff by the transient measurement against the plan's 2 mV (section
-  6.2). The opening at 1e-12 is met at every corner with it and with the
-  receiver's clock jitter, at ss by 0.008 UI (section 6.3).
-- The crossed-corner cases of section 9.
-- Aims: CI in 30 minutes, the lane at 2 CPU seconds a bit or less, the
-  interpolator's INL near 2 ps at every corner (2.74 ps at ff), and an h1
-  that the DFE removes (h1 is -5.3 to +0.3 mV on this channel, and the
-  pulse near its peak carries a few mV of kickback, design failures, note
-  5.11).
+- The DAC step leaves 3 mV +-10 % at ss at 0 C (2.51 to 2.79 mV) and at ff
+  with 0.665 V and 100 C (2.99 to 3.35 mV), and the single-code step at ss
+  with R and C at 0.85 is 1.027 mV against 1.5 mV (section 9 and design
+  failures, notes 3.26 and 3.27, schematic).
+- Three rows keep less than 3 % of their limit: the largest DAC step at ff
+  (3.232 mV against 3.3 mV), the stacked opening at ss, a stretch row
+  (0.148 UI against 0.15 UI), and the interpolator's falling-edge and
+  clk_word periods (0.4 to 2.4 %).
+- The planted fault slicer_cint_unit is no longer caught by the opening
+  row, because the gain code recovers the eye under it (0.186 UI at ss).
+- Aims: CI in 30 minutes (3,350 s), the lane at 2 CPU seconds a bit or
+  less (2.16 at tt), the interpolator's INL near 2 ps at every corner (2.74
+  ps at ff), the slicer's noise near 2 mV (2.07 to 2.95 mV rms by the
+  transient measurement), and an h1 that the DFE removes (h1 is -2.0 to
+  -0.7 mV at the trained codes, and the pulse near its peak carries a few
+  mV of kickback, design failures, note 5.11).

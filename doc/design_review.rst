@@ -694,7 +694,9 @@ for that code (CP-1) is listed with it. Rows that stay open are in
        1 % (the smallest single-code DAC step at ss, the margin scan's
        agreement at ff and the smallest DAC step at ss).
      - medium
-     - See section 6.1 and ``signoff/pending``.
+     - The DAC and front end as in section 6.1, which gives each row's
+       figure and what moved it; rows still under 3 % are in
+       ``signoff/pending``.
      - The rows themselves, with 3 % of each limit to spare at every
        corner or a pending row with the figure.
    * - CP-1
@@ -710,3 +712,50 @@ for that code (CP-1) is listed with it. Rows that stay open are in
        gain_host_held and gain_restart_during_search, the corners' own
        codes (gain_tt, gain_ss, gain_ff), and threshold_reach at every
        corner and crossing on the trained code.
+
+6.1 Margins on the rows of MR-6
+-------------------------------
+
+The rows that MR-6 named are listed below, in the CI run of commit 81623c8
+that the review read and in the CI run of commit 66a20de, at the corner
+where each is closest (schematic, and model for the agreement). The DAC's
+ladder and bit drivers are those of design failures, note 3.19 in both
+runs, and its trim sinks follow the CTLE tails' new density (note 3.25).
+The three trials that centred its step over the corners were withdrawn
+(notes 3.21, 3.22 and 3.26). The front end of notes 9.9 and 9.10 and the
+gain code moved the slicer's input common mode and the eye, and with them
+every row below.
+
+================================== ======= ============ ============ ======= ==========
+row                                limit   commit       commit       spare   state
+                                           81623c8      66a20de
+================================== ======= ============ ============ ======= ==========
+smallest single-code DAC step      1.5     1.507 (ss)   1.559 (ss)   3.9 %   met
+smallest DAC step                  2.7     2.756 (ss)   2.823 (tt)   4.6 %   met
+largest DAC step                   3.3     3.259 (ff)   3.232 (ff)   2.1 %   pending
+margin scan against the eye (%)    20      19.79 (ff)   14.76 (tt)   26 %    met
+largest threshold reach (mV)       85      82.67 (tt)   80.58 (ff)   5.2 %   met
+================================== ======= ============ ============ ======= ==========
+
+The largest DAC step keeps 2.1 % and stands in ``signoff/pending`` as
+dac-step-max-margin, after the three recorded trials on the trim sink,
+whose drop sets the trim offset, the largest term of the step's spread
+(design failures, notes 3.25 and 3.26).
+
+The margin scan's worst error is now that of its vertical opening at the
+eye's centre, 62.6 mV at tt and 70.5 mV at ff against transistor eyes of
+73.5 and 82.3 mV, while its left and right walls lie within 3.1 to 8.2 %
+of the transistor eye's (lane bench of the same run). With the gain code
+the ff fit trains at code 4, and the ff scan's error fell from 19.79 to
+14.25 %. The vertical shortfall, 10.8 mV at tt and 11.7 mV at ff, near
+four DAC steps, was not split further by source.
+
+In the same run every other row with a non-zero limit keeps at least 3 %
+of it to spare at tt, ss and ff, except three that stand in
+``signoff/pending``. The stacked opening, a stretch row, reads 0.148 UI
+against 0.15 UI at ss (opening-stacked-ss). The lane's CPU time, an aim,
+reads 2.16 s a bit at tt (lane-cpu-aim). The interpolator's period rows
+keep 1.3 to 2.4 % for pi0's falling edge and 0.4 to 0.7 % for clk_word at
+the three corners (pi-period-margin). Rows that count what their bench
+runs, the bits compared, the seeds, the codes and periods of the
+interpolator and the derate applied, equal their limits by construction.

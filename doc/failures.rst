@@ -2293,7 +2293,7 @@ when the search would end on a code that found no open window, it fails
 with cause 2 at the slicer that sets the range's end if the window of the
 code measured last has its centre beyond the range, and with cause 5
 otherwise. Both cases then end in cause 2 at up1, and all 35 cases pass
-(``build/logic/bench2.log``, model, on the committed fits).
+on the committed fits (logic bench of the CI run of commit 66a20de, model).
 
 8. Kickback bench
 =================

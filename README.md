@@ -19,47 +19,49 @@ The termination string of each 50 Ω leg has eight taps 1.5 dB apart, from 0.159
 
 ## 2. Results
 
-The table below lists the main figures of the CI run of commit 6b21c0d (`.ci/run` in a fresh clone). Its 44 rows passed and its six planted faults were all caught, and it ended in SIGNOFF FAIL only because the pending row of the fault slicer_cint_unit had no miss under it any more; commit 5ccb2af removed that row. Schematic figures come from ngspice on the hand-written netlists with estimated wire loads, and model figures from the link model on the fit that the model bench made at the same corner. No figure of the analog lane comes from an extracted layout, because the lane is not drawn. Only rx_logic is placed and routed, and its timing comes from the routed layout with extracted parasitics. The datasheet gives the energy by block, the crossed corners and the wiring sensitivity, some of them from earlier runs that it names.
+The table below lists the main figures of the CI run of commit 66a20de (`.ci/run` in a fresh clone on eight cores, 3,350 s). Its 44 rows passed, five of its six planted faults were caught, and it ended in SIGNOFF OPEN because the sixth, slicer_cint_unit, stands in the pending list. Schematic figures come from ngspice on the hand-written netlists with estimated wire loads, and model figures from the link model on the fit that the model bench made at the same corner. No figure of the analog lane comes from an extracted layout, because the lane is not drawn. Only rx_logic is placed and routed, and its timing comes from the routed layout with extracted parasitics. The datasheet gives the energy by block, the crossed corners and the wiring sensitivity, some of them from earlier runs that it names.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
 | PRBS-7 bits compared, errors | 127, 0 | 127, 0 | 127, 0 | schematic, lane bench |
-| eye height at the slicer inputs, trained h1 applied per branch | 83.2 mV | 78.8 mV | 73.7 mV | schematic, lane bench |
-| eye width at the slicer inputs | 0.86 UI | 0.87 UI | 0.87 UI | schematic, lane bench |
-| energy of the analog lane, clock buffers and 50 µA reference included | 0.134 pJ/bit | 0.114 pJ/bit | 0.168 pJ/bit | schematic, lane bench |
-| main cursor h0, first post-cursor h1 | 48.4, −2.4 mV | 50.7, −0.3 mV | 43.4, −0.7 mV | schematic, pulse runs of the model bench |
-| DAC step of the eight lane slicers | 2.82 to 3.13 mV | 2.76 to 3.06 mV | 2.92 to 3.26 mV | schematic, trip runs of the model bench |
-| largest threshold reach over the 32 seeded slicers, least DAC spare | 82.7, 4.6 mV | 77.6, 7.8 mV | 76.2, 14.2 mV | schematic, lane bench |
-| slicer integration gain | 2.92 | 2.57 | 3.09 | schematic, model bench, up0 |
-| slicer noise, estimate and transient measurement | 1.59, 2.33 ± 0.19 mV | 1.85, 2.64 ± 0.21 mV | 1.50, 2.10 ± 0.17 mV | schematic, model bench, up0, 300 decisions |
-| front-end noise at the slicer input | 1.64 mV | 1.56 mV | 1.69 mV | schematic, model bench |
-| horizontal opening at 1e-12, trained codes, transmit and receiver jitter convolved | 0.439 UI | 0.392 UI | 0.445 UI | model estimate, model bench, with the noise and jitter of the datasheet, section 6.3; the stacked figure is 0.316 / 0.218 / 0.284 UI |
+| gain code trained on the model | 3 | 3 | 4 | model, model bench |
+| eye height at the slicer inputs, trained h1 applied per branch | 73.5 mV | 69.3 mV | 82.3 mV | schematic, lane bench |
+| eye width at the slicer inputs | 0.85 UI | 0.85 UI | 0.87 UI | schematic, lane bench |
+| energy of the analog lane, clock buffers and 50 µA reference included | 0.135 pJ/bit | 0.115 pJ/bit | 0.169 pJ/bit | schematic, lane bench |
+| main cursor h0, first post-cursor h1, at the trained gain code | 43.4, −2.0 mV | 45.8, −0.7 mV | 39.4, −0.7 mV | schematic, pulse runs of the model bench |
+| DAC step of the eight lane slicers | 2.82 to 3.13 mV | 2.85 to 3.16 mV | 2.89 to 3.23 mV | schematic, trip runs of the model bench |
+| largest threshold reach over the 32 seeded slicers, least DAC spare | 77.4, 10.1 mV | 73.2, 15.1 mV | 80.6, 9.1 mV | schematic, lane bench |
+| slicer integration gain | 2.92 | 2.55 | 3.06 | schematic, model bench, up0 |
+| slicer noise, estimate and transient measurement | 1.60, 2.07 ± 0.16 mV | 1.86, 2.95 ± 0.24 mV | 1.45, 2.61 ± 0.22 mV | schematic, model bench, up0, 300 decisions |
+| front-end noise at the slicer input | 1.66 mV | 1.59 mV | 1.70 mV | schematic, model bench |
+| horizontal opening at 1e-12, trained codes, transmit and receiver jitter convolved | 0.448 UI | 0.319 UI | 0.423 UI | model estimate, model bench, with the noise and jitter of the datasheet, section 6.3; the stacked figure is 0.298 / 0.148 / 0.254 UI |
 | receiver clock jitter at the slicer clock | 0.206 ± 0.019 ps | 0.435 ± 0.040 ps | 0.130 ± 0.012 ps | schematic, seeded device noise in transient, model bench |
-| training time from the release of rst_n | 12.9 µs | 12.9 µs | 12.9 µs | model, model bench |
-| superposition error, share of h0 | 2.54 % | 2.59 % | 2.10 % | schematic, model bench |
-| CTLE 2 least Vds over a full-swing run | 219 mV | 225 mV | 214 mV | schematic, model bench |
-| model eye height and width, error against the transistors | 2.3 %, 2.3 % | 2.5 %, 2.3 % | 4.3 %, 9.2 % | model and schematic, lane bench |
-| margin scan against the transistor eye, worst of three phases | 17.7 % | 7.8 % | 19.8 % | model and schematic, lane bench |
-| slicer residual offset after calibration, 32 seeds | 1.56 mV | 1.44 mV | 1.69 mV | schematic, slicer bench |
+| training time from the release of rst_n | 34.4 µs | 34.4 µs | 38.6 µs | model, model bench |
+| superposition error, share of h0 | 2.10 % | 2.09 % | 1.79 % | schematic, model bench |
+| CTLE 2 least Vds over a full-swing run | 223 mV | 229 mV | 218 mV | schematic, model bench |
+| CTLE tails' Vds less vdsat, CTLE 1 and CTLE 2 | 110, 140 mV | 52, 54 mV | 153, 194 mV | schematic, model bench |
+| model eye height and width, error against the transistors | 1.6 %, 0.0 % | 3.2 %, 2.4 % | 9.3 %, 9.2 % | model and schematic, lane bench |
+| margin scan against the transistor eye, worst of three phases | 14.8 % | 0.8 % | 14.3 % | model and schematic, lane bench |
+| slicer residual offset after calibration, 32 seeds | 1.56 mV | 1.56 mV | 1.56 mV | schematic, slicer bench |
 | interpolator monotonic codes, INL | 64, 1.55 ps | 64, 1.23 ps | 64, 2.74 ps | schematic, pi bench |
 | steady window of d[k] at its demux capture, wrong decisions | 55.3 ps, 0 | 39.7 ps, 0 | 61.0 ps, 0 | schematic, phases bench |
-| slicer kickback at the input | 3.19 mV | 2.38 mV | 3.99 mV | schematic, kickback bench |
+| slicer kickback at the input | 3.18 mV | 2.32 mV | 3.99 mV | schematic, kickback bench |
 | channel loss at 10 GHz | 14.0 dB | | | model, `miyori channel` |
 
-rx_logic goes through the stock OpenROAD flow on the asap7 platform (`make flow`, into `build/flow`). With 10 ps of clock uncertainty and a derate of 5 % early and late, the routed layout has 31 ps of setup and 39 ps of hold slack at the slow corner and 120 ps and 20 ps at the fast one, with extracted parasitics and no routing violation (CI run of commit 6b21c0d). The derate is measured on the clock networks as well as the data paths, and a second, shorter run of the flow to the built clock tree (`flow/run.sh --cts`) measures it before routing.
+rx_logic goes through the stock OpenROAD flow on the asap7 platform (`make flow`, into `build/flow`). With 10 ps of clock uncertainty and a derate of 5 % early and late, the routed layout has 33 ps of setup and 39 ps of hold slack at the slow corner and 117 ps and 19 ps at the fast one, with extracted parasitics and no routing violation (CI run of commit 66a20de). The derate is measured on the clock networks as well as the data paths, and a second, shorter run of the flow to the built clock tree (`flow/run.sh --cts`) measures it before routing.
 
-The logic bench runs 21 cases around the model on the fits that the model bench of the CI run of commit 6b21c0d wrote at each corner, kept in `tests/cases/link` with their generator `refit.sh`, and all 21 pass (`make logic-signoff`, model, in that run and on the committed fits). Three of them scan a lane whose training failed or timed out and train at the largest count length, three train each corner's fit with the slicer's noise at 0.1 mV, two set a slicer's trim near code 63 so that trim plus h1 leaves the DAC's range, and every training case judges H1 against the h1 at the trained phase. Over 880 seeded trainings at four settings of h1 on the tt fit and at the ss and ff fits' own h1, no run ends more than one DAC step from the h1 at the trained phase (aim 2 %). The Icarus reset test finds no unknown output after reset.
+The logic bench runs 35 cases around the model on the fits that the model bench of commit d3e878c wrote at each corner, kept in `tests/cases/link` with their generator `refit.sh`, and on the gain fits of `tests/cases/link_gain`, and all 35 pass (model, CI run of commit 66a20de). Among them are scans of a lane whose training failed or timed out, training at the largest count length, each corner's fit with the slicer's noise at 0.1 mV, slicers whose trim plus h1 leaves the DAC's range (cause 2) or whose equal point lies beyond it (cause 1), the gain search at each corner's code, at a fit whose neighbouring codes straddle the limit, at a fit on which no code opens (cause 5), with a host-held code and with a restart during the search. Every training case judges H1 against the h1 at the trained phase. Over 880 seeded trainings at four settings of h1 on the tt fit and at the ss and ff fits' own h1, no run ends more than one DAC step from the h1 at the trained phase (aim 2 %). The Icarus reset test finds no unknown output after reset.
 
-The sign-off run also plants six faults, each a patch under `tests/faults` that it applies to a copy of the project, and each must make a row fail that passes without it. All six were caught in the CI run of commit 6b21c0d. They are listed below with the figures that single-bench runs printed with each patch applied (schematic or routed layout; the sign-off run reruns each row at every corner).
+The sign-off run also plants six faults, each a patch under `tests/faults` that it applies to a copy of the project, and each must make a row fail that passes without it. The CI run of commit 66a20de caught five. The gain code now recovers the eye under slicer_cint_unit, which stands in `signoff/pending`. The figures below are those of that run's fault reruns at every corner where the bench has corners (schematic, model or routed layout).
 
 | fault | patch | row that must fail | figure with the fault |
 |---|---|---|---|
-| bit 4's leg of the offset DAC's ladder is R where it must be 2R | `dac_leg_value.patch` | dac_code_step_min, a row of the dac bench | -8.19 mV against 1.5 mV, from code 31 to 32 (`build/dacfix/fault_tt_2ps`) |
-| the DFE select's two select inputs swapped | `dfe_select_swap.patch` | ring_decisions | 44 wrong decisions of 131 (`build/faults_s6/dfe_select_swap_tt`) |
-| the PRBS checker without its seven-zeros rule | `prbs_no_zero_rule.patch` | logic_failures | 2 cases miss, no_input_signal and scan_all_zeros, on the fits of commit f48fd08 (a copy with the patch applied, `build/logic_renewed/fault.log`, model) |
-| the logic's SDC derates data paths only, so both clock trees are timed underated | `sdc_data_only_derate.patch` | cts_derate, a row of the short flow bench to the clock tree | 0.000 % against 5 % (`build/flowfix/cts_fault`, placed netlist with the clock tree built) |
-| the constant-gm bias's Ngm at twice Nref where four times is meant | `bias_gm_ratio.patch` | opening_1e12, a row that the model computes from the model bench's fit | 0.136 UI against 0.15 UI at ss, with h0 at 34.9 mV against 50.7 mV (`build/fault_bias_gm_ratio_ss`, commit 30b269a, model on the schematic's fit) |
-| the slicer's integrating capacitors written in attofarads, 1.8a for 1.8f | `slicer_cint_unit.patch` | opening_1e12 | 0.146 UI against 0.15 UI at ss, with the slicer's noise at 4.14 mV against 2.64 mV (CI run of commit 6b21c0d); at commit 6f028b2 the same fault gave 0.18 UI and was not caught |
+| bit 4's leg of the offset DAC's ladder is R where it must be 2R | `dac_leg_value.patch` | dac_code_step_min, a row of the dac bench | -8.33 to -8.62 mV against 1.5 mV at the three corners |
+| the DFE select's two select inputs swapped | `dfe_select_swap.patch` | ring_decisions | 44 wrong decisions at each corner |
+| the PRBS checker without its seven-zeros rule | `prbs_no_zero_rule.patch` | logic_failures | 10 cases miss |
+| the logic's SDC derates data paths only, so both clock trees are timed underated | `sdc_data_only_derate.patch` | cts_derate, a row of the short flow bench to the clock tree | 0 % against 5 % (placed netlist with the clock tree built) |
+| the constant-gm bias's Ngm at twice Nref where four times is meant | `bias_gm_ratio.patch` | opening_1e12, a row that the model computes from the model bench's fit | 0.272, 0.084 and -0.058 UI at tt, ss and ff against 0.15 UI, with h0 at 27.0, 29.9 and 27.4 mV at gain codes 5, 4 and 5 |
+| the slicer's integrating capacitors written in attofarads, 1.8a for 1.8f | `slicer_cint_unit.patch` | opening_1e12 | not caught: 0.330, 0.186 and 0.364 UI at tt, ss and ff at gain codes 4, 4 and 5, with the slicer's noise at 3.86, 4.27 and 3.49 mV (pending) |
 
 The lane bench compares 127 consecutive PRBS-7 bits after settling. ngspice's devices are silent in transient, so a run of 127 bits shows that the lane recovers the pattern, not a bit error rate. The opening at 1e-12 is an estimate of the model. Every row of the specification at every corner is printed by the whole sign-off run (`make test`), and `build/signoff/miyori/spec/table.md` holds its table. The list of rows that are not met or not built is `signoff/pending`, which CI prints.
 
@@ -79,7 +81,7 @@ Both commands install the Debian packages that they use (`.ci/deps.sh`). ngspice
 
 ## 4. rx_logic
 
-rx_logic trains the lane by itself after the release of rst_n, in one clock domain on clk_word. Offset calibration shorts the CTLE input (cal_short) and binary-searches each slicer's code for equal ones and zeros, the four upper slicers under force_up and then the four lower under force_dn. A coarse phase scan at the middle gain code follows. The gain code (gain_sel[7:0], one-hot) then steps up from code 0 while the reach of the error-free window of an h1 sweep at the coarse phase, its length plus twice its centre's distance from zero, stays within GAIN_LIMIT, and goes back one once a reach passes it; a search that would end on a code with no open window fails with cause 2 when the DAC's range cut the windows, and with cause 5 otherwise. A code written to GAIN_CTRL can be held instead. A signed h1 search follows at that code, then a fine phase scan that centres the phase between the walls of its error-free window, and the h1 search again at the final phase. Every count waits for the interpolators to reach their codes and then counts PRBS-7 errors over 2^WORDS_LOG2 words. The checker counts an error for every run of seven zeros, so a stuck input never reads as open. Calibration keeps the nearer of the search's result and the code above it, and the h1 search counts a point with one wrong bit as clean, because the checker flags one wrong bit three times. h1 is set at the centre of the longest span of points that count fewer errors than words, held inside the error-free window. Training ends in done only after both walls of the phase window and of the h1 window have been seen, so done always means an open eye. The worst case of the module tests (`make logic-tests`) takes 63,193 cycles (50.6 µs) with three coarse attempts and all eight gain codes measured, and training on the gain fits of `tests/cases/link_gain` takes 34.4 to 38.6 µs (model, `make logic-signoff` on commit 8885cba, `build/logic/signoff/signoff.log`).
+rx_logic trains the lane by itself after the release of rst_n, in one clock domain on clk_word. Offset calibration shorts the CTLE input (cal_short) and binary-searches each slicer's code for equal ones and zeros, the four upper slicers under force_up and then the four lower under force_dn. A coarse phase scan at the middle gain code follows. The gain code (gain_sel[7:0], one-hot) then steps up from code 0 while the reach of the error-free window of an h1 sweep at the coarse phase, its length plus twice its centre's distance from zero, stays within GAIN_LIMIT, and goes back one once a reach passes it; a search that would end on a code with no open window fails with cause 2 when the DAC's range cut the windows, and with cause 5 otherwise. A code written to GAIN_CTRL can be held instead. A signed h1 search follows at that code, then a fine phase scan that centres the phase between the walls of its error-free window, and the h1 search again at the final phase. Every count waits for the interpolators to reach their codes and then counts PRBS-7 errors over 2^WORDS_LOG2 words. The checker counts an error for every run of seven zeros, so a stuck input never reads as open. Calibration keeps the nearer of the search's result and the code above it, and the h1 search counts a point with one wrong bit as clean, because the checker flags one wrong bit three times. h1 is set at the centre of the longest span of points that count fewer errors than words, held inside the error-free window. Training ends in done only after both walls of the phase window and of the h1 window have been seen, so done always means an open eye. The worst case of the module tests (`make logic-tests`) takes 63,193 cycles (50.6 µs) with three coarse attempts and all eight gain codes measured, and training on the fits of `tests/cases/link_gain` takes 30.1 to 42.9 µs (model, logic bench of the CI run of commit 66a20de).
 
 Training ends with done, or with fail and a cause. The causes, the ports and the register map are given in the datasheet, sections 3 to 5.
 
