@@ -50,7 +50,7 @@ The table below lists the main figures of the CI run of commit 66a20de (`.ci/run
 
 rx_logic goes through the stock OpenROAD flow on the asap7 platform (`make flow`, into `build/flow`). With 10 ps of clock uncertainty and a derate of 5 % early and late, the routed layout has 33 ps of setup and 39 ps of hold slack at the slow corner and 117 ps and 19 ps at the fast one, with extracted parasitics and no routing violation (CI run of commit 66a20de). The derate is measured on the clock networks as well as the data paths, and a second, shorter run of the flow to the built clock tree (`flow/run.sh --cts`) measures it before routing.
 
-The logic bench runs 35 cases around the model on the fits that the model bench of commit d3e878c wrote at each corner, kept in `tests/cases/link` with their generator `refit.sh`, and on the gain fits of `tests/cases/link_gain`, and all 35 pass (model, CI run of commit 66a20de). Among them are scans of a lane whose training failed or timed out, training at the largest count length, each corner's fit with the slicer's noise at 0.1 mV, slicers whose trim plus h1 leaves the DAC's range (cause 2) or whose equal point lies beyond it (cause 1), the gain search at each corner's code, at a fit whose neighbouring codes straddle the limit, at a fit on which no code opens (cause 5), with a host-held code and with a restart during the search. Every training case judges H1 against the h1 at the trained phase. Over 880 seeded trainings at four settings of h1 on the tt fit and at the ss and ff fits' own h1, no run ends more than one DAC step from the h1 at the trained phase (aim 2 %). The Icarus reset test finds no unknown output after reset.
+The logic bench runs 35 cases around the model on the fits that the model bench of the CI run of commit 66a20de wrote at each corner (equal to those of commit d3e878c but for their header), kept in `tests/cases/link` with their generator `refit.sh`, and on the gain fits of `tests/cases/link_gain`, and all 35 pass (model, CI run of commit 66a20de). Among them are scans of a lane whose training failed or timed out, training at the largest count length, each corner's fit with the slicer's noise at 0.1 mV, slicers whose trim plus h1 leaves the DAC's range (cause 2) or whose equal point lies beyond it (cause 1), the gain search at each corner's code, at a fit whose neighbouring codes straddle the limit, at a fit on which no code opens (cause 5), with a host-held code and with a restart during the search. Every training case judges H1 against the h1 at the trained phase. Over 880 seeded trainings at four settings of h1 on the tt fit and at the ss and ff fits' own h1, no run ends more than one DAC step from the h1 at the trained phase (aim 2 %). The Icarus reset test finds no unknown output after reset.
 
 The sign-off run also plants six faults, each a patch under `tests/faults` that it applies to a copy of the project, and each must make a row fail that passes without it. The CI run of commit 66a20de caught five. The gain code now recovers the eye under slicer_cint_unit, which stands in `signoff/pending`. The figures below are those of that run's fault reruns at every corner where the bench has corners (schematic, model or routed layout).
 
