@@ -231,8 +231,11 @@ the threshold reach is judged on the model at every corner and crossing
 Each interpolator mixes two quadrant clocks in 16 unit cells and holds no
 register. rx_logic drives its 16 thermometer enables and two quadrant
 selects from flip-flops and moves one of them a clk_word cycle, and a select
-changes only while its input carries no weight, so a code step moves an
-edge by at most one step and div4 never sees a runt.
+changes only while its input carries no weight, so div4 never sees a runt.
+The period in which a step lands still moves by more than one step of
+3.125 ps. Over code steps pi0's falling-edge period spans 192.4 to 206.9 ps
+(section 6.2). The pi bench's period rows cover pi0 and the clk_word that
+div4 makes from it, and not the other three interpolators.
 
 4.4 Margin scan
 ---------------
@@ -406,12 +409,14 @@ own centre, never by less than the largest interpolator step near the code
 (design failures, notes 2.9 and 2.12). The bit-by-bit model that trains the
 logic leaves the receiver's jitter out. The stacked figure, with both
 random jitters summed in power and taken as dual-Dirac on the span of ISI
-and noise, is printed beside it.
+and noise, is printed beside it. The training time alone comes from the
+model bench of the CI run of commit 66a20de, in which rx_logic measures the
+gain codes before the h1 search (section 4.2).
 
 ============================================================= ====== ========== ========== ==========
 figure                                                        unit   tt         ss         ff
 ============================================================= ====== ========== ========== ==========
-training time from the release of rst_n                       us     12.9       12.9       12.9
+training time from the release of rst_n                       us     34.4       34.4       38.6
 horizontal opening at 1e-12 (estimate)                        UI     0.409      0.158      0.424
 stacked figure                                                UI     0.258      0.028      0.258
 worst phase                                                          3          2          3
@@ -509,9 +514,10 @@ constraints are listed below, in the flow's units.
 constraint                       value
 ================================ ===================================================
 clk_word period                  800 ps
-clock uncertainty, setup, hold   10 ps (an interpolator code step moves a period
-                                 by up to 5.7 ps, and the word period rows allow
-                                 790 to 810 ps)
+clock uncertainty, setup, hold   10 ps (over code steps pi0's falling-edge
+                                 period spans 192.4 to 206.9 ps and clk_word's
+                                 793.1 to 806.7 ps, section 6.2, and the word
+                                 period rows allow 790 to 810 ps)
 derate, early and late           0.95 and 1.05 of every cell and net delay
 data[15:0] input delay           10 to 300 ps after the falling edge of clk_word
                                  at the port, the window of the data launch rows

@@ -12,9 +12,9 @@ set period 800
 
 create_clock -name clk_word -period $period [get_ports clk_word]
 
-# One interpolator code step moves a clk_word period by up to 5.7 ps, and the
-# specification's period rows allow 790 to 810 ps, so 10 ps covers any lane
-# that passes them.
+# Interpolator code steps move the clk_word period, which the specification's
+# period rows hold within 790 to 810 ps, so 10 ps covers any lane that passes
+# them (datasheet, section 6.4).
 set_clock_uncertainty -setup 10 [get_clocks clk_word]
 set_clock_uncertainty -hold  10 [get_clocks clk_word]
 
